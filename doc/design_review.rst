@@ -1,0 +1,137 @@
+.. ==============================================================================
+.. design_review.rst    findings against the lane plan and their covers
+.. ==============================================================================
+
+Design review
+=============
+
+1. Findings before design
+-------------------------
+
+The plan was reviewed before design began by reviewers who had no part in it
+and worked from the requirements and the plan alone. Each finding below was
+shown with a failing case, and the plan was changed before any circuit was
+drawn. The table gives the case, its severity, the fix, and the run that covers
+it. Where that run is not built yet, the part of the work that brings it is
+named and the cover is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - At a 38 % received duty cycle a polarity latch that samples the other
+       ring sees its edge 32.5 ps less one stage delay after the data edge, and
+       a narrow single bit after a long run brings the margin below zero. Ring B
+       then restarts in antiphase and the interpolated clock cancels.
+     - critical
+     - Each ring keeps its own polarity. The latch in pol is transparent while
+       the ring's own pulse is low and holds when it rises, so the stored level
+       is the ring's output half a UI from its nearest edge. Hold presets ring A
+       at 0 and ring B at 1.
+     - lane bench at every corner (prbs_errors), with the worst latch margin
+       printed; lane32 (prbs_dcd32) comes with the 32 % bench.
+   * - R2
+     - A frequency DAC of 255 steps at 0.3 % spans a ratio of 1.38 to 1.77,
+       while the kit's ring moves by 1.87 from ff to ss and needs 2.06 with 5 %
+       left at each end.
+     - critical
+     - fdac has an 11-bit code, a 4-bit coarse field of 15 identical elements
+       overlapped by a 7-bit fine field, FinFET-gate loads, and a ratio of at
+       least 2.1 in each band.
+     - ring bench (range_margin_pct, error_full_pct, error_half_pct), which
+       comes with the ring trim logic. The gring block bench prints the range
+       in the meantime.
+   * - R3
+     - Counting one edge of div32 for 16 reference cycles resolves 25 % and the
+       search stops beside a code that runs 10 % fast. Final windows of 3200
+       cycles resolve 0.125 %, and the budget left out 96 UI of carried drift
+       and the channel's jitter.
+     - major
+     - ring_trim counts both edges, moves the code by the computed number of
+       steps over windows of 250 to 1000 cycles, then compares neighbouring
+       codes over 4000 cycles (8000 in the half band). The budget aims at
+       0.15 % and closes at 0.299 UI.
+     - ring bench and model (sampling_point), with a logic case whose mid code
+       runs 10 % fast. All come with the logic and the model.
+   * - R4
+     - With the line idle low the pad is a 25 ohm source at vdd/4. A cal
+       switch to vref through 200 ohm leaves about 140 mV across the input,
+       beyond the trim range, so calibration fails at every corner.
+     - major
+     - cal opens a series pass gate between pad and first stage and ties both
+       first-stage gates to vref behind it.
+     - offset bench with the pad driven as at bring-up, which comes with the
+       offset calibration logic. The lane bench's own trim search runs with
+       cal set and the line low.
+   * - R5
+     - Hold that stops ck at once loses the last byte of a burst and can cut a
+       runt on bclk. After hold the rings and cdiv restart on a reference edge
+       with no fixed phase to the data, so the byte lane of the next burst
+       depends on the release time.
+     - major
+     - A 24 UI postamble follows each burst and hold enters on a falling edge
+       of ck. After hold each ring's pulse stays high until its own first
+       data edge, and ck and cdiv are released by ring A's first edge.
+     - lane bench (prbs_bits, resume_bits, resume_errors) with hold released
+       off the bit grid and the byte lane of the first bit after hold printed.
+   * - R6
+     - Rings trimmed with opposite errors add 34 to 94 ps of relative drift to
+       the 30 ps duty-cycle spacing, and the interpolator and c2c were never
+       measured beyond 30 ps. The summed clock loses swing as the cosine of the
+       spacing.
+     - major
+     - The interpolator and c2c are designed for linear phase and full
+       switching to 64 ps and characterised to 100 ps for the model.
+     - interp bench (error_ps at ss, with error and swing at 64 ps printed).
+
+2. Findings from the second review
+----------------------------------
+
+A second reading of the plan found three more cases. They are kept here with
+the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - Ring trim ends with free set, so the rings run with unrelated phases. If
+       the sequencer goes to ready without a hold, about half of all bring-ups
+       leave the rings in antiphase. The interpolated clock then has no edges,
+       so hold, which waits for a falling edge of ck, never enters.
+     - critical
+     - rx_seq must leave free through a hold that acts at once, without
+       waiting for ck, before it reports ready, and ck stays gated low while
+       free is set.
+     - not built yet: a logic bench case that trains and then receives the
+       first burst comes with rx_seq. Listed in signoff/pending.
+   * - S2
+     - cdiv restarts every burst on the same byte lane, but word12 keeps its
+       choice of low or high byte across hold. A burst with an odd count of
+       bclk edges shifts every later 16-bit word by 8 bits. Hold aligned to ck
+       alone can also cut bclk's high time.
+     - major
+     - word12's byte phase is reset in hold, and hold enters only on a falling
+       edge of ck at which bclk is already low.
+     - not built yet: word12 and the logic bench case. Hold entry is still on
+       any falling edge of ck and is listed in signoff/pending.
+   * - S3
+     - The timing of q0 to q7 against bclk was not defined, so word12 could
+       capture a new or mixed byte while every row passed.
+     - major
+     - q0 to q7 change on the falling edge of bclk and are captured on its
+       rising edge. The flow will take minimum and maximum q-to-bclk delays
+       measured on the transistor lane at each corner.
+     - clocking block bench for the edge relation; the flow constraint comes
+       with the flow script and is listed in signoff/pending.

@@ -1,0 +1,131 @@
+=======================
+Front end design notes
+=======================
+
+1 Design
+========
+
+The pad is terminated by 100 Ω to vdd and 100 Ω to vss (``term``), a
+Thevenin 50 Ω to vdd/2. The comparator (``comp``) compares the pad with vref
+and drives ``out`` to vdd when the pad is above vref. A transmission gate
+passes the pad to the positive input of the first stage. Two CML gain stages
+and a CML-to-CMOS stage (a mirror-loaded pair and two inverters) follow.
+
+The input common mode is vdd/2, which is 0.33 V at the slow corner. The first
+stage is therefore an NMOS pair of 40 fins a side, so that its Vgs stays near
+0.3 V at about 150 µA a side. Its split tails are left with under 0.1 V and run
+partly in triode. The pair current therefore falls as the pad falls, and the
+800 Ω between the two sources sets the transconductance that the trim is
+referred to.
+
+The trim DAC (``trimdac``) sinks current from the first-stage loads ``tp`` and
+``tn``. Its unit is two 1-fin devices in series on nbias, about 5 µA. The
+offset binary code is split into sign and magnitude by NOR gates, so only
+|code − 32| units flow, all from one load. A higher code raises the trip point.
+
+The bias cell (``bias``) sets 20 µA at tt through one resistor into the
+reference diode (2 fins). Every CML tail of the lane mirrors that diode, and a
+100 fF capacitor on nbias holds it against tail kicks. While ``en`` is low the
+resistor is cut off and nbias is pulled to vss.
+
+2 Ports and codes
+=================
+
+The ports of the four cells are listed in the order of their subcircuits.
+
+========  ===========================================  ===================================
+Cell      Ports                                        Notes
+========  ===========================================  ===================================
+term      pad vdd vss                                  50 Ω to vdd/2
+bias      en nbias vdd vss                             en = 1 on, nbias at vss when off
+comp      pad vref cal tp tn nbias out vdd vss         out = 1 while pad > vref + offset
+trimdac   t0 t1 t2 t3 t4 t5 nbias tp tn vdd vss        t5 is the MSB, code 32 draws nothing
+========  ===========================================  ===================================
+
+The trim code acts on the loads as shown below (one unit is about 5 µA).
+
+===========  =====================  ===================
+Code         Current                Trip point
+===========  =====================  ===================
+32 to 63     (code − 32) units, tp  raised
+32           none                   untrimmed
+0 to 31      (32 − code) units, tn  lowered
+===========  =====================  ===================
+
+3 Calibration
+=============
+
+While ``cal`` is high the pass gate from the pad is open and the positive
+input is tied to vref, so both first-stage gates sit at vref whatever the line
+does. The output then shows the sign of the trimmed offset alone. The bench
+checks this with the line held at 0 V (the pad at vdd/4) and prints the output
+difference between codes 0 and 63 (``cal_swing_v``).
+
+4 Measured figures
+==================
+
+The figures below come from the schematic in ``benches/frontend.sp`` through
+``signoff sim signoff/microburst.toml frontend --corner CORNER``. The pad
+carries a 1010 pattern at 8 Gb/s of 0.2 V peak to peak centred on vref
+(vdd/2 + 40 mV), from a source behind 50 Ω with 60 ps edges and 150 fF on the
+pad. The output drives four 2-fin inverters and 2 fF. Delays and power are
+taken at code 32. Power is that of comp, trimdac and bias, without the
+termination.
+
+==================  =======  =======  =======
+Figure              tt       ss       ff
+==================  =======  =======  =======
+delay_rise_ps       36.8     49.1     29.5
+delay_fall_ps       37.3     49.1     30.1
+power_mw            0.54     0.40     0.76
+offset_mv           1.7      4.6      0.7
+trim_lsb_mv         3.52     3.75     3.53
+trim_step_max_mv    5.0      5.5      4.6
+trim_range_mv       110      113      114
+cal_swing_v         0.700    0.665    0.735
+==================  =======  =======  =======
+
+The offset is input referred and found by a DC sweep of the line at every
+code with cal low. ``trim_lsb_mv`` is the mean step over codes 16 to 48,
+``trim_step_max_mv`` is the largest step within 100 mV of code 32, and
+``trim_range_mv`` is the smaller of the two ends. The steps grow towards code
+0 because the pair current falls with the pad (9 mV for the last step at tt).
+No mismatch run is made in this bench.
+
+At ss the delay is 49 ps, above the 40 ps that the budget allows at tt, and
+the bias current is 15.6 µA against 20.3 µA at tt and 26.7 µA at ff, as a
+resistor reference gives.
+
+5 Design failures met
+=====================
+
+The first cut missed the delay (42 ps rising, 47 ps falling at tt). Stage 1
+took 11 ps behind the pass gate with 64-fin input devices, and the inverters
+took 17 to 22 ps after a mirror stage with an 80 µA tail. The input devices
+were cut to 40 fins, the mirror stage's tail was raised to 240 µA and the
+inverters were resized, which gave 37 ps.
+
+Code 0 could not trip at all. With the pad low only the vref side of the pair
+conducted, about 140 µA through tails near triode, which is less than the
+160 µA of 32 units on tn, so out stayed high at every pad level. The tails
+were raised from 8 to 12 units of 20 µA.
+
+The degeneration was weaker than hand analysis gave. Each tail near triode
+looks like about 600 Ω to vss and shunts the resistor between the sources, so
+the value (800 Ω) was set by simulation of the trim step.
+
+The load common mode collapsed just below code 32. The first DAC sank the low
+bits from tp and 32 units from tn whenever t5 was low, so code 31 drew 155 µA
+from each load and tp and tn fell to 0.34 V. The code is now split into sign
+and magnitude, so only |code − 32| units flow, from one load.
+
+A first sign-and-magnitude DAC with two switches in series on each path left
+a node between two off devices, and the DC sweeps fell back to source stepping
+and a transient operating point and stalled. Each path now has one switch,
+driven by a NOR gate.
+
+The untrimmed offset was 3.7 mV at tt and 10 mV at ss. The gain from pad to
+the mirror stage is only about 11 (three stages near 1.55 and 2.9 in the
+mirror stage), and the first inverter tripped above the mirror's level. The
+mirror PMOS was widened to 16 fins and the inverter set to 6 and 10 fins,
+which gave 1.7 mV at tt and 4.6 mV at ss.

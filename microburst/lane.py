@@ -1,0 +1,282 @@
+# ==============================================================================
+# lane.py    transistor lane bench with PRBS check
+# ==============================================================================
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, ngspice, stimulus, wave
+from .ngspice import SimulationError
+
+BITRATE = 8e9
+UI = 1 / BITRATE
+DUTY_TARGET = 0.38
+RING_TARGET_HZ = 4e9
+STEP = "1p"
+CODE_BITS = 11
+TRIM_BITS = 6
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def deck_head(corner, title):
+    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{path}"' for path in ngspice.composites()]
+    return "\n".join(lines) + "\n"
+
+
+def tie(node, level, name=None):
+    """A static control line through 1 kohm, as a pad or register would drive it."""
+    name = name or node
+    return f"rtie_{name} {'vhigh' if level else 'vlow'} {node} 1k\n"
+
+
+def code_lines(prefix, code, width):
+    return "".join(tie(f"{prefix}{bit}", (code >> bit) & 1) for bit in range(width))
+
+
+def rails():
+    return "vrx vddrx 0 {vdd}\nvhi vhigh 0 {vdd}\nvlo vlow 0 0\n"
+
+
+def transmitter(pwl_victim, pwl_neighbours):
+    lines = [f"vtx1 txs1 0 {pwl_victim}", "rtx1 txs1 a1 50"]
+    for index, pwl in zip((0, 2), pwl_neighbours):
+        lines += [f"vtx{index} txs{index} 0 {pwl}", f"rtx{index} txs{index} a{index} 50"]
+    lines += ["xpadtx a0 a1 a2 pads", "xline a0 a1 a2 b0 b1 b2 channel", "xpadrx b0 b1 b2 pads"]
+    for index in (0, 2):
+        lines += [f"rtu{index} b{index} vhigh 100", f"rtd{index} b{index} 0 100"]
+    return "\n".join(lines) + "\n"
+
+
+def reference(vref):
+    return f"vrefs vrefs 0 {vref:.5f}\nrref vrefs vref 2k\ncref vref 0 200f\n"
+
+
+# ------------------------------------------------------------------------------
+# Trim code
+# ------------------------------------------------------------------------------
+
+def find_trim(corner):
+    """Sweep every trim code with cal set and take the code nearest the output's flip."""
+    folder = corner.folder / "trim"
+    deck = deck_head(corner, "trim code search") + rails()
+    deck += "rpad pad 0 50\nvrefs vrefs 0 '0.5*vdd+0.04'\nrref vrefs vref 2k\n"
+    deck += "xterm pad vhigh 0 term\nxbias ven nbias vddrx 0 bias\n"
+    deck += "xcomp pad vref vcal tp tn nbias out vddrx 0 comp\n"
+    deck += "xtrim t0 t1 t2 t3 t4 t5 nbias tp tn vddrx 0 trimdac\n"
+    deck += "cout out 0 2f\n" + tie("ven", 1) + tie("vcal", 1)
+    deck += "".join(f"vt{bit} t{bit} 0 0\n" for bit in range(TRIM_BITS))
+    deck += ".control\nset num_threads=1\n"
+    for code in range(1 << TRIM_BITS):
+        for bit in range(TRIM_BITS):
+            deck += f"alter vt{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}\n"
+        deck += f"op\nlet trim_out_{code} = v(out)\nprint trim_out_{code}\n"
+    deck += ".endc\n.end\n"
+    text = ngspice.run(deck, folder, "trim")
+    outputs = ngspice.measures(text, [f"trim_out_{code}" for code in range(1 << TRIM_BITS)])
+    levels = np.array([outputs[f"trim_out_{code}"] > corner.vdd / 2 for code in range(1 << TRIM_BITS)])
+    flips = np.flatnonzero(levels[1:] != levels[:-1])
+    if len(flips) != 1:
+        raise SimulationError(f"the comparator output flips {len(flips)} times over the trim codes, not once")
+    return int(flips[0] + 1)
+
+
+# ------------------------------------------------------------------------------
+# Ring codes
+# ------------------------------------------------------------------------------
+
+def ring_frequency(corner, code, preset, band=0, tag=""):
+    folder = corner.folder / "ring"
+    deck = deck_head(corner, f"ring at code {code}") + rails()
+    deck += "vrst rsts 0 PWL(0 {vdd} 100p {vdd} 120p 0)\nrrst rsts rst 1k\n"
+    deck += tie("hold", 0) + tie("band", band) + code_lines("c", code, CODE_BITS)
+    deck += "xring rst hold vset c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ck ckb vddrx 0 gro\n"
+    deck += tie("vset", preset)
+    deck += "xload ck ckb lp ln vddrx 0 shaper\nclp lp 0 2f\ncln ln 0 2f\n"
+    deck += ".tran 0.5p 3.2n 0 1p\n"
+    deck += ".meas tran first when v(ck)='vdd/2' rise=3\n.meas tran last when v(ck)='vdd/2' rise=11\n.end\n"
+    text = ngspice.run(deck, folder, f"ring{tag}_{code}_{band}")
+    times = ngspice.measures(text, ["first", "last"])
+    return 8 / (times["last"] - times["first"])
+
+
+def find_ring_code(corner, preset, target=RING_TARGET_HZ, band=0):
+    """Coarse field by bisection at mid fine code, then the fine field; frequency falls as the code rises."""
+    fine_bits = 7
+    low, high = 0, (1 << (CODE_BITS - fine_bits)) - 1
+    fine_mid = 1 << (fine_bits - 1)
+    while low < high:
+        middle = (low + high + 1) // 2
+        if ring_frequency(corner, (middle << fine_bits) | fine_mid, preset, band, f"p{preset}") >= target:
+            low = middle
+        else:
+            high = middle - 1
+    coarse = low
+    low, high = 0, (1 << fine_bits) - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if ring_frequency(corner, (coarse << fine_bits) | middle, preset, band, f"p{preset}") >= target:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [(coarse << fine_bits) | fine for fine in {low, min(low + 1, (1 << fine_bits) - 1)}]
+    errors = {code: ring_frequency(corner, code, preset, band, f"p{preset}") / target - 1 for code in candidates}
+    best = min(errors, key=lambda code: abs(errors[code]))
+    return best, errors[best]
+
+
+# ------------------------------------------------------------------------------
+# Reference for the received duty cycle
+# ------------------------------------------------------------------------------
+
+def find_vref(corner):
+    """vref at which the pad spends 38 % of each period of a 1010 pattern above it."""
+    folder = corner.folder / "vref"
+    bits = [0] * 8 + [1, 0] * 40
+    victim = stimulus.pwl(bits, UI)
+    quiet = stimulus.pwl([0] * len(bits), UI)
+    deck = deck_head(corner, "received duty cycle") + rails() + transmitter(victim, (quiet, quiet))
+    deck += "xterm b1 vhigh 0 term\nxbias ven nbias vddrx 0 bias\n" + tie("ven", 1) + tie("vcal", 0)
+    deck += "vrefs vref 0 '0.5*vdd'\nxcomp b1 vref vcal tp tn nbias out vddrx 0 comp\n"
+    deck += "xtrim vlow vlow vlow vlow vlow vhigh nbias tp tn vddrx 0 trimdac\ncout out 0 2f\n"
+    stop = len(bits) * UI
+    deck += f".tran 0.5p {stop:.4e} 0 1p\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += "wrdata pad.txt v(b1)\n.endc\n.end\n"
+    ngspice.run(deck, folder, "vref")
+    traces = wave.read(folder / "pad.txt", ["pad"])
+    time, pad = traces["pad"]
+    start = (8 + 40) * UI
+    return measure.level_for_duty(time, pad, DUTY_TARGET, start, stop - 2 * UI)
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+PROBES = ["b1", "cmp", "bclk"] + [f"q{index}" for index in range(8)] + [
+    "xlane.ck", "xlane.dd", "xlane.cka", "xlane.ckb", "xlane.rr", "xlane.rf", "xlane.holdi", "xlane.gate"]
+
+
+@dataclass
+class Codes:
+    trim: int
+    ring_a: int
+    ring_b: int
+    error_a: float
+    error_b: float
+    vref: float
+
+
+def lane_deck(corner, codes, plan):
+    deck = deck_head(corner, "microburst lane") + rails()
+    deck += transmitter(plan.victim_pwl, plan.neighbour_pwl)
+    deck += reference(codes.vref)
+    deck += f"vhold holds 0 {plan.hold_pwl}\nrhold holds hold 1k\n"
+    deck += tie("free", 0) + tie("cal", 0) + tie("den", 1) + tie("band", 0)
+    deck += code_lines("t", codes.trim, TRIM_BITS) + code_lines("ca", codes.ring_a, CODE_BITS) + code_lines("cb", codes.ring_b, CODE_BITS)
+    ports = " ".join(["b1 vref hold free cal den band"] + [f"t{bit}" for bit in range(TRIM_BITS)]
+                     + [f"ca{bit}" for bit in range(CODE_BITS)] + [f"cb{bit}" for bit in range(CODE_BITS)]
+                     + ["cmp"] + [f"q{index}" for index in range(8)] + ["bclk vddrx 0"])
+    deck += f"xlane {ports} rx_lane\n"
+    deck += "".join(f"cq{index} q{index} 0 2f\n" for index in range(8)) + "cbclk bclk 0 2f\n"
+    deck += ".ic v(xlane.holdi)={vdd} v(xlane.gate)={vdd}\n"
+    deck += f".tran 0.5p {plan.stop:.4e} 0 {STEP}\n"
+    saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"
+    deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"wrdata lane.txt {saves}\n.endc\n.end\n"
+    return deck
+
+
+def run_lane(corner):
+    trim = find_trim(corner)
+    ring_a, error_a = find_ring_code(corner, preset=0)
+    ring_b, error_b = find_ring_code(corner, preset=1)
+    codes = Codes(trim, ring_a, ring_b, error_a, error_b, find_vref(corner))
+    plan = stimulus.lane_plan(BITRATE)
+    ngspice.run(lane_deck(corner, codes, plan), corner.folder, "lane")
+    names = PROBES + ["i_vrx"]
+    traces = wave.read(corner.folder / "lane.txt", names)
+    return codes, plan, traces
+
+
+def burst_windows(plan):
+    segments = plan.segments
+    return [(segments["pre1"].t_start, segments["post1"].t_stop), (segments["pre2"].t_start, segments["post2"].t_stop)]
+
+
+def inside(instants, windows):
+    instants = np.asarray(instants)
+    keep = np.zeros(instants.shape, dtype=bool)
+    for start, stop in windows:
+        keep |= (instants > start) & (instants < stop)
+    return instants[keep]
+
+
+def figures(corner, codes, plan, traces):
+    half = corner.vdd / 2
+    time = traces["bclk"][0]
+    level = {name: trace[1] for name, trace in traces.items()}
+    segments = plan.segments
+    windows = burst_windows(plan)
+
+    received = measure.sample_words(time, [level[f"q{index}"] for index in range(8)], level["bclk"], half)
+    span = len(plan.bits)
+    first, second = segments["prbs1"], segments["prbs2"]
+    prbs_errors, prbs_bits, _ = measure.compare_bits(plan.bits, received, first.start, first.count, search=span)
+    resume_errors, resume_bits, _ = measure.compare_bits(plan.bits, received, second.start, second.count, search=span)
+    lane = measure.byte_lane(plan.bits, received, segments["pre2"].start, second.start, second.count, search=span)
+
+    energy = measure.energy_per_bit(time, level["i_vrx"], corner.vdd, first.t_start, first.t_stop, BITRATE)
+    post = segments["post1"]
+    duty_pad = measure.duty_cycle(time, level["b1"] - codes.vref, 0.0, post.t_start, post.t_stop)
+    duty_comp = measure.duty_cycle(time, level["cmp"], half, post.t_start, post.t_stop)
+
+    margins = []
+    for node, pulse in (("xlane.cka", "xlane.rr"), ("xlane.ckb", "xlane.rf")):
+        instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
+        margins.append(measure.latch_margin(time, level[node], instants, half)[0])
+
+    clock_edges = inside(measure.crossings(time, level["xlane.ck"], half), windows)
+    data_edges = inside(measure.crossings(time, level["xlane.dd"], half), windows)
+    sampling_ps, sampling_ui, _ = measure.sampling_margin(clock_edges, data_edges, UI)
+
+    return {
+        "prbs_errors": prbs_errors,
+        "prbs_bits": prbs_bits,
+        "resume_errors": resume_errors,
+        "resume_bits": resume_bits,
+        "energy_pj_per_bit": energy,
+        "duty_cycle_pct": 100 * duty_pad,
+        "comparator_duty_pct": 100 * duty_comp,
+        "latch_margin_ps": min(margins),
+        "sampling_margin_ui": sampling_ui,
+        "byte_lane": lane,
+        "vref_mv": 1000 * codes.vref,
+        "trim_code": codes.trim,
+        "ring_a_code": codes.ring_a,
+        "ring_b_code": codes.ring_b,
+        "ring_a_error_pct": 100 * codes.error_a,
+        "ring_b_error_pct": 100 * codes.error_b,
+    }
+
+
+def main():
+    corner = ngspice.Corner.from_environment()
+    try:
+        codes, plan, traces = run_lane(corner)
+        values = figures(corner, codes, plan, traces)
+    except (SimulationError, ValueError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+# ==============================================================================
+# plots.py    lane eye plot from a lane bench run
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, wave
+from .lane import PROBES, UI
+
+
+def eye(time, data, clock, level, windows, span=2 * UI):
+    """Segments of data around each recovered clock edge inside the windows, as (offsets, values)."""
+    edges = measure.crossings(time, clock, level)
+    keep = np.zeros(edges.shape, dtype=bool)
+    for start, stop in windows:
+        keep |= (edges > start + span) & (edges < stop - span)
+    grid = np.linspace(-span / 2, span / 2, 161)
+    traces = [np.interp(edge + grid, time, data) for edge in edges[keep]]
+    if not traces:
+        raise ValueError("no clock edge inside the burst windows")
+    return grid, np.array(traces)
+
+
+def plot_lane(folder, png, windows, vref, vdd):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    traces = wave.read(Path(folder) / "lane.txt", PROBES + ["i_vrx"])
+    time = traces["b1"][0]
+    level = {name: trace[1] for name, trace in traces.items()}
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+
+    for axis, name, threshold, title in ((axes[0], "b1", vref, "pad against vref"),
+                                         (axes[1], "xlane.dd", vdd / 2, "delayed data dd")):
+        grid, segments = eye(time, level[name], level["xlane.ck"], vdd / 2, windows)
+        axis.plot(grid * 1e12, segments.T, color="tab:blue", alpha=0.15, linewidth=0.7)
+        axis.axhline(threshold, color="tab:red", linewidth=0.8)
+        axis.axvline(0, color="black", linewidth=0.8, linestyle="--")
+        axis.set_title(f"{title}, {segments.shape[0]} clock edges", fontsize=9)
+        axis.set_xlabel("time from recovered clock edge (ps)")
+        axis.set_ylabel("V")
+
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="eye plot of a lane bench run")
+    parser.add_argument("folder", help="run folder holding lane.txt")
+    parser.add_argument("png")
+    parser.add_argument("--vref", type=float, required=True)
+    parser.add_argument("--vdd", type=float, default=0.7)
+    arguments = parser.parse_args(argv)
+    from .stimulus import lane_plan
+    plan = lane_plan()
+    segments = plan.segments
+    windows = [(segments["prbs1"].t_start, segments["post1"].t_stop), (segments["prbs2"].t_start, segments["post2"].t_stop)]
+    plot_lane(arguments.folder, arguments.png, windows, arguments.vref, arguments.vdd)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+# ==============================================================================
+# stimulus.py    burst lane stimulus and PWL sources
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+from microburst.prbs import prbs7
+
+# ------------------------------------------------------------------------------
+# Defaults
+# ------------------------------------------------------------------------------
+
+BITRATE         = 8e9
+EDGE            = 20e-12
+LEAD_UI         = 16
+PREAMBLE_UI     = 2
+PRBS_FIRST      = 127
+POSTAMBLE_UI    = 24
+IDLE            = 20e-9
+PRBS_SECOND     = 40
+TAIL_UI         = 8
+HOLD_DELAY_UI   = 4
+RELEASE_LEAD    = 1e-9
+RELEASE_OFFSET  = 0.37
+VICTIM_SEED     = 0x7F
+
+# The neighbour seeds sit 48 and 87 bits from the victim's PRBS phase in the first
+# burst, to avoid a neighbour that repeats the victim's pattern.
+NEIGHBOUR_SEEDS = (0x0F, 0x71)
+
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    start: int
+    count: int
+    t_start: float
+    t_stop: float
+
+    @property
+    def end(self):
+        return self.start + self.count
+
+
+@dataclass
+class LanePlan:
+    bitrate: float
+    ui: float
+    bits: list
+    segments: dict
+    hold_start: float
+    hold_rise: float
+    hold_fall: float
+    stop: float
+    victim_pwl: str
+    hold_pwl: str
+    neighbour_bits: list = field(default_factory=list)
+    neighbour_pwl: list = field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+# PWL text
+# ------------------------------------------------------------------------------
+
+def _level(value):
+    return value if isinstance(value, str) else format(float(value), ".6g")
+
+
+def _pwl_text(points, per_line=4):
+    lines = ["PWL("]
+    for first in range(0, len(points), per_line):
+        chunk = points[first:first + per_line]
+        lines.append("+ " + "  ".join(f"{format(t, '.10g')} {v}" for t, v in chunk))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def pwl(bits, ui, vdd="{vdd}", edge=EDGE):
+    """PWL text for an NRZ bit list, 0/vdd levels, edges centred on the bit grid."""
+    if not bits:
+        raise ValueError("no bits to write")
+    if not 0 < edge < ui:
+        raise ValueError(f"edge {edge} must be shorter than the UI {ui}")
+    levels = ("0", _level(vdd))
+
+    points = [(0.0, levels[bits[0]])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            boundary = index * ui
+            points.append((boundary - edge / 2, levels[bits[index - 1]]))
+            points.append((boundary + edge / 2, levels[bits[index]]))
+    points.append((len(bits) * ui, levels[bits[-1]]))
+    return _pwl_text(points)
+
+
+def level_pwl(edges, t_stop, start=0, vdd="{vdd}", edge=EDGE):
+    """PWL text for a control that starts at level start and toggles at each edge time."""
+    times = [0.0, *edges, t_stop]
+    if any(later - earlier <= edge for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"edges {edges} are closer than one edge time or outside 0..{t_stop}")
+    levels = ("0", _level(vdd))
+    level = start
+    points = [(0.0, levels[level])]
+    for instant in edges:
+        points += [(instant - edge / 2, levels[level]), (instant + edge / 2, levels[1 - level])]
+        level = 1 - level
+    points.append((t_stop, levels[level]))
+    return _pwl_text(points)
+
+
+def pulse_pwl(t_rise, t_fall, t_stop, vdd="{vdd}", edge=EDGE):
+    """PWL text for one high pulse, edges centred on t_rise and t_fall."""
+    if not edge / 2 < t_rise < t_fall - edge < t_stop - edge:
+        raise ValueError(f"pulse {t_rise}..{t_fall} does not fit in 0..{t_stop}")
+    return level_pwl([t_rise, t_fall], t_stop, 0, vdd, edge)
+
+
+# ------------------------------------------------------------------------------
+# Lane stimulus
+# ------------------------------------------------------------------------------
+
+def _alternating(count):
+    return [1 - (index % 2) for index in range(count)]
+
+
+def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE,
+              victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
+              prbs_second=PRBS_SECOND, idle=IDLE, tail_ui=TAIL_UI,
+              hold_delay_ui=HOLD_DELAY_UI, release_lead=RELEASE_LEAD,
+              release_offset=RELEASE_OFFSET):
+    """Two-burst victim stream with hold timing and continuous PRBS neighbours."""
+    ui = 1.0 / bitrate
+    if prbs_second < 34:
+        raise ValueError(f"second burst needs at least 34 PRBS bits, got {prbs_second}")
+    if not 0 < release_offset < 1:
+        raise ValueError(f"release offset must be a fraction of a UI, got {release_offset}")
+
+    # Second burst continues the PRBS7 stream
+    prbs = prbs7(PRBS_FIRST + prbs_second, victim_seed)
+    idle_ui = round(idle / ui)
+    layout = [
+        ("lead",   [0] * LEAD_UI),
+        ("pre1",   _alternating(PREAMBLE_UI)),
+        ("prbs1",  prbs[:PRBS_FIRST]),
+        ("post1",  _alternating(POSTAMBLE_UI)),
+        ("idle",   [0] * idle_ui),
+        ("pre2",   _alternating(PREAMBLE_UI)),
+        ("prbs2",  prbs[PRBS_FIRST:]),
+        ("post2",  _alternating(POSTAMBLE_UI)),
+        ("tail",   [0] * tail_ui),
+    ]
+
+    release_ui = math.ceil(release_lead / ui - 1e-9) + 1
+    hold_ui = hold_delay_ui + round(idle / ui) + release_ui
+    layout[layout.index(("idle", [0] * idle_ui))] = ("idle", [0] * hold_ui)
+    if LEAD_UI <= release_ui:
+        raise ValueError(f"lead of {LEAD_UI} UI is too short to release hold {release_ui} UI ahead")
+
+    bits = []
+    segments = {}
+    for name, chunk in layout:
+        start = len(bits)
+        bits.extend(chunk)
+        segments[name] = Segment(name, start, len(chunk), start * ui, len(bits) * ui)
+    stop = len(bits) * ui
+
+    # Hold is released between bit boundaries because the receiver must restart with no
+    # fixed phase to the data. It is held from power-up, lasts the idle time between
+    # bursts, and is released the same way before each preamble.
+    hold_start = segments["pre1"].t_start - release_ui * ui + release_offset * ui
+    hold_rise = segments["post1"].t_stop + hold_delay_ui * ui
+    hold_fall = segments["pre2"].t_start - release_ui * ui + release_offset * ui
+    if hold_fall - hold_rise < idle:
+        raise ValueError("idle gap too short for hold")
+
+    neighbour_bits = [prbs7(len(bits), seed) for seed in neighbour_seeds]
+    return LanePlan(
+        bitrate=bitrate,
+        ui=ui,
+        bits=bits,
+        segments=segments,
+        hold_start=hold_start,
+        hold_rise=hold_rise,
+        hold_fall=hold_fall,
+        stop=stop,
+        victim_pwl=pwl(bits, ui, vdd, edge),
+        hold_pwl=level_pwl([hold_start, hold_rise, hold_fall], stop, 1, vdd, edge),
+        neighbour_bits=neighbour_bits,
+        neighbour_pwl=[pwl(stream, ui, vdd, edge) for stream in neighbour_bits],
+    )
