@@ -7,7 +7,7 @@ CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists channel lane test clean
+.PHONY: all deps netlists channel lane test clean
 
 all: netlists channel
 
@@ -24,13 +24,29 @@ build/netlist/%.spice: cells/%.sch xschemrc cells/nfet.sym cells/pfet.sym
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Channel ladder, generated from the RLGC values
+# ------------------------------------------------------------------------------
+
+channel: spice/channel.sp
+
+spice/channel.sp: channel/rlgc.toml microburst/channel.py
+	$(PYTHON) -m microburst.channel
+
+# ------------------------------------------------------------------------------
 # Lane and tests
 # ------------------------------------------------------------------------------
 
-lane: all
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+lane: deps all
 	signoff sim signoff/microburst.toml lane --corner tt
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -14,7 +14,8 @@ vdut   vdd   0  {vdd}
 * ------------------------------------------------------------------------------
 * Data and delayed data
 * ------------------------------------------------------------------------------
-* dh is d shifted by 62.5 ps, as the half-UI replica makes it in the lane.
+* dh is d shifted by 62.5 ps, as the half-UI replica makes it in the lane, and
+* dn and dhn are their complements, as s2d and the replica's second stage give them.
 
 vd     dsrc  0  pwl(
 + 0p 0 2030p 0 2050p {vdd} 2280p {vdd} 2300p 0 2405p 0 2425p {vdd} 2530p {vdd}
@@ -27,6 +28,20 @@ vd     dsrc  0  pwl(
 + 6675p {vdd} 6905p {vdd} 6925p 0 7155p 0 7175p {vdd} 7530p {vdd} 7550p 0 )
 rd     dsrc  d  200
 cd     d     0  '2f*cscale*wscale'
+
+vdn    dnsrc  0  pwl(
++ 0p {vdd} 2030p {vdd} 2050p 0 2280p 0 2300p {vdd} 2405p {vdd}
++ 2425p 0 2530p 0 2550p {vdd} 2905p {vdd} 2925p 0 3280p 0
++ 3300p {vdd} 3405p {vdd} 3425p 0 3530p 0 3550p {vdd} 3655p {vdd}
++ 3675p 0 3905p 0 3925p {vdd} 4155p {vdd} 4175p 0 4280p 0
++ 4300p {vdd} 4530p {vdd} 4550p 0 4905p 0 4925p {vdd} 5030p {vdd}
++ 5050p 0 5155p 0 5175p {vdd} 5280p {vdd} 5300p 0 5530p 0
++ 5550p {vdd} 5655p {vdd} 5675p 0 5780p 0 5800p {vdd} 5905p {vdd}
++ 5925p 0 6155p 0 6175p {vdd} 6405p {vdd} 6425p 0 6530p 0
++ 6550p {vdd} 6655p {vdd} 6675p 0 6905p 0 6925p {vdd} 7155p {vdd}
++ 7175p 0 7530p 0 7550p {vdd} )
+rdn    dnsrc dn 200
+cdn    dn    0  '2f*cscale*wscale'
 
 vdh    dhsrc 0  pwl(
 + 0p 0 2092.5p 0 2112.5p {vdd} 2342.5p {vdd} 2362.5p 0 2467.5p 0 2487.5p {vdd}
@@ -41,6 +56,20 @@ vdh    dhsrc 0  pwl(
 + 7592.5p {vdd} 7612.5p 0 )
 rdh    dhsrc dh 200
 cdh    dh    0  '2f*cscale*wscale'
+
+vdhn   dhnsrc  0  pwl(
++ 0p {vdd} 2092.5p {vdd} 2112.5p 0 2342.5p 0 2362.5p {vdd} 2467.5p {vdd}
++ 2487.5p 0 2592.5p 0 2612.5p {vdd} 2967.5p {vdd} 2987.5p 0 3342.5p 0
++ 3362.5p {vdd} 3467.5p {vdd} 3487.5p 0 3592.5p 0 3612.5p {vdd} 3717.5p {vdd}
++ 3737.5p 0 3967.5p 0 3987.5p {vdd} 4217.5p {vdd} 4237.5p 0 4342.5p 0
++ 4362.5p {vdd} 4592.5p {vdd} 4612.5p 0 4967.5p 0 4987.5p {vdd} 5092.5p {vdd}
++ 5112.5p 0 5217.5p 0 5237.5p {vdd} 5342.5p {vdd} 5362.5p 0 5592.5p 0
++ 5612.5p {vdd} 5717.5p {vdd} 5737.5p 0 5842.5p 0 5862.5p {vdd} 5967.5p {vdd}
++ 5987.5p 0 6217.5p 0 6237.5p {vdd} 6467.5p {vdd} 6487.5p 0 6592.5p 0
++ 6612.5p {vdd} 6717.5p {vdd} 6737.5p 0 6967.5p 0 6987.5p {vdd} 7217.5p {vdd}
++ 7237.5p 0 7592.5p 0 7612.5p {vdd} )
+rdhn   dhnsrc dhn 200
+cdhn   dhn   0  '2f*cscale*wscale'
 
 * ------------------------------------------------------------------------------
 * Controls and clocks
@@ -65,7 +94,7 @@ rcka   casrc cka 200
 * holdi also feeds both polarity latches in the lane, so it carries two routes.
 
 xhctl  hold ck cka holdi gate vdd 0 hctl
-xedge  d dh holdi free rr rf vdd 0 edge
+xedge  d dn dh dhn holdi free rr rf vdd 0 edge
 
 choldi holdi 0 '6f*cscale*wscale'
 cgate  gate  0 '5f*cscale*wscale'

@@ -135,3 +135,55 @@ the state of each.
        measured on the transistor lane at each corner.
      - clocking block bench for the edge relation; the flow constraint comes
        with the flow script and is listed in signoff/pending.
+
+3. Changes to the plan found in design
+--------------------------------------
+
+The blocks below differ from the plan. Each change was made because the plan
+could not be built as written, or because the first lane runs showed a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Block
+     - Change
+     - Reason
+   * - gstage, gro, hdel
+     - The ring is pseudo-differential, four stages of two inverters with a
+       cross-coupled keeper, and S1 takes S4's outputs crossed. gstage has the
+       ports ip in op on rst pv.
+     - Half of a single-ended ring of odd length is not a whole number of
+       stages, so hdel could not be half of the ring. With four differential
+       stages T/4 is exactly two stages.
+   * - gstage
+     - The keepers are 4 fins against 26-fin drivers.
+     - With 1-fin keepers the two chains drifted apart under a heavy DAC
+       load and their edges met, and the ring stopped at code 255.
+   * - pol
+     - The polarity latch is transparent while the ring's own pulse is low
+       and holds the ring's output (S4.op) while it is high.
+     - P then equals the output when the pulse rises, so S4 keeps its level
+       and the presets never glitch the clock.
+   * - fdac, fdacc
+     - The coarse field is four elements multiplied by 1, 2, 4 and 8, and the
+       fine field is gate-switched and wired on S1 and S3 only. S2 and S4 use
+       fdacc, the coarse and band fields alone.
+     - A decoder in each of 22 instances, varactors on the code lines and a
+       fine field on every node made the lane ten times slower and coupled
+       the rings through their code lines.
+   * - edge, rstgen
+     - Each pulse is set by its data edge and cleared by the replica of that
+       edge, through edge detectors and latches fed by complementary pairs.
+     - With rr = d AND NOT dh, a single 1 after a run of 0s (0.5 UI wide at
+       the comparator output) ended ring A's pulse early and started ring B's
+       late.
+   * - hctl, s2d, shaper, dmx12
+     - New leaf cells: hold alignment and the clock gate, single to
+       differential conversion, slew shaping for the interpolator, and the
+       1:2 stage of dmx14.
+     - The plan named these functions but gave no cell for them.
+   * - rx_lane
+     - retime's qo carries the bit before qe's, so the odd tree gives q0, q2,
+       q4 and q6. rx_lane has no fa and fb ports yet.
+     - Bit order in time. div32 is not built yet.

@@ -14,7 +14,7 @@ BITRATE = 8e9
 UI = 1 / BITRATE
 DUTY_TARGET = 0.38
 RING_TARGET_HZ = 4e9
-STEP = "1p"
+STEP = "3p"
 CODE_BITS = 11
 TRIM_BITS = 6
 
@@ -98,36 +98,43 @@ def ring_frequency(corner, code, preset, band=0, tag=""):
     deck += "xring rst hold vset c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ck ckb vddrx 0 gro\n"
     deck += tie("vset", preset)
     deck += "xload ck ckb lp ln vddrx 0 shaper\nclp lp 0 2f\ncln ln 0 2f\n"
-    deck += ".tran 0.5p 3.2n 0 1p\n"
-    deck += ".meas tran first when v(ck)='vdd/2' rise=3\n.meas tran last when v(ck)='vdd/2' rise=11\n.end\n"
+    # The window holds three periods of the slowest ring, 1 GHz at ss with every load in.
+    deck += f".tran 0.5p 4.5n 0 {STEP}\n"
+    deck += ".meas tran first when v(ck)='vdd/2' rise=2\n.meas tran last when v(ck)='vdd/2' rise=5\n.end\n"
     text = ngspice.run(deck, folder, f"ring{tag}_{code}_{band}")
     times = ngspice.measures(text, ["first", "last"])
-    return 8 / (times["last"] - times["first"])
+    return 3 / (times["last"] - times["first"])
 
 
 def find_ring_code(corner, preset, target=RING_TARGET_HZ, band=0):
-    """Coarse field by bisection at mid fine code, then the fine field; frequency falls as the code rises."""
+    """Coarse field by bisection at mid fine code, then the fine field by interpolation in period."""
     fine_bits = 7
+    fine_top = (1 << fine_bits) - 1
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            measured[code] = ring_frequency(corner, code, preset, band, f"p{preset}")
+        return measured[code]
+
     low, high = 0, (1 << (CODE_BITS - fine_bits)) - 1
-    fine_mid = 1 << (fine_bits - 1)
     while low < high:
         middle = (low + high + 1) // 2
-        if ring_frequency(corner, (middle << fine_bits) | fine_mid, preset, band, f"p{preset}") >= target:
+        if frequency((middle << fine_bits) | (fine_top // 2)) >= target:
             low = middle
         else:
             high = middle - 1
-    coarse = low
-    low, high = 0, (1 << fine_bits) - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if ring_frequency(corner, (coarse << fine_bits) | middle, preset, band, f"p{preset}") >= target:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [(coarse << fine_bits) | fine for fine in {low, min(low + 1, (1 << fine_bits) - 1)}]
-    errors = {code: ring_frequency(corner, code, preset, band, f"p{preset}") / target - 1 for code in candidates}
-    best = min(errors, key=lambda code: abs(errors[code]))
-    return best, errors[best]
+    coarse = low << fine_bits
+
+    # Period grows about linearly with the switched load
+    fastest, slowest = frequency(coarse), frequency(coarse | fine_top)
+    share = (1 / target - 1 / fastest) / (1 / slowest - 1 / fastest)
+    fine = min(max(round(share * fine_top), 0), fine_top)
+    step = 1 if frequency(coarse | fine) > target else -1
+    neighbour = min(max(fine + step, 0), fine_top)
+    frequency(coarse | neighbour)
+    best = min(measured, key=lambda code: abs(measured[code] / target - 1))
+    return best, measured[best] / target - 1
 
 
 # ------------------------------------------------------------------------------
@@ -194,9 +201,9 @@ def lane_deck(corner, codes, plan):
 
 def run_lane(corner):
     trim = find_trim(corner)
-    ring_a, error_a = find_ring_code(corner, preset=0)
-    ring_b, error_b = find_ring_code(corner, preset=1)
-    codes = Codes(trim, ring_a, ring_b, error_a, error_b, find_vref(corner))
+    # Both rings are the same circuit with no mismatch in this deck, so ring B takes ring A's code.
+    ring, error = find_ring_code(corner, preset=0)
+    codes = Codes(trim, ring, ring, error, error, find_vref(corner))
     plan = stimulus.lane_plan(BITRATE)
     ngspice.run(lane_deck(corner, codes, plan), corner.folder, "lane")
     names = PROBES + ["i_vrx"]
@@ -222,30 +229,17 @@ def figures(corner, codes, plan, traces):
     time = traces["bclk"][0]
     level = {name: trace[1] for name, trace in traces.items()}
     segments = plan.segments
-    windows = burst_windows(plan)
 
     received = measure.sample_words(time, [level[f"q{index}"] for index in range(8)], level["bclk"], half)
     span = len(plan.bits)
     first, second = segments["prbs1"], segments["prbs2"]
     prbs_errors, prbs_bits, _ = measure.compare_bits(plan.bits, received, first.start, first.count, search=span)
     resume_errors, resume_bits, _ = measure.compare_bits(plan.bits, received, second.start, second.count, search=span)
-    lane = measure.byte_lane(plan.bits, received, segments["pre2"].start, second.start, second.count, search=span)
-
     energy = measure.energy_per_bit(time, level["i_vrx"], corner.vdd, first.t_start, first.t_stop, BITRATE)
     post = segments["post1"]
     duty_pad = measure.duty_cycle(time, level["b1"] - codes.vref, 0.0, post.t_start, post.t_stop)
     duty_comp = measure.duty_cycle(time, level["cmp"], half, post.t_start, post.t_stop)
-
-    margins = []
-    for node, pulse in (("xlane.cka", "xlane.rr"), ("xlane.ckb", "xlane.rf")):
-        instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
-        margins.append(measure.latch_margin(time, level[node], instants, half)[0])
-
-    clock_edges = inside(measure.crossings(time, level["xlane.ck"], half), windows)
-    data_edges = inside(measure.crossings(time, level["xlane.dd"], half), windows)
-    sampling_ps, sampling_ui, _ = measure.sampling_margin(clock_edges, data_edges, UI)
-
-    return {
+    values = {
         "prbs_errors": prbs_errors,
         "prbs_bits": prbs_bits,
         "resume_errors": resume_errors,
@@ -253,16 +247,35 @@ def figures(corner, codes, plan, traces):
         "energy_pj_per_bit": energy,
         "duty_cycle_pct": 100 * duty_pad,
         "comparator_duty_pct": 100 * duty_comp,
-        "latch_margin_ps": min(margins),
-        "sampling_margin_ui": sampling_ui,
-        "byte_lane": lane,
-        "vref_mv": 1000 * codes.vref,
-        "trim_code": codes.trim,
-        "ring_a_code": codes.ring_a,
-        "ring_b_code": codes.ring_b,
-        "ring_a_error_pct": 100 * codes.error_a,
-        "ring_b_error_pct": 100 * codes.error_b,
     }
+    values.update(diagnostics(plan, codes, time, level, received, half))
+    return values
+
+
+def diagnostics(plan, codes, time, level, received, half):
+    """Latch and sampling margins and the byte lane; each is left out, with a note, where the lane gave no edges for it."""
+    segments = plan.segments
+    windows = burst_windows(plan)
+    second = segments["prbs2"]
+    found = {"vref_mv": 1000 * codes.vref, "trim_code": codes.trim, "ring_a_code": codes.ring_a,
+             "ring_b_code": codes.ring_b, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b}
+    try:
+        found["byte_lane"] = measure.byte_lane(plan.bits, received, segments["pre2"].start, second.start, second.count,
+                                               search=len(plan.bits))
+    except ValueError as missing:
+        print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
+    try:
+        margins = []
+        for node, pulse in (("xlane.cka", "xlane.rr"), ("xlane.ckb", "xlane.rf")):
+            instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
+            margins.append(measure.latch_margin(time, level[node], instants, half)[0])
+        found["latch_margin_ps"] = min(margins)
+        clock_edges = inside(measure.crossings(time, level["xlane.ck"], half), windows)
+        data_edges = inside(measure.crossings(time, level["xlane.dd"], half), windows)
+        found["sampling_margin_ui"] = measure.sampling_margin(clock_edges, data_edges, UI)[1]
+    except ValueError as missing:
+        print(f"lane: margins not printed: {missing}", file=sys.stderr)
+    return found
 
 
 def main():

@@ -124,7 +124,7 @@ def _alternating(count):
     return [1 - (index % 2) for index in range(count)]
 
 
-def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE,
+def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE, prbs_first=PRBS_FIRST,
               victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
               prbs_second=PRBS_SECOND, idle=IDLE, tail_ui=TAIL_UI,
               hold_delay_ui=HOLD_DELAY_UI, release_lead=RELEASE_LEAD,
@@ -137,16 +137,16 @@ def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE,
         raise ValueError(f"release offset must be a fraction of a UI, got {release_offset}")
 
     # Second burst continues the PRBS7 stream
-    prbs = prbs7(PRBS_FIRST + prbs_second, victim_seed)
+    prbs = prbs7(prbs_first + prbs_second, victim_seed)
     idle_ui = round(idle / ui)
     layout = [
         ("lead",   [0] * LEAD_UI),
         ("pre1",   _alternating(PREAMBLE_UI)),
-        ("prbs1",  prbs[:PRBS_FIRST]),
+        ("prbs1",  prbs[:prbs_first]),
         ("post1",  _alternating(POSTAMBLE_UI)),
         ("idle",   [0] * idle_ui),
         ("pre2",   _alternating(PREAMBLE_UI)),
-        ("prbs2",  prbs[PRBS_FIRST:]),
+        ("prbs2",  prbs[prbs_first:]),
         ("post2",  _alternating(POSTAMBLE_UI)),
         ("tail",   [0] * tail_ui),
     ]

@@ -1,25 +1,27 @@
 * ==============================================================================
 * ddel.sp    data delay matching the recovered clock path
 * ==============================================================================
-* The copy runs the same cells as the clock path from the pulse gate on:
-* gate, s2d, one ring stage with its fdac loads, shaper, dummy interpolator
-* and c2c.  The half-UI replica is left out, so each clock edge lands half a
-* UI after the data edge it follows.
+* The copy runs the same cells as the clock path after the half-UI replica:
+* s2d, the pulse latches, one ring stage with its fdac loads, shaper, dummy
+* interpolator and c2c. Each data edge ends a pulse in the copy of edge, as a
+* replica edge ends a ring's pulse, so each clock edge lands half a UI after
+* the data edge it follows. A rising data edge also sets the other latch,
+* which is one gate slower than a reset.
 
 .subckt ddel d c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd vss
 
-* pulse gate copy
-xgate    d vss vss vss gd gdf vdd vss edge
-cgd      gd  vss '2f*cscale*wscale'
-cgdf     gdf vss '0.3f*cscale*wscale'
-
-* ring stage copy
-xsplit   gd sp sn vdd vss s2d
-xstage   sp sn op on vss vss vdd vss gstage
-xloadp   op c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
-xloadn   on c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+* pulse latch copy
+xsplit   d sp sn vdd vss s2d
+xgate    sn sp sp sn vss vss gn gp vdd vss edge
 csp      sp vss '2f*cscale*wscale'
 csn      sn vss '2f*cscale*wscale'
+cgn      gn vss '2f*cscale*wscale'
+cgp      gp vss '2f*cscale*wscale'
+
+* ring stage copy
+xstage   gp gn op on vss vss vdd vss gstage
+xloadp   op c7 c8 c9 c10 band vdd vss fdacc
+xloadn   on c7 c8 c9 c10 band vdd vss fdacc
 cop      op vss '2f*cscale*wscale'
 con      on vss '2f*cscale*wscale'
 

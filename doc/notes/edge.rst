@@ -10,42 +10,40 @@ Reset pulse gates and hold control
 1 Design
 ========
 
-The edge cell turns the data d and its half-UI replica dh into the two ring
-reset pulses. rr is high from a rising edge of d to the rising edge of dh, and
-rf from a falling edge of d to the falling edge of dh, so each pulse is 0.5 UI
-wide (62.5 ps at 8 Gb/s). The hctl cell makes the internal hold (holdi), which
-enters on a falling edge of ck, and the gate signal that keeps c2c and cdiv
-stopped until ring A has made its first edge. Both cells are static CMOS.
+The edge cell turns the data and its half-UI replica into the two ring reset
+pulses. Both arrive as complementary pairs: dp and dn from s2d, and hp and hn
+from the replica's second stage. rr is set by a rising edge of dp and cleared
+by the rising edge of hp that follows it, and rf is set by a rising edge of dn
+and cleared by the rising edge of hn. Each pulse therefore ends exactly one
+replica delay (0.5 UI) after its own data edge, whatever the width of the bit.
+The hctl cell makes the internal hold (holdi), which enters on a falling edge
+of ck, and the gate signal that keeps c2c and cdiv stopped until ring A has
+made its first edge. Both cells are static CMOS.
 
-1.1 Pulse gates
----------------
+1.1 Pulse latches
+-----------------
 
-Each pulse is made by one complex gate and an output inverter::
+Each input drives a rising-edge detector, a NAND of the input and its own copy
+through five 1-fin inverters, which gives a low pulse of about 40 ps. The set
+and clear pulses drive a NAND latch for each ring, and each latch output goes
+through a NOR with free and two inverters::
 
-   rr = not free and (d and not dh or armA)
-   rf = not free and (not d and dh or armB)
-
-Both data inputs are split into two copies. The complement comes from a NOR
-with free, and the true copy comes from a pass gate that is always on. The pass
-gate has 1 fin so that it switches with the NOR, and the match holds for source
-resistances from 50 to 600 ohm. Because free acts through the NORs and in
-series with the arm branch, the data branch of each complex gate is a 2-stack
-and free adds no stage to the timed path.
+   rr = not free and latchA      latchA: set by dp rising or by hold, cleared by hp rising
+   rf = not free and latchB      latchB: set by dn rising or by hold, cleared by hn rising
 
 The end of each pulse sets the ring's restart, so rr and rf end through the
-same kind of path (a split gate, the complex gate's pull-up and the output
-inverter's pull-down). The two end delays agree within 0.5 ps at every corner.
+same gates (detector, latch NAND, NOR, two inverters), and the two end delays
+agree within 0.1 ps at tt. A pulse starts one gate later than it ends, so an
+isolated pulse is about 10 ps shorter than the replica delay.
 
 1.2 Arming after hold
 ---------------------
 
-armA is a set-dominant latch (AOI21 and inverter). It is set while hold is high
-and cleared by the raw rise term (d and not dh) once hold is low. armB is the
-same with the raw fall term. While armA is set, rr stays high, so ring A stays
-frozen after hold until the first rising edge of d and restarts 0.5 UI after
-it. Ring B waits in the same way for the first falling edge. armA is cleared by
-the raw term itself, which is therefore already high when armA falls, so the
-hand-over does not glitch. free forces both pulses low whatever the arm state.
+hold sets both latches through the third input of their set NANDs and
+overrides a clear. After hold each latch stays set, so each ring stays frozen
+until the replica edge of its own first data edge: ring A restarts 0.5 UI after
+the first rising edge and ring B 0.5 UI after the first falling edge. free
+forces both pulses low whatever the latch state.
 
 1.3 Hold control
 ----------------
@@ -70,9 +68,11 @@ The ports of both cells are listed below in netlist order.
 ====== ======= ========= ==================================================
 Cell   Port    Direction Function
 ====== ======= ========= ==================================================
-edge   d       in        comparator data
-edge   dh      in        data delayed by the half-UI replica
-edge   hold    in        holdi from hctl, sets armA and armB
+edge   dp      in        comparator data from s2d
+edge   dn      in        its complement
+edge   hp      in        data delayed by the half-UI replica
+edge   hn      in        its complement
+edge   hold    in        holdi from hctl, sets both latches
 edge   free    in        training mode, forces rr and rf low
 edge   rr      out       reset pulse of ring A
 edge   rf      out       reset pulse of ring B
@@ -83,8 +83,8 @@ hctl   holdi   out       hold aligned to a falling edge of ck
 hctl   gate    out       clock gate of c2c and cdiv
 ====== ======= ========= ==================================================
 
-rstgen contains one hdel and one edge, with 2 fF (times cscale and wscale) on
-dh. The route that brings d to rstgen belongs to the lane.
+rstgen contains one hdel and one edge. hdel brings out both s2d outputs and
+both outputs of its second stage, each with its 2 fF route.
 
 3 Sizes
 =======
@@ -95,12 +95,12 @@ rf and gate and 6 fF on holdi.
 ============================== ============ ==================================
 Group                          Fins         Reason
 ============================== ============ ==================================
-d and dh split NOR             3/6          free in series on the p side
-d and dh pass gate             1/1          matches the NOR delay
-complex gate, data branch      4/6          2-stack into the output inverter
-complex gate, arm branch       1            static after hold
-rr and rf output inverter      3x3/3x3      8 stage resets, latch, 2 fF route
-arm latches                    1/1 to 1/2   static after hold
+detector delay inverters       1/1          delay unit, five make a 40 ps pulse
+detector NAND                  2/2          drives one latch input
+latch set NAND3                3/3          three in series, fast set
+latch NAND2                    2/2          cross-coupled latch
+output NOR                     2/6          two p in series, fast pulse start
+rr and rf inverters            2/3, 6/8     8 stage resets, latch, 2 fF route
 hctl flops                     1/1, NOR 1/2 4 GHz clock, light loads
 holdi driver                   2x3/2x3      edge, two polarity latches, routes
 gate NAND                      6/5          c2c and cdiv routes
@@ -111,28 +111,27 @@ gate NAND                      6/5          c2c and cdiv routes
 
 The figures below were measured with the edge bench (benches/edge.sp, run by
 ``signoff sim signoff/microburst.toml edge --corner <corner>``). The bench
-drives d and dh with the same 8 Gb/s pattern 62.5 ps apart, each through
-200 ohm with 20 ps edges, and runs hold, release and free in turn. Delays are
+drives d and dh, and their complements, with the same 8 Gb/s pattern 62.5 ps
+apart, each through 200 ohm with 20 ps edges, and runs hold, release and free
+in turn. The edge rows were measured on the pulse-latch cell at tt only; the
+hctl rows at ss and ff come from the first cell of the same bench. Delays are
 taken between 50 % crossings at the cell pins, and power is the average drawn
 by both cells over 23 bits of data with ck and cka running.
 
 ========================= ======= ======= ======= ==================================
 Figure                    tt      ss      ff      Condition
 ========================= ======= ======= ======= ==================================
-rr_width_ps               58.3    55.4    59.1    isolated rising edge
-rf_width_ps               58.2    55.5    58.9    isolated falling edge
-d_to_rr_rise_ps           38.4    53.3    29.6    d rising to rr rising
-d_to_rf_rise_ps           38.4    52.8    29.7    d falling to rf rising
-dh_to_rr_fall_ps          34.2    46.3    26.2    dh rising to rr falling
-dh_to_rf_fall_ps          34.1    45.8    26.2    dh falling to rf falling
-rr_peak_v                 0.709   0.658   0.746   top of an isolated rr pulse
+rr_width_ps               52.5    --      --      isolated rising edge
+rf_width_ps               52.4    --      --      isolated falling edge
+dh_to_rr_fall_ps          46.1    --      --      hp rising to rr falling
+dh_to_rf_fall_ps          46.2    --      --      hn rising to rf falling
 arm_release_ok            1       1       1       pulses held until their own edges
 free_ok                   1       1       1       both pulses low under free
 holdi_ok                  1       1       1       holdi rises only after a ck fall
 holdi_clk_ps              58.3    81.6    44.5    ck falling to holdi rising
 holdi_clear_ps            49.5    69.4    37.6    hold falling to holdi falling
 gate_release_ps           54.6    76.4    41.3    first cka rise to gate falling
-power_uw                  33.0    31.0    35.5    edge and hctl together
+power_uw                  46.8    --      --      edge and hctl together
 ========================= ======= ======= ======= ==================================
 
 5 Design failures met
@@ -189,3 +188,14 @@ parse and run with a stand-in replica, and it must be rerun when the half-UI
 replica is available, because the pass gate match depends on dh having an edge
 rate like that of the bench. gate_release_ps at ff is at the low end of the
 40 ps that c2c needs to settle, so it should be checked in the lane.
+
+5.6 Pulses cut short by narrow bits
+-----------------------------------
+
+In the first lane run at tt, a single 1 after a long run of 0s reached the
+comparator output only 0.5 UI wide, less than the replica delay. The gate
+d AND NOT dh then ended ring A's pulse when d fell, not when dh rose, and rf
+started only when dh rose, so both rings restarted at the wrong time and the
+pulses came out as runts of 0.45 to 0.65 V. The gate was replaced by edge
+detectors and set-clear latches, so each pulse is set by its data edge and
+ended by the replica of that edge, however short the bit.

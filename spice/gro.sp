@@ -1,0 +1,63 @@
+* ==============================================================================
+* gro.sp    gated ring oscillator with polarity latch
+* ==============================================================================
+
+.subckt gro rst hold set c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ck ckb vdd vss
+
+* ------------------------------------------------------------------------------
+* Stages
+* ------------------------------------------------------------------------------
+* S1 takes S4 crossed. Presets hold S4 at P and point its input the other way,
+* so the first edge after rst falls is one stage delay away.
+xs1 ckb ck  s1p s1n rst p  vdd vss gstage
+xs2 s1p s1n s2p s2n rst pb vdd vss gstage
+xs3 s2p s2n s3p s3n rst p  vdd vss gstage
+xs4 s3p s3n ck  ckb rst p  vdd vss gstage
+
+* polarity latch
+xpol rst hold set ck p pb vdd vss pol
+
+* ------------------------------------------------------------------------------
+* Frequency DACs
+* ------------------------------------------------------------------------------
+* The fine field is on S1 and S3 only, and S2 and S4 carry the coarse and
+* band loads alone. One fine element on every node would step the ring by
+* 0.3 %. hdel's first stage carries the fine field in the same way, so its
+* two stages stay half of this ring.
+xf1p s1p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf1n s1n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf2p s2p c7 c8 c9 c10 band vdd vss fdacc
+xf2n s2n c7 c8 c9 c10 band vdd vss fdacc
+xf3p s3p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf3n s3n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf4p ck  c7 c8 c9 c10 band vdd vss fdacc
+xf4n ckb c7 c8 c9 c10 band vdd vss fdacc
+
+* ------------------------------------------------------------------------------
+* Routes
+* ------------------------------------------------------------------------------
+cw_s1p  s1p  vss '2f*cscale*wscale'
+cw_s1n  s1n  vss '2f*cscale*wscale'
+cw_s2p  s2p  vss '2f*cscale*wscale'
+cw_s2n  s2n  vss '2f*cscale*wscale'
+cw_s3p  s3p  vss '2f*cscale*wscale'
+cw_s3n  s3n  vss '2f*cscale*wscale'
+cw_ck   ck   vss '2f*cscale*wscale'
+cw_ckb  ckb  vss '2f*cscale*wscale'
+cw_rst  rst  vss '2f*cscale*wscale'
+cw_p    p    vss '2f*cscale*wscale'
+cw_pb   pb   vss '2f*cscale*wscale'
+cw_c0   c0   vss '2f*cscale*wscale'
+cw_c1   c1   vss '2f*cscale*wscale'
+cw_c2   c2   vss '2f*cscale*wscale'
+cw_c3   c3   vss '2f*cscale*wscale'
+cw_c4   c4   vss '2f*cscale*wscale'
+cw_c5   c5   vss '2f*cscale*wscale'
+cw_c6   c6   vss '2f*cscale*wscale'
+cw_c7   c7   vss '2f*cscale*wscale'
+cw_c8   c8   vss '2f*cscale*wscale'
+cw_c9   c9   vss '2f*cscale*wscale'
+cw_c10  c10  vss '2f*cscale*wscale'
+cw_band band vss '2f*cscale*wscale'
+
+.ends gro

@@ -1,0 +1,47 @@
+* ==============================================================================
+* hdel.sp    half-period replica of the ring stages
+* ==============================================================================
+
+.subckt hdel d c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band dp dn hp hn vdd vss
+
+* ------------------------------------------------------------------------------
+* Stages
+* ------------------------------------------------------------------------------
+xs2d d   dp  dn  vdd vss s2d
+xh1  dp  dn  h1p h1n vss vss vdd vss gstage
+xh2  h1p h1n hp  hn  vss vss vdd vss gstage
+
+* Dummy stage gives h2 the same fan-out as a ring stage.
+xh3  hp  hn  h3p h3n vss vss vdd vss gstage
+
+* ------------------------------------------------------------------------------
+* Frequency DACs
+* ------------------------------------------------------------------------------
+xf1p h1p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf1n h1n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
+xf2p hp  c7 c8 c9 c10 band vdd vss fdacc
+xf2n hn  c7 c8 c9 c10 band vdd vss fdacc
+
+* ------------------------------------------------------------------------------
+* Routes
+* ------------------------------------------------------------------------------
+cw_dp   dp   vss '2f*cscale*wscale'
+cw_dn   dn   vss '2f*cscale*wscale'
+cw_h1p  h1p  vss '2f*cscale*wscale'
+cw_h1n  h1n  vss '2f*cscale*wscale'
+cw_hp   hp   vss '2f*cscale*wscale'
+cw_hn   hn   vss '2f*cscale*wscale'
+cw_c0   c0   vss '2f*cscale*wscale'
+cw_c1   c1   vss '2f*cscale*wscale'
+cw_c2   c2   vss '2f*cscale*wscale'
+cw_c3   c3   vss '2f*cscale*wscale'
+cw_c4   c4   vss '2f*cscale*wscale'
+cw_c5   c5   vss '2f*cscale*wscale'
+cw_c6   c6   vss '2f*cscale*wscale'
+cw_c7   c7   vss '2f*cscale*wscale'
+cw_c8   c8   vss '2f*cscale*wscale'
+cw_c9   c9   vss '2f*cscale*wscale'
+cw_c10  c10  vss '2f*cscale*wscale'
+cw_band band vss '2f*cscale*wscale'
+
+.ends hdel

@@ -21,15 +21,31 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ## 1 Results
 
-The table gives every figure of the specification that has been measured so
-far, with the run that made it. Figures marked schematic come from the
-transistor netlists with estimated wire loads. Nothing has been extracted from
-a layout. Rows that are not met or not built yet are listed in
-`signoff/pending`, which CI prints.
+The table gives the figures measured so far, each with the run that made it.
+Every figure comes from the transistor schematics with estimated wire loads
+(schematic). Nothing has been extracted from a layout, and the bit-level model
+is not built yet, so no figure comes from a model. Rows of the specification
+that are not met or not built yet are listed in `signoff/pending`, which CI
+prints.
 
 | Figure | Specification | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | see below | lane bench, tt | schematic |
+| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | not met: 10 of 40 | lane development run at tt (40 and 34 PRBS bits, 2 ns hold) | schematic |
+| Errors after hold, from the third bit | 0 | not met: 13 of 34 | same run | schematic |
+| Interpolator crossing error, 0 to 30 ps, ss | at most 4 ps | 1.42 ps | interp bench at ss | schematic |
+| Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp bench at ss | schematic |
+| Comparator delay, rise and fall, tt | (budget 40 ps) | 36.8 ps, 37.3 ps | frontend bench at tt | schematic |
+| Trim step and range, tt | (LSB 4 mV, range 100 mV) | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend bench at tt | schematic |
+| Ring frequency at code 199, tt | 4 GHz after trim | 3.93 GHz | gring bench at tt | schematic |
+| Ring tuning ratio, full and half band, tt | at least 2.1 | 3.35, 2.37 | gring bench at tt | schematic |
+| Ring power, tt | (budget 0.2 mW) | 0.64 mW a ring | gring bench at tt | schematic |
+| Reset pulse end after replica edge, rr and rf, tt | equal | 46.1 ps, 46.2 ps | edge bench at tt | schematic |
+| Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking bench | schematic |
+| Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
+
+The transistor lane runs end to end at tt and recovers a clock, but it still
+makes errors, so the lane is not yet signed off at any corner. The cause and
+the next steps are kept in the lane integration notes (section 2).
 
 ## 2 Use
 
@@ -40,8 +56,9 @@ make lane     # builds the netlists and runs the transistor lane at tt
 make test     # builds everything and runs the tests
 ```
 
-`make lane` runs `signoff sim signoff/microburst.toml lane --corner tt` and
-prints the lane's figures. `make test` runs pytest on the model, the channel
+Both install the Python packages of requirements.txt first. `make lane` runs
+`signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
+figures; a lane run takes about 40 minutes. `make test` runs pytest on the model, the channel
 and the measurements. CI (`.ci/run`) installs the Python packages, builds,
 runs the tests and then runs `signoff run signoff/microburst.toml` whole.
 
