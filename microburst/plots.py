@@ -33,7 +33,7 @@ def plot_lane(folder, png, windows, vref, vdd):
     traces = wave.read(Path(folder) / "lane.txt", PROBES + ["i_vrx"])
     time = traces["b1"][0]
     level = {name: trace[1] for name, trace in traces.items()}
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3), dpi=72)
 
     for axis, name, threshold, title in ((axes[0], "b1", vref, "pad against vref"),
                                          (axes[1], "xlane.dd", vdd / 2, "delayed data dd")):
@@ -48,6 +48,10 @@ def plot_lane(folder, png, windows, vref, vdd):
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
+
+    # A 64-colour palette keeps the committed plot small
+    from PIL import Image
+    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=64).save(png, optimize=True)
 
 
 def main(argv=None):

@@ -64,11 +64,29 @@ Each failure met while closing the lane is kept here with its cause and fix.
 2. State of the lane
 --------------------
 
-The last development run at tt (40 PRBS bits, 2 ns of hold, 34 PRBS bits,
-3 ps maximum step) gave 10 errors in 40 bits before the hold and 13 in 34
-after it. The lane recovers a clock from the first preamble bit, both rings
-run at 4 GHz between restarts, and hold and the armed restart behave as
-planned. The errors come from three faults that are not fixed yet:
+The lane bench at tt (``signoff sim signoff/microburst.toml lane --corner tt``,
+the whole stimulus, 3 ps maximum step) gave the figures below.
+
+============================== ==========================
+Figure                         Lane bench at tt
+============================== ==========================
+prbs_errors                    62 (of which 19 missing)
+prbs_bits                      108
+resume_errors                  8
+resume_bits                    40
+energy_pj_per_bit              0.61
+duty_cycle_pct (pad)           39.7
+comparator_duty_pct            37.2
+latch_margin_ps                0.42
+sampling_margin_ui             0.049
+codes (trim, rings)            32, 199 (ring error -0.14 %)
+============================== ==========================
+
+A shortened development run (40 PRBS bits, 2 ns of hold, 34 PRBS bits) gave
+10 errors in 40 and 13 in 34. The lane recovers a clock from the first
+preamble bit, both rings run at 4 GHz between restarts, and hold and the armed
+restart behave as planned. The errors come from three faults that are not
+fixed yet:
 
 - A pulse still starts about 0.8 UI after its data edge, because the
   comparator output drives three s2d cells and its edges are slow. A ring that
@@ -90,6 +108,6 @@ from the sampling margin that the lane bench prints.
 
 The lane deck holds about 1,900 transistors, and the BSIM-CMG model costs
 about 14 us a device and iteration. A run of 22 ns took 15 to 19 minutes at a
-3 ps maximum step, so the whole stimulus of about 52 ns takes about 40 minutes
-a corner. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
+3 ps maximum step, and the lane bench at tt took 45 minutes with its code
+searches for the whole stimulus of about 52 ns. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
 search uses the same step as the lane.

@@ -30,8 +30,12 @@ prints.
 
 | Figure | Specification | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | not met: 10 of 40 | lane development run at tt (40 and 34 PRBS bits, 2 ns hold) | schematic |
-| Errors after hold, from the third bit | 0 | not met: 13 of 34 | same run | schematic |
+| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | not met: 62 (19 of them bits not received) | lane bench at tt | schematic |
+| PRBS7 bits compared | at least 127 | not met: 108 | lane bench at tt | schematic |
+| Errors after 20 ns of hold, from the third bit | 0 | not met: 8 of 40 | lane bench at tt | schematic |
+| Energy per bit at 8 Gb/s, termination included | at most 1.5 pJ/bit | 0.61 pJ/bit | lane bench at tt | schematic |
+| Received duty cycle at the pad, comparator output | 38 % | 39.7 %, 37.2 % | lane bench at tt (vref 404 mV) | schematic |
+| Worst polarity-latch margin, worst sampling margin | (printed) | 0.42 ps, 0.049 UI | lane bench at tt | schematic |
 | Interpolator crossing error, 0 to 30 ps, ss | at most 4 ps | 1.42 ps | interp bench at ss | schematic |
 | Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp bench at ss | schematic |
 | Comparator delay, rise and fall, tt | (budget 40 ps) | 36.8 ps, 37.3 ps | frontend bench at tt | schematic |
@@ -43,8 +47,14 @@ prints.
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking bench | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
 
-The transistor lane runs end to end at tt and recovers a clock, but it still
-makes errors, so the lane is not yet signed off at any corner. The cause and
+The transistor lane runs end to end at tt, but the recovered clock is not yet
+locked to the data, so the lane still makes errors and is not signed off at
+any corner. The plot below, made by `python3 -m microburst.plots` from the
+same lane bench run at tt, shows the pad and the delayed data folded on every
+recovered clock edge inside the bursts.
+
+![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
+ The cause and
 the next steps are kept in the lane integration notes (section 2).
 
 ## 2 Use
