@@ -54,6 +54,7 @@ cgate    gate  vss '2f*cscale*wscale'
 xddel    cmp ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band nbias dd vdd vss ddel
 xretime  dd ck ckn qe qo vdd vss retime
 xcdiv    ck gate ck2 ck2b ck4 ck4b bclk vdd vss cdiv
+* qo carries the bit just before qe's, so the odd tree gives q0, q2, q4 and q6.
 xdmxe    qe ck2 ck2b ck4 ck4b q1 q3 q5 q7 vdd vss dmx14
 xdmxo    qo ck2 ck2b ck4 ck4b q0 q2 q4 q6 vdd vss dmx14
 cdd      dd    vss '2f*cscale*wscale'
