@@ -82,43 +82,43 @@ C {devices/lab_pin.sym} 1120 0 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l47 lab=on}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l48 lab=vss}
 T {Preset drivers} 0 340 0 0 0.3 0.3 {}
-C {pfet.sym} 0 430 0 0 {name=NPOPA model=pmos_lvt nfin=12 m=1}
+C {pfet.sym} 0 430 0 0 {name=NPOPA model=pmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l50 lab=cp}
 C {devices/lab_pin.sym} -20 430 0 0 {name=l51 lab=pvb}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l52 lab=vdd}
-T {12 fins: sets a loaded node within half the pulse} 90 420 0 0 0.18 0.18 {}
-C {pfet.sym} 0 530 0 0 {name=NPOPE model=pmos_lvt nfin=12 m=1}
+T {24 fins: flips a loaded node against the keeper in half the pulse} 90 420 0 0 0.18 0.18 {}
+C {pfet.sym} 0 530 0 0 {name=NPOPE model=pmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l53 lab=cp}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l54 lab=op}
 C {devices/lab_pin.sym} -20 530 0 0 {name=l55 lab=rstb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l56 lab=vdd}
-C {nfet.sym} 0 670 0 0 {name=NPONE model=nmos_lvt nfin=12 m=1}
+C {nfet.sym} 0 670 0 0 {name=NPONE model=nmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l57 lab=op}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l58 lab=cn}
 C {devices/lab_pin.sym} -20 670 0 0 {name=l59 lab=rstd}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l60 lab=vss}
-C {nfet.sym} 0 770 0 0 {name=NPONA model=nmos_lvt nfin=12 m=1}
+C {nfet.sym} 0 770 0 0 {name=NPONA model=nmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l61 lab=cn}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} -20 770 0 0 {name=l63 lab=pvb}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l64 lab=vss}
-C {pfet.sym} 400 430 0 0 {name=NPBPA model=pmos_lvt nfin=12 m=1}
+C {pfet.sym} 400 430 0 0 {name=NPBPA model=pmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 420 460 0 1 {name=l66 lab=dp}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l67 lab=pv}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 400 530 0 0 {name=NPBPE model=pmos_lvt nfin=12 m=1}
+C {pfet.sym} 400 530 0 0 {name=NPBPE model=pmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l69 lab=dp}
 C {devices/lab_pin.sym} 420 560 0 1 {name=l70 lab=on}
 C {devices/lab_pin.sym} 380 530 0 0 {name=l71 lab=rstb}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 400 670 0 0 {name=NPBNE model=nmos_lvt nfin=12 m=1}
+C {nfet.sym} 400 670 0 0 {name=NPBNE model=nmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 420 640 0 1 {name=l73 lab=on}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l74 lab=dn}
 C {devices/lab_pin.sym} 380 670 0 0 {name=l75 lab=rstd}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l76 lab=vss}
-C {nfet.sym} 400 770 0 0 {name=NPBNA model=nmos_lvt nfin=12 m=1}
+C {nfet.sym} 400 770 0 0 {name=NPBNA model=nmos_lvt nfin=24 m=1}
 C {devices/lab_pin.sym} 420 740 0 1 {name=l77 lab=dn}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 380 770 0 0 {name=l79 lab=pv}
@@ -146,13 +146,13 @@ C {devices/lab_pin.sym} 1120 640 0 1 {name=l93 lab=rst}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l94 lab=rstd}
 C {devices/lab_pin.sym} 1080 670 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 1120 670 0 1 {name=l96 lab=vss}
-C {pfet.sym} 1400 530 0 0 {name=NPVP model=pmos_lvt nfin=1 m=1}
+C {pfet.sym} 1400 530 0 0 {name=NPVP model=pmos_lvt nfin=8 m=1}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 1420 560 0 1 {name=l98 lab=pvb}
 C {devices/lab_pin.sym} 1380 530 0 0 {name=l99 lab=pv}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l100 lab=vdd}
-T {1 fin: static} 1490 520 0 0 0.18 0.18 {}
-C {nfet.sym} 1400 670 0 0 {name=NPVN model=nmos_lvt nfin=1 m=1}
+T {8 fins: P follows the ring between pulses and must settle before the next} 1490 520 0 0 0.18 0.18 {}
+C {nfet.sym} 1400 670 0 0 {name=NPVN model=nmos_lvt nfin=8 m=1}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=l101 lab=pvb}
 C {devices/lab_pin.sym} 1420 700 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1380 670 0 0 {name=l103 lab=pv}

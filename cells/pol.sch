@@ -18,23 +18,23 @@ C {devices/opin.sym} -200 200 0 0 {name=p6 lab=pb}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=vss}
 T {Latch} 0 -360 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -270 0 0 {name=NIPA model=pmos_lvt nfin=2 m=1}
+C {pfet.sym} 0 -270 0 0 {name=NIPA model=pmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l2 lab=ip}
 C {devices/lab_pin.sym} -20 -270 0 0 {name=l3 lab=src}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=vdd}
-T {2 fins: x tracks src within a few ps} 90 -280 0 0 0.18 0.18 {}
-C {pfet.sym} 0 -170 0 0 {name=NIPE model=pmos_lvt nfin=2 m=1}
+T {3 fins: x follows src within about one stage delay} 90 -280 0 0 0.18 0.18 {}
+C {pfet.sym} 0 -170 0 0 {name=NIPE model=pmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l5 lab=ip}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l6 lab=x}
 C {devices/lab_pin.sym} -20 -170 0 0 {name=l7 lab=enb}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l8 lab=vdd}
-C {nfet.sym} 0 -30 0 0 {name=NINE model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 0 -30 0 0 {name=NINE model=nmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l9 lab=x}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 lab=in}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l11 lab=en}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l12 lab=vss}
-C {nfet.sym} 0 70 0 0 {name=NINA model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 0 70 0 0 {name=NINA model=nmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l13 lab=in}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l15 lab=src}
@@ -81,23 +81,23 @@ C {devices/lab_pin.sym} 820 100 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 780 70 0 0 {name=l47 lab=set}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l48 lab=vss}
 T {Outputs} 1200 -360 0 0 0.3 0.3 {}
-C {pfet.sym} 1200 -170 0 0 {name=NOP model=pmos_lvt nfin=4 m=1}
+C {pfet.sym} 1200 -170 0 0 {name=NOP model=pmos_lvt nfin=16 m=1}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1220 -140 0 1 {name=l50 lab=p}
 C {devices/lab_pin.sym} 1180 -170 0 0 {name=l51 lab=x}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l52 lab=vdd}
-T {4 fins: P drives three preset inputs} 1290 -180 0 0 0.18 0.18 {}
-C {nfet.sym} 1200 -30 0 0 {name=NON model=nmos_lvt nfin=4 m=1}
+T {16 fins: P drives three 24-fin preset pairs} 1290 -180 0 0 0.18 0.18 {}
+C {nfet.sym} 1200 -30 0 0 {name=NON model=nmos_lvt nfin=16 m=1}
 C {devices/lab_pin.sym} 1220 -60 0 1 {name=l53 lab=p}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1180 -30 0 0 {name=l55 lab=x}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l56 lab=vss}
-C {pfet.sym} 1500 -170 0 0 {name=NOBP model=pmos_lvt nfin=2 m=1}
+C {pfet.sym} 1500 -170 0 0 {name=NOBP model=pmos_lvt nfin=8 m=1}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1520 -140 0 1 {name=l58 lab=pb}
 C {devices/lab_pin.sym} 1480 -170 0 0 {name=l59 lab=p}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l60 lab=vdd}
-C {nfet.sym} 1500 -30 0 0 {name=NOBN model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 1500 -30 0 0 {name=NOBN model=nmos_lvt nfin=8 m=1}
 C {devices/lab_pin.sym} 1520 -60 0 1 {name=l61 lab=pb}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1480 -30 0 0 {name=l63 lab=p}

@@ -30,10 +30,10 @@ named and the cover is listed in ``signoff/pending``.
        a narrow single bit after a long run brings the margin below zero. Ring B
        then restarts in antiphase and the interpolated clock cancels.
      - critical
-     - Each ring keeps its own polarity. The latch in pol is transparent while
-       the ring's own pulse is low and holds when it rises, so the stored level
-       is the ring's output half a UI from its nearest edge. Hold presets ring A
-       at 0 and ring B at 1.
+     - Each ring keeps its own polarity. The latch in pol follows the ring's
+       s3n, which leads ck by one stage, and holds while the net that freezes
+       the stages is high, so the stored level is the one ck holds or is about
+       to take. Hold presets ring A at 0 and ring B at 1.
      - lane bench at every corner (prbs_errors), with the worst latch margin
        printed; lane32 (prbs_dcd32) comes with the 32 % bench.
    * - R2
@@ -161,10 +161,19 @@ could not be built as written, or because the first lane runs showed a fault.
      - With 1-fin keepers the two chains drifted apart under a heavy DAC
        load and their edges met, and the ring stopped at code 255.
    * - pol
-     - The polarity latch is transparent while the ring's own pulse is low
-       and holds the ring's output (S4.op) while it is high.
-     - P then equals the output when the pulse rises, so S4 keeps its level
-       and the presets never glitch the clock.
+     - The polarity latch follows s3n while the stages' reset net rsti is
+       low and holds while it is high.
+     - A latch on ck lagged it by about 42 ps and closed on the bare pulse
+       before the stages froze, so a pulse just after a ring edge stored the
+       old level and the presets pulled ck back. s3n leads ck by one stage,
+       which cancels the lag.
+   * - rdrv, rload, ddel
+     - Each ring's rst reaches its stages through a two-inverter reset driver
+       (rdrv). ddel copies the driver under a gate load (rload) equal to a
+       ring's reset net and runs the data through two ring stages.
+     - edge drove about 400 fins of enables and presets from a 14-fin
+       inverter. With one stage in ddel the clock sampled 31 ps after the
+       middle of the eye at tt.
    * - fdac, fdacc
      - The coarse field is four elements multiplied by 1, 2, 4 and 8, and the
        fine field is gate-switched and wired on S1 and S3 only. S2 and S4 use

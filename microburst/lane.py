@@ -166,7 +166,8 @@ def find_vref(corner):
 # ------------------------------------------------------------------------------
 
 PROBES = ["b1", "cmp", "bclk"] + [f"q{index}" for index in range(8)] + [
-    "xlane.ck", "xlane.dd", "xlane.cka", "xlane.ckb", "xlane.rr", "xlane.rf", "xlane.holdi", "xlane.gate"]
+    "xlane.ck", "xlane.dd", "xlane.cka", "xlane.ckb", "xlane.holdi", "xlane.gate",
+    "xlane.xringa.rsti", "xlane.xringb.rsti", "xlane.xringa.s3n", "xlane.xringb.s3n"]
 
 
 @dataclass
@@ -192,6 +193,9 @@ def lane_deck(corner, codes, plan):
     deck += f"xlane {ports} rx_lane\n"
     deck += "".join(f"cq{index} q{index} 0 2f\n" for index in range(8)) + "cbclk bclk 0 2f\n"
     deck += ".ic v(xlane.holdi)={vdd} v(xlane.gate)={vdd}\n"
+    # The operating point at ss, with every fdac load switched out, finds no solution without a shunt
+    # on the parked load nets. 1 Tohm leaks under 1 pA a node.
+    deck += ".option rshunt=1e12\n"
     deck += f".tran 0.5p {plan.stop:.4e} 0 {STEP}\n"
     saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"
     deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
@@ -266,7 +270,8 @@ def diagnostics(plan, codes, time, level, received, half):
         print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
     try:
         margins = []
-        for node, pulse in (("xlane.cka", "xlane.rr"), ("xlane.ckb", "xlane.rf")):
+        # Each polarity latch follows its ring's s3n and closes on the net that freezes the stages.
+        for node, pulse in (("xlane.xringa.s3n", "xlane.xringa.rsti"), ("xlane.xringb.s3n", "xlane.xringb.rsti")):
             instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
             margins.append(measure.latch_margin(time, level[node], instants, half)[0])
         found["latch_margin_ps"] = min(margins)

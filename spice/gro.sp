@@ -9,13 +9,21 @@
 * ------------------------------------------------------------------------------
 * S1 takes S4 crossed. Presets hold S4 at P and point its input the other way,
 * so the first edge after rst falls is one stage delay away.
-xs1 ckb ck  s1p s1n rst p  vdd vss gstage
-xs2 s1p s1n s2p s2n rst pb vdd vss gstage
-xs3 s2p s2n s3p s3n rst p  vdd vss gstage
-xs4 s3p s3n ck  ckb rst p  vdd vss gstage
+xs1 ckb ck  s1p s1n rsti p  vdd vss gstage
+xs2 s1p s1n s2p s2n rsti pb vdd vss gstage
+xs3 s2p s2n s3p s3n rsti p  vdd vss gstage
+xs4 s3p s3n ck  ckb rsti p  vdd vss gstage
+
+* reset driver
+* The latch closes on the same net that freezes the stages. On the bare pulse
+* it closed while the stages were still running, so a ring edge in between
+* left P stale and the presets pulled ck back.
+xdrv rst rsti vdd vss rdrv
 
 * polarity latch
-xpol rst hold set ck p pb vdd vss pol
+* The latch follows s3n, which leads ck by one stage, so its own lag is
+* cancelled and a freeze just after a ring edge still latches the new level.
+xpol rsti hold set s3n p pb vdd vss pol
 
 * ------------------------------------------------------------------------------
 * Frequency DACs
@@ -45,6 +53,7 @@ cw_s3n  s3n  vss '2f*cscale*wscale'
 cw_ck   ck   vss '2f*cscale*wscale'
 cw_ckb  ckb  vss '2f*cscale*wscale'
 cw_rst  rst  vss '2f*cscale*wscale'
+cw_rsti rsti vss '2f*cscale*wscale'
 cw_p    p    vss '2f*cscale*wscale'
 cw_pb   pb   vss '2f*cscale*wscale'
 cw_c0   c0   vss '2f*cscale*wscale'

@@ -30,12 +30,6 @@ xshapeb  ckb ckbb sbp sbn vdd vss shaper
 xinterp  sap san sbp sbn nbias ip in vdd vss interp
 xc2c     ip in gate ck ckn vdd vss c2c
 xhctl    hold ck cka holdi gate vdd vss hctl
-crr      rr    vss '2f*cscale*wscale'
-crf      rf    vss '2f*cscale*wscale'
-ccka     cka   vss '2f*cscale*wscale'
-cckab    ckab  vss '2f*cscale*wscale'
-cckb     ckb   vss '2f*cscale*wscale'
-cckbb    ckbb  vss '2f*cscale*wscale'
 csap     sap   vss '2f*cscale*wscale'
 csan     san   vss '2f*cscale*wscale'
 csbp     sbp   vss '2f*cscale*wscale'

@@ -100,7 +100,7 @@ detector NAND                  2/2          drives one latch input
 latch set NAND3                3/3          three in series, fast set
 latch NAND2                    2/2          cross-coupled latch
 output NOR                     2/6          two p in series, fast pulse start
-rr and rf inverters            2/3, 6/8     8 stage resets, latch, 2 fF route
+rr and rf inverters            2/3, 6/8     the ring's rdrv input and a 2 fF route
 hctl flops                     1/1, NOR 1/2 4 GHz clock, light loads
 holdi driver                   2x3/2x3      edge, two polarity latches, routes
 gate NAND                      6/5          c2c and cdiv routes

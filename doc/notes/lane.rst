@@ -60,53 +60,58 @@ Each failure met while closing the lane is kept here with its cause and fix.
      - The 1-fin keepers could not hold the two chains of a stage
        complementary under the heavy DAC load, and their edges met.
      - 4-fin keepers.
+   * - After a pulse a ring made its first edge either one stage or three
+       stages after release, alternating pulse by pulse, and the clock lost
+       edges wherever a pulse came close to a ring edge.
+     - edge's 14-fin output inverter drove the enables, presets and reset
+       inverters of four stages (about 400 fins), so rr rose slowly, and the
+       polarity latch (a 1-fin gate on rr) closed before the stages froze.
+       The latch also lagged ck by about 42 ps, and each stage turned P into
+       pvb through a 1-fin inverter into 24 fins, drawn for a static level.
+     - A reset driver (rdrv) in each ring, with the latch closing on its
+       output; the latch follows s3n, one stage ahead of ck; a stronger latch
+       output and a 4-fin pvb inverter. The first edge then comes about 43 ps
+       after release at every pulse.
+   * - ddel's data output stayed high for the whole burst.
+     - Two new nets were named gnd, which ngspice takes as ground.
+     - The nets are named gpr and gnr.
+   * - With the rings fixed, the clock sampled 31 ps after the middle of the
+       eye, 10 ps before the next transition.
+     - The data delay was short of the clock path by about one stage, and
+       ddel had no copy of the reset driver's load.
+     - ddel copies the reset driver with a gate load (rload) equal to a
+       ring's reset net, and runs the data through two ring stages.
+   * - At ss, with the rings at code 0, the lane's operating point did not
+       converge after the reset drivers were added. The matrix was singular
+       at internal nodes of the coarse and band loads, and gmin and source
+       stepping both failed.
+     - Not found. The ring alone converges at the same code and corner.
+     - The lane deck sets rshunt to 1 Tohm, which leaks under 1 pA a node.
 
 2. State of the lane
 --------------------
 
-The lane bench at tt (``signoff sim signoff/microburst.toml lane --corner tt``,
-the whole stimulus, 3 ps maximum step) gave the figures below.
+Each ring now restarts one stage delay (about 30 ps at tt) after the stages'
+reset net falls, at every pulse, and the polarity latch stores the level that
+ck holds or is about to take. At tt a pulse freezes a ring 21 to 80 ps after
+the ring's last edge, and the latch input's nearest edge is at least 35 ps
+from the freeze. Ring A and ring B stay in phase through both bursts, and the
+clock samples the delayed data near the middle of the eye, which is about
+85 ps wide at a 38 % received duty cycle.
 
-============================== ==========================
-Figure                         Lane bench at tt
-============================== ==========================
-prbs_errors                    62 (of which 19 missing)
-prbs_bits                      108
-resume_errors                  8
-resume_bits                    40
-energy_pj_per_bit              0.61
-duty_cycle_pct (pad)           39.7
-comparator_duty_pct            37.2
-latch_margin_ps                0.42
-sampling_margin_ui             0.049
-codes (trim, rings)            32, 199 (ring error -0.14 %)
-============================== ==========================
+A development run at tt with the whole first burst (127 PRBS bits), 2 ns of
+hold and 40 PRBS bits after it, with the codes the lane bench finds (trim 32,
+rings 98, vref 404 mV), gave 0 errors in 127 bits and 0 errors in 40 bits, a
+worst latch margin of 34.9 ps and 0.66 pJ/bit. The whole lane bench at each
+corner runs in CI.
 
-A shortened development run (40 PRBS bits, 2 ns of hold, 34 PRBS bits) gave
-10 errors in 40 and 13 in 34. The lane recovers a clock from the first
-preamble bit, both rings run at 4 GHz between restarts, and hold and the armed
-restart behave as planned. The errors come from three faults that are not
-fixed yet:
-
-- A pulse still starts about 0.8 UI after its data edge, because the
-  comparator output drives three s2d cells and its edges are slow. A ring that
-  is frozen within a few picoseconds of its own edge latches a level in
-  transit, restarts with the wrong polarity, and its clock shows a glitch of
-  about 30 ps. The interpolated clock then loses edges while the two rings
-  run in antiphase.
-- Pulses of about 41 ps are shorter than the 62.5 ps the presets were sized
-  for.
-- The sampling point has not been measured on a lane without glitches, so the
-  skew of ddel against the clock path is still unknown.
-
-The next steps are a buffered comparator output with one branch for the
-pulse sets, pulse starts before the replica's own s2d, and then the ddel skew
-from the sampling margin that the lane bench prints.
+The rings cannot reach 4 GHz at ss (3.32 GHz at code 0), so the lane is not
+trimmed at ss and makes errors there.
 
 3. Run time
 -----------
 
-The lane deck holds about 1,900 transistors, and the BSIM-CMG model costs
+The lane deck holds about 1,950 transistors, and the BSIM-CMG model costs
 about 14 us a device and iteration. A run of 22 ns took 15 to 19 minutes at a
 3 ps maximum step, and the lane bench at tt took 45 minutes with its code
 searches for the whole stimulus of about 52 ns. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code

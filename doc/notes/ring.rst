@@ -14,16 +14,19 @@ The gated ring (``gro``) is four pseudo-differential stages (``gstage``) with
 S1 fed from S4 crossed, so the ring runs at 1/(8 t_s), with t_s the stage
 delay. ck and ckb are S4's outputs. Each of the eight stage outputs carries
 one frequency DAC (``fdac``) on the common code c0..c10 and band, and a 2 fF
-route. The polarity latch (``pol``) follows ck while rst is low and supplies
-the preset level P to S1, S3 and S4 and its complement to S2.
+route. A reset driver (``rdrv``) buffers rst onto the stages' enables as rsti.
+The polarity latch (``pol``) follows s3n while rsti is low and supplies the
+preset level P to S1, S3 and S4 and its complement to S2.
 
 1.1 Stage
 ---------
 
 Each output is driven by a clocked inverter of 26 fins whose enables are rst
-(p side) and rstb (n side). A 1-fin cross-coupled pair between op and on keeps
+(p side) and rstb (n side). A 4-fin cross-coupled pair between op and on keeps
 the outputs complementary. While rst is high both main inverters are off and
-two 12-fin clocked inverters drive op to pv and on to the complement of pv.
+two 24-fin clocked inverters drive op to pv and on to the complement of pv.
+With 12-fin presets a stage took most of a 60 ps pulse to flip against its
+keeper, and a pulse that came just after a ring edge left S2 and S3 unflipped.
 The rst edge reaches the p-side enables through a pass gate and the n-side
 enables through an inverter, so that both sides turn on together when rst
 falls.
@@ -58,17 +61,34 @@ driver. The gate-switched field carries only gate charge on the code lines.
 ------------------
 
 pol is a clocked-inverter latch on an internal node x, with p and pb buffered
-from it. The input inverter is enabled by NOR(rst, hold) and the feedback
+from it. The input inverter is enabled by NOR(rsti, hold) and the feedback
 inverter by NOR of that enable and hold. While hold is high a third clocked
 inverter drives x from the static tie set, so p equals set (vss for ring A,
 vdd for ring B).
 
+The latch input is s3n, not ck. S4 inverts s3p, so s3n is the level that ck
+takes one stage later, and the latch's own lag of about one stage is
+cancelled. A freeze that comes just after a ring edge then stores the new
+level of ck, and a freeze just before one stores a level that ck was about to
+take, so neither case pulls ck back. Each stage inverts pv into pvb with a
+4-fin inverter, because P moves with every ring edge and must settle at the
+presets before the next pulse.
+
+1.5 Reset driver
+----------------
+
+rst from edge reaches the ring through rdrv, two inverters of 22 and 66 fins,
+because rst loads four stages' enables, presets and reset inverters, about
+400 fins in all. The polarity latch closes on the same net rsti, so it holds
+only once the stages are frozen.
+
 1.4 Replica
 -----------
 
-hdel is an ``s2d`` followed by two gstages with rst and pv tied to vss and an
-fdac on each of their four outputs. A third gstage loads the second as a ring
-stage is loaded. dh is the second stage's op. s2d makes op through two
+hdel is an ``s2d`` followed by two gstages with rst and pv tied to vss. The
+first stage carries fdac and the second fdacc, as S1 and S2 of the ring do. A
+third gstage loads the second as a ring stage is loaded. hdel exports the s2d
+outputs (dp, dn) and the second stage's outputs (hp, hn). s2d makes op through two
 inverters and on through a pass gate and one inverter, with a 1-fin
 cross-coupled pair to pull the crossings together.
 
@@ -88,23 +108,29 @@ The cells use the following port order.
      - n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss
    * - pol
      - rst hold set src p pb vdd vss
+   * - rdrv
+     - in out vdd vss
+   * - rload
+     - in vdd vss
    * - s2d
      - in op on vdd vss
    * - gro
      - rst hold set c0 .. c10 band ck ckb vdd vss
    * - hdel
-     - d c0 .. c10 band dh vdd vss
+     - d c0 .. c10 band dp dn hp hn vdd vss
 
 3 Results
 =========
 
-The figures below come from ``benches/gring.sp`` (bench gring). The ring is
-loaded on ck and ckb by two 2-fin inverter inputs and 2 fF each. The trimmed
-codes are 336 in band 0 and 768 in band 1. hdel_ps is the delay from the s2d
-output hp to dh, averaged over both edges, and quarter_ps is a quarter of the
-ring period at the same code. first_edge_ps runs from the fall of a 62.5 ps rst
-pulse to the next crossing of ck. power_uw is drawn by the ring alone at the
-trimmed code.
+The figures below come from ``benches/gring.sp`` (bench gring, schematic,
+run with ``signoff sim`` at each corner on the present stage, with 24-fin
+presets and the reset driver). The ring is loaded on ck and ckb by two 2-fin
+inverter inputs and 2 fF each. The mid codes are 199 in band 0 and 768 in
+band 1; the lane bench trims ring A to code 98 at tt. hdel_ps is the delay
+from the s2d output to the replica output, averaged over both edges, and
+quarter_ps is a quarter of the ring period at code 199. first_edge_ps runs
+from the fall of a 62.5 ps rst pulse to the next crossing of ck. power_uw is
+drawn by the ring alone at code 199.
 
 .. list-table::
    :header-rows: 1
@@ -114,68 +140,67 @@ trimmed code.
      - ss
      - ff
    * - freq_max_ghz (code 0)
-     - 5.33
-     - 3.76
-     - 7.15
-   * - freq_mid_ghz (code 336)
-     - 4.07
-     - 2.93
-     - 5.27
+     - 4.73
+     - 3.32
+     - 6.36
+   * - freq_mid_ghz (code 199)
+     - 3.79
+     - 2.69
+     - 4.98
    * - freq_min_ghz (code 2047)
-     - 1.52
-     - 1.22
-     - 2.12
+     - 1.64
+     - 1.24
+     - 1.92
    * - ratio_full
-     - 3.52
-     - 3.09
-     - 3.38
-   * - freq_half_max_ghz
      - 2.88
-     - 2.11
-     - 3.62
+     - 2.67
+     - 3.31
+   * - freq_half_max_ghz
+     - 2.65
+     - 1.94
+     - 3.34
    * - freq_half_mid_ghz (code 768)
-     - 2.00
-     - 1.48
-     - 2.45
+     - 1.88
+     - 1.31
+     - 2.30
    * - freq_half_min_ghz
-     - 1.22
-     - 0.92
-     - 1.46
+     - 1.25
+     - 0.90
+     - 1.66
    * - ratio_half
-     - 2.36
-     - 2.29
-     - 2.48
+     - 2.12
+     - 2.16
+     - 2.01
    * - first_edge_ps
-     - 47.7
-     - not valid
-     - 40.0
+     - 51.0
+     - 69.4
+     - 40.4
    * - polarity_ok
      - 1
-     - not valid
+     - 1
      - 1
    * - freq_after_ghz (after restart)
-     - 4.07
-     - 2.96
-     - 5.26
+     - 3.80
+     - 2.70
+     - 5.00
    * - hdel_ps
-     - 59.1
-     - 82.1
-     - 45.7
+     - 68.0
+     - 95.7
+     - 51.5
    * - quarter_ps
-     - 61.4
-     - 85.3
-     - 47.4
+     - 66.0
+     - 92.9
+     - 50.2
    * - power_uw
-     - 609
-     - 389
-     - 938
+     - 673
+     - 430
+     - 1040
 
-The fine LSB is about 0.1 % of frequency at code 0 and about 0.11 % near the
-trimmed code, where about code 352 gives 4.00 GHz at tt. 4 GHz lies inside the band 0 range at tt and ff but not at ss,
-where code 0 reaches only 3.76 GHz. 2 GHz lies inside the band 1 range at every
-corner, with 5.7 % left at ss. The restart figures at ss are not valid,
-because that run placed the pulse on a ck edge, and the bench now places the
-pulse a quarter period after a ck edge.
+4 GHz lies inside the band 0 range at tt and ff but not at ss, where code 0
+reaches only 3.32 GHz, and 2 GHz lies inside the band 1 range at tt and ff but
+not at ss (1.94 GHz at code 0). hdel is 3.1 % (tt), 3.0 % (ss) and 2.6 % (ff)
+longer than a quarter period, against a budget of 3 %. The presets grew from 12 to
+24 fins, which slowed the ring by about 4 % and narrowed both tuning ratios.
 
 4 Design failures
 =================
@@ -216,19 +241,16 @@ The failures below were met while the ring was brought up at tt.
 5 Open points
 =============
 
-The figures of section 3 were measured on the first version of the stage and
-the DAC (1-fin keepers, varactor fine field, a full DAC on every node). The
-lane runs on the version described in section 1, with 4-fin keepers, which
-keep op and on complementary under the heaviest load (with 1-fin keepers the
-ring stopped at code 255 after four periods, because the two chains drifted
-apart and their edges met). The gring bench has not been rerun on it at every
-corner.
+The figures of section 3 were measured on the version described in section 1
+(4-fin keepers, 24-fin presets, the reset driver and the s3n polarity latch).
 
 4 GHz is out of reach at ss, where the ring is 0.70 times as fast as at tt
 (the kit inverter ring slows by 0.80). Code 0 must run at about 6 GHz at tt to
-leave 5 % at ss. Power is 0.61 mW a ring at tt, about three times the 0.2 mW allowed, because
-each node carries about 25 fF of driver, route and DAC off-state load at the
-trimmed code. The replica is 3.7 % short of T/4 at tt against a 3 % budget,
-because dh and ck see different loads. The first edge is 1.5 stage delays
-after rst falls, not one, because the enables reach the 26-fin drivers
-through one gate.
+leave 5 % at ss. Power is 0.67 mW a ring at tt, more than three times the
+0.2 mW allowed, because each node carries about 25 fF of driver, route and DAC
+off-state load at the trimmed code. The replica is 3.1 % longer than T/4 at tt
+against a 3 % budget, because the replica output and ck see different loads.
+The first edge of the bench is 1.5 stage delays after rst falls, not one,
+because the enables reach the 26-fin drivers through one gate. In the lane,
+where the reset driver's edge is sharper, the first edge comes about 30 ps
+(one stage) after the stages' reset net falls at tt.
