@@ -93,17 +93,36 @@ Each failure met while closing the lane is kept here with its cause and fix.
 
 Each ring now restarts one stage delay (about 30 ps at tt) after the stages'
 reset net falls, at every pulse, and the polarity latch stores the level that
-ck holds or is about to take. At tt a pulse freezes a ring 21 to 80 ps after
-the ring's last edge, and the latch input's nearest edge is at least 35 ps
-from the freeze. Ring A and ring B stay in phase through both bursts, and the
+ck holds or is about to take. In a development run at tt with the whole first
+burst and 2 ns of hold, a pulse froze a ring 21 to 116 ps after the ring's
+last edge, and the latch input's nearest edge was at least 35 ps from the
+freeze. Ring A and ring B stay in phase through both bursts, and the
 clock samples the delayed data near the middle of the eye, which is about
 85 ps wide at a 38 % received duty cycle.
 
-A development run at tt with the whole first burst (127 PRBS bits), 2 ns of
-hold and 40 PRBS bits after it, with the codes the lane bench finds (trim 32,
-rings 98, vref 404 mV), gave 0 errors in 127 bits and 0 errors in 40 bits, a
-worst latch margin of 34.9 ps and 0.66 pJ/bit. The whole lane bench at each
-corner runs in CI.
+The lane bench in ``signoff run`` (schematic, whole stimulus, 3 ps maximum
+step, on a clean clone) gave the figures below.
+
+============================== ============ ============ ============
+Figure                         tt           ff           ss
+============================== ============ ============ ============
+prbs_errors                    0            0            51
+prbs_bits                      127          127          125
+resume_errors                  0            0            10
+resume_bits                    40           40           40
+energy_pj_per_bit              0.66         0.90         0.48
+duty_cycle_pct (pad)           39.7         39.8         39.6
+comparator_duty_pct            37.2         37.9         36.6
+latch_margin_ps                34.9         29.3         0.02
+sampling_margin_ui             0.009        0.063        0.032
+codes (trim, rings)            32, 98       32, 490      31, 0
+ring error                     +0.36 %      +0.09 %      -15.2 %
+vref_mv                        404          421          386
+============================== ============ ============ ============
+
+The worst sampling margin at tt, 0.009 UI, falls on the second PRBS bit after
+the hold, which was still received correctly. Inside the first burst the
+clock stays at least 17 ps (0.14 UI) from every data edge.
 
 The rings cannot reach 4 GHz at ss (3.32 GHz at code 0), so the lane is not
 trimmed at ss and makes errors there.
@@ -113,6 +132,7 @@ trimmed at ss and makes errors there.
 
 The lane deck holds about 1,950 transistors, and the BSIM-CMG model costs
 about 14 us a device and iteration. A run of 22 ns took 15 to 19 minutes at a
-3 ps maximum step, and the lane bench at tt took 45 minutes with its code
-searches for the whole stimulus of about 52 ns. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
+3 ps maximum step. In ``signoff run`` the three lane corners run side by side,
+each with its code searches and the whole stimulus of about 52 ns, and the
+whole run took 33 minutes. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
 search uses the same step as the lane.

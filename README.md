@@ -30,32 +30,32 @@ prints.
 
 | Figure | Specification | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | not met: 62 (19 of them bits not received) | lane bench at tt | schematic |
-| PRBS7 bits compared | at least 127 | not met: 108 | lane bench at tt | schematic |
-| Errors after 20 ns of hold, from the third bit | 0 | not met: 8 of 40 | lane bench at tt | schematic |
-| Energy per bit at 8 Gb/s, termination included | at most 1.5 pJ/bit | 0.61 pJ/bit | lane bench at tt | schematic |
-| Received duty cycle at the pad, comparator output | 38 % | 39.7 %, 37.2 % | lane bench at tt (vref 404 mV) | schematic |
-| Worst polarity-latch margin, worst sampling margin | (printed) | 0.42 ps, 0.049 UI | lane bench at tt | schematic |
+| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | 0 (also 0 at ff; 51 at ss, not met) | lane bench, `signoff run` | schematic |
+| PRBS7 bits compared | at least 127 | 127 at tt and ff; 125 at ss, not met | lane bench, `signoff run` | schematic |
+| Errors after 20 ns of hold, from the third bit | 0 | 0 of 40 at tt and ff; 10 of 40 at ss, not met | lane bench, `signoff run` | schematic |
+| Energy per bit at 8 Gb/s, termination included | at most 1.5 pJ/bit | 0.66 pJ/bit (0.90 at ff) | lane bench at tt, `signoff run` | schematic |
+| Received duty cycle at the pad, comparator output | 38 % | 39.7 %, 37.2 % | lane bench at tt (vref 404 mV), `signoff run` | schematic |
+| Worst polarity-latch margin, worst sampling margin | (printed) | 34.9 ps, 0.009 UI | lane bench at tt, `signoff run` | schematic |
 | Interpolator crossing error, 0 to 30 ps, ss | at most 4 ps | 1.42 ps | interp bench at ss | schematic |
 | Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp bench at ss | schematic |
 | Comparator delay, rise and fall, tt | (budget 40 ps) | 36.8 ps, 37.3 ps | frontend bench at tt | schematic |
 | Trim step and range, tt | (LSB 4 mV, range 100 mV) | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend bench at tt | schematic |
-| Ring frequency at code 199, tt | 4 GHz after trim | 3.93 GHz | gring bench at tt | schematic |
-| Ring tuning ratio, full and half band, tt | at least 2.1 | 3.35, 2.37 | gring bench at tt | schematic |
-| Ring power, tt | (budget 0.2 mW) | 0.64 mW a ring | gring bench at tt | schematic |
+| Ring frequency after trim, tt | 4 GHz | 4.014 GHz at code 98 | lane bench code search at tt | schematic |
+| Ring tuning ratio, full and half band, tt | at least 2.1 | 2.88, 2.12 | gring bench at tt | schematic |
+| Ring power, tt | (budget 0.2 mW) | 0.67 mW a ring | gring bench at tt | schematic |
 | Reset pulse end after replica edge, rr and rf, tt | equal | 46.1 ps, 46.2 ps | edge bench at tt | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking bench | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
 
-The transistor lane runs end to end at tt, but the recovered clock is not yet
-locked to the data, so the lane still makes errors and is not signed off at
-any corner. The plot below, made by `python3 -m microburst.plots` from the
-same lane bench run at tt, shows the pad and the delayed data folded on every
-recovered clock edge inside the bursts.
+The transistor lane carries both bursts without an error at tt and ff. At ss
+the rings reach only 3.32 GHz at code 0, so the lane cannot be trimmed to
+8 Gb/s there. The worst sampling margin, 0.009 UI, falls on the second PRBS
+bit after the hold, which was still received correctly, and inside the first
+burst the clock stays at least 17 ps from every data edge. The plot below, made by `python3 -m microburst.plots` from
+the lane bench run at tt in `signoff run`, shows the pad and the delayed data
+folded on every recovered clock edge inside the bursts.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
- The cause and
-the next steps are kept in the lane integration notes (section 2).
 
 ## 2 Use
 
@@ -68,7 +68,7 @@ make test     # builds everything and runs the tests
 
 Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
-figures; a lane run takes about 40 minutes. `make test` runs pytest on the model, the channel
+figures; a lane run takes about 35 minutes. `make test` runs pytest on the channel, the stimulus
 and the measurements. CI (`.ci/run`) installs the Python packages, builds,
 runs the tests and then runs `signoff run signoff/microburst.toml` whole.
 
