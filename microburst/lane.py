@@ -193,8 +193,8 @@ def lane_deck(corner, codes, plan):
     deck += f"xlane {ports} rx_lane\n"
     deck += "".join(f"cq{index} q{index} 0 2f\n" for index in range(8)) + "cbclk bclk 0 2f\n"
     deck += ".ic v(xlane.holdi)={vdd} v(xlane.gate)={vdd}\n"
-    # The operating point at ss, with every fdac load switched out, finds no solution without a shunt
-    # on the parked load nets. 1 Tohm leaks under 1 pA a node.
+    # At ss, with the rings at code 0, the operating point is singular at internal nodes of the fdac
+    # loads unless every node has a shunt. 1 Tohm leaks under 1 pA a node.
     deck += ".option rshunt=1e12\n"
     deck += f".tran 0.5p {plan.stop:.4e} 0 {STEP}\n"
     saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"

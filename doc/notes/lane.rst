@@ -134,5 +134,5 @@ The lane deck holds about 1,950 transistors, and the BSIM-CMG model costs
 about 14 us a device and iteration. A run of 22 ns took 15 to 19 minutes at a
 3 ps maximum step. In ``signoff run`` the three lane corners run side by side,
 each with its code searches and the whole stimulus of about 52 ns, and the
-whole run took 33 minutes. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
+whole run took 33 to 38 minutes. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
 search uses the same step as the lane.
