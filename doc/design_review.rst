@@ -163,17 +163,17 @@ could not be built as written, or because the first lane runs showed a fault.
    * - pol
      - The polarity latch follows s3n while the stages' reset net rsti is
        low and holds while it is high.
-     - A latch on ck lagged it by about 42 ps and closed on the bare pulse
-       before the stages froze, so a pulse just after a ring edge stored the
-       old level and the presets pulled ck back. s3n leads ck by one stage,
-       which cancels the lag.
+     - A latch on ck lagged it by about 42 ps (development lane run at tt)
+       and closed on the bare pulse before the stages froze, so a pulse just
+       after a ring edge stored the old level and the presets pulled ck
+       back. s3n leads ck by one stage, which cancels the lag.
    * - rdrv, rload, ddel
      - Each ring's rst reaches its stages through a two-inverter reset driver
        (rdrv). ddel copies the driver under a gate load (rload) equal to a
        ring's reset net and runs the data through two ring stages.
      - edge drove about 400 fins of enables and presets from a 14-fin
        inverter. With one stage in ddel the clock sampled 31 ps after the
-       middle of the eye at tt.
+       middle of the eye (development lane run at tt, schematic).
    * - fdac, fdacc
      - The coarse field is four elements multiplied by 1, 2, 4 and 8, and the
        fine field is gate-switched and wired on S1 and S3 only. S2 and S4 use

@@ -9,6 +9,8 @@ Lane integration notes
 ---------------
 
 Each failure met while closing the lane is kept here with its cause and fix.
+The timings quoted come from development runs of the lane deck at tt on the
+schematic, with a shortened stimulus.
 
 .. list-table::
    :header-rows: 1
