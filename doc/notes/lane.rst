@@ -72,8 +72,8 @@ schematic, with a shortened stimulus.
        pvb through a 1-fin inverter into 24 fins, drawn for a static level.
      - A reset driver (rdrv) in each ring, with the latch closing on its
        output; the latch follows s3n, one stage ahead of ck; a stronger latch
-       output and a 4-fin pvb inverter. The first edge then comes about 43 ps
-       after release at every pulse.
+       output and a 4-fin pvb inverter (later 8 fins). The first edge then
+       came about 43 ps after release at every pulse.
    * - ddel's data output stayed high for the whole burst.
      - Two new nets were named gnd, which ngspice takes as ground.
      - The nets are named gpr and gnr.
@@ -83,6 +83,14 @@ schematic, with a shortened stimulus.
        ddel had no copy of the reset driver's load.
      - ddel copies the reset driver with a gate load (rload) equal to a
        ring's reset net, and runs the data through two ring stages.
+   * - The lane bench at tt (``signoff sim``, whole stimulus) made 31 errors
+       in the first burst. A pulse that came 4 ps after a ring edge left S2
+       and S3 unflipped, the ring's first edge came 99 ps after release
+       instead of 43 ps, and the rings ran in antiphase until the hold.
+     - 12-fin presets took most of the 60 ps pulse to flip a stage against
+       its 4-fin keeper and the fdac load.
+     - 24-fin presets, an 8-fin pvb inverter and a 16-fin latch output. The
+       first edge now comes one stage (about 30 ps) after release.
    * - At ss, with the rings at code 0, the lane's operating point did not
        converge after the reset drivers were added. The matrix was singular
        at internal nodes of the coarse and band loads, and gmin and source
