@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, ngspice, stimulus, wave
+from . import measure, ngspice, plant, stimulus, wave
+from .decks import CODE_BITS, TRIM_BITS, code_lines, deck_head, rails, reference, tie, transmitter
 from .ngspice import SimulationError
 
 BITRATE = 8e9
@@ -15,46 +16,6 @@ UI = 1 / BITRATE
 DUTY_TARGET = 0.38
 RING_TARGET_HZ = 4e9
 STEP = "3p"
-CODE_BITS = 11
-TRIM_BITS = 6
-
-
-# ------------------------------------------------------------------------------
-# Deck pieces
-# ------------------------------------------------------------------------------
-
-def deck_head(corner, title):
-    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [f'.include "{path}"' for path in ngspice.composites()]
-    return "\n".join(lines) + "\n"
-
-
-def tie(node, level, name=None):
-    """A static control line through 1 kohm, as a pad or register would drive it."""
-    name = name or node
-    return f"rtie_{name} {'vhigh' if level else 'vlow'} {node} 1k\n"
-
-
-def code_lines(prefix, code, width):
-    return "".join(tie(f"{prefix}{bit}", (code >> bit) & 1) for bit in range(width))
-
-
-def rails():
-    return "vrx vddrx 0 {vdd}\nvhi vhigh 0 {vdd}\nvlo vlow 0 0\n"
-
-
-def transmitter(pwl_victim, pwl_neighbours):
-    lines = [f"vtx1 txs1 0 {pwl_victim}", "rtx1 txs1 a1 50"]
-    for index, pwl in zip((0, 2), pwl_neighbours):
-        lines += [f"vtx{index} txs{index} 0 {pwl}", f"rtx{index} txs{index} a{index} 50"]
-    lines += ["xpadtx a0 a1 a2 pads", "xline a0 a1 a2 b0 b1 b2 channel", "xpadrx b0 b1 b2 pads"]
-    for index in (0, 2):
-        lines += [f"rtu{index} b{index} vhigh 100", f"rtd{index} b{index} 0 100"]
-    return "\n".join(lines) + "\n"
-
-
-def reference(vref):
-    return f"vrefs vrefs 0 {vref:.5f}\nrref vrefs vref 2k\ncref vref 0 200f\n"
 
 
 # ------------------------------------------------------------------------------
@@ -62,28 +23,7 @@ def reference(vref):
 # ------------------------------------------------------------------------------
 
 def find_trim(corner):
-    """Sweep every trim code with cal set and take the code nearest the output's flip."""
-    folder = corner.folder / "trim"
-    deck = deck_head(corner, "trim code search") + rails()
-    deck += "rpad pad 0 50\nvrefs vrefs 0 '0.5*vdd+0.04'\nrref vrefs vref 2k\n"
-    deck += "xterm pad vhigh 0 term\nxbias ven nbias vddrx 0 bias\n"
-    deck += "xcomp pad vref vcal tp tn nbias out vddrx 0 comp\n"
-    deck += "xtrim t0 t1 t2 t3 t4 t5 nbias tp tn vddrx 0 trimdac\n"
-    deck += "cout out 0 2f\n" + tie("ven", 1) + tie("vcal", 1)
-    deck += "".join(f"vt{bit} t{bit} 0 0\n" for bit in range(TRIM_BITS))
-    deck += ".control\nset num_threads=1\n"
-    for code in range(1 << TRIM_BITS):
-        for bit in range(TRIM_BITS):
-            deck += f"alter vt{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}\n"
-        deck += f"op\nlet trim_out_{code} = v(out)\nprint trim_out_{code}\n"
-    deck += ".endc\n.end\n"
-    text = ngspice.run(deck, folder, "trim")
-    outputs = ngspice.measures(text, [f"trim_out_{code}" for code in range(1 << TRIM_BITS)])
-    levels = np.array([outputs[f"trim_out_{code}"] > corner.vdd / 2 for code in range(1 << TRIM_BITS)])
-    flips = np.flatnonzero(levels[1:] != levels[:-1])
-    if len(flips) != 1:
-        raise SimulationError(f"the comparator output flips {len(flips)} times over the trim codes, not once")
-    return int(flips[0] + 1)
+    return plant.flip_code(plant.trim_table(corner))
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,64 @@
+# ==============================================================================
+# decks.py    shared pieces of the bench decks
+# ==============================================================================
+
+from . import ngspice
+
+CODE_BITS = 11
+TRIM_BITS = 6
+
+# ------------------------------------------------------------------------------
+# Integration setting
+# ------------------------------------------------------------------------------
+# Every deck that carries a ring uses this setting. Halving the step from 2 ps to
+# 1 ps moves a ring by less than 0.05 % with trapezoidal integration, where gear
+# at 3 ps runs 0.28 % slow.
+
+METHOD = "trap"
+STEP = "2p"
+
+
+def integration():
+    return f".option method={METHOD}\n"
+
+
+def tran(stop, step=STEP):
+    return f".tran 0.5p {stop:.4e} 0 {step}\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def deck_head(corner, title):
+    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{path}"' for path in ngspice.composites()]
+    return "\n".join(lines) + "\n"
+
+
+def tie(node, level, name=None):
+    """A static control line through 1 kohm, as a pad or register would drive it."""
+    name = name or node
+    return f"rtie_{name} {'vhigh' if level else 'vlow'} {node} 1k\n"
+
+
+def code_lines(prefix, code, width):
+    return "".join(tie(f"{prefix}{bit}", (code >> bit) & 1) for bit in range(width))
+
+
+def rails():
+    return "vrx vddrx 0 {vdd}\nvhi vhigh 0 {vdd}\nvlo vlow 0 0\n"
+
+
+def transmitter(pwl_victim, pwl_neighbours):
+    lines = [f"vtx1 txs1 0 {pwl_victim}", "rtx1 txs1 a1 50"]
+    for index, pwl in zip((0, 2), pwl_neighbours):
+        lines += [f"vtx{index} txs{index} 0 {pwl}", f"rtx{index} txs{index} a{index} 50"]
+    lines += ["xpadtx a0 a1 a2 pads", "xline a0 a1 a2 b0 b1 b2 channel", "xpadrx b0 b1 b2 pads"]
+    for index in (0, 2):
+        lines += [f"rtu{index} b{index} vhigh 100", f"rtd{index} b{index} 0 100"]
+    return "\n".join(lines) + "\n"
+
+
+def reference(vref):
+    return f"vrefs vrefs 0 {vref:.5f}\nrref vrefs vref 2k\ncref vref 0 200f\n"
