@@ -5,11 +5,12 @@
 PYTHON   ?= python3
 CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel lane test clean
+.PHONY: all deps netlists channel rtl lane test clean
 
-all: netlists channel
+all: netlists channel rtl
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -31,6 +32,29 @@ channel: spice/channel.sp
 
 spice/channel.sp: channel/rlgc.toml microburst/channel.py
 	$(PYTHON) -m microburst.channel
+
+# ------------------------------------------------------------------------------
+# Logic: lint, then a generic synthesis that must leave no latch and no
+# unmapped cell
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/lint.stamp build/rtl/rx_logic.v
+
+build/rtl/lint.stamp: $(RTL)
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	@touch $@
+
+SYNTH := read_slang --top rx_logic $(RTL); \
+         synth -top rx_logic -flatten; \
+         select -assert-none t:$$dlatch t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; \
+         select -assert-none t:* t:$$_* %d; \
+         stat; write_verilog -noattr build/rtl/rx_logic.v.tmp
+
+build/rtl/rx_logic.v: $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p '$(SYNTH)' >/dev/null
+	@mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
 # Lane and tests

@@ -1,0 +1,316 @@
+..
+   ==============================================================================
+   logic.rst    receive lane logic notes
+   ==============================================================================
+
+===================
+Receive lane logic
+===================
+
+1 Design
+========
+
+The logic (``rx_logic``) runs on the 500 MHz reference clock clk_ref. It
+brings the lane up from reset, trims the comparator offset and both ring
+frequencies, holds the trained codes of both bands, and turns the 8 bits at
+bclk into 16-bit words on clk_ref. Every module is synthesisable
+SystemVerilog in ``rtl/``, one module a file.
+
+The modules are listed below.
+
+==============  ==============================================================
+Module          Function
+==============  ==============================================================
+rx_logic        top, holds the modules below and the lane control outputs
+sync2           two-flop synchroniser for cmp, fa, fb and the FIFO pointers
+rx_regs         register block on a parallel bus
+rx_seq          bring-up, training and mode sequencer with time-outs
+offset_cal      successive approximation of the comparator trim t[5:0]
+ring_trim       frequency trim of both rings against clk_ref
+word12          byte pairs at bclk into 16-bit words, byte phase cleared by hold
+word_fifo       Gray-pointer FIFO from bclk to clk_ref, eight words
+prbs7_gen       16-bit parallel PRBS7 generator with a seed load
+prbs7_chk       self-synchronising PRBS7 checker with error, bit and slip counts
+==============  ==============================================================
+
+cmp, fa and fb each pass a sync2 before they are used. word12 and the write
+side of the FIFO run on bclk, and the Gray pointers cross through sync2 in each
+direction. Nothing else is clocked by bclk.
+
+2 Ports
+=======
+
+The ports of ``rx_logic`` are given below. The lane controls drive the
+inputs of ``rx_lane`` of the same names.
+
+=============  =====  ========================================================
+Port           Dir    Function
+=============  =====  ========================================================
+clk_i          in     reference clock, 500 MHz
+rst_ni         in     asynchronous reset, active low
+hold_o         out    hold request to hctl, from a flop
+free_o         out    free-running rings for counting, from a flop
+cal_o          out    offset calibration (comparator inputs tied to vref)
+den_o          out    bias enable, high from the first cycle after reset
+band_o         out    0 for 8 Gb/s (4 GHz rings), 1 for 4 Gb/s (2 GHz rings)
+t_o[5:0]       out    comparator trim code
+ca_o[10:0]     out    ring A code, coarse field [10:7], fine field [6:0]
+cb_o[10:0]     out    ring B code
+cmp_i          in     comparator output, asynchronous
+fa_i, fb_i     in     div32 outputs of ring A and ring B, asynchronous
+bclk_i         in     word clock, 1 GHz at 8 Gb/s, stopped in hold
+q_i[7:0]       in     received byte, q0 first in time, changes on bclk falling
+req_i, we_i    in     bus request and write
+addr_i[3:0]    in     register address
+wdata_i[15:0]  in     write data
+rdata_o[15:0]  out    read data, valid the cycle after a read request
+word_o[15:0]   out    received word, bit 0 first in time
+word_valid_o   out    word_o carries a new word this cycle
+=============  =====  ========================================================
+
+3 Registers
+===========
+
+Every register is 16 bits wide. A bus write takes effect at the next clk_ref
+edge, and a read returns its data one cycle after the request. The registers
+are listed below.
+
+=======  ============  ====  =====  =================================================
+Address  Name          Type  Reset  Fields
+=======  ============  ====  =====  =================================================
+0x0      CONTROL       RW    0x2    [0] start (write 1 to train again, reads 0),
+                                    [1] hold, [2] mode (band), [3] prbs_en
+0x1      STATUS        RO    --     [3:0] state, [4] ready, [5] cal_fail,
+                                    [6] trim_fail, [7] timeout, [8] band,
+                                    [10:9] bands trained, [11] FIFO overflow,
+                                    [12] PRBS lock
+0x2      TRIM          RW    32     [5:0] comparator trim code
+0x3      CODE_A0       RW    0x440  [10:0] ring A code, band 0
+0x4      CODE_B0       RW    0x440  [10:0] ring B code, band 0
+0x5      CODE_A1       RW    0x440  [10:0] ring A code, band 1
+0x6      CODE_B1       RW    0x440  [10:0] ring B code, band 1
+0x7      PRBS_ERRORS   RO    0      bit errors counted in lock, saturating
+0x8      PRBS_BITS_LO  RO    0      bits counted in lock, low half
+0x9      PRBS_BITS_HI  RO    0      bits counted in lock, high half
+0xA      PRBS_SLIPS    RO    0      [7:0] losses of lock
+=======  ============  ====  =====  =================================================
+
+Training writes TRIM and the code registers of the band it trains, and wins
+over a bus write in the same cycle. A code written over the bus reaches the
+lane at once when its band is the present one. The PRBS counters clear when
+prbs_en rises and hold their values while it is low.
+
+4 Sequence
+==========
+
+``rx_seq`` steps through the states below. Each state's outputs are those
+with which the lane is held while the step runs.
+
+=====  =========  =====  =====  ======================================  ===============
+Code   State      hold   free   Leaves when                             Time-out
+=====  =========  =====  =====  ======================================  ===============
+0      Reset      1      0      at once                                 --
+1      Bias       1      0      64 cycles (den set)                     --
+2      Calibrate  1      0      offset_cal done                         4,096 cycles
+3      Trim       0      1      ring_trim done                          131,071 cycles
+4      Freeze     1      1      8 cycles                                --
+5      Release    1      0      8 cycles                                --
+6      Ready      bus    0      start, or a mode change in hold         --
+7      ModeHold   1      0      16 cycles                               --
+8      Fail       1      0      start                                   --
+=====  =========  =====  =====  ======================================  ===============
+
+Training ends by raising hold while free is still set and dropping free eight
+cycles later. hctl takes a hold during free at once, so the rings are frozen
+even when they run in antiphase and ck has no edge to align the hold to. A
+failed calibration, a failed trim and a time-out each end in Fail, with
+cal_fail, trim_fail or timeout set, and the lane is left in hold.
+
+In Ready the hold output follows the CONTROL register. A mode change is taken
+only while that hold is set. ModeHold keeps hold for 16 cycles, which covers
+hctl's entry on a stopped ck, then applies the band and its stored codes. A
+band that has not been trained since reset is trained on its first entry, and
+the sequence then runs Trim, Freeze and Release in that band. start in Ready
+or Fail trains again from Calibrate and forgets both bands.
+
+5 Offset calibration
+====================
+
+``offset_cal`` searches the six trim bits from the MSB, with cal set. Each
+step applies a trial code, waits SETTLE cycles (32) and samples the
+synchronised comparator. A higher code raises the trip point, so with both
+inputs at vref the output is high below the flip and low from the flip on. A
+trial bit is kept while the output is high, so the search leaves the last code
+at which the output is high. The code applied at the end is the one above it,
+the first code past the flip.
+
+The search fails when the output never changes sign. If every trial is high
+the search ends at 63, and if every trial is low it ends at 0, where code 0 is
+sampled once more. Both cases set fail_o and leave the trim at 32. A
+comparator of the opposite sense also ends in one of these cases. A
+calibration takes 6 or 7 steps of 32 cycles (0.4 µs), and done_o stays high
+until the next rising edge of start_i.
+
+6 Ring trim
+===========
+
+``ring_trim`` counts both edges of each synchronised div32 output. div32
+toggles every 16 ring periods, so a ring at 4 GHz gives one edge every two
+reference cycles. Band 1 doubles every window, so the count at the target is
+the same in both bands. Both rings are counted at once, and a ring that has
+settled waits for the other. Each window follows a guard of 16 cycles after a
+code change, and it is followed by 68 cycles of arithmetic.
+
+The search runs in the three phases below.
+
+========  ===============  ============  ===========================================
+Phase     Window (band 0)  Target count  Step
+========  ===============  ============  ===========================================
+Coarse    250 cycles       125           c[10:7], secant, at most 4, fine at 64
+Fine      1,000 cycles     500           c[6:0], secant, at most 64
+Final     4,000 cycles     2,000         each fine code within two of the estimate
+========  ===============  ============  ===========================================
+
+Every trim starts from 0x440 (coarse 8, fine 64), because code 0 at ff may run
+near 8 GHz, where div32 toggles every reference cycle and its count aliases.
+The first point of the coarse phase moves the code by one step towards the
+target and the first point of the fine phase by 16. Every later point moves
+it by round(error × Δcode / Δcount) from the last two points, found by
+repeated subtraction. A flat or rising pair gives a single step instead,
+because the count must fall as the code rises. In the fine phase a point
+closer than 8 codes to the last one keeps the older point for the slope,
+since a short pair resolves little more than the count noise. The coarse
+phase settles on a zero step (at most 6 windows) and the fine phase on a step
+of two or less (at most 12 windows). A fine code driven past 0 or 127 moves
+the coarse field by one and starts the fine field again from 64, at most
+twice.
+
+The final phase measures the five fine codes from the estimate minus two to
+the estimate plus two, shifted to stay inside the fine field, and keeps the
+one whose count is closest to 2,000. A window of 4,000 cycles resolves 0.05 %
+a count, and a carry of the fine field that steps backwards cannot stop the
+search between two codes (design review T1).
+
+trim_fail is set when a ring measured at code 0 is still slow or a ring
+measured at code 2047 is still fast. A trim from reset takes about 25,000
+reference cycles (50 µs) at 8 Gb/s, of which the final phase takes 20,420.
+
+7 Words and PRBS
+================
+
+q0..q7 change on the falling edge of bclk and ``word12`` takes them on the
+rising edge. The first byte after a hold carries seven bits from before the
+restart (retiming, clock division and demultiplexing notes, section 3) and is
+dropped. Later bytes are paired, the earlier byte in word bits 7:0, and the
+word is written into the FIFO at the edge of its second byte. hold clears the byte phase asynchronously, so a
+burst with an odd count of bytes leaves no half word behind (design review
+S2). Note that hold is released while bclk is stopped, because hctl holds ck
+until ring A's first edge. This is the one timing exception of word12.
+
+``word_fifo`` holds eight words. Its write side has no timer and needs no
+running bclk, so a stopped bclk in hold and a 500 MHz bclk in band 1 are both
+legal. A word offered to a full FIFO is dropped and sets the overflow flag.
+
+``prbs7_chk`` takes each word on clk_ref. While unlocked it seeds its
+generator from the word's newest seven bits and locks when the next word
+matches the prediction and is not all zero. In lock it counts 16 bits and the
+errors of each word, except that a word with 8 or more errors ends the lock
+and counts as a slip. Note that the word in which a burst's PRBS gives way to
+its postamble usually has fewer than 8 errors, so each burst adds a few
+errors at its end.
+
+8 Synthesis and lint
+====================
+
+``make rtl`` lints the logic with Verilator (``--lint-only -Wall``) and
+synthesises it with Yosys (read_slang, generic ``synth``). It fails on any
+warning of the lint, any latch and any cell left unmapped. The generic netlist
+has 6,488 cells, of which 672 are flip-flops (128 of them the FIFO's storage,
+which has no reset).
+
+9 Logic bench
+=============
+
+The logic bench (``python3 -m microburst.logicbench``) runs rx_logic in Icarus
+through cocotb. Its plants are written as equations in the bench. A ring's
+period grows linearly with its switched load, where fine bit k weighs 2^k units
+plus a quarter unit of wire, so every carry of the fine field steps slightly
+backwards, and each coarse element weighs 68 units. The comparator's trip point
+is a given offset plus 3.5 mV a code. A behavioural model of hctl, the clock
+path, cdiv and the demultiplexer (architecture section 2) drives bclk and
+q0..q7 from the hold and free that the logic drives. It holds ck low during
+free, takes a hold during free at once, enters hold on a falling ck edge that
+leaves bclk low or at once after 8 ns without a ck edge, and releases ck on
+ring A's first data edge. Each burst is a 1-0 preamble, PRBS7 and a 24-bit
+postamble at 8 Gb/s.
+
+The cases and their results are listed below. A trim passes when its code is
+within 0.15 % of the target and within 0.1 % of the best code of the table.
+
+=====================  ======================================================  ====================================
+Case                   Run and check                                           Result
+=====================  ======================================================  ====================================
+reset                  no output unknown over 200 cycles after reset           pass, 0 of 11 outputs unknown
+bring_up               offset +10 mV, rings 6.0 and 6.1 GHz at code 0; ready,  pass, trim 30, codes 709 and 730
+                       trim at the first code past the flip, both codes        (+0.042 %, −0.017 %), 49.9 µs
+cal_fail_low           offset −150 mV, output high at every code               pass, cal_fail after 260 cycles
+cal_fail_high          offset +150 mV, output low at every code                pass, cal_fail after 292 cycles
+trim_fail_slow         every code below 4 GHz                                  pass, trim_fail after 4,851 cycles
+trim_fail_fast         every code above 4 GHz                                  pass, trim_fail after 4,851 cycles
+fast_mid_code          code 0x440 at 4.40 and 4.44 GHz (design review R3)      pass, codes 1349 and 1364
+                                                                               (+0.088 %, +0.042 %)
+mode_retention         band 0, idle, a mode request held off while hold is     pass, band 1 codes 861 and 945
+                       low, band 1 trained on entry, a 4 Gb/s burst, then      (+0.023 %, +0.011 %), 6 words
+                       bands 0, 1, 0 on stored codes; codes read back
+antiphase_training     training on identical rings, free released only after   pass, 53 words in 6 bursts
+                       hold has acted, then the first burst (S1)
+odd_bytes_before_hold  a burst leaves an odd count of bytes before hold, the   pass, 13 bytes before hold
+                       next burst keeps its word boundary (S2)
+hold_after_drift       rings drift into antiphase after a burst and ck stops,  pass, hold entered on the stopped
+                       hold is requested about 15 ns later, next burst (T6)    ck, next burst intact
+=====================  ======================================================  ====================================
+
+Every burst case compares each word out of the FIFO with the word that the
+model's bytes give, and compares the counts of prbs7_chk with a reference
+checker on the same words (240 bits and 23 errors, all of them in words that
+carry postamble bits). The results come from the model, in a run of
+``signoff sim signoff/microburst.toml logic --corner tt`` on the present
+files. The bench printed failures = 0, cases = 11 and unknown_outputs = 0,
+and took 153 s of CPU.
+
+The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim count only
+the rising edges of div32. On a copy with the patch applied, the logic bench
+printed failures = 7 (bring_up, trim_fail_fast, fast_mid_code, mode_retention
+and the three burst cases), so the fault fails the row logic_failures.
+
+10 Design failures met
+======================
+
+The first word12 registered its word and write strobe, so a finished word
+went into the FIFO only at the next bclk edge. The last word of a burst would
+then have waited for an edge that hold never gives, and been cleared with the
+byte phase. The word and its write enable now leave word12 at the edge of the
+high byte, before any simulation was run with the registered version.
+
+The first plant of the bench gave each fine bit 1.5 units of its own wire, as
+the fine field of the first transistor ring has (design review T1). Its fine
+steps reached 0.16 % and its carries stepped back by up to 0.4 %. A window of
+1,000 cycles resolves about 0.4 counts a fine code, so the secant of two
+points 9 codes apart was off by about 40 %, and in bring_up ring A moved
+between codes 702 and 720 for seven windows of the fine phase before it
+settled. In the fast mid-code case ring B ended 0.125 % off at code 1361, a
+local best of coarse field 10, while code 1425 of coarse field 11 was 0.03 %
+off. The search compares the neighbours of its estimate only, so it needs the
+fine field of the T1 fix, and the plant now models that field (a quarter unit
+of wire a bit). The fine phase of bring_up then takes three windows. The fine
+phase also settles on a step of two or less, because the final phase covers
+two codes either side, and keeps the older point for the slope when the new
+one lies closer than 8 codes.
+
+Icarus 13 rejected automatic variables declared inside procedural blocks and
+the inside operator. The arithmetic of ring_trim was moved into arrays of
+module-level signals, one element for each ring.
+
+A trim from reset takes about 50 µs at 8 Gb/s, against the stretch goal of
+30 µs, because the final phase compares five codes on 4,000 cycles each.
+Accuracy is kept ahead of training time.
