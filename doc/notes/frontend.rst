@@ -21,7 +21,7 @@ referred to.
 The trim DAC (``trimdac``) sinks current from the first-stage loads ``tp`` and
 ``tn``. Its unit is two 1-fin devices in series on nbias, about 5 µA. The
 offset binary code is split into sign and magnitude by NOR gates, so only
-|code − 32| units flow, all from one load. A higher code raises the trip point.
+\|code − 32\| units flow, all from one load. A higher code raises the trip point.
 
 The bias cell (``bias``) sets 20 µA at tt through one resistor into the
 reference diode (2 fins). Every CML tail of the lane mirrors that diode, and a
@@ -96,7 +96,88 @@ At ss the delay is 49 ps, above the 40 ps that the budget allows at tt, and
 the bias current is 15.6 µA against 20.3 µA at tt and 26.7 µA at ff, as a
 resistor reference gives.
 
-5 Design failures met
+5 Offset over mismatch seeds
+============================
+
+ASAP7 has no mismatch models, so the offset bench (``python3 -m
+microburst.offset``) draws its own. Every device of ``comp`` and ``trimdac``
+gets a threshold shift (``delvtrand``) with a sigma of 15 mV, written on its
+line in the bench's own copy of the netlist. Seeds 1 to 20 each start a numpy
+generator, and the devices draw from it in netlist order. One draw covers a
+whole instance with all of its fins and its m parallel devices, so a wide
+device is given the full 15 mV. ``bias`` and ``term`` stay nominal.
+
+The pad is connected as at bring-up, with the line held low behind 50 Ω, the
+termination in place and vref at vdd/2 + 40 mV behind 2 kΩ. Each seed then
+takes three steps.
+
+1. With ``cal`` asserted, one transient walks the trim code through all 64
+   codes in Gray order, 1 ns a code, and the output level at the end of each
+   code gives the seed's table.
+2. ``offset_cal`` runs in Icarus against that table. The testbench
+   (``benches/offset_cal_tb.sv``) answers ``cmp_i`` from the table at the
+   present ``trim_o`` through two flops, on a 500 MHz clock, and prints the
+   final code and the fail flag.
+3. With ``cal`` clear, the line is swept behind its 50 Ω, first in steps of
+   about 2 mV at the pad and then in steps of about 0.05 mV around the
+   switching point. The offset is v(pad) − v(vref) where ``out`` crosses
+   vdd/2. It is taken at code 32, which steers no trim current (untrimmed), and
+   at the code that ``offset_cal`` found (trimmed).
+
+A seed whose calibration fails is counted and enters the trimmed figure with
+its untrimmed offset. On some seeds BSIM-CMG stops the walk of step 1 with a
+time step too small just after a trim bit switches. Such a seed takes its table
+from an operating point at each code instead, which costs about four times as
+long. Both ways gave the same table at every code on seeds 11 and 14 at tt, in
+a comparison run outside the bench.
+
+The bench prints the figures below.
+
+======================  =====================================================
+Figure                  Meaning
+======================  =====================================================
+trimmed_mv              largest magnitude of the trimmed offset
+untrimmed_mv            largest magnitude of the untrimmed offset
+trimmed_worst_seed      seed that gives trimmed_mv
+trimmed_worst_code      code that ``offset_cal`` found on that seed
+untrimmed_worst_seed    seed that gives untrimmed_mv
+untrimmed_worst_code    code that ``offset_cal`` found on that seed
+cal_failures            seeds on which ``offset_cal`` set ``fail_o``
+point_tables            seeds whose table came from operating points
+seeds                   seeds run
+======================  =====================================================
+
+The figures below come from the schematic, through ``signoff sim
+signoff/microburst.toml offset --corner CORNER``. Run times are wall time, with
+other simulations running on the same eight cores.
+
+The specification allows at most 10 mV after trim at every corner, and the
+untrimmed figure is printed without a limit.
+
+======================  ==========  ==========  ==========
+Figure                  tt          ss          ff
+======================  ==========  ==========  ==========
+trimmed_mv              6.67        6.80        5.77
+untrimmed_mv            52.3        70.7        50.0
+trimmed_worst_seed      15          11          15
+trimmed_worst_code      20          40          20
+untrimmed_worst_seed    14          14          15
+untrimmed_worst_code    50          54          20
+cal_failures            0           0           0
+point_tables            0           0           3
+run time                4 min 54 s  4 min 19 s  6 min 39 s
+======================  ==========  ==========  ==========
+
+``offset_cal`` keeps the first code at which the output is low, so every
+trimmed offset is positive and at most the trim step at the flip. The steps
+are far from uniform under mismatch, because each binary group of DAC units is
+one instance with one draw. On seed 11 at tt the step from code 39 to code 40
+(the carry into bit 3) is 11.4 mV, and the offset at code 39 is −9.2 mV
+(sweeps of codes 38 to 41 run outside the bench). The search lands on code 40
+(2.2 mV at tt, 6.8 mV at ss), but a search that stopped one code lower would
+be close to the limit of 10 mV.
+
+6 Design failures met
 =====================
 
 The first cut missed the delay (42 ps rising, 47 ps falling at tt). Stage 1
@@ -117,7 +198,7 @@ the value (800 Ω) was set by simulation of the trim step.
 The load common mode collapsed just below code 32. The first DAC sank the low
 bits from tp and 32 units from tn whenever t5 was low, so code 31 drew 155 µA
 from each load and tp and tn fell to 0.34 V. The code is now split into sign
-and magnitude, so only |code − 32| units flow, from one load.
+and magnitude, so only \|code − 32\| units flow, from one load.
 
 A first sign-and-magnitude DAC with two switches in series on each path left
 a node between two off devices, and the DC sweeps fell back to source stepping
@@ -129,3 +210,19 @@ the mirror stage is only about 11 (three stages near 1.55 and 2.9 in the
 mirror stage), and the first inverter tripped above the mirror's level. The
 mirror PMOS was widened to 16 fins and the inverter set to 6 and 10 fins,
 which gave 1.7 mV at tt and 4.6 mV at ss.
+
+The first trim table of the offset bench took an operating point at each code,
+and each one needed dynamic gmin stepping (about 500 iterations), so a table
+cost about 21 s and twenty seeds took 7 minutes before any sweep. A DC sweep
+over the code with the bits ramped between codes fell back to gmin stepping
+just as often. The table now comes from one transient walk in Gray order,
+about 5 s a seed.
+
+That walk stopped with a time step too small at node pad, just after bit 5
+switched, on seed 1 at tt with 150 fF on the pad and on seeds 2, 10 and 16 at
+ff without it. Other settings did not remove it. With a shunt capacitance of
+0.1 fF on every node seed 4 stopped instead, with gmin raised to 1e-10 seeds 10
+and 16 still stopped, and trapezoidal integration passed seed 2 with 20 ps
+edges but not with 100 ps edges. The pad capacitor was left out, because it
+plays no part in a static measurement, and a seed whose walk stops takes its
+table from operating points.
