@@ -1,6 +1,6 @@
-* clocking bench: retime, cdiv and two dmx14 at 8 Gb/s
+* clocking bench: retime, cdiv, dmx14 and hctl at 8 Gb/s
 * ==============================================================================
-* clocking.sp    retime, divider and demultiplexer tree at 8 Gb/s
+* clocking.sp    retime, dividers, demultiplexer and hold control
 * ==============================================================================
 
 .include spice/dmx14.sp
@@ -333,6 +333,132 @@ cqo_hold60  qo_hold60  0  {route}
 
 .meas tran hold_margin_ps param='pass_hold50*(50+pass_hold55*(5+pass_hold60*5))'
 
+* ------------------------------------------------------------------------------
+* Hold control
+* ------------------------------------------------------------------------------
+* Each case has its own clock path as in the lane: two ring clocks through their
+* shapers into interp and c2c, with hctl, cdiv and retime on ck. Ring B lags
+* ring A by skew, so 125 ps puts the rings in antiphase.
+
+.subckt hcase nbias hold free ck bclk holdi gate vdd vss skew=0
+vra    ra_src   vss  PULSE(0 {vdd} 100p 20p 20p 105p 250p)
+vrab   rab_src  vss  PULSE({vdd} 0 100p 20p 20p 105p 250p)
+vrb    rb_src   vss  PULSE(0 {vdd} {100p+skew} 20p 20p 105p 250p)
+vrbb   rbb_src  vss  PULSE({vdd} 0 {100p+skew} 20p 20p 105p 250p)
+rra    ra_src   cka   200
+rrab   rab_src  ckab  200
+rrb    rb_src   ckb   200
+rrbb   rbb_src  ckbb  200
+xsa    cka ckab sap san vdd vss shaper
+xsb    ckb ckbb sbp sbn vdd vss shaper
+xint   sap san sbp sbn nbias ip in vdd vss interp
+xc2c   ip in gate ck ckn vdd vss c2c
+xhctl  hold free ck bclk cka holdi gate vdd vss hctl
+xdiv   ck gate ck2 ck2b ck4 ck4b bclk vdd vss cdiv
+xret   dlow ck ckn qe qo vdd vss retime
+rdlow  dlow vss 1k
+
+* routes
+ccka   cka   vss '2f*cscale*wscale'
+cckab  ckab  vss '2f*cscale*wscale'
+cckb   ckb   vss '2f*cscale*wscale'
+cckbb  ckbb  vss '2f*cscale*wscale'
+csap   sap   vss '2f*cscale*wscale'
+csan   san   vss '2f*cscale*wscale'
+csbp   sbp   vss '2f*cscale*wscale'
+csbn   sbn   vss '2f*cscale*wscale'
+cip    ip    vss '2f*cscale*wscale'
+cin    in    vss '2f*cscale*wscale'
+cck    ck    vss '2f*cscale*wscale'
+cckn   ckn   vss '2f*cscale*wscale'
+cgate  gate  vss '2f*cscale*wscale'
+choldi holdi vss '6f*cscale*wscale'
+cck2   ck2   vss '2f*cscale*wscale'
+cck2b  ck2b  vss '2f*cscale*wscale'
+cck4   ck4   vss '2f*cscale*wscale'
+cck4b  ck4b  vss '2f*cscale*wscale'
+cbclk  bclk  vss '4f*cscale*wscale'
+cqe    qe    vss '2f*cscale*wscale'
+cqo    qo    vss '2f*cscale*wscale'
+.ends hcase
+
+vden   den_src  0  {vdd}
+rden   den_src  den  1k
+xbias  den  nbias  vaux  0  bias
+cnbias nbias  0  {route}
+
+* S1: training with ck gated, a hold that acts at once, then free released
+vs1hold  s1hold_src 0  PWL(0 0 1000p 0 1020p {vdd} 4000p {vdd} 4020p 0)
+vs1free  s1free_src 0  PWL(0 {vdd} 2000p {vdd} 2020p 0)
+rs1hold  s1hold_src s1hold 1k
+rs1free  s1free_src s1free 1k
+xs1  nbias s1hold s1free s1ck s1bclk s1holdi s1gate vaux 0 hcase
+
+.meas tran s1_t_hold   WHEN v(s1hold)='vdd/2' RISE=1
+.meas tran s1_t_holdi  WHEN v(s1holdi)='vdd/2' RISE=1
+.meas tran s1_holdi_ps param='(s1_t_holdi - s1_t_hold)*1e12'
+.meas tran s1_holdi_min MIN v(s1holdi) FROM=1200p TO=4000p
+.meas tran s1_ck_max    MAX v(s1ck) FROM=0 TO=4000p
+.meas tran s1_ck_after  MAX v(s1ck) FROM=4000p TO=5000p
+.meas tran s1_ok param='(s1_holdi_ps < 100)*(s1_holdi_min > 0.9*vsupply)*(s1_ck_max < 0.1*vsupply)*(s1_ck_after > 0.9*vsupply)'
+
+* S2: hold requested while bclk is high must wait for a falling ck with bclk low.
+* After entry ck stays low, so the last falling edge of ck is the entry edge.
+vs2hold  s2hold_src 0  PWL(0 0 3000p 0 3020p {vdd})
+rs2hold  s2hold_src s2hold 1k
+rs2free  s2free 0 1k
+xs2  nbias s2hold s2free s2ck s2bclk s2holdi s2gate vaux 0 hcase
+
+.meas tran s2_t_hold      WHEN v(s2hold)='vdd/2' RISE=1
+.meas tran s2_request_bclk FIND v(s2bclk) WHEN v(s2hold)='vdd/2' RISE=1
+.meas tran s2_t_holdi     WHEN v(s2holdi)='vdd/2' RISE=1
+.meas tran s2_t_entry     WHEN v(s2ck)='vdd/2' FALL=LAST
+.meas tran s2_entry_bclk  FIND v(s2bclk) WHEN v(s2ck)='vdd/2' FALL=LAST
+.meas tran s2_t_bclk_fall WHEN v(s2bclk)='vdd/2' FALL=LAST
+.meas tran s2_t_bclk_rise WHEN v(s2bclk)='vdd/2' RISE=LAST
+.meas tran s2_ck_after    MAX v(s2ck) FROM=4000p TO=8.6n
+.meas tran s2_wait_ps     param='(s2_t_holdi - s2_t_hold)*1e12'
+.meas tran s2_entry_ps    param='(s2_t_holdi - s2_t_entry)*1e12'
+.meas tran s2_bclk_low_ps param='(s2_t_bclk_rise - s2_t_bclk_fall)*1e12'
+.meas tran s2_ok param='(s2_request_bclk > vsupply/2)*(s2_entry_bclk < vsupply/2)*(s2_wait_ps > 250)*(s2_entry_ps > 0)*(s2_entry_ps < 125)*(s2_bclk_low_ps > 250)*(s2_ck_after < 0.1*vsupply)'
+
+* T6: rings in antiphase, so ck makes no edge, and the time-out enters the hold.
+* The time-out must exceed 1 ns, the longest half period of bclk, and stay
+* within four reference cycles.
+vt6hold  t6hold_src 0  PWL(0 0 1000p 0 1020p {vdd})
+rt6hold  t6hold_src t6hold 1k
+rt6free  t6free 0 1k
+xt6  nbias t6hold t6free t6ck t6bclk t6holdi t6gate vaux 0 hcase skew=125p
+
+.meas tran t6_t_hold   WHEN v(t6hold)='vdd/2' RISE=1
+.meas tran t6_t_holdi  WHEN v(t6holdi)='vdd/2' RISE=1
+.meas tran t6_ck_max   MAX v(t6ck) FROM=500p TO=8.6n
+.meas tran t6_entry_ns param='(t6_t_holdi - t6_t_hold)*1e9'
+.meas tran t6_ok param='(t6_ck_max < 0.1*vsupply)*(t6_entry_ns > 1)*(t6_entry_ns < 8)'
+
+* c2c settles low in antiphase, so the timer of a ck that stops high gets its
+* own copy: ck from a bench source that stops high at 370 ps.
+vt6hck   t6hck_src 0  PWL(0 0 100p 0 120p {vdd} 225p {vdd} 245p 0 350p 0 370p {vdd})
+vt6hcka  t6hcka_src 0  PULSE(0 {vdd} 100p 20p 20p 105p 250p)
+rt6hck   t6hck_src t6hck 200
+rt6hcka  t6hcka_src t6hcka 200
+rt6hfree t6hfree 0 1k
+xt6h_hctl  t6hold t6hfree t6hck t6hbclk t6hcka t6hholdi t6hgate vaux 0 hctl
+xt6h_div   t6hck t6hgate t6hck2 t6hck2b t6hck4 t6hck4b t6hbclk vaux 0 cdiv
+ct6hck    t6hck    0  {route}
+ct6hcka   t6hcka   0  {route}
+ct6hholdi t6hholdi 0  '6f*cscale*wscale'
+ct6hgate  t6hgate  0  {route}
+ct6hck2   t6hck2   0  {route}
+ct6hck2b  t6hck2b  0  {route}
+ct6hck4   t6hck4   0  {route}
+ct6hck4b  t6hck4b  0  {route}
+ct6hbclk  t6hbclk  0  '4f*cscale*wscale'
+
+.meas tran t6h_t_holdi  WHEN v(t6hholdi)='vdd/2' RISE=1
+.meas tran t6h_ck_min   MIN v(t6hck) FROM=500p TO=8.6n
+.meas tran t6h_entry_ns param='(t6h_t_holdi - t6_t_hold)*1e9'
+.meas tran t6h_ok param='(t6h_ck_min > 0.9*vsupply)*(t6h_entry_ns > 1)*(t6h_entry_ns < 8)'
 
 * ------------------------------------------------------------------------------
 * Run

@@ -1,9 +1,16 @@
-edge and hctl cell testbench
+edge, hctl, rstgen and ddel testbench
 * ==============================================================================
-* edge.sp    edge and hctl cell testbench
+* edge.sp    edge, hctl, rstgen and ddel testbench
 * ==============================================================================
 
-.options method=gear
+.include spice/hdel.sp
+.include spice/rstgen.sp
+.include spice/ddel.sp
+
+* hdel and ddel carry ring stages, so the deck takes the rings' integration
+* setting. rshunt keeps the operating point of the fdac loads' inner nodes from
+* going singular, as in the lane.
+.options method=trap rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -93,7 +100,10 @@ rcka   casrc cka 200
 * ------------------------------------------------------------------------------
 * holdi also feeds both polarity latches in the lane, so it carries two routes.
 
-xhctl  hold ck cka holdi gate vdd 0 hctl
+* hctl's free and bclk are held low, so hold enters on the first falling ck.
+xhctl  hold hfree ck hbclk cka holdi gate vdd 0 hctl
+rhfree hfree 0 1k
+rhbclk hbclk 0 1k
 xedge  d dn dh dhn holdi free rr rf vdd 0 edge
 
 choldi holdi 0 '6f*cscale*wscale'
@@ -102,11 +112,62 @@ crr    rr    0 '5f*cscale*wscale'
 crf    rf    0 '5f*cscale*wscale'
 
 * ------------------------------------------------------------------------------
+* Single bits through rstgen and ddel
+* ------------------------------------------------------------------------------
+* cmp is driven as the comparator drives it, through 200 ohm with 20 ps edges. A
+* 50 ps 1 follows 1 ns of 0s and a 50 ps 0 follows 1 ns of 1s. rstgen and ddel
+* run on ring code 98 with band low from their own supply, and each output
+* carries its next stage.
+
+vcmp   csrc  0  pwl(
++ 0p 0 590p 0 610p {vdd} 1090p {vdd} 1110p 0 2090p 0 2110p {vdd} 2140p {vdd}
++ 2160p 0 3140p 0 3160p {vdd} 4140p {vdd} 4160p 0 4190p 0 4210p {vdd} )
+rcmp   csrc  cmp  200
+ccmp   cmp   0  '2f*cscale*wscale'
+
+vt7    vdd7  0  {vdd}
+
+vhold7 h7src 0  pwl(0 {vdd} 290p {vdd} 310p 0)
+rhold7 h7src hold7 200
+rfree7 free7 0  1k
+rband  band  0  1k
+ren    en    vdd7 1k
+
+rc0    c0    0    1k
+rc1    c1    vdd7 1k
+rc2    c2    0    1k
+rc3    c3    0    1k
+rc4    c4    0    1k
+rc5    c5    vdd7 1k
+rc6    c6    vdd7 1k
+rc7    c7    0    1k
+rc8    c8    0    1k
+rc9    c9    0    1k
+rc10   c10   0    1k
+
+xbias  en nbias vdd7 0 bias
+xddel  cmp c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd7 0 ddel
+xrst   cmp hold7 free7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr7 rf7 vdd7 0 rstgen
+
+* the retiming flop with ck held low, and a reset driver on each pulse
+xret   dd cklow ckhigh qe qo vdd7 0 retime
+rcklo  cklow  0    1k
+rckhi  ckhigh vdd7 1k
+xdrva  rr7 rsta vdd7 0 rdrv
+xloada rsta vdd7 0 rload
+xdrvb  rf7 rstb vdd7 0 rdrv
+xloadb rstb vdd7 0 rload
+cnbias nbias 0 '2f*cscale*wscale'
+cdd    dd    0 '2f*cscale*wscale'
+crr7   rr7   0 '2f*cscale*wscale'
+crf7   rf7   0 '2f*cscale*wscale'
+
+* ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 
 .control
-tran 0.5p 7965p 0 0.5p
+tran 0.5p 7965p 0 2p
 let vh = maximum(v(vdd)) / 2
 let vhi = maximum(v(vdd)) * 0.9
 let vlo = maximum(v(vdd)) * 0.1
@@ -145,8 +206,10 @@ let rr_first_ps  = (t_rr_first_fall - t_dh_first_rise) * 1e12
 let rf_first_ps  = (t_rf_first_fall - t_dh_first_fall) * 1e12
 let rr_second_ps = (t_rr_second_fall - t_rr_second_rise) * 1e12
 let arm_release_ok = (rr_held gt vhi) and (rf_held gt vhi) and (rr_armed gt vhi) and (rf_armed gt vhi)
-let arm_release_ok = arm_release_ok and (rr_first_ps gt 0) and (rr_first_ps lt 60)
-let arm_release_ok = arm_release_ok and (rf_first_ps gt 0) and (rf_first_ps lt 60)
+* The first pulse after hold must end within 10 ps of where an isolated pulse
+* ends, so the bound follows the corner (the isolated end alone is 62 ps at ss).
+let arm_release_ok = arm_release_ok and (rr_first_ps gt 0) and (rr_first_ps lt dh_to_rr_fall_ps + 10)
+let arm_release_ok = arm_release_ok and (rf_first_ps gt 0) and (rf_first_ps lt dh_to_rf_fall_ps + 10)
 let arm_release_ok = arm_release_ok and (rr_second_ps gt 40) and (rr_second_ps lt 85)
 
 * free running
@@ -174,6 +237,38 @@ meas tran t_gate_fall  when v(gate)=vh fall=1 td=1000p
 let gate_release_ps = (t_gate_fall - t_cka_rise) * 1e12
 let gate_ok = gate_held gt vhi
 
+* single bits
+* Widths come from the area of each pulse over a window that holds it alone, so
+* a lost or runt pulse still gives a figure. A pulse passes when its output
+* reaches 90 % and has returned by the end of the window.
+meas tran a_cmp_one  integ v(cmp) from=2000p to=2700p
+meas tran a_cmp_zero integ v(cmp) from=4050p to=4750p
+meas tran a_dd_one   integ v(dd)  from=2000p to=2700p
+meas tran a_dd_zero  integ v(dd)  from=4050p to=4750p
+meas tran dd_one_peak  max v(dd) from=2000p to=2700p
+meas tran dd_zero_dip  min v(dd) from=4050p to=4750p
+meas tran dd_one_end   find v(dd) at=2700p
+meas tran dd_zero_end  find v(dd) at=4750p
+let vtop = maximum(v(vdd))
+let cmp_one_ps  = a_cmp_one / vtop * 1e12
+let cmp_zero_ps = (700e-12 - a_cmp_zero / vtop) * 1e12
+let ddel_one_error_ps  = a_dd_one / vtop * 1e12 - cmp_one_ps
+let ddel_zero_error_ps = (700e-12 - a_dd_zero / vtop) * 1e12 - cmp_zero_ps
+let ddel_one_passed  = (dd_one_peak gt vhi) and (dd_one_end lt vlo)
+let ddel_zero_passed = (dd_zero_dip lt vlo) and (dd_zero_end gt vhi)
+
+* Each ring's pulse must start on its own edge and end within 300 ps of it.
+meas tran rr_one_peak  max v(rr7) from=2050p to=2400p
+meas tran rf_one_peak  max v(rf7) from=2100p to=2450p
+meas tran rr_one_end   find v(rr7) at=2400p
+meas tran rf_one_end   find v(rf7) at=2450p
+meas tran rf_zero_peak max v(rf7) from=4100p to=4450p
+meas tran rr_zero_peak max v(rr7) from=4150p to=4500p
+meas tran rf_zero_end  find v(rf7) at=4450p
+meas tran rr_zero_end  find v(rr7) at=4500p
+let edge_one_passed  = (rr_one_peak gt vhi) and (rr_one_end lt vlo) and (rf_one_peak gt vhi) and (rf_one_end lt vlo)
+let edge_zero_passed = (rf_zero_peak gt vhi) and (rf_zero_end lt vlo) and (rr_zero_peak gt vhi) and (rr_zero_end lt vlo)
+
 * power over the data
 meas tran i_dut avg i(vdut) from=2440p to=5300p
 let power_uw = -i_dut * maximum(v(vdd)) * 1e6
@@ -194,6 +289,14 @@ echo "holdi_clear_ps = $&holdi_clear_ps"
 echo "gate_ok = $&gate_ok"
 echo "gate_release_ps = $&gate_release_ps"
 echo "power_uw = $&power_uw"
+echo "cmp_one_ps = $&cmp_one_ps"
+echo "cmp_zero_ps = $&cmp_zero_ps"
+echo "ddel_one_passed = $&ddel_one_passed"
+echo "ddel_zero_passed = $&ddel_zero_passed"
+echo "ddel_one_error_ps = $&ddel_one_error_ps"
+echo "ddel_zero_error_ps = $&ddel_zero_error_ps"
+echo "edge_one_passed = $&edge_one_passed"
+echo "edge_zero_passed = $&edge_zero_passed"
 .endc
 
 .end

@@ -6,6 +6,10 @@ gring: gated ring and half-period replica at one corner
 .include spice/gro.sp
 .include spice/hdel.sp
 
+* Ring integration setting, as in every deck that carries a ring. This line
+* overrides the gear method of the sign-off header.
+.option method=trap
+
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
@@ -101,7 +105,7 @@ cl_d   d   0 '2f*cscale*wscale'
 alterparam code = 0
 alterparam band = 0
 reset
-tran 1p 1.0037n
+tran 0.5p 1.0037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=3
@@ -110,7 +114,7 @@ set freq_max = "$&freq"
 
 alterparam code = 2047
 reset
-tran 1p 2.6037n
+tran 0.5p 2.6037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=3
@@ -121,7 +125,7 @@ set freq_min = "$&freq"
 alterparam band = 1
 alterparam code = 0
 reset
-tran 1p 1.6037n
+tran 0.5p 1.6037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=3
@@ -130,7 +134,7 @@ set freq_half_max = "$&freq"
 
 alterparam code = 2047
 reset
-tran 1p 3.4037n
+tran 0.5p 3.4037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=3
@@ -139,7 +143,7 @@ set freq_half_min = "$&freq"
 
 alterparam code = 768
 reset
-tran 1p 2.2037n
+tran 0.5p 2.2037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=3
@@ -151,7 +155,7 @@ alterparam band = 0
 alterparam code = 199
 alterparam t_restart = 10n
 reset
-tran 1p 2.2037n
+tran 0.5p 2.2037n 0 2p
 let half = v(vdd)[0]/2
 meas tran ta when v(ck)=$&half rise=2
 meas tran tb when v(ck)=$&half rise=5
@@ -179,7 +183,7 @@ let t_pulse = tk+quarter*1e-12
 alterparam t_restart = $&t_pulse
 reset
 let t_stop = t_pulse+1.2037e-9
-tran 1p $&t_stop
+tran 0.5p $&t_stop 0 2p
 let half = v(vdd)[0]/2
 
 * restart: ck holds its level through the pulse, then flips once

@@ -196,3 +196,89 @@ could not be built as written, or because the first lane runs showed a fault.
      - retime's qo carries the bit before qe's, so the odd tree gives q0, q2,
        q4 and q6. rx_lane has no fa and fb ports yet.
      - Bit order in time. div32 is not built yet.
+
+4. Findings after the first lane
+--------------------------------
+
+The plan was reviewed again after the first lane closed at tt, from the
+requirements, the updated plan and the design as built, by reading and hand
+calculation, together with the sign-off run's waveforms and short ring and lane
+runs at tt. The table gives each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - Each fine net carries its own route load whatever its size, so a fine
+       step without a carry moves the ring by about 0.37 % and the carry from
+       63 to 64 steps back by about 1 %. A trim on one neighbour leaves about
+       0.28 %, and the 96 UI drift alone then reaches 0.35 UI.
+     - critical
+     - ring_trim compares every code within two steps of its estimate. The
+       fine field is redrawn with a largest step of 0.15 % near the trimmed
+       code together with the ring's range at ss.
+     - ring bench (error_full_pct, error_half_pct, largest fine step printed);
+       model bench (sampling_point).
+   * - T2
+     - A ring at code 127, tt, runs 0.28 % slow with gear at a 3 ps step
+       against a converged run, twice the trim budget, and a model
+       characterised at another step parts from the lane.
+     - major
+     - Every deck that carries a ring uses trapezoidal integration at a 2 ps
+       maximum step, where halving the step moves the ring by less than
+       0.05 %.
+     - ring notes (halving test); margin_agreement.
+   * - T3
+     - The lane's margin took every clock crossing of the burst, unsigned, so
+       it scored the uncounted preamble bit and a clock just outside a bit as
+       one just inside.
+     - major
+     - One signed margin function serves the lane and the model. Each counted
+       bit is located through the alignment of dd to the sent stream, and its
+       sampling edge is measured against the transitions of dd that bound it.
+     - lane (sampling_margin_ui, margin_agreement_pct); tests of the measure.
+   * - T4
+     - The rings run for about 235 UI of the 416 UI stimulus, and the
+       neighbours keep the ladder busy through the hold, so a lane bench at
+       5 CPU s a bit cannot meet its budget.
+     - major
+     - The lane deck uses KLU, and the bench budgets come from the measured
+       cost of an active and a held bit.
+     - run time of each bench, in the lane notes; CI time.
+   * - T5
+     - vref was set on a 1010 pattern with quiet neighbours, and the lane
+       printed 39.7 % at the pad at tt, 2 ps a side less distortion than the
+       requirement.
+     - major
+     - vref is set with the lane's own neighbours running, and the printed
+       duty cycle is 38 % or less at every corner.
+     - lane (duty_cycle_pct).
+   * - T6
+     - After a burst the free-running rings drift into antiphase in about
+       19 ns, ck stops, and a hold that waits for a falling edge of ck never
+       enters.
+     - major
+     - hctl enters hold at once when ck has made no edge for a few reference
+       cycles.
+     - clocking bench (rings held in antiphase); logic bench case.
+   * - T7
+     - A single 1 after a long run of 0s leaves the comparator 64 to 70 ps
+       wide. ddel's edge detectors make pulses about as long, so ddel drops
+       every such bit at ss and shortens it by 15 ps at tt.
+     - critical
+     - ddel and edge pass a single bit of 0.4 UI at every corner, and ddel
+       keeps a single bit's width within 5 ps.
+     - edge bench (50 ps pulse after 1 ns, every corner); lane at ss.
+   * - T8
+     - At tt the clock came at least 30.5 ps after the opening transition of
+       dd and 20.6 ps before the closing one, so it sampled about 5 ps late.
+     - major
+     - ddel's delay is set so that the worst opening and closing margins are
+       equal at tt.
+     - lane (sampling_margin_ui with opening_ps and closing_ps).

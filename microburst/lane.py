@@ -2,103 +2,99 @@
 # lane.py    transistor lane bench with PRBS check
 # ==============================================================================
 
+import dataclasses
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, ngspice, plant, stimulus, wave
-from .decks import CODE_BITS, TRIM_BITS, code_lines, deck_head, rails, reference, tie, transmitter
+from . import characterise, measure, model, ngspice, plant, rings, stimulus, training, wave
+from .decks import CODE_BITS, TRIM_BITS, code_lines, deck_head, integration, rails, reference, tie, tran, transmitter
 from .ngspice import SimulationError
 
-BITRATE = 8e9
-UI = 1 / BITRATE
-DUTY_TARGET = 0.38
+BITRATE        = 8e9
+UI             = 1 / BITRATE
+BAND           = 0
 RING_TARGET_HZ = 4e9
-STEP = "3p"
+RINGS          = (("a", 0), ("b", 1))
+RESUME_SKIP    = 2
+OFFSET_MV      = 10.0
+
+# vref is aimed 0.1 % under the 38 % duty cycle, so that the small difference in
+# pad loading between the reference deck and the lane cannot lift the lane's
+# printed figure over 38 %.
+DUTY_AIM       = 0.379
 
 
 # ------------------------------------------------------------------------------
-# Trim code
+# Codes from the logic
 # ------------------------------------------------------------------------------
 
-def find_trim(corner):
-    return plant.flip_code(plant.trim_table(corner))
+@dataclass
+class Codes:
+    trim: int
+    ring_a: int
+    ring_b: int
+    error_a: float
+    error_b: float
+    trim_fail: bool = False
+    cal_fail: bool = False
+    vref: float = float("nan")
+
+    @property
+    def ring_errors(self):
+        return {"a": self.error_a, "b": self.error_b}
 
 
-# ------------------------------------------------------------------------------
-# Ring codes
-# ------------------------------------------------------------------------------
-
-def ring_frequency(corner, code, preset, band=0, tag=""):
-    folder = corner.folder / "ring"
-    deck = deck_head(corner, f"ring at code {code}") + rails()
-    deck += "vrst rsts 0 PWL(0 {vdd} 100p {vdd} 120p 0)\nrrst rsts rst 1k\n"
-    deck += tie("hold", 0) + tie("band", band) + code_lines("c", code, CODE_BITS)
-    deck += "xring rst hold vset c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ck ckb vddrx 0 gro\n"
-    deck += tie("vset", preset)
-    deck += "xload ck ckb lp ln vddrx 0 shaper\nclp lp 0 2f\ncln ln 0 2f\n"
-    # The window holds three periods of the slowest ring, 1 GHz at ss with every load in.
-    deck += f".tran 0.5p 4.5n 0 {STEP}\n"
-    deck += ".meas tran first when v(ck)='vdd/2' rise=2\n.meas tran last when v(ck)='vdd/2' rise=5\n.end\n"
-    text = ngspice.run(deck, folder, f"ring{tag}_{code}_{band}")
-    times = ngspice.measures(text, ["first", "last"])
-    return 3 / (times["last"] - times["first"])
+def run_logic(lane_plant, folder):
+    """Training of the logic; a run that stops on a failure flag still gives the codes it left on the lane."""
+    try:
+        return training.train(lane_plant, folder, bands=(BAND,))
+    except training.TrainingError as failure:
+        result = folder / "training.json"
+        if not result.is_file():
+            raise
+        found = training.read_result(result, (BAND,))
+        if found.ready or not (found.cal_fail or found.trim_fail) or not found.trace:
+            raise
+        print(f"lane: {failure}, so the lane runs on the codes it left", file=sys.stderr)
+        _, trim, code_a, code_b = found.trace[-1]
+        return dataclasses.replace(found, trim=trim, codes={("a", BAND): code_a, ("b", BAND): code_b})
 
 
-def find_ring_code(corner, preset, target=RING_TARGET_HZ, band=0):
-    """Coarse field by bisection at mid fine code, then the fine field by interpolation in period."""
-    fine_bits = 7
-    fine_top = (1 << fine_bits) - 1
-    measured = {}
+def train_lane(corner):
+    """Characterise the blocks at this corner, run the logic against them, and time both rings at its codes."""
+    tables = {(ring, BAND): rings.characterise(corner, BAND, preset, tag=ring) for ring, preset in RINGS}
+    lane_plant = plant.Plant(plant.trim_table(corner), tables)
+    trained = run_logic(lane_plant, corner.folder / "training")
 
-    def frequency(code):
-        if code not in measured:
-            measured[code] = ring_frequency(corner, code, preset, band, f"p{preset}")
-        return measured[code]
-
-    low, high = 0, (1 << (CODE_BITS - fine_bits)) - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if frequency((middle << fine_bits) | (fine_top // 2)) >= target:
-            low = middle
-        else:
-            high = middle - 1
-    coarse = low << fine_bits
-
-    # Period grows about linearly with the switched load
-    fastest, slowest = frequency(coarse), frequency(coarse | fine_top)
-    share = (1 / target - 1 / fastest) / (1 / slowest - 1 / fastest)
-    fine = min(max(round(share * fine_top), 0), fine_top)
-    step = 1 if frequency(coarse | fine) > target else -1
-    neighbour = min(max(fine + step, 0), fine_top)
-    frequency(coarse | neighbour)
-    best = min(measured, key=lambda code: abs(measured[code] / target - 1))
-    return best, measured[best] / target - 1
+    found = {}
+    for ring, preset in RINGS:
+        code = trained.codes[(ring, BAND)]
+        hertz = rings.measure(corner, code, BAND, preset, tag=f"{ring}_trained", expected_hz=RING_TARGET_HZ)
+        found[ring] = (code, hertz / RING_TARGET_HZ - 1)
+    codes = Codes(trained.trim, found["a"][0], found["b"][0], found["a"][1], found["b"][1],
+                  bool(trained.trim_fail), bool(trained.cal_fail))
+    return codes, lane_plant, trained
 
 
 # ------------------------------------------------------------------------------
 # Reference for the received duty cycle
 # ------------------------------------------------------------------------------
 
-def find_vref(corner):
-    """vref at which the pad spends 38 % of each period of a 1010 pattern above it."""
+def find_vref(corner, plan):
+    """vref at which the pad spends DUTY_AIM of the first postamble above it, neighbours running."""
     folder = corner.folder / "vref"
-    bits = [0] * 8 + [1, 0] * 40
-    victim = stimulus.pwl(bits, UI)
-    quiet = stimulus.pwl([0] * len(bits), UI)
-    deck = deck_head(corner, "received duty cycle") + rails() + transmitter(victim, (quiet, quiet))
+    post = plan.segments["post1"]
+    deck = deck_head(corner, "received duty cycle") + rails() + transmitter(plan.victim_pwl, plan.neighbour_pwl)
     deck += "xterm b1 vhigh 0 term\nxbias ven nbias vddrx 0 bias\n" + tie("ven", 1) + tie("vcal", 0)
     deck += "vrefs vref 0 '0.5*vdd'\nxcomp b1 vref vcal tp tn nbias out vddrx 0 comp\n"
     deck += "xtrim vlow vlow vlow vlow vlow vhigh nbias tp tn vddrx 0 trimdac\ncout out 0 2f\n"
-    stop = len(bits) * UI
-    deck += f".tran 0.5p {stop:.4e} 0 1p\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
-    deck += "wrdata pad.txt v(b1)\n.endc\n.end\n"
+    deck += ".option klu\n" + integration() + tran(post.t_stop + 2 * UI)
+    deck += ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pad.txt v(b1)\n.endc\n.end\n"
     ngspice.run(deck, folder, "vref")
-    traces = wave.read(folder / "pad.txt", ["pad"])
-    time, pad = traces["pad"]
-    start = (8 + 40) * UI
-    return measure.level_for_duty(time, pad, DUTY_TARGET, start, stop - 2 * UI)
+    time, pad = wave.read(folder / "pad.txt", ["pad"])["pad"]
+    return measure.level_for_duty(time, pad, DUTY_AIM, post.t_start, post.t_stop)
 
 
 # ------------------------------------------------------------------------------
@@ -110,14 +106,12 @@ PROBES = ["b1", "cmp", "bclk"] + [f"q{index}" for index in range(8)] + [
     "xlane.xringa.rsti", "xlane.xringb.rsti", "xlane.xringa.s3n", "xlane.xringb.s3n"]
 
 
-@dataclass
-class Codes:
-    trim: int
-    ring_a: int
-    ring_b: int
-    error_a: float
-    error_b: float
-    vref: float
+def lane_ports():
+    ports = ["b1 vref hold free cal den band"]
+    ports += [f"t{bit}" for bit in range(TRIM_BITS)]
+    ports += [f"ca{bit}" for bit in range(CODE_BITS)] + [f"cb{bit}" for bit in range(CODE_BITS)]
+    ports += ["cmp"] + [f"q{index}" for index in range(8)] + ["bclk fa fb vddrx 0"]
+    return " ".join(ports)
 
 
 def lane_deck(corner, codes, plan):
@@ -125,34 +119,25 @@ def lane_deck(corner, codes, plan):
     deck += transmitter(plan.victim_pwl, plan.neighbour_pwl)
     deck += reference(codes.vref)
     deck += f"vhold holds 0 {plan.hold_pwl}\nrhold holds hold 1k\n"
-    deck += tie("free", 0) + tie("cal", 0) + tie("den", 1) + tie("band", 0)
-    deck += code_lines("t", codes.trim, TRIM_BITS) + code_lines("ca", codes.ring_a, CODE_BITS) + code_lines("cb", codes.ring_b, CODE_BITS)
-    ports = " ".join(["b1 vref hold free cal den band"] + [f"t{bit}" for bit in range(TRIM_BITS)]
-                     + [f"ca{bit}" for bit in range(CODE_BITS)] + [f"cb{bit}" for bit in range(CODE_BITS)]
-                     + ["cmp"] + [f"q{index}" for index in range(8)] + ["bclk vddrx 0"])
-    deck += f"xlane {ports} rx_lane\n"
-    deck += "".join(f"cq{index} q{index} 0 2f\n" for index in range(8)) + "cbclk bclk 0 2f\n"
+    deck += tie("free", 0) + tie("cal", 0) + tie("den", 1) + tie("band", BAND)
+    deck += code_lines("t", codes.trim, TRIM_BITS) + code_lines("ca", codes.ring_a, CODE_BITS)
+    deck += code_lines("cb", codes.ring_b, CODE_BITS)
+    deck += f"xlane {lane_ports()} rx_lane\n"
+    deck += "".join(f"cq{index} q{index} 0 2f\n" for index in range(8)) + "cbclk bclk 0 2f\ncfa fa 0 2f\ncfb fb 0 2f\n"
     deck += ".ic v(xlane.holdi)={vdd} v(xlane.gate)={vdd}\n"
     # At ss, with the rings at code 0, the operating point is singular at internal nodes of the fdac
     # loads unless every node has a shunt. 1 Tohm leaks under 1 pA a node.
     deck += ".option rshunt=1e12\n"
-    deck += f".tran 0.5p {plan.stop:.4e} 0 {STEP}\n"
+    deck += ".option klu\n" + integration() + tran(plan.stop)
     saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"
     deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata lane.txt {saves}\n.endc\n.end\n"
     return deck
 
 
-def run_lane(corner):
-    trim = find_trim(corner)
-    # Both rings are the same circuit with no mismatch in this deck, so ring B takes ring A's code.
-    ring, error = find_ring_code(corner, preset=0)
-    codes = Codes(trim, ring, ring, error, error, find_vref(corner))
-    plan = stimulus.lane_plan(BITRATE)
+def run_lane(corner, codes, plan):
     ngspice.run(lane_deck(corner, codes, plan), corner.folder, "lane")
-    names = PROBES + ["i_vrx"]
-    traces = wave.read(corner.folder / "lane.txt", names)
-    return codes, plan, traces
+    return wave.read(corner.folder / "lane.txt", PROBES + ["i_vrx"])
 
 
 def burst_windows(plan):
@@ -167,6 +152,48 @@ def inside(instants, windows):
         keep |= (instants > start) & (instants < stop)
     return instants[keep]
 
+
+# ------------------------------------------------------------------------------
+# Sampling margin
+# ------------------------------------------------------------------------------
+
+def counted_bits(plan):
+    """Indices of the bits the rows count: the first burst's PRBS, and the second's from its third bit."""
+    first, second = plan.segments["prbs1"], plan.segments["prbs2"]
+    if second.count <= RESUME_SKIP:
+        raise ValueError(f"the second burst holds {second.count} PRBS bits, none counted after the first {RESUME_SKIP}")
+    return np.concatenate((np.arange(first.start, first.end), np.arange(second.start + RESUME_SKIP, second.end)))
+
+
+def margins(plan, clock_edges, data_edges):
+    bit0 = measure.data_latency(plan.bits, plan.ui, data_edges)
+    return measure.sampling_margins(plan.bits, counted_bits(plan), bit0, plan.ui, clock_edges, data_edges)
+
+
+def agreement_pct(model_margin, transistor_margin):
+    """|model - transistors| as a share of the transistors' margin, in %."""
+    if transistor_margin == 0:
+        raise ValueError("the transistor sampling margin is zero, so agreement has no scale")
+    return 100 * abs(model_margin - transistor_margin) / abs(transistor_margin)
+
+
+def model_margins(corner, lane_plant, trained, codes, plan):
+    """Model margins on the lane's stimulus with no comparator offset and with the offset at either bound."""
+    parameters = characterise.lane_parameters(corner, lane_plant, trained, codes.ring_errors)
+    found = {}
+    for offset in (0.0, OFFSET_MV, -OFFSET_MV):
+        run = model.simulate(parameters, plan.bits, plan.ui, offset_mv=offset, neighbours=plan.neighbour_bits,
+                             hold=model.plan_hold(plan))
+        try:
+            found[offset] = margins(plan, run.clock_edges, run.data_edges).worst_ui
+        except ValueError as missing:
+            print(f"lane: model margin at {offset:+g} mV not printed: {missing}", file=sys.stderr)
+    return found, parameters
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 def figures(corner, codes, plan, traces):
     half = corner.vdd / 2
@@ -197,42 +224,76 @@ def figures(corner, codes, plan, traces):
 
 
 def diagnostics(plan, codes, time, level, received, half):
-    """Latch and sampling margins and the byte lane; each is left out, with a note, where the lane gave no edges for it."""
+    """Codes, latch and sampling margins and the byte lane; a margin the lane gave no edges for is left out, with a note."""
     segments = plan.segments
     windows = burst_windows(plan)
     second = segments["prbs2"]
     found = {"vref_mv": 1000 * codes.vref, "trim_code": codes.trim, "ring_a_code": codes.ring_a,
-             "ring_b_code": codes.ring_b, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b}
+             "ring_b_code": codes.ring_b, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
+             "trim_fail": int(codes.trim_fail), "cal_fail": int(codes.cal_fail)}
     try:
         found["byte_lane"] = measure.byte_lane(plan.bits, received, segments["pre2"].start, second.start, second.count,
                                                search=len(plan.bits))
     except ValueError as missing:
         print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
     try:
-        margins = []
+        latch = []
         # Each polarity latch follows its ring's s3n and closes on the net that freezes the stages.
         for node, pulse in (("xlane.xringa.s3n", "xlane.xringa.rsti"), ("xlane.xringb.s3n", "xlane.xringb.rsti")):
             instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
-            margins.append(measure.latch_margin(time, level[node], instants, half)[0])
-        found["latch_margin_ps"] = min(margins)
-        clock_edges = inside(measure.crossings(time, level["xlane.ck"], half), windows)
-        data_edges = inside(measure.crossings(time, level["xlane.dd"], half), windows)
-        found["sampling_margin_ui"] = measure.sampling_margin(clock_edges, data_edges, UI)[1]
+            latch.append(measure.latch_margin(time, level[node], instants, half)[0])
+        found["latch_margin_ps"] = min(latch)
     except ValueError as missing:
-        print(f"lane: margins not printed: {missing}", file=sys.stderr)
+        print(f"lane: latch margin not printed: {missing}", file=sys.stderr)
+    try:
+        sampling = margins(plan, measure.crossings(time, level["xlane.ck"], half),
+                           measure.crossings(time, level["xlane.dd"], half))
+        found["sampling_margin_ui"] = sampling.worst_ui
+        found["opening_ps"] = sampling.opening_ps
+        found["closing_ps"] = sampling.closing_ps
+        found["worst_bit"] = sampling.worst_bit
+    except ValueError as missing:
+        print(f"lane: sampling margin not printed: {missing}", file=sys.stderr)
     return found
 
 
+def model_figures(corner, lane_plant, trained, codes, plan, transistor_margin):
+    modelled, parameters = model_margins(corner, lane_plant, trained, codes, plan)
+    found = {"model_vref_mv": 1000 * parameters.vref}
+    if 0.0 in modelled:
+        found["model_margin_ui"] = modelled[0.0]
+        if transistor_margin is None:
+            print("lane: margin agreement not printed: the lane gave no sampling margin", file=sys.stderr)
+        else:
+            found["margin_agreement_pct"] = agreement_pct(modelled[0.0], transistor_margin)
+    if OFFSET_MV in modelled and -OFFSET_MV in modelled:
+        found["model_margin_offset_worst_ui"] = min(modelled[OFFSET_MV], modelled[-OFFSET_MV])
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
-    corner = ngspice.Corner.from_environment()
+    plan = stimulus.lane_plan(BITRATE)
+
+    # The lane's figures are printed before the model runs, so that a model failure leaves them in the log.
     try:
-        codes, plan, traces = run_lane(corner)
-        values = figures(corner, codes, plan, traces)
-    except (SimulationError, ValueError) as failure:
+        corner = ngspice.Corner.from_environment()
+        codes, lane_plant, trained = train_lane(corner)
+        codes.vref = find_vref(corner, plan)
+        values = figures(corner, codes, plan, run_lane(corner, codes, plan))
+        report(values)
+        report(model_figures(corner, lane_plant, trained, codes, plan, values.get("sampling_margin_ui")))
+    except (SimulationError, ValueError, training.TrainingError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -2,6 +2,8 @@
 # measure.py    waveform and bit-stream measurements
 # ==============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 WORD = 8
@@ -195,6 +197,151 @@ def sampling_margin(clock_edges, data_edges, ui):
     worst = int(np.argmin(distance))
     return (float(distance[worst] * 1e12), float(distance[worst] / ui),
             float(np.asarray(clock_edges, dtype=float)[worst]))
+
+
+# ------------------------------------------------------------------------------
+# Data latency and signed sampling margins
+# ------------------------------------------------------------------------------
+
+def _times(edges, name):
+    edges = np.asarray(edges, dtype=float).ravel()
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} hold non-finite times")
+    return np.sort(edges)
+
+
+def _transitions(bits):
+    """Indices k at which bit k differs from bit k-1, and whether each is rising."""
+    index = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    return index, bits[index] == 1
+
+
+def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
+    """Time at which bit 0 starts at the data output, from its transitions.
+
+    Every candidate lag pairs one of the first data edges with one sent transition,
+    and the lag that places most data edges within window UI of a sent transition
+    wins. The result is the mean of the rising and the falling offsets of the
+    matched pairs, so an equal and opposite shift of the two kinds of edge cancels.
+    """
+    if ui <= 0:
+        raise ValueError(f"UI must be positive, got {ui}")
+    bits = _bits(sent_bits, "sent stream")
+    edges = _times(data_edges, "data edges")
+    index, rising = _transitions(bits)
+    if index.size < 8:
+        raise ValueError(f"the sent stream has {index.size} transitions, too few to align on")
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} data edges are too few to align on")
+    sent = index * ui
+    tolerance = window * ui
+
+    def matches(lag):
+        shifted = edges - lag
+        after = np.clip(np.searchsorted(sent, shifted), 0, sent.size - 1)
+        before = np.clip(after - 1, 0, sent.size - 1)
+        nearest = np.where(np.abs(sent[after] - shifted) < np.abs(shifted - sent[before]), after, before)
+        return nearest, np.abs(sent[nearest] - shifted) <= tolerance
+
+    candidates = (edges[:16, None] - sent[None, :]).ravel()
+    candidates = np.unique(np.round(candidates[(candidates >= 0) & (candidates <= max_lag_ui * ui)] / tolerance))
+    if candidates.size == 0:
+        raise ValueError(f"no lag between 0 and {max_lag_ui} UI pairs a data edge with a sent transition")
+    scores = [np.count_nonzero(matches(step * tolerance)[1]) for step in candidates]
+    lag = candidates[int(np.argmax(scores))] * tolerance
+
+    # Refine on the matched pairs
+    nearest, good = matches(lag)
+    nearest, good = matches(lag + np.median(edges[good] - lag - sent[nearest[good]]))
+    if np.count_nonzero(good) < max(8, edges.size // 2):
+        raise ValueError(f"only {np.count_nonzero(good)} of {edges.size} data edges match the sent stream")
+    offsets = edges[good] - sent[nearest[good]]
+    kinds = rising[nearest[good]]
+    if kinds.all() or not kinds.any():
+        raise ValueError("the matched data edges are all of one direction")
+    return float((offsets[kinds].mean() + offsets[~kinds].mean()) / 2)
+
+
+@dataclass(frozen=True)
+class SamplingMargins:
+    worst_ui: float
+    worst_bit: int
+    opening_ps: float
+    closing_ps: float
+    bits: np.ndarray
+    clock: np.ndarray
+    opening: np.ndarray
+    closing: np.ndarray
+    offset: np.ndarray
+
+
+def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges):
+    """Signed margins of each counted bit's sampling edge to the transitions that bound its run.
+
+    The sampling edge is the clock crossing nearest the bit's centre at the data
+    output. The bounding transitions are the data edges nearest the expected
+    opening and closing of the run of identical bits that holds the bit. opening
+    is clock minus opening transition and closing is closing transition minus
+    clock, both in ps, and offset is clock minus bit centre. A margin is negative
+    when the clock edge falls outside its bit.
+    """
+    if ui <= 0:
+        raise ValueError(f"UI must be positive, got {ui}")
+    if not np.isfinite(bit0_time):
+        raise ValueError(f"bit 0 time must be finite, got {bit0_time}")
+    bits = _bits(sent_bits, "sent stream")
+    clock = _times(clock_edges, "clock edges")
+    data = _times(data_edges, "data edges")
+    counted = np.asarray(list(counted), dtype=int).ravel()
+    if counted.size == 0:
+        raise ValueError("no bits are counted")
+    if clock.size == 0 or data.size == 0:
+        raise ValueError("no clock or data edges to measure")
+    if counted.min() < 0 or counted.max() >= bits.size:
+        raise ValueError(f"counted bits lie outside the sent stream of {bits.size} bits")
+
+    # Run bounds of every bit
+    index, _ = _transitions(bits)
+    starts = np.concatenate(([0], index))
+    stops = np.concatenate((index, [bits.size]))
+    run = np.searchsorted(starts, counted, side="right") - 1
+    if np.any(run == 0) or np.any(run == starts.size - 1):
+        raise ValueError("a counted bit lies in the first or last run of the stream, which has no bounding transition")
+
+    def nearest(edges, instants):
+        after = np.clip(np.searchsorted(edges, instants), 0, edges.size - 1)
+        before = np.clip(after - 1, 0, edges.size - 1)
+        return np.where(np.abs(edges[after] - instants) < np.abs(instants - edges[before]), edges[after], edges[before])
+
+    centre = bit0_time + (counted + 0.5) * ui
+    sample = nearest(clock, centre)
+    lost = np.abs(sample - centre) > ui
+    if lost.any():
+        raise ValueError(f"bit {int(counted[lost][0])} has no clock edge within one UI of its centre")
+    expected_open = bit0_time + starts[run] * ui
+    expected_close = bit0_time + stops[run] * ui
+    opening_edge = nearest(data, expected_open)
+    closing_edge = nearest(data, expected_close)
+    missing = (np.abs(opening_edge - expected_open) > ui / 2) | (np.abs(closing_edge - expected_close) > ui / 2)
+    if missing.any():
+        raise ValueError(f"the run of bit {int(counted[missing][0])} has no data transition within half a UI "
+                         "of where it should open or close")
+
+    opening = sample - opening_edge
+    closing = closing_edge - sample
+    margin = np.minimum(opening, closing)
+    worst = int(np.argmin(margin))
+    return SamplingMargins(
+        worst_ui=float(margin[worst] / ui),
+        worst_bit=int(counted[worst]),
+        opening_ps=float(opening.min() * 1e12),
+        closing_ps=float(closing.min() * 1e12),
+        bits=counted,
+        clock=sample,
+        opening=opening * 1e12,
+        closing=closing * 1e12,
+        offset=(sample - centre) * 1e12,
+    )
 
 
 # ------------------------------------------------------------------------------

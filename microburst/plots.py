@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py    lane eye plot from a lane bench run
+# plots.py    lane eye and training trace plots
 # ==============================================================================
 
 import argparse
@@ -52,6 +52,34 @@ def plot_lane(folder, png, windows, vref, vdd):
     # A 64-colour palette keeps the committed plot small
     from PIL import Image
     Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=64).save(png, optimize=True)
+
+
+def plot_training(trace, png, title):
+    """Both ring codes and the offset trim code against time, from a training trace."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    entries = np.asarray(trace, dtype=float)
+    if entries.ndim != 2 or entries.shape[0] < 2 or entries.shape[1] != 4:
+        raise ValueError("a training trace needs at least two entries of (time_us, trim, code_a, code_b)")
+    time_us, trim, code_a, code_b = entries.T
+    figure, (rings, offset) = plt.subplots(2, 1, figsize=(6, 3.6), dpi=72, sharex=True,
+                                           gridspec_kw={"height_ratios": [2, 1]})
+    rings.step(time_us, code_a, where="post", color="tab:blue", label="ring A code")
+    rings.step(time_us, code_b, where="post", color="tab:orange", linestyle="--", label="ring B code")
+    rings.set_ylabel("ring code")
+    rings.legend(fontsize=8)
+    rings.set_title(title, fontsize=9)
+    offset.step(time_us, trim, where="post", color="tab:green")
+    offset.set_ylabel("trim code")
+    offset.set_xlabel("time from reset (us)")
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+    from PIL import Image
+    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=32).save(png, optimize=True)
 
 
 def main(argv=None):

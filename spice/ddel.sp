@@ -19,6 +19,12 @@ csn      sn vss '2f*cscale*wscale'
 cgn      gn vss '2f*cscale*wscale'
 cgp      gp vss '2f*cscale*wscale'
 
+* delay trim
+* Each latch output carries 2.6 fF beyond its route, which delays dd by 5 ps at
+* tt and makes the worst opening and closing margins of the lane equal there.
+ctrimn   gn vss '2.6f*cscale'
+ctrimp   gp vss '2.6f*cscale'
+
 * reset driver copies under the load of a ring's reset net
 xdrvp    gp gpr vdd vss rdrv
 xdrvn    gn gnr vdd vss rdrv

@@ -5,7 +5,7 @@
 .subckt rx_lane pad vref hold free cal den band t0 t1 t2 t3 t4 t5
 + ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10
-+ cmp q0 q1 q2 q3 q4 q5 q6 q7 bclk vdd vss
++ cmp q0 q1 q2 q3 q4 q5 q6 q7 bclk fa fb vdd vss
 
 * ------------------------------------------------------------------------------
 * Front end
@@ -29,7 +29,7 @@ xshapea  cka ckab sap san vdd vss shaper
 xshapeb  ckb ckbb sbp sbn vdd vss shaper
 xinterp  sap san sbp sbn nbias ip in vdd vss interp
 xc2c     ip in gate ck ckn vdd vss c2c
-xhctl    hold ck cka holdi gate vdd vss hctl
+xhctl    hold free ck bclk cka holdi gate vdd vss hctl
 csap     sap   vss '2f*cscale*wscale'
 csan     san   vss '2f*cscale*wscale'
 csbp     sbp   vss '2f*cscale*wscale'
@@ -40,6 +40,13 @@ cck      ck    vss '2f*cscale*wscale'
 cckn     ckn   vss '2f*cscale*wscale'
 choldi   holdi vss '2f*cscale*wscale'
 cgate    gate  vss '2f*cscale*wscale'
+
+* ------------------------------------------------------------------------------
+* Ring counters for the trim
+* ------------------------------------------------------------------------------
+* The dividers run only while free is set and stay cleared in mission mode.
+xdiva    cka free fa vdd vss div32
+xdivb    ckb free fb vdd vss div32
 
 * ------------------------------------------------------------------------------
 * Data path
@@ -58,5 +65,6 @@ cck2     ck2   vss '2f*cscale*wscale'
 cck2b    ck2b  vss '2f*cscale*wscale'
 cck4     ck4   vss '2f*cscale*wscale'
 cck4b    ck4b  vss '2f*cscale*wscale'
+cbclk    bclk  vss '2f*cscale*wscale'
 
 .ends rx_lane

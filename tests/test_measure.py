@@ -195,3 +195,125 @@ def test_energy_rejects_wrong_sign_and_window():
         measure.energy_per_bit(t, np.full_like(t, 1e-3), 0.7, 2e-9, 8e-9, 8e9)
     with pytest.raises(ValueError):
         measure.energy_per_bit(t, np.full_like(t, -1e-3), 0.7, 2e-9, 12e-9, 8e9)
+
+
+# ------------------------------------------------------------------------------
+# Data latency and signed sampling margins
+# ------------------------------------------------------------------------------
+
+UI = 125 * PS
+STREAM = [0] * 6 + [1, 0] * 4 + prbs7(60) + [1, 0] * 4 + [0] * 6
+
+
+def edges_of(bits, latency, rising_shift=0.0, falling_shift=0.0):
+    bits = np.asarray(bits)
+    index = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    shift = np.where(bits[index] == 1, rising_shift, falling_shift)
+    return latency + index * UI + shift
+
+
+def centres(bits, latency, shift=0.0):
+    return latency + (np.arange(len(bits)) + 0.5) * UI + shift
+
+
+def test_latency_cancels_duty_cycle_distortion():
+    data = edges_of(STREAM, 287 * PS, rising_shift=9 * PS, falling_shift=-9 * PS)
+    assert measure.data_latency(STREAM, UI, data) == pytest.approx(287 * PS, abs=0.01 * PS)
+
+    # Edges from the middle of the stream on, in any order
+    assert measure.data_latency(STREAM, UI, data[10:][::-1]) == pytest.approx(287 * PS, abs=0.01 * PS)
+    late = edges_of(STREAM, 2 * UI + 40 * PS)
+    assert measure.data_latency(STREAM, UI, late) == pytest.approx(2 * UI + 40 * PS, abs=0.01 * PS)
+
+
+def test_latency_bad_input():
+    data = edges_of(STREAM, 287 * PS)
+    with pytest.raises(ValueError):
+        measure.data_latency(STREAM, UI, data[:5])
+    with pytest.raises(ValueError):
+        measure.data_latency(STREAM, UI, np.append(data, np.nan))
+    with pytest.raises(ValueError):
+        measure.data_latency(STREAM, UI, np.linspace(0, 3e-9, 40) * np.pi % 3e-9 + 0.3 * PS)
+    with pytest.raises(ValueError):
+        measure.data_latency([0, 1, 2] * 10, UI, data)
+
+
+def test_margins_known_answer():
+    latency = 300 * PS
+    counted = range(14, 74)
+    data = edges_of(STREAM, latency)
+
+    # Clock 5 ps late on every bit: a single bit closes 57.5 ps after its edge
+    clock = centres(STREAM, latency, 5 * PS)
+    margins = measure.sampling_margins(STREAM, counted, latency, UI, clock, data)
+    assert margins.worst_ui == pytest.approx(57.5 / 125)
+    assert margins.closing_ps == pytest.approx(57.5)
+    assert margins.opening_ps == pytest.approx(67.5)
+    assert margins.offset == pytest.approx(np.full(60, 5.0))
+
+    # A seven-bit run opens 6.5 UI before its last bit's clock edge
+    run = [index for index in counted if STREAM[index - 6:index + 1] == [STREAM[index]] * 7]
+    assert run
+    position = list(margins.bits).index(run[0])
+    assert margins.opening[position] == pytest.approx(6.5 * 125 + 5)
+
+
+def test_margins_clock_outside_its_bit():
+    latency = 300 * PS
+    counted = range(14, 74)
+    single = next(index for index in counted if STREAM[index - 1] != STREAM[index] != STREAM[index + 1])
+    clock = centres(STREAM, latency)
+    clock[single] += 70 * PS
+    margins = measure.sampling_margins(STREAM, counted, latency, UI, clock, edges_of(STREAM, latency))
+    assert margins.worst_ui == pytest.approx(-7.5 / 125)
+    assert margins.worst_bit == single
+    assert margins.closing_ps == pytest.approx(-7.5)
+    assert margins.opening_ps == pytest.approx(62.5)
+
+
+def test_margins_early_clock_names_the_opening_side():
+    latency = 300 * PS
+    clock = centres(STREAM, latency, -20 * PS)
+    margins = measure.sampling_margins(STREAM, range(14, 74), latency, UI, clock, edges_of(STREAM, latency))
+    assert margins.opening_ps == pytest.approx(42.5)
+    assert margins.closing_ps == pytest.approx(82.5)
+    assert margins.worst_ui == pytest.approx(42.5 / 125)
+
+
+def singles(bits, counted):
+    return [index for index in counted if bits[index - 1] != bits[index] != bits[index + 1]]
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_margins_pick_the_worst_in_either_order(late):
+    latency = 300 * PS
+    pair = singles(STREAM, range(14, 74))[:2]
+    clock = centres(STREAM, latency)
+    clock[pair[late]] += 30 * PS
+    clock[pair[1 - late]] -= 12 * PS
+    for counted in (pair, pair[::-1]):
+        margins = measure.sampling_margins(STREAM, counted, latency, UI, clock[::-1], edges_of(STREAM, latency))
+        assert margins.worst_bit == pair[late]
+        assert margins.worst_ui == pytest.approx(32.5 / 125)
+        assert margins.closing_ps == pytest.approx(32.5)
+        assert margins.opening_ps == pytest.approx(50.5)
+
+
+def test_margins_bad_input():
+    latency = 300 * PS
+    clock = centres(STREAM, latency)
+    data = edges_of(STREAM, latency)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [], latency, UI, clock, data)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [2], latency, UI, clock, data)
+    single = singles(STREAM, range(14, 74))[0]
+    opening = np.argmin(np.abs(data - (latency + single * UI)))
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [single], latency, UI, clock, np.delete(data, opening))
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [20], latency, UI, clock[:10], data)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [20], latency, UI, np.append(clock, np.nan), data)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(STREAM, [20], float("nan"), UI, clock, data)

@@ -1,11 +1,11 @@
 ..
    ==============================================================================
-   clocking.rst    retiming, clock divider and demultiplexer notes
+   clocking.rst    retiming, dividers, demultiplexer and hold control notes
    ==============================================================================
 
-=============================================
-Retiming, clock division and demultiplexing
-=============================================
+=================================================================
+Retiming, clock division, demultiplexing and hold control
+=================================================================
 
 1 Design
 ========
@@ -63,11 +63,91 @@ The ck2 edges fall between the edges of qe and qo, and the ck4 edges between
 those of the first dmx12 level, so every stage samples near the middle of its
 input bit.
 
+1.5 div32
+---------
+
+Each ring has a div32 on its own ck, which the ring trim counts against the
+reference. Five toggle flops are chained as a ripple counter, the first on
+the gated ring clock and each of the others on the output of the one before
+it. Every flop is a master-slave pair of transmission-gate latches with
+clocked-inverter keepers, as in cdiv, and toggles on the rising edge of its
+clock. The output q therefore toggles every 16 periods of ck and its period
+is 32 periods of ck.
+
+The ring clock enters through a 1-fin NAND with en, which is the only load that
+div32 puts on the ring. While en is low the NAND holds the first flop's clock
+low, and an inverter of en clears every flop through the NOR gates in its
+master and slave, so q and every stage output are low and nothing toggles.
+In the lane en is free, so both dividers run during training only and draw
+leakage alone in mission mode. Every flop clock is low while the counter is
+cleared, so the end of the clear gives no flop a clock edge of its own.
+Because each flop is clocked by the rising edge of the output before it, the
+chain counts down, and q rises at the first rising edge of the gated clock
+after en rises (at once when en rises while ck is high). The trim logic
+counts edges over its own windows, so this start-up edge does not matter.
+
+The first flop must toggle at the fastest ring rate. Code 0 runs at about
+6.4 GHz at ff today and may reach 8 GHz once the ring's range is moved up,
+so the first flop's two clock phases have 2-fin drivers, and the div32
+bench runs a copy at 8 GHz. The flops are static, so the slowest ring (about
+1 GHz in the half band at ss) is no constraint. q has a 2-fin driver for its
+route to the trim logic's synchroniser.
+
+1.6 hctl
+--------
+
+hctl makes the internal hold (holdi), which presets the rings and arms the
+pulse latches, and the clock gate (gate) of c2c and cdiv. A hold request
+enters in one of three ways, and all of them set one latch, so holdi stays
+high until hold falls whatever ck does afterwards:
+
+- at a falling edge of ck at which bclk is already low,
+- at once while free is set,
+- at once when ck has made no edge for the time-out.
+
+The first path is a master-slave flop on the falling edge of ck whose input
+is hold and not bclk. cdiv changes bclk only after a falling edge of ck, so
+the flop samples the level that bclk had before the edge. An entry where bclk
+was high would let the clear of cdiv end a low phase of bclk that had just
+begun, and this path avoids it. The flop output feeds an AND-OR latch that
+also takes free and the time-out::
+
+   holdq = hold and (flop set or free or time-out or holdq)
+
+holdq clears as soon as hold falls. After the latch come the holdi driver
+and a NOR of holdq and free, which stops the gate release. gate is therefore
+high while free is set (S1), so ck stays low during training, and a hold
+asserted then enters at once. Free can be released while hold is set without
+letting ck run.
+
+The release works on ring A's clock. A flop on cka, cleared while hold is
+entered or free is set, lets gate fall at the first rising edge of cka
+after both have fallen. ck and cdiv then start on ring A's first edge.
+
+The time-out covers case T6 of the design review. After a burst the
+rings drift apart without data edges, and near antiphase the interpolator's
+sum vanishes and ck stops. There is no reference clock in hctl, so two RC
+timers watch ck instead. Each is a 20 fF capacitor charged through 300 kohm
+(both with their corner spread) while hold is set. One is discharged while
+ck is high and the other while ck is low, and either one that crosses its
+inverter's threshold sets the latch. While ck toggles, each timer is cleared
+every period and stays near ground. While hold is low both are held at
+ground, so the timers cost nothing in mission mode. During a hold the timer
+that the resting level of ck keeps cleared draws about 1.6 uW through its
+resistor.
+
+The time-out is about 0.7 RC, 4.4 ns at tt and 6.1 ns at ss (section 5.2),
+two to three reference cycles. It must exceed 1 ns, the longest half period
+of bclk (500 MHz in half-speed mode), at every corner. When the timer fires, ck has made no edge
+for longer than that, so neither ck, which the gate then holds low, nor any
+output of cdiv, which is cleared about 200 ps later, is in a phase shorter
+than its normal one, and no runt is cut. The upper bound is taken as four
+reference cycles (8 ns).
+
 2 Ports
 =======
 
-The ports of the three cells and the composite are listed below in netlist
-order.
+The ports of the cells and the composite are listed below in netlist order.
 
 ====== ======= ========= ==================================================
 Cell   Port    Direction Function
@@ -95,6 +175,16 @@ dmx14  ck2b    in        complement of ck2
 dmx14  ck4     in        second-level clock
 dmx14  ck4b    in        complement of ck4
 dmx14  q0-q3   out       four bits in time order, q0 first
+div32  ck      in        ring clock (cka or ckb)
+div32  en      in        free; low stops and clears the counter
+div32  q       out       ck divided by 32 (fa or fb)
+hctl   hold    in        hold request from the logic
+hctl   free    in        training; gates ck and lets hold enter at once
+hctl   ck      in        recovered clock
+hctl   bclk    in        word clock from cdiv
+hctl   cka     in        ring A clock, releases gate
+hctl   holdi   out       internal hold to the rings and edge
+hctl   gate    out       clock gate of c2c and cdiv
 ====== ======= ========= ==================================================
 
 Each cell also has vdd and vss as its last two ports.
@@ -149,8 +239,12 @@ cleared, and they resume from where they stopped.
 5 Measured figures
 ==================
 
-The figures below were measured with the clocking bench (benches/clocking.sp,
-run by ``signoff sim signoff/microburst.toml clocking --corner <corner>``). The
+5.1 Retiming and division
+-------------------------
+
+The figures below were measured on the schematics with the clocking bench
+(benches/clocking.sp, run by
+``signoff sim signoff/microburst.toml clocking --corner <corner>``). The
 bench drives ck and ckb from 4 GHz sources with 20 ps edges through 100 ohm,
 releases hold 312.5 ps before the first rising edge of ck, and feeds retime the
 word 0xD6B1 (first bit first) at 8 Gb/s with its edges half a UI from the ck
@@ -177,6 +271,79 @@ entry_reset_ok            1       1       1       all outputs at reset level
 
 Note that 60 ps is the top of the margin grid, and the data edge is then
 2.5 ps from the clock edge.
+
+The tt and ss columns were measured again in the runs that carry the hold
+control cases of section 5.2 and gave the same figures to the digits shown.
+The ff column comes from the earlier run of the same cells.
+
+5.2 Hold control
+----------------
+
+The same bench runs three copies of the clock path as it is in the lane, one
+for each repair. Two ring clocks with 20 ps edges through 200 ohm drive the
+two shapers, interp and c2c, and ck feeds hctl, cdiv (whose bclk goes back to
+hctl) and retime, with 2 fF on every route. The S1 copy starts in free, takes
+hold 1 ns later, leaves free at 2 ns and releases hold at 4 ns. The S2 copy
+takes hold while bclk is high, about 120 ps after it rose at tt. The T6 copy
+runs ring B 125 ps behind ring A, so the interpolator's sum cancels and ck
+stays low, and takes hold at 1 ns. c2c settles low in antiphase, so a fourth copy of hctl and cdiv
+takes ck from a bench source that stops high, to time the other timer. The
+figures below are from the schematic.
+
+==================== ======= ======= ==============================================
+Figure               tt      ss      Condition
+==================== ======= ======= ==============================================
+s1_holdi_ps          54.8    77.7    hold to holdi in free, no ck edge
+s1_ok                1       1       holdi at once and held after free falls, ck
+                                     low until release, ck running after it
+s2_wait_ps           617.7   673.4   hold to holdi, two falling edges with bclk high
+s2_entry_ps          59.5    85.5    entry edge of ck to holdi
+s2_bclk_low_ps       535.4   638.9   last low phase of bclk (500 ps when running)
+s2_ok                1       1       entry at the first falling ck with bclk low,
+                                     ck low after it
+t6_entry_ns          4.43    6.10    hold to holdi with no ck edge
+t6_ok                1       1       ck below 10 % of vdd, time-out from 1 to 8 ns
+t6h_entry_ns         4.45    6.13    the same with ck stopped high
+t6h_ok               1       1       ck above 90 % of vdd, time-out from 1 to 8 ns
+==================== ======= ======= ==============================================
+
+The time-out scales with R and C, so it is shortest at ff, where both are
+15 % low. The hold control cases were not run at ff. Scaling the tt figure by
+R and C alone gives about 3.2 ns there, three times the 1 ns that it must
+exceed.
+
+5.3 div32
+---------
+
+The div32 bench (benches/div32.sp, run by
+``signoff sim signoff/microburst.toml div32 --corner <corner>``) runs ring A at
+code 0 with the loads it has in the lane (its shaper with 2 fF routes, hctl's
+cka input and div32), with the ring integration setting (trapezoidal, 2 ps
+step). Two further copies of div32 take bench clocks at 8 GHz (15 ps edges)
+and 1 GHz (20 ps edges) through 100 ohm. en rises at 0.2 ns and falls at 21 ns.
+The ratio is the period of q over the mean period of ck over 64 periods, and
+the half period is the time from a rising to a falling edge of q in periods of
+ck. Power is that of the ring's div32 alone. The figures are from the
+schematic.
+
+==================== ======= ======= ======= ========================================
+Figure               tt      ss      ff      Condition
+==================== ======= ======= ======= ========================================
+ring_ghz             4.825   3.395   6.468   ring A at code 0
+ring_ratio           32.000  32.000  32.000  q period over ck period
+ring_half            16.025  16.025  16.025  q high time over ck period
+fast_ratio           32.000  32.000  32.000  at 8 GHz
+fast_half            16.041  16.058  16.031  at 8 GHz
+slow_half            16.006  16.008  16.004  at 1 GHz
+divide_ok            1       1       1       ratios within 0.1, half periods within 0.5
+stop_ok              1       1       1       q low with en low, ring still running
+running_uw           13.6    9.1     20.6    at the ring's rate
+stopped_nw           14.3    61.2    16.2    en low, leakage
+==================== ======= ======= ======= ========================================
+
+The half period is slightly more than 16 because the last flop and its
+driver delay a falling edge of q by 4 ps (ff) to 7 ps (ss) more than a
+rising one.
 
 6 Design failures met
 =====================
@@ -222,3 +389,7 @@ The cells have been run only with bench sources for ck and dd. The aperture
 must be checked again with ddel and c2c in the lane, because the offset between
 the clock and data paths there adds to it directly. The word boundary of
 section 3 must be matched to the first preamble bit in the lane bench.
+
+div32 puts one NAND input on each ring clock, and hctl's cka buffer (1 fin)
+loads ring A alone, so the two rings differ slightly at the same code. Both
+loads must be part of a ring's load wherever its code is found.

@@ -5,7 +5,231 @@
 Lane integration notes
 ======================
 
-1. Failures met
+1. Lane bench
+-------------
+
+The lane bench (``python3 -m microburst.lane``, bench ``lane``) carries the
+two-burst PRBS stimulus through the transmitter, the channel and the whole
+transistor lane at one corner, and compares the bits at q0..q7 with those sent.
+It finds every setting at its own corner, in this order:
+
+#. each ring's code table in band 0 (``rings.characterise``, ring A with
+   preset 0 and ring B with preset 1) and the comparator output against
+   trim code with cal set (``plant.trim_table``),
+#. the logic's training in Icarus against that plant (``training.train``),
+   which gives the trim code and both ring codes,
+#. both rings on transistors at the logic's codes, whose errors from 4 GHz
+   are printed,
+#. vref for the received duty cycle (section 2),
+#. the lane deck on those codes,
+#. the model's block characterisation at the same codes and three model runs
+   on the same stimulus (section 3).
+
+When the logic stops on trim_fail or cal_fail, which is expected at ss where
+no code reaches 4 GHz, the lane runs on the codes that the logic left on its
+code lines, and the rows fail on their figures. The bench exits non-zero only
+when a simulation, the logic run or a measurement of the rows fails.
+
+The lane deck uses KLU, trapezoidal integration and a 2 ps maximum step, the
+setting that every deck with a ring shares. In the lane free is tied low and
+fa and fb are loaded with 2 fF each.
+
+The bench prints the figures below.
+
+==================================== =============================================================
+Figure                               Meaning
+==================================== =============================================================
+prbs_errors, prbs_bits               errors and bits compared in the first burst
+resume_errors, resume_bits           the same in the burst after 20 ns of hold
+energy_pj_per_bit                    vdd power over the first burst, per bit
+duty_cycle_pct                       time the pad spends above vref in the first postamble
+comparator_duty_pct                  time cmp spends above vdd/2 in the same window
+vref_mv                              vref of the lane
+trim_code, ring_a_code, ring_b_code  codes from the logic
+ring_a_error_pct, ring_b_error_pct   each ring at its code on transistors, from 4 GHz
+trim_fail, cal_fail                  failure flags of the logic (0 or 1)
+byte_lane                            word position of the second preamble's first bit
+latch_margin_ps                      worst polarity-latch margin in the bursts
+sampling_margin_ui                   signed worst sampling margin over the counted bits
+opening_ps, closing_ps               worst margin to the opening and to the closing transition
+worst_bit                            stimulus index of the bit with the worst margin
+model_vref_mv                        vref that the model sets for itself
+model_margin_ui                      margin of the model on the same stimulus
+model_margin_offset_worst_ui         worse model margin with +10 mV or -10 mV of comparator offset
+margin_agreement_pct                 abs(model - transistors) / transistors x 100
+==================================== =============================================================
+
+2. Received duty cycle
+----------------------
+
+vref is found in a deck of the transmitter, the channel and the front end
+(term, bias, comp, trimdac) driven with the lane's own stimulus up to the end
+of the first postamble, neighbours included. It is the level at which the pad
+spends 37.9 % of the first postamble above vref, which is the window in which
+the lane measures duty_cycle_pct. The 0.1 % below 38 % covers the small
+difference in pad loading between this deck and the lane.
+
+At tt this gave 407.9 mV, against 404 mV from the earlier deck with a steady
+1010 pattern and quiet neighbours (development run of the vref deck, schematic).
+
+3. Sampling margin
+------------------
+
+The margin is taken over the bits that the rows count: every PRBS bit of the
+first burst (bits 18 to 144 of the stimulus) and the second burst's PRBS from
+its third bit (bits 346 to 383). ``measure.data_latency`` places bit 0 at dd
+from the transitions of dd, and ``measure.sampling_margins`` takes, for each
+counted bit, the ck crossing nearest the bit's centre and its signed distance
+to the transitions of dd that open and close the bit's run. A clock edge
+outside its bit gives a negative margin.
+
+The model runs on the same bits, neighbours and hold times
+(``model.simulate`` with ``model.plan_hold``), with the parameters that
+``characterise.lane_parameters`` measures at the lane's codes and ring errors,
+and the same two functions give model_margin_ui. It is run again with the
+comparator threshold 10 mV above and 10 mV below vref, the bound on the
+trimmed offset, and the worse of the two is printed.
+
+4. Results
+----------
+
+A ``signoff sim`` run of the lane bench at tt, with the logic, the ring
+tables and the model in place, gave the figures below (schematic, except the
+model figures). It ran the whole stimulus of 416 UI on the codes that the
+logic found.
+
+============================== =====================
+Figure                         tt
+============================== =====================
+prbs_errors                    0
+prbs_bits                      127
+resume_errors                  0
+resume_bits                    40
+energy_pj_per_bit              0.663
+duty_cycle_pct (pad)           37.90
+comparator_duty_pct            35.34
+vref_mv                        407.9
+codes (trim, ring A, ring B)   32, 178, 178
+ring errors (A, B)             -0.026 %, -0.026 %
+trim_fail, cal_fail            0, 0
+byte_lane                      7
+latch_margin_ps                33.3
+sampling_margin_ui             0.100
+opening_ps, closing_ps         27.5, 12.5
+worst_bit                      24
+model_vref_mv (model)          403.2
+model_margin_ui (model)        0.317
+offset worst margin (model)    0.164
+margin_agreement_pct           216
+============================== =====================
+
+The lane carries both bursts without an error. The worst margin falls on bit
+24, a single 1 after seven 0s. It leaves the comparator 60.5 ps wide but
+reaches dd only 41 ps wide, so ck lands 12.5 ps before its closing edge. The
+model gives the same bit 61 to 63 ps at its comparator and passes that width
+on to dd unchanged (73 ps), so its margin is 0.317 UI and margin_agreement
+fails its limit of 20 %. The narrowing in ddel is the fault of the design
+review's item T7, and the model has no term for it yet. The model also sets
+its own vref (403.2 mV against the lane's 407.9 mV). With the lane's vref the
+model margin is 0.275 UI (replay of the same model on the run's
+characterisation), so the vref accounts for a small part of the difference.
+
+An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
+maximum step, codes from the bench's own search, the unsigned margin over
+every clock edge in the bursts) gave the figures below.
+
+============================== ============ ============ ============
+Figure                         tt           ff           ss
+============================== ============ ============ ============
+prbs_errors                    0            0            51
+prbs_bits                      127          127          125
+resume_errors                  0            0            10
+resume_bits                    40           40           40
+energy_pj_per_bit              0.66         0.90         0.48
+duty_cycle_pct (pad)           39.7         39.8         39.6
+comparator_duty_pct            37.2         37.9         36.6
+latch_margin_ps                34.9         29.3         0.02
+sampling_margin_ui             0.009        0.063        0.032
+codes (trim, rings)            32, 98       32, 490      31, 0
+ring error                     +0.36 %      +0.09 %      -15.2 %
+vref_mv                        404          421          386
+============================== ============ ============ ============
+
+In that run the sampling margin was unsigned and taken over every clock edge
+in the bursts, so its 0.009 UI at tt came from the first clock edge after the
+release, on a preamble bit that no row counts. The ring codes belong to the
+frequency DAC of that time. Its rings could not reach 4 GHz at ss (3.32 GHz at
+code 0), so the lane was not trimmed at ss and made errors there.
+
+5. Run time
+-----------
+
+The lane deck holds about 2,230 transistors, the divide-by-32 pair and the
+hold control included. At the shared integration setting the step stays at
+the 2 ps cap (1.85 ps on average, 67 steps a UI) through every part of the
+stimulus, bursts and hold alike, so a held bit takes as many steps as an
+active one. The table below gives the CPU cost of each part of a short lane
+segment at tt, from two development runs of the lane deck with breakpoints
+(48 PRBS bits and the first 64 UI of hold, schematic). The first ran on the
+netlist before the divide-by-32 pair and the new hold control were added,
+the second on the netlist of the run in section 4. Each ran beside six to
+eight other simulations on the eight cores.
+
+========================================= ======= ========== ==========
+Segment                                   UI      First run  Second run
+========================================= ======= ========== ==========
+preamble and first 8 PRBS bits            10      3.9 s/UI   8.6 s/UI
+active, 40 PRBS bits                      40      4.4 s/UI   6.9 s/UI
+last 8 PRBS bits, postamble, hold entry   36      7.0 s/UI   6.2 s/UI
+held, 64 UI                               64      4.4 s/UI   3.0 s/UI
+CPU time a step                                   57-104 ms  44-127 ms
+========================================= ======= ========== ==========
+
+Both runs took exactly the same steps, so the spread between them comes from
+the load on the machine and not from the circuit. A lane run of 416 UI takes
+about 28,000 steps, which at 44 to 127 ms a step is 20 to 60 minutes of CPU
+time. With its characterisation and the model the bench then takes 35 to 70
+minutes a corner.
+
+The ``signoff sim`` run of section 4 took 67.9 minutes at tt, with the other
+seven cores busy. Its steps are given in the table below.
+
+================================== ==========
+Step                               Minutes
+================================== ==========
+ring tables A and B, 16 runs each  7.2
+trim table                         0.5
+logic training in Icarus           0.4
+rings at the logic's codes         0.4
+vref deck                          1.0
+lane deck (416 UI, 27,970 steps)   54.7
+model characterisation             3.2
+model runs (three)                 0.5
+total                              67.9
+================================== ==========
+
+The lane deck alone is over the plan's budget of 25 minutes a corner for the
+whole bench. The time goes into the device evaluations of every step, 117 ms
+a step in that run, and the hold and the lead before the first release are 176
+of the 416 UI. ngspice holds one maximum step through a run, so the hold
+cannot take a longer step than the bursts in the same run, and a hold split
+into a second run would no longer be the same run that the specification asks
+for. The changes below shorten the bench without weakening it:
+
+- The two ring tables, the trim table and the vref deck do not depend on each
+  other and can run side by side (``rings.characterise`` takes a worker
+  count), which saves about 5 minutes on four cores.
+- The rings at the logic's codes and the model's characterisation need only
+  the codes, so they can run beside the lane deck, which saves about 4
+  minutes.
+- One ring table can serve both rings, as in the model bench, because both
+  are the same circuit without mismatch, and the rings at the logic's codes
+  still check each ring on its own. This saves about 3.5 minutes.
+
+Even so the lane deck stays near its measured time, so the budget must be set
+again from these costs.
+
+6. Failures met
 ---------------
 
 Each failure met while closing the lane is kept here with its cause and fix.
@@ -97,52 +321,38 @@ schematic, with a shortened stimulus.
        stepping both failed.
      - Not found. The ring alone converges at the same code and corner.
      - The lane deck sets rshunt to 1 Tohm, which leaks under 1 pA a node.
-
-2. State of the lane
---------------------
-
-Each ring now restarts one stage delay (about 30 ps at tt) after the stages'
-reset net falls, at every pulse, and the polarity latch stores the level that
-ck holds or is about to take. In a development run at tt with the whole first
-burst and 2 ns of hold, a pulse froze a ring 21 to 116 ps after the ring's
-last edge, and the latch input's nearest edge was at least 35 ps from the
-freeze. Ring A and ring B stay in phase through both bursts, and the
-clock samples the delayed data near the middle of the eye, which is about
-85 ps wide at a 38 % received duty cycle.
-
-The lane bench in ``signoff run`` (schematic, whole stimulus, 3 ps maximum
-step, on a clean clone) gave the figures below.
-
-============================== ============ ============ ============
-Figure                         tt           ff           ss
-============================== ============ ============ ============
-prbs_errors                    0            0            51
-prbs_bits                      127          127          125
-resume_errors                  0            0            10
-resume_bits                    40           40           40
-energy_pj_per_bit              0.66         0.90         0.48
-duty_cycle_pct (pad)           39.7         39.8         39.6
-comparator_duty_pct            37.2         37.9         36.6
-latch_margin_ps                34.9         29.3         0.02
-sampling_margin_ui             0.009        0.063        0.032
-codes (trim, rings)            32, 98       32, 490      31, 0
-ring error                     +0.36 %      +0.09 %      -15.2 %
-vref_mv                        404          421          386
-============================== ============ ============ ============
-
-The worst sampling margin at tt, 0.009 UI, falls on the second PRBS bit after
-the hold, which was still received correctly. Inside the first burst the
-clock stays at least 17 ps (0.14 UI) from every data edge.
-
-The rings cannot reach 4 GHz at ss (3.32 GHz at code 0), so the lane is not
-trimmed at ss and makes errors there.
-
-3. Run time
------------
-
-The lane deck holds about 1,950 transistors, and the BSIM-CMG model costs
-about 14 us a device and iteration. A run of 22 ns took 15 to 19 minutes at a
-3 ps maximum step. In ``signoff run`` the three lane corners run side by side,
-each with its code searches and the whole stimulus of about 52 ns, and the
-whole run took 33 to 38 minutes. A ring at a 3 ps step runs 0.3 % slower than at 1 ps, and the code
-search uses the same step as the lane.
+   * - With vref set for 38 % on a steady 1010 pattern and quiet
+       neighbours, the lane printed a received duty cycle of 39.7 % at tt
+       (sign-off run, first postamble).
+     - The postamble follows the PRBS, so it carries the channel's tail of
+       the burst, and the neighbours' crosstalk moves every edge. Neither
+       was in the reference deck.
+     - vref is set on the lane's own stimulus, with the neighbours running,
+       over the same window that the lane measures (section 2).
+   * - The sampling margin printed 0.009 UI at tt on the first clock edge
+       after a release of hold, which samples a preamble bit that no row
+       counts, and a clock 1 ps outside a bit scored as one 1 ps inside it.
+     - Every ck crossing between transmitter times of the bursts was taken,
+       while ck and dd lag the transmitter by about 2.8 UI, and the distance
+       was unsigned.
+     - The signed margin of measure.sampling_margins over the counted bits,
+       aligned by measure.data_latency (section 3).
+   * - At ss the logic was expected to end in trim_fail, and the training
+       run then raises without handing back codes.
+     - The logic's result only lists codes when it reaches ready.
+     - The bench reads the logic's result file and takes the trim and ring
+       codes that the logic last drove onto the lane from its code trace.
+   * - The model's sampling margin at tt came out 0.317 UI against 0.100 UI
+       on transistors, so margin_agreement printed 216 % against its limit
+       of 20 % (lane bench at tt, section 4).
+     - ddel narrows a single 1 after a long run of 0s from 60.5 ps at cmp to
+       41 ps at dd, and the model carries that width through unchanged.
+     - Not fixed yet. Either ddel keeps a single bit's width within 5 ps of
+       the comparator's (design review T7), or the model takes the
+       narrowing from a block run.
+   * - The lane bench took 67.9 minutes at tt against a budget of 25
+       minutes a corner.
+     - The 2 ps cap gives every UI about 67 steps, held or active, and each
+       step evaluates every device of the lane.
+     - Not fixed yet. Section 5 lists the changes that shorten the bench
+       without weakening it.

@@ -202,7 +202,335 @@ not at ss (1.94 GHz at code 0). hdel is 3.1 % (tt), 3.0 % (ss) and 2.6 % (ff)
 longer than a quarter period, against a budget of 3 %. The presets grew from 12 to
 24 fins, which slowed the ring by about 4 % and narrowed both tuning ratios.
 
-4 Design failures
+4 Integration setting
+=====================
+
+Every deck that carries a ring, characterisation included, uses trapezoidal
+integration with a maximum step of 2 ps (``decks.integration()`` and
+``decks.STEP``). The deck's ``.option method=trap`` comes after the sign-off
+header, whose options line sets gear, and the later line wins. A ring run with
+the header changed to trapezoidal and no option in the deck gave 3.8094053 GHz,
+equal to every printed digit to the run with the gear header and the deck's
+option.
+
+The halving test ran a lone ring (ring A with its shaper load, band 0, code
+127, tt, schematic), timed over three periods on both edges of ck. The table
+gives each setting against trapezoidal integration at 0.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Maximum step
+     - Frequency
+     - Against 0.5 ps
+   * - gear
+     - 3 ps
+     - 3.80016 GHz
+     - -0.28 %
+   * - trapezoidal
+     - 2 ps
+     - 3.80941 GHz
+     - -0.035 %
+   * - trapezoidal
+     - 1 ps
+     - 3.81046 GHz
+     - -0.007 %
+   * - trapezoidal
+     - 0.5 ps
+     - 3.81073 GHz
+     - 0
+
+Halving the step from 2 ps to 1 ps moves the ring by 0.028 %, inside the
+0.05 % that the setting must meet. A run at 2 ps cost about 1.5 times one of
+gear at 3 ps, and one at 1 ps about 2.5 times.
+
+gring was brought to the same setting and rerun at tt (``signoff sim``, bench
+gring). No printed figure moved by more than a unit in its last digit:
+freq_min_ghz went from 1.6431 to 1.6430, first_edge_ps from 50.969 to 50.971,
+hdel_ps from 68.024 to 68.026 and power_uw from 672.97 to 672.95. The earlier
+gear runs used a 1 ps step, which sits as far from convergence as
+trapezoidal at 2 ps. The ss and ff columns of section 3 come from those
+earlier runs.
+
+5 Frequency table
+=================
+
+5.1 Frequency run
+-----------------
+
+``rings.measure`` runs one ring with its code and band tied through 1 kohm. ck
+and ckb drive the shaper, with 2 fF on its outputs, and ck drives a counting
+div32, as in the lane while the logic trims. The divider slows the ring by
+0.040 % while it counts and by 0.028 % when stopped (code 178, tt). Ring A's
+ck also drives hctl in the lane, which the deck leaves out. rst holds the ring
+until 50 ps. The first three crossings of ck are dropped, because the first
+period after the presets release runs up to 1 % off and the second up to
+0.05 %, and one period is then timed from each of the next two crossings, so both
+edges count. The run stops 10 % after the expected end of the timed period. A
+run that ends too early is repeated with a window sized from the crossings it
+did make. A ring at 4 GHz costs about 1 ns of simulated time.
+
+5.2 Characterisation
+--------------------
+
+``rings.characterise`` builds the frequency of every code of one band from
+14 to 16 runs. The period is taken as base + L + k L^2, where L sums the loads
+of the bits that are on. Each bit keeps its own load, so a carry steps by the
+difference between the bit's load and those of the bits below it, and k is set
+by a run with every bit of the field on.
+
+1. The coarse field is run at fine code 0: code 0, each coarse bit alone, and
+   coarse 15.
+2. The slowest coarse value that still runs faster than the target at fine
+   code 0 is found, and its fine codes 0 and 127 are run. That fine span,
+   scaled to each coarse value's period as T^0.25, places the middle fine code
+   of every coarse value. The coarse value whose middle lies nearest the
+   target is the home value, where the trim settles.
+3. The home value is run at fine code 0, with each fine bit alone and with
+   every fine bit on.
+
+Codes outside the home value take the fine profile of home, scaled to their
+own span. Every code that was run keeps its transistor frequency. Rings A and
+B are the same circuit, and no deck carries mismatch, so one table serves
+both.
+
+The coarse field fits the load model only loosely. Two coarse bits together
+add about 3 % more period than the sum of each alone, and coarse values that
+were not run are off by up to 1.2 % at tt. Only the trim's coarse steps use
+them.
+
+5.3 Accuracy
+------------
+
+The table was checked at tt against direct runs of ``rings.measure`` on the
+schematic, made outside the benches before div32 was added to the deck. The table below gives the table's error
+against each direct run. Codes 177 to 179 and 562 to 564 are those nearest 4 GHz and 2 GHz in the
+home coarse value, and codes 159, 191, 543 and 575 sit beside the fine
+field's two largest carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Code
+     - Direct
+     - Table error
+   * - 0
+     - 177
+     - 4.00610 GHz
+     - +0.024 %
+   * - 0
+     - 178
+     - 3.99895 GHz
+     - +0.023 %
+   * - 0
+     - 179
+     - 3.98448 GHz
+     - +0.032 %
+   * - 0
+     - 159
+     - 4.11273 GHz
+     - +0.031 %
+   * - 0
+     - 191
+     - 3.88972 GHz
+     - +0.051 %
+   * - 1
+     - 562
+     - 2.00567 GHz
+     - -0.004 %
+   * - 1
+     - 563
+     - 2.00146 GHz
+     - +0.002 %
+   * - 1
+     - 564
+     - 2.00195 GHz
+     - +0.003 %
+   * - 1
+     - 543
+     - 2.03567 GHz
+     - +0.011 %
+   * - 1
+     - 575
+     - 1.97532 GHz
+     - +0.005 %
+
+Near the trimmed code the table is within 0.032 % of the transistors in band 0
+and 0.004 % in band 1, inside the 0.05 % of the trim budget. The fine field
+steps by 0.18 % to 0.36 % a code near 4 GHz and about 0.2 % near 2 GHz, and
+the carry from 51 to 52 in band 1 steps backwards by 0.02 %. The fine step is
+above the 0.15 % that the fdac must meet near the trimmed code.
+
+6 Ring bench
+============
+
+The ring bench (bench ring, ``python3 -m microburst.ringbench``) characterises
+both bands at its corner as in section 5, tabulates the comparator output
+against trim code, and runs the logic from reset to ready in Icarus against
+that plant, with a mode change into band 1. Both rings are then run on
+transistors at the codes that the logic found. Code 0 comes from the
+characterisation, and the top code is run in each band for the tuning range.
+The codes either side of ring A's trimmed code are run for the fine step. A
+trim that fails is printed as trim_fail = 1, and the errors then come from the
+codes left on the logic's outputs. The bench exits with an error only when a
+simulation or the logic run itself fails.
+
+The bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - error_full_pct, error_half_pct
+     - worst error of ring A or B from 4 GHz (band 0) or 2 GHz (band 1) at
+       the logic's codes, in %
+   * - range_margin_pct
+     - least of f(code 0) / target - 1 and 1 - f(code 2047) / target over
+       both bands, in %
+   * - fine_step_pct
+     - largest step between neighbouring codes within one code of ring A's
+       trimmed code, in either band, in %
+   * - code_R_B, freq_R_B_ghz, error_R_B_pct
+     - code, frequency and error of ring R in band B
+   * - table_error_R_B_pct
+     - error of the table against the transistor run at that code
+   * - freq_code0_B_ghz, freq_top_B_ghz
+     - frequency at code 0 and 2047 in band B
+   * - ready, trim_fail, cal_fail, trim_code, training_us
+     - the logic's result
+   * - home_coarse_B, characterisation_runs_B
+     - the coarse value characterised in band B, and the transistor runs the
+       table took
+
+The results below come from ``signoff sim`` of bench ring at tt, ss and ff on
+the schematic. The wscale = 2 column is the same bench at tt with every wire
+load doubled, which signoff runs for the stretch rows of the doubled wire
+loads. The ss column was run before div32 was added to the ring deck, which
+slows the ring by 0.04 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, wscale = 2
+     - ss
+     - ff
+   * - error_full_pct
+     - 0.06617
+     - 0.1419
+     - 56.13
+     - 0.09453
+   * - error_half_pct
+     - 0.04997
+     - 0.02179
+     - (none)
+     - 0.08205
+   * - range_margin_pct
+     - 20.68
+     - 11.71
+     - -15.05
+     - 27.36
+   * - fine_step_pct
+     - 0.3607
+     - 0.4787
+     - 0.7455
+     - 0.3238
+   * - code_a_0, code_b_0
+     - 178, 178
+     - 55, 55
+     - 1088, 1088
+     - 566, 566
+   * - code_a_1, code_b_1
+     - 563, 563
+     - 442, 442
+     - (none)
+     - 1088, 1088
+   * - freq_a_0_ghz
+     - 3.9973
+     - 3.9943
+     - 1.7549
+     - 4.0038
+   * - freq_a_1_ghz
+     - 2.0010
+     - 1.9996
+     - (none)
+     - 1.9984
+   * - table_error_a_0_pct
+     - 0.02642
+     - 0.05658
+     - -0.3513
+     - -0.0056
+   * - table_error_a_1_pct
+     - 0.0029
+     - 0.00083
+     - (none)
+     - 0
+   * - freq_code0_0_ghz
+     - 4.8272
+     - 4.4684
+     - 3.3981
+     - 6.4718
+   * - freq_top_0_ghz
+     - 1.5865
+     - 1.5287
+     - 1.1760
+     - 1.9308
+   * - freq_code0_1_ghz
+     - 2.6872
+     - 2.5591
+     - 1.9684
+     - 3.3741
+   * - freq_top_1_ghz
+     - 1.2095
+     - 1.1742
+     - 0.9021
+     - 1.4527
+   * - trim_fail
+     - 0
+     - 0
+     - 1
+     - 0
+   * - trim_code
+     - 32
+     - 32
+     - 31
+     - 32
+   * - training_us
+     - 51.24
+     - 52.74
+     - 9.702
+     - 49.91
+   * - home_coarse_0, home_coarse_1
+     - 1, 4
+     - 0, 3
+     - 0, 0
+     - 4, 8
+
+Both rows of the trim error and the range row are met at tt and ff, and the
+two stretch rows of the doubled wire loads are met at tt. At ss code 0 reaches
+only 3.40 GHz (1.97 GHz in band 1), so the trim fails at code 0, the fast end
+of the range, and the logic restores its start code 1088. The errors at ss are
+those of that code. The logic then never enters band 1, so error_half_pct is
+not printed there and its row fails as not measured. The fine step near the
+trimmed code is 0.28 % to 0.36 % at tt and ff, above the 0.15 % that the fdac
+must meet, because the lowest fine bits weigh more than their binary share.
+The trimmed error still stays below 0.1 % at tt and ff, because the trim
+compares the codes beside its estimate. Near the trimmed code the table is
+within 0.03 % of the transistor runs at tt and ff, and within 0.057 % with the
+wire loads doubled.
+
+A run of the bench took 12.6 minutes at tt (beside the wscale = 2 run, on a
+shared machine with a load of about 9), 11.8 minutes at ss (load about 8) and
+5.9 minutes at ff (load about 3), with two ngspice runs at a time. At tt the
+characterisation took about 3 minutes in band 0 and 5.5 minutes in band 1, the
+trim table and the logic 1.5 minutes, and the ring runs on the logic's codes
+2.5 minutes.
+
+7 Design failures
 =================
 
 The failures below were met while the ring was brought up at tt.
@@ -237,8 +565,33 @@ The failures below were met while the ring was brought up at tt.
      - 4-fin preset drivers could not set the fdac-loaded nodes within the
        62.5 ps pulse.
      - 12-fin preset drivers and an 8-fin rstb inverter (47.7 ps).
+   * - A ring run cost twice its simulated time.
+     - In batch mode ngspice runs the deck's .tran after the .control
+       section, so a control section with its own run simulates twice.
+     - The ring run ends its control section with quit.
+   * - A run that stopped before its last timed edge could not be told from a
+       failed simulation.
+     - A .meas that finds no crossing prints an error line, which the log
+       check takes for a failed run.
+     - The ring run writes ck with wrdata and times the crossings itself, so
+       a short run is repeated with a longer window.
+   * - Frequencies timed from the second rising edge read up to 0.05 % off.
+     - The first period after the presets release runs 0.5 % to 1 % off and
+       the second up to 0.05 %.
+     - Three crossings are dropped before the timed period.
+   * - A table built from each bit's load alone and one curvature missed the
+       coarse values that were not run by up to 1.2 % at tt.
+     - Two coarse bits together slow the ring by about 3 % more than the sum
+       of each alone, more than one curvature can carry.
+     - The coarse value where the trim settles is run at fine code 0, and its
+       fine field is characterised there.
+   * - The ring bench stopped at ff because the coarse field fitted no load
+       model.
+     - Every coarse bit on adds 10 % more period at ff than the bits alone,
+       which put the curvature outside its fixed search range.
+     - The search range grows until it brackets the fit.
 
-5 Open points
+8 Open points
 =============
 
 The figures of section 3 were measured on the version described in section 1
@@ -254,3 +607,13 @@ The first edge of the bench is 1.5 stage delays after rst falls, not one,
 because the enables reach the 26-fin drivers through one gate. In the lane,
 where the reset driver's edge is sharper, the first edge comes about 30 ps
 (one stage) after the stages' reset net falls at tt.
+
+The fine field steps by up to 0.36 % a code near the trimmed code (ring bench
+at tt), against the 0.15 % that the fdac must meet. The lowest fine bits weigh
+more than their binary share, because each bit's load net carries its own
+0.15 fF, and the carry from 63 to 64 steps backwards by 0.87 % at tt (codes
+191 and 192, band 0).
+
+The ring bench takes 6 to 13 minutes a corner with two ngspice runs at a
+time, depending on the load of the machine, against 10 minutes allowed. Band 1 costs about twice band 0, because its
+rings run at half the frequency over the same count of periods.

@@ -1,0 +1,418 @@
+..
+   ==============================================================================
+   model.rst    bit-level lane model and model bench notes
+   ==============================================================================
+
+=======================================
+Bit-level lane model
+=======================================
+
+1 Design
+========
+
+The model (``microburst.model``) follows the lane edge by edge. It computes the
+pad voltage from the channel's pulse responses, turns each threshold crossing
+into a comparator edge, delays it into a data edge at dd, restarts ring A on
+every rising and ring B on every falling comparator edge, pairs the two rings'
+edges in the interpolator and samples dd on every edge of ck. It returns the
+decisions, the clock edges and the data edges with t = 0 at the start of bit 0
+at the transmitter, the same time scale as the transistor lane's stimulus, so
+that one measurement (``measure.sampling_margins``) serves both. The model
+runs a lane stimulus of 416 bits in well under a second.
+
+Every block figure comes from a transistor deck made in the same bench run at
+the same corner (``microburst.characterise``), never from a file of an earlier
+run.
+
+1.1 Channel
+-----------
+
+The pulse responses of the victim and of both neighbours come from
+channel/rlgc.toml through scikit-rf, the same RLGC values as the SPICE ladder,
+with the 150 fF pads (times cscale) at both ends and 20 ps transmitter edges.
+Every port sits at vdd/2 when every source does, so the pad voltage is the
+superposition::
+
+   v_pad(t) = vdd/2 + vdd Σ_k (b_k − ½) p(t − kT) + vdd Σ_n Σ_k (c_nk − ½) x_n(t − kT)
+
+where T is the UI, b_k the victim's bits, c_nk neighbour n's bits, p the
+victim's pulse response and x_n the crosstalk from neighbour n. The sum is
+taken by FFT convolution on a 0.5 ps grid, with the stream extended by its
+first and last bit over the 4 ns span of the responses.
+
+1.2 Comparator and data delay
+-----------------------------
+
+A comparator edge follows each crossing t_x of the threshold V_th = vref +
+V_os, where V_os is the input offset of the run::
+
+   t_c = t_x + τ_c(V_od, direction),   V_od = abs(v_pad(t_x + T/2) − V_th)
+
+τ_c is interpolated in log V_od from the comparator table. The data edge at dd
+is::
+
+   t_dd,i = t_c,i + τ_dd(direction) + Δ(t_c,i − t_c,i−1, level)
+
+where Δ is the change of a pulse's width through ddel against the width of
+the pulse that edge i closes, zero for a pulse of 250 ps. A pulse that the
+delays turn inside out is removed with both its edges, as a swallowed bit.
+
+1.3 Rings
+---------
+
+Ring A restarts on each rising comparator edge t_r and ring B on each falling
+one. A restart freezes the ring at t_r + τ_F and releases it at t_r + τ_R,
+and the ring's edges then fall at::
+
+   t_n = t_r + τ_R + τ_L + n / (2 f_ring),   n = 0, 1, 2 ...
+
+until the next freeze. An edge due within one stage (1/(8 f_ring)) after a
+freeze still lands, because the polarity latch reads the stage before ck.
+Each edge toggles the ring's level, and a restart keeps the level, so the
+first edge after a release leaves the level that the ring was frozen at.
+f_ring is the transistor ring's frequency at its trained code.
+
+1.4 Interpolator and hold
+-------------------------
+
+An edge of ring A is paired with the nearest edge of ring B that moves to the
+same level, and ck follows at::
+
+   t_ck = (t_A + t_B)/2 + τ_i + e(t_B − t_A)
+
+where e is the interpolator's phase error against spacing, zero at zero
+spacing. A pair more than 100 ps apart, the end of the characterised range,
+gives no edge, as the summed currents of two rings near antiphase cancel.
+Hold presets ring A low and ring B high and gates ck low. It enters on the
+first falling edge of ck after hold rises, or at once when ck makes none
+within 6 ns. After release each ring waits for its own first restarting edge,
+so ck has no edge until both rings run. Each ck edge samples the level of dd.
+
+1.5 Jitter
+----------
+
+The model adds 0 ps rms of random jitter (``RANDOM_JITTER_PS``). ngspice's
+devices are silent in transient and the bench transmitter's edges are exact,
+so the transistor lane has none either. The edges spread only by the
+channel's ISI and crosstalk, the comparator's delay against overdrive and the
+rings' frequency errors. Any rate taken from the model is an estimate under
+this assumption.
+
+2 Parameters
+============
+
+The parameters below are measured by characterise.lane_parameters at the
+bench's corner, on the trained codes. The values come from the model bench
+runs C (tt) and D (ff) of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 40 13 13
+
+   * - Parameter
+     - Symbol
+     - Source
+     - tt
+     - ff
+   * - threshold
+     - vref
+     - model, 38 % received duty cycle on a 1010 pattern with the
+       neighbours' PRBS running
+     - 403 mV
+     - 424 mV
+   * - comparator delay at 20 mV and 160 mV
+     - τ_c
+     - comparator deck
+     - 46.0, 34.5 ps
+     - 38.0, 28.0 ps
+   * - freeze, release
+     - τ_F, τ_R
+     - path deck, comparator output to the rising and the falling edge of
+       ring A's stage reset net rsti
+     - 92.9, 153.2 ps
+     - 71.1, 133.4 ps
+   * - replica, τ_R − τ_F, rings A and B
+     -
+     - path deck
+     - 60.3, 61.4 ps
+     - 62.3, 63.2 ps
+   * - restart latency
+     - τ_L
+     - path deck, rsti falling to the ring's first ck crossing
+     - 30.9 ps
+     - 28.7 ps
+   * - interp and c2c delay, fitted (read directly)
+     - τ_i
+     - path deck
+     - 78.3 (86.4) ps
+     - 59.7 (65.7) ps
+   * - interp phase error at 64 ps, swing at 100 ps
+     - e
+     - interp deck
+     - 12.4 ps, 221 mV
+     - 15.9 ps, 316 mV
+   * - data delay, rise and fall
+     - τ_dd
+     - path deck, comparator output to dd
+     - 211.0, 221.6 ps
+     - 171.1, 180.5 ps
+   * - width change of a 65 ps pulse, high and low
+     - Δ
+     - narrow-pulse deck
+     - −13.8, −12.4 ps
+     - −7.6, −7.3 ps
+   * - clock-to-data skew
+     -
+     - path deck, mean ck edge from the dd bit centres
+     - −15.1 ps
+     - −15.8 ps
+   * - ring code, frequency
+     - f_ring
+     - training, and rings.measure on transistors at the code
+     - 178, 3.9989 GHz
+     - 568, 3.9993 GHz
+
+The decks are short transistor runs of the schematic, each with the route and
+local loads of the lane:
+
+- comparator deck: four comparators, each with its own bias, termination,
+  trimdac at the trained trim code and a pad driven through 50 Ω with 40 ps
+  edges at 10, 25, 60 and 160 mV either side of vref. cmp is loaded by four
+  s2d, as in the lane.
+- interp deck: seven copies of the clock output path (two shapers, interp and
+  c2c) from bench clocks through 1 kΩ, with B lagging A by 0 to 100 ps. The two
+  pairs of interp are one circuit, so a lead mirrors a lag.
+- narrow-pulse deck: ddel alone at the trained code, driven through 200 Ω with
+  high and then low pulses of 250 ps down to 45 ps, each after 300 ps of the
+  other level. The widest pulse of each level sets the delay at which the
+  others' edges are looked for.
+- path deck: the lane from the comparator output on (rstgen, both rings at
+  their codes, shapers, interp, c2c with its gate low, ddel and a retime flop
+  as the load of ck and dd), hold released 0.37 UI off the bit grid before a
+  1-0 preamble and 16 bits with runs of one to three.
+
+The interp and c2c delay is read directly only on the path deck's few clock
+edges where both rings' edges lie within 10 ps. It is therefore set so that
+the model, run on the path deck's own comparator edges, gives the path's
+clock-to-data skew. Where the path deck has no aligned edges or loses clock
+edges (rings far from the bit rate), the interp deck's delay at zero spacing
+stands in and nothing is fitted.
+
+3 Model bench
+=============
+
+The model bench (``python3 -m microburst.modelbench``) runs at each corner in
+this order: the comparator's trim table, the ring table of ring A on
+transistors (both rings are one circuit with no mismatch, so it serves both),
+the logic's training on that plant in Icarus, both rings on transistors at the
+logic's codes, the characterisation of section 2, and then the model. When the
+logic ends without ready (trim_fail where no code reaches 4 GHz), the bench
+takes the codes of the last trace entry and still prints its figures. It
+writes the training trace (training.csv), a plot of it and the parameters
+(parameters.pkl) into its run folder.
+
+The figures are defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - sampling_error_ui
+     - largest distance of the sampling edge from its bit centre at dd over
+       64 identical bits after 64 opposite bits, both ways round, at an input
+       offset of −10, 0 and +10 mV (the specification's limit for the trimmed
+       offset). Bit centres come from dd's transitions (measure.data_latency).
+       A bit without a clock edge within one UI of its centre counts 1 UI.
+   * - training_us
+     - the logic's time from reset to ready at 8 Gb/s
+   * - longest_run_bits
+     - longest n for which n identical bits after n opposite bits keep
+       sampling_error_ui within 1/3 UI, searched up to 2048
+   * - lane_margin_ui
+     - worst signed sampling margin of the model on the lane stimulus at 0 mV
+       offset, over every PRBS bit of the first burst and the second burst's
+       from its third bit, with the worst opening and closing margins in ps
+       beside it
+
+At the last bit of a run of n after n bits, the ring that is not restarted has
+run 2n − 1 half periods and the restarted one n − 1, so the sampling point
+moves by (3n − 2)/2 times the rings' common frequency error, in UI. At 64 bits
+that is 95 ε, the 96 UI of the drift budget.
+
+4 Results
+=========
+
+Each run below is ``signoff sim signoff/microburst.toml model --corner X`` on a
+copy of the tree, and every figure in it comes from the model, with its
+parameters from the schematic decks of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - Tree
+   * - A
+     - tt, before the narrow-pulse deck and ddel's delay trim (section 5 only)
+   * - C
+     - tt, with the narrow-pulse deck and ddel's delay trim
+   * - D
+     - ff, as run C
+   * - E
+     - ss, as run C, with div32 loading the ring decks' ck and the widest
+       pulse first in the narrow-pulse deck
+   * - F
+     - tt, as run C, with tests/faults/ddel_stages.patch applied
+   * - G
+     - tt, as run E
+
+The figures of the runs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (C)
+     - tt (G)
+     - ff (D)
+     - ss (E)
+     - tt, fault (F)
+   * - sampling_error_ui
+     - 0.136
+     - 0.163
+     - 0.128
+     - 1 (clock lost)
+     - 0.550
+   * - training_us
+     - 51.2
+     - 51.2
+     - 52.1
+     - none, trim_fail after 9.7
+     - 51.2
+   * - longest_run_bits
+     - 840
+     - 326
+     - 1283
+     - 0
+     - 0
+   * - lane_margin_ui
+     - 0.267
+     - 0.275
+     - 0.290
+     - none, clock lost
+     - −0.165
+   * - lane opening, closing margin
+     - 33.9, 33.4 ps
+     - 34.3, 34.4 ps
+     - 36.2, 38.1 ps
+     - none
+     - 86.8, −20.6 ps
+   * - ring error from 4 GHz at the code
+     - −0.026 %
+     - −0.066 %
+     - −0.017 %
+     - −56.1 % (code 1088)
+     - −0.026 %
+   * - ring table error at the code
+     - −0.023 %
+     - −0.026 %
+     - +0.002 %
+     - +0.35 %
+     - −0.023 %
+   * - bench time
+     - 9.1 min
+     - 4.9 min
+     - 10.9 min
+     - 5.1 min
+     - 8.0 min
+
+At tt, at 0 mV, the sampling point sits 8 to 10 ps late over the ones that
+follow 64 zeros and 7 to 9 ps early over the zeros that follow 64 ones. The
+rings' error moves it by about 2 ps over the run. The spread between the two
+orders comes from the received duty cycle: with vref at mid swing the two
+orders agree within 3 ps (model on run C's parameters), and with an ideal
+interpolator the first order moves 10 ps earlier, because the edges that open
+long runs shift the two rings further apart than the PRBS edges do. The
++10 mV offset case sets the figure (0.083, 0.082 and 0.136 UI at −10, 0 and
++10 mV). The training time is over the specification's stretch goal of 30 µs
+at tt and ff.
+
+The narrow-pulse deck shows that ddel passes no pulse of 45 ps at tt, high or
+low, and shortens a 65 ps pulse by about 13 ps (8 ps at ff), so the model,
+which interpolates Δ between the widths, drops a single bit that leaves the
+comparator narrower than about 52 ps at tt.
+
+At ss no code reaches 4 GHz, so the logic ends in trim_fail and leaves both
+rings at code 1088, where they run at 1.75 GHz. The rings' edges then drift
+through antiphase within a few bits, the model's clock loses edges, and
+sampling_error_ui is 1. Run E printed the 9.7 µs to trim_fail as training_us.
+The bench now prints no training time without ready, so the training_time row
+is not measured at ss.
+
+With both ring stage copies left out of ddel (run F) ddel is 46 ps (rise) and
+50 ps (fall) shorter, the clock-to-data skew moves from −15.1 to +39.2 ps,
+and sampling_error_ui rises to 0.550, so the sampling_point row fails on its
+figure.
+
+Run G differs from run C in the ring decks, where div32 now loads ck. The
+rings then run 0.066 % slow at the trained code, against 0.026 % in run C, so
+the drift over the run grows and longest_run_bits falls from 840 to 326.
+
+The plot below shows the codes of the training run of run C.
+
+.. image:: ../plots/training_tt.png
+
+5 Design failures
+=================
+
+The failures below were met while the model and its decks were brought up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The path deck took 403 s at tt for 3.9 ns.
+     - The default sparse solver, on a deck of two rings, hdel and ddel.
+     - KLU and 21 bits in place of 31 (113 s).
+   * - With τ_i read directly, the model's clock sat 7.2 ps later than the
+       transistor path's on the same comparator edges (run A, 8.0 ps in run
+       C).
+     - Not isolated. The direct reading rests on the few clock edges whose
+       ring edges lie within 10 ps.
+     - τ_i is fitted to the path's clock-to-data skew.
+   * - Without a width table for ddel the model's worst closing margin on the
+       lane stimulus was 39.6 ps at tt (run A), against 20.6 ps on
+       transistors in the design review (T8).
+     - ddel was characterised only on pulses of a UI and wider, and its edge
+       copy shortens narrower pulses.
+     - The narrow-pulse deck gives Δ against width from 45 to 250 ps. The
+       closing margin was 28.4 ps in the next run at tt, on the same ddel.
+   * - At ss the path deck's timing crashed on a data edge that came before
+       the clear of the previous pulse.
+     - At the code that the logic leaves after trim_fail (1088) the replica
+       is longer than the spacing of a ring's restarting edges, and no clock
+       edges align.
+     - The clear is taken after the pulse's own set, an edge inside a held
+       pulse is skipped, and the interp deck's delay stands in for τ_i.
+   * - The bench stopped at ss when the logic ended in trim_fail.
+     - training.train raises when the logic does not reach ready.
+     - The bench reads the logic's own result file through
+       training.read_result and takes the codes of the last trace entry.
+   * - The first version of the fault, with only the second stage copy left
+       out of ddel, stopped the bench at tt.
+     - dd's edges no longer followed d's edges of the same direction in the
+       path deck (ddel lost rising edges).
+     - The fault leaves out both stage copies, so dd keeps its polarity and
+       the row fails on its figure.
+   * - At ss the narrow-pulse table came out with pulses widened by up to
+       480 ps, the model's dd then lost the stream and the bench stopped.
+     - At code 1088 ddel's delay exceeded the 300 ps gap between pulses, so
+       output edges were matched to the wrong inputs.
+     - The widest pulse of each level comes first and sets the delay, and
+       each edge is matched in its own direction. A model run whose data
+       edges no longer match the stream scores 1 UI.

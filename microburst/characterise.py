@@ -1,0 +1,492 @@
+# ==============================================================================
+# characterise.py    block parameters of the lane model
+# ==============================================================================
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import decks, measure, ngspice, plant as plants, stimulus, wave
+from .decks import CODE_BITS, TRIM_BITS, code_lines, deck_head, rails, tie
+from .ngspice import SimulationError
+
+BITRATE    = 8e9
+UI         = 1 / BITRATE
+TARGET_HZ  = {0: 4e9, 1: 2e9}
+DUTY       = 0.38
+
+OVERDRIVES_MV = (10, 25, 60, 160)
+SPACINGS_PS   = (0, 15, 30, 50, 64, 80, 100)
+WIDTHS_PS     = (45, 65, 90, 125, 250)
+PULSE_GAP     = 300e-12
+
+# Bits on the comparator output in the path deck, after a 1-0 preamble. Runs of
+# one to three bits of either level restart each ring four times.
+PATH_BITS = [1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+PATH_LEAD = 3
+
+
+@dataclass
+class LaneParameters:
+    """Block figures of one corner, each from a transistor deck of the same bench run."""
+    corner: str
+    vdd: float
+    cscale: float
+    vref: float
+    trim: int
+    trim_flip: int
+    codes: dict
+    ring_hz: dict
+    ring_errors: dict
+    overdrive_mv: np.ndarray
+    comparator_rise_ps: np.ndarray
+    comparator_fall_ps: np.ndarray
+    freeze_ps: dict
+    release_ps: dict
+    latency_ps: dict
+    interp_delay_ps: float
+    spacing_ps: np.ndarray
+    interp_error_ps: np.ndarray
+    interp_swing_mv: np.ndarray
+    ddel_rise_ps: float
+    ddel_fall_ps: float
+    skew_ps: float
+    interp_direct_ps: float = float("nan")
+    width_ps: np.ndarray = None
+    narrow_high_ps: np.ndarray = None
+    narrow_low_ps: np.ndarray = None
+
+    @property
+    def replica_ps(self):
+        return {ring: self.release_ps[ring] - self.freeze_ps[ring] for ring in self.release_ps}
+
+    def figures(self):
+        """The parameters a reader of the bench needs, as name and value."""
+        values = {
+            "vref_mv":               1e3 * self.vref,
+            "trim_code":             self.trim,
+            "trim_flip_code":        self.trim_flip,
+            "ring_a_code":           self.codes["a"],
+            "ring_b_code":           self.codes["b"],
+            "ring_a_error_pct":      100 * self.ring_errors["a"],
+            "ring_b_error_pct":      100 * self.ring_errors["b"],
+            "comparator_20mv_ps":    float(np.interp(20, self.overdrive_mv, (self.comparator_rise_ps + self.comparator_fall_ps) / 2)),
+            "comparator_160mv_ps":   float(np.interp(160, self.overdrive_mv, (self.comparator_rise_ps + self.comparator_fall_ps) / 2)),
+            "replica_a_ps":          self.replica_ps["a"],
+            "replica_b_ps":          self.replica_ps["b"],
+            "release_a_ps":          self.release_ps["a"],
+            "release_b_ps":          self.release_ps["b"],
+            "latency_a_ps":          self.latency_ps["a"],
+            "latency_b_ps":          self.latency_ps["b"],
+            "interp_delay_ps":       self.interp_delay_ps,
+            "interp_direct_ps":      self.interp_direct_ps,
+            "interp_error64_ps":     float(np.interp(64, self.spacing_ps, np.abs(self.interp_error_ps))),
+            "interp_swing100_mv":    float(np.interp(100, self.spacing_ps, self.interp_swing_mv)),
+            "ddel_rise_ps":          self.ddel_rise_ps,
+            "ddel_fall_ps":          self.ddel_fall_ps,
+            "skew_ps":               self.skew_ps,
+            "narrow_high65_ps":      float(np.interp(65, self.width_ps, self.narrow_high_ps)) if self.width_ps is not None else float("nan"),
+            "narrow_low65_ps":       float(np.interp(65, self.width_ps, self.narrow_low_ps)) if self.width_ps is not None else float("nan"),
+        }
+        return values
+
+
+# ------------------------------------------------------------------------------
+# Comparator delay against overdrive
+# ------------------------------------------------------------------------------
+# Each slot drives its own pad through 50 ohm with one pulse of 2 UI, centred
+# on vref and overdrive either side, with 40 ps edges as the channel gives
+# them. The comparator output drives the inputs that cmp drives in the lane:
+# two s2d of rstgen, hdel's s2d and ddel's s2d.
+
+def comparator_deck(corner, vref, trim):
+    deck = deck_head(corner, "comparator delay against overdrive") + rails()
+    deck += f"vrefs vrefs 0 {vref:.5f}\nrref vrefs vref 2k\ncref vref 0 200f\n"
+    deck += tie("ven", 1) + tie("vcal", 0) + code_lines("t", trim, TRIM_BITS)
+    trims = " ".join(f"t{bit}" for bit in range(TRIM_BITS))
+    for overdrive in OVERDRIVES_MV:
+        low = 2 * (vref - overdrive / 1e3) - corner.vdd / 2
+        high = 2 * (vref + overdrive / 1e3) - corner.vdd / 2
+        name = f"o{overdrive}"
+        deck += f"vline_{name} line_{name} 0 PULSE({low:.5f} {high:.5f} 150p 40p 40p 210p 1n)\n"
+        deck += f"rline_{name} line_{name} pad_{name} 50\ncpad_{name} pad_{name} 0 '150f*cscale'\n"
+        deck += f"xterm_{name} pad_{name} vddrx 0 term\nxbias_{name} ven nbias_{name} vddrx 0 bias\n"
+        deck += f"xcomp_{name} pad_{name} vref vcal tp_{name} tn_{name} nbias_{name} cmp_{name} vddrx 0 comp\n"
+        deck += f"xtrim_{name} {trims} nbias_{name} tp_{name} tn_{name} vddrx 0 trimdac\n"
+        for load in range(4):
+            deck += f"xload{load}_{name} cmp_{name} lp{load}_{name} ln{load}_{name} vddrx 0 s2d\n"
+        deck += f"ccmp_{name} cmp_{name} 0 '2f*cscale*wscale'\n"
+    deck += ".option klu\n" + decks.tran(0.65e-9)
+    for overdrive in OVERDRIVES_MV:
+        name = f"o{overdrive}"
+        deck += f".meas tran pr_{name} when v(pad_{name})=v(vref) rise=1\n"
+        deck += f".meas tran cr_{name} when v(cmp_{name})='vdd/2' rise=1\n"
+        deck += f".meas tran pf_{name} when v(pad_{name})=v(vref) fall=1\n"
+        deck += f".meas tran cf_{name} when v(cmp_{name})='vdd/2' fall=1\n"
+    deck += ".control\nset num_threads=1\nrun\n.endc\n.end\n"
+    return deck
+
+
+def comparator_delays(text):
+    """Rise and fall delay in ps at each overdrive, from a comparator deck's log."""
+    names = [f"{kind}_o{overdrive}" for overdrive in OVERDRIVES_MV for kind in ("pr", "cr", "pf", "cf")]
+    times = ngspice.measures(text, names)
+    rise = np.array([times[f"cr_o{od}"] - times[f"pr_o{od}"] for od in OVERDRIVES_MV]) * 1e12
+    fall = np.array([times[f"cf_o{od}"] - times[f"pf_o{od}"] for od in OVERDRIVES_MV]) * 1e12
+    for label, delays in (("rise", rise), ("fall", fall)):
+        if np.any(delays <= 0) or np.any(delays > 500):
+            raise SimulationError(f"comparator {label} delays out of range: {np.round(delays, 1)} ps")
+    return rise, fall
+
+
+# ------------------------------------------------------------------------------
+# Interpolator phase and swing against spacing
+# ------------------------------------------------------------------------------
+# Each slot is a copy of the clock output path (two shapers, interp, c2c) fed
+# by two bench clocks through 1 kohm, B lagging A by the slot's spacing.
+# Crossings are timed at the shaper inputs, as the model pairs the rings' own
+# crossings. The two pairs of interp are the same circuit, so a lead of B
+# mirrors a lag, and only lags are simulated to keep the deck short.
+
+def interp_deck(corner):
+    deck = deck_head(corner, "interpolator phase and swing against spacing") + rails()
+    deck += tie("ven", 1) + "xbias ven nbias vddrx 0 bias\ncnbias nbias 0 '2f*cscale*wscale'\n" + tie("gate", 0)
+    for name, lag in interp_slots():
+        for ring, delay in (("a", 0), ("b", lag)):
+            start = 100 + delay
+            deck += f"v{ring}_{name} s{ring}_{name} 0 PULSE(0 {{vdd}} {start}p 20p 20p 105p 250p)\n"
+            deck += f"v{ring}b_{name} s{ring}b_{name} 0 PULSE({{vdd}} 0 {start}p 20p 20p 105p 250p)\n"
+            deck += f"r{ring}_{name} s{ring}_{name} i{ring}_{name} 1k\nr{ring}b_{name} s{ring}b_{name} i{ring}b_{name} 1k\n"
+            deck += f"xs{ring}_{name} i{ring}_{name} i{ring}b_{name} {ring}p_{name} {ring}n_{name} vddrx 0 shaper\n"
+            for net in (f"i{ring}_{name}", f"i{ring}b_{name}", f"{ring}p_{name}", f"{ring}n_{name}"):
+                deck += f"c_{net} {net} 0 '2f*cscale*wscale'\n"
+        deck += f"xi_{name} ap_{name} an_{name} bp_{name} bn_{name} nbias op_{name} on_{name} vddrx 0 interp\n"
+        deck += f"xc_{name} op_{name} on_{name} gate ck_{name} ckb_{name} vddrx 0 c2c\n"
+        for net in (f"op_{name}", f"on_{name}"):
+            deck += f"c_{net} {net} 0 '2f*cscale*wscale'\n"
+        deck += f"c_ck_{name} ck_{name} 0 '2f*cscale+2f*cscale*wscale'\nc_ckb_{name} ckb_{name} 0 '2f*cscale+2f*cscale*wscale'\n"
+    deck += ".option klu\n" + decks.tran(1.0e-9)
+    for name, _ in interp_slots():
+        for edge, start in (("rise", 590), ("fall", 715)):
+            short = edge[0]
+            for ring in ("a", "b"):
+                deck += f".meas tran {ring}{short}_{name} when v(i{ring}_{name})=v(i{ring}b_{name}) {edge}=1 td={start}p\n"
+            deck += f".meas tran o{short}_{name} when v(ck_{name})='vdd/2' {edge}=1 td={start}p\n"
+        deck += f".meas tran hi_{name} max par('v(op_{name})-v(on_{name})') from=590p to=840p\n"
+        deck += f".meas tran lo_{name} min par('v(op_{name})-v(on_{name})') from=590p to=840p\n"
+    deck += ".control\nset num_threads=1\nrun\n.endc\n.end\n"
+    return deck
+
+
+def interp_slots():
+    return [(f"p{spacing}", spacing) for spacing in SPACINGS_PS]
+
+
+def interp_table(text):
+    """Output phase from the input midpoint, relative to zero spacing, and swing, against signed spacing.
+
+    The fourth value is the delay at zero spacing from the input midpoint to ck, in ps.
+    """
+    slots = interp_slots()
+    names = []
+    for name, _ in slots:
+        names += [f"{kind}_{name}" for kind in ("ar", "br", "or", "af", "bf", "of", "hi", "lo")]
+    values = ngspice.measures(text, names)
+    spacing, delay, swing = [], [], []
+    for name, lag in slots:
+        rise = values[f"or_{name}"] - (values[f"ar_{name}"] + values[f"br_{name}"]) / 2
+        fall = values[f"of_{name}"] - (values[f"af_{name}"] + values[f"bf_{name}"]) / 2
+        measured = values[f"br_{name}"] - values[f"ar_{name}"]
+        if abs(measured * 1e12 - lag) > 10:
+            raise SimulationError(f"interp slot {name} ran at {measured * 1e12:.1f} ps spacing, not {lag} ps")
+        spacing.append(measured * 1e12)
+        delay.append((rise + fall) / 2 * 1e12)
+        swing.append(1e3 * min(values[f"hi_{name}"], -values[f"lo_{name}"]))
+    spacing, delay, swing = (np.asarray(values) for values in (spacing, delay, swing))
+    spacing, delay, swing = (np.concatenate((sign * values[:0:-1], values)) for sign, values in
+                             ((-1, spacing), (1, delay), (1, swing)))
+    zero = float(np.interp(0.0, spacing, delay))
+    if np.any(np.asarray(swing) <= 0):
+        raise SimulationError(f"interp output did not swing at every spacing: {np.round(swing)} mV")
+    return spacing, delay - zero, swing, zero
+
+
+# ------------------------------------------------------------------------------
+# Data delay on narrow pulses
+# ------------------------------------------------------------------------------
+# ddel alone, driven as in the path deck, with one pulse of each width after
+# PULSE_GAP of the other level, first high pulses and then low ones. Its edge
+# copy can shorten a pulse that is narrower than its own pulse latches.
+
+def narrow_edges():
+    """Edge times of the narrow-pulse stimulus, starting low, widest pulse first."""
+    edges, instant = [], 0.0
+    for polarity in (1, 0):
+        if polarity == 0:
+            instant += PULSE_GAP
+            edges.append(instant)
+        for width in sorted(WIDTHS_PS, reverse=True):
+            instant += PULSE_GAP
+            edges += [instant, instant + width * 1e-12]
+            instant += width * 1e-12
+    return edges, instant + PULSE_GAP
+
+
+def narrow_deck(corner, code, band=0):
+    edges, stop = narrow_edges()
+    deck = deck_head(corner, "data delay on narrow pulses") + rails()
+    deck += decks.integration()
+    deck += f"vd ds 0 {stimulus.level_pwl(edges, stop, 0)}\nrd ds d 200\n"
+    deck += tie("band", band) + tie("ven", 1) + code_lines("ca", code, CODE_BITS)
+    field = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
+    deck += "xbias ven nbias vddrx 0 bias\n"
+    deck += f"xddel d {field} band nbias dd vddrx 0 ddel\n"
+    deck += "xload dd ddp ddn vddrx 0 s2d\n"
+    for net in ("d", "dd", "nbias"):
+        deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
+    deck += ".option rshunt=1e12 klu\n" + decks.tran(stop)
+    deck += ".save v(d) v(dd)\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += "wrdata narrow.txt v(d) v(dd)\n.endc\n.end\n"
+    return deck
+
+
+def narrow_widths(traces, vdd):
+    """Change of each pulse's width through ddel against its width at d, from the widest pulse's own change.
+
+    Returns the widths in ps and the extra change in ps of high and of low pulses.
+    The widest pulse of each level comes first and sets the delay at which the
+    others' opening edges are looked for. A pulse that ddel swallows gets a
+    change of minus twice its width, so the model drops it too.
+    """
+    time = traces["d"][0]
+    half = vdd / 2
+    inputs = measure.crossings(time, traces["d"][1], half)
+    count = len(WIDTHS_PS)
+    if inputs.size != 4 * count + 1:
+        raise SimulationError(f"the narrow-pulse deck drove {inputs.size} edges at d, not {4 * count + 1}")
+    outputs = {kind: measure.crossings(time, traces["dd"][1], half, kind) for kind in ("rising", "falling")}
+    widths = sorted(WIDTHS_PS, reverse=True)
+    pulses = [(2 * k, 2 * k + 1, "rising", "falling") for k in range(count)]
+    pulses += [(2 * count + 1 + 2 * k, 2 * count + 2 + 2 * k, "falling", "rising") for k in range(count)]
+
+    change, delay = {}, None
+    for index, ((opening, closing, opens, closes), width) in enumerate(zip(pulses, widths * 2)):
+        start = inputs[opening]
+        if index % count == 0:
+            found = outputs[opens][(outputs[opens] > start) & (outputs[opens] < start + 4 * UI)]
+            if found.size == 0:
+                raise SimulationError(f"ddel passed no edge of the widest {opens} pulse")
+            delay = found[0] - start
+        window = (outputs[opens] > start + 0.5 * delay) & (outputs[opens] < start + 1.5 * delay)
+        if not window.any():
+            change[(index // count, width)] = -2 * width * 1e-12
+            continue
+        begin = outputs[opens][window][0]
+        end = outputs[closes][outputs[closes] > begin]
+        if end.size == 0:
+            raise SimulationError(f"ddel never closed the {width} ps pulse")
+        change[(index // count, width)] = (end[0] - begin) - (inputs[closing] - start)
+
+    high = np.array([change[(0, width)] for width in WIDTHS_PS])
+    low = np.array([change[(1, width)] for width in WIDTHS_PS])
+    return np.asarray(WIDTHS_PS, float), 1e12 * (high - high[-1]), 1e12 * (low - low[-1])
+
+
+# ------------------------------------------------------------------------------
+# Clock and data paths from the comparator output
+# ------------------------------------------------------------------------------
+# The deck is the lane from cmp on, without the front end, hctl and the demux:
+# rstgen, both rings at their codes, shapers, interp, c2c with its gate low,
+# ddel and a retime flop as ck's and dd's load. hold is driven from the bench
+# and released 0.37 UI off the bit grid before a 1-0 preamble.
+
+PATH_PROBES = ["d", "xringa.rsti", "xringb.rsti", "cka", "ckab", "ckb", "ckbb", "ck", "dd"]
+
+
+def path_plan(ui=UI):
+    bits = [0] * PATH_LEAD + PATH_BITS + [0] * 2
+    release = (PATH_LEAD - 2 + 0.37) * ui
+    return bits, release
+
+
+def path_deck(corner, codes, ui=UI, band=0):
+    bits, release = path_plan(ui)
+    stop = len(bits) * ui
+    deck = deck_head(corner, "clock and data paths from the comparator output") + rails()
+    deck += decks.integration()
+    deck += f"vd ds 0 {stimulus.pwl(bits, ui)}\nrd ds d 200\n"
+    deck += f"vhold holds 0 {stimulus.level_pwl([release], stop, 1)}\nrhold holds holdi 1k\n"
+    deck += tie("free", 0) + tie("band", band) + tie("ven", 1) + tie("gate", 0)
+    deck += code_lines("ca", codes["a"], CODE_BITS) + code_lines("cb", codes["b"], CODE_BITS)
+    field_a = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
+    field_b = " ".join(f"cb{bit}" for bit in range(CODE_BITS))
+    deck += "xbias ven nbias vddrx 0 bias\n"
+    deck += f"xrst d holdi free {field_a} band rr rf vddrx 0 rstgen\n"
+    deck += f"xringa rr holdi 0 {field_a} band cka ckab vddrx 0 gro\n"
+    deck += f"xringb rf holdi vddrx {field_b} band ckb ckbb vddrx 0 gro\n"
+    deck += "xshapea cka ckab sap san vddrx 0 shaper\nxshapeb ckb ckbb sbp sbn vddrx 0 shaper\n"
+    deck += "xinterp sap san sbp sbn nbias ip in vddrx 0 interp\nxc2c ip in gate ck ckn vddrx 0 c2c\n"
+    deck += f"xddel d {field_a} band nbias dd vddrx 0 ddel\n"
+    deck += "xretime dd ck ckn qe qo vddrx 0 retime\n"
+    for net in ("d", "rr", "rf", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):
+        deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
+    deck += ".option rshunt=1e12 klu\n"
+    deck += decks.tran(stop)
+    saves = " ".join(f"v({name})" for name in PATH_PROBES)
+    deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"wrdata path.txt {saves}\n.endc\n.end\n"
+    return deck
+
+
+def _after(edges, instant):
+    index = np.searchsorted(edges, instant, side="right")
+    if index >= edges.size:
+        return None
+    return float(edges[index])
+
+
+def path_timing(traces, vdd, ui=UI):
+    """Freeze, release and first-edge latency of each ring, interp and ddel delays, and the clock-to-data skew."""
+    bits, release = path_plan(ui)
+    time = traces["d"][0]
+    level = {name: trace[1] for name, trace in traces.items()}
+    half = vdd / 2
+    data = {kind: measure.crossings(time, level["d"], half, kind) for kind in ("rising", "falling")}
+    rings = {"a": ("xringa.rsti", "cka", "ckab", "rising"), "b": ("xringb.rsti", "ckb", "ckbb", "falling")}
+    freeze, release_delay, latency, ring_edges = {}, {}, {}, {}
+    for ring, (reset, clock, clock_bar, kind) in rings.items():
+        sets = measure.crossings(time, level[reset], half, "rising")
+        clears = measure.crossings(time, level[reset], half, "falling")
+        ring_edges[ring] = measure.crossings(time, level[clock] - level[clock_bar], 0.0)
+        found = {"freeze": [], "release": [], "latency": []}
+        # The first edge of each kind after hold ends a pulse that hold set, so it is skipped.
+        # An edge that comes while the last pulse is still high sets no pulse of its own, and is skipped.
+        for edge in data[kind][1:]:
+            frozen = _after(sets, edge)
+            if frozen is None or frozen - edge > 2 * ui:
+                continue
+            cleared = _after(clears, frozen)
+            if cleared is None:
+                raise SimulationError(f"ring {ring}: the reset pulse set at {frozen * 1e12:.1f} ps never ends")
+            first = _after(ring_edges[ring], cleared)
+            if first is None:
+                raise SimulationError(f"ring {ring}: no clock edge after its release at {cleared * 1e12:.1f} ps")
+            found["freeze"].append(frozen - edge)
+            found["release"].append(cleared - edge)
+            found["latency"].append(first - cleared)
+        if len(found["freeze"]) < 2:
+            raise SimulationError(f"ring {ring}: only {len(found['freeze'])} restarts in the path deck")
+        freeze[ring], release_delay[ring], latency[ring] = (1e12 * float(np.mean(found[key])) for key in ("freeze", "release", "latency"))
+
+    # Interp and c2c delay on clock edges whose ring edges lie within 10 ps
+    clock_edges = measure.crossings(time, level["ck"], half)
+    window = (release + 4 * ui, time[-1] - ui)
+    clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
+    delays = []
+    for edge in clock_edges:
+        before_a = ring_edges["a"][ring_edges["a"] < edge]
+        before_b = ring_edges["b"][ring_edges["b"] < edge]
+        if before_a.size and before_b.size and abs(before_a[-1] - before_b[-1]) < 10e-12:
+            delays.append(edge - (before_a[-1] + before_b[-1]) / 2)
+
+    # ddel on every data edge
+    dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
+    ddel = {}
+    for kind in ("rising", "falling"):
+        shifts = [(_after(dd[kind], edge) or np.nan) - edge for edge in data[kind] if edge > release]
+        shifts = np.asarray(shifts)
+        if shifts.size < 4 or not np.all(np.isfinite(shifts)) or np.any(shifts > 4 * ui):
+            raise SimulationError(f"ddel lost {kind} edges in the path deck")
+        ddel[kind] = 1e12 * float(np.mean(shifts))
+
+    # Clock-to-data skew on the bits after the preamble. Rings far from the bit
+    # rate (ss, untrimmed) lose clock edges, and then the skew is not defined.
+    data_edges = measure.crossings(time, level["dd"], half)
+    try:
+        bit0 = measure.data_latency(bits, ui, data_edges)
+        counted = range(PATH_LEAD + 2, len(bits) - 3)
+        margins = measure.sampling_margins(bits, counted, bit0, ui, clock_edges, data_edges)
+        skew, margin = float(np.mean(margins.offset)), margins.worst_ui
+    except ValueError as lost:
+        print(f"characterise: no clock-to-data skew on the path deck: {lost}", file=sys.stderr)
+        skew, margin = None, None
+    edges = np.concatenate((data["rising"], data["falling"]))
+    rising = np.concatenate((np.ones(data["rising"].size, bool), np.zeros(data["falling"].size, bool)))
+    order = np.argsort(edges)
+    return {
+        "freeze": freeze, "release": release_delay, "latency": latency,
+        "interp_delay": 1e12 * float(np.mean(delays)) if len(delays) >= 4 else None,
+        "cmp_edges": edges[order], "cmp_rising": rising[order],
+        "ddel_rise": ddel["rising"], "ddel_fall": ddel["falling"],
+        "skew": skew,
+        "margin_ui": margin,
+    }
+
+
+def model_skew(parameters, path, ui=UI):
+    """Mean clock offset from the bit centres that the model gives on the path deck's own comparator edges."""
+    from . import model
+
+    bits, release = path_plan(ui)
+    data_times, _, clock, _ = model.recover(parameters, path["cmp_edges"], path["cmp_rising"], len(bits) * ui,
+                                            [(0.0, release)])
+    bit0 = measure.data_latency(bits, ui, data_times)
+    counted = range(PATH_LEAD + 2, len(bits) - 3)
+    return float(np.mean(measure.sampling_margins(bits, counted, bit0, ui, clock, data_times).offset))
+
+
+# ------------------------------------------------------------------------------
+# All parameters of a corner
+# ------------------------------------------------------------------------------
+
+def lane_parameters(corner, plant, training, ring_errors, band=0):
+    """Characterise the blocks at the trained codes.
+
+    ring_errors maps ring ("a", "b") to the transistor ring's fractional error
+    from the band's target frequency at the trained code (measured / target - 1).
+    """
+    from . import model
+
+    codes = {ring: int(training.codes[(ring, band)]) for ring in ("a", "b")}
+    errors = {ring: float(ring_errors[ring]) for ring in ("a", "b")}
+    ring_hz = {ring: TARGET_HZ[band] * (1 + errors[ring]) for ring in ("a", "b")}
+    ui = 1 / (2 * TARGET_HZ[band])
+    cscale = float(corner.params.get("cscale", 1.0))
+    vref = model.duty_reference(corner.vdd, ui, cscale, DUTY)
+
+    text = ngspice.run(comparator_deck(corner, vref, training.trim), corner.folder / "characterise", "comparator")
+    rise, fall = comparator_delays(text)
+    text = ngspice.run(interp_deck(corner), corner.folder / "characterise", "interp")
+    spacing, error, swing, interp_zero = interp_table(text)
+    ngspice.run(narrow_deck(corner, codes["a"], band), corner.folder / "characterise", "narrow")
+    widths, narrow_high, narrow_low = narrow_widths(wave.read(corner.folder / "characterise" / "narrow.txt", ["d", "dd"]),
+                                                    corner.vdd)
+    ngspice.run(path_deck(corner, codes, ui, band), corner.folder / "characterise", "path")
+    traces = wave.read(corner.folder / "characterise" / "path.txt", PATH_PROBES)
+    path = path_timing(traces, corner.vdd, ui)
+
+    parameters = LaneParameters(
+        corner=corner.name, vdd=corner.vdd, cscale=cscale, vref=vref,
+        trim=int(training.trim), trim_flip=plants.flip_code(plant.trim_high),
+        codes=codes, ring_hz=ring_hz, ring_errors=errors,
+        overdrive_mv=np.asarray(OVERDRIVES_MV, dtype=float), comparator_rise_ps=rise, comparator_fall_ps=fall,
+        freeze_ps=path["freeze"], release_ps=path["release"], latency_ps=path["latency"],
+        interp_delay_ps=path["interp_delay"] if path["interp_delay"] is not None else interp_zero, spacing_ps=spacing, interp_error_ps=error, interp_swing_mv=swing,
+        ddel_rise_ps=path["ddel_rise"], ddel_fall_ps=path["ddel_fall"],
+        skew_ps=path["skew"] if path["skew"] is not None else float("nan"),
+        width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low,
+    )
+
+    # The interp and c2c delay is the one fixed delay of the clock path that is
+    # read on few edges, so it is set to the value at which the model gives the
+    # transistor path's own clock-to-data skew on the same comparator edges.
+    # Where the path deck gives no skew or too few aligned edges, the interp
+    # deck's delay at zero spacing stands in and nothing is fitted.
+    parameters.interp_direct_ps = parameters.interp_delay_ps
+    if path["skew"] is not None and path["interp_delay"] is not None:
+        try:
+            parameters.interp_delay_ps += path["skew"] - model_skew(parameters, path, ui)
+        except ValueError as lost:
+            print(f"characterise: interp delay not fitted: {lost}", file=sys.stderr)
+    return parameters

@@ -1,0 +1,279 @@
+# ==============================================================================
+# model.py    bit-level event model of the receive lane
+# ==============================================================================
+
+from dataclasses import dataclass, field
+from functools import lru_cache
+
+import numpy as np
+
+from . import channel, measure, stimulus
+from .prbs import prbs7
+
+# ------------------------------------------------------------------------------
+# Assumed jitter
+# ------------------------------------------------------------------------------
+# The model adds 0 ps rms of random jitter to the comparator edges. ngspice's
+# devices are silent in transient and the bench transmitter's edges are exact,
+# so the transistor lane has none either. Every spread of the edges comes from
+# the channel's ISI and crosstalk, the comparator's delay against overdrive
+# and the rings' frequency errors. A rate taken from the model is an estimate
+# under this assumption.
+
+RANDOM_JITTER_PS = 0.0
+
+STEP          = 0.5e-12
+SPAN          = 4e-9
+PULSE_START   = 50e-12
+EDGE          = stimulus.EDGE
+HOLD_WAIT     = 6e-9
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=8)
+def pulse_responses(ui, cscale):
+    """Pad voltage for a one-UI pulse of 1 V on the victim and on each neighbour, pads included."""
+    response = channel.pulse_response(ui, edge=EDGE, dt=STEP, span=SPAN, start=PULSE_START, pads=True, cscale=cscale)
+    return response.victim, response.crosstalk[channel.NEIGHBOURS[0]], response.crosstalk[channel.NEIGHBOURS[1]]
+
+
+def samples_per_ui(ui):
+    count = ui / STEP
+    if abs(count - round(count)) > 1e-6 * count:
+        raise ValueError(f"UI {ui} is not a whole number of {STEP} s steps")
+    return int(round(count))
+
+
+def superpose(bits, pulse, per_ui, lead):
+    """Sum of (b_k - 1/2) p(t - k UI) over the padded stream, by FFT convolution."""
+    padded = np.concatenate(([bits[0]] * lead, bits, [bits[-1]] * lead)).astype(float)
+    impulses = np.zeros(padded.size * per_ui)
+    impulses[::per_ui] = padded - 0.5
+    size = 1 << int(np.ceil(np.log2(impulses.size + pulse.size)))
+    line = np.fft.irfft(np.fft.rfft(impulses, size) * np.fft.rfft(pulse, size), size)
+    shift = int(round(PULSE_START / STEP))
+    return line[shift:shift + impulses.size]
+
+
+def pad_voltage(vdd, cscale, bits, ui, neighbours=None):
+    """Pad voltage on a grid of STEP, with t = 0 at the start of bit 0 at the transmitter.
+
+    v_pad(t) = vdd/2 + vdd * sum_k (b_k - 1/2) p(t - k UI) + vdd * sum_n sum_k (c_nk - 1/2) x_n(t - k UI)
+    """
+    bits = np.asarray(bits, dtype=int)
+    if bits.size == 0 or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("the bit stream is empty or holds values other than 0 and 1")
+    per_ui = samples_per_ui(ui)
+    lead = int(np.ceil(SPAN / ui))
+    victim, *crosstalk = pulse_responses(ui, cscale)
+    pad = vdd / 2 + vdd * superpose(bits, victim, per_ui, lead)
+    for stream, pulse in zip(neighbours or (), crosstalk):
+        stream = np.asarray(stream, dtype=int)
+        if stream.size < bits.size:
+            raise ValueError(f"a neighbour carries {stream.size} bits, fewer than the victim's {bits.size}")
+        pad += vdd * superpose(stream[:bits.size], pulse, per_ui, lead)
+    time = (np.arange(pad.size) - lead * per_ui) * STEP
+    return time, pad
+
+
+def duty_reference(vdd, ui, cscale, duty, periods=40):
+    """vref at which the pad spends duty of each period of a 1010 pattern above it, neighbours running."""
+    bits = [0] * 8 + [1, 0] * periods
+    neighbours = [prbs7(len(bits), seed) for seed in stimulus.NEIGHBOUR_SEEDS]
+    time, pad = pad_voltage(vdd, cscale, bits, ui, neighbours)
+    return measure.level_for_duty(time, pad, duty, 16 * ui, (len(bits) - 2) * ui)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def drop_runts(times, rising):
+    """Removes each pair of edges that a delay has put out of order, as a swallowed pulse."""
+    times, rising = list(times), list(rising)
+    index = 1
+    while index < len(times):
+        if times[index] <= times[index - 1]:
+            del times[index - 1:index + 1], rising[index - 1:index + 1]
+            index = max(index - 1, 1)
+        else:
+            index += 1
+    return np.asarray(times), np.asarray(rising, dtype=bool)
+
+
+def comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed):
+    """Comparator output edges: t_cmp = t_x + t_d(overdrive) + jitter, overdrive read half a UI after the crossing."""
+    rises = measure.crossings(time, pad, threshold, "rising")
+    falls = measure.crossings(time, pad, threshold, "falling")
+    crossing = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(crossing)
+    crossing, rising = crossing[order], rising[order]
+
+    overdrive = 1e3 * np.abs(np.interp(crossing + ui / 2, time, pad) - threshold)
+    log_table = np.log(parameters.overdrive_mv)
+    log_drive = np.log(np.maximum(overdrive, 1e-3))
+    delay = np.where(rising, np.interp(log_drive, log_table, parameters.comparator_rise_ps),
+                     np.interp(log_drive, log_table, parameters.comparator_fall_ps))
+    jitter = np.random.default_rng(seed).normal(0.0, jitter_ps, crossing.size) if jitter_ps else 0.0
+    return drop_runts(crossing + 1e-12 * (delay + jitter), rising)
+
+
+def data_edges(parameters, cmp_times, cmp_rising):
+    """Edges at dd: t_dd,i = t_c,i + tau_dd(direction) + delta(width of the pulse that edge i closes)."""
+    delay = np.where(cmp_rising, parameters.ddel_rise_ps, parameters.ddel_fall_ps)
+    if parameters.width_ps is not None and cmp_times.size > 1:
+        width = 1e12 * np.diff(cmp_times)
+        high = cmp_rising[:-1]
+        narrowing = np.where(high, np.interp(width, parameters.width_ps, parameters.narrow_high_ps),
+                             np.interp(width, parameters.width_ps, parameters.narrow_low_ps))
+        delay = delay + np.concatenate(([0.0], narrowing))
+    return drop_runts(cmp_times + 1e-12 * delay, cmp_rising)
+
+
+def level_at(instants, times, rising, initial):
+    """Level of an edge sequence at each instant."""
+    index = np.searchsorted(times, instants, side="right") - 1
+    after = np.where(rising[np.clip(index, 0, None)], 1, 0) if times.size else np.zeros(len(instants), int)
+    return np.where(index >= 0, after, initial).astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------------------
+
+def ring_edges(restarts, half_period, freeze, release, latency, held_level, start, stop):
+    """Edge times and new levels of one gated ring between a hold release at start and stop.
+
+    The ring waits at its held level until its own first restarting edge t_0 after
+    start, and then runs as t_n = t_r + L + n T/2 from each restart t_r + R. A restart
+    freezes the ring at t_r + F, and an edge due within one stage (T/8) after the
+    freeze still lands, because the polarity latch reads the stage before ck.
+    """
+    restarts = [instant for instant in restarts if start < instant < stop]
+    times, levels = [], []
+    level = held_level
+    for index, restart in enumerate(restarts):
+        anchor = restart + release + latency
+        limit = restarts[index + 1] + freeze + half_period / 4 if index + 1 < len(restarts) else stop
+        limit = min(limit, stop)
+        count = int(np.floor((limit - anchor) / half_period)) + 1 if limit > anchor else 0
+        for instant in anchor + half_period * np.arange(count):
+            level = 1 - level
+            times.append(instant)
+            levels.append(level)
+    return np.asarray(times), np.asarray(levels, dtype=int)
+
+
+def interpolate(parameters, edges_a, edges_b):
+    """Half-phase interpolator: t_ck = (t_A + t_B)/2 + t_i + e(t_B - t_A), for edges of equal level.
+
+    An edge whose partner lies beyond the characterised spacing is lost, as the
+    summed currents of two rings near antiphase cancel.
+    """
+    limit = 1e-12 * np.max(np.abs(parameters.spacing_ps))
+    times, levels = [], []
+    for level in (0, 1):
+        a_times = edges_a[0][edges_a[1] == level]
+        b_times = edges_b[0][edges_b[1] == level]
+        if a_times.size == 0 or b_times.size == 0:
+            continue
+        after = np.clip(np.searchsorted(b_times, a_times), 0, b_times.size - 1)
+        before = np.clip(after - 1, 0, b_times.size - 1)
+        partner = np.where(np.abs(b_times[after] - a_times) < np.abs(a_times - b_times[before]),
+                           b_times[after], b_times[before])
+        spacing = partner - a_times
+        paired = np.abs(spacing) <= limit
+        error = np.interp(1e12 * spacing[paired], parameters.spacing_ps, parameters.interp_error_ps)
+        times.append((a_times[paired] + partner[paired]) / 2 + 1e-12 * (parameters.interp_delay_ps + error))
+        levels.append(np.full(np.count_nonzero(paired), level))
+    if not times:
+        return np.zeros(0), np.zeros(0, dtype=int)
+    times, levels = np.concatenate(times), np.concatenate(levels)
+    order = np.argsort(times)
+    return times[order], levels[order]
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+@dataclass
+class ModelRun:
+    time: np.ndarray
+    pad: np.ndarray
+    threshold: float
+    cmp_edges: np.ndarray
+    cmp_rising: np.ndarray
+    data_edges: np.ndarray
+    data_rising: np.ndarray
+    clock_edges: np.ndarray
+    decisions: np.ndarray
+    ring_edges: dict = field(default_factory=dict)
+
+
+def running_windows(hold, stop):
+    """Intervals with hold low, from each release to the next hold request."""
+    windows, start = [], 0.0
+    for rise, fall in sorted(hold):
+        if rise > start:
+            windows.append((start, rise))
+        start = max(start, fall)
+    if start < stop:
+        windows.append((start, None))
+    return windows
+
+
+def recover(parameters, cmp_times, cmp_rising, stop, hold=()):
+    """Data edges at dd, ring edges and clock edges that follow a sequence of comparator edges."""
+    data_times, data_rising = data_edges(parameters, cmp_times, cmp_rising)
+    rings = {"a": (cmp_times[cmp_rising], 0), "b": (cmp_times[~cmp_rising], 1)}
+    clock, found = [], {"a": [], "b": []}
+    for start, request in running_windows(hold, stop):
+        end = stop if request is None else request + HOLD_WAIT
+        edges = {}
+        for ring, (restarts, held) in rings.items():
+            edges[ring] = ring_edges(restarts, 0.5 / parameters.ring_hz[ring], 1e-12 * parameters.freeze_ps[ring],
+                                     1e-12 * parameters.release_ps[ring], 1e-12 * parameters.latency_ps[ring],
+                                     held, start, end)
+        times, levels = interpolate(parameters, edges["a"], edges["b"])
+        if request is not None:
+            falling = times[(times > request) & (levels == 0)]
+            entry = falling[0] if falling.size else request
+            times = times[times <= entry]
+            for ring in edges:
+                edges[ring] = tuple(values[edges[ring][0] <= entry] for values in edges[ring])
+        clock.append(times)
+        for ring in edges:
+            found[ring].append(edges[ring])
+
+    clock = np.concatenate(clock) if clock else np.zeros(0)
+    ring_found = {ring: (np.concatenate([times for times, _ in parts]), np.concatenate([levels for _, levels in parts]))
+                  for ring, parts in found.items()}
+    return data_times, data_rising, clock, ring_found
+
+
+def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=(), jitter_ps=RANDOM_JITTER_PS, seed=1):
+    """Decisions, clock and data edges of the lane on a bit stream, t = 0 at the start of bit 0 at the transmitter.
+
+    hold lists (rise, fall) times of the hold control. Hold presets ring A low and
+    ring B high and gates ck low; it enters on the first falling edge of ck after
+    it rises, or at once when ck makes none within HOLD_WAIT.
+    """
+    if ui <= 0:
+        raise ValueError(f"UI must be positive, got {ui}")
+    time, pad = pad_voltage(parameters.vdd, parameters.cscale, bits, ui, neighbours)
+    threshold = parameters.vref + offset_mv / 1e3
+    cmp_times, cmp_rising = comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed)
+    data_times, data_rising, clock, rings = recover(parameters, cmp_times, cmp_rising, len(bits) * ui, hold)
+    initial = int(pad[np.searchsorted(time, 0.0)] > threshold)
+    decisions = level_at(clock, data_times, data_rising, initial)
+    return ModelRun(time, pad, threshold, cmp_times, cmp_rising, data_times, data_rising, clock, decisions, rings)
+
+
+def plan_hold(plan):
+    """Hold intervals of a lane plan: from power-up to the first release, and between the bursts."""
+    return [(0.0, plan.hold_start), (plan.hold_rise, plan.hold_fall)]

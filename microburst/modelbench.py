@@ -1,0 +1,222 @@
+# ==============================================================================
+# modelbench.py    model bench: characterisation, training, sampling point
+# ==============================================================================
+
+import csv
+import pickle
+import sys
+import time
+
+import numpy as np
+
+from . import characterise, measure, model, ngspice, plant as plants, plots, rings, stimulus, training as trainings
+from .ngspice import SimulationError
+from .prbs import prbs7
+
+BAND           = 0
+UI             = characterise.UI
+RUN_BITS       = 64
+OFFSETS_MV     = (-10.0, 0.0, 10.0)
+SAMPLING_LIMIT = 1 / 3
+LONGEST_CAP    = 2048
+LEAD_BITS      = 16
+RELEASE_UI     = 9
+
+
+# ------------------------------------------------------------------------------
+# Stimulus of the sampling case
+# ------------------------------------------------------------------------------
+# A run of n bits after n bits of the other level, both ways round: ring A
+# restarts on the rising edge between the runs and ring B on the falling one,
+# so each order lets one ring drift for about 1.5 n UI.
+
+def run_pattern(length):
+    """Bits, and the indices of the second run of each pair, which are counted."""
+    bits = [0] * LEAD_BITS + [1, 0] * 8 + prbs7(32)
+    counted = []
+    for first in (0, 1):
+        bits += [1 - first, first] * 4 + [1 - first]
+        bits += [first] * length
+        counted += range(len(bits), len(bits) + length)
+        bits += [1 - first] * length
+    bits += [1, 0] * 8 + [0] * 8
+    return bits, counted
+
+
+def sampling_error(parameters, length, offsets=OFFSETS_MV):
+    """Largest distance of the sampling edge from its bit centre at dd over the counted runs, in UI.
+
+    A bit with no clock edge within one UI of its centre scores 1 UI, as the clock is lost,
+    and so does a run whose data edges no longer match the stream.
+    """
+    bits, counted = run_pattern(length)
+    hold = [(0.0, (LEAD_BITS - RELEASE_UI + stimulus.RELEASE_OFFSET) * UI)]
+    neighbours = [prbs7(len(bits), seed) for seed in stimulus.NEIGHBOUR_SEEDS]
+    worst = 0.0
+    for offset in offsets:
+        run = model.simulate(parameters, bits, UI, offset, neighbours, hold)
+        try:
+            bit0 = measure.data_latency(bits, UI, run.data_edges)
+        except ValueError as lost:
+            print(f"model bench: the data path lost the stream of {length} bits at {offset:+g} mV: {lost}",
+                  file=sys.stderr)
+            return 1.0
+        centres = bit0 + (np.asarray(counted) + 0.5) * UI
+        if run.clock_edges.size == 0:
+            return 1.0
+        after = np.clip(np.searchsorted(run.clock_edges, centres), 0, run.clock_edges.size - 1)
+        before = np.clip(after - 1, 0, run.clock_edges.size - 1)
+        distance = np.minimum(np.abs(run.clock_edges[after] - centres), np.abs(centres - run.clock_edges[before])) / UI
+        worst = max(worst, float(np.max(np.where(distance > 1, 1.0, distance))))
+    return worst
+
+
+def longest_run(parameters, cap=LONGEST_CAP):
+    """Longest n for which n identical bits after n opposite bits keep the sampling point within 1/3 UI."""
+    good, bad = 0, None
+    length = 8
+    while length <= cap:
+        if sampling_error(parameters, length) <= SAMPLING_LIMIT:
+            good = length
+            length *= 2
+        else:
+            bad = length
+            break
+    if bad is None:
+        return good
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        if sampling_error(parameters, middle) <= SAMPLING_LIMIT:
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+# ------------------------------------------------------------------------------
+# Lane stimulus on the model
+# ------------------------------------------------------------------------------
+
+def lane_margin(parameters):
+    """Worst signed sampling margin of the model on the lane stimulus, over the rows' counted bits.
+
+    The rows count every PRBS bit of the first burst and the second burst's from its third bit.
+    """
+    plan = stimulus.lane_plan()
+    run = model.simulate(parameters, plan.bits, plan.ui, 0.0, plan.neighbour_bits, model.plan_hold(plan))
+    first, second = plan.segments["prbs1"], plan.segments["prbs2"]
+    counted = list(range(first.start, first.end)) + list(range(second.start + 2, second.end))
+    bit0 = measure.data_latency(plan.bits, plan.ui, run.data_edges)
+    return measure.sampling_margins(plan.bits, counted, bit0, plan.ui, run.clock_edges, run.data_edges)
+
+
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+def train(plant, folder):
+    """Training of the logic on the plant; a run that ends without ready still gives its codes and trace."""
+    try:
+        return trainings.train(plant, folder, (BAND,))
+    except trainings.TrainingError as failure:
+        result = folder / "training.json"
+        if not result.is_file():
+            raise
+        found = trainings.read_result(result, (BAND,))
+        if found.ready:
+            raise
+        print(f"model bench: {failure}", file=sys.stderr)
+        return found
+
+
+def trained_codes(training):
+    """Ring codes of the band, from the code registers or, without ready, from the last trace entry."""
+    if all((ring, BAND) in training.codes for ring in ("a", "b")):
+        return {ring: training.codes[(ring, BAND)] for ring in ("a", "b")}
+    if not training.trace:
+        raise SimulationError("the training run left neither codes nor a trace")
+    _, _, code_a, code_b = training.trace[-1]
+    return {"a": code_a, "b": code_b}
+
+
+def write_trace(training, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["time_us", "trim", "code_a", "code_b"])
+        writer.writerows(training.trace)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run(corner):
+    began = time.monotonic()
+    trim_high = plants.trim_table(corner)
+
+    # Both rings are the same circuit with no mismatch in these decks, so one table serves both.
+    table = rings.characterise(corner, BAND, 0)
+    plant = plants.Plant(trim_high, {("a", BAND): table, ("b", BAND): table})
+    training = train(plant, corner.folder / "training")
+    codes = trained_codes(training)
+    write_trace(training, corner.folder / "training.csv")
+
+    target = characterise.TARGET_HZ[BAND]
+    measured = {ring: rings.measure(corner, codes[ring], BAND, preset, tag=ring)
+                for ring, preset in (("a", 0), ("b", 1))}
+    errors = {ring: measured[ring] / target - 1 for ring in measured}
+    settled = trainings.Training(trim=training.trim, codes={(ring, BAND): code for ring, code in codes.items()},
+                                 ready=training.ready, cal_fail=training.cal_fail, trim_fail=training.trim_fail,
+                                 cycles=training.cycles, training_us=training.training_us, trace=training.trace)
+    parameters = characterise.lane_parameters(corner, plant, settled, errors, BAND)
+    with open(corner.folder / "parameters.pkl", "wb") as stream:
+        pickle.dump(parameters, stream)
+
+    values = {"sampling_error_ui": sampling_error(parameters, RUN_BITS)}
+
+    # Without ready the logic's cycle count ends at its failure, which is no training time.
+    if training.ready:
+        values["training_us"] = training.training_us
+    else:
+        print(f"model bench: no training time, the logic stopped after {training.training_us:.3g} us without ready",
+              file=sys.stderr)
+    values["longest_run_bits"] = longest_run(parameters)
+    try:
+        margins = lane_margin(parameters)
+        values["lane_margin_ui"] = margins.worst_ui
+        values["lane_opening_ps"] = margins.opening_ps
+        values["lane_closing_ps"] = margins.closing_ps
+    except ValueError as missing:
+        print(f"model bench: no margin on the lane stimulus: {missing}", file=sys.stderr)
+    values.update({
+        "ready":                  int(training.ready),
+        "cal_fail":               int(training.cal_fail),
+        "trim_fail":              int(training.trim_fail),
+        "ring_a_table_error_pct": 100 * (measured["a"] / table.hz(codes["a"]) - 1),
+        "ring_b_table_error_pct": 100 * (measured["b"] / table.hz(codes["b"]) - 1),
+    })
+    values.update(parameters.figures())
+    values["bench_minutes"] = (time.monotonic() - began) / 60
+
+    plots.plot_training(training.trace, corner.folder / f"training_{corner.name}.png",
+                        f"training at {corner.name}, model bench")
+    return values
+
+
+def main():
+    try:
+        corner = ngspice.Corner.from_environment()
+        values = run(corner)
+    except (SimulationError, ValueError, trainings.TrainingError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"model bench: {name} is not defined at this corner", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

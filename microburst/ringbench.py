@@ -1,0 +1,170 @@
+# ==============================================================================
+# ringbench.py    ring trim on the logic's codes, both bands
+# ==============================================================================
+
+import sys
+
+from . import ngspice, plant, rings, training
+from .ngspice import SimulationError
+from .training import TrainingError
+
+BANDS   = (0, 1)
+PRESETS = {"a": 0, "b": 1}
+WORKERS = 2
+
+# Neighbours on either side of a trimmed code that are run for the fine step
+NEIGHBOURS = 1
+
+
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+def train(ring_plant, folder, bands=BANDS):
+    """Training of the logic; a trim or calibration that fails is returned, not raised."""
+    try:
+        return training.train(ring_plant, folder, bands=bands)
+    except TrainingError:
+        # train() raises when the logic does not reach ready, after it has
+        # written its result. Any other failure leaves no result, and reading
+        # it raises again.
+        result = training.read_result(folder / "training.json", bands)
+        if result.ready or not (result.trim_fail or result.cal_fail):
+            raise
+        return result
+
+
+def trained_codes(result):
+    """Codes of each ring and band; a failed trim gives the codes left on the logic's outputs, taken as band 0."""
+    if result.ready:
+        return dict(result.codes)
+    if not result.trace:
+        raise TrainingError("the logic failed its trim and left no trace of codes")
+    _, _, code_a, code_b = result.trace[-1]
+    return {("a", 0): code_a, ("b", 0): code_b}
+
+
+def train_bands(ring_plant, folder):
+    """Training in both bands, and the codes of each band that the logic reached."""
+    result = train(ring_plant, folder)
+    if result.ready:
+        return result, trained_codes(result)
+
+    # A failure in band 1 comes after band 0 was trained, so band 0 is trained
+    # alone to tell which band failed.
+    alone = train(ring_plant, folder / "band0", bands=(0,))
+    if not alone.ready:
+        return alone, trained_codes(alone)
+    _, _, code_a, code_b = result.trace[-1]
+    return result, {**alone.codes, ("a", 1): code_a, ("b", 1): code_b}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def error_pct(hz, band):
+    return 100 * (hz / rings.TARGET_HZ[band] - 1)
+
+
+def worst_error_pct(errors):
+    if not errors:
+        raise ValueError("no ring error to take the worst of")
+    return max(abs(error) for error in errors)
+
+
+def range_margin_pct(fastest, slowest, band):
+    """Range left beyond the target either way, in % of the target."""
+    target = rings.TARGET_HZ[band]
+    return 100 * min(fastest / target - 1, 1 - slowest / target)
+
+
+def largest_step_pct(frequencies):
+    """Largest frequency step between neighbouring codes, in %, with codes given as {code: hz}."""
+    codes = sorted(frequencies)
+    steps = [abs(frequencies[upper] / frequencies[lower] - 1) for lower, upper in zip(codes, codes[1:]) if upper == lower + 1]
+    if not steps:
+        raise ValueError("no two neighbouring codes to take a step from")
+    return 100 * max(steps)
+
+
+def run_bench(corner):
+    values = {}
+
+    # Rings A and B are the same circuit with no mismatch in these decks, so one
+    # table of ring A serves both, and the range runs of ring A stand for B.
+    tables = {band: rings.characterise(corner, band, PRESETS["a"], workers=WORKERS) for band in BANDS}
+    for band, table in tables.items():
+        values[f"home_coarse_{band}"] = table.home
+        values[f"characterisation_runs_{band}"] = len(table.measured)
+
+    # Logic
+    trim_high = plant.trim_table(corner)
+    ring_plant = plant.Plant(trim_high, {(ring, band): tables[band] for ring in PRESETS for band in BANDS})
+    result, codes = train_bands(ring_plant, corner.folder / "training")
+    values.update(ready=int(result.ready), trim_fail=int(result.trim_fail), cal_fail=int(result.cal_fail),
+                  trim_code=result.trim, training_us=result.training_us)
+
+    # Rings on the logic's codes
+    errors = {band: [] for band in BANDS}
+    for (ring, band), code in sorted(codes.items(), key=lambda item: (item[0][1], item[0][0])):
+        table = tables[band]
+        hz = rings.measure(corner, code, band, PRESETS[ring], tag="_trained", expected_hz=table.hz(code))
+        errors[band].append(error_pct(hz, band))
+        values[f"code_{ring}_{band}"] = code
+        values[f"freq_{ring}_{band}_ghz"] = hz / 1e9
+        values[f"error_{ring}_{band}_pct"] = error_pct(hz, band)
+        values[f"table_error_{ring}_{band}_pct"] = 100 * (table.hz(code) / hz - 1)
+    if errors[0]:
+        values["error_full_pct"] = worst_error_pct(errors[0])
+    if errors[1]:
+        values["error_half_pct"] = worst_error_pct(errors[1])
+    missing = [band for band in BANDS if not errors[band]]
+    if missing:
+        print(f"ring bench: the logic found no code in band {missing[0]}, so its error is not printed",
+              file=sys.stderr)
+
+    # Tuning range
+    margins = []
+    for band, table in tables.items():
+        fastest = table.measured[0]
+        slowest = rings.measure(corner, rings.TOP_CODE, band, PRESETS["a"], tag="_range",
+                                expected_hz=table.hz(rings.TOP_CODE))
+        values[f"freq_code0_{band}_ghz"] = fastest / 1e9
+        values[f"freq_top_{band}_ghz"] = slowest / 1e9
+        margins.append(range_margin_pct(fastest, slowest, band))
+    values["range_margin_pct"] = min(margins)
+
+    # Fine step around each trimmed code of ring A
+    steps = []
+    for band in BANDS:
+        if ("a", band) not in codes:
+            continue
+        code = codes[("a", band)]
+        table = tables[band]
+        nearby = [near for near in range(code - NEIGHBOURS, code + NEIGHBOURS + 1) if 0 <= near <= rings.TOP_CODE]
+        frequencies = {code: values[f"freq_a_{band}_ghz"] * 1e9}
+        jobs = [near for near in nearby if near not in frequencies]
+        frequencies.update(rings.parallel(corner, jobs, band, PRESETS["a"],
+                                          {near: table.hz(near) for near in jobs}, WORKERS, "_near"))
+        values[f"fine_step_{band}_pct"] = largest_step_pct(frequencies)
+        steps.append(values[f"fine_step_{band}_pct"])
+    if steps:
+        values["fine_step_pct"] = max(steps)
+    return values
+
+
+def main():
+    corner = ngspice.Corner.from_environment()
+    try:
+        values = run_bench(corner)
+    except (SimulationError, TrainingError, ValueError) as failure:
+        print(f"ring bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

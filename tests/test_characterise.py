@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_characterise.py    parsing of the model's block characterisation
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from microburst import characterise
+from microburst.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+UI = characterise.UI
+VDD = 0.7
+
+
+# ------------------------------------------------------------------------------
+# Comparator and interpolator logs
+# ------------------------------------------------------------------------------
+
+def test_comparator_delays_known_answer():
+    rise, fall = characterise.comparator_delays((CASES / "characterise_comparator.log").read_text())
+    assert rise == pytest.approx([55, 46, 40, 34], abs=0.01)
+    assert fall == pytest.approx([48, 44, 40, 34], abs=0.01)
+
+
+def test_comparator_failed_measure_raises():
+    with pytest.raises(SimulationError):
+        characterise.comparator_delays((CASES / "characterise_comparator_failed.log").read_text())
+    with pytest.raises(SimulationError):
+        characterise.comparator_delays("")
+
+
+def test_comparator_swapped_edges_raise():
+    text = (CASES / "characterise_comparator.log").read_text().replace("cr_o25", "xx_o25").replace("pr_o25", "cr_o25")
+    with pytest.raises(SimulationError):
+        characterise.comparator_delays(text.replace("xx_o25", "pr_o25"))
+
+
+def test_interp_table_known_answer():
+    spacing, error, swing, zero = characterise.interp_table((CASES / "characterise_interp.log").read_text())
+    assert spacing == pytest.approx([-100, -80, -64, -50, -30, -15, 0, 15, 30, 50, 64, 80, 100], abs=0.01)
+    assert np.interp(64, spacing, error) == pytest.approx(0.003 * 64 ** 2, abs=0.01)
+    assert np.interp(-64, spacing, error) == pytest.approx(0.003 * 64 ** 2, abs=0.01)
+    assert np.interp(0, spacing, error) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(100, spacing, swing) == pytest.approx(217, abs=0.1)
+    assert zero == pytest.approx(40, abs=0.01)
+
+
+def test_interp_table_garbled_raises():
+    with pytest.raises(SimulationError):
+        characterise.interp_table((CASES / "characterise_interp_garbled.log").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Clock and data path timing
+# ------------------------------------------------------------------------------
+# Waveforms of the path deck are built from edge lists with the delays below, so
+# the timing read back must equal them.
+
+FREEZE, RELEASE, LATENCY, INTERP = 20 * PS, 90 * PS, 30 * PS, 35 * PS
+DDEL_RISE, DDEL_FALL = 100 * PS, 90 * PS
+STEP = 0.5 * PS
+
+
+def trace(time, edges, initial, low=0.0, high=VDD, ramp=10 * PS):
+    points_t, points_v, level = [time[0]], [initial], initial
+    for instant, new in sorted(edges):
+        if new == level:
+            continue
+        points_t += [instant - ramp / 2, instant + ramp / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level)
+    value = np.interp(time, points_t, points_v)
+    return low + (high - low) * value
+
+
+def ring(restarts, stop, initial, half=UI):
+    edges, level = [], initial
+    for index, restart in enumerate(restarts):
+        limit = restarts[index + 1] + FREEZE + half / 4 if index + 1 < len(restarts) else stop
+        instant = restart + RELEASE + LATENCY
+        while instant < limit:
+            level = 1 - level
+            edges.append((instant, level))
+            instant += half
+    return edges
+
+
+def path_traces(lose_dd=False):
+    bits, release = characterise.path_plan(UI)
+    stop = len(bits) * UI
+    time = np.arange(0, stop, STEP)
+    index = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    rises = [k * UI for k in index if bits[k] == 1]
+    falls = [k * UI for k in index if bits[k] == 0]
+    traces = {"d": trace(time, [(k * UI, bits[k]) for k in index], bits[0])}
+
+    for name, restarts, held in (("a", rises, 0), ("b", falls, 1)):
+        reset = [(restarts[0] + RELEASE, 0)]
+        for restart in restarts[1:]:
+            reset += [(restart + FREEZE, 1), (restart + RELEASE, 0)]
+        traces[f"xring{name}.rsti"] = trace(time, reset, 1)
+        edges = ring(restarts, stop, held)
+        clock = "cka" if name == "a" else "ckb"
+        traces[clock] = trace(time, edges, held, VDD / 2 - 0.15, VDD / 2 + 0.15)
+        traces[clock + "b"] = trace(time, edges, held, VDD / 2 + 0.15, VDD / 2 - 0.15)
+
+    # Both rings run on one grid here, so each clock edge sits INTERP after both
+    edges_a = dict(ring(rises, stop, 0))
+    edges_b = dict(ring(falls, stop, 1))
+    shared = [(instant + INTERP, level) for instant, level in edges_a.items()
+              if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
+    traces["ck"] = trace(time, shared, 0)
+    data = [(k * UI + (DDEL_RISE if bits[k] else DDEL_FALL), bits[k]) for k in index]
+    traces["dd"] = trace(time, data[:4] if lose_dd else data, bits[0])
+    return {name: (time, value) for name, value in traces.items()}
+
+
+def test_path_timing_known_answer():
+    timing = characterise.path_timing(path_traces(), VDD, UI)
+    for ring_name in ("a", "b"):
+        assert timing["freeze"][ring_name] == pytest.approx(20, abs=0.1)
+        assert timing["release"][ring_name] == pytest.approx(90, abs=0.1)
+        assert timing["latency"][ring_name] == pytest.approx(30, abs=0.1)
+    assert timing["interp_delay"] == pytest.approx(35, abs=0.1)
+    assert timing["ddel_rise"] == pytest.approx(100, abs=0.1)
+    assert timing["ddel_fall"] == pytest.approx(90, abs=0.1)
+
+    # Clock path 155 ps, bit centre at dd 95 + 62.5 ps after the data edge
+    assert timing["skew"] == pytest.approx(-2.5, abs=0.1)
+
+
+def test_path_timing_lost_data_edges_raise():
+    with pytest.raises((SimulationError, ValueError)):
+        characterise.path_timing(path_traces(lose_dd=True), VDD, UI)
+
+
+def test_path_timing_missing_trace_raises():
+    traces = path_traces()
+    del traces["xringb.rsti"]
+    with pytest.raises(KeyError):
+        characterise.path_timing(traces, VDD, UI)
+
+
+def test_model_gives_the_path_skew_of_its_own_parameters():
+    timing = characterise.path_timing(path_traces(), VDD, UI)
+    lane = characterise.LaneParameters(
+        corner="tt", vdd=VDD, cscale=1.0, vref=VDD / 2, trim=32, trim_flip=32, codes={"a": 98, "b": 98},
+        ring_hz={"a": 4e9, "b": 4e9}, ring_errors={"a": 0.0, "b": 0.0},
+        overdrive_mv=np.array([10.0, 160.0]), comparator_rise_ps=np.array([40.0, 40.0]),
+        comparator_fall_ps=np.array([40.0, 40.0]),
+        freeze_ps=timing["freeze"], release_ps=timing["release"], latency_ps=timing["latency"],
+        interp_delay_ps=timing["interp_delay"], spacing_ps=np.array([-100.0, 0.0, 100.0]),
+        interp_error_ps=np.zeros(3), interp_swing_mv=np.full(3, 400.0),
+        ddel_rise_ps=timing["ddel_rise"], ddel_fall_ps=timing["ddel_fall"], skew_ps=timing["skew"])
+    assert characterise.model_skew(lane, timing, UI) == pytest.approx(-2.5, abs=0.2)
+    lane.interp_delay_ps += 10
+    assert characterise.model_skew(lane, timing, UI) == pytest.approx(7.5, abs=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Narrow pulses through ddel
+# ------------------------------------------------------------------------------
+
+def narrow_traces(shorten, swallow=()):
+    """ddel of 200 ps that shortens high pulses of width w by shorten(w) and drops those with a width in swallow."""
+    edges, stop = characterise.narrow_edges()
+    time = np.arange(0, stop + 300 * PS, STEP)
+    levels = [(index + 1) % 2 for index in range(len(edges))]
+    delayed = {index: instant + 200 * PS for index, instant in enumerate(edges)}
+    for index, width in enumerate(sorted(characterise.WIDTHS_PS, reverse=True)):
+        opening, closing = 2 * index, 2 * index + 1
+        if width in swallow:
+            del delayed[opening], delayed[closing]
+        else:
+            delayed[closing] -= shorten(width) * PS
+    data = list(zip(edges, levels))
+    shifted = [(instant, levels[index]) for index, instant in delayed.items()]
+    return {"d": (time, trace(time, data, 0)), "dd": (time, trace(time, shifted, 0))}
+
+
+def test_narrow_widths_known_answer():
+    widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: max(0, 100 - width) / 5), VDD)
+    assert widths.tolist() == list(characterise.WIDTHS_PS)
+    assert high == pytest.approx([-11.0, -7.0, -2.0, 0.0, 0.0], abs=0.1)
+    assert low == pytest.approx([0.0] * 5, abs=0.1)
+
+
+def test_narrow_widths_swallowed_pulse():
+    widths, high, _ = characterise.narrow_widths(narrow_traces(lambda width: 0, swallow=(45,)), VDD)
+    assert high[0] == pytest.approx(-90.0, abs=0.1)
+    assert high[1:] == pytest.approx([0.0] * 4, abs=0.1)
+
+
+def test_narrow_widths_garbled_raise():
+    traces = narrow_traces(lambda width: 0)
+    time, data = traces["d"]
+    with pytest.raises(SimulationError):
+        characterise.narrow_widths({"d": (time, data), "dd": (time, np.zeros_like(time))}, VDD)
+    with pytest.raises(SimulationError):
+        characterise.narrow_widths({"d": (time, np.zeros_like(time)), "dd": traces["dd"]}, VDD)

@@ -1,0 +1,262 @@
+# ==============================================================================
+# test_model.py    bit-level lane model
+# ==============================================================================
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from microburst import channel, characterise, measure, model, modelbench, stimulus
+from microburst.ngspice import SimulationError
+from microburst.prbs import prbs7
+
+PS = 1e-12
+UI = 125 * PS
+VDD = 0.7
+
+
+def parameters(**changes):
+    """A lane whose clock path is exactly half a UI longer than ddel, with ideal rings and vref at mid swing."""
+    values = dict(
+        corner="tt", vdd=VDD, cscale=1.0, vref=VDD / 2, trim=32, trim_flip=32, codes={"a": 98, "b": 98},
+        ring_hz={"a": 4e9, "b": 4e9}, ring_errors={"a": 0.0, "b": 0.0},
+        overdrive_mv=np.array([10.0, 25.0, 60.0, 160.0]),
+        comparator_rise_ps=np.array([40.0, 40.0, 40.0, 40.0]), comparator_fall_ps=np.array([40.0, 40.0, 40.0, 40.0]),
+        freeze_ps={"a": 20.0, "b": 20.0}, release_ps={"a": 90.0, "b": 90.0}, latency_ps={"a": 30.0, "b": 30.0},
+        interp_delay_ps=35.0,
+        spacing_ps=np.array([-100.0, -64.0, -30.0, 0.0, 30.0, 64.0, 100.0]),
+        interp_error_ps=np.array([24.0, 12.0, 3.0, 0.0, 3.0, 12.0, 24.0]),
+        interp_swing_mv=np.array([220.0, 380.0, 440.0, 467.0, 440.0, 380.0, 220.0]),
+        ddel_rise_ps=92.5, ddel_fall_ps=92.5, skew_ps=0.0)
+    values.update(changes)
+    return characterise.LaneParameters(**values)
+
+
+def clock_offsets(lane, bits, counted, offset_mv=0.0, hold=()):
+    run = model.simulate(lane, bits, UI, offset_mv, hold=hold)
+    bit0 = measure.data_latency(bits, UI, run.data_edges)
+    margins = measure.sampling_margins(bits, counted, bit0, UI, run.clock_edges, run.data_edges)
+    return margins, run
+
+
+# Every edge of one kind has the same history in a 1100 pattern, so the channel
+# delays each by the same amount and the clock must sit at a fixed offset.
+PATTERN = [0] * 8 + [1, 0] * 4 + [1, 1, 0, 0] * 20 + [1, 0] * 4 + [0] * 4
+COUNTED = range(20, 92)
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def test_pad_settles_at_the_resistive_divider():
+    rlgc = channel.load_rlgc()
+    line = rlgc.resistance_dc * rlgc.length
+    time, pad = model.pad_voltage(VDD, 1.0, [0] * 4 + [1] * 60, UI)
+    settled = np.interp(60 * UI, time, pad)
+    assert settled == pytest.approx(VDD / 2 + (VDD / 2) * 50 / (100 + line), abs=0.005)
+    assert np.interp(1 * UI, time, pad) == pytest.approx(VDD / 2 - (VDD / 2) * 50 / (100 + line), abs=0.005)
+
+
+def test_pad_needs_a_clean_stream():
+    with pytest.raises(ValueError):
+        model.pad_voltage(VDD, 1.0, [0, 1, 2], UI)
+    with pytest.raises(ValueError):
+        model.pad_voltage(VDD, 1.0, [], UI)
+    with pytest.raises(ValueError):
+        model.pad_voltage(VDD, 1.0, [0, 1] * 10, 100.3 * PS)
+    with pytest.raises(ValueError):
+        model.pad_voltage(VDD, 1.0, [0, 1] * 10, UI, neighbours=[[0, 1] * 4, [0, 1] * 10])
+
+
+# ------------------------------------------------------------------------------
+# Clock placement
+# ------------------------------------------------------------------------------
+
+def test_centred_clock_known_answer():
+    margins, run = clock_offsets(parameters(), PATTERN, COUNTED)
+    assert np.abs(margins.offset).max() < 1.5
+    late, _ = clock_offsets(parameters(interp_delay_ps=42.0), PATTERN, COUNTED)
+    assert late.offset - margins.offset == pytest.approx(np.full(len(COUNTED), 7.0), abs=0.2)
+
+    # A longer ddel moves the bit centre later, so the clock samples early
+    early, _ = clock_offsets(parameters(ddel_rise_ps=102.5, ddel_fall_ps=102.5), PATTERN, COUNTED)
+    assert early.offset - margins.offset == pytest.approx(np.full(len(COUNTED), -10.0), abs=0.2)
+
+
+def test_equal_and_opposite_edge_shifts_cancel():
+    # An offset moves rising and falling comparator edges by equal and opposite
+    # amounts. The interpolator is taken as ideal here, because its error at the
+    # spacing that the offset makes is not part of the cancellation.
+    ideal = parameters(interp_error_ps=np.zeros(7))
+    centred, _ = clock_offsets(ideal, PATTERN, COUNTED)
+    for offset in (-25.0, 25.0):
+        shifted, run = clock_offsets(ideal, PATTERN, COUNTED, offset)
+        widths = np.diff(run.data_edges)
+        assert abs(np.median(widths[run.data_rising[:-1]]) - np.median(widths[~run.data_rising[:-1]])) > 10 * PS
+        assert np.abs(shifted.offset - centred.offset).max() < 2.0
+
+
+def test_rings_pair_into_their_mid_phase():
+    edges_a = (np.array([100.0, 225.0]) * PS + 9 * PS, np.array([1, 0]))
+    edges_b = (np.array([100.0, 225.0]) * PS - 9 * PS, np.array([1, 0]))
+    times, levels = model.interpolate(parameters(), edges_a, edges_b)
+    assert times == pytest.approx(np.array([135.0, 260.0]) * PS + np.interp(18, [0, 30], [0, 3]) * PS)
+    assert levels.tolist() == [1, 0]
+
+
+def test_interpolator_table_moves_the_phase():
+    edges_a = (np.array([100.0]) * PS, np.array([1]))
+    edges_b = (np.array([164.0]) * PS, np.array([1]))
+    table = parameters()
+    doubled = parameters(interp_error_ps=2 * table.interp_error_ps)
+    once = model.interpolate(table, edges_a, edges_b)[0][0]
+    twice = model.interpolate(doubled, edges_a, edges_b)[0][0]
+    assert once == pytest.approx((132 + 35 + 12) * PS)
+    assert twice - once == pytest.approx(12 * PS)
+
+
+def test_rings_in_antiphase_lose_the_clock():
+    edges_a = (np.array([100.0, 225.0]) * PS, np.array([1, 0]))
+    edges_b = (np.array([100.0, 225.0]) * PS, np.array([0, 1]))
+    times, _ = model.interpolate(parameters(), edges_a, edges_b)
+    assert times.size == 0
+
+
+def test_ring_restart_keeps_polarity_and_freezes():
+    half = 125 * PS
+    times, levels = model.ring_edges([1000 * PS, 1500 * PS], half, 20 * PS, 90 * PS, 30 * PS, 0, 0.0, 2000 * PS)
+    first = [1120, 1245, 1370, 1495]
+    second = [1620, 1745, 1870, 1995]
+    assert times / PS == pytest.approx(first + second)
+    assert levels.tolist() == [1, 0, 1, 0, 1, 0, 1, 0]
+
+    # An edge due just after the freeze still lands, one due a stage later does not
+    times, _ = model.ring_edges([1000 * PS, 1484 * PS], half, 20 * PS, 90 * PS, 30 * PS, 0, 0.0, 1700 * PS)
+    assert np.any(np.abs(times - 1495 * PS) < 0.01 * PS)
+    times, _ = model.ring_edges([1000 * PS, 1440 * PS], half, 20 * PS, 90 * PS, 30 * PS, 0, 0.0, 1700 * PS)
+    assert all(abs(instant - 1495 * PS) > 1 * PS for instant in times)
+
+
+def test_hold_windows():
+    assert model.running_windows([(0.0, 2e-9), (10e-9, 30e-9)], 50e-9) == [(2e-9, 10e-9), (30e-9, None)]
+    assert model.running_windows([], 50e-9) == [(0.0, None)]
+
+
+# ------------------------------------------------------------------------------
+# Drift over long runs
+# ------------------------------------------------------------------------------
+
+# The interpolator is taken as ideal in these cases, because its error at a
+# growing spacing offsets part of the drift.
+
+def drifting(rate_a, rate_b):
+    return parameters(ring_hz={"a": 4e9 * rate_a, "b": 4e9 * rate_b}, interp_error_ps=np.zeros(7))
+
+
+@pytest.mark.parametrize("fast", ["a", "b"])
+def test_ring_error_drifts_the_sampling_point(fast):
+    # At the last bit of a run of n after n, the ring restarted at the run's
+    # opening has run n - 1 half periods and the other 2n - 1, so the clock moves
+    # by (2n - 1)/2 error UI when only the second is off, and (3n - 2)/2 error UI
+    # when both are. The edges that open long runs reach the pad up to 5 ps off
+    # the average edge, so the bound is 0.045 UI.
+    error = 0.003
+    one = drifting(1 + error, 1.0) if fast == "a" else drifting(1.0, 1 + error)
+    assert modelbench.sampling_error(one, 64, offsets=(0.0,)) == pytest.approx(63.5 * error, abs=0.045)
+    assert modelbench.sampling_error(drifting(1 + error, 1 + error), 64, offsets=(0.0,)) == pytest.approx(95 * error, abs=0.045)
+    assert modelbench.sampling_error(drifting(1 - error, 1 - error), 64, offsets=(0.0,)) == pytest.approx(95 * error, abs=0.045)
+
+
+def test_longest_run_halves_with_twice_the_error():
+    one = modelbench.longest_run(drifting(1.004, 1.004), cap=512)
+    two = modelbench.longest_run(drifting(1.008, 1.008), cap=512)
+    assert 52 <= one <= 60
+    assert two == pytest.approx(one / 2, abs=3)
+
+
+# ------------------------------------------------------------------------------
+# Lane stimulus
+# ------------------------------------------------------------------------------
+
+def test_lane_plan_decisions_follow_the_stream():
+    plan = stimulus.lane_plan()
+    run = model.simulate(parameters(vref=model.duty_reference(VDD, UI, 1.0, 0.38)), plan.bits, plan.ui,
+                         neighbours=plan.neighbour_bits, hold=model.plan_hold(plan))
+    first = plan.segments["prbs1"]
+    errors, compared, _ = measure.compare_bits(plan.bits, run.decisions, first.start, first.count, search=len(plan.bits))
+    assert (errors, compared) == (0, first.count)
+    assert np.all(np.diff(run.clock_edges) > 0)
+    inside_hold = (run.clock_edges > plan.hold_rise + model.HOLD_WAIT) & (run.clock_edges < plan.hold_fall)
+    assert not inside_hold.any()
+
+
+def test_simulate_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        model.simulate(parameters(), [0, 1, 3, 1], UI)
+    with pytest.raises(ValueError):
+        model.simulate(parameters(), PATTERN, -UI)
+    with pytest.raises(AttributeError):
+        model.simulate(dataclasses.asdict(parameters()), PATTERN, UI)
+
+
+# ------------------------------------------------------------------------------
+# Training trace plot
+# ------------------------------------------------------------------------------
+
+def test_training_plot(tmp_path):
+    from microburst import plots
+
+    trace = [(0.0, 32, 1088, 1088), (0.5, 31, 1088, 1088), (2.5, 31, 64, 64), (51.2, 31, 178, 179)]
+    plots.plot_training(trace, tmp_path / "training.png", "training")
+    assert (tmp_path / "training.png").stat().st_size > 1000
+    with pytest.raises(ValueError):
+        plots.plot_training(trace[:1], tmp_path / "short.png", "training")
+    with pytest.raises(ValueError):
+        plots.plot_training([(0.0, 32, 1088)] * 3, tmp_path / "garbled.png", "training")
+
+
+# ------------------------------------------------------------------------------
+# Model bench pieces
+# ------------------------------------------------------------------------------
+
+def test_run_pattern_counts_the_second_run_of_each_pair():
+    bits, counted = modelbench.run_pattern(64)
+    assert len(counted) == 128
+    first, second = counted[:64], counted[64:]
+    assert [bits[index] for index in first] == [1] * 64 and bits[first[0] - 1] == 0
+    assert [bits[index] for index in second] == [0] * 64 and bits[second[0] - 1] == 1
+    assert bits[first[0] - 64:first[0]] == [0] * 64 and bits[first[0] - 65] == 1
+    assert bits[second[-1] + 1] == 1
+
+
+def test_trained_codes_fall_back_on_the_trace():
+    from microburst.training import Training
+
+    ready = Training(31, {("a", 0): 178, ("b", 0): 180}, True, False, False, 25600, 51.2, [(0.0, 32, 1088, 1088)])
+    assert modelbench.trained_codes(ready) == {"a": 178, "b": 180}
+    failed = Training(31, {}, False, False, True, 4850, 9.7, [(0.0, 32, 1088, 1088), (7.5, 31, 0, 2)])
+    assert modelbench.trained_codes(failed) == {"a": 0, "b": 2}
+    with pytest.raises(SimulationError):
+        modelbench.trained_codes(Training(31, {}, False, True, False, 100, 0.2, []))
+
+
+# ------------------------------------------------------------------------------
+# Circuit fault of the sampling_point row
+# ------------------------------------------------------------------------------
+
+def test_ddel_fault_patch_applies(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "spice").mkdir()
+    shutil.copy(root / "spice" / "ddel.sp", tmp_path / "spice" / "ddel.sp")
+    patch = (root / "tests" / "faults" / "ddel_stages.patch").read_text()
+    assert patch.startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1"], input=patch, cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    patched = (tmp_path / "spice" / "ddel.sp").read_text()
+    assert "gstage" not in patched and "xshape   gpr gnr hp hn" in patched
