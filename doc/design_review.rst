@@ -114,8 +114,8 @@ the state of each.
      - rx_seq must leave free through a hold that acts at once, without
        waiting for ck, before it reports ready, and ck stays gated low while
        free is set.
-     - not built yet: a logic bench case that trains and then receives the
-       first burst comes with rx_seq. Listed in signoff/pending.
+     - logic bench (training that ends with the rings in antiphase, then the
+       first burst); clocking bench (free set, hold acts at once).
    * - S2
      - cdiv restarts every burst on the same byte lane, but word12 keeps its
        choice of low or high byte across hold. A burst with an odd count of
@@ -124,8 +124,9 @@ the state of each.
      - major
      - word12's byte phase is reset in hold, and hold enters only on a falling
        edge of ck at which bclk is already low.
-     - not built yet: word12 and the logic bench case. Hold entry is still on
-       any falling edge of ck and is listed in signoff/pending.
+     - logic bench (a burst with an odd count of bclk edges before hold);
+       clocking bench (hold asserted while bclk is high waits for a falling
+       ck with bclk low).
    * - S3
      - The timing of q0 to q7 against bclk was not defined, so word12 could
        capture a new or mixed byte while every row passed.
@@ -224,7 +225,8 @@ runs at tt. The table gives each case with its fix and the run that covers it.
        fine field is redrawn with a largest step of 0.15 % near the trimmed
        code together with the ring's range at ss.
      - ring bench (error_full_pct, error_half_pct, largest fine step printed);
-       model bench (sampling_point).
+       model bench (sampling_point). The fine field's redraw is not done, and
+       its largest step (0.36 % at tt) is listed in signoff/pending.
    * - T2
      - A ring at code 127, tt, runs 0.28 % slow with gear at a 3 ps step
        against a converged run, twice the trim budget, and a model
@@ -250,7 +252,8 @@ runs at tt. The table gives each case with its fix and the run that covers it.
      - major
      - The lane deck uses KLU, and the bench budgets come from the measured
        cost of an active and a held bit.
-     - run time of each bench, in the lane notes; CI time.
+     - run time of each bench, in the lane notes; CI time. The lane bench is
+       still over its budget, listed in signoff/pending.
    * - T5
      - vref was set on a 1010 pattern with quiet neighbours, and the lane
        printed 39.7 % at the pad at tt, 2 ps a side less distortion than the
@@ -274,7 +277,8 @@ runs at tt. The table gives each case with its fix and the run that covers it.
      - critical
      - ddel and edge pass a single bit of 0.4 UI at every corner, and ddel
        keeps a single bit's width within 5 ps.
-     - edge bench (50 ps pulse after 1 ns, every corner); lane at ss.
+     - edge bench (50 ps pulse after 1 ns, every corner); lane at ss. Not
+       met yet at tt and ss, listed in signoff/pending.
    * - T8
      - At tt the clock came at least 30.5 ps after the opening transition of
        dd and 20.6 ps before the closing one, so it sampled about 5 ps late.
@@ -282,3 +286,55 @@ runs at tt. The table gives each case with its fix and the run that covers it.
      - ddel's delay is set so that the worst opening and closing margins are
        equal at tt.
      - lane (sampling_margin_ui with opening_ps and closing_ps).
+
+5. Changes to the plan found in the logic and model work
+---------------------------------------------------------
+
+The changes below were made where the plan could not be built as written. Each
+is kept with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Part
+     - Change
+     - Reason
+   * - ddel, edge (T7)
+     - The single-bit repair is not in the edge detectors. A split of the
+       clock path and its copy by edge direction is proposed in the edge
+       notes and is not built, so single bits of 0.4 UI are still lost at tt
+       and ss.
+     - The pulse is lost in the half-UI replica and in ddel's copies of the
+       shaper, dummy interpolator and c2c, which are built for the ring's
+       125 ps half period. A copy cannot pass a 50 ps pulse without changing
+       the delay it copies.
+   * - ddel (T8)
+     - 2.6 fF on each latch output of ddel delays dd by 5 ps at tt.
+     - The worst opening and closing margins came out equal at 25 ps at tt
+       in a development lane run, against 30.5 ps and 20.6 ps before.
+   * - ring_trim, training time
+     - The final comparison measures five codes on windows of 4000 cycles,
+       and training takes about 51 us on the model.
+     - The plan's 25 us counted two neighbour windows, while the fix of T1
+       compares every code within two steps of the estimate. Accuracy is kept
+       ahead of the stretch goal.
+   * - hctl (T6)
+     - Hold enters at once after 4.4 ns (tt) to 6.1 ns (ss) without an edge
+       of ck, timed by two RC timers, one for ck stuck high and one for ck
+       stuck low.
+     - hctl has no reference clock. The time-out stays above the longest
+       bclk half period (1 ns in half speed), so it cannot cut a runt.
+   * - Benches
+     - Each command bench is a module of its own (lane, modelbench,
+       ringbench, offset, logicbench) over shared modules for the decks,
+       characterisation, rings, plant, training run and model.
+     - One script serving five benches would carry every bench's options.
+       The shared modules keep one copy of each step.
+   * - Lane run time (T4)
+     - The lane deck runs with KLU and trapezoidal integration at a 2 ps
+       maximum step. A lane bench took about 68 minutes at tt on a loaded
+       machine, against the 25 minutes budgeted.
+     - The step cap sets the step in bursts and hold alike (about 67 steps a
+       UI), so a held bit costs nearly as much as an active one. The budget
+       came from gear at 3 ps.

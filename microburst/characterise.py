@@ -218,10 +218,19 @@ def interp_table(text):
 # ddel alone, driven as in the path deck, with one pulse of each width after
 # PULSE_GAP of the other level, first high pulses and then low ones. Its edge
 # copy can shorten a pulse that is narrower than its own pulse latches.
+#
+# The DC solution can leave both latch outputs of the edge copy high (ff), and
+# the first edge from that state passes about 50 ps early. A lead pulse of the
+# widest width therefore sets both latches before the measured pulses, and its
+# edges are not read.
+
+LEAD_EDGES = 2
 
 def narrow_edges():
-    """Edge times of the narrow-pulse stimulus, starting low, widest pulse first."""
-    edges, instant = [], 0.0
+    """Edge times of the narrow-pulse stimulus, starting low, lead pulse and then the widest pulse first."""
+    widest = max(WIDTHS_PS) * 1e-12
+    edges = [PULSE_GAP, PULSE_GAP + widest]
+    instant = edges[-1]
     for polarity in (1, 0):
         if polarity == 0:
             instant += PULSE_GAP
@@ -263,8 +272,9 @@ def narrow_widths(traces, vdd):
     half = vdd / 2
     inputs = measure.crossings(time, traces["d"][1], half)
     count = len(WIDTHS_PS)
-    if inputs.size != 4 * count + 1:
-        raise SimulationError(f"the narrow-pulse deck drove {inputs.size} edges at d, not {4 * count + 1}")
+    if inputs.size != 4 * count + 1 + LEAD_EDGES:
+        raise SimulationError(f"the narrow-pulse deck drove {inputs.size} edges at d, not {4 * count + 1 + LEAD_EDGES}")
+    inputs = inputs[LEAD_EDGES:]
     outputs = {kind: measure.crossings(time, traces["dd"][1], half, kind) for kind in ("rising", "falling")}
     widths = sorted(WIDTHS_PS, reverse=True)
     pulses = [(2 * k, 2 * k + 1, "rising", "falling") for k in range(count)]
@@ -390,11 +400,14 @@ def path_timing(traces, vdd, ui=UI):
         if before_a.size and before_b.size and abs(before_a[-1] - before_b[-1]) < 10e-12:
             delays.append(edge - (before_a[-1] + before_b[-1]) / 2)
 
-    # ddel on every data edge
+    # ddel on every data edge but the first
+    # ddel's edge copy starts from its DC solution, on which the first edge can
+    # pass 50 to 60 ps early, so that edge is left out as in the narrow-pulse deck.
     dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
+    first = min(data[kind][0] for kind in ("rising", "falling") if data[kind].size)
     ddel = {}
     for kind in ("rising", "falling"):
-        shifts = [(_after(dd[kind], edge) or np.nan) - edge for edge in data[kind] if edge > release]
+        shifts = [(_after(dd[kind], edge) or np.nan) - edge for edge in data[kind] if edge > max(release, first)]
         shifts = np.asarray(shifts)
         if shifts.size < 4 or not np.all(np.isfinite(shifts)) or np.any(shifts > 4 * ui):
             raise SimulationError(f"ddel lost {kind} edges in the path deck")

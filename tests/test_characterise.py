@@ -91,7 +91,7 @@ def ring(restarts, stop, initial, half=UI):
     return edges
 
 
-def path_traces(lose_dd=False):
+def path_traces(lose_dd=False, first_early=0.0):
     bits, release = characterise.path_plan(UI)
     stop = len(bits) * UI
     time = np.arange(0, stop, STEP)
@@ -117,6 +117,7 @@ def path_traces(lose_dd=False):
               if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
     traces["ck"] = trace(time, shared, 0)
     data = [(k * UI + (DDEL_RISE if bits[k] else DDEL_FALL), bits[k]) for k in index]
+    data[0] = (data[0][0] - first_early, data[0][1])
     traces["dd"] = trace(time, data[:4] if lose_dd else data, bits[0])
     return {name: (time, value) for name, value in traces.items()}
 
@@ -133,6 +134,12 @@ def test_path_timing_known_answer():
 
     # Clock path 155 ps, bit centre at dd 95 + 62.5 ps after the data edge
     assert timing["skew"] == pytest.approx(-2.5, abs=0.1)
+
+
+def test_path_timing_ignores_ddel_first_edge():
+    timing = characterise.path_timing(path_traces(first_early=50 * PS), VDD, UI)
+    assert timing["ddel_rise"] == pytest.approx(100, abs=0.1)
+    assert timing["ddel_fall"] == pytest.approx(90, abs=0.1)
 
 
 def test_path_timing_lost_data_edges_raise():
@@ -167,14 +174,19 @@ def test_model_gives_the_path_skew_of_its_own_parameters():
 # Narrow pulses through ddel
 # ------------------------------------------------------------------------------
 
-def narrow_traces(shorten, swallow=()):
-    """ddel of 200 ps that shortens high pulses of width w by shorten(w) and drops those with a width in swallow."""
+def narrow_traces(shorten, swallow=(), first_early=0.0):
+    """ddel of 200 ps that shortens high pulses of width w by shorten(w) and drops those with a width in swallow.
+
+    The first edge of the deck passes first_early sooner, as from ddel's DC solution at ff.
+    """
     edges, stop = characterise.narrow_edges()
     time = np.arange(0, stop + 300 * PS, STEP)
     levels = [(index + 1) % 2 for index in range(len(edges))]
     delayed = {index: instant + 200 * PS for index, instant in enumerate(edges)}
+    delayed[0] -= first_early
     for index, width in enumerate(sorted(characterise.WIDTHS_PS, reverse=True)):
-        opening, closing = 2 * index, 2 * index + 1
+        opening = characterise.LEAD_EDGES + 2 * index
+        closing = opening + 1
         if width in swallow:
             del delayed[opening], delayed[closing]
         else:
@@ -188,6 +200,12 @@ def test_narrow_widths_known_answer():
     widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: max(0, 100 - width) / 5), VDD)
     assert widths.tolist() == list(characterise.WIDTHS_PS)
     assert high == pytest.approx([-11.0, -7.0, -2.0, 0.0, 0.0], abs=0.1)
+    assert low == pytest.approx([0.0] * 5, abs=0.1)
+
+
+def test_narrow_widths_ignore_ddel_first_edge():
+    widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: 0, first_early=50 * PS), VDD)
+    assert high == pytest.approx([0.0] * 5, abs=0.1)
     assert low == pytest.approx([0.0] * 5, abs=0.1)
 
 

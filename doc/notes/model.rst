@@ -103,7 +103,8 @@ this assumption.
 
 The parameters below are measured by characterise.lane_parameters at the
 bench's corner, on the trained codes. The values come from the model bench
-runs C (tt) and D (ff) of section 4.
+runs C (tt) and D (ff) of section 4. Their τ_dd of rising edges still
+includes the path deck's first data edge and reads 10 to 12 ps low (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +186,13 @@ local loads of the lane:
 - narrow-pulse deck: ddel alone at the trained code, driven through 200 Ω with
   high and then low pulses of 250 ps down to 45 ps, each after 300 ps of the
   other level. The widest pulse of each level sets the delay at which the
-  others' edges are looked for.
+  others' edges are looked for. A lead pulse of 250 ps comes first and is not
+  read, because ddel's first edge from its DC solution passes early.
 - path deck: the lane from the comparator output on (rstgen, both rings at
   their codes, shapers, interp, c2c with its gate low, ddel and a retime flop
   as the load of ck and dd), hold released 0.37 UI off the bit grid before a
-  1-0 preamble and 16 bits with runs of one to three.
+  1-0 preamble and 16 bits with runs of one to three. τ_dd is read on every
+  data edge after the first, for the same reason.
 
 The interp and c2c delay is read directly only on the path deck's few clock
 edges where both rings' edges lie within 10 ps. It is therefore set so that
@@ -267,6 +270,11 @@ parameters from the schematic decks of the same run.
      - tt, as run C, with tests/faults/ddel_stages.patch applied
    * - G
      - tt, as run E
+   * - H
+     - tt, as run E, with the lead pulse in the narrow-pulse deck and τ_dd
+       read without the path deck's first data edge
+   * - I
+     - ff, as run H
 
 The figures of the runs are given in the table below.
 
@@ -360,6 +368,50 @@ Run G differs from run C in the ring decks, where div32 now loads ck. The
 rings then run 0.066 % slow at the trained code, against 0.026 % in run C, so
 the drift over the run grows and longest_run_bits falls from 840 to 326.
 
+Runs H and I follow the fix of the last failure in section 5. Their figures
+are given in the table below, with τ_i fitted and read directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (H)
+     - ff (I)
+   * - sampling_error_ui
+     - 0.169
+     - 0.202
+   * - training_us
+     - 51.2
+     - 49.9
+   * - longest_run_bits
+     - 324
+     - 151
+   * - lane_margin_ui
+     - 0.218
+     - 0.246
+   * - lane opening, closing margin
+     - 27.7, 27.2 ps
+     - 30.7, 33.1 ps
+   * - ring error from 4 GHz at the code
+     - −0.066 %
+     - +0.095 %
+   * - τ_i, fitted (read directly)
+     - 84.5 (86.4) ps
+     - 64.9 (65.7) ps
+   * - τ_dd, rise and fall
+     - 223.5, 221.6 ps
+     - 181.6, 180.5 ps
+   * - Δ of a 65 ps pulse, high and low
+     - −13.7, −12.4 ps
+     - −7.6, −7.3 ps
+   * - bench time
+     - 6.3 min
+     - 7.3 min
+
+At ff the model with both rings' errors set to zero keeps the sampling point
+within 0.115 UI of the bit centre over runs of 64 bits (0.114 UI at tt), so
+the rest of run I's figure is the rings' drift at +0.095 %.
+
 The plot below shows the codes of the training run of run C.
 
 .. image:: ../plots/training_tt.png
@@ -416,3 +468,17 @@ The failures below were met while the model and its decks were brought up.
      - The widest pulse of each level comes first and sets the delay, and
        each edge is matched in its own direction. A model run whose data
        edges no longer match the stream scores 1 UI.
+   * - At ff the narrow-pulse table read high pulses of 65 to 125 ps
+       shortened by 54 to 61 ps, against 1 to 7 ps for low ones, τ_i was
+       fitted to 43.6 ps (65.7 ps read directly) and sampling_error_ui was
+       0.439.
+     - ddel's DC solution at ff holds both latch outputs of its edge copy
+       high, and the first edge from that state passed 130 ps after d,
+       against 183 ps for later ones. Since run E that edge opens the
+       reference pulse, so every high pulse read 53 ps short, and the fit
+       of τ_i took up the model's error on the path deck. The path deck's
+       first data edge was early for the same reason (129 against 182 ps at
+       ff, 161 against 223 ps at tt), so τ_dd of rising edges read 10 to
+       12 ps low at both corners.
+     - A lead pulse, which is not read, precedes the narrow pulses, and τ_dd
+       leaves out the path deck's first data edge.

@@ -12,65 +12,102 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ```
   bench TX -> channel (3 coupled lines, 150 fF pads) -> pad
-  pad --term--+--comp(+trimdac)-- d --+--rstgen(hdel, edge)--rr--> gro A --shaper--+
-  vref -------+                       |                    \-rf--> gro B --shaper--+--interp--c2c-- ck
-                                      |                                 hctl(hold, ck, ring A) -> hold, gate
-                                      +--ddel (copy of the clock path)-- dd --retime(ck)-- qe, qo
-                                                 qe, qo --dmx14 (even, odd)--> q0..q7, bclk 1 GHz  <- cdiv(ck)
+  pad --term--+--comp(+trimdac, cal)--cmp--+--rstgen(hdel, edge)--rr--> gro A --shaper--+
+  vref -------+                            |                  \--rf--> gro B --shaper--+--interp--c2c-- ck
+                                           |               hctl(hold, free, ck, bclk, ring A) -> holdi, gate
+                                           |               div32 A, div32 B (free) -> fa, fb
+                                           +--ddel (copy of the clock path)-- dd --retime(ck)-- qe, qo
+                                                qe, qo --dmx14 (even, odd)--> q0..q7, bclk 1 GHz  <- cdiv(ck)
+  rx_logic on clk_ref 500 MHz: offset_cal, ring_trim (fa, fb), rx_seq, rx_regs, word12, word_fifo, PRBS
 ```
 
 ## 1 Results
 
-The table gives the figures measured so far, each with the run that made it.
-Every figure comes from the transistor schematics with estimated wire loads
-(schematic). Nothing has been extracted from a layout, and the bit-level model
-is not built yet, so no figure comes from a model. Rows of the specification
-that are not met or not built yet are listed in `signoff/pending`, which CI
-prints.
+The table gives the figures of the sign-off run (`signoff run` whole, on a
+clean clone, every bench at tt, ss and ff), each with its bench. Lane, ring,
+offset and block figures come from the transistor schematics with estimated
+wire loads (schematic). The sampling point, the model margin and the training
+time come from the bit-level model, whose parameters are characterised on the
+schematics in the same bench run (model). The logic figures come from the
+SystemVerilog in Icarus against the model. Nothing has been extracted from a
+layout. Rows that are not met or not built yet are listed in `signoff/pending`,
+which CI prints.
 
-| Figure | Specification | Result | Run | Source |
-|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, 38 % duty, tt | 0 | 0 (also 0 at ff; 51 at ss, not met) | lane bench, `signoff run` | schematic |
-| PRBS7 bits compared | at least 127 | 127 at tt and ff; 125 at ss, not met | lane bench, `signoff run` | schematic |
-| Errors after 20 ns of hold, from the third bit | 0 | 0 of 40 at tt and ff; 10 of 40 at ss, not met | lane bench, `signoff run` | schematic |
-| Energy per bit at 8 Gb/s, termination included | at most 1.5 pJ/bit | 0.66 pJ/bit (0.90 at ff) | lane bench at tt, `signoff run` | schematic |
-| Received duty cycle at the pad, comparator output | 38 % | 39.7 %, 37.2 % | lane bench at tt (vref 404 mV), `signoff run` | schematic |
-| Worst polarity-latch margin, worst sampling margin | (printed) | 34.9 ps, 0.009 UI | lane bench at tt, `signoff run` | schematic |
-| Interpolator crossing error, 0 to 30 ps, ss | at most 4 ps | 1.42 ps | interp bench at ss | schematic |
-| Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp bench at ss | schematic |
-| Comparator delay, rise and fall, tt | (budget 40 ps) | 36.8 ps, 37.3 ps | frontend bench at tt | schematic |
-| Trim step and range, tt | (LSB 4 mV, range 100 mV) | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend bench at tt | schematic |
-| Ring frequency after trim, tt | 4 GHz | 4.014 GHz at code 98 | lane bench code search at tt | schematic |
-| Ring tuning ratio, full and half band, tt | at least 2.1 | 2.88, 2.12 | gring bench at tt | schematic |
-| Ring power, tt | (budget 0.2 mW) | 0.67 mW a ring | gring bench at tt | schematic |
-| Reset pulse end after replica edge, rr and rf, tt | equal | 46.1 ps, 46.2 ps | edge bench at tt | schematic |
-| Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking bench | schematic |
-| Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
+| Figure | Specification | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 8 Gb/s, 38 % duty | 0 | 0 | 108, not met | 0 | lane | schematic |
+| PRBS7 bits compared | at least 127 | 127 | 24, not met | 127 | lane | schematic |
+| Errors after 20 ns of hold, from the third bit | 0 | 0 | 21, not met | 0 | lane | schematic |
+| Bits compared after the hold | at least 32 | 40 | 24, not met | 40 | lane | schematic |
+| Energy per bit, termination included | at most 1.5 pJ/bit | 0.66 | 0.43 | 0.91 | lane | schematic |
+| Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.3 % | 37.9 %, 34.8 % | 37.9 %, 36.1 % | lane | schematic |
+| Signed sampling margin (opening, closing) | (printed) | 0.142 UI (22.3 ps, 17.7 ps) | no trimmed clock | 0.191 UI (26.4 ps, 23.9 ps) | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.275 UI | none | none | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 94 %, not met | none, not met | none, not met | lane | both |
+| Codes from the logic (trim, ring A, ring B) | | 32, 178, 178 | 31, trim_fail | 32, 566, 566 | lane | logic on model |
+| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.066 % | 56 %, not met | 0.095 % | ring | schematic |
+| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.050 % | not trained, not met | 0.082 % | ring | schematic |
+| Ring range left beyond the trimmed code | at least 5 % | 20.7 % | −15.1 %, not met | 27.4 % | ring | schematic |
+| Largest fine step near the trimmed code | (0.15 %) | 0.36 % | 0.75 % | 0.32 % | ring | schematic |
+| Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
+| Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.163 UI | 1 UI (clock lost), not met | 0.439 UI, not met | model | model |
+| Longest run within 1/3 UI | (printed) | 326 bits | 0 | 8 bits | model | model |
+| Training from reset to ready | (stretch 30 us) | 51.2 us | trim_fail | 49.9 us | model | model |
+| Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
+| Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
-The transistor lane carries both bursts without an error at tt and ff. At ss
-the rings reach only 3.32 GHz at code 0, so the lane cannot be trimmed to
-8 Gb/s there. The worst sampling margin, 0.009 UI, falls on the second PRBS
-bit after the hold, which was still received correctly, and inside the first
-burst the clock stays at least 17 ps from every data edge. The plot below, made by `python3 -m microburst.plots` from
-the lane bench run at tt in `signoff run`, shows the pad and the delayed data
-folded on every recovered clock edge inside the bursts.
+At ss no code brings the rings to 4 GHz (3.40 GHz at code 0 with div32 in
+place), so the logic ends in trim_fail, and ddel and rstgen also lose single
+bits of 0.4 UI there (edge bench). The transistor margin at tt is set by bit 24,
+a single 1 after seven 0s. In a development lane run at tt that bit left the
+comparator 60.5 ps wide and reached dd 41 ps wide, because ddel narrows single
+bits, while the model carries it wider. The plot below, made by
+`python3 -m microburst.plots` from the lane bench run at tt of the same
+sign-off run, shows the pad and the delayed data folded on every recovered
+clock edge inside the bursts. The training trace of the model bench at tt
+(both ring codes and the trim code from reset to ready) is in
+doc/plots/training_tt.png.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
+
+The block benches below are not run by `signoff run`, because no row of the
+specification reads them. Their figures come from `signoff sim` runs of each
+bench at the corners named.
+
+| Figure | Budget | Result | Bench | Source |
+|---|---|---|---|---|
+| Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp at ss | schematic |
+| Comparator delay, rise and fall, tt | 40 ps | 36.8 ps, 37.3 ps | frontend at tt | schematic |
+| Trim step and range, tt | LSB 4 mV, range 100 mV | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend at tt | schematic |
+| Ring tuning ratio, full and half band, tt | at least 2.1 | 2.88, 2.12 | gring at tt | schematic |
+| Ring power, tt | 0.2 mW | 0.67 mW a ring | gring at tt | schematic |
+| Reset pulse end after replica edge, rr and rf, tt | equal | 46.2 ps, 46.2 ps | edge at tt | schematic |
+| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | lost at tt and ss, −9.8 ps and −7.0 ps at ff | edge at tt, ss, ff | schematic |
+| div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt, ss, ff | div32 at tt, ss, ff | schematic |
+| Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss | clocking at tt, ss | schematic |
+| Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking | schematic |
+| Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
 
 ## 2 Use
 
 Two commands do all the set-up on a fresh machine and run the lane:
 
 ```
-make lane     # builds the netlists and runs the transistor lane at tt
+make lane     # builds the netlists and the logic, then runs the transistor lane at tt
 make test     # builds everything and runs the tests
 ```
 
 Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
-figures; a lane run takes about 35 minutes. `make test` runs pytest on the channel, the stimulus
-and the measurements. CI (`.ci/run`) installs the Python packages, builds,
-runs the tests and then runs `signoff run signoff/microburst.toml` whole.
+figures. The lane bench characterises the blocks, trains the logic against the
+model in Icarus and runs the transistor lane on the codes it found, which takes
+about an hour at tt. `make test` runs pytest on the channel, the stimulus, the
+measurements, the model, the ring and offset benches and the training run.
+`make all` also lints the logic with Verilator and synthesises it with Yosys,
+and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
+packages, builds, runs the tests and then runs `signoff run
+signoff/microburst.toml` whole.
 
 ## 3 Tools
 
@@ -81,20 +118,24 @@ The project needs these tools on the PATH.
 | signoff | the project's sign-off command: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with OSDI | transistor simulation with the kit's BSIM-CMG models |
 | xschem | leaf-cell schematics and their netlists |
-| Python 3.11 with numpy, scikit-rf, matplotlib, pytest | channel model, lane bench, measurements and tests |
+| Icarus Verilog 13, Verilator, Yosys with read_slang | simulation, lint and synthesis of the logic |
+| Python 3.11 with numpy, scikit-rf, matplotlib, pytest, cocotb | channel model, bit-level model, benches, logic testbench and tests |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list, with its reason.
 
 ## 4 Layout of the project
 
+The folders hold the following.
+
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells and the two FinFET symbols |
 | spice | hand-written composites (gro, hdel, rstgen, ddel, dmx14, rx_lane) and the generated channel |
+| rtl | SystemVerilog logic, one module a file, with its top rx_logic |
 | channel | RLGC values of the channel |
-| microburst | channel model, stimulus, measurements and the lane bench |
-| benches | block testbenches |
+| microburst | channel and bit-level models, characterisation, training run, stimulus, measurements and the command benches |
+| benches | block testbenches and the offset calibration testbench |
 | signoff | configuration, locked limits and the pending list |
 | doc | design review, design notes and plots |
-| tests | pytest tests, with inputs in tests/cases |
+| tests | pytest tests, with inputs in tests/cases and the planted faults in tests/faults |
