@@ -57,7 +57,6 @@ def ring_deck(corner, code, band, preset, stop, trace, step=decks.STEP, integrat
     # internal nets unless each has a shunt. 1 Tohm leaks under 1 pA a net.
     deck += ".option rshunt=1e12 klu\n"
     deck += decks.tran(stop, step)
-    # quit ends the batch run here; without it ngspice would run the .tran a second time.
     deck += ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata {trace} v(ck)\nquit\n.endc\n.end\n"
     return deck

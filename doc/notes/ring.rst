@@ -565,10 +565,14 @@ The failures below were met while the ring was brought up at tt.
      - 4-fin preset drivers could not set the fdac-loaded nodes within the
        62.5 ps pulse.
      - 12-fin preset drivers and an 8-fin rstb inverter (47.7 ps).
-   * - A ring run cost twice its simulated time.
-     - In batch mode ngspice runs the deck's .tran after the .control
-       section, so a control section with its own run simulates twice.
-     - The ring run ends its control section with quit.
+   * - A ring run seemed to cost twice its simulated time.
+     - The run's log holds ngspice's standard output followed by its standard
+       error, so the operating-point messages of the one transient appear
+       after its summary and read like a second analysis. The same ring deck
+       (code 178, tt) took 16.7 s with quit and 15.3 s without, with one
+       transient in each.
+     - No deck runs twice. The ring run ends its control section with quit,
+       which changes nothing.
    * - A run that stopped before its last timed edge could not be told from a
        failed simulation.
      - A .meas that finds no crossing prints an error line, which the log
