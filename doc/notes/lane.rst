@@ -134,6 +134,39 @@ its own vref (403.2 mV against the lane's 407.9 mV). With the lane's vref the
 model margin is 0.275 UI (replay of the same model on the run's
 characterisation), so the vref accounts for a small part of the difference.
 
+The sign-off run on a clean clone (``signoff run`` whole, after the
+first-edge repair of the model's ddel decks) gave the figures below at each
+corner. Lane figures are schematic, model figures come from the model run on
+the same stimulus.
+
+============================== ============ ============ ============
+Figure                         tt           ss           ff
+============================== ============ ============ ============
+prbs_errors                    0            108          0
+prbs_bits                      127          24           127
+resume_errors                  0            21           0
+resume_bits                    40           24           40
+energy_pj_per_bit              0.664        0.425        0.908
+duty_cycle_pct (pad)           37.90        37.90        37.90
+comparator_duty_pct            35.34        34.83        36.06
+vref_mv                        407.9        389.7        425.0
+codes (trim, ring A, ring B)   32, 178, 178 31, 1088     32, 566, 566
+ring errors (A, B)             -0.066 %     -56.1 %      +0.095 %
+trim_fail                      0            1            0
+latch_margin_ps                33.3         9.6          27.8
+sampling_margin_ui             0.142        none         0.191
+opening_ps, closing_ps         22.3, 17.7   none         26.4, 23.9
+worst_bit                      24           none         24
+model_margin_ui (model)        0.218        none         0.246
+margin_agreement_pct           53.4         none         28.7
+bench time (minutes)           46           41           48
+============================== ============ ============ ============
+
+At ss the logic ends in trim_fail because no code reaches 4 GHz, so the lane
+runs at the start code and loses its clock. At tt and ff the worst bit is bit
+24, the single 1 after seven 0s, and the model still carries it wider than
+ddel passes it on transistors.
+
 An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
 maximum step, codes from the bench's own search, the unsigned margin over
 every clock edge in the bursts) gave the figures below.
