@@ -48,18 +48,16 @@ class Codes:
 
 def run_logic(lane_plant, folder):
     """Training of the logic; a run that stops on a failure flag still gives the codes it left on the lane."""
-    try:
-        return training.train(lane_plant, folder, bands=(BAND,))
-    except training.TrainingError as failure:
-        result = folder / "training.json"
-        if not result.is_file():
-            raise
-        found = training.read_result(result, (BAND,))
-        if found.ready or not (found.cal_fail or found.trim_fail) or not found.trace:
-            raise
-        print(f"lane: {failure}, so the lane runs on the codes it left", file=sys.stderr)
-        _, trim, code_a, code_b = found.trace[-1]
-        return dataclasses.replace(found, trim=trim, codes={("a", BAND): code_a, ("b", BAND): code_b})
+    found = training.train_to_end(lane_plant, folder, bands=(BAND,))
+    if found.ready:
+        return found
+    if not found.trace:
+        raise training.TrainingError("the logic stopped on a failure flag and left no trace of codes")
+    flags = [name for name in ("cal_fail", "trim_fail") if getattr(found, name)]
+    print(f"lane: the logic did not reach ready ({', '.join(flags)}), so the lane runs on the codes it left",
+          file=sys.stderr)
+    _, trim, code_a, code_b = found.trace[-1]
+    return dataclasses.replace(found, trim=trim, codes={("a", BAND): code_a, ("b", BAND): code_b})
 
 
 def train_lane(corner):

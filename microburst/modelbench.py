@@ -115,18 +115,12 @@ def lane_margin(parameters):
 # ------------------------------------------------------------------------------
 
 def train(plant, folder):
-    """Training of the logic on the plant; a run that ends without ready still gives its codes and trace."""
-    try:
-        return trainings.train(plant, folder, (BAND,))
-    except trainings.TrainingError as failure:
-        result = folder / "training.json"
-        if not result.is_file():
-            raise
-        found = trainings.read_result(result, (BAND,))
-        if found.ready:
-            raise
-        print(f"model bench: {failure}", file=sys.stderr)
-        return found
+    """Training of the logic on the plant; a run that stops on a failure flag still gives its codes and trace."""
+    found = trainings.train_to_end(plant, folder, (BAND,))
+    if not found.ready:
+        flags = [name for name in ("cal_fail", "trim_fail") if getattr(found, name)]
+        print(f"model bench: the logic did not reach ready ({', '.join(flags)})", file=sys.stderr)
+    return found
 
 
 def trained_codes(training):

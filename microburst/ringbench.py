@@ -22,16 +22,7 @@ NEIGHBOURS = 1
 
 def train(ring_plant, folder, bands=BANDS):
     """Training of the logic; a trim or calibration that fails is returned, not raised."""
-    try:
-        return training.train(ring_plant, folder, bands=bands)
-    except TrainingError:
-        # train() raises when the logic does not reach ready, after it has
-        # written its result. Any other failure leaves no result, and reading
-        # it raises again.
-        result = training.read_result(folder / "training.json", bands)
-        if result.ready or not (result.trim_fail or result.cal_fail):
-            raise
-        return result
+    return training.train_to_end(ring_plant, folder, bands=bands)
 
 
 def trained_codes(result):

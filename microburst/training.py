@@ -136,3 +136,14 @@ def train(plant, folder, bands=(0,)):
         flags = [name for name in ("cal_fail", "trim_fail") if getattr(training, name)]
         raise TrainingError(f"the logic did not reach ready ({', '.join(flags) or 'time-out'})")
     return training
+
+
+def train_to_end(plant, folder, bands=(0,)):
+    """As train, but a logic that stops on cal_fail or trim_fail is returned with its flags, not raised."""
+    try:
+        return train(plant, folder, bands)
+    except TrainingError:
+        result = read_result(Path(folder) / "training.json", bands)
+        if result.ready or not (result.cal_fail or result.trim_fail):
+            raise
+        return result

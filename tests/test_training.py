@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -168,3 +169,39 @@ def test_reference_check_counts_one_error_and_a_slip():
     bits[16 * 5 + 3] ^= 1
     words = words_of(bits) + [0x5555, 0x5555]
     assert logicbench.reference_check(words) == (1, 144, 1)
+
+
+# ------------------------------------------------------------------------------
+# Training to the end
+# ------------------------------------------------------------------------------
+
+def stopped(case):
+    def run(plant, folder, bands=(0,)):
+        if case:
+            shutil.copy(CASES / case, Path(folder) / "training.json")
+        raise TrainingError("the logic did not reach ready")
+    return run
+
+
+def test_flagged_stop_is_returned(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "train", stopped("training_trim_fail.json"))
+    result = training.train_to_end(None, tmp_path, (0,))
+    assert result.trim_fail and not result.ready
+
+
+def test_stop_without_flag_or_result_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "train", stopped(None))
+    with pytest.raises(TrainingError):
+        training.train_to_end(None, tmp_path, (0,))
+
+    monkeypatch.setattr(training, "train", stopped("training_truncated.json"))
+    with pytest.raises(TrainingError):
+        training.train_to_end(None, tmp_path, (0,))
+
+    record = json.loads((CASES / "training_trim_fail.json").read_text())
+    record["trim_fail"] = False
+    (tmp_path / "timeout.json").write_text(json.dumps(record))
+    monkeypatch.setattr(training, "train", stopped(None))
+    shutil.copy(tmp_path / "timeout.json", tmp_path / "training.json")
+    with pytest.raises(TrainingError):
+        training.train_to_end(None, tmp_path, (0,))
