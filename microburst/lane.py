@@ -4,6 +4,8 @@
 
 import dataclasses
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,6 +21,12 @@ RING_TARGET_HZ = 4e9
 RINGS          = (("a", 0), ("b", 1))
 RESUME_SKIP    = 2
 OFFSET_MV      = 10.0
+
+# At most four ngspice runs go at once, each on one thread: three runs of the
+# ring table beside the trim table or the vref deck, and later the lane deck
+# beside one ring or one characterisation deck.
+TABLE_RUNS     = 3
+SIDE_JOBS      = 2
 
 # vref is aimed 0.1 % under the 38 % duty cycle, so that the small difference in
 # pad loading between the reference deck and the lane cannot lift the lane's
@@ -60,20 +68,30 @@ def run_logic(lane_plant, folder):
     return dataclasses.replace(found, trim=trim, codes={("a", BAND): code_a, ("b", BAND): code_b})
 
 
-def train_lane(corner):
-    """Characterise the blocks at this corner, run the logic against them, and time both rings at its codes."""
-    tables = {(ring, BAND): rings.characterise(corner, BAND, preset, tag=ring) for ring, preset in RINGS}
-    lane_plant = plant.Plant(plant.trim_table(corner), tables)
-    trained = run_logic(lane_plant, corner.folder / "training")
+def lane_plant_of(trim_high, table):
+    """Both rings read the one table, because they are the same circuit and no deck carries mismatch."""
+    return plant.Plant(trim_high, {(ring, BAND): table for ring, _ in RINGS})
 
-    found = {}
+
+def trained_codes(trained, vref):
+    """Codes the logic left on the lane; the ring errors follow from the rings' own runs."""
+    return Codes(trained.trim, trained.codes[("a", BAND)], trained.codes[("b", BAND)], float("nan"), float("nan"),
+                 bool(trained.trim_fail), bool(trained.cal_fail), vref)
+
+
+def ring_errors(corner, trained):
+    """Each ring on its own at the logic's code and with its own preset, as the error from 4 GHz."""
+    errors = {}
     for ring, preset in RINGS:
         code = trained.codes[(ring, BAND)]
         hertz = rings.measure(corner, code, BAND, preset, tag=f"{ring}_trained", expected_hz=RING_TARGET_HZ)
-        found[ring] = (code, hertz / RING_TARGET_HZ - 1)
-    codes = Codes(trained.trim, found["a"][0], found["b"][0], found["a"][1], found["b"][1],
-                  bool(trained.trim_fail), bool(trained.cal_fail))
-    return codes, lane_plant, trained
+        errors[ring] = hertz / RING_TARGET_HZ - 1
+    return errors
+
+
+def model_parameters(corner, lane_plant, trained, errors):
+    """The model's block characterisation at the logic's codes, once the rings' own errors are in."""
+    return characterise.lane_parameters(corner, lane_plant, trained, errors.result())
 
 
 # ------------------------------------------------------------------------------
@@ -175,9 +193,8 @@ def agreement_pct(model_margin, transistor_margin):
     return 100 * abs(model_margin - transistor_margin) / abs(transistor_margin)
 
 
-def model_margins(corner, lane_plant, trained, codes, plan):
+def model_margins(parameters, plan):
     """Model margins on the lane's stimulus with no comparator offset and with the offset at either bound."""
-    parameters = characterise.lane_parameters(corner, lane_plant, trained, codes.ring_errors)
     found = {}
     for offset in (0.0, OFFSET_MV, -OFFSET_MV):
         run = model.simulate(parameters, plan.bits, plan.ui, offset_mv=offset, neighbours=plan.neighbour_bits,
@@ -186,7 +203,7 @@ def model_margins(corner, lane_plant, trained, codes, plan):
             found[offset] = margins(plan, run.clock_edges, run.data_edges).worst_ui
         except ValueError as missing:
             print(f"lane: model margin at {offset:+g} mV not printed: {missing}", file=sys.stderr)
-    return found, parameters
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -255,8 +272,8 @@ def diagnostics(plan, codes, time, level, received, half):
     return found
 
 
-def model_figures(corner, lane_plant, trained, codes, plan, transistor_margin):
-    modelled, parameters = model_margins(corner, lane_plant, trained, codes, plan)
+def model_figures(parameters, plan, transistor_margin):
+    modelled = model_margins(parameters, plan)
     found = {"model_vref_mv": 1000 * parameters.vref}
     if 0.0 in modelled:
         found["model_margin_ui"] = modelled[0.0]
@@ -270,6 +287,88 @@ def model_figures(corner, lane_plant, trained, codes, plan, transistor_margin):
 
 
 # ------------------------------------------------------------------------------
+# Jobs beside the main line
+# ------------------------------------------------------------------------------
+
+class JobError(RuntimeError):
+    """A job beside the bench's main line failed; the message names the job."""
+
+    def __init__(self, job, failure):
+        super().__init__(f"{job}: {failure}")
+        self.job = job
+
+
+class Clock:
+    """Wall time of each step, noted in the log as the step ends."""
+
+    def __init__(self):
+        self.began = time.monotonic()
+
+    def step(self, name, function, *arguments, **keywords):
+        began = time.monotonic()
+        result = function(*arguments, **keywords)
+        ended = time.monotonic()
+        print(f"lane: {name} took {(ended - began) / 60:.1f} min, ending {(ended - self.began) / 60:.1f} min "
+              f"into the bench", file=sys.stderr, flush=True)
+        return result
+
+
+class Job:
+    def __init__(self, name, future):
+        self.name = name
+        self.future = future
+        self.reported = False
+
+    def result(self):
+        try:
+            return self.future.result()
+        except JobError:
+            self.reported = True
+            raise
+        except Exception as failure:
+            self.reported = True
+            raise JobError(self.name, failure) from failure
+
+    def failure(self):
+        if self.future.cancelled():
+            return None
+        return self.future.exception()
+
+
+class SideJobs:
+    """Jobs on a few threads beside the main line, each timed on the bench's clock.
+
+    Leaving the block waits for every job that has started and drops those that
+    have not. A failure that no result() has raised raises there, or is printed
+    when another failure is already on its way out, so none goes unreported.
+    """
+
+    def __init__(self, threads, clock):
+        self.pool = ThreadPoolExecutor(max_workers=threads, thread_name_prefix="lane")
+        self.clock = clock
+        self.jobs = []
+
+    def start(self, name, function, *arguments, **keywords):
+        job = Job(name, self.pool.submit(self.clock.step, name, function, *arguments, **keywords))
+        self.jobs.append(job)
+        return job
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, failure, trace):
+        self.pool.shutdown(wait=True, cancel_futures=kind is not None)
+        failed = [job for job in self.jobs if job.failure() is not None and not job.reported]
+        if kind is not None:
+            for job in failed:
+                print(f"lane: {job.name} failed as well: {job.failure()}", file=sys.stderr)
+            return False
+        if failed:
+            raise JobError(", ".join(job.name for job in failed), "; ".join(str(job.failure()) for job in failed))
+        return False
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -278,18 +377,37 @@ def report(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
-    plan = stimulus.lane_plan(BITRATE)
+def lane_bench(corner, plan, clock):
+    with SideJobs(SIDE_JOBS, clock) as side:
+        # Plant tables and vref side by side
+        table = side.start("ring table", rings.characterise, corner, BAND, RINGS[0][1], workers=TABLE_RUNS)
+        trim = side.start("trim table", plant.trim_table, corner)
+        vref = side.start("vref deck", find_vref, corner, plan)
 
-    # The lane's figures are printed before the model runs, so that a model failure leaves them in the log.
-    try:
-        corner = ngspice.Corner.from_environment()
-        codes, lane_plant, trained = train_lane(corner)
-        codes.vref = find_vref(corner, plan)
-        values = figures(corner, codes, plan, run_lane(corner, codes, plan))
+        # Logic on the plant
+        lane_plant = lane_plant_of(trim.result(), table.result())
+        trained = clock.step("logic training", run_logic, lane_plant, corner.folder / "training")
+
+        # Lane deck, with the rings at the logic's codes and the model's characterisation beside it
+        errors = side.start("rings at the logic's codes", ring_errors, corner, trained)
+        parameters = side.start("model characterisation", model_parameters, corner, lane_plant, trained, errors)
+        codes = trained_codes(trained, vref.result())
+        traces = clock.step("lane deck", run_lane, corner, codes, plan)
+
+        # The lane's figures are printed before the model runs, so that a model failure leaves them in the log.
+        found = errors.result()
+        codes.error_a, codes.error_b = found["a"], found["b"]
+        values = figures(corner, codes, plan, traces)
         report(values)
-        report(model_figures(corner, lane_plant, trained, codes, plan, values.get("sampling_margin_ui")))
-    except (SimulationError, ValueError, training.TrainingError) as failure:
+        report(clock.step("model runs", model_figures, parameters.result(), plan, values.get("sampling_margin_ui")))
+
+
+def main():
+    clock = Clock()
+    plan = stimulus.lane_plan(BITRATE)
+    try:
+        lane_bench(ngspice.Corner.from_environment(), plan, clock)
+    except (SimulationError, ValueError, training.TrainingError, JobError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
     return 0

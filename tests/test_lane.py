@@ -2,16 +2,19 @@
 # test_lane.py    lane bench selection, deck and margin tests
 # ==============================================================================
 
+import dataclasses
 import json
 import re
 import shutil
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from microburst import lane, ngspice, training
+from microburst import lane, ngspice, rings, training
 from microburst.stimulus import Segment, lane_plan
 
 CASES = Path(__file__).parent / "cases"
@@ -126,10 +129,8 @@ def test_model_margins_keep_each_offset(plan, monkeypatch, shifts, worst):
         clock, data = edges_of(bits, LATENCY, {0.0: 5 * PS, **shifts}[offset_mv])
         return SimpleNamespace(clock_edges=clock, data_edges=data, decisions=None)
 
-    monkeypatch.setattr(lane.characterise, "lane_parameters", lambda *arguments: SimpleNamespace(vref=0.41))
     monkeypatch.setattr(lane.model, "simulate", simulate)
-    codes = lane.Codes(32, 100, 101, 0.001, -0.002)
-    found = lane.model_figures(None, None, None, codes, plan, 0.4)
+    found = lane.model_figures(SimpleNamespace(vref=0.41), plan, 0.4)
     assert found["model_vref_mv"] == pytest.approx(410)
     assert found["model_margin_ui"] == pytest.approx(57.5 / 125, abs=1e-6)
     assert found["model_margin_offset_worst_ui"] == pytest.approx(worst, abs=1e-6)
@@ -236,3 +237,180 @@ def test_lane_deck(plan, tmp_path):
     assert all(nodes[port] == port for port in ports if port not in ("pad", "vdd", "vss"))
     for port in ("fa", "fb"):
         assert re.search(rf"^c{port} {port} 0 2f$", deck, re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# Jobs beside the main line
+# ------------------------------------------------------------------------------
+
+def test_failed_job_raises_with_its_name():
+    clock = lane.Clock()
+    with lane.SideJobs(2, clock) as side:
+        good = side.start("trim table", lambda: [True, False])
+        bad = side.start("ring table", lambda: 1 / 0)
+        assert good.result() == [True, False]
+        with pytest.raises(lane.JobError, match=r"^ring table: division by zero"):
+            bad.result()
+
+
+def test_failure_never_asked_for_raises_on_leaving():
+    with pytest.raises(lane.JobError, match="vref deck"):
+        with lane.SideJobs(2, lane.Clock()) as side:
+            side.start("trim table", lambda: 1)
+            side.start("vref deck", lambda: (_ for _ in ()).throw(ngspice.SimulationError("no pad.txt")))
+
+
+def test_side_failure_printed_beside_main_failure(capsys):
+    with pytest.raises(ValueError, match="main line"):
+        with lane.SideJobs(2, lane.Clock()) as side:
+            job = side.start("vref deck", lambda: (_ for _ in ()).throw(ngspice.SimulationError("no pad.txt")))
+            job.future.exception()
+            raise ValueError("main line")
+    assert "vref deck failed as well: no pad.txt" in capsys.readouterr().err
+
+
+def test_dependent_job_carries_the_first_name():
+    with lane.SideJobs(2, lane.Clock()) as side:
+        first = side.start("rings at the logic's codes", lambda: 1 / 0)
+        second = side.start("model characterisation", lambda job: job.result(), first)
+        for job in (first, second):
+            with pytest.raises(lane.JobError, match=r"^rings at the logic's codes: division"):
+                job.result()
+
+
+# ------------------------------------------------------------------------------
+# Bench on fakes
+# ------------------------------------------------------------------------------
+# Every ngspice step is a fake that counts the runs in flight. The ring fake
+# runs 200 ps plus 2 % a coarse step and 0.05 % a fine step, so the real table
+# code can fit it.
+
+def fake_period(code):
+    coarse, fine = rings.split(code)
+    return 200e-12 * (1 + 0.02 * coarse + 0.0005 * fine)
+
+
+class FakeLane:
+    def __init__(self, monkeypatch, tmp_path, failing=None):
+        self.lock = threading.Lock()
+        self.running = 0
+        self.most = 0
+        self.calls = []
+        self.failing = failing
+        self.characterised = threading.Event()
+        for name, value in (("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25"),
+                            ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice")):
+            monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+        monkeypatch.setattr(lane.rings, "measure", self.ring)
+        monkeypatch.setattr(lane.plant, "trim_table", self.trim)
+        monkeypatch.setattr(lane, "find_vref", self.vref)
+        monkeypatch.setattr(lane, "run_logic", self.logic)
+        monkeypatch.setattr(lane, "run_lane", self.lane)
+        monkeypatch.setattr(lane.characterise, "lane_parameters", self.parameters)
+        monkeypatch.setattr(lane, "figures", self.figures)
+        monkeypatch.setattr(lane, "model_figures", self.model)
+
+    def simulation(self, name):
+        with self.lock:
+            self.calls.append(name)
+            self.running += 1
+            self.most = max(self.most, self.running)
+        try:
+            time.sleep(0.005)
+            if self.failing == name:
+                raise ngspice.SimulationError(f"planted failure in {name}")
+        finally:
+            with self.lock:
+                self.running -= 1
+
+    def ring(self, corner, code, band, preset, tag="", expected_hz=None, **keywords):
+        self.simulation("ring_trained" if tag.endswith("trained") else "ring")
+        self.calls.append(("ring", code, preset, tag))
+        return 1 / fake_period(code) * (1.001 if tag == "b_trained" else 1.0)
+
+    def trim(self, corner):
+        self.simulation("trim")
+        return [code >= 32 for code in range(64)]
+
+    def vref(self, corner, plan):
+        self.simulation("vref")
+        return 0.408
+
+    def logic(self, lane_plant, folder):
+        self.plant = lane_plant
+        return training.Training(trim=32, codes={("a", 0): 178, ("b", 0): 179}, ready=True, cal_fail=False,
+                                 trim_fail=False, cycles=25600, training_us=51.2)
+
+    def lane(self, corner, codes, plan):
+        self.lane_codes = dataclasses.replace(codes)
+        # The model's characterisation must run while the lane deck is on.
+        assert self.characterised.wait(5), "the model characterisation did not run beside the lane deck"
+        self.simulation("lane")
+        return {}
+
+    def parameters(self, corner, lane_plant, trained, errors):
+        self.errors = errors
+        try:
+            self.simulation("characterise")
+        finally:
+            self.characterised.set()
+        return SimpleNamespace(vref=0.403)
+
+    def figures(self, corner, codes, plan, traces):
+        return {"prbs_errors": 0, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
+                "sampling_margin_ui": 0.142}
+
+    def model(self, parameters, plan, margin):
+        assert parameters.vref == 0.403 and margin == 0.142
+        return {"model_margin_ui": 0.218}
+
+
+def test_bench_story(monkeypatch, tmp_path, capsys):
+    fake = FakeLane(monkeypatch, tmp_path)
+    assert lane.main() == 0
+    output = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in output.out.splitlines()] == [
+        "prbs_errors", "ring_a_error_pct", "ring_b_error_pct", "sampling_margin_ui", "model_margin_ui"]
+
+    # One table of 16 runs serves both rings, the trim table and vref ran beside it, four runs at most
+    assert fake.plant.rings[("a", 0)] is fake.plant.rings[("b", 0)]
+    table = fake.plant.rings[("a", 0)]
+    assert fake.calls.count("ring") == len(table.measured) <= 17 and {"trim", "vref"} <= set(fake.calls)
+    assert table.preset == 0 and table.hz(0) == pytest.approx(1 / fake_period(0))
+    assert 2 <= fake.most <= 4
+
+    # Each ring on its own at its code and preset; ring B runs 0.1 % fast
+    trained = [call for call in fake.calls if isinstance(call, tuple) and call[3].endswith("trained")]
+    assert sorted(trained) == [("ring", 178, 0, "a_trained"), ("ring", 179, 1, "b_trained")]
+    assert fake.errors["a"] == pytest.approx(1 / (fake_period(178) * 4e9) - 1, abs=1e-9)
+    assert fake.errors["b"] == pytest.approx(1.001 / (fake_period(179) * 4e9) - 1, abs=1e-9)
+    assert "ring_b_error_pct = " in output.out
+    assert (fake.lane_codes.trim, fake.lane_codes.ring_a, fake.lane_codes.ring_b) == (32, 178, 179)
+    assert fake.lane_codes.vref == 0.408
+
+    # Every step's wall time is in the log
+    for step in ("ring table", "trim table", "vref deck", "logic training", "rings at the logic's codes",
+                 "model characterisation", "lane deck", "model runs"):
+        assert re.search(rf"^lane: {step} took \d+\.\d min", output.err, re.MULTILINE), step
+
+
+@pytest.mark.parametrize("failing, job, lane_ran", [
+    ("ring", "ring table", False),
+    ("trim", "trim table", False),
+    ("vref", "vref deck", False),
+    ("ring_trained", "rings at the logic's codes", True),
+    ("characterise", "model characterisation", True),
+])
+def test_side_failure_fails_the_bench_by_name(monkeypatch, tmp_path, capsys, failing, job, lane_ran):
+    fake = FakeLane(monkeypatch, tmp_path, failing)
+    if failing == "ring_trained":
+        fake.characterised.set()
+    assert lane.main() == 1
+    output = capsys.readouterr()
+    assert f"lane bench failed: {job}: planted failure in {failing}" in output.err
+    assert ("lane" in fake.calls) == lane_ran
+    assert "model_margin_ui" not in output.out
+
+    # A model characterisation failure still leaves the lane's figures in the log
+    if failing == "characterise":
+        assert "prbs_errors = 0" in output.out and "sampling_margin_ui = 0.142" in output.out

@@ -247,20 +247,141 @@ a step in that run, and the hold and the lead before the first release are 176
 of the 416 UI. ngspice holds one maximum step through a run, so the hold
 cannot take a longer step than the bursts in the same run, and a hold split
 into a second run would no longer be the same run that the specification asks
-for. The changes below shorten the bench without weakening it:
+for.
 
-- The two ring tables, the trim table and the vref deck do not depend on each
-  other and can run side by side (``rings.characterise`` takes a worker
-  count), which saves about 5 minutes on four cores.
-- The rings at the logic's codes and the model's characterisation need only
-  the codes, so they can run beside the lane deck, which saves about 4
-  minutes.
-- One ring table can serve both rings, as in the model bench, because both
-  are the same circuit without mismatch, and the rings at the logic's codes
-  still check each ring on its own. This saves about 3.5 minutes.
+5.1 Schedule
+~~~~~~~~~~~~
 
-Even so the lane deck stays near its measured time, so the budget must be set
-again from these costs.
+The bench runs its steps on a main line and two side threads, with at most
+four ngspice runs at once, each on one thread. The table below gives what runs
+beside each step.
+
+=============================== ======================================== =====================
+Step                            Beside it                                ngspice runs, at most
+=============================== ======================================== =====================
+ring table, three runs at once  trim table, then vref deck               4
+logic training in Icarus        vref deck, if still running              1
+lane deck                       rings at the logic's codes, then the     2
+                                model's characterisation
+model runs (three)              nothing                                  0
+=============================== ======================================== =====================
+
+One ring table (ring A with preset 0) serves both rings in the plant, as in
+the model bench, because rings A and B are the same circuit and no deck
+carries mismatch. Each ring is still run on its own at the logic's code and
+with its own preset, and those runs give ring_a_error_pct and
+ring_b_error_pct. The model's characterisation starts after them, because it
+takes the rings' errors. The lane's figures are printed when the lane deck
+ends, in the same order as before and ahead of the model runs. A side step
+that fails stops the bench with a non-zero exit and a message that names the
+step. A side failure that the main line never reads is raised when the bench
+leaves its steps, or printed beside another failure. Each step writes its
+wall time to the bench's log as it ends (``lane: ring table took 1.5 min``).
+
+5.2 Measured times
+~~~~~~~~~~~~~~~~~~
+
+The table compares the sign-off run of section 4 at tt, whose steps are timed
+from its output files, with a ``signoff sim`` run of the lane bench at tt on
+the schedule of section 5.1, whose steps come from its log. Both are
+schematic runs on the same netlist and the same lane deck, and both ran
+beside other simulations on the eight cores.
+
+================================== =============== ===============
+Step                               Sign-off run    Side by side
+================================== =============== ===============
+ring tables                        8.5 (A and B)   1.5 (one)
+trim table                         0.4             0.5, beside
+vref deck                          0.6             0.6, beside
+logic training in Icarus           0.3             0.3
+rings at the logic's codes         0.4             0.4, beside
+lane deck (416 UI)                 34.0            30.3
+model characterisation             2.3             2.8, beside
+model runs (three)                 under 0.1       under 0.1
+total (minutes)                    46.7            32.1
+================================== =============== ===============
+
+The side-by-side run printed every figure of the sign-off run at tt to the
+last digit, on the same codes (32, 178, 178): prbs_errors 0 of 127,
+resume_errors 0 of 40, sampling_margin_ui 0.142, model_margin_ui 0.218 and
+margin_agreement_pct 53.4. Its lane deck took the same 27,970 steps, at 65 ms
+a step. The schedule saves about 11 minutes a corner, and the lane deck is now
+30 of the bench's 32 minutes, so the bench stays over its budget of 25
+minutes until the lane deck itself gets shorter. The budget must be set again
+from these costs.
+
+5.3 Integration without a maximum step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Study runs at tt (schematic, outside any bench) tested whether trapezoidal
+integration with the step left to the truncation-error control could replace
+the 2 ps cap. Note that ngspice caps the step at the print step of ``.tran``
+(0.5 ps in these decks) when no maximum step is given, so the runs below set
+a maximum step of 100 ps, which the control never reached. The first table
+gives a lone ring (ring A with its shaper and div32 load, band 0, code 127,
+preset 0) over 2.5 ns, timed on both edges of ck as ``rings.measure`` does,
+against trapezoidal integration at 0.5 ps (3.809700 GHz). Options not named
+are at their defaults (trtol 7, reltol 1e-3, chgtol 1e-14).
+
+=========================================== ============ ======== ======== =======
+Setting                                     Against      Steps    Rejected CPU s
+                                            0.5 ps
+=========================================== ============ ======== ======== =======
+0.25 ps cap                                 +0.004 %     10,013   0        134
+1 ps cap                                    -0.007 %     2,515    0        30
+2 ps cap (shared setting)                   -0.036 %     1,266    0        21
+5 ps cap                                    -0.236 %     517      0        9
+10 ps cap                                   -0.981 %     268      0        5
+no cap                                      timestep too small
+no cap, trtol 1                             timestep too small
+no cap, reltol 1e-4                         -1.793 %     222      87       9
+no cap, trtol 0.3                           -0.569 %     387      166      12
+no cap, trtol 1, reltol 1e-4                -0.083 %     708      306      17
+no cap, trtol 0.1, reltol 1e-4              -0.010 %     1,745    780      33
+no cap, chgtol 1e-17                        -0.060 %     1,056    398      22
+no cap, chgtol 5e-18                        -0.033 %     1,233    471      34
+no cap, chgtol 3e-18                        -0.019 %     1,381    540      34
+no cap, chgtol 1e-18                        -0.004 %     1,669    649      33
+no cap, chgtol 1e-17, trtol 1               0.000 %      2,744    1,291    43
+=========================================== ============ ======== ======== =======
+
+At the default chgtol of 1e-14 C, far above the charge of a node of a few fF,
+the charge term sets the error tolerance and the control takes steps that the
+ring's frequency cannot bear. With chgtol at 3e-18 or below, or trtol 0.1 and
+reltol 1e-4, the lone ring stays within 0.03 % of 0.5 ps. Every such setting
+costs more than the 2 ps cap, about 1.6 times its CPU time, and the 2 ps cap
+itself sits 0.036 % from 0.5 ps on this netlist.
+
+The second table gives the steps that the lane deck takes on two stretches.
+The held stretch is the lane deck with hold asserted and the line low
+throughout and the neighbours running, as in the hold between the bursts, over
+4 ns (32 UI). The active stretch is the lane deck itself from 0 to 4.5 ns
+(release of hold at 0.92 ns, the lead, the preamble and the first 18 PRBS
+bits).
+
+======= ====================== ======== ======== ============ ======
+Stretch Setting                Steps    Rejected Steps a UI   CPU s
+======= ====================== ======== ======== ============ ======
+held    2 ps cap               2,142    0        67           120
+held    no cap, chgtol 3e-18   696      95       22           41
+held    no cap, chgtol 1e-18   723      110      23           43
+active  2 ps cap               2,431    0        68           170
+active  no cap, chgtol 3e-18   2,665    837      20 to 115    248
+active  no cap, chgtol 1e-18   3,344    1,100    21 to 147    279
+======= ====================== ======== ======== ============ ======
+
+In the active stretch without a cap, the steps a UI were 20 to 27 before the
+preamble and 115 (chgtol 3e-18) or 147 (chgtol 1e-18) once the data ran.
+
+With trtol 0.1 and reltol 1e-4 neither lane stretch started (timestep too
+small at the first time point, at the transmitter's node a1). Without a cap
+the held stretch takes a third of the steps and of the CPU time, but a UI
+with data takes 1.7 to 2.2 times as many steps as at the cap, and ck's edges
+moved by at most 0.7 ps against the 2 ps cap (chgtol 3e-18). Taking the CPU
+time a UI of each stretch over the 416-UI stimulus (189 UI quiet, 227 UI with
+data), the lane deck would take about 47 minutes at chgtol 3e-18 against
+about 33 at the 2 ps cap. A single setting without a cap therefore does not
+shorten the lane deck, and the shared setting stays.
 
 6. Failures met
 ---------------
