@@ -1,28 +1,49 @@
-edge, hctl, rstgen and ddel testbench
+rstgen, hctl and ddel testbench
 * ==============================================================================
-* edge.sp    edge, hctl, rstgen and ddel testbench
+* edge.sp    reset pulses, hold control and data delay testbench
 * ==============================================================================
 
 .include spice/hdel.sp
+.include spice/esplit.sp
+.include spice/dchain.sp
 .include spice/rstgen.sp
 .include spice/ddel.sp
 
 * hdel and ddel carry ring stages, so the deck takes the rings' integration
 * setting. rshunt keeps the operating point of the fdac loads' inner nodes from
-* going singular, as in the lane.
-.options method=trap rshunt=1e12
+* going singular, as in the lane. KLU runs these decks about 1.5 times as fast.
+.options method=trap rshunt=1e12 klu
 
 * ------------------------------------------------------------------------------
-* Supply
+* Supplies
 * ------------------------------------------------------------------------------
+* vdut feeds the rstgen and hctl under test alone. Loads, bias and the single-bit
+* part run from vdd7.
 
 vdut   vdd   0  {vdd}
+vt7    vdd7  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Data and delayed data
+* Ring code
 * ------------------------------------------------------------------------------
-* dh is d shifted by 62.5 ps, as the half-UI replica makes it in the lane, and
-* dn and dhn are their complements, as s2d and the replica's second stage give them.
+* code 98 with band low, shared by every rstgen and ddel
+
+rband  band  0    1k
+rc0    c0    0    1k
+rc1    c1    vdd7 1k
+rc2    c2    0    1k
+rc3    c3    0    1k
+rc4    c4    0    1k
+rc5    c5    vdd7 1k
+rc6    c6    vdd7 1k
+rc7    c7    0    1k
+rc8    c8    0    1k
+rc9    c9    0    1k
+rc10   c10   0    1k
+
+* ------------------------------------------------------------------------------
+* Data
+* ------------------------------------------------------------------------------
 
 vd     dsrc  0  pwl(
 + 0p 0 2030p 0 2050p {vdd} 2280p {vdd} 2300p 0 2405p 0 2425p {vdd} 2530p {vdd}
@@ -36,54 +57,12 @@ vd     dsrc  0  pwl(
 rd     dsrc  d  200
 cd     d     0  '2f*cscale*wscale'
 
-vdn    dnsrc  0  pwl(
-+ 0p {vdd} 2030p {vdd} 2050p 0 2280p 0 2300p {vdd} 2405p {vdd}
-+ 2425p 0 2530p 0 2550p {vdd} 2905p {vdd} 2925p 0 3280p 0
-+ 3300p {vdd} 3405p {vdd} 3425p 0 3530p 0 3550p {vdd} 3655p {vdd}
-+ 3675p 0 3905p 0 3925p {vdd} 4155p {vdd} 4175p 0 4280p 0
-+ 4300p {vdd} 4530p {vdd} 4550p 0 4905p 0 4925p {vdd} 5030p {vdd}
-+ 5050p 0 5155p 0 5175p {vdd} 5280p {vdd} 5300p 0 5530p 0
-+ 5550p {vdd} 5655p {vdd} 5675p 0 5780p 0 5800p {vdd} 5905p {vdd}
-+ 5925p 0 6155p 0 6175p {vdd} 6405p {vdd} 6425p 0 6530p 0
-+ 6550p {vdd} 6655p {vdd} 6675p 0 6905p 0 6925p {vdd} 7155p {vdd}
-+ 7175p 0 7530p 0 7550p {vdd} )
-rdn    dnsrc dn 200
-cdn    dn    0  '2f*cscale*wscale'
-
-vdh    dhsrc 0  pwl(
-+ 0p 0 2092.5p 0 2112.5p {vdd} 2342.5p {vdd} 2362.5p 0 2467.5p 0 2487.5p {vdd}
-+ 2592.5p {vdd} 2612.5p 0 2967.5p 0 2987.5p {vdd} 3342.5p {vdd} 3362.5p 0
-+ 3467.5p 0 3487.5p {vdd} 3592.5p {vdd} 3612.5p 0 3717.5p 0 3737.5p {vdd}
-+ 3967.5p {vdd} 3987.5p 0 4217.5p 0 4237.5p {vdd} 4342.5p {vdd} 4362.5p 0
-+ 4592.5p 0 4612.5p {vdd} 4967.5p {vdd} 4987.5p 0 5092.5p 0 5112.5p {vdd}
-+ 5217.5p {vdd} 5237.5p 0 5342.5p 0 5362.5p {vdd} 5592.5p {vdd} 5612.5p 0
-+ 5717.5p 0 5737.5p {vdd} 5842.5p {vdd} 5862.5p 0 5967.5p 0 5987.5p {vdd}
-+ 6217.5p {vdd} 6237.5p 0 6467.5p 0 6487.5p {vdd} 6592.5p {vdd} 6612.5p 0
-+ 6717.5p 0 6737.5p {vdd} 6967.5p {vdd} 6987.5p 0 7217.5p 0 7237.5p {vdd}
-+ 7592.5p {vdd} 7612.5p 0 )
-rdh    dhsrc dh 200
-cdh    dh    0  '2f*cscale*wscale'
-
-vdhn   dhnsrc  0  pwl(
-+ 0p {vdd} 2092.5p {vdd} 2112.5p 0 2342.5p 0 2362.5p {vdd} 2467.5p {vdd}
-+ 2487.5p 0 2592.5p 0 2612.5p {vdd} 2967.5p {vdd} 2987.5p 0 3342.5p 0
-+ 3362.5p {vdd} 3467.5p {vdd} 3487.5p 0 3592.5p 0 3612.5p {vdd} 3717.5p {vdd}
-+ 3737.5p 0 3967.5p 0 3987.5p {vdd} 4217.5p {vdd} 4237.5p 0 4342.5p 0
-+ 4362.5p {vdd} 4592.5p {vdd} 4612.5p 0 4967.5p 0 4987.5p {vdd} 5092.5p {vdd}
-+ 5112.5p 0 5217.5p 0 5237.5p {vdd} 5342.5p {vdd} 5362.5p 0 5592.5p 0
-+ 5612.5p {vdd} 5717.5p {vdd} 5737.5p 0 5842.5p 0 5862.5p {vdd} 5967.5p {vdd}
-+ 5987.5p 0 6217.5p 0 6237.5p {vdd} 6467.5p {vdd} 6487.5p 0 6592.5p 0
-+ 6612.5p {vdd} 6717.5p {vdd} 6737.5p 0 6967.5p 0 6987.5p {vdd} 7217.5p {vdd}
-+ 7237.5p 0 7592.5p 0 7612.5p {vdd} )
-rdhn   dhnsrc dhn 200
-cdhn   dhn   0  '2f*cscale*wscale'
-
 * ------------------------------------------------------------------------------
 * Controls and clocks
 * ------------------------------------------------------------------------------
-* hold rises while ck is high and falls 540 ps before the first data edge.
-* cka starts as ring A would, one stage after the first pulse ends.
-* free is high over eight bits of data near the end.
+* hold rises while ck is low and falls 540 ps before the first data edge, with
+* the line low. cka starts as ring A would, one stage after its first pulse ends
+* at tt. free is high over eight bits of data near the end.
 
 vhold  hsrc  0  pwl(0 0 440p 0 460p {vdd} 1490p {vdd} 1510p 0)
 rhold  hsrc  hold 200
@@ -92,7 +71,7 @@ rfree  fsrc  free 200
 
 vck    cksrc 0  pulse(0 {vdd} 0 20p 20p 105p 250p)
 rck    cksrc ck 200
-vcka   casrc 0  pulse(0 {vdd} 2130p 20p 20p 105p 250p)
+vcka   casrc 0  pulse(0 {vdd} 2290p 20p 20p 105p 250p)
 rcka   casrc cka 200
 
 * ------------------------------------------------------------------------------
@@ -104,20 +83,26 @@ rcka   casrc cka 200
 xhctl  hold hfree ck hbclk cka holdi gate vdd 0 hctl
 rhfree hfree 0 1k
 rhbclk hbclk 0 1k
-xedge  d dn dh dhn holdi free rr rf vdd 0 edge
+xrst   d holdi free c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr rf vdd 0 rstgen
+
+* reset driver of each ring
+xdrvr  rr rstr vdd7 0 rdrv
+xloadr rstr vdd7 0 rload
+xdrvf  rf rstf vdd7 0 rdrv
+xloadf rstf vdd7 0 rload
 
 choldi holdi 0 '6f*cscale*wscale'
 cgate  gate  0 '5f*cscale*wscale'
-crr    rr    0 '5f*cscale*wscale'
-crf    rf    0 '5f*cscale*wscale'
+crr    rr    0 '2f*cscale*wscale'
+crf    rf    0 '2f*cscale*wscale'
 
 * ------------------------------------------------------------------------------
 * Single bits through rstgen and ddel
 * ------------------------------------------------------------------------------
 * cmp is driven as the comparator drives it, through 200 ohm with 20 ps edges. A
-* 50 ps 1 follows 1 ns of 0s and a 50 ps 0 follows 1 ns of 1s. rstgen and ddel
-* run on ring code 98 with band low from their own supply, and each output
-* carries its next stage.
+* 50 ps 1 follows 1 ns of 0s and a 50 ps 0 follows 1 ns of 1s. hold7 is asserted
+* at the start with the line low, as the lane holds before a burst, and clears
+* the edge toggles of both cells. Each output carries its next stage.
 
 vcmp   csrc  0  pwl(
 + 0p 0 590p 0 610p {vdd} 1090p {vdd} 1110p 0 2090p 0 2110p {vdd} 2140p {vdd}
@@ -125,29 +110,14 @@ vcmp   csrc  0  pwl(
 rcmp   csrc  cmp  200
 ccmp   cmp   0  '2f*cscale*wscale'
 
-vt7    vdd7  0  {vdd}
-
 vhold7 h7src 0  pwl(0 {vdd} 290p {vdd} 310p 0)
 rhold7 h7src hold7 200
 rfree7 free7 0  1k
-rband  band  0  1k
 ren    en    vdd7 1k
 
-rc0    c0    0    1k
-rc1    c1    vdd7 1k
-rc2    c2    0    1k
-rc3    c3    0    1k
-rc4    c4    0    1k
-rc5    c5    vdd7 1k
-rc6    c6    vdd7 1k
-rc7    c7    0    1k
-rc8    c8    0    1k
-rc9    c9    0    1k
-rc10   c10   0    1k
-
 xbias  en nbias vdd7 0 bias
-xddel  cmp c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd7 0 ddel
-xrst   cmp hold7 free7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr7 rf7 vdd7 0 rstgen
+xddel  cmp hold7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd7 0 ddel
+xrst7  cmp hold7 free7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr7 rf7 vdd7 0 rstgen
 
 * the retiming flop with ck held low, and a reset driver on each pulse
 xret   dd cklow ckhigh qe qo vdd7 0 retime
@@ -157,6 +127,7 @@ xdrva  rr7 rsta vdd7 0 rdrv
 xloada rsta vdd7 0 rload
 xdrvb  rf7 rstb vdd7 0 rdrv
 xloadb rstb vdd7 0 rload
+chold7 hold7 0 '2f*cscale*wscale'
 cnbias nbias 0 '2f*cscale*wscale'
 cdd    dd    0 '2f*cscale*wscale'
 crr7   rr7   0 '2f*cscale*wscale'
@@ -167,39 +138,47 @@ crf7   rf7   0 '2f*cscale*wscale'
 * ------------------------------------------------------------------------------
 
 .control
+* The edge toggles defeat gmin and source stepping, so the operating point comes
+* from a 2 ns transient at 2 ps with the supplies up.
+optran 0 0 0 2p 2n 0
 tran 0.5p 7965p 0 2p
 let vh = maximum(v(vdd)) / 2
 let vhi = maximum(v(vdd)) * 0.9
 let vlo = maximum(v(vdd)) * 0.1
 
 * isolated edges
+* The replica edge of each ring is taken at hdel's output inside rstgen (thp for
+* ring A, tfhp for ring B). It follows the edge toggle, so it may go either way.
 meas tran t_d_rise  when v(d)=vh  rise=1 td=3375p
 meas tran t_rr_rise when v(rr)=vh rise=1 td=3375p
-meas tran t_dh_rise when v(dh)=vh rise=1 td=3375p
+meas tran t_dh_rise when v(xrst.thp)=vh cross=1 td=3375p
 meas tran t_rr_fall when v(rr)=vh fall=1 td=3375p
 meas tran t_d_fall  when v(d)=vh  fall=1 td=3250p
 meas tran t_rf_rise when v(rf)=vh rise=1 td=3250p
-meas tran t_dh_fall when v(dh)=vh fall=1 td=3250p
+meas tran t_dh_fall when v(xrst.tfhp)=vh cross=1 td=3250p
 meas tran t_rf_fall when v(rf)=vh fall=1 td=3250p
-meas tran rr_peak   max v(rr) from=3375p to=3525p
-meas tran rf_peak   max v(rf) from=3250p to=3400p
+meas tran rr_peak   max v(rr) from=$&t_rr_rise to=$&t_rr_fall
+meas tran rf_peak   max v(rf) from=$&t_rf_rise to=$&t_rf_fall
 let rr_width_ps = (t_rr_fall - t_rr_rise) * 1e12
 let rf_width_ps = (t_rf_fall - t_rf_rise) * 1e12
 let d_to_rr_rise_ps  = (t_rr_rise - t_d_rise) * 1e12
 let d_to_rf_rise_ps  = (t_rf_rise - t_d_fall) * 1e12
+let d_to_rr_fall_ps  = (t_rr_fall - t_d_rise) * 1e12
+let d_to_rf_fall_ps  = (t_rf_fall - t_d_fall) * 1e12
 let dh_to_rr_fall_ps = (t_rr_fall - t_dh_rise) * 1e12
 let dh_to_rf_fall_ps = (t_rf_fall - t_dh_fall) * 1e12
 
 * release from hold
-* Both pulses must stay high from hold until their own first edge, then run normally.
+* Both pulses must stay high from hold until the replica edge of their own first
+* data edge, then run normally.
 meas tran rr_held   min v(rr) from=1000p to=1480p
 meas tran rf_held   min v(rf) from=1000p to=1480p
-meas tran t_dh_first_rise when v(dh)=vh rise=1 td=1600p
-meas tran t_dh_first_fall when v(dh)=vh fall=1 td=1600p
+meas tran t_dh_first_rise when v(xrst.thp)=vh cross=1 td=1600p
+meas tran t_dh_first_fall when v(xrst.tfhp)=vh cross=1 td=1600p
 meas tran t_rr_first_fall when v(rr)=vh fall=1 td=1600p
 meas tran t_rf_first_fall when v(rf)=vh fall=1 td=1600p
-meas tran rr_armed  min v(rr) from=1500p to=2102.5p
-meas tran rf_armed  min v(rf) from=1500p to=2352.5p
+meas tran rr_armed  min v(rr) from=1500p to=$&t_dh_first_rise
+meas tran rf_armed  min v(rf) from=1500p to=$&t_dh_first_fall
 meas tran t_rr_second_rise when v(rr)=vh rise=1 td=1600p
 meas tran t_rr_second_fall when v(rr)=vh fall=2 td=1600p
 let rr_first_ps  = (t_rr_first_fall - t_dh_first_rise) * 1e12
@@ -207,15 +186,18 @@ let rf_first_ps  = (t_rf_first_fall - t_dh_first_fall) * 1e12
 let rr_second_ps = (t_rr_second_fall - t_rr_second_rise) * 1e12
 let arm_release_ok = (rr_held gt vhi) and (rf_held gt vhi) and (rr_armed gt vhi) and (rf_armed gt vhi)
 * The first pulse after hold must end within 10 ps of where an isolated pulse
-* ends, so the bound follows the corner (the isolated end alone is 62 ps at ss).
+* ends, and the second must be as wide as an isolated one within 10 ps. Both
+* bounds follow the corner, because the pulse width is the replica's delay.
 let arm_release_ok = arm_release_ok and (rr_first_ps gt 0) and (rr_first_ps lt dh_to_rr_fall_ps + 10)
 let arm_release_ok = arm_release_ok and (rf_first_ps gt 0) and (rf_first_ps lt dh_to_rf_fall_ps + 10)
-let arm_release_ok = arm_release_ok and (rr_second_ps gt 40) and (rr_second_ps lt 85)
+let arm_release_ok = arm_release_ok and (rr_second_ps gt rr_width_ps - 10) and (rr_second_ps lt rr_width_ps + 10)
 
 * free running
+* The window after free holds the pulse of the rising edge at 6415 ps at every
+* corner and ends before that of the next one can peak.
 meas tran rr_free max v(rr) from=5400p to=6200p
 meas tran rf_free max v(rf) from=5400p to=6200p
-meas tran rr_after max v(rr) from=6300p to=6515p
+meas tran rr_after max v(rr) from=6300p to=6765p
 let free_ok = (rr_free lt vlo) and (rf_free lt vlo) and (rr_after gt vhi)
 
 * hold flop
@@ -231,7 +213,7 @@ let holdi_clear_ps = (t_holdi_fall - t_hold_fall) * 1e12
 let holdi_ok = (holdi_clk_ps gt 0) and (holdi_clk_ps lt 100) and (holdi_clear_ps lt 100) and (holdi_min gt vhi)
 
 * clock gate
-meas tran gate_held    min v(gate) from=$&t_holdi_from to=2130p
+meas tran gate_held    min v(gate) from=$&t_holdi_from to=2290p
 meas tran t_cka_rise   when v(cka)=vh rise=1
 meas tran t_gate_fall  when v(gate)=vh fall=1 td=1000p
 let gate_release_ps = (t_gate_fall - t_cka_rise) * 1e12
@@ -257,15 +239,17 @@ let ddel_zero_error_ps = (700e-12 - a_dd_zero / vtop) * 1e12 - cmp_zero_ps
 let ddel_one_passed  = (dd_one_peak gt vhi) and (dd_one_end lt vlo)
 let ddel_zero_passed = (dd_zero_dip lt vlo) and (dd_zero_end gt vhi)
 
-* Each ring's pulse must start on its own edge and end within 300 ps of it.
-meas tran rr_one_peak  max v(rr7) from=2050p to=2400p
-meas tran rf_one_peak  max v(rf7) from=2100p to=2450p
-meas tran rr_one_end   find v(rr7) at=2400p
-meas tran rf_one_end   find v(rf7) at=2450p
-meas tran rf_zero_peak max v(rf7) from=4100p to=4450p
-meas tran rr_zero_peak max v(rr7) from=4150p to=4500p
-meas tran rf_zero_end  find v(rf7) at=4450p
-meas tran rr_zero_end  find v(rr7) at=4500p
+* Each ring's pulse must start on its own edge and end within 400 ps of it. The
+* release runs through the edge toggle and the replica, about 310 ps at ss, and
+* the next edge of the same direction is 1 ns away.
+meas tran rr_one_peak  max v(rr7) from=2050p to=2500p
+meas tran rf_one_peak  max v(rf7) from=2100p to=2550p
+meas tran rr_one_end   find v(rr7) at=2500p
+meas tran rf_one_end   find v(rf7) at=2550p
+meas tran rf_zero_peak max v(rf7) from=4100p to=4550p
+meas tran rr_zero_peak max v(rr7) from=4150p to=4600p
+meas tran rf_zero_end  find v(rf7) at=4550p
+meas tran rr_zero_end  find v(rr7) at=4600p
 let edge_one_passed  = (rr_one_peak gt vhi) and (rr_one_end lt vlo) and (rf_one_peak gt vhi) and (rf_one_end lt vlo)
 let edge_zero_passed = (rf_zero_peak gt vhi) and (rf_zero_end lt vlo) and (rr_zero_peak gt vhi) and (rr_zero_end lt vlo)
 
@@ -277,10 +261,15 @@ echo "rr_width_ps = $&rr_width_ps"
 echo "rf_width_ps = $&rf_width_ps"
 echo "d_to_rr_rise_ps = $&d_to_rr_rise_ps"
 echo "d_to_rf_rise_ps = $&d_to_rf_rise_ps"
+echo "d_to_rr_fall_ps = $&d_to_rr_fall_ps"
+echo "d_to_rf_fall_ps = $&d_to_rf_fall_ps"
 echo "dh_to_rr_fall_ps = $&dh_to_rr_fall_ps"
 echo "dh_to_rf_fall_ps = $&dh_to_rf_fall_ps"
 echo "rr_peak_v = $&rr_peak"
 echo "rf_peak_v = $&rf_peak"
+echo "rr_first_ps = $&rr_first_ps"
+echo "rf_first_ps = $&rf_first_ps"
+echo "rr_second_ps = $&rr_second_ps"
 echo "arm_release_ok = $&arm_release_ok"
 echo "free_ok = $&free_ok"
 echo "holdi_ok = $&holdi_ok"

@@ -277,8 +277,10 @@ runs at tt. The table gives each case with its fix and the run that covers it.
      - critical
      - ddel and edge pass a single bit of 0.4 UI at every corner, and ddel
        keeps a single bit's width within 5 ps.
-     - edge bench (50 ps pulse after 1 ns, every corner); lane at ss. Not
-       met yet at tt and ss, listed in signoff/pending.
+     - edge bench (50 ps pulse after 1 ns, every corner): after the split of
+       section 5, rstgen and ddel pass both single bits at tt, ss and ff, and
+       ddel keeps their width within 1.2 ps at tt and ff. At ss it narrows
+       the single 1 by 7.4 ps, listed in signoff/pending.
    * - T8
      - At tt the clock came at least 30.5 ps after the opening transition of
        dd and 20.6 ps before the closing one, so it sampled about 5 ps late.
@@ -300,19 +302,32 @@ is kept with its reason.
    * - Part
      - Change
      - Reason
-   * - ddel, edge (T7)
-     - The single-bit repair is not in the edge detectors. A split of the
-       clock path and its copy by edge direction is proposed in the edge
-       notes and is not built, so single bits of 0.4 UI are still lost at tt
-       and ss.
-     - The pulse is lost in the half-UI replica and in ddel's copies of the
-       shaper, dummy interpolator and c2c, which are built for the ring's
-       125 ps half period. A copy cannot pass a 50 ps pulse without changing
-       the delay it copies.
+   * - rstgen, ddel (T7)
+     - The data is split by edge direction into two toggles (esplit), one
+       toggled by every rising edge and one by every falling edge. rstgen
+       runs each toggle through its own half-UI replica, and pctl makes each
+       ring's pulse as the toggle against its replica. ddel runs each toggle
+       through its own copy of the clock path (dchain) and joins the two
+       again in dxor. pctl replaces the edge cell, and ddel takes hold
+       (``ddel d hold c0 ... c10 band nbias dd vdd vss``), which clears the
+       toggles while the line is low.
+     - A copy of the clock path cannot pass a 50 ps pulse without changing
+       the delay it copies, while a toggle's level lasts at least two UI
+       however narrow the bit. Clearing the toggles in hold with the line low
+       puts ddel's pair back in step with the line in every hold.
+   * - Operating point
+     - Decks that carry rstgen or ddel find their operating point by a
+       transient of 2 ns at 2 ps (``optran``) when gmin and source stepping
+       fail.
+     - With the toggles in the deck, gmin and source stepping both failed at
+       tt and ff, and ngspice's own fallback of 100 ns steps failed too.
    * - ddel (T8)
-     - 2.6 fF on each latch output of ddel delays dd by 5 ps at tt.
-     - The worst opening and closing margins came out equal at 25 ps at tt
-       in a development lane run, against 30.5 ps and 20.6 ps before.
+     - Each of ddel's chains holds one ring stage copy instead of two, and
+       each reset driver input carries 7 fF. The lane bench at tt gave
+       opening and closing margins of 32.3 ps and 26.4 ps (0.211 UI).
+     - With the split, two stage copies without a trim left the clock 11 ps
+       early at tt (17.9 ps and 40.9 ps). Before the split a 2.6 fF trim had
+       balanced the margins at 25 ps.
    * - ring_trim, training time
      - The final comparison measures five codes on windows of 4000 cycles,
        and training takes about 51 us on the model.

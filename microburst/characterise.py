@@ -21,6 +21,10 @@ SPACINGS_PS   = (0, 15, 30, 50, 64, 80, 100)
 WIDTHS_PS     = (45, 65, 90, 125, 250)
 PULSE_GAP     = 300e-12
 
+# ddel's delay is looked for up to DDEL_REACH after its data edge. It is about
+# 330 ps at tt and 450 ps at ss, longer than a pulse gap.
+DDEL_REACH    = 6 * UI
+
 # Bits on the comparator output in the path deck, after a 1-0 preamble. Runs of
 # one to three bits of either level restart each ring four times.
 PATH_BITS = [1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0]
@@ -216,13 +220,10 @@ def interp_table(text):
 # Data delay on narrow pulses
 # ------------------------------------------------------------------------------
 # ddel alone, driven as in the path deck, with one pulse of each width after
-# PULSE_GAP of the other level, first high pulses and then low ones. Its edge
-# copy can shorten a pulse that is narrower than its own pulse latches.
-#
-# The DC solution can leave both latch outputs of the edge copy high (ff), and
-# the first edge from that state passes about 50 ps early. A lead pulse of the
-# widest width therefore sets both latches before the measured pulses, and its
-# edges are not read.
+# PULSE_GAP of the other level, first high pulses and then low ones. hold is
+# asserted with the line low until half a gap before the first edge, as it
+# clears ddel's toggles in the lane. The edges of a lead pulse of the widest
+# width are not read.
 
 LEAD_EDGES = 2
 
@@ -239,7 +240,7 @@ def narrow_edges():
             instant += PULSE_GAP
             edges += [instant, instant + width * 1e-12]
             instant += width * 1e-12
-    return edges, instant + PULSE_GAP
+    return edges, instant + DDEL_REACH
 
 
 def narrow_deck(corner, code, band=0):
@@ -247,15 +248,16 @@ def narrow_deck(corner, code, band=0):
     deck = deck_head(corner, "data delay on narrow pulses") + rails()
     deck += decks.integration()
     deck += f"vd ds 0 {stimulus.level_pwl(edges, stop, 0)}\nrd ds d 200\n"
+    deck += f"vhold holds 0 {stimulus.level_pwl([PULSE_GAP / 2], stop, 1)}\nrhold holds hold 1k\n"
     deck += tie("band", band) + tie("ven", 1) + code_lines("ca", code, CODE_BITS)
     field = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
     deck += "xbias ven nbias vddrx 0 bias\n"
-    deck += f"xddel d {field} band nbias dd vddrx 0 ddel\n"
+    deck += f"xddel d hold {field} band nbias dd vddrx 0 ddel\n"
     deck += "xload dd ddp ddn vddrx 0 s2d\n"
     for net in ("d", "dd", "nbias"):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
     deck += ".option rshunt=1e12 klu\n" + decks.tran(stop)
-    deck += ".save v(d) v(dd)\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += ".save v(d) v(dd)\n.control\nset num_threads=1\n" + decks.OPERATING_POINT + "run\nset wr_singlescale\nset wr_vecnames\n"
     deck += "wrdata narrow.txt v(d) v(dd)\n.endc\n.end\n"
     return deck
 
@@ -284,7 +286,7 @@ def narrow_widths(traces, vdd):
     for index, ((opening, closing, opens, closes), width) in enumerate(zip(pulses, widths * 2)):
         start = inputs[opening]
         if index % count == 0:
-            found = outputs[opens][(outputs[opens] > start) & (outputs[opens] < start + 4 * UI)]
+            found = outputs[opens][(outputs[opens] > start) & (outputs[opens] < start + DDEL_REACH)]
             if found.size == 0:
                 raise SimulationError(f"ddel passed no edge of the widest {opens} pulse")
             delay = found[0] - start
@@ -322,7 +324,9 @@ def path_plan(ui=UI):
 
 def path_deck(corner, codes, ui=UI, band=0):
     bits, release = path_plan(ui)
-    stop = len(bits) * ui
+
+    # The run goes on past the last bit until ddel has passed its last edge.
+    stop = len(bits) * ui + DDEL_REACH * ui / UI
     deck = deck_head(corner, "clock and data paths from the comparator output") + rails()
     deck += decks.integration()
     deck += f"vd ds 0 {stimulus.pwl(bits, ui)}\nrd ds d 200\n"
@@ -337,14 +341,14 @@ def path_deck(corner, codes, ui=UI, band=0):
     deck += f"xringb rf holdi vddrx {field_b} band ckb ckbb vddrx 0 gro\n"
     deck += "xshapea cka ckab sap san vddrx 0 shaper\nxshapeb ckb ckbb sbp sbn vddrx 0 shaper\n"
     deck += "xinterp sap san sbp sbn nbias ip in vddrx 0 interp\nxc2c ip in gate ck ckn vddrx 0 c2c\n"
-    deck += f"xddel d {field_a} band nbias dd vddrx 0 ddel\n"
+    deck += f"xddel d holdi {field_a} band nbias dd vddrx 0 ddel\n"
     deck += "xretime dd ck ckn qe qo vddrx 0 retime\n"
     for net in ("d", "rr", "rf", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
     deck += ".option rshunt=1e12 klu\n"
     deck += decks.tran(stop)
     saves = " ".join(f"v({name})" for name in PATH_PROBES)
-    deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f".save {saves}\n.control\nset num_threads=1\n" + decks.OPERATING_POINT + "run\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata path.txt {saves}\n.endc\n.end\n"
     return deck
 
@@ -401,15 +405,14 @@ def path_timing(traces, vdd, ui=UI):
             delays.append(edge - (before_a[-1] + before_b[-1]) / 2)
 
     # ddel on every data edge but the first
-    # ddel's edge copy starts from its DC solution, on which the first edge can
-    # pass 50 to 60 ps early, so that edge is left out as in the narrow-pulse deck.
+    # The first edge after hold is left out, as in the narrow-pulse deck.
     dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
     first = min(data[kind][0] for kind in ("rising", "falling") if data[kind].size)
     ddel = {}
     for kind in ("rising", "falling"):
         shifts = [(_after(dd[kind], edge) or np.nan) - edge for edge in data[kind] if edge > max(release, first)]
         shifts = np.asarray(shifts)
-        if shifts.size < 4 or not np.all(np.isfinite(shifts)) or np.any(shifts > 4 * ui):
+        if shifts.size < 4 or not np.all(np.isfinite(shifts)) or np.any(shifts > DDEL_REACH * ui / UI):
             raise SimulationError(f"ddel lost {kind} edges in the path deck")
         ddel[kind] = 1e12 * float(np.mean(shifts))
 

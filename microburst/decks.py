@@ -27,6 +27,18 @@ def tran(stop, step=STEP):
 
 
 # ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+# With the edge toggles of rstgen and ddel in the deck, gmin and source stepping
+# both fail, and a transient started after them fails too. The operating point
+# is therefore taken from a transient of 2 ns at 2 ps alone, with the supplies
+# as given. ngspice's own fallback steps 100 ns and fails. This line goes in
+# the control section ahead of the run.
+
+OPERATING_POINT = "optran 0 0 0 2p 2n 0\n"
+
+
+# ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------
 

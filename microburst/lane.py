@@ -11,7 +11,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import characterise, measure, model, ngspice, plant, rings, stimulus, training, wave
-from .decks import CODE_BITS, TRIM_BITS, code_lines, deck_head, integration, rails, reference, tie, tran, transmitter
+from .decks import (CODE_BITS, OPERATING_POINT, TRIM_BITS, code_lines, deck_head, integration, rails, reference, tie,
+                    tran, transmitter)
 from .ngspice import SimulationError
 
 BITRATE        = 8e9
@@ -146,7 +147,7 @@ def lane_deck(corner, codes, plan):
     deck += ".option rshunt=1e12\n"
     deck += ".option klu\n" + integration() + tran(plan.stop)
     saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"
-    deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f".save {saves}\n.control\nset num_threads=1\n" + OPERATING_POINT + "run\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata lane.txt {saves}\n.endc\n.end\n"
     return deck
 

@@ -57,7 +57,7 @@ class Corner:
 
 def composites():
     """The hand-written SPICE above the leaf cells, in the order they are used."""
-    names = ["gro", "hdel", "rstgen", "ddel", "dmx14", "rx_lane", "channel"]
+    names = ["gro", "hdel", "esplit", "dchain", "rstgen", "ddel", "dmx14", "rx_lane", "channel"]
     return [ROOT / "spice" / f"{name}.sp" for name in names]
 
 

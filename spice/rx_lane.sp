@@ -52,7 +52,7 @@ xdivb    ckb free fb vdd vss div32
 * Data path
 * ------------------------------------------------------------------------------
 
-xddel    cmp ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band nbias dd vdd vss ddel
+xddel    cmp holdi ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band nbias dd vdd vss ddel
 xretime  dd ck ckn qe qo vdd vss retime
 xcdiv    ck gate ck2 ck2b ck4 ck4b bclk vdd vss cdiv
 * qo carries the bit just before qe's, so the odd tree gives q0, q2, q4 and q6.

@@ -253,10 +253,10 @@ def test_ddel_fault_patch_applies(tmp_path):
 
     root = Path(__file__).resolve().parent.parent
     (tmp_path / "spice").mkdir()
-    shutil.copy(root / "spice" / "ddel.sp", tmp_path / "spice" / "ddel.sp")
+    shutil.copy(root / "spice" / "dchain.sp", tmp_path / "spice" / "dchain.sp")
     patch = (root / "tests" / "faults" / "ddel_stages.patch").read_text()
     assert patch.startswith("Deliberate test bug")
     done = subprocess.run(["patch", "-p1"], input=patch, cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    patched = (tmp_path / "spice" / "ddel.sp").read_text()
+    patched = (tmp_path / "spice" / "dchain.sp").read_text()
     assert "gstage" not in patched and "xshape   gpr gnr hp hn" in patched

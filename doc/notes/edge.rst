@@ -10,173 +10,260 @@ Reset pulse gates and data delay
 1 Design
 ========
 
-The edge cell turns the data and its half-UI replica into the two ring reset
-pulses. Both arrive as complementary pairs: dp and dn from s2d, and hp and hn
-from the replica's second stage. rr is set by a rising edge of dp and cleared
-by the rising edge of hp that follows it, and rf is set by a rising edge of dn
-and cleared by the rising edge of hn. Each pulse therefore ends exactly one
-replica delay (0.5 UI) after its own data edge, whatever the width of the bit.
-The cell is static CMOS. hctl, which makes the internal hold and the clock
-gate, is described in the notes on retiming, clock division, demultiplexing
-and hold control (section 1.6).
+rstgen turns the comparator data into the two ring reset pulses, rr for ring A
+on rising data edges and rf for ring B on falling edges. ddel delays the same
+data by a copy of the clock path, so each recovered clock edge lands half a UI
+after the data edge it follows. Both blocks begin with the same edge split,
+which turns the data into two toggles whose levels are never shorter than the
+time between two data edges of one direction. Every copy of the clock path
+behind the split then carries wide levels, however narrow the bit. All cells
+are static CMOS. hctl, which makes the internal hold and the clock gate, is
+described in the notes on retiming, clock division, demultiplexing and hold
+control (section 1.6).
 
-1.1 Pulse latches
------------------
+1.1 Edge split
+--------------
 
-Each input drives a rising-edge detector, a NAND of the input and its own copy
-through five 1-fin inverters, which gives a low pulse of about 40 ps. The set
-and clear pulses drive a NAND latch for each ring, and each latch output goes
-through a NOR with free and two inverters::
+esplit buffers the data in an s2d and drives two toggle flops (tog) from its
+outputs. tr toggles on every rising data edge and tf on every falling one, so
+the data is recovered as d = tr xor tf. hclr clears both toggles while hold is
+asserted and the line is low::
 
-   rr = not free and latchA      latchA: set by dp rising or by hold, cleared by hp rising
-   rf = not free and latchB      latchB: set by dn rising or by hold, cleared by hn rising
+   clr = hold and not dp
 
-The end of each pulse sets the ring's restart, so rr and rf end through the
-same gates (detector, latch NAND, NOR, two inverters), and the two end delays
-agree within 0.1 ps at tt. A pulse starts one gate later than it ends, so an
-isolated pulse is about 10 ps shorter than the replica delay.
+Clearing both toggles with the line low puts the pair back in step with the
+line in every hold (the lane holds for 20 ns with the line low). A rising line
+releases the clear at once.
 
-1.2 Arming after hold
----------------------
+tog is a master-slave flop on the rising edge of its clock, with the master
+open while the clock is low. The master's feedback gate is a NAND on clrb, so
+a clear sets the master as well, and a clear released while the clock is high
+does not toggle. The slave's NOR on clr holds q low during the clear.
 
-hold sets both latches through the third input of their set NANDs and
-overrides a clear. After hold each latch stays set, so each ring stays frozen
-until the replica edge of its own first data edge: ring A restarts 0.5 UI after
-the first rising edge and ring B 0.5 UI after the first falling edge. free
+1.2 Ring pulses
+---------------
+
+rstgen gives each toggle its own half-UI replica (hdel). pctl compares the
+toggle at hdel's own s2d outputs (t, tb) with its replica at hdel's second
+stage (td, tdb) and drives the ring's reset pulse::
+
+   r = not free and (xor(t, td) or armed)
+
+The pulse starts when the toggle moves and ends when the replica catches up,
+one replica delay (nominally half a UI) later, whatever the width of the bit.
+The release (the falling edge of r) sets the ring's restart, and comes 218 ps
+after the data edge at tt (Table 1). The
+comparing gate is built as two halves with the inputs swapped, so t and td see
+the same stack positions and the pulse starts and ends through equal paths.
+
+armed is a latch that hold sets and that is cleared while the toggle and its
+replica differ. After hold each pulse therefore stays high until the replica
+edge of its own ring's first data edge: ring A restarts one replica delay
+after the first rising edge and ring B one replica delay after the first
+falling edge. free
 forces both pulses low whatever the latch state.
 
 1.3 Data delay
 --------------
 
-ddel copies the fixed delay of the clock path, so each clock edge falls half a
-UI after the data edge that restarted its ring, at the middle of the bit on dd.
-The copy holds s2d, a copy of edge wired so that each data edge clears one
-latch and sets the other, the reset drivers under a ring's reset load, two ring
-stages with their coarse and band loads, the shaper, a dummy interpolator and
-c2c. Each latch output carries a trim capacitor of 2.6 fF beyond its route,
-which delays dd by 5 ps at tt. The trim was chosen so that the worst opening
-and closing margins of the lane are equal at tt (section 5).
+ddel has an esplit of its own, cleared by holdi as rstgen's is, and runs each
+toggle through its own copy of the clock path (dchain). A chain holds hdel's
+s2d, two pcopy cells (one for each polarity), the reset driver copies under a
+ring's reset load, two ring stages with their coarse and band loads, the
+shaper, a dummy interpolator and c2c. pcopy is pctl with free low and the latch
+cleared, and its tied devices keep pctl's stacks, so it copies the path from
+the replica edge to the release. dxor joins the two chains again::
+
+   dd = xor(rx, fx)
+
+dxor is built as two halves with the inputs swapped and is sized so that a
+rising and a falling data edge reach dd in the same time. A chain holds one
+ring stage copy, taken crossed so that it keeps the chain's polarity, and each
+reset driver input carries a delay trim of 7 fF beyond its route. The stage
+count and the trim were set from lane runs at tt, which left the worst opening
+and closing margins within 6 ps of each other there (section 5).
 
 1.4 Single bits
 ---------------
 
 At a 38 % received duty cycle a single 1 after a run of 0s leaves the
-comparator 64 to 70 ps wide, and the design must pass a single 1 or 0 of 0.4 UI
-(50 ps) at the comparator output at every corner, with ddel keeping its width
-within 5 ps. The present cells do not meet this. The limit is not the edge
-detectors but the copies of the clock path behind them. A 50 ps pulse is lost in the
-half-UI replica (hdel) at tt and ss, so the pulse latch of its ring is not
-cleared until the next edge of the same direction, and it is lost in ddel's
-shaper, dummy interpolator and c2c, which are built for the 125 ps half period
-of the 4 GHz clock. At ss the replica and ddel also lose a 65 ps pulse. Table 3
-gives the figures and section 6.7 the fix that is planned.
+comparator 64 to 70 ps wide. Both blocks must pass a single 1 or 0 of 0.4 UI
+(50 ps) at the comparator output at every corner, and ddel must keep its width
+within 5 ps. Copies of the clock path cannot carry a pulse much narrower than
+half the clock's half period without changing the delay they copy, so the
+split carries each bit as two events on separate toggles, each of which lasts
+until the next edge of its direction. Both blocks pass both single bits at
+every corner. ddel keeps their width within 1.2 ps at tt and ff, but narrows
+the single 1 by 7.4 ps at ss, 2.4 ps beyond the requirement (section 4).
 
 2 Ports
 =======
 
-The ports of edge are listed below in netlist order.
+The ports of the cells and composites are listed below in netlist order. Every
+cell also has vdd and vss.
 
-====== ======= ========= ==================================================
-Cell   Port    Direction Function
-====== ======= ========= ==================================================
-edge   dp      in        comparator data from s2d
-edge   dn      in        its complement
-edge   hp      in        data delayed by the half-UI replica
-edge   hn      in        its complement
-edge   hold    in        holdi from hctl, sets both latches
-edge   free    in        training mode, forces rr and rf low
-edge   rr      out       reset pulse of ring A
-edge   rf      out       reset pulse of ring B
-====== ======= ========= ==================================================
+======= ========= ========= ====================================================
+Cell    Port      Direction Function
+======= ========= ========= ====================================================
+tog     ck        in        toggles q on its rising edge
+tog     clr       in        forces q low
+tog     clrb      in        complement of clr
+tog     q, qb     out       toggle and its complement
+hclr    hold      in        holdi
+hclr    dp        in        data from s2d
+hclr    clr, clrb out       toggle clear, hold and line low, and its complement
+esplit  d         in        comparator data
+esplit  hold      in        holdi, clears both toggles with the line low
+esplit  tr        out       toggles on every rising data edge
+esplit  tf        out       toggles on every falling data edge
+pctl    t, tb     in        toggle from hdel's s2d, and its complement
+pctl    td, tdb   in        replica of the toggle from hdel, and its complement
+pctl    hold      in        holdi, arms the pulse
+pctl    free      in        training mode, forces r low
+pctl    r         out       ring reset pulse
+pcopy   t, tb     in        tied low and high in dchain
+pcopy   td, tdb   in        toggle from the chain's s2d, and its complement
+pcopy   r         out       delayed toggle
+dxor    a, ab     in        output of the rising-edge chain, and its complement
+dxor    b, bb     in        output of the falling-edge chain, and its complement
+dxor    y         out       a xor b
+dchain  t         in        toggle from esplit
+dchain  c7..c10   in        coarse code of the ring loads
+dchain  band      in        band switch of the ring loads
+dchain  nbias     in        interpolator bias
+dchain  o, ob     out       delayed toggle from c2c, and its complement
+rstgen  d         in        comparator data
+rstgen  hold      in        holdi from hctl
+rstgen  free      in        training mode, forces rr and rf low
+rstgen  c0..c10   in        ring code of the replicas
+rstgen  band      in        band switch of the replicas
+rstgen  rr        out       reset pulse of ring A
+rstgen  rf        out       reset pulse of ring B
+ddel    d         in        comparator data
+ddel    hold      in        holdi from hctl
+ddel    c0..c10   in        ring code (the chains take c7 to c10)
+ddel    band      in        band switch
+ddel    nbias     in        interpolator bias
+ddel    dd        out       delayed data to retime
+======= ========= ========= ====================================================
 
-rstgen contains one hdel and one edge. hdel brings out both s2d outputs and
-both outputs of its second stage, each with its 2 fF route.
+hdel brings out both s2d outputs and both outputs of its second stage, each
+with its 2 fF route. esplit's s2d outputs and clear lines carry a route each,
+as do tr and tf in rstgen and in ddel and both outputs of each chain.
 
 3 Sizes
 =======
 
-Device sizes are given in fins (n/p) and were chosen for a load of 5 fF on rr
-and rf.
+Device sizes are given in fins (n/p).
 
-============================== ============ ==================================
+============================== ============ ==========================================
 Group                          Fins         Reason
-============================== ============ ==================================
-detector delay inverters       1/1          delay unit, five make a 40 ps pulse
-detector NAND                  2/2          drives one latch input
-latch set NAND3                3/3          three in series, fast set
-latch NAND2                    2/2          cross-coupled latch
-output NOR                     2/6          two p in series, fast pulse start
-rr and rf inverters            2/3, 6/8     the ring's rdrv input and a 2 fF route
-============================== ============ ==================================
+============================== ============ ==========================================
+tog clock inverters            2/2          four pass gates and two keepers
+tog pass gates and keepers     1/1          minimum, inside the latches
+tog master NAND                2/1          series pair, clear sets the master
+tog slave NOR                  1/2          series pair, clear holds q low
+tog output inverters           4/4, 6/6     the next s2d and a 2 fF route, single bits at ss
+hclr hold inverter             1/1          one NOR input
+hclr NOR                       1/2          series pair
+hclr clrb inverter             2/2          the master NANDs of both toggles
+pctl comparing gate            1/1 a half   two halves with the inputs swapped
+pctl arm latch                 1/2          series pair, one inverter of 1/1
+pctl pulse gate                2/4          series pair in the pull-up
+pctl driver                    2/3, 6/8     the reset driver's 22-fin input and a route
+pcopy                          as pctl      same stacks as the path it copies
+dxor comparing gate            2/2 a half   rising and falling data edges matched
+dxor output inverter           4/3          retime flop and a route
+dchain trim                    7 fF         margins equal at tt, on each reset driver input
+============================== ============ ==========================================
 
 4 Measured figures
 ==================
 
 The figures below come from the edge bench (``signoff sim
-signoff/microburst.toml edge --corner <corner>``, schematic) with ddel's
-delay trim in place. The bench drives d and dh, and their complements, with the
-same 8 Gb/s pattern 62.5 ps apart, each through 200 ohm with 20 ps edges, and
-runs hold, release and free in turn. hctl takes hold with free and bclk low.
-Delays are taken between 50 % crossings at the cell pins, and power is the
-average drawn by edge and hctl over 23 bits of data with ck and cka running.
+signoff/microburst.toml edge --corner <corner>`` at tt, ss and ff, schematic).
 The deck carries ring stages, so it runs with trapezoidal integration and a
-2 ps maximum step.
+2 ps maximum step. With the edge toggles in the deck gmin stepping fails at
+every corner and source stepping fails at ff, so the operating point is taken
+from a transient of 2 ns at 2 ps alone (section 6.10).
 
-Table 1 gives the pulse latch and hold figures.
+The first part drives rstgen on ring code 98 with band low. d carries an
+8 Gb/s pattern through 200 ohm with 20 ps edges, and hold, release and free
+follow in turn. hctl takes hold with free and bclk low and gives rstgen its
+holdi, and each pulse drives a reset driver under a ring's reset load. The
+replica edge of each ring is taken inside rstgen at hdel's output (thp for
+ring A, tfhp for ring B). Delays are taken between 50 % crossings, and power is
+the average drawn by rstgen and hctl over 23 bits of data with ck and cka
+running. rstgen now contains both replicas, so the power is not comparable to
+the figure of the previous edge cell.
+
+The release rules are as follows. Both pulses must stay above 90 % from hold
+until the replica edge of their own first data edge. The first pulse after
+hold must end within 10 ps of where an isolated pulse ends after its replica
+edge, and the second pulse of ring A must be as wide as an isolated one within
+10 ps. Both bounds follow the corner, because the pulse width is set by the
+replica.
+
+Table 1 gives the pulse and hold figures.
 
 ========================= ======= ======= ======= ==================================
 Figure                    tt      ss      ff      Condition
 ========================= ======= ======= ======= ==================================
-rr_width_ps               52.4    47.1    54.6    isolated rising edge
-rf_width_ps               52.4    46.9    54.6    isolated falling edge
-dh_to_rr_fall_ps          46.2    62.0    35.7    hp rising to rr falling
-dh_to_rf_fall_ps          46.2    61.9    35.7    hn rising to rf falling
+rr_width_ps               74.1    104.9   56.3    isolated rising edge
+rf_width_ps               72.6    103.0   54.9    isolated falling edge
+d_to_rr_rise_ps           134.2   189.3   101.8   d rising to rr rising
+d_to_rf_rise_ps           132.3   186.9   100.4   d falling to rf rising
+d_to_rr_fall_ps           208.3   294.2   158.0   d rising to rr falling (release)
+d_to_rf_fall_ps           204.9   290.0   155.3   d falling to rf falling (release)
+dh_to_rr_fall_ps          56.1    80.0    42.3    replica edge to rr falling
+dh_to_rf_fall_ps          56.2    80.0    42.5    replica edge to rf falling
+rr_peak_v                 0.711   0.674   0.748   isolated pulse
+rf_peak_v                 0.711   0.674   0.749   isolated pulse
+rr_first_ps               56.2    80.0    42.5    replica edge to end of the first rr
+rf_first_ps               56.0    79.8    42.4    replica edge to end of the first rf
+rr_second_ps              74.0    104.9   56.2    width of the second rr
 arm_release_ok            1       1       1       pulses held until their own edges
 free_ok                   1       1       1       both pulses low under free
 holdi_ok                  1       1       1       holdi rises only after a ck fall
+holdi_clk_ps              59.9    83.9    45.7    ck falling to holdi rising
+holdi_clear_ps            56.8    78.4    44.1    hold falling to holdi falling
 gate_ok                   1       1       1       gate held from holdi to cka
-power_uw                  47.1    43.3    51.6    edge and hctl together
+gate_release_ps           54.7    76.4    41.3    cka rising to gate falling
+power_uw                  277.2   253.3   323.9   rstgen and hctl together
 ========================= ======= ======= ======= ==================================
 
-A second part of the bench drives cmp, as the comparator drives it, through
-200 ohm with 20 ps edges into rstgen and ddel on ring code 98 with band low.
-A 50 ps 1 follows 1 ns of 0s, and a 50 ps 0 follows 1 ns of 1s. dd drives a
-retiming flop with ck held low, and rr and rf each drive a reset driver under
-a ring's reset load. A ddel pulse passes when dd reaches 90 % of the supply and
-returns, and its width error is the width of dd less that of cmp, both taken
-from the pulse area. An edge pulse passes when rr and rf each rise above 90 %
-and have fallen again within 300 ps of their own data edge.
+Ring B is released 2.7 to 4.3 ps earlier after its data edge than ring A,
+because hclr's NOR loads the true output of esplit's s2d and not the other.
 
-Table 2 gives the single-bit figures. A 0 in a passed row is a failure of the
-design requirement of section 1.4.
+The second part drives cmp, as the comparator drives it, through 200 ohm with
+20 ps edges into a second rstgen and ddel on the same code. hold is asserted
+at the start with the line low and released before the data. A 50 ps 1
+follows 1 ns of 0s, and a 50 ps 0 follows 1 ns of 1s. dd drives a retiming flop
+with ck held low, and rr and rf each drive a reset driver under a ring's reset
+load. A ddel pulse passes when dd reaches 90 % of the supply and returns, and
+its width error is the width of dd less that of cmp, both taken from the pulse
+area. An edge pulse passes when rr and rf each rise above 90 % and have fallen
+again within 400 ps of their own data edge. The release comes about 310 ps
+after the edge at ss, and the next edge of the same direction is 1 ns away.
+
+Table 2 gives the single-bit figures. A 0 in a passed row, or an error beyond
+5 ps, is a failure of the requirement of section 1.4.
 
 ========================= ======= ======= ======= ==================================
 Figure                    tt      ss      ff      Condition
 ========================= ======= ======= ======= ==================================
 cmp_one_ps                50.0    50.0    50.0    width of the single 1 at cmp
 cmp_zero_ps               50.0    50.0    50.0    width of the single 0 at cmp
-ddel_one_passed           0       0       1       single 1 through ddel
-ddel_zero_passed          1       0       1       single 0 through ddel
-ddel_one_error_ps         -49.9   -50.0   -9.8    dd width less cmp width (limit 5)
-ddel_zero_error_ps        -29.5   -50.0   -7.0    dd width less cmp width (limit 5)
-edge_one_passed           0       0       1       rr and rf pulses for the single 1
-edge_zero_passed          0       0       1       rr and rf pulses for the single 0
+ddel_one_passed           1       1       1       single 1 through ddel
+ddel_zero_passed          1       1       1       single 0 through ddel
+ddel_one_error_ps         -1.1    -7.4    -0.1    dd width less cmp width (limit 5)
+ddel_zero_error_ps        1.2     0.4     0.8     dd width less cmp width (limit 5)
+edge_one_passed           1       1       1       rr and rf pulses for the single 1
+edge_zero_passed          1       1       1       rr and rf pulses for the single 0
 ========================= ======= ======= ======= ==================================
 
-Table 3 follows single pulses through the cells in hand-run decks of the same
-cells and drive without the delay trim (schematic, trapezoidal integration,
-2 ps step), to show where each pulse is lost.
-
-====== ====== ========================================= =============================================
-Corner Width  rstgen                                    ddel
-====== ====== ========================================= =============================================
-tt     50 ps  hp peaks at 0.36 V and hn stays high, so  the latch and stage copies pass, the dummy
-              neither latch clears until the next edge  interpolator's outputs reach about half their
-                                                        swing and c2c does not switch
-tt     65 ps  passes                                    dd is 50 ps wide for the 1 and 55 ps for the 0
-ss     65 ps  hp and hn make no pulse, rr stays high    the latch copy passes, dd has no pulse
-              until the next rising edge
-====== ====== ========================================= =============================================
+At ss the single 1 reaches dd above the 0.599 V that 90 % of the supply asks,
+but its width error is outside the 5 ps of section 1.4 (section 6.14).
 
 5 Sampling margins
 ==================
@@ -185,12 +272,13 @@ For each counted bit of the lane, the opening margin is the time from the
 transition of dd that starts the bit to the bit's sampling edge of ck, and the
 closing margin the time from that edge to the transition that ends the bit.
 Bits that do not start or end with a transition give no opening or closing
-margin. The lane decks ran on the codes and reference of the sign-off run
-(trim code 32 at both corners, ring code 98 and vref 404 mV at tt, ring code
-490 and vref 421 mV at ff), and every bit was received without an error.
+margin.
 
-Table 4 gives the worst margins at tt before and after the delay trim, and at
-ff after it.
+Table 3 keeps the margins that set the delay trim of the previous ddel, which
+ran the data through one copy of the clock path with the old pulse latch. The
+lane decks ran on the codes and reference of the sign-off run (trim code 32 at
+both corners, ring code 98 and vref 404 mV at tt, ring code 490 and vref
+421 mV at ff), and every bit was received without an error.
 
 ========================================== ========= ========= =====================================================
 Run                                        Opening   Closing   Source
@@ -204,39 +292,37 @@ ff, 2.6 fF trim, shortened, second burst   29.4 ps   27.1 ps   hand-run lane dec
 ========================================== ========= ========= =====================================================
 
 The shortened stimulus holds the whole first burst of 127 PRBS bits, 2 ns of
-hold and a second burst of 34 bits. The trim raises the worst margin at tt from
-20.6 ps (0.16 UI) to 25.0 ps (0.20 UI), and the margins stay balanced at ff
-within 0.3 ps over the first burst. The offset at ss is not known, because the
-rings cannot be trimmed to 4 GHz there. The trim moves both margins by the same
-amount, so it cannot mend the closing margin of single bits, which ddel
-shortens by up to 15 ps at tt (section 1.4). The trim must be set again once
-single bits pass, because the split of section 6.7 changes both margins.
+hold and a second burst of 34 bits. With the previous ddel the trim raised the
+worst margin at tt from 20.6 ps (0.16 UI) to 25.0 ps (0.20 UI). It moved both
+margins by the same amount, so it could not mend the closing margin of single
+bits, which that ddel shortened by up to 15 ps at tt.
+
+The split changes the delay of both the clock path and ddel, so these margins
+no longer hold. Table 4 gives the lane bench at tt (``signoff sim``, both
+bursts, trapezoidal integration at a 2 ps step, schematic) on the split, with
+ddel's chains as they were set in turn. Every run received both bursts without
+an error on the logic's codes (trim 32, rings 178, vref 408 mV).
+
+================================================== ========= ========= ======== ==========
+ddel chains                                        Opening   Closing   Margin   Worst bit
+================================================== ========= ========= ======== ==========
+two stage copies, 2.6 fF trim, 2-fin toggle output 13.0 ps   44.9 ps   0.104 UI 30
+two stage copies, no trim, 4/6-fin toggle output   17.9 ps   40.9 ps   0.144 UI 30
+one stage copy, 7 fF trim, 4/6-fin toggle output   32.3 ps   26.4 ps   0.211 UI 24
+================================================== ========= ========= ======== ==========
+
+The toggles' output inverters speed rstgen and ddel alike, so only the trim
+moved the margins between the first two runs. The last is the design, with
+its margins within 6 ps of each other. The single 1 of bit 24 now bounds the
+closing margin at 26.4 ps where it gave 17.7 ps before the split.
 
 6 Design failures met
 =====================
 
-The failures below were met while the cells were sized. Each was found by the
-edge bench at tt unless stated.
+The failures below were met while the cells were designed. Each was found by
+the edge bench at tt unless stated.
 
-6.1 Slow pulse edges
---------------------
-
-The first complex gate had free in series with the data branch (a 3-stack) and
-2-fin devices. d to rr rising and dh to rr falling were both 46 ps, because the
-3-stack pull-down and the 2-fin pull-up drove a 12-fin output inverter. free
-was moved into the split NORs and the arm branch, and the gate was sized 4/6
-fins into a 3x3-fin inverter, which brought the end delay to 34 ps.
-
-6.2 Unequal rr and rf
----------------------
-
-With 2-fin pass gates, dh to rr falling was 45.9 ps against 42.3 ps for rf,
-and the pulses were 62 and 55 ps wide. The pass gates switched in 3 ps and the
-inverters they were meant to match in 7 to 8 ps. The pass gates were cut to
-1 fin and the NOR pull-up raised to 6 fins, which leaves 0.2 ps at tt and
-0.5 ps at ss.
-
-6.3 Late gate release
+6.1 Late gate release
 ---------------------
 
 The first hctl released gate 87 ps after cka rose, and holdi followed a falling
@@ -246,78 +332,131 @@ output. The slave pass gates now take ck and cka directly, the chain was
 removed and gate is made by a single NAND, which gives 55 ps at tt and 41 ps at
 ff.
 
-6.4 Slow gate rise at ss
+6.2 Slow gate rise at ss
 ------------------------
 
 At ss, gate was still at 0.60 V 50 ps after holdi rose, because a 3-fin
 pull-up charged 5 fF. The NAND pull-up was raised to 5 fins.
 
-6.5 Bench expressions
+6.3 Bench expressions
 ---------------------
 
 ngspice read ``>`` and ``&`` in a control ``let`` as output redirection and
 left the pass flags undefined. The flags use ``gt``, ``lt`` and ``and``.
 
-6.6 Pulses cut short by narrow bits
+6.4 Pulses cut short by narrow bits
 -----------------------------------
 
 In the first lane run at tt, a single 1 after a long run of 0s reached the
 comparator output only 0.5 UI wide, less than the replica delay. The gate
 d AND NOT dh then ended ring A's pulse when d fell, not when dh rose, and rf
 started only when dh rose, so both rings restarted at the wrong time and the
-pulses came out as runts of 0.45 to 0.65 V. The gate was replaced by edge
-detectors and set-clear latches, so each pulse is set by its data edge and
-ended by the replica of that edge, however short the bit.
+pulses came out as runts of 0.45 to 0.65 V. Each pulse is now started by its
+own data edge and ended by the replica of that edge, however short the bit.
 
-6.7 Single bits lost in the replica and in ddel
+6.5 Single bits lost in the replica and in ddel
 -----------------------------------------------
 
-The single-bit case of the edge bench lost the 50 ps 1 in both rstgen and ddel
-at tt, and every pulse at ss (Table 2). Shorter detector pulses cannot help,
-because the pulses are lost in hdel and in ddel's shaper, dummy interpolator
-and c2c (Table 3). Copies of the clock path cannot carry a pulse much narrower
-than half the clock's half period without changing the delay they copy.
+With edge detectors and set-clear latches behind one replica of the data, the
+edge bench lost the 50 ps single 1 in both rstgen and ddel at tt, and every
+single bit at ss. Hand-run decks of the same cells without the delay trim
+(schematic, trapezoidal integration, 2 ps step) showed where each pulse was
+lost, as listed below.
 
-The fix that is planned splits each path by edge direction. A toggle flop on
-the rising data edges and one on the falling edges turn the data into two
-signals whose levels last at least two UI. In rstgen each toggle gets its own
-hdel, and edge is set and cleared by either edge of its toggle and of that
-toggle's replica. In ddel each toggle runs through its own copy of the clock
-path, and an edge cell at the end is set by the one and cleared by the other,
-which gives dd back. A hand-run deck of this arrangement (cdiv as the toggle
-flop, tt and ss, 50 ps bits, started from zero without an operating point)
-carried both toggles and both replicas through,
-and the ddel copies delivered every event to the final latch. It is not in the
-cells yet, for three reasons that were met on the way:
+====== ====== ========================================= =============================================
+Corner Width  rstgen                                    ddel
+====== ====== ========================================= =============================================
+tt     50 ps  hp peaks at 0.36 V and hn stays high, so  the latch and stage copies pass, the dummy
+              neither latch clears until the next edge  interpolator's outputs reach about half their
+                                                        swing and c2c does not switch
+tt     65 ps  passes                                    dd is 50 ps wide for the 1 and 55 ps for the 0
+ss     65 ps  hp and hn make no pulse, rr stays high    the latch copy passes, dd has no pulse
+              until the next rising edge
+====== ====== ========================================= =============================================
 
-- The operating point of the bench did not converge with ddel's toggle flops
-  unset, because ddel has no hold input to clear them. rstgen converged once
-  its toggles were cleared by hold.
-- With two-inverter delay chains the new detectors gave 7 ps pulses, too short
-  to flip a latch.
-- At ss the event of a falling data edge reached the final latch 22 ps later
-  than that of a rising edge, against a limit of 5 ps on the width error.
+Shorter detector pulses could not help, because the pulses were lost in hdel
+and in ddel's shaper, dummy interpolator and c2c, which are built for the
+125 ps half period of the 4 GHz clock. The data path was split by edge
+direction (section 1).
 
-6.8 First pulse after hold at ss
+6.6 First pulse after hold at ss
 --------------------------------
 
 With the rings' integration setting (trapezoidal, 2 ps step) the first pulse
 after hold ended 64.2 ps after its replica edge at ss, where an isolated pulse
-ends after 62.0 ps, and arm_release_ok read 0 against a fixed bound of 60 ps.
+ended after 62.0 ps, and arm_release_ok read 0 against a fixed bound of 60 ps.
 The bound now follows the isolated pulse end at each corner with 10 ps to
-spare, which is tighter than before at tt and ff.
+spare.
 
-6.9 hctl ports
+6.7 hctl ports
 --------------
 
 The bench stopped with too few ports on hctl once free and bclk were added to
 it. The bench now ties both low through 1 kohm.
 
+6.8 Comparing gate of the wrong polarity
+----------------------------------------
+
+The first comparing gate was drawn with its pull-down conducting on equal
+inputs, so it gave the xor where pctl's latch needs the xnor, and the delay
+copies inverted the data. The stack order was corrected.
+
+6.9 Toggle on a late clear
+--------------------------
+
+A toggle that was cleared while its clock was high toggled as soon as the
+clear fell, because the master still held the other state. The master's
+feedback gate became a NAND on clrb, so the clear sets the master as well.
+
+6.10 Operating point
+--------------------
+
+With the toggles in the deck, gmin and source stepping both failed, and in
+the model's path deck a transient started after them failed as well. Decks
+that carry rstgen or ddel now take the operating point from a 2 ns transient
+at 2 ps alone (``optran 0 0 0 2p 2n 0`` ahead of the run).
+
+6.11 Unequal rising and falling delays
+--------------------------------------
+
+With one stack order in the comparing gate, the input at the rail side
+switched later than the other, and ddel's rising and falling delays differed
+by 10 ps. Each comparing gate became two halves with the inputs swapped.
+
+6.12 Narrow single 0 at ss
+--------------------------
+
+An xnor with a weak pull-up in dxor left a 50 ps single 0 9 ps narrow at ss.
+The xnor (2/2 fins a half) and its output inverter (4/3 fins, n/p) were sized
+so that both single bits stayed within 5 ps at tt and ss in the hand-run
+decks, after four other sizings of the two gates had left one bit or the other
+7 to 14 ps off at ss.
+
+6.13 Idle detector as the toggle clear
+--------------------------------------
+
+The toggles were first cleared by an idle detector, an RC timer of about 3 ns
+on the line. Its high-impedance node broke the operating point, and a single
+bit after an idle period could be undone by the clear. The clear now comes
+from hold with the line low.
+
+6.14 Single 1 narrowed by ddel at ss
+------------------------------------
+
+The first edge bench run at ss narrowed the single 1 through ddel by 11.1 ps,
+where the hand-run decks of section 6.12 had left it 4.4 ps narrow. Those
+decks had no route on ddel's toggles and no delay trim. The 2 fF routes that
+the wire load rule puts on tr and tf cost the single 1 about 5 ps at ss behind
+the toggles' 2-fin output inverters. The output inverters were raised to 4 and
+6 fins and the trim was taken out, which left the single 1 6.6 ps narrow at
+ss. With the single stage copy and 7 fF trim of section 1.3 it is 7.4 ps
+narrow at ss and within 1.2 ps at tt and ff (Table 2).
+
 7 Open points
 =============
 
-The single-bit requirement of section 1.4 is not met at any corner, and the
-split of section 6.7 must be built before the lane can pass single bits at ss.
-ddel's offset against the clock path is not characterised at ss, and the trim
-of section 1.3 must be set again once the split is in, because it changes the
-delay of both paths.
+ddel narrows a single 1 by 7.4 ps at ss, against 5 ps, after the three sizings
+of sections 6.11, 6.12 and 6.14. ddel's offset against the clock path is not
+characterised at ss, because the rings cannot be trimmed to 4 GHz there. Ring
+A is released 3 to 4 ps later than ring B (Table 1), which a dummy load on the
+complement output of esplit's s2d would even out.

@@ -12,11 +12,11 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ```
   bench TX -> channel (3 coupled lines, 150 fF pads) -> pad
-  pad --term--+--comp(+trimdac, cal)--cmp--+--rstgen(hdel, edge)--rr--> gro A --shaper--+
-  vref -------+                            |                  \--rf--> gro B --shaper--+--interp--c2c-- ck
+  pad --term--+--comp(+trimdac, cal)--cmp--+--rstgen(esplit, hdel x2, pctl x2)--rr--> gro A --shaper--+
+  vref -------+                            |                                  \--rf--> gro B --shaper--+--interp--c2c-- ck
                                            |               hctl(hold, free, ck, bclk, ring A) -> holdi, gate
                                            |               div32 A, div32 B (free) -> fa, fb
-                                           +--ddel (copy of the clock path)-- dd --retime(ck)-- qe, qo
+                                           +--ddel (esplit, dchain x2, dxor)-- dd --retime(ck)-- qe, qo
                                                 qe, qo --dmx14 (even, odd)--> q0..q7, bclk 1 GHz  <- cdiv(ck)
   rx_logic on clk_ref 500 MHz: offset_cal, ring_trim (fa, fb), rx_seq, rx_regs, word12, word_fifo, PRBS
 ```
@@ -58,11 +58,8 @@ which CI prints.
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
 At ss no code brings the rings to 4 GHz (3.40 GHz at code 0 with div32 in
-place), so the logic ends in trim_fail, and ddel and rstgen also lose single
-bits of 0.4 UI there (edge bench). The transistor margin at tt is set by bit 24,
-a single 1 after seven 0s. In a development lane run at tt that bit left the
-comparator 60.5 ps wide and reached dd 41 ps wide, because ddel narrows single
-bits, while the model carries it wider. The plot below, made by
+place), so the logic ends in trim_fail and the lane runs off frequency there.
+The plot below, made by
 `python3 -m microburst.plots` from the lane bench run at tt of the same
 sign-off run, shows the pad and the delayed data folded on every recovered
 clock edge inside the bursts. The training trace of the model bench at tt
@@ -82,8 +79,8 @@ bench at the corners named.
 | Trim step and range, tt | LSB 4 mV, range 100 mV | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend at tt | schematic |
 | Ring tuning ratio, full and half band, tt | at least 2.1 | 2.88, 2.12 | gring at tt | schematic |
 | Ring power, tt | 0.2 mW | 0.67 mW a ring | gring at tt | schematic |
-| Reset pulse end after replica edge, rr and rf, tt | equal | 46.2 ps, 46.2 ps | edge at tt | schematic |
-| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | lost at tt and ss, −9.8 ps and −7.0 ps at ff | edge at tt, ss, ff | schematic |
+| Reset pulse end after replica edge, rr and rf, tt | equal | 56.1 ps, 56.2 ps | edge at tt | schematic |
+| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.1 ps and 1.2 ps at tt, −7.4 ps (not met) and 0.4 ps at ss, −0.1 ps and 0.8 ps at ff | edge at tt, ss, ff | schematic |
 | div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt, ss, ff | div32 at tt, ss, ff | schematic |
 | Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss | clocking at tt, ss | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking | schematic |
@@ -102,7 +99,7 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about an hour at tt. `make test` runs pytest on the channel, the stimulus, the
+about 40 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
@@ -131,7 +128,7 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells and the two FinFET symbols |
-| spice | hand-written composites (gro, hdel, rstgen, ddel, dmx14, rx_lane) and the generated channel |
+| spice | hand-written composites (gro, hdel, esplit, dchain, rstgen, ddel, dmx14, rx_lane) and the generated channel |
 | rtl | SystemVerilog logic, one module a file, with its top rx_logic |
 | channel | RLGC values of the channel |
 | microburst | channel and bit-level models, characterisation, training run, stimulus, measurements and the command benches |
