@@ -96,8 +96,8 @@ route to the trim logic's synchroniser.
 1.6 hctl
 --------
 
-hctl makes the internal hold (holdi), which presets the rings and arms the
-pulse latches, and the clock gate (gate) of c2c and cdiv. A hold request
+hctl makes the internal hold (holdi), which presets the rings, arms the ring
+pulses in pctl and clears the edge toggles, and the clock gate (gate) of c2c and cdiv. A hold request
 enters in one of three ways, and all of them set one latch, so holdi stays
 high until hold falls whatever ck does afterwards:
 

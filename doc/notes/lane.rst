@@ -13,17 +13,18 @@ two-burst PRBS stimulus through the transmitter, the channel and the whole
 transistor lane at one corner, and compares the bits at q0..q7 with those sent.
 It finds every setting at its own corner, in this order:
 
-#. each ring's code table in band 0 (``rings.characterise``, ring A with
-   preset 0 and ring B with preset 1) and the comparator output against
-   trim code with cal set (``plant.trim_table``),
+#. one ring code table in band 0 (``rings.characterise``, ring A with preset
+   0), which serves both rings, and beside it the comparator output against
+   trim code with cal set (``plant.trim_table``) and vref for the received
+   duty cycle (section 2),
 #. the logic's training in Icarus against that plant (``training.train``),
    which gives the trim code and both ring codes,
-#. both rings on transistors at the logic's codes, whose errors from 4 GHz
-   are printed,
-#. vref for the received duty cycle (section 2),
-#. the lane deck on those codes,
-#. the model's block characterisation at the same codes and three model runs
-   on the same stimulus (section 3).
+#. the lane deck on those codes, and beside it both rings on transistors at
+   the logic's codes, each with its own preset, whose errors from 4 GHz are
+   printed, and then the model's block characterisation at the same codes,
+#. three model runs on the same stimulus (section 3).
+
+Section 5.1 gives what runs side by side.
 
 When the logic stops on trim_fail or cal_fail, which is expected at ss where
 no code reaches 4 GHz, the lane runs on the codes that the logic left on its
@@ -94,7 +95,8 @@ trimmed offset, and the worse of the two is printed.
 ----------
 
 A ``signoff sim`` run of the lane bench at tt, with the logic, the ring
-tables and the model in place, gave the figures below (schematic, except the
+tables and the model in place but before the data path was split by edge
+direction (edge notes, section 1), gave the figures below (schematic, except the
 model figures). It ran the whole stimulus of 416 UI on the codes that the
 logic found.
 
@@ -128,44 +130,45 @@ The lane carries both bursts without an error. The worst margin falls on bit
 reaches dd only 41 ps wide, so ck lands 12.5 ps before its closing edge. The
 model gives the same bit 61 to 63 ps at its comparator and passes that width
 on to dd unchanged (73 ps), so its margin is 0.317 UI and margin_agreement
-fails its limit of 20 %. The narrowing in ddel is the fault of the design
-review's item T7, and the model has no term for it yet. The model also sets
+fails its limit of 20 %. The narrowing in ddel was the fault of the design
+review's item T7, which the split has since repaired. The model also sets
 its own vref (403.2 mV against the lane's 407.9 mV). With the lane's vref the
 model margin is 0.275 UI (replay of the same model on the run's
 characterisation), so the vref accounts for a small part of the difference.
 
-The sign-off run on a clean clone (``signoff run`` whole, after the
-first-edge repair of the model's ddel decks) gave the figures below at each
+The sign-off run on a clean clone (``signoff run`` whole, on the data path
+split by edge direction of the edge notes) gave the figures below at each
 corner. Lane figures are schematic, model figures come from the model run on
 the same stimulus.
 
 ============================== ============ ============ ============
 Figure                         tt           ss           ff
 ============================== ============ ============ ============
-prbs_errors                    0            108          0
-prbs_bits                      127          24           127
-resume_errors                  0            21           0
-resume_bits                    40           24           40
-energy_pj_per_bit              0.664        0.425        0.908
+prbs_errors                    0            75           0
+prbs_bits                      127          88           127
+resume_errors                  0            11           0
+resume_bits                    40           40           40
+energy_pj_per_bit              0.669        0.508        0.914
 duty_cycle_pct (pad)           37.90        37.90        37.90
-comparator_duty_pct            35.34        34.83        36.06
+comparator_duty_pct            35.36        34.91        36.08
 vref_mv                        407.9        389.7        425.0
 codes (trim, ring A, ring B)   32, 178, 178 31, 1088     32, 566, 566
 ring errors (A, B)             -0.066 %     -56.1 %      +0.095 %
 trim_fail                      0            1            0
-latch_margin_ps                33.3         9.6          27.8
-sampling_margin_ui             0.142        none         0.191
-opening_ps, closing_ps         22.3, 17.7   none         26.4, 23.9
+latch_margin_ps                27.4         1.8          27.8
+sampling_margin_ui             0.211        none         0.155
+opening_ps, closing_ps         32.3, 26.4   none         41.6, 19.3
 worst_bit                      24           none         24
-model_margin_ui (model)        0.218        none         0.246
-margin_agreement_pct           53.4         none         28.7
-bench time (minutes)           46           41           48
+model_margin_ui (model)        0.295        none         0.203
+margin_agreement_pct           39.6         none         31.1
+lane deck (minutes)            41.1         37.3         41.9
 ============================== ============ ============ ============
 
 At ss the logic ends in trim_fail because no code reaches 4 GHz, so the lane
-runs at the start code and loses its clock. At tt and ff the worst bit is bit
-24, the single 1 after seven 0s, and the model still carries it wider than
-ddel passes it on transistors.
+runs at the start code and loses its clock. At tt and ff the single 1 of bit
+24 now keeps its width through ddel, and the model's margin is the larger at
+both corners. At ff the clock lands late in the bit, because ddel's delay
+trim balances the margins at tt only.
 
 An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
 maximum step, codes from the bench's own search, the unsigned margin over
@@ -501,12 +504,14 @@ schematic, with a shortened stimulus.
        of 20 % (lane bench at tt, section 4).
      - ddel narrows a single 1 after a long run of 0s from 60.5 ps at cmp to
        41 ps at dd, and the model carries that width through unchanged.
-     - Not fixed yet. Either ddel keeps a single bit's width within 5 ps of
-       the comparator's (design review T7), or the model takes the
-       narrowing from a block run.
+     - The data path was split by edge direction (edge notes, section 1),
+       and ddel now keeps a single bit's width within 1.2 ps at tt. The
+       margins still disagree, by 40 % at tt in a development lane run, so
+       margin_agreement stays open.
    * - The lane bench took 67.9 minutes at tt against a budget of 25
        minutes a corner.
      - The 2 ps cap gives every UI about 67 steps, held or active, and each
        step evaluates every device of the lane.
-     - Not fixed yet. Section 5 lists the changes that shorten the bench
-       without weakening it.
+     - The bench's steps run side by side (section 5.1), which brought it
+       to 32 minutes at tt. The lane deck alone still takes about 30
+       minutes, so the budget is not met.
