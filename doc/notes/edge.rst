@@ -460,3 +460,6 @@ of sections 6.11, 6.12 and 6.14. ddel's offset against the clock path is not
 characterised at ss, because the rings cannot be trimmed to 4 GHz there. Ring
 A is released 3 to 4 ps later than ring B (Table 1), which a dummy load on the
 complement output of esplit's s2d would even out.
+pctl's comparing gates load both outputs of hdel, and the replica measures
+73.2 ps in the model's path deck at tt (sign-off run) against a quarter period
+of 62.5 ps, so hdel must be set again with the ring redesign.
