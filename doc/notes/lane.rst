@@ -174,12 +174,13 @@ The model was replayed on the characterisation files of the same run at tt
 (comparator, interp, narrow-pulse and path decks, and the logic's plant) and
 gave its margin of 0.295 UI again. Bit by bit, over the 39 counted bits that
 have both an opening and a closing transition, the model's clock sits within
-2.4 ps rms of the transistors' relative to the bit's centre (mean 0.5 ps),
+2.4 ps rms of the transistors' relative to the bit's centre (0.5 ps early
+on average),
 while the widths of the bits at dd differ by 19.7 ps rms (mean 1.4 ps). The
 skew that the model takes from the path deck therefore holds, and the
 disagreement comes from the widths of single bits at dd, where the
-transistors' worst bit (bit 24) is 10 ps narrower on each side than the
-model's.
+transistors' worst bit (bit 24) has 7.3 ps less opening and 10.5 ps less
+closing margin than the model's.
 
 An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
 maximum step, codes from the bench's own search, the unsigned margin over
