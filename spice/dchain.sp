@@ -2,8 +2,8 @@
 * dchain.sp    one toggle through a copy of the clock path
 * ==============================================================================
 * The copy holds the clock path after the half-UI replica: hdel's s2d, pctl's
-* gates, the reset drivers under a ring's reset load, two ring stages with
-* their coarse and band loads, the shaper, a dummy interpolator and c2c.
+* gates, the reset drivers under a ring's reset load, one ring stage with its
+* coarse and band loads, the shaper, a dummy interpolator and c2c.
 
 .subckt dchain t c7 c8 c9 c10 band nbias o ob vdd vss
 
