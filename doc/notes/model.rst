@@ -482,3 +482,14 @@ The failures below were met while the model and its decks were brought up.
        12 ps low at both corners.
      - A lead pulse, which is not read, precedes the narrow pulses, and τ_dd
        leaves out the path deck's first data edge.
+   * - With ddel split by edge direction, the model bench at tt stopped with
+       "ddel never closed the 45 ps pulse", and later the path deck's
+       operating point failed.
+     - ddel's delay grew to about 320 ps at tt, so the narrow-pulse deck
+       ended 300 ps after its last edge, before dd closed the last pulse.
+       The path deck ran gmin and source stepping before the transient
+       operating point, and the transient could not start after them.
+     - Both decks run for DDEL_REACH (6 UI) past their last edge and look
+       for ddel's edges that far, and every deck that carries ddel or rstgen
+       takes its operating point from the transient alone (edge notes,
+       section 6.10).
