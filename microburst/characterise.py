@@ -405,14 +405,21 @@ def path_timing(traces, vdd, ui=UI):
             delays.append(edge - (before_a[-1] + before_b[-1]) / 2)
 
     # ddel on every data edge but the first
-    # The first edge after hold is left out, as in the narrow-pulse deck.
+    # ddel's delay can pass two UI, so the next dd edge of a kind after a data
+    # edge may be the previous edge's. Edges are therefore paired in order
+    # from the release, and the first edge after hold is left out, as in the
+    # narrow-pulse deck.
     dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
     first = min(data[kind][0] for kind in ("rising", "falling") if data[kind].size)
+    reach = DDEL_REACH * ui / UI
     ddel = {}
     for kind in ("rising", "falling"):
-        shifts = [(_after(dd[kind], edge) or np.nan) - edge for edge in data[kind] if edge > max(release, first)]
-        shifts = np.asarray(shifts)
-        if shifts.size < 4 or not np.all(np.isfinite(shifts)) or np.any(shifts > DDEL_REACH * ui / UI):
+        inputs = data[kind][data[kind] > release]
+        outputs = dd[kind][dd[kind] > release]
+        if outputs.size != inputs.size:
+            raise SimulationError(f"ddel passed {outputs.size} of {inputs.size} {kind} edges in the path deck")
+        shifts = (outputs - inputs)[inputs > first]
+        if shifts.size < 4 or np.any(shifts <= 0) or np.any(shifts > reach):
             raise SimulationError(f"ddel lost {kind} edges in the path deck")
         ddel[kind] = 1e12 * float(np.mean(shifts))
 

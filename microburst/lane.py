@@ -273,8 +273,10 @@ def diagnostics(plan, codes, time, level, received, half):
     return found
 
 
-def model_figures(parameters, plan, transistor_margin):
-    modelled = model_margins(parameters, plan)
+def model_figures(parameters, plan, transistor_margin, vref):
+    # The model runs on the lane's own reference, as part of the same stimulus.
+    # Its own choice of vref for the duty cycle is printed beside it.
+    modelled = model_margins(dataclasses.replace(parameters, vref=vref), plan)
     found = {"model_vref_mv": 1000 * parameters.vref}
     if 0.0 in modelled:
         found["model_margin_ui"] = modelled[0.0]
@@ -400,7 +402,8 @@ def lane_bench(corner, plan, clock):
         codes.error_a, codes.error_b = found["a"], found["b"]
         values = figures(corner, codes, plan, traces)
         report(values)
-        report(clock.step("model runs", model_figures, parameters.result(), plan, values.get("sampling_margin_ui")))
+        report(clock.step("model runs", model_figures, parameters.result(), plan, values.get("sampling_margin_ui"),
+                          codes.vref))
 
 
 def main():

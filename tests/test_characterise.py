@@ -91,9 +91,9 @@ def ring(restarts, stop, initial, half=UI):
     return edges
 
 
-def path_traces(lose_dd=False, first_early=0.0):
+def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL)):
     bits, release = characterise.path_plan(UI)
-    stop = len(bits) * UI
+    stop = len(bits) * UI + max(ddel)
     time = np.arange(0, stop, STEP)
     index = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
     rises = [k * UI for k in index if bits[k] == 1]
@@ -116,7 +116,7 @@ def path_traces(lose_dd=False, first_early=0.0):
     shared = [(instant + INTERP, level) for instant, level in edges_a.items()
               if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
     traces["ck"] = trace(time, shared, 0)
-    data = [(k * UI + (DDEL_RISE if bits[k] else DDEL_FALL), bits[k]) for k in index]
+    data = [(k * UI + (ddel[0] if bits[k] else ddel[1]), bits[k]) for k in index]
     data[0] = (data[0][0] - first_early, data[0][1])
     traces["dd"] = trace(time, data[:4] if lose_dd else data, bits[0])
     return {name: (time, value) for name, value in traces.items()}
@@ -140,6 +140,14 @@ def test_path_timing_ignores_ddel_first_edge():
     timing = characterise.path_timing(path_traces(first_early=50 * PS), VDD, UI)
     assert timing["ddel_rise"] == pytest.approx(100, abs=0.1)
     assert timing["ddel_fall"] == pytest.approx(90, abs=0.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(290, 280), (280, 290)])
+def test_path_timing_ddel_beyond_two_ui(rise, fall):
+    # Same-kind data edges come 2 UI apart, so the next dd edge is the previous edge's
+    timing = characterise.path_timing(path_traces(ddel=(rise * PS, fall * PS)), VDD, UI)
+    assert timing["ddel_rise"] == pytest.approx(rise, abs=0.1)
+    assert timing["ddel_fall"] == pytest.approx(fall, abs=0.1)
 
 
 def test_path_timing_lost_data_edges_raise():

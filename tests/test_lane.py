@@ -118,19 +118,24 @@ def test_agreement_pct():
         lane.agreement_pct(0.1, 0.0)
 
 
+@dataclasses.dataclass
+class Parameters:
+    vref: float
+
+
 @pytest.mark.parametrize("shifts, worst", [
     ({10.0: 15 * PS, -10.0: -30 * PS}, (62.5 - 30) / 125),
     ({10.0: -30 * PS, -10.0: 15 * PS}, (62.5 - 30) / 125),
 ])
 def test_model_margins_keep_each_offset(plan, monkeypatch, shifts, worst):
     def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=()):
-        assert parameters.vref == 0.41 and ui == plan.ui and neighbours is plan.neighbour_bits
+        assert parameters.vref == 0.405 and ui == plan.ui and neighbours is plan.neighbour_bits
         assert hold == [(0.0, plan.hold_start), (plan.hold_rise, plan.hold_fall)]
         clock, data = edges_of(bits, LATENCY, {0.0: 5 * PS, **shifts}[offset_mv])
         return SimpleNamespace(clock_edges=clock, data_edges=data, decisions=None)
 
     monkeypatch.setattr(lane.model, "simulate", simulate)
-    found = lane.model_figures(SimpleNamespace(vref=0.41), plan, 0.4)
+    found = lane.model_figures(Parameters(vref=0.41), plan, 0.4, 0.405)
     assert found["model_vref_mv"] == pytest.approx(410)
     assert found["model_margin_ui"] == pytest.approx(57.5 / 125, abs=1e-6)
     assert found["model_margin_offset_worst_ui"] == pytest.approx(worst, abs=1e-6)
@@ -360,8 +365,8 @@ class FakeLane:
         return {"prbs_errors": 0, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
                 "sampling_margin_ui": 0.142}
 
-    def model(self, parameters, plan, margin):
-        assert parameters.vref == 0.403 and margin == 0.142
+    def model(self, parameters, plan, margin, vref):
+        assert parameters.vref == 0.403 and margin == 0.142 and vref == 0.408
         return {"model_margin_ui": 0.218}
 
 
