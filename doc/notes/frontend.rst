@@ -168,6 +168,12 @@ point_tables            0           0           3
 run time                4 min 54 s  4 min 19 s  6 min 39 s
 ======================  ==========  ==========  ==========
 
+The fault ``tests/faults/trimdac_crossed.patch`` swaps trimdac's two outputs at
+its ports, so every trim step moves the offset the wrong way. On a copy with
+the patch applied, the offset bench at tt printed cal_failures = 20 of 20
+seeds and trimmed_mv = 52.3, equal to the untrimmed figure, so the fault fails
+the row offset_trimmed (``signoff sim`` at tt, schematic).
+
 ``offset_cal`` keeps the first code at which the output is low, so every
 trimmed offset is positive and at most the trim step at the flip. The steps
 are far from uniform under mismatch, because each binary group of DAC units is
