@@ -352,4 +352,6 @@ is kept with its reason.
        machine, against the 25 minutes budgeted.
      - The step cap sets the step in bursts and hold alike (about 67 steps a
        UI), so a held bit costs nearly as much as an active one. The budget
-       came from gear at 3 ps.
+       came from gear at 3 ps. Device evaluation of the 2,587 transistors takes
+       91 % of a step at 2.6 iterations a step, so no solver tolerance
+       shortens it (lane notes, section 5.4).

@@ -172,15 +172,36 @@ trim balances the margins at tt only.
 
 The model was replayed on the characterisation files of the same run at tt
 (comparator, interp, narrow-pulse and path decks, and the logic's plant) and
-gave its margin of 0.295 UI again. Bit by bit, over the 39 counted bits that
-have both an opening and a closing transition, the model's clock sits within
-2.4 ps rms of the transistors' relative to the bit's centre (0.5 ps early
-on average),
-while the widths of the bits at dd differ by 19.7 ps rms (mean 1.4 ps). The
-skew that the model takes from the path deck therefore holds, and the
-disagreement comes from the widths of single bits at dd, where the
-transistors' worst bit (bit 24) has 7.3 ps less opening and 10.5 ps less
-closing margin than the model's.
+gave its margin of 0.295 UI again. Bit by bit, the model's clock sat within
+2.4 ps rms of the transistors' relative to the bit's centre, but every high
+pulse at dd was about 20 ps wider than the lane's and every low pulse 20 ps
+narrower. The path deck had read ddel's delay as 227 ps for rising edges and
+239 ps for falling ones, where the lane shows 289 ps for both, because the
+delay had grown past the two UI between data edges of one direction (model
+notes, section 5). The rest of the difference came from the model's own vref,
+4.7 mV below the lane's.
+
+With the path deck's edges paired in order and the model run on the lane's
+vref, a ``signoff sim`` run of the lane bench at tt gave the figures below
+(schematic, except the model figures). Every transistor figure equals the
+sign-off run's above.
+
+============================== ============
+Figure                         tt
+============================== ============
+sampling_margin_ui             0.211
+opening_ps, closing_ps         32.3, 26.4
+model_vref_mv (model)          403.2
+model_margin_ui (model)        0.201
+model_margin_offset_worst_ui   0.059
+margin_agreement_pct           5.2
+lane deck (minutes)            53.7
+============================== ============
+
+A replay of the same code on the sign-off run's ff files gave 0.196 UI
+against 0.155 UI (27 %). There the model's comparator passes the single 1s
+about 7 ps wider than the transistors' comparator (76.8 against 69.5 ps for
+the first), while ddel keeps their width within 1.5 ps on both.
 
 An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
 maximum step, codes from the bench's own search, the unsigned margin over
@@ -212,8 +233,9 @@ code 0), so the lane was not trimmed at ss and made errors there.
 5. Run time
 -----------
 
-The lane deck holds about 2,230 transistors, the divide-by-32 pair and the
-hold control included. At the shared integration setting the step stays at
+The lane deck holds 2,587 transistors, the divide-by-32 pair and the hold
+control included (about 2,230 before the data path was split by edge
+direction). At the shared integration setting the step stays at
 the 2 ps cap (1.85 ps on average, 67 steps a UI) through every part of the
 stimulus, bursts and hold alike, so a held bit takes as many steps as an
 active one. The table below gives the CPU cost of each part of a short lane
@@ -398,6 +420,36 @@ data), the lane deck would take about 47 minutes at chgtol 3e-18 against
 about 33 at the 2 ps cap. A single setting without a cap therefore does not
 shorten the lane deck, and the shared setting stays.
 
+5.4 Where a step goes
+~~~~~~~~~~~~~~~~~~~~~
+
+Study runs of the lane deck at tt (schematic, netlist of the sign-off run of
+section 4, stopped at 3 ns after the operating point, each beside five to
+seven other simulations) show where the CPU time of a step goes. ngspice's
+own accounting (``rusage all``) gave the figures below. The runs differ from
+the shared setting only in the line named.
+
+=========================== ======== =========== ================ ===========
+Setting                     Steps    Iterations  Transient CPU s  Load CPU s
+=========================== ======== =========== ================ ===========
+2 ps cap (shared setting)   1,620    4,286       150.6 and 168.0  136.5
+abstol 1e-10                1,620    4,201       156.1
+reltol 2e-3                 1,620    4,147       149.5
+2.5 ps cap                  1,326    3,608       133.4
+=========================== ======== =========== ================ ===========
+
+Device evaluation takes 91 % of the transient's CPU time, at about 32 ms an
+iteration for the lane's 2,587 transistors, and a step takes 2.6 iterations,
+close to the two that a converged step needs at the least. Looser current or
+relative tolerances therefore save no iterations. The transient operating
+point (2 ns at 2 ps) adds about 80 s to every deck that carries rstgen or
+ddel. The 2.5 ps cap saved 18 % of the steps and 21 % of the CPU time, and
+moved ck's first five edges by 0.36 to 0.47 ps against the 2 ps cap. It is
+left for the ring's halving test to decide, because every deck that carries a
+ring must take the same setting (design review T2). The lane deck's CPU time is
+then set by its 28,000 steps and its 2,587 transistors, and no setting of the
+solver brings the bench under 25 minutes a corner.
+
 6. Failures met
 ---------------
 
@@ -518,8 +570,9 @@ schematic, with a shortened stimulus.
        41 ps at dd, and the model carries that width through unchanged.
      - The data path was split by edge direction (edge notes, section 1),
        and ddel now keeps a single bit's width within 1.2 ps at tt. The
-       margins still disagree, by 40 % at tt in a development lane run, so
-       margin_agreement stays open.
+       margins then disagreed by 40 % at tt, because the path deck misread
+       ddel's delay past two UI (section 4). With that mended the agreement
+       is 5.2 % at tt.
    * - The lane bench took 67.9 minutes at tt against a budget of 25
        minutes a corner.
      - The 2 ps cap gives every UI about 67 steps, held or active, and each

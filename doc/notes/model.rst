@@ -493,3 +493,16 @@ The failures below were met while the model and its decks were brought up.
        for ddel's edges that far, and every deck that carries ddel or rstgen
        takes its operating point from the transient alone (edge notes,
        section 6.10).
+   * - After the split, the model's margin on the lane stimulus was 0.295 UI
+       at tt against 0.211 UI on transistors (40 %), and a replay of the model
+       on that run's characterisation put every high pulse at dd about 20 ps
+       wider than the lane's and every low pulse 20 ps narrower.
+     - ddel's delay grew to about 289 ps at tt, past the two UI between data
+       edges of one direction, so the first dd edge after a data edge was at
+       times the previous edge's. τ_dd read 227 ps for rising edges and 239 ps
+       for falling ones, where the lane shows 289 ps for both, and the model
+       widened every high pulse by the 12 ps between them. The rest came from
+       the model's own vref, 4.7 mV below the lane's.
+     - The path deck pairs data and dd edges of each direction in order from
+       the release, and the lane bench runs the model on the lane's vref. The
+       replay then gave 0.2005 UI against 0.2115 UI (5.2 %).
