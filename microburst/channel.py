@@ -173,15 +173,24 @@ def admittance_matrix(rlgc, f, pads=False, cscale=1.0):
     return result
 
 
-def network(rlgc=None, f=None, pads=False, cscale=1.0):
-    """scikit-rf six-port of the channel between 50 ohm ports, ports a0 a1 a2 b0 b1 b2."""
+def network(rlgc=None, f=None, pads=False, cscale=1.0, termination=None):
+    """scikit-rf six-port of the channel, ports a0 a1 a2 b0 b1 b2.
+
+    Every port is referred to the line impedance, except the victim's receive
+    port, which is referred to termination when it is given.
+    """
     rlgc = rlgc or load_rlgc()
     if f is None:
         f = np.linspace(10e6, 40e9, 4000)
     frequency = skrf.Frequency.from_f(np.asarray(f, dtype=float), unit="Hz")
     y = admittance_matrix(rlgc, frequency.f, pads, cscale)
-    s = skrf.network.y2s(y, z0=rlgc.impedance)
-    return skrf.Network(frequency=frequency, s=s, z0=rlgc.impedance, name="channel")
+    z0 = np.full(2 * LINES, float(rlgc.impedance))
+    if termination is not None:
+        if not termination > 0:
+            raise ChannelError(f"receive termination must be positive, got {termination}")
+        z0[LINES + VICTIM] = termination
+    s = skrf.network.y2s(y, z0=z0)
+    return skrf.Network(frequency=frequency, s=s, z0=z0, name="channel")
 
 
 def victim_s21(rlgc=None, f=None, pads=False, cscale=1.0):
@@ -213,22 +222,27 @@ def trapezoid(time, width, edge, start):
 
 
 def pulse_response(ui, rlgc=None, edge=20e-12, dt=0.5e-12, span=4e-9, start=50e-12,
-                   pads=False, cscale=1.0):
+                   pads=False, cscale=1.0, termination=None):
     """Receiver-end voltages for a one-UI pulse of 1 V EMF behind the port impedance.
 
     victim is v(b1) for the pulse on a1. crosstalk[n] is v(b1) for the same pulse
-    on neighbour a<n>, every other port terminated.
+    on neighbour a<n>, every other port terminated. b1 is terminated in
+    termination (the line impedance when None), every other port in the line
+    impedance.
     """
     rlgc = rlgc or load_rlgc()
     count = int(round(span / dt))
     time = np.arange(count) * dt
     source = trapezoid(time, ui, edge, start)
     f = np.fft.rfftfreq(count, dt)
-    net = network(rlgc, f, pads, cscale)
+    net = network(rlgc, f, pads, cscale, termination)
+    z0 = np.real(net.z0[0])
 
     def through(port):
-        # EMF behind z0 launches a = EMF/(2 sqrt(z0)), so v_load = S * EMF / 2
-        transfer = net.s[:, LINES + VICTIM, port] / 2
+        # EMF behind z_j launches a_j = EMF/(2 sqrt(z_j)), and a matched load
+        # sees v_i = sqrt(z_i) b_i
+        receive = LINES + VICTIM
+        transfer = net.s[:, receive, port] * np.sqrt(z0[receive] / z0[port]) / 2
         return np.fft.irfft(np.fft.rfft(source) * transfer, count)
 
     return PulseResponse(time, through(VICTIM), {port: through(port) for port in NEIGHBOURS})

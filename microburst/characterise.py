@@ -57,6 +57,7 @@ class LaneParameters:
     ddel_fall_ps: float
     skew_ps: float
     interp_direct_ps: float = float("nan")
+    rscale: float = 1.0
     width_ps: np.ndarray = None
     narrow_high_ps: np.ndarray = None
     narrow_low_ps: np.ndarray = None
@@ -476,7 +477,8 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
     ring_hz = {ring: TARGET_HZ[band] * (1 + errors[ring]) for ring in ("a", "b")}
     ui = 1 / (2 * TARGET_HZ[band])
     cscale = float(corner.params.get("cscale", 1.0))
-    vref = model.duty_reference(corner.vdd, ui, cscale, DUTY)
+    rscale = float(corner.params.get("rscale", 1.0))
+    vref = model.duty_reference(corner.vdd, ui, cscale, DUTY, rscale=rscale)
 
     text = ngspice.run(comparator_deck(corner, vref, training.trim), corner.folder / "characterise", "comparator")
     rise, fall = comparator_delays(text)
@@ -490,7 +492,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
     path = path_timing(traces, corner.vdd, ui)
 
     parameters = LaneParameters(
-        corner=corner.name, vdd=corner.vdd, cscale=cscale, vref=vref,
+        corner=corner.name, vdd=corner.vdd, cscale=cscale, rscale=rscale, vref=vref,
         trim=int(training.trim), trim_flip=plants.flip_code(plant.trim_high),
         codes=codes, ring_hz=ring_hz, ring_errors=errors,
         overdrive_mv=np.asarray(OVERDRIVES_MV, dtype=float), comparator_rise_ps=rise, comparator_fall_ps=fall,

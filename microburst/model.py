@@ -28,15 +28,21 @@ PULSE_START   = 50e-12
 EDGE          = stimulus.EDGE
 HOLD_WAIT     = 6e-9
 
+# The termination (term) holds the pad with 100 ohm to each rail, which scales
+# with the corner's rscale, while the bench's source and the neighbours' loads
+# stay at 50 ohm.
+TERMINATION   = 50.0
+
 
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
 @lru_cache(maxsize=8)
-def pulse_responses(ui, cscale):
+def pulse_responses(ui, cscale, rscale=1.0):
     """Pad voltage for a one-UI pulse of 1 V on the victim and on each neighbour, pads included."""
-    response = channel.pulse_response(ui, edge=EDGE, dt=STEP, span=SPAN, start=PULSE_START, pads=True, cscale=cscale)
+    response = channel.pulse_response(ui, edge=EDGE, dt=STEP, span=SPAN, start=PULSE_START, pads=True, cscale=cscale,
+                                      termination=TERMINATION * rscale)
     return response.victim, response.crosstalk[channel.NEIGHBOURS[0]], response.crosstalk[channel.NEIGHBOURS[1]]
 
 
@@ -58,7 +64,7 @@ def superpose(bits, pulse, per_ui, lead):
     return line[shift:shift + impulses.size]
 
 
-def pad_voltage(vdd, cscale, bits, ui, neighbours=None):
+def pad_voltage(vdd, cscale, bits, ui, neighbours=None, rscale=1.0):
     """Pad voltage on a grid of STEP, with t = 0 at the start of bit 0 at the transmitter.
 
     v_pad(t) = vdd/2 + vdd * sum_k (b_k - 1/2) p(t - k UI) + vdd * sum_n sum_k (c_nk - 1/2) x_n(t - k UI)
@@ -68,7 +74,7 @@ def pad_voltage(vdd, cscale, bits, ui, neighbours=None):
         raise ValueError("the bit stream is empty or holds values other than 0 and 1")
     per_ui = samples_per_ui(ui)
     lead = int(np.ceil(SPAN / ui))
-    victim, *crosstalk = pulse_responses(ui, cscale)
+    victim, *crosstalk = pulse_responses(ui, cscale, rscale)
     pad = vdd / 2 + vdd * superpose(bits, victim, per_ui, lead)
     for stream, pulse in zip(neighbours or (), crosstalk):
         stream = np.asarray(stream, dtype=int)
@@ -79,11 +85,11 @@ def pad_voltage(vdd, cscale, bits, ui, neighbours=None):
     return time, pad
 
 
-def duty_reference(vdd, ui, cscale, duty, periods=40):
+def duty_reference(vdd, ui, cscale, duty, periods=40, rscale=1.0):
     """vref at which the pad spends duty of each period of a 1010 pattern above it, neighbours running."""
     bits = [0] * 8 + [1, 0] * periods
     neighbours = [prbs7(len(bits), seed) for seed in stimulus.NEIGHBOUR_SEEDS]
-    time, pad = pad_voltage(vdd, cscale, bits, ui, neighbours)
+    time, pad = pad_voltage(vdd, cscale, bits, ui, neighbours, rscale)
     return measure.level_for_duty(time, pad, duty, 16 * ui, (len(bits) - 2) * ui)
 
 
@@ -265,7 +271,7 @@ def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=(), jitt
     """
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
-    time, pad = pad_voltage(parameters.vdd, parameters.cscale, bits, ui, neighbours)
+    time, pad = pad_voltage(parameters.vdd, parameters.cscale, bits, ui, neighbours, parameters.rscale)
     threshold = parameters.vref + offset_mv / 1e3
     cmp_times, cmp_rising = comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed)
     data_times, data_rising, clock, rings = recover(parameters, cmp_times, cmp_rising, len(bits) * ui, hold)

@@ -88,6 +88,19 @@ def test_dc_gain_is_resistive_divider(rlgc):
     assert settled == pytest.approx(expected, rel=0.005)
 
 
+@pytest.mark.parametrize("termination", [42.5, 57.5])
+def test_dc_gain_follows_receive_termination(rlgc, termination):
+    expected = termination / (50 + rlgc.resistance_dc * rlgc.length + termination)
+    response = channel.pulse_response(10e-9, rlgc, span=24e-9, dt=2e-12, termination=termination)
+    settled = response.victim[np.searchsorted(response.time, 9e-9)]
+    assert settled == pytest.approx(expected, rel=0.005)
+
+
+def test_bad_receive_termination_fails(rlgc):
+    with pytest.raises(channel.ChannelError):
+        channel.network(rlgc, [1e9], termination=0.0)
+
+
 def test_far_end_crosstalk_is_inductive(rlgc):
     # Microstrip: inductive coupling wins, so a rising aggressor edge first pulls the victim down
     response = channel.pulse_response(1e-9, rlgc)

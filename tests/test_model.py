@@ -59,6 +59,15 @@ def test_pad_settles_at_the_resistive_divider():
     assert np.interp(1 * UI, time, pad) == pytest.approx(VDD / 2 - (VDD / 2) * 50 / (100 + line), abs=0.005)
 
 
+@pytest.mark.parametrize("rscale", [0.85, 1.15])
+def test_pad_follows_the_termination_spread(rscale):
+    rlgc = channel.load_rlgc()
+    line = rlgc.resistance_dc * rlgc.length
+    load = 50 * rscale
+    time, pad = model.pad_voltage(VDD, 1.0, [0] * 4 + [1] * 60, UI, rscale=rscale)
+    assert np.interp(60 * UI, time, pad) == pytest.approx(VDD / 2 + (VDD / 2) * load / (50 + line + load), abs=0.002)
+
+
 def test_pad_needs_a_clean_stream():
     with pytest.raises(ValueError):
         model.pad_voltage(VDD, 1.0, [0, 1, 2], UI)

@@ -30,8 +30,10 @@ run.
 The pulse responses of the victim and of both neighbours come from
 channel/rlgc.toml through scikit-rf, the same RLGC values as the SPICE ladder,
 with the 150 fF pads (times cscale) at both ends and 20 ps transmitter edges.
-Every port sits at vdd/2 when every source does, so the pad voltage is the
-superposition::
+The victim's receive port is terminated in 50 Ω times rscale, as ``term``
+holds the pad with 100 Ω to each rail, and every other port in 50 Ω, as the
+bench's sources and the neighbours' loads are. Every port sits at vdd/2 when
+every source does, so the pad voltage is the superposition::
 
    v_pad(t) = vdd/2 + vdd Σ_k (b_k − ½) p(t − kT) + vdd Σ_n Σ_k (c_nk − ½) x_n(t − kT)
 
@@ -506,3 +508,11 @@ The failures below were met while the model and its decks were brought up.
      - The path deck pairs data and dd edges of each direction in order from
        the release, and the lane bench runs the model on the lane's vref. The
        replay then gave 0.2005 UI against 0.2115 UI (5.2 %).
+   * - At ff the same replay gave 0.196 UI against 0.155 UI (27 %), and the
+       model's pad held every single 1 about 4 ps longer above vref than the
+       lane's pad.
+     - The model terminated the pad in 50 Ω at every corner, while term
+       gives 42.5 Ω at ff and 57.5 Ω at ss (rscale).
+     - The receive port is terminated in 50 Ω times rscale. The replay at ff
+       then gave 0.146 UI against 0.155 UI (5.5 %), with the pads' single 1s
+       within 0.5 ps of each other.
