@@ -1,0 +1,223 @@
+..
+   ==============================================================================
+   corners.rst    block figures at crossed corners
+   ==============================================================================
+
+=================
+Crossed corners
+=================
+
+1 Crossings
+===========
+
+The locked corners move process, supply, temperature and the passives
+together. The specification allows 0 to 105 °C, 0.70 V ±5 % and a 15 % spread
+of every resistor and capacitor that is independent of the transistors, so
+the four crossings below were run once on the block benches frontend,
+interp, div32 and offset. They are not part of
+the sign-off run.
+
+=====  ==================================  =======  ======  ======  ======  ======
+No.    Crossing                            Process  vdd     temp    rscale  cscale
+=====  ==================================  =======  ======  ======  ======  ======
+1      slow devices cold at low supply     ss       0.665   0       1.15    1.15
+2      fast devices hot at low supply      ff       0.665   105     0.85    0.85
+3      passives low against slow devices   ss       0.665   105     0.85    0.85
+4      passives high against fast devices  ff       0.735   0       1.15    1.15
+=====  ==================================  =======  ======  ======  ======  ======
+
+Crossings 1 and 2 were run from the sign-off configuration with ``--at``, for
+example::
+
+   signoff sim signoff/microburst.toml interp --corner ss --at temp=0
+   signoff sim signoff/microburst.toml interp --corner ff --at temp=105 --at vdd=0.665
+
+``--at rscale=0.85`` was refused for the frontend and interp decks, which
+name rscale only inside their cells (``the deck of bench interp never uses
+{rscale}``), although the corner's rscale reaches those cells. Crossings 3 and 4 were therefore run as
+two more corners (``ss_rc_low`` and ``ff_rc_high``) of a configuration,
+benches/crossed.toml, which includes the sign-off configuration and adds only
+these corners. It lies outside signoff/, so CI does not run it. The runs were,
+for example, ``signoff sim benches/crossed.toml frontend --corner ss_rc_low``.
+The header of
+every run was checked for its model file, temperature, supply, rscale and
+cscale. The interp bench also runs its doubled wire load case (wscale = 2) at
+each crossing. Every figure below comes from the schematic.
+
+2 Front end
+===========
+
+The frontend bench and its figures are described in the front end design
+notes (section 4). The table below gives the four crossings beside the locked
+corners.
+
+==================  =====  =====  =====  ======  ======  ======  ======
+Figure              tt     ss     ff     1       2       3       4
+==================  =====  =====  =====  ======  ======  ======  ======
+delay_rise_ps       36.8   49.1   29.5   44.6    35.4    53.2    32.8
+delay_fall_ps       37.3   49.1   30.1   45.4    35.7    44.8    33.5
+power_mw            0.54   0.40   0.76   0.37    0.59    0.46    0.63
+offset_mv           1.7    4.6    0.7    2.5     2.4     16.1    0.4
+trim_lsb_mv         3.52   3.75   3.53   3.25    3.69    3.93    3.37
+trim_step_max_mv    5.0    5.5    4.6    6.2     5.2     5.5     4.3
+trim_range_mv       110    113    114    (a)     115     118     112
+cal_swing_v         0.700  0.665  0.735  0.665   0.665   0.665   0.735
+==================  =====  =====  =====  ======  ======  ======  ======
+
+(a) Not measured. At crossing 1 code 0 never trips, so the DC sweep of that
+code finds no crossing and ``signoff sim`` refuses the bench's figures. The
+bench still prints 2.5 mV for the range, taken against an offset of zero left
+in place of code 0, and that figure is wrong. The other figures of that run
+rest on valid measures. The top end of the range is 97.9 mV above code 32, and
+code 1 lies 247 mV below it.
+
+The comparator delay exceeds the 40 ps budget at crossings 1 and 3, as it does
+at ss. At crossing 3 the rising delay (53.2 ps) is the largest seen, and the
+8.4 ps between the two edges follows from the untrimmed offset of 16 mV on
+the bench's 60 ps input edges. That offset is systematic, because the bench
+has no mismatch. The spread of the untrimmed offsets over the mismatch seeds
+also widens at this crossing (section 5), which points to a lower gain ahead
+of the CMOS stage with the lower load resistors. The cause was not examined
+further. The trim range covers the offset.
+
+3 Interpolator path
+===================
+
+The interp bench and its figures are described in the interpolator path design
+notes (sections 2 and 3). The specification holds error_ps to 4 ps at ss
+alone. The table below gives it and the figures that go with it at every
+crossing. The row wscale = 2 repeats error_ps with every wire load doubled,
+which the interpolator path design notes give at ss alone.
+
+========================  =====  =====  =====  =====  =====  =====  =====
+Figure                    tt     ss     ff     1      2      3      4
+========================  =====  =====  =====  =====  =====  =====  =====
+error_ps                  2.33   1.42   3.44   1.27   3.44   2.47   1.88
+error_ps, wscale = 2             0.48          0.26   2.13   1.44   0.50
+error64_ps                11.2   7.41   13.3   7.47   13.2   9.85   10.8
+error100_ps               18.7   13.4   24.4   13.4   23.5   18.1   18.9
+swing0_mv                 460    429    442    443    421    403    492
+swing64_mv                368    324    377    334    361    343    366
+swing100_mv               209    161    241    164    227    199    200
+c2c_delay_ps              33.0   47.7   24.3   44.0   29.0   40.9   28.6
+c2c_skew_ps               1.4    2.2    1.2    2.2    1.4    2.9    0.8
+ck_duty_pct               49.4   49.1   49.5   49.1   49.4   48.8   49.7
+shaper_rise_ps            36.4   54.8   24.9   49.9   27.9   36.9   40.1
+shaper_swing_pct          98.9   92.4   100.7  94.5   100.4  99.5   97.4
+power_uw (interp)         49     40     56     41     48     44     53
+c2c_power_uw              80     61     119    59     84     63     105
+shaper_power_uw           31     29     31     29     25     24     38
+========================  =====  =====  =====  =====  =====  =====  =====
+
+error_ps stays within 4 ps at every crossing. It follows the shaper's edge,
+which is set mostly by its resistor and capacitor, so crossing 2 (passives
+low) gives the ff figure and crossing 3 lies between ss and ff. With gate
+asserted out stayed below 0.2 mV and outb at vdd at every crossing.
+
+4 Ring divider
+==============
+
+The div32 bench and its figures are described in the notes on retiming, clock
+division, demultiplexing and hold control (section 5.3). The bench runs ring A
+at code 0 with its lane loads and two further dividers on bench clocks at
+8 GHz and 1 GHz. The table below gives the crossings beside the locked
+corners.
+
+================  ======  ======  ======  ======  ======  ======  ======
+Figure            tt      ss      ff      1       2       3       4
+================  ======  ======  ======  ======  ======  ======  ======
+ring_ghz          4.825   3.395   6.468   3.696   5.221   3.480   6.322
+ring_ratio        32.000  32.000  32.000  32.000  32.000  32.000  32.000
+ring_half         16.025  16.025  16.025  16.025  16.026  16.026  16.025
+fast_ratio        32.000  32.000  32.000  32.000  32.000  32.000  32.000
+fast_half         16.041  16.058  16.031  16.054  16.039  16.059  16.032
+slow_half         16.006  16.008  16.004  16.007  16.005  16.008  16.004
+divide_ok         1       1       1       1       1       1       1
+stop_ok           1       1       1       1       1       1       1
+running_uw        13.6    9.1     20.6    9.2     14.1    8.5     22.0
+stopped_nw        14.3    61.2    16.2    25.7    110     69.7    0.77
+================  ======  ======  ======  ======  ======  ======  ======
+
+The divider divides by 32 and stops at every crossing. Ring A at code 0 runs
+faster at crossing 1 (3.70 GHz) than at ss, so the hot end stays the slow end
+of the ring. stopped_nw is an average over 2 ns while the ring still runs.
+Crossing 4 gives 0.77 nW against 16.2 nW at ff with the same devices, supply
+and temperature, so the figure is not leakage alone. It was not examined
+further, because it is far below the running power.
+
+5 Offset over mismatch seeds
+============================
+
+The offset bench and its figures are described in the front end design notes
+(section 5). It was run with its 20 fixed seeds at every crossing. The
+specification allows at most 10 mV after trim at every corner, and the table
+below gives the crossings beside the locked corners. Run times are wall time
+from the first deck to the last seed, with other simulations on the same
+eight cores.
+
+======================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                  tt          ss          ff          1           2           3           4
+======================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+trimmed_mv              6.67        6.80        5.77        3.77        5.90        4.11        4.86
+untrimmed_mv            52.3        70.7        50.0        57.2        63.4        104.0       55.2
+trimmed_worst_seed      15          11          15          2           10          10          10
+trimmed_worst_code      20          40          20          33          36          34          36
+untrimmed_worst_seed    14          14          15          14          14          14          15
+untrimmed_worst_code    50          54          20          53          53          57          18
+cal_failures            0           0           0           0           0           0           0
+point_tables            0           0           3           5           0           0           3
+run time                4 min 54 s  4 min 19 s  6 min 39 s  7 min 38 s  3 min 31 s  4 min 5 s   6 min 10 s
+======================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every crossing meets the 10 mV limit after trim, and offset_cal found a code
+on every seed. At crossing 3 the untrimmed offset of seed 14 reaches −104 mV
+and takes code 57, so six codes are left at the top of the range on that seed.
+The trim walk stopped with a time step too small on seeds 2, 10, 14, 15 and 16
+at crossing 1 and on seeds 2, 7 and 17 at crossing 4, and those seeds took
+their tables from operating points as the bench provides. Code 0, which never
+trips in the frontend bench at crossing 1 (section 2), was chosen on no seed
+at that crossing (the lowest code found was 19).
+
+6 Failures met
+==============
+
+The failures met at the crossings are listed below. None was mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Status
+   * - Trim code 0 never trips at crossing 1, so the frontend bench finds no
+       offset for it and its figures are refused.
+     - With the pad low the vref side of the first-stage pair carries the
+       whole pair current, 114 µA at 0 °C against 132 µA at 105 °C, while the
+       32 units of code 0 sink 121 µA from tn. The pair's larger Vgs when cold
+       leaves the split tails 17 mV and 47 mV, deeper in triode than at ss.
+       This is the failure of the first cut in the front end design notes
+       (section 6), back at the cold end. The currents come from operating
+       points at code 0 with the line at 0 V, run outside the bench.
+     - Not mended. In a DC sweep outside the bench out stays at vdd for every
+       pad level from −0.22 V to 0.53 V at code 0, so code 0 reads as a trip
+       point below any pad level and the codes keep their order. Code 1
+       trips 247 mV below code 32, and no seed of the offset bench chose code
+       0 at that crossing.
+   * - Trim range at crossing 1 ends 97.9 mV above code 32, below the 100 mV
+       that the trim DAC's budget asks for in each direction.
+     - The mean step above code 32 is 3.16 mV when cold, against at least
+       3.5 mV at the locked corners, whose smaller end is 110 mV or more. The
+       cause was not examined.
+     - Not mended. The offset bench needed at most code 53 at that crossing.
+   * - The comparator's delay exceeds its 40 ps budget at crossings 1 and 3
+       (45.4 ps and 53.2 ps).
+     - Slow devices, as at ss (49.1 ps). At crossing 3 the systematic offset
+       of 16 mV delays the rising edge further.
+     - Not mended. No row of the specification reads the delay, and the lane
+       was not run at the crossings.
+   * - ``signoff sim --at rscale=0.85`` refused the frontend and interp
+       benches.
+     - signoff accepts a parameter with ``--at`` only when the bench deck
+       names it, and these decks use rscale only through their cells.
+     - Crossings 3 and 4 were run as corners of a configuration outside the
+       project (section 1).
