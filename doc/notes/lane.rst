@@ -183,25 +183,27 @@ notes, section 5). The rest of the difference came from the model's own vref,
 
 With the path deck's edges paired in order and the model run on the lane's
 vref, a ``signoff sim`` run of the lane bench at tt gave the figures below
-(schematic, except the model figures). Every transistor figure equals the
-sign-off run's above.
+(schematic, except the model figures). At ff a replay still gave 27 %,
+because the model terminated the pad in 50 Ω where term gives 42.5 Ω (model
+notes, section 5). The ff column comes from a ``signoff sim`` run of the lane
+bench after that was mended too. Every transistor figure equals the sign-off
+run's above.
 
-============================== ============
-Figure                         tt
-============================== ============
-sampling_margin_ui             0.211
-opening_ps, closing_ps         32.3, 26.4
-model_vref_mv (model)          403.2
-model_margin_ui (model)        0.201
-model_margin_offset_worst_ui   0.059
-margin_agreement_pct           5.2
-lane deck (minutes)            53.7
-============================== ============
+============================== ============ ============
+Figure                         tt           ff
+============================== ============ ============
+sampling_margin_ui             0.211        0.155
+opening_ps, closing_ps         32.3, 26.4   41.6, 19.3
+model_vref_mv (model)          403.2        420.2
+model_margin_ui (model)        0.201        0.147
+model_margin_offset_worst_ui   0.059        -0.002
+margin_agreement_pct           5.2          5.1
+lane deck (minutes)            53.7         54.7
+============================== ============ ============
 
-A replay of the same code on the sign-off run's ff files gave 0.196 UI
-against 0.155 UI (27 %). There the model's comparator passes the single 1s
-about 7 ps wider than the transistors' comparator (76.8 against 69.5 ps for
-the first), while ddel keeps their width within 1.5 ps on both.
+model_margin_offset_worst_ui is the model's margin with the comparator offset
+at 10 mV either way. At ff it is slightly negative, because the clock already
+lands 11 ps late in the bit there (sampling-skew on the pending list).
 
 An earlier ``signoff run`` of the lane bench (schematic, gear at a 3 ps
 maximum step, codes from the bench's own search, the unsigned margin over
