@@ -355,3 +355,16 @@ is kept with its reason.
        came from gear at 3 ps. Device evaluation of the 2,587 transistors takes
        91 % of a step at 2.6 iterations a step, so no solver tolerance
        shortens it (lane notes, section 5.4).
+   * - Model channel
+     - The model terminates the pad in 50 Ω times rscale, as term does, and
+       runs on the lane's own vref when it is compared with the lane.
+     - The plan's channel model took 50 Ω ports at every corner, which put
+       the model's single 1s 4 ps wider than the lane's at ff, and the model's
+       own vref for 38 % lay 4.7 mV below the lane's at tt. With both mended
+       margin_agreement is 5.2 % at tt and 5.1 % at ff.
+   * - Model path deck
+     - ddel's delay is read by pairing data and dd edges of each direction in
+       order from the release.
+     - After the split ddel's delay (289 ps at tt) passes the two UI between
+       data edges of one direction, and reading the next dd edge after each
+       data edge misread it by up to 250 ps on some edges.
