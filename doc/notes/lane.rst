@@ -201,6 +201,10 @@ margin_agreement_pct           5.2          5.1
 lane deck (minutes)            53.7         54.7
 ============================== ============ ============
 
+A whole CI run on the same code (``signoff run``, clean clone) printed the
+same figures at tt and ff. Its lane decks took 60, 55 and 62 minutes at tt, ss
+and ff, side by side with the other benches.
+
 model_margin_offset_worst_ui is the model's margin with the comparator offset
 at 10 mV either way. At ff it is slightly negative, because the clock already
 lands 11 ps late in the bit there (sampling-skew on the pending list).

@@ -42,8 +42,8 @@ which CI prints.
 | Energy per bit, termination included | at most 1.5 pJ/bit | 0.67 | 0.51 | 0.91 | lane | schematic |
 | Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
 | Signed sampling margin (opening, closing) | (printed) | 0.211 UI (32.3 ps, 26.4 ps) | no trimmed clock | 0.155 UI (41.6 ps, 19.3 ps) | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.201 UI (a) | none | 0.147 UI (a) | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 5.2 % (a) | none, not met | 5.1 % (a) | lane | both |
+| Model margin on the lane stimulus | (printed) | 0.201 UI | none | 0.147 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 5.2 % | none, not met | 5.1 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 178, 178 | 31, trim_fail | 32, 566, 566 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.066 % | 56 %, not met | 0.095 % | ring | schematic |
 | Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.050 % | not trained, not met | 0.082 % | ring | schematic |
@@ -51,16 +51,16 @@ which CI prints.
 | Largest fine step near the trimmed code | (0.15 %) | 0.36 % | 0.75 % | 0.32 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.199 UI (a) | 1 UI (clock lost), not met | 0.221 UI (a) | model | model |
-| Longest run within 1/3 UI | (printed) | 247 bits | 0 | 220 bits | model | model |
-| Training from reset to ready | (stretch 30 us) | 51.2 us | trim_fail | 49.9 us | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.199 UI | no value (b), not met | 0.221 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 247 bits | no value (b) | 218 bits | model | model |
+| Training from reset to ready | (stretch 30 us) | 51.2 us | no value (b) | 49.9 us | model | model |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
-(a) From `signoff sim` runs of the lane and model benches at tt and ff after the
-path deck's reading of ddel's delay and the model's pad termination were mended
-(model notes, section 5). The transistor figures of those runs equal the
-sign-off run's.
+(b) At ss the model bench ran past its allowance of 15 minutes while the three
+lane decks ran, so it printed nothing. The allowance is now 30 minutes. In the
+run before, the logic ended in trim_fail there and the model lost its clock
+(1 UI).
 
 At ss no code brings the rings to 4 GHz (3.40 GHz at code 0 with div32 in
 place), so the logic ends in trim_fail and the lane runs off frequency there.
@@ -104,7 +104,7 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about 40 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
+about an hour at tt. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
