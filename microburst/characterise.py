@@ -22,8 +22,12 @@ WIDTHS_PS     = (45, 65, 90, 125, 250)
 PULSE_GAP     = 300e-12
 
 # ddel's delay is looked for up to DDEL_REACH after its data edge. It is about
-# 330 ps at tt and 450 ps at ss, longer than a pulse gap.
+# 290 ps at tt (sign-off run), longer than two UI and than a pulse gap.
 DDEL_REACH    = 6 * UI
+
+
+def ddel_reach(ui):
+    return DDEL_REACH * ui / UI
 
 # Bits on the comparator output in the path deck, after a 1-0 preamble. Runs of
 # one to three bits of either level restart each ring four times.
@@ -327,7 +331,7 @@ def path_deck(corner, codes, ui=UI, band=0):
     bits, release = path_plan(ui)
 
     # The run goes on past the last bit until ddel has passed its last edge.
-    stop = len(bits) * ui + DDEL_REACH * ui / UI
+    stop = len(bits) * ui + ddel_reach(ui)
     deck = deck_head(corner, "clock and data paths from the comparator output") + rails()
     deck += decks.integration()
     deck += f"vd ds 0 {stimulus.pwl(bits, ui)}\nrd ds d 200\n"
@@ -412,7 +416,6 @@ def path_timing(traces, vdd, ui=UI):
     # narrow-pulse deck.
     dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
     first = min(data[kind][0] for kind in ("rising", "falling") if data[kind].size)
-    reach = DDEL_REACH * ui / UI
     ddel = {}
     for kind in ("rising", "falling"):
         inputs = data[kind][data[kind] > release]
@@ -420,7 +423,7 @@ def path_timing(traces, vdd, ui=UI):
         if outputs.size != inputs.size:
             raise SimulationError(f"ddel passed {outputs.size} of {inputs.size} {kind} edges in the path deck")
         shifts = (outputs - inputs)[inputs > first]
-        if shifts.size < 4 or np.any(shifts <= 0) or np.any(shifts > reach):
+        if shifts.size < 4 or np.any(shifts <= 0) or np.any(shifts > ddel_reach(ui)):
             raise SimulationError(f"ddel lost {kind} edges in the path deck")
         ddel[kind] = 1e12 * float(np.mean(shifts))
 
