@@ -361,7 +361,8 @@ is kept with its reason.
      - The plan's channel model took 50 Ω ports at every corner, which put
        the model's single 1s 4 ps wider than the lane's at ff, and the model's
        own vref for 38 % lay 4.7 mV below the lane's at tt. With both mended
-       margin_agreement is 5.2 % at tt and 5.1 % at ff.
+       margin_agreement is 5.2 % at tt and 5.1 % at ff (whole sign-off run,
+       model against schematic).
    * - Model path deck
      - ddel's delay is read by pairing data and dd edges of each direction in
        order from the release.
