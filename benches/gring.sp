@@ -141,7 +141,7 @@ meas tran tb when v(ck)=$&half rise=3
 let freq = 1/(tb-ta)/1e9
 set freq_half_min = "$&freq"
 
-alterparam code = 768
+alterparam code = 1152
 reset
 tran 0.5p 2.2037n 0 2p
 let half = v(vdd)[0]/2
@@ -152,7 +152,7 @@ set freq_half_mid = "$&freq"
 
 * trimmed code: frequency, power, replica
 alterparam band = 0
-alterparam code = 199
+alterparam code = 960
 alterparam t_restart = 10n
 reset
 tran 0.5p 2.2037n 0 2p

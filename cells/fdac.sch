@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ==============================================================================
-* fdac.sch    switched FinFET-gate loads for ring tuning
+* fdac.sch    switched ring loads, fine, coarse and band
 * ==============================================================================
 }
 G {}
@@ -23,234 +23,185 @@ C {devices/ipin.sym} -200 440 0 0 {name=p12 lab=c10}
 C {devices/ipin.sym} -200 480 0 0 {name=p13 lab=band}
 C {devices/iopin.sym} -200 520 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -200 560 0 0 {name=p15 lab=vss}
+T {Ports} -260 -60 0 0 0.3 0.3 {}
 T {Fine field} 0 -300 0 0 0.3 0.3 {}
-T {bit i switches 2^i fine elements (m), each a 1-fin switch into a 1-fin gate load, so the code lines carry no ring current} 0 -260 0 0 0.18 0.18 {}
-C {nfet.sym} 0 -160 0 0 {name=NFS0 model=nmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 20 -190 0 0 {name=l1 lab=n}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 lab=c0}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l3 lab=y0}
-C {devices/lab_pin.sym} 20 -160 0 0 {name=l4 lab=vss}
-C {pfet.sym} 0 -40 0 0 {name=NFL0 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 20 -10 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} -20 -40 0 0 {name=l6 lab=y0}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 20 -40 0 0 {name=l8 lab=vdd}
-C {pfet.sym} 0 80 0 0 {name=NFP0 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 20 110 0 0 {name=l9 lab=y0}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l10 lab=c0}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 20 80 0 0 {name=l12 lab=vdd}
-C {nfet.sym} 300 -160 0 0 {name=NFS1 model=nmos_lvt nfin=1 m=2}
-C {devices/lab_pin.sym} 320 -190 0 0 {name=l13 lab=n}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=l14 lab=c1}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l15 lab=y1}
-C {devices/lab_pin.sym} 320 -160 0 0 {name=l16 lab=vss}
-C {pfet.sym} 300 -40 0 0 {name=NFL1 model=pmos_lvt nfin=1 m=2}
-C {devices/lab_pin.sym} 320 -10 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 280 -40 0 0 {name=l18 lab=y1}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 320 -40 0 0 {name=l20 lab=vdd}
-C {pfet.sym} 300 80 0 0 {name=NFP1 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 320 110 0 0 {name=l21 lab=y1}
-C {devices/lab_pin.sym} 280 80 0 0 {name=l22 lab=c1}
-C {devices/lab_pin.sym} 320 50 0 0 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 320 80 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 600 -160 0 0 {name=NFS2 model=nmos_lvt nfin=1 m=4}
-C {devices/lab_pin.sym} 620 -190 0 0 {name=l25 lab=n}
-C {devices/lab_pin.sym} 580 -160 0 0 {name=l26 lab=c2}
-C {devices/lab_pin.sym} 620 -130 0 0 {name=l27 lab=y2}
-C {devices/lab_pin.sym} 620 -160 0 0 {name=l28 lab=vss}
-C {pfet.sym} 600 -40 0 0 {name=NFL2 model=pmos_lvt nfin=1 m=4}
-C {devices/lab_pin.sym} 620 -10 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 580 -40 0 0 {name=l30 lab=y2}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 620 -40 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 600 80 0 0 {name=NFP2 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 620 110 0 0 {name=l33 lab=y2}
-C {devices/lab_pin.sym} 580 80 0 0 {name=l34 lab=c2}
-C {devices/lab_pin.sym} 620 50 0 0 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 620 80 0 0 {name=l36 lab=vdd}
-C {nfet.sym} 900 -160 0 0 {name=NFS3 model=nmos_lvt nfin=1 m=8}
-C {devices/lab_pin.sym} 920 -190 0 0 {name=l37 lab=n}
-C {devices/lab_pin.sym} 880 -160 0 0 {name=l38 lab=c3}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=l39 lab=y3}
-C {devices/lab_pin.sym} 920 -160 0 0 {name=l40 lab=vss}
-C {pfet.sym} 900 -40 0 0 {name=NFL3 model=pmos_lvt nfin=1 m=8}
-C {devices/lab_pin.sym} 920 -10 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 880 -40 0 0 {name=l42 lab=y3}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 920 -40 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 900 80 0 0 {name=NFP3 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 920 110 0 0 {name=l45 lab=y3}
-C {devices/lab_pin.sym} 880 80 0 0 {name=l46 lab=c3}
-C {devices/lab_pin.sym} 920 50 0 0 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 920 80 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 1200 -160 0 0 {name=NFS4 model=nmos_lvt nfin=1 m=16}
-C {devices/lab_pin.sym} 1220 -190 0 0 {name=l49 lab=n}
-C {devices/lab_pin.sym} 1180 -160 0 0 {name=l50 lab=c4}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l51 lab=y4}
-C {devices/lab_pin.sym} 1220 -160 0 0 {name=l52 lab=vss}
-C {pfet.sym} 1200 -40 0 0 {name=NFL4 model=pmos_lvt nfin=1 m=16}
-C {devices/lab_pin.sym} 1220 -10 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 1180 -40 0 0 {name=l54 lab=y4}
-C {devices/lab_pin.sym} 1220 -70 0 0 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 1220 -40 0 0 {name=l56 lab=vdd}
-C {pfet.sym} 1200 80 0 0 {name=NFP4 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 1220 110 0 0 {name=l57 lab=y4}
-C {devices/lab_pin.sym} 1180 80 0 0 {name=l58 lab=c4}
-C {devices/lab_pin.sym} 1220 50 0 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1220 80 0 0 {name=l60 lab=vdd}
-C {nfet.sym} 1500 -160 0 0 {name=NFS5 model=nmos_lvt nfin=1 m=32}
-C {devices/lab_pin.sym} 1520 -190 0 0 {name=l61 lab=n}
-C {devices/lab_pin.sym} 1480 -160 0 0 {name=l62 lab=c5}
-C {devices/lab_pin.sym} 1520 -130 0 0 {name=l63 lab=y5}
-C {devices/lab_pin.sym} 1520 -160 0 0 {name=l64 lab=vss}
-C {pfet.sym} 1500 -40 0 0 {name=NFL5 model=pmos_lvt nfin=1 m=32}
-C {devices/lab_pin.sym} 1520 -10 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1480 -40 0 0 {name=l66 lab=y5}
-C {devices/lab_pin.sym} 1520 -70 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1520 -40 0 0 {name=l68 lab=vdd}
-C {pfet.sym} 1500 80 0 0 {name=NFP5 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 1520 110 0 0 {name=l69 lab=y5}
-C {devices/lab_pin.sym} 1480 80 0 0 {name=l70 lab=c5}
-C {devices/lab_pin.sym} 1520 50 0 0 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 1520 80 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 1800 -160 0 0 {name=NFS6 model=nmos_lvt nfin=1 m=64}
-C {devices/lab_pin.sym} 1820 -190 0 0 {name=l73 lab=n}
-C {devices/lab_pin.sym} 1780 -160 0 0 {name=l74 lab=c6}
-C {devices/lab_pin.sym} 1820 -130 0 0 {name=l75 lab=y6}
-C {devices/lab_pin.sym} 1820 -160 0 0 {name=l76 lab=vss}
-C {pfet.sym} 1800 -40 0 0 {name=NFL6 model=pmos_lvt nfin=1 m=64}
-C {devices/lab_pin.sym} 1820 -10 0 0 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 1780 -40 0 0 {name=l78 lab=y6}
-C {devices/lab_pin.sym} 1820 -70 0 0 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 1820 -40 0 0 {name=l80 lab=vdd}
-C {pfet.sym} 1800 80 0 0 {name=NFP6 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 1820 110 0 0 {name=l81 lab=y6}
-C {devices/lab_pin.sym} 1780 80 0 0 {name=l82 lab=c6}
-C {devices/lab_pin.sym} 1820 50 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1820 80 0 0 {name=l84 lab=vdd}
-T {1 fin: fine switch, one fine step of about 0.1 %} 90 -170 0 0 0.18 0.18 {}
-T {1 fin: fine gate load} 90 -50 0 0 0.18 0.18 {}
-T {1 fin: parks an idle load at vdd} 90 70 0 0 0.18 0.18 {}
-T {Coarse field} 0 200 0 0 0.3 0.3 {}
-T {c7 to c10 switch 1, 2, 4 and 8 identical coarse elements (m), so the 15 steps are equal without a decoder} 0 240 0 0 0.18 0.18 {}
-C {nfet.sym} 0 400 0 0 {name=NCS1 model=nmos_lvt nfin=7 m=1}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l85 lab=n}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l86 lab=c7}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l87 lab=x1}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l88 lab=vss}
-C {pfet.sym} 0 520 0 0 {name=NCL1 model=pmos_lvt nfin=68 m=1}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l90 lab=x1}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l92 lab=vdd}
-C {pfet.sym} 0 640 0 0 {name=NCP1 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l93 lab=x1}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l94 lab=c7}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l96 lab=vdd}
-C {nfet.sym} 400 400 0 0 {name=NCS2 model=nmos_lvt nfin=7 m=2}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l97 lab=n}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l98 lab=c8}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l99 lab=x2}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l100 lab=vss}
-C {pfet.sym} 400 520 0 0 {name=NCL2 model=pmos_lvt nfin=68 m=2}
-C {devices/lab_pin.sym} 420 550 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l102 lab=x2}
-C {devices/lab_pin.sym} 420 490 0 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 420 520 0 0 {name=l104 lab=vdd}
-C {pfet.sym} 400 640 0 0 {name=NCP2 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l105 lab=x2}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l106 lab=c8}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 420 640 0 0 {name=l108 lab=vdd}
-C {nfet.sym} 800 400 0 0 {name=NCS3 model=nmos_lvt nfin=7 m=4}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l109 lab=n}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l110 lab=c9}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l111 lab=x3}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l112 lab=vss}
-C {pfet.sym} 800 520 0 0 {name=NCL3 model=pmos_lvt nfin=68 m=4}
-C {devices/lab_pin.sym} 820 550 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 780 520 0 0 {name=l114 lab=x3}
-C {devices/lab_pin.sym} 820 490 0 0 {name=l115 lab=vdd}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l116 lab=vdd}
-C {pfet.sym} 800 640 0 0 {name=NCP3 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l117 lab=x3}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l118 lab=c9}
-C {devices/lab_pin.sym} 820 610 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l120 lab=vdd}
-C {nfet.sym} 1200 400 0 0 {name=NCS4 model=nmos_lvt nfin=7 m=8}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l121 lab=n}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l122 lab=c10}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l123 lab=x4}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l124 lab=vss}
-C {pfet.sym} 1200 520 0 0 {name=NCL4 model=pmos_lvt nfin=68 m=8}
-C {devices/lab_pin.sym} 1220 550 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l126 lab=x4}
-C {devices/lab_pin.sym} 1220 490 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l128 lab=vdd}
-C {pfet.sym} 1200 640 0 0 {name=NCP4 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 1220 670 0 0 {name=l129 lab=x4}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l130 lab=c10}
-C {devices/lab_pin.sym} 1220 610 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 1220 640 0 0 {name=l132 lab=vdd}
-T {7 fins: switch sized with the 68-fin load for one coarse step of about 4 %} 90 390 0 0 0.18 0.18 {}
-T {68 fins: gate load behind the switch} 90 510 0 0 0.18 0.18 {}
-T {1 fin: parks an idle load at vdd while its bit is low} 90 630 0 0 0.18 0.18 {}
-T {Band} 0 800 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1000 0 0 {name=NBS model=nmos_lvt nfin=4 m=10}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l133 lab=n}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l134 lab=band}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l135 lab=xb}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l136 lab=vss}
-C {pfet.sym} 0 1120 0 0 {name=NBL model=pmos_lvt nfin=32 m=17}
-C {devices/lab_pin.sym} 20 1150 0 0 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} -20 1120 0 0 {name=l138 lab=xb}
-C {devices/lab_pin.sym} 20 1090 0 0 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 20 1120 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 0 1240 0 0 {name=NBP model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l141 lab=xb}
-C {devices/lab_pin.sym} -20 1240 0 0 {name=l142 lab=band}
-C {devices/lab_pin.sym} 20 1210 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 20 1240 0 0 {name=l144 lab=vdd}
-T {40 fins: switch for the half-band load} 90 990 0 0 0.18 0.18 {}
-T {544 fins: doubles the stage delay, 4 GHz to 2 GHz} 90 1110 0 0 0.18 0.18 {}
-T {1 fin: parks the band load at vdd} 90 1230 0 0 0.18 0.18 {}
-T {Wire load} 800 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 1000 0 0 {name=C1 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l145 lab=y0}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 950 1000 0 0 {name=C2 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 950 970 0 0 {name=l147 lab=y1}
-C {devices/lab_pin.sym} 950 1030 0 0 {name=l148 lab=vss}
-C {devices/capa.sym} 1100 1000 0 0 {name=C3 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1100 970 0 0 {name=l149 lab=y2}
-C {devices/lab_pin.sym} 1100 1030 0 0 {name=l150 lab=vss}
-C {devices/capa.sym} 1250 1000 0 0 {name=C4 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1250 970 0 0 {name=l151 lab=y3}
-C {devices/lab_pin.sym} 1250 1030 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 1400 1000 0 0 {name=C5 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l153 lab=y4}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 1550 1000 0 0 {name=C6 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1550 970 0 0 {name=l155 lab=y5}
-C {devices/lab_pin.sym} 1550 1030 0 0 {name=l156 lab=vss}
-C {devices/capa.sym} 1700 1000 0 0 {name=C7 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1700 970 0 0 {name=l157 lab=y6}
-C {devices/lab_pin.sym} 1700 1030 0 0 {name=l158 lab=vss}
-C {devices/capa.sym} 1850 1000 0 0 {name=C8 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 1850 970 0 0 {name=l159 lab=x1}
-C {devices/lab_pin.sym} 1850 1030 0 0 {name=l160 lab=vss}
-C {devices/capa.sym} 2000 1000 0 0 {name=C9 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 2000 970 0 0 {name=l161 lab=x2}
-C {devices/lab_pin.sym} 2000 1030 0 0 {name=l162 lab=vss}
-C {devices/capa.sym} 2150 1000 0 0 {name=C10 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 2150 970 0 0 {name=l163 lab=x3}
-C {devices/lab_pin.sym} 2150 1030 0 0 {name=l164 lab=vss}
-C {devices/capa.sym} 2300 1000 0 0 {name=C11 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 2300 970 0 0 {name=l165 lab=x4}
-C {devices/lab_pin.sym} 2300 1030 0 0 {name=l166 lab=vss}
-C {devices/capa.sym} 2450 1000 0 0 {name=C12 value="'0.15f*cscale*wscale'"}
-C {devices/lab_pin.sym} 2450 970 0 0 {name=l167 lab=xb}
-C {devices/lab_pin.sym} 2450 1030 0 0 {name=l168 lab=vss}
+T {Each element is a capacitor from the node into its own net, which a 1-fin switch grounds while the bit is set. Off, the capacitor sits in series with the net, so a step is far below a switched gate load and the code lines carry only gate charge.} 0 -260 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 -120 0 0 {name=CF0 m=1 value="'0.147f*cscale'"}
+C {devices/lab_pin.sym} 0 -150 0 0 {name=l1 lab=n}
+C {devices/lab_pin.sym} 0 -90 0 0 {name=l2 lab=y0}
+C {nfet.sym} 0 0 0 0 {name=NFS0 model=nmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=y0}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=c0}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l6 lab=vss}
+C {devices/capa.sym} 150 0 0 0 {name=CY0 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 150 -30 0 0 {name=l7 lab=y0}
+C {devices/lab_pin.sym} 150 30 0 0 {name=l8 lab=vss}
+C {devices/capa.sym} 300 -120 0 0 {name=CF1 m=1 value="'0.234f*cscale'"}
+C {devices/lab_pin.sym} 300 -150 0 0 {name=l9 lab=n}
+C {devices/lab_pin.sym} 300 -90 0 0 {name=l10 lab=y1}
+C {nfet.sym} 300 0 0 0 {name=NFS1 model=nmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l11 lab=y1}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l12 lab=c1}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l14 lab=vss}
+C {devices/capa.sym} 450 0 0 0 {name=CY1 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 450 -30 0 0 {name=l15 lab=y1}
+C {devices/lab_pin.sym} 450 30 0 0 {name=l16 lab=vss}
+C {devices/capa.sym} 600 -120 0 0 {name=CF2 m=1 value="'0.385f*cscale'"}
+C {devices/lab_pin.sym} 600 -150 0 0 {name=l17 lab=n}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=l18 lab=y2}
+C {nfet.sym} 600 0 0 0 {name=NFS2 model=nmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l19 lab=y2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l20 lab=c2}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l22 lab=vss}
+C {devices/capa.sym} 750 0 0 0 {name=CY2 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 750 -30 0 0 {name=l23 lab=y2}
+C {devices/lab_pin.sym} 750 30 0 0 {name=l24 lab=vss}
+C {devices/capa.sym} 900 -120 0 0 {name=CF3 m=1 value="'0.667f*cscale'"}
+C {devices/lab_pin.sym} 900 -150 0 0 {name=l25 lab=n}
+C {devices/lab_pin.sym} 900 -90 0 0 {name=l26 lab=y3}
+C {nfet.sym} 900 0 0 0 {name=NFS3 model=nmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l27 lab=y3}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l28 lab=c3}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l30 lab=vss}
+C {devices/capa.sym} 1050 0 0 0 {name=CY3 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 1050 -30 0 0 {name=l31 lab=y3}
+C {devices/lab_pin.sym} 1050 30 0 0 {name=l32 lab=vss}
+C {devices/capa.sym} 1200 -120 0 0 {name=CF4 m=2 value="'0.667f*cscale'"}
+C {devices/lab_pin.sym} 1200 -150 0 0 {name=l33 lab=n}
+C {devices/lab_pin.sym} 1200 -90 0 0 {name=l34 lab=y4}
+C {nfet.sym} 1200 0 0 0 {name=NFS4 model=nmos_lvt nfin=1 m=2}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l35 lab=y4}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l36 lab=c4}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l38 lab=vss}
+C {devices/capa.sym} 1350 0 0 0 {name=CY4 m=2 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 1350 -30 0 0 {name=l39 lab=y4}
+C {devices/lab_pin.sym} 1350 30 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} 1500 -120 0 0 {name=CF5 m=4 value="'0.667f*cscale'"}
+C {devices/lab_pin.sym} 1500 -150 0 0 {name=l41 lab=n}
+C {devices/lab_pin.sym} 1500 -90 0 0 {name=l42 lab=y5}
+C {nfet.sym} 1500 0 0 0 {name=NFS5 model=nmos_lvt nfin=1 m=4}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l43 lab=y5}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l44 lab=c5}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l46 lab=vss}
+C {devices/capa.sym} 1650 0 0 0 {name=CY5 m=4 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 1650 -30 0 0 {name=l47 lab=y5}
+C {devices/lab_pin.sym} 1650 30 0 0 {name=l48 lab=vss}
+C {devices/capa.sym} 1800 -120 0 0 {name=CF6 m=8 value="'0.667f*cscale'"}
+C {devices/lab_pin.sym} 1800 -150 0 0 {name=l49 lab=n}
+C {devices/lab_pin.sym} 1800 -90 0 0 {name=l50 lab=y6}
+C {nfet.sym} 1800 0 0 0 {name=NFS6 model=nmos_lvt nfin=1 m=8}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l51 lab=y6}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l52 lab=c6}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l54 lab=vss}
+C {devices/capa.sym} 1950 0 0 0 {name=CY6 m=8 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 1950 -30 0 0 {name=l55 lab=y6}
+C {devices/lab_pin.sym} 1950 30 0 0 {name=l56 lab=vss}
+T {0.147, 0.234 and 0.385 fF: one, two and four fine steps of about 0.08 % at 4 GHz, tt, against the 0.15 fF of the net} 0 100 0 0 0.18 0.18 {}
+T {0.667 fF: one element of eight steps, taken once by c3 and 2, 4 and 8 times (m, each on its own net) by c4 to c6} 0 130 0 0 0.18 0.18 {}
+T {1 fin: grounds the net, 10 kohm against 0.7 fF is far faster than a stage} 0 160 0 0 0.18 0.18 {}
+T {Coarse field} 0 300 0 0 0.3 0.3 {}
+T {c7 to c10 switch 1, 2, 4 and 8 identical coarse elements (m), so the 15 steps are equal without a decoder} 0 340 0 0 0.18 0.18 {}
+C {nfet.sym} 0 460 0 0 {name=NCS1 model=nmos_lvt nfin=4 m=1}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l57 lab=n}
+C {devices/lab_pin.sym} -20 460 0 0 {name=l58 lab=c7}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l59 lab=x1}
+C {devices/lab_pin.sym} 20 460 0 1 {name=l60 lab=vss}
+C {pfet.sym} 0 580 0 0 {name=NCL1 model=pmos_lvt nfin=56 m=1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l62 lab=x1}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l64 lab=vdd}
+C {pfet.sym} 0 700 0 0 {name=NCP1 model=pmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l66 lab=c7}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l67 lab=x1}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l68 lab=vdd}
+C {devices/capa.sym} 150 580 0 0 {name=CX1 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 150 550 0 0 {name=l69 lab=x1}
+C {devices/lab_pin.sym} 150 610 0 0 {name=l70 lab=vss}
+C {nfet.sym} 300 460 0 0 {name=NCS2 model=nmos_lvt nfin=4 m=2}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l71 lab=n}
+C {devices/lab_pin.sym} 280 460 0 0 {name=l72 lab=c8}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l73 lab=x2}
+C {devices/lab_pin.sym} 320 460 0 1 {name=l74 lab=vss}
+C {pfet.sym} 300 580 0 0 {name=NCL2 model=pmos_lvt nfin=56 m=2}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 280 580 0 0 {name=l76 lab=x2}
+C {devices/lab_pin.sym} 320 610 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 320 580 0 1 {name=l78 lab=vdd}
+C {pfet.sym} 300 700 0 0 {name=NCP2 model=pmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l80 lab=c8}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l81 lab=x2}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l82 lab=vdd}
+C {devices/capa.sym} 450 580 0 0 {name=CX2 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 450 550 0 0 {name=l83 lab=x2}
+C {devices/lab_pin.sym} 450 610 0 0 {name=l84 lab=vss}
+C {nfet.sym} 600 460 0 0 {name=NCS3 model=nmos_lvt nfin=4 m=4}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l85 lab=n}
+C {devices/lab_pin.sym} 580 460 0 0 {name=l86 lab=c9}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l87 lab=x3}
+C {devices/lab_pin.sym} 620 460 0 1 {name=l88 lab=vss}
+C {pfet.sym} 600 580 0 0 {name=NCL3 model=pmos_lvt nfin=56 m=4}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 580 580 0 0 {name=l90 lab=x3}
+C {devices/lab_pin.sym} 620 610 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 620 580 0 1 {name=l92 lab=vdd}
+C {pfet.sym} 600 700 0 0 {name=NCP3 model=pmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l94 lab=c9}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l95 lab=x3}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l96 lab=vdd}
+C {devices/capa.sym} 750 580 0 0 {name=CX3 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 750 550 0 0 {name=l97 lab=x3}
+C {devices/lab_pin.sym} 750 610 0 0 {name=l98 lab=vss}
+C {nfet.sym} 900 460 0 0 {name=NCS4 model=nmos_lvt nfin=4 m=8}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l99 lab=n}
+C {devices/lab_pin.sym} 880 460 0 0 {name=l100 lab=c10}
+C {devices/lab_pin.sym} 920 490 0 1 {name=l101 lab=x4}
+C {devices/lab_pin.sym} 920 460 0 1 {name=l102 lab=vss}
+C {pfet.sym} 900 580 0 0 {name=NCL4 model=pmos_lvt nfin=56 m=8}
+C {devices/lab_pin.sym} 920 550 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 880 580 0 0 {name=l104 lab=x4}
+C {devices/lab_pin.sym} 920 610 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 920 580 0 1 {name=l106 lab=vdd}
+C {pfet.sym} 900 700 0 0 {name=NCP4 model=pmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l108 lab=c10}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l109 lab=x4}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l110 lab=vdd}
+C {devices/capa.sym} 1050 580 0 0 {name=CX4 m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 1050 550 0 0 {name=l111 lab=x4}
+C {devices/lab_pin.sym} 1050 610 0 0 {name=l112 lab=vss}
+T {4 fins: small off-state on the ring node, about 7 % a coarse step at 4 GHz} 90 490 0 0 0.18 0.18 {}
+T {56 fins: gate load, 15 steps span the ff band below 3.8 GHz} 90 610 0 0 0.18 0.18 {}
+T {1 fin: parks an idle load at vdd while its bit is low} 90 730 0 0 0.18 0.18 {}
+T {Band} 0 900 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1060 0 0 {name=NBS model=nmos_lvt nfin=4 m=6}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l113 lab=n}
+C {devices/lab_pin.sym} -20 1060 0 0 {name=l114 lab=band}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=l115 lab=xb}
+C {devices/lab_pin.sym} 20 1060 0 1 {name=l116 lab=vss}
+C {pfet.sym} 0 1180 0 0 {name=NBL model=pmos_lvt nfin=32 m=36}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} -20 1180 0 0 {name=l118 lab=xb}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 20 1180 0 1 {name=l120 lab=vdd}
+C {pfet.sym} 0 1300 0 0 {name=NBP model=pmos_lvt nfin=1 m=1}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l122 lab=band}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l123 lab=xb}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
+C {devices/capa.sym} 150 1180 0 0 {name=CXB m=1 value="'0.15f*cscale*wscale'"}
+C {devices/lab_pin.sym} 150 1150 0 0 {name=l125 lab=xb}
+C {devices/lab_pin.sym} 150 1210 0 0 {name=l126 lab=vss}
+T {24 fins: band switch, 1.2 fF of off-state on the node} 90 1090 0 0 0.18 0.18 {}
+T {1152 fins: 2 GHz 8 % inside both ends of band 1 from ss to ff} 90 1210 0 0 0.18 0.18 {}
+T {1 fin: parks the band load at vdd} 90 1330 0 0 0.18 0.18 {}

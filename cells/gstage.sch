@@ -18,43 +18,43 @@ C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=pv}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=vss}
 T {Main inverters} 0 -360 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -270 0 0 {name=NMPA model=pmos_lvt nfin=26 m=1}
+C {pfet.sym} 0 -270 0 0 {name=NMPA model=pmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l2 lab=ap}
 C {devices/lab_pin.sym} -20 -270 0 0 {name=l3 lab=ip}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=vdd}
-T {26 fins: 31 ps into route, fdac and next stage} 90 -280 0 0 0.18 0.18 {}
-C {pfet.sym} 0 -170 0 0 {name=NMPE model=pmos_lvt nfin=26 m=1}
+T {30 fins: leaves 4 GHz 5 % inside code 0 at ss under the full DAC off-state} 90 -280 0 0 0.18 0.18 {}
+C {pfet.sym} 0 -170 0 0 {name=NMPE model=pmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l5 lab=ap}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l6 lab=op}
 C {devices/lab_pin.sym} -20 -170 0 0 {name=l7 lab=rstd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l8 lab=vdd}
-C {nfet.sym} 0 -30 0 0 {name=NMNE model=nmos_lvt nfin=26 m=1}
+C {nfet.sym} 0 -30 0 0 {name=NMNE model=nmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l9 lab=op}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 lab=an}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l11 lab=rstb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l12 lab=vss}
-C {nfet.sym} 0 70 0 0 {name=NMNA model=nmos_lvt nfin=26 m=1}
+C {nfet.sym} 0 70 0 0 {name=NMNA model=nmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l13 lab=an}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l15 lab=ip}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l16 lab=vss}
-C {pfet.sym} 400 -270 0 0 {name=NBPA model=pmos_lvt nfin=26 m=1}
+C {pfet.sym} 400 -270 0 0 {name=NBPA model=pmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l18 lab=bp}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=l19 lab=in}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l20 lab=vdd}
-C {pfet.sym} 400 -170 0 0 {name=NBPE model=pmos_lvt nfin=26 m=1}
+C {pfet.sym} 400 -170 0 0 {name=NBPE model=pmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l21 lab=bp}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=l22 lab=on}
 C {devices/lab_pin.sym} 380 -170 0 0 {name=l23 lab=rstd}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l24 lab=vdd}
-C {nfet.sym} 400 -30 0 0 {name=NBNE model=nmos_lvt nfin=26 m=1}
+C {nfet.sym} 400 -30 0 0 {name=NBNE model=nmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l25 lab=on}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l26 lab=bn}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l27 lab=rstb}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l28 lab=vss}
-C {nfet.sym} 400 70 0 0 {name=NBNA model=nmos_lvt nfin=26 m=1}
+C {nfet.sym} 400 70 0 0 {name=NBNA model=nmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 420 40 0 1 {name=l29 lab=bn}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 380 70 0 0 {name=l31 lab=in}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=l34 lab=on}
 C {devices/lab_pin.sym} 780 -170 0 0 {name=l35 lab=op}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=vdd}
-T {4 fins: keeps op and on complementary under full fdac load, below the 6-fin preset pair} 890 -180 0 0 0.18 0.18 {}
+T {4 fins: keeps op and on complementary under full fdac load, well below the 24-fin presets} 890 -180 0 0 0.18 0.18 {}
 C {nfet.sym} 800 -30 0 0 {name=NKON model=nmos_lvt nfin=4 m=1}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l37 lab=on}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l38 lab=vss}

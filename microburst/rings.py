@@ -225,8 +225,8 @@ def characterise(corner, band, preset, target_hz=None, workers=1, tag=""):
     middles = coarse + 0.5 * scaled_spans(coarse, spans)
     home = int(np.argmin(np.abs(middles - wanted)))
 
-    # Each fine bit alone at home. A low bit weighs more than its binary share,
-    # because its load net carries its own wire load.
+    # Each fine bit alone at home. The bits are close to binary but not exactly,
+    # because the switch's own net sits in series with each capacitor.
     span = scaled_spans(coarse, spans)[home]
     run([join(home, 0), join(home, FINE_TOP)] + [join(home, 1 << bit) for bit in range(FINE_BITS)],
         lambda code: coarse[home] + 1.2 * span * min(1, (split(code)[1] + 2) / FINE_TOP))

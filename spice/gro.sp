@@ -29,8 +29,8 @@ xpol rsti hold set s3n p pb vdd vss pol
 * Frequency DACs
 * ------------------------------------------------------------------------------
 * The fine field is on S1 and S3 only, and S2 and S4 carry the coarse and
-* band loads alone. One fine element on every node would step the ring by
-* 0.3 %. hdel's first stage carries the fine field in the same way, so its
+* band loads alone, which halves the fine step against a field on every node.
+* hdel's first stage carries the fine field in the same way, so its
 * two stages stay half of this ring.
 xf1p s1p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
 xf1n s1n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac

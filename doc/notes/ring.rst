@@ -21,7 +21,7 @@ preset level P to S1, S3 and S4 and its complement to S2.
 1.1 Stage
 ---------
 
-Each output is driven by a clocked inverter of 26 fins whose enables are rst
+Each output is driven by a clocked inverter of 30 fins whose enables are rst
 (p side) and rstb (n side). A 4-fin cross-coupled pair between op and on keeps
 the outputs complementary. While rst is high both main inverters are off and
 two 24-fin clocked inverters drive op to pv and on to the complement of pv.
@@ -31,31 +31,65 @@ The rst edge reaches the p-side enables through a pass gate and the n-side
 enables through an inverter, so that both sides turn on together when rst
 falls.
 
+The main inverters grew from 26 to 30 fins with the DAC of section 1.2, so
+that code 0 runs 5 % above 4 GHz at ss (section 3). Operating-point runs of
+the 26-fin ring gave each S1 and S3 node 30.1 fF at code 0, of which the DAC's
+off-state switches were 14.0 fF, and each S2 and S4 node 23.6 fF. A stage's
+own load and fan-out grow with its size, so the stage alone cannot reach the
+target. The DAC's off-state had to fall as well.
+
 1.2 Frequency DAC
 -----------------
 
-A code bit at 1 adds load, so the frequency falls as the code rises. The
-fields are:
+A code bit at 1 adds load, so the frequency falls as the code rises. The table
+gives the fields of fdac.
 
-- fine, c0..c6: a 1-fin n-channel switch into a 1-fin p-channel gate load,
-  m = 1, 2, 4 .. 64 for bit 0 to 6,
-- coarse, c7..c10: a 7-fin n-channel switch into a 68-fin p-channel gate load,
-  m = 1, 2, 4 and 8 (15 identical elements in all),
-- band: one 40-fin switch and a 544-fin gate load.
+.. list-table::
+   :header-rows: 1
 
-Every switched load net is parked at vdd by a 1-fin p-channel device gated by
-its own code bit, so no cell inverts its code. The fine field is wired on S1
-and S3 of the ring (and on hdel's first stage). S2 and S4 carry fdacc, the
-coarse and band fields alone, so hdel's two stages stay half of the ring. A
-fine step is then about 0.12 % at tt, and the fine field spans about 1.7 coarse
-steps. Note that each fine bit's load net carries its own 0.15 fF wire load,
-which does not grow with m, so the low bits weigh more than their binary share.
-The ring bench must measure the fine field's differential nonlinearity.
+   * - Field
+     - Bits
+     - Element
+   * - fine
+     - c0..c2
+     - 0.147, 0.234 and 0.385 fF from the node into an own net, which a 1-fin
+       n-channel switch grounds while the bit is set
+   * - fine
+     - c3..c6
+     - 0.667 fF elements of the same kind, m = 1, 2, 4 and 8, each on its own
+       net
+   * - coarse
+     - c7..c10
+     - 4-fin n-channel switch into a 56-fin p-channel gate load, m = 1, 2, 4
+       and 8 (15 identical elements)
+   * - band
+     - band
+     - 24-fin switch into a 1152-fin gate load
 
-The first fine field was a row of varactors on the code lines. The code lines
-then carried ring current, which coupled ring A, hdel and ddel through their
-shared code and made one ring simulation ten times slower behind a 1 kohm code
-driver. The gate-switched field carries only gate charge on the code lines.
+Each coarse and band load net is parked at vdd by a 1-fin p-channel device
+gated by its own code bit, so no cell inverts its code. A fine element that is
+off leaves its capacitor in series with the 0.15 fF of its net and the switch's
+drain, so the node sees less than half of the capacitor. Set, the net is
+grounded and the node sees the whole capacitor. The step is the difference,
+about 0.05 fF a node for c0, far below the 0.26 fF of a 1-fin switched gate
+load with its own net. The capacitors were chosen so that the bits are binary
+within 2 % at tt. The element of c3 counts as eight steps, and c4 to c6 repeat
+it, so a carry into c3 or above moves the ring by less than one step. The fine
+field is wired on S1 and S3 of the ring (and on hdel's first stage). S2 and S4
+carry fdacc, the coarse and band fields alone, so hdel's two stages stay half
+of the ring.
+
+The off-state of fdac is 22 fine switch fins, 60 coarse and 24 band fins,
+against 272 fins before. A fine step near 4 GHz is 0.082 % at tt, 0.129 % at
+ss, where the trimmed code lies at coarse value 1 and the node carries little
+load, and 0.050 % at ff. The fine field spans 10.2 %, 15.4 % and 6.6 % there,
+against coarse steps of 7.0 %, 6.7 % and 5.5 % (lone ring with the shaper and
+div32 loads, schematic, runs outside the benches).
+
+The code lines carry only gate charge. The first fine field, a row of
+varactors on the code lines, passed ring current into them, which coupled ring
+A, hdel and ddel through their shared code and made one ring simulation ten
+times slower behind a 1 kohm code driver.
 
 1.3 Polarity latch
 ------------------
@@ -70,8 +104,8 @@ The latch input is s3n, not ck. S4 inverts s3p, so s3n is the level that ck
 takes one stage later, and the latch's own lag of about one stage is
 cancelled. A freeze that comes just after a ring edge then stores the new
 level of ck, and a freeze just before one stores a level that ck was about to
-take, so neither case pulls ck back. Each stage inverts pv into pvb with a
-4-fin inverter, because P moves with every ring edge and must settle at the
+take, so neither case pulls ck back. Each stage inverts pv into pvb with an
+8-fin inverter, because P moves with every ring edge and must settle at the
 presets before the next pulse.
 
 1.5 Reset driver
@@ -543,7 +577,8 @@ The failures below were met while the ring was brought up at tt.
      - Fix
    * - Operating point did not converge with the code at 0.
      - Coarse and band load gates floated while their switches were off.
-     - A 1-fin device parks each load net at vss from the code complement.
+     - A 1-fin device parks each load net. It parked the net at vss from the
+       code complement at first, and now parks it at vdd from the bit itself.
    * - Fine field could not be binary with series switch and gate elements.
      - Every element net carries its own 0.15 fF wire load, which does not
        scale with m and is three times a 1-fin load.
@@ -594,6 +629,43 @@ The failures below were met while the ring was brought up at tt.
      - Every coarse bit on adds 10 % more period at ff than the bits alone,
        which put the curvature outside its fixed search range.
      - The search range grows until it brackets the fit.
+
+The failures below were met while the ring's range was brought to ss, each in
+lone-ring runs with the shaper and div32 loads (schematic, outside the
+benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 34-fin stages on the old DAC reached only 4.02 GHz at code 0, ss.
+     - The DAC's off-state switches (272 fins on an fdac node) stayed on
+       every node, and the stage's own load grows with its size.
+     - 4-fin coarse switches, a 24-fin band switch and a fine field of 22
+       switch fins, with 30-fin stages (4.49 GHz).
+   * - A fine field of 1-fin switches into 1-fin gate loads on their own nets
+       stepped by 0.36 % at tt, and a 1-fin switch into a 12-fin load counted
+       as 2.3 steps, not 8.
+     - The net's 0.15 fF and the switch's own capacitance set the least
+       load that a switched element can add, and a large load behind a 1-fin
+       switch is hidden by its resistance.
+     - Series capacitors into nets that a switch grounds (section 1.2).
+   * - A fine field of n-channel capacitors with source and drain on the
+       node and the gate on a buffered code line spanned only 3 % and took
+       code 0 at ss down to 3.74 GHz.
+     - A FinFET's gate capacitance with the channel off is most of its
+       capacitance with the channel on, so the off-state is large against
+       the step.
+     - As above.
+   * - With 4-fin coarse switches band 1 reached 1.92 GHz at the top code at
+       ff.
+     - The smaller coarse elements narrowed band 1's range, where the band
+       load dominates.
+     - Band load from 544 to 1152 fins behind a 24-fin switch, which puts
+       2 GHz about 8 % inside both ends of band 1.
+
 
 8 Open points
 =============
