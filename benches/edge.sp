@@ -83,7 +83,8 @@ rcka   casrc cka 200
 xhctl  hold hfree ck hbclk cka holdi gate vdd 0 hctl
 rhfree hfree 0 1k
 rhbclk hbclk 0 1k
-xrst   d holdi free c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr rf vdd 0 rstgen
+xrst   d holdi free c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
++      c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr rf vdd 0 rstgen
 
 * reset driver of each ring
 xdrvr  rr rstr vdd7 0 rdrv
@@ -116,8 +117,10 @@ rfree7 free7 0  1k
 ren    en    vdd7 1k
 
 xbias  en nbias vdd7 0 bias
-xddel  cmp hold7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd7 0 ddel
-xrst7  cmp hold7 free7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr7 rf7 vdd7 0 rstgen
+xddel  cmp hold7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
++      c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band nbias dd vdd7 0 ddel
+xrst7  cmp hold7 free7 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
++      c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band rr7 rf7 vdd7 0 rstgen
 
 * the retiming flop with ck held low, and a reset driver on each pulse
 xret   dd cklow ckhigh qe qo vdd7 0 retime

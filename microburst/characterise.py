@@ -257,7 +257,7 @@ def narrow_deck(corner, code, band=0):
     deck += tie("band", band) + tie("ven", 1) + code_lines("ca", code, CODE_BITS)
     field = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
     deck += "xbias ven nbias vddrx 0 bias\n"
-    deck += f"xddel d hold {field} band nbias dd vddrx 0 ddel\n"
+    deck += f"xddel d hold {field} {field} band nbias dd vddrx 0 ddel\n"
     deck += "xload dd ddp ddn vddrx 0 s2d\n"
     for net in ("d", "dd", "nbias"):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
@@ -341,12 +341,12 @@ def path_deck(corner, codes, ui=UI, band=0):
     field_a = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
     field_b = " ".join(f"cb{bit}" for bit in range(CODE_BITS))
     deck += "xbias ven nbias vddrx 0 bias\n"
-    deck += f"xrst d holdi free {field_a} band rr rf vddrx 0 rstgen\n"
+    deck += f"xrst d holdi free {field_a} {field_b} band rr rf vddrx 0 rstgen\n"
     deck += f"xringa rr holdi 0 {field_a} band cka ckab vddrx 0 gro\n"
     deck += f"xringb rf holdi vddrx {field_b} band ckb ckbb vddrx 0 gro\n"
     deck += "xshapea cka ckab sap san vddrx 0 shaper\nxshapeb ckb ckbb sbp sbn vddrx 0 shaper\n"
     deck += "xinterp sap san sbp sbn nbias ip in vddrx 0 interp\nxc2c ip in gate ck ckn vddrx 0 c2c\n"
-    deck += f"xddel d holdi {field_a} band nbias dd vddrx 0 ddel\n"
+    deck += f"xddel d holdi {field_a} {field_b} band nbias dd vddrx 0 ddel\n"
     deck += "xretime dd ck ckn qe qo vddrx 0 retime\n"
     for net in ("d", "rr", "rf", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"

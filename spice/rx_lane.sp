@@ -22,7 +22,8 @@ ccmp     cmp   vss '2f*cscale*wscale'
 * Clock recovery
 * ------------------------------------------------------------------------------
 
-xrst     cmp holdi free ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band rr rf vdd vss rstgen
+xrst     cmp holdi free ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10
++        cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 band rr rf vdd vss rstgen
 xringa   rr holdi vss ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band cka ckab vdd vss gro
 xringb   rf holdi vdd cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 band ckb ckbb vdd vss gro
 xshapea  cka ckab sap san vdd vss shaper
@@ -52,7 +53,8 @@ xdivb    ckb free fb vdd vss div32
 * Data path
 * ------------------------------------------------------------------------------
 
-xddel    cmp holdi ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 band nbias dd vdd vss ddel
+xddel    cmp holdi ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10
++        cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 band nbias dd vdd vss ddel
 xretime  dd ck ckn qe qo vdd vss retime
 xcdiv    ck gate ck2 ck2b ck4 ck4b bclk vdd vss cdiv
 * qo carries the bit just before qe's, so the odd tree gives q0, q2, q4 and q6.
