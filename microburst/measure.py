@@ -44,6 +44,13 @@ def _bits(stream, name):
     return bits
 
 
+def _nearest_index(instants, edges):
+    """Index of the edge nearest each instant, the earlier one on a tie; edges sorted and not empty."""
+    after = np.clip(np.searchsorted(edges, instants), 0, edges.size - 1)
+    before = np.clip(after - 1, 0, edges.size - 1)
+    return np.where(np.abs(edges[after] - instants) < np.abs(instants - edges[before]), after, before)
+
+
 def _nearest(instants, edges):
     edges = np.sort(np.asarray(edges, dtype=float))
     instants = np.asarray(instants, dtype=float)
@@ -51,9 +58,7 @@ def _nearest(instants, edges):
         raise ValueError("no instants to measure at")
     if edges.size == 0:
         raise ValueError("no edges to measure against")
-    after = np.clip(np.searchsorted(edges, instants), 0, edges.size - 1)
-    before = np.clip(after - 1, 0, edges.size - 1)
-    return np.minimum(np.abs(edges[after] - instants), np.abs(instants - edges[before]))
+    return np.abs(edges[_nearest_index(instants, edges)] - instants)
 
 
 # ------------------------------------------------------------------------------
@@ -238,9 +243,7 @@ def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
 
     def matches(lag):
         shifted = edges - lag
-        after = np.clip(np.searchsorted(sent, shifted), 0, sent.size - 1)
-        before = np.clip(after - 1, 0, sent.size - 1)
-        nearest = np.where(np.abs(sent[after] - shifted) < np.abs(shifted - sent[before]), after, before)
+        nearest = _nearest_index(shifted, sent)
         return nearest, np.abs(sent[nearest] - shifted) <= tolerance
 
     candidates = (edges[:16, None] - sent[None, :]).ravel()
@@ -309,9 +312,7 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
         raise ValueError("a counted bit lies in the first or last run of the stream, which has no bounding transition")
 
     def nearest(edges, instants):
-        after = np.clip(np.searchsorted(edges, instants), 0, edges.size - 1)
-        before = np.clip(after - 1, 0, edges.size - 1)
-        return np.where(np.abs(edges[after] - instants) < np.abs(instants - edges[before]), edges[after], edges[before])
+        return edges[_nearest_index(instants, edges)]
 
     centre = bit0_time + (counted + 0.5) * ui
     sample = nearest(clock, centre)
@@ -342,6 +343,32 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
         closing=closing * 1e12,
         offset=(sample - centre) * 1e12,
     )
+
+
+def own_edge_offsets(centres, clock_edges):
+    """Signed offset of each bit's own sampling edge from its centre, for one run of consecutive bits.
+
+    Every clock edge samples one bit. The first bit owns the clock edge nearest its
+    centre, and bit j of the run owns the edge j places later in the sorted edges,
+    however far that edge has drifted, so a lost or extra edge slips every later bit.
+    The offset is own edge minus centre, positive for a late clock, and NaN for a bit
+    whose own edge does not exist.
+    """
+    centres = np.asarray(centres, dtype=float).ravel()
+    if centres.size == 0:
+        raise ValueError("no bit centres to measure at")
+    if not np.all(np.isfinite(centres)):
+        raise ValueError("bit centres hold non-finite times")
+    if np.any(np.diff(centres) <= 0):
+        raise ValueError("bit centres must increase strictly, one run of consecutive bits")
+    clock = _times(clock_edges, "clock edges")
+    offsets = np.full(centres.size, np.nan)
+    if clock.size == 0:
+        return offsets
+    own = _nearest_index(centres[:1], clock)[0] + np.arange(centres.size)
+    present = own < clock.size
+    offsets[present] = clock[own[present]] - centres[present]
+    return offsets
 
 
 # ------------------------------------------------------------------------------

@@ -262,13 +262,32 @@ def recover(parameters, cmp_times, cmp_rising, stop, hold=()):
     return data_times, data_rising, clock, ring_found
 
 
+# Figures of LaneParameters that the model reads; the width table is read only when given.
+MODEL_FIGURES = ("vdd", "cscale", "rscale", "vref", "overdrive_mv", "comparator_rise_ps", "comparator_fall_ps",
+                 "ddel_rise_ps", "ddel_fall_ps", "ring_hz", "freeze_ps", "release_ps", "latency_ps",
+                 "interp_delay_ps", "spacing_ps", "interp_error_ps")
+WIDTH_FIGURES = ("width_ps", "narrow_high_ps", "narrow_low_ps")
+
+
+def check_parameters(parameters):
+    """Raises ValueError when a figure that the model reads is not a finite number."""
+    names = MODEL_FIGURES + (WIDTH_FIGURES if parameters.width_ps is not None else ())
+    for name in names:
+        value = getattr(parameters, name)
+        values = list(value.values()) if isinstance(value, dict) else value
+        if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+            raise ValueError(f"the lane parameter {name} holds values that are not finite: {value}")
+
+
 def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=(), jitter_ps=RANDOM_JITTER_PS, seed=1):
     """Decisions, clock and data edges of the lane on a bit stream, t = 0 at the start of bit 0 at the transmitter.
 
     hold lists (rise, fall) times of the hold control. Hold presets ring A low and
     ring B high and gates ck low; it enters on the first falling edge of ck after
-    it rises, or at once when ck makes none within HOLD_WAIT.
+    it rises, or at once when ck makes none within HOLD_WAIT. A parameter that the
+    model reads and that is not finite raises ValueError (check_parameters).
     """
+    check_parameters(parameters)
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
     time, pad = pad_voltage(parameters.vdd, parameters.cscale, bits, ui, neighbours, parameters.rscale)

@@ -43,31 +43,58 @@ def run_pattern(length):
     return bits, counted
 
 
-def sampling_error(parameters, length, offsets=OFFSETS_MV):
-    """Largest distance of the sampling edge from its bit centre at dd over the counted runs, in UI.
-
-    A bit with no clock edge within one UI of its centre scores 1 UI, as the clock is lost,
-    and so does a run whose data edges no longer match the stream.
-    """
+def run_case(parameters, length, offset_mv):
+    """Bits, counted bits and model run of the sampling case at one input offset."""
     bits, counted = run_pattern(length)
     hold = [(0.0, (LEAD_BITS - RELEASE_UI + stimulus.RELEASE_OFFSET) * UI)]
     neighbours = [prbs7(len(bits), seed) for seed in stimulus.NEIGHBOUR_SEEDS]
+    return bits, counted, model.simulate(parameters, bits, UI, offset_mv, neighbours, hold)
+
+
+def run_offsets(parameters, length, offset_mv):
+    """Signed offsets of the counted bits' own sampling edges from their centres at dd, in UI, one row per run.
+
+    Bit centres come from dd's transitions (measure.data_latency) and each bit's own
+    edge from measure.own_edge_offsets, positive for a late clock. NaN marks a bit whose
+    own edge does not exist, and every bit of a run whose data edges no longer match
+    the stream. A length that is not a whole number of bits, at least one, an offset
+    or a lane parameter that is not finite raise ValueError.
+    """
+    if not np.isfinite(length) or int(length) != length or length < 1:
+        raise ValueError(f"a run needs a whole number of bits, at least one, got {length}")
+    if not np.isfinite(offset_mv):
+        raise ValueError(f"the input offset must be finite, got {offset_mv}")
+    bits, counted, run = run_case(parameters, int(length), offset_mv)
+    rows = np.reshape(counted, (-1, int(length)))
+    try:
+        bit0 = measure.data_latency(bits, UI, run.data_edges)
+    except ValueError as lost:
+        print(f"model bench: the data path lost the stream of {length} bits at {offset_mv:+g} mV: {lost}",
+              file=sys.stderr)
+        return np.full(rows.shape, np.nan)
+    centres = bit0 + (rows + 0.5) * UI
+    return np.array([measure.own_edge_offsets(row, run.clock_edges) for row in centres]) / UI
+
+
+def sampling_error(parameters, length, offsets=OFFSETS_MV):
+    """Largest distance of each counted bit's own sampling edge from its centre at dd, in UI.
+
+    Every clock edge samples one bit. In each counted run the first bit owns the clock
+    edge nearest its centre and bit j the edge j places later, so a drifting clock reads
+    its whole offset however far it has moved (run_offsets). The figure is the largest
+    absolute offset over the counted bits of both runs and over the offsets. A bit whose
+    own edge does not exist or lies more than one UI from its centre scores 1 UI, as the
+    clock is lost, and so does every bit of a run whose data edges no longer match the
+    stream. No offset, and whatever run_offsets refuses (a length below one bit, an
+    offset or a lane parameter that is not finite), raise ValueError.
+    """
+    offsets = list(offsets)
+    if not offsets:
+        raise ValueError("no input offset to run the sampling case at")
     worst = 0.0
     for offset in offsets:
-        run = model.simulate(parameters, bits, UI, offset, neighbours, hold)
-        try:
-            bit0 = measure.data_latency(bits, UI, run.data_edges)
-        except ValueError as lost:
-            print(f"model bench: the data path lost the stream of {length} bits at {offset:+g} mV: {lost}",
-                  file=sys.stderr)
-            return 1.0
-        centres = bit0 + (np.asarray(counted) + 0.5) * UI
-        if run.clock_edges.size == 0:
-            return 1.0
-        after = np.clip(np.searchsorted(run.clock_edges, centres), 0, run.clock_edges.size - 1)
-        before = np.clip(after - 1, 0, run.clock_edges.size - 1)
-        distance = np.minimum(np.abs(run.clock_edges[after] - centres), np.abs(centres - run.clock_edges[before])) / UI
-        worst = max(worst, float(np.max(np.where(distance > 1, 1.0, distance))))
+        error = np.abs(run_offsets(parameters, length, offset))
+        worst = max(worst, float(np.max(np.where(np.isnan(error) | (error > 1), 1.0, error))))
     return worst
 
 

@@ -317,3 +317,77 @@ def test_margins_bad_input():
         measure.sampling_margins(STREAM, [20], latency, UI, np.append(clock, np.nan), data)
     with pytest.raises(ValueError):
         measure.sampling_margins(STREAM, [20], float("nan"), UI, clock, data)
+
+
+# ------------------------------------------------------------------------------
+# Own sampling edges
+# ------------------------------------------------------------------------------
+
+RUN = centres([0] * 64, 300 * PS)
+
+
+def clock_for(offsets_ui, lead=4, tail=4):
+    """One clock edge per bit of RUN at the given offsets, with edges every UI before and after the run."""
+    own = RUN + np.asarray(offsets_ui) * UI
+    before = own[0] - UI * np.arange(lead, 0, -1)
+    after = own[-1] + UI * np.arange(1, tail + 1)
+    return np.concatenate((before, own, after))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_own_edges_follow_a_drift_past_half_a_ui(sign):
+    # The clock drifts from 0.05 UI to 0.75 UI off; the nearest edge would read 0.25 UI at the last bit.
+    drift = sign * np.linspace(0.05, 0.75, 64)
+    offsets = measure.own_edge_offsets(RUN, clock_for(drift))
+    assert offsets / UI == pytest.approx(drift, abs=1e-9)
+    assert np.sign(offsets[-1]) == sign
+    assert np.max(measure._nearest(RUN, clock_for(drift))) / UI == pytest.approx(0.5, abs=0.02)
+
+    # Past one UI too; scoring such a bit is the caller's part
+    far = sign * np.linspace(0.1, 1.3, 64)
+    assert measure.own_edge_offsets(RUN, clock_for(far)) / UI == pytest.approx(far, abs=1e-9)
+
+
+def test_own_edges_start_at_the_edge_nearest_the_first_bit():
+    # A first bit sampled 0.4 UI early owns that edge, not the one 0.6 UI after its centre
+    drift = np.full(64, -0.4)
+    assert measure.own_edge_offsets(RUN, clock_for(drift)) / UI == pytest.approx(drift, abs=1e-9)
+    # Edges in any order
+    assert measure.own_edge_offsets(RUN, clock_for(drift)[::-1]) / UI == pytest.approx(drift, abs=1e-9)
+
+
+def test_own_edges_slip_on_a_lost_or_an_extra_edge():
+    steady = np.full(64, 0.05)
+    clock = clock_for(steady)
+    own = 4 + 30                                          # index of bit 30's edge
+
+    lost = measure.own_edge_offsets(RUN, np.delete(clock, own)) / UI
+    assert lost[:30] == pytest.approx(steady[:30])
+    assert lost[30:-1] == pytest.approx(steady[30:-1] + 1.0)
+
+    extra = measure.own_edge_offsets(RUN, np.insert(clock, own + 1, clock[own] + UI / 2)) / UI
+    assert extra[:31] == pytest.approx(steady[:31])
+    assert extra[31] == pytest.approx(0.55 - 1.0)
+    assert extra[32:] == pytest.approx(steady[32:] - 1.0)
+
+
+def test_own_edges_missing_at_the_end():
+    clock = clock_for(np.full(64, 0.05), tail=0)
+    offsets = measure.own_edge_offsets(RUN, clock[:4 + 40])
+    assert offsets[:40] / UI == pytest.approx(np.full(40, 0.05))
+    assert np.isnan(offsets[40:]).all()
+    assert np.isnan(measure.own_edge_offsets(RUN, [])).all()
+
+
+def test_own_edges_bad_input():
+    clock = clock_for(np.zeros(64))
+    with pytest.raises(ValueError):
+        measure.own_edge_offsets([], clock)
+    with pytest.raises(ValueError):
+        measure.own_edge_offsets(np.append(RUN, np.nan), clock)
+    with pytest.raises(ValueError):
+        measure.own_edge_offsets(RUN[::-1], clock)
+    with pytest.raises(ValueError):
+        measure.own_edge_offsets(np.concatenate((RUN[:10], RUN[9:])), clock)
+    with pytest.raises(ValueError):
+        measure.own_edge_offsets(RUN, np.append(clock, np.nan))

@@ -186,6 +186,170 @@ def test_longest_run_halves_with_twice_the_error():
 
 
 # ------------------------------------------------------------------------------
+# Sampling error at each bit's own edge
+# ------------------------------------------------------------------------------
+# At bit j of a counted run of n, the ring restarted at the run's opening (A in
+# the first run, B in the second) has run j half periods and the other n + j,
+# each 1/rate - 1 UI longer than the ideal ring's. The clock is their mean, so
+# against ideal rings it moves by half the sum. The centred offsets of ideal
+# rings are read independently by sampling_margins, whose nearest clock edge is
+# the bit's own one while every offset stays well within half a UI.
+
+N = modelbench.RUN_BITS
+
+
+def ring_drift(rate_a, rate_b, length=N):
+    """Clock drift of each counted bit against ideal rings, in UI, one row per counted run."""
+    late_a, late_b = 1 / rate_a - 1, 1 / rate_b - 1
+    j = np.arange(length)
+    return np.array([(j * late_a + (length + j) * late_b) / 2, (j * late_b + (length + j) * late_a) / 2])
+
+
+def slow(late_ui):
+    """Rate of both rings at which the last bit of a counted run drifts late_ui later than with ideal rings."""
+    return 1 / (1 + late_ui / ((3 * N - 2) / 2))
+
+
+@pytest.fixture(scope="module")
+def centred():
+    bits, counted, run = modelbench.run_case(drifting(1.0, 1.0), N, 0.0)
+    bit0 = measure.data_latency(bits, UI, run.data_edges)
+    margins = measure.sampling_margins(bits, counted, bit0, UI, run.clock_edges, run.data_edges)
+    return margins.offset.reshape(2, N) * PS / UI
+
+
+def test_centred_clock_reads_its_own_offsets(centred):
+    assert np.abs(centred).max() < 0.06
+    assert modelbench.run_offsets(drifting(1.0, 1.0), N, 0.0) == pytest.approx(centred, abs=1e-6)
+    assert modelbench.sampling_error(drifting(1.0, 1.0), N, offsets=(0.0,)) == pytest.approx(np.abs(centred).max())
+    assert modelbench.sampling_error(parameters(), N) < 0.08
+
+
+def test_late_clock_reads_its_whole_drift(centred):
+    rate = slow(0.75)
+    assert ring_drift(rate, rate)[:, -1] == pytest.approx([0.75, 0.75])
+    expected = centred + ring_drift(rate, rate)
+    offsets = modelbench.run_offsets(drifting(rate, rate), N, 0.0)
+    assert offsets[:, :-1] == pytest.approx(expected[:, :-1], abs=0.002)
+
+    # The edge that closes the run restarts a ring just before the last bit's own edge and moves it a little later
+    assert np.all(offsets[:, -1] - expected[:, -1] > 0) and np.all(offsets[:, -1] - expected[:, -1] < 0.06)
+    error = modelbench.sampling_error(drifting(rate, rate), N, offsets=(0.0,))
+    assert error == pytest.approx(np.abs(offsets).max())
+    assert error == pytest.approx(0.75, abs=0.1)
+    assert error > modelbench.SAMPLING_LIMIT
+    assert modelbench.sampling_error(drifting(rate, rate), N) > modelbench.SAMPLING_LIMIT
+
+
+def test_clock_a_ui_late_fails_the_row():
+    rate = slow(1.0)
+    error = modelbench.sampling_error(drifting(rate, rate), N, offsets=(0.0,))
+    assert error > 0.95 and error > modelbench.SAMPLING_LIMIT
+    rate = slow(1.5)
+    assert modelbench.sampling_error(drifting(rate, rate), N, offsets=(0.0,)) == 1.0
+
+
+@pytest.mark.parametrize("rates, worst_run", [((1.003, 0.999), 1), ((0.999, 1.003), 0)],
+                         ids=["a-fast-b-slow", "a-slow-b-fast"])
+def test_worst_run_is_picked_whichever_ring_is_fast(centred, rates, worst_run):
+    # The fast ring's 0.3 % outweighs the slow ring's 0.1 % and pulls the clock early
+    # in the run where the fast ring is the one not restarted.
+    expected = centred + ring_drift(*rates)
+    offsets = modelbench.run_offsets(drifting(*rates), N, 0.0)
+    assert offsets == pytest.approx(expected, abs=0.002)
+    worst = np.unravel_index(np.argmax(np.abs(offsets)), offsets.shape)
+    assert worst == (worst_run, N - 1)
+    assert offsets[worst] < -0.1
+    assert np.abs(offsets[1 - worst_run]).max() < np.abs(offsets[worst]) - 0.05
+    error = modelbench.sampling_error(drifting(*rates), N, offsets=(0.0,))
+    assert error == pytest.approx(np.abs(expected).max(), abs=0.002)
+
+
+def edit_clock(monkeypatch, edit):
+    """Lets model.simulate's clock edges pass through edit before the bench reads them."""
+    simulate = model.simulate
+
+    def edited(*args, **kwargs):
+        run = simulate(*args, **kwargs)
+        return dataclasses.replace(run, clock_edges=edit(run.clock_edges))
+    monkeypatch.setattr(model, "simulate", edited)
+
+
+def own_edge_index(lane, run_index, bit):
+    """Index in the clock edges of the own edge of one counted bit, on the unedited run."""
+    bits, counted, run = modelbench.run_case(lane, N, 0.0)
+    bit0 = measure.data_latency(bits, UI, run.data_edges)
+    centre = bit0 + (counted[run_index * N + bit] + 0.5) * UI
+    return int(np.argmin(np.abs(run.clock_edges - centre)))
+
+
+def test_a_clock_without_edges_scores_one_ui(monkeypatch):
+    edit_clock(monkeypatch, lambda edges: edges[:0])
+    assert np.isnan(modelbench.run_offsets(drifting(1.0, 1.0), N, 0.0)).all()
+    assert modelbench.sampling_error(drifting(1.0, 1.0), N) == 1.0
+
+
+def test_a_clock_that_stops_mid_run_scores_one_ui(monkeypatch, centred):
+    stop = own_edge_index(drifting(1.0, 1.0), 1, 32)
+    edit_clock(monkeypatch, lambda edges: edges[:stop])
+    offsets = modelbench.run_offsets(drifting(1.0, 1.0), N, 0.0)
+    assert offsets[0] == pytest.approx(centred[0], abs=1e-6)
+    assert offsets[1, :32] == pytest.approx(centred[1, :32], abs=1e-6)
+    assert np.isnan(offsets[1, 32:]).all()
+    assert modelbench.sampling_error(drifting(1.0, 1.0), N, offsets=(0.0,)) == 1.0
+
+
+def test_an_extra_or_lost_clock_edge_slips_the_later_bits(monkeypatch, centred):
+    # The nearest edge would still read the centred offsets beyond the edited edge
+    own = own_edge_index(drifting(1.0, 1.0), 0, 30)
+    with monkeypatch.context() as patch:
+        edit_clock(patch, lambda edges: np.insert(edges, own + 1, edges[own] + UI / 2))
+        offsets = modelbench.run_offsets(drifting(1.0, 1.0), N, 0.0)
+        assert offsets[0, :31] == pytest.approx(centred[0, :31], abs=1e-6)
+        assert offsets[0, 32:] == pytest.approx(centred[0, 32:] - 1.0, abs=1e-6)
+        assert modelbench.sampling_error(drifting(1.0, 1.0), N, offsets=(0.0,)) > 0.9
+    with monkeypatch.context() as patch:
+        edit_clock(patch, lambda edges: np.delete(edges, own))
+        assert modelbench.sampling_error(drifting(1.0, 1.0), N, offsets=(0.0,)) == 1.0
+
+
+def test_a_lost_data_stream_scores_one_ui(monkeypatch):
+    simulate = model.simulate
+
+    def no_data(*args, **kwargs):
+        run = simulate(*args, **kwargs)
+        return dataclasses.replace(run, data_edges=run.data_edges[:4], data_rising=run.data_rising[:4])
+    monkeypatch.setattr(model, "simulate", no_data)
+    assert modelbench.sampling_error(drifting(1.0, 1.0), N) == 1.0
+
+
+NAN = float("nan")
+
+
+@pytest.mark.parametrize("change", [
+    dict(interp_delay_ps=NAN), dict(ddel_rise_ps=NAN), dict(vref=NAN), dict(vdd=NAN),
+    dict(ring_hz={"a": NAN, "b": 4e9}), dict(release_ps={"a": 90.0, "b": NAN}),
+    dict(comparator_rise_ps=np.array([40.0, NAN, 40.0, 40.0])), dict(spacing_ps=np.full(7, NAN)),
+], ids=lambda change: next(iter(change)))
+def test_sampling_error_refuses_a_parameter_that_is_not_a_number(change):
+    with pytest.raises(ValueError, match="not finite"):
+        modelbench.sampling_error(parameters(**change), N)
+
+
+@pytest.mark.parametrize("length", [0, -8, 2.5, NAN])
+def test_sampling_error_refuses_a_run_without_whole_bits(length):
+    with pytest.raises(ValueError):
+        modelbench.sampling_error(parameters(), length)
+
+
+def test_sampling_error_needs_a_finite_offset():
+    with pytest.raises(ValueError):
+        modelbench.sampling_error(parameters(), N, offsets=())
+    with pytest.raises(ValueError):
+        modelbench.sampling_error(parameters(), N, offsets=(0.0, NAN))
+
+
+# ------------------------------------------------------------------------------
 # Lane stimulus
 # ------------------------------------------------------------------------------
 

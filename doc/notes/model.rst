@@ -225,11 +225,20 @@ The figures are defined below.
    * - Figure
      - Definition
    * - sampling_error_ui
-     - largest distance of the sampling edge from its bit centre at dd over
-       64 identical bits after 64 opposite bits, both ways round, at an input
-       offset of −10, 0 and +10 mV (the specification's limit for the trimmed
-       offset). Bit centres come from dd's transitions (measure.data_latency).
-       A bit without a clock edge within one UI of its centre counts 1 UI.
+     - largest distance of each bit's own sampling edge from its bit centre
+       at dd over 64 identical bits after 64 opposite bits, both ways round,
+       at an input offset of −10, 0 and +10 mV (the specification's limit for
+       the trimmed offset). Bit centres come from dd's transitions
+       (measure.data_latency). Every clock edge samples one bit: the first bit
+       of a run owns the clock edge nearest its centre and bit j the edge j
+       places later (measure.own_edge_offsets), so the offset is signed and
+       read whole however far the clock drifts, and a lost or extra edge slips
+       the later bits. A bit whose own edge is missing or more than one UI
+       from its centre counts 1 UI, and so does every bit when dd no longer
+       matches the stream. The runs of section 4 were read at the nearest
+       clock edge, which gives the same figure while every offset stays within
+       half a UI and no clock edge is lost or extra; run F's 0.550 has not
+       been read again.
    * - training_us
      - the logic's time from reset to ready at 8 Gb/s
    * - longest_run_bits
