@@ -187,7 +187,7 @@ async def cal_fail_high(dut):
 # Ring trim out of range
 # ------------------------------------------------------------------------------
 
-async def trim_fails(dut, name, fastest_hz, ratio):
+async def trim_fails(dut, name, fastest_hz, ratio, nearest):
     case = Case(name)
     rings = {(ring, band): (fastest_hz / (1 + band), ratio) for ring in ("a", "b") for band in (0, 1)}
     plant = bench.plant(10.0, rings)
@@ -201,21 +201,32 @@ async def trim_fails(dut, name, fastest_hz, ratio):
         status = await bus.read(STATUS)
         case.check(status & TRIM_FAIL, f"trim_fail not set (status {status:#06x})")
         case.check(not status & (READY | CAL_FAIL | TIMEOUT), f"status {status:#06x} besides trim_fail")
+
+        # Band 0 keeps the nearest reachable code, band 1 was never trained
+        codes = await bus.codes()
+        for ring in ("a", "b"):
+            case.check(codes[(ring, 0)] == nearest,
+                       f"ring {ring} band 0 left on code {codes[(ring, 0)]}, the nearest reachable is {nearest}")
+            case.check(codes[(ring, 1)] == 0x440, f"ring {ring} band 1 code changed to {codes[(ring, 1)]}")
+        await sample(dut)
+        case.check(level(dut.ca_o) == codes[("a", 0)] and level(dut.cb_o) == codes[("b", 0)],
+                   "ca and cb do not carry the band 0 codes left by the trim")
+
         await lane_outputs_idle(dut, case)
-        case.note(f"trim_fail after {cycles} cycles")
+        case.note(f"trim_fail after {cycles} cycles, codes {codes[('a', 0)]} and {codes[('b', 0)]}")
     case.write()
 
 
 @cocotb.test()
 async def trim_fail_slow(dut):
     """Every code below 4 GHz."""
-    await trim_fails(dut, "trim_fail_slow", 3.6e9, 2.4)
+    await trim_fails(dut, "trim_fail_slow", 3.6e9, 2.4, 0)
 
 
 @cocotb.test()
 async def trim_fail_fast(dut):
     """Every code above 4 GHz; the mid code runs at 6.3 GHz."""
-    await trim_fails(dut, "trim_fail_fast", 10.0e9, 2.1)
+    await trim_fails(dut, "trim_fail_fast", 10.0e9, 2.1, bench.CODES - 1)
 
 
 # ------------------------------------------------------------------------------

@@ -73,6 +73,7 @@ module ring_trim #(
   logic [Rings-1:0]       level_q;
   logic [Rings-1:0]       level_in;
   logic [Rings-1:0]       settled_q, settled_d;
+  logic [Rings-1:0]       ended_q, ended_d;
   logic [Rings-1:0]       first_q, first_d;
   logic [3:0]             coarse_q   [Rings], coarse_d   [Rings];
   logic [6:0]             fine_q     [Rings], fine_d     [Rings];
@@ -173,6 +174,7 @@ module ring_trim #(
     candidate_d = candidate_q;
     divide_d    = divide_q;
     settled_d   = settled_q;
+    ended_d     = ended_q;
     first_d     = first_q;
     fail_d      = fail_q;
     done_d      = done_q;
@@ -201,6 +203,7 @@ module ring_trim #(
           timer_d   = '0;
           iter_d    = '0;
           settled_d = '0;
+          ended_d   = '0;
           first_d   = '1;
           fail_d    = 1'b0;
           done_d    = 1'b0;
@@ -351,15 +354,23 @@ module ring_trim #(
           end
         endcase
 
-        // Range ends
-        if (|at_end) begin
-          fail_d  = 1'b1;
-          state_d = Finish;
+        // A ring measured at an end of the range has failed. It is held on
+        // that end code, the nearest it can reach, while the other ring trims
+        // on, and the search stops as soon as both have failed.
+        ended_d = ended_q | at_end;
+        for (int r = 0; r < Rings; r++) begin
+          if (ended_d[r]) begin
+            coarse_d[r]  = coarse_q[r];
+            fine_d[r]    = fine_q[r];
+            settled_d[r] = 1'b1;
+          end
         end
+        if (&ended_d) state_d = Finish;
       end
 
       Finish: begin
         done_d  = 1'b1;
+        fail_d  = |ended_q;
         state_d = Idle;
       end
 
@@ -389,6 +400,7 @@ module ring_trim #(
       divide_q    <= '0;
       band_q      <= 1'b0;
       settled_q   <= '0;
+      ended_q     <= '0;
       first_q     <= '1;
       fail_q      <= 1'b0;
       done_q      <= 1'b0;
@@ -416,6 +428,7 @@ module ring_trim #(
       candidate_q <= candidate_d;
       divide_q    <= divide_d;
       settled_q   <= settled_d;
+      ended_q     <= ended_d;
       first_q     <= first_d;
       fail_q      <= fail_d;
       done_q      <= done_d;

@@ -115,15 +115,17 @@ module rx_seq #(
         end
       end
 
+      // A failed trim still stores its codes, which are the nearest the
+      // rings can reach, so that the lane runs as close to rate as it can
       Trim: begin
         if (timer_q > 17'd3 && trim_done_i) begin
-          timer_d = '0;
+          timer_d   = '0;
+          code_we_o = 1'b1;
           if (trim_fail_i) begin
             state_d     = Fail;
             trim_fail_d = 1'b1;
           end else begin
-            state_d   = Freeze;
-            code_we_o = 1'b1;
+            state_d = Freeze;
           end
         end else if (timer_q == 17'(TRIM_TIMEOUT - 1)) begin
           state_d   = Fail;

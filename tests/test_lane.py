@@ -190,8 +190,8 @@ def stopped_logic(tmp_path, monkeypatch):
 def test_codes_left_after_trim_fail(stopped_logic):
     found = lane.run_logic(None, stopped_logic)
     assert found.trim_fail and not found.ready and not found.cal_fail
-    assert found.trim == 33
-    assert found.codes == {("a", 0): 0, ("b", 0): 1}
+    assert found.trim == 30
+    assert found.codes == {("a", 0): 0, ("b", 0): 0}
 
 
 def test_logic_without_flag_or_result_fails(stopped_logic):

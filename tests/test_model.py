@@ -3,14 +3,16 @@
 # ==============================================================================
 
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from microburst import channel, characterise, measure, model, modelbench, stimulus
+from microburst import channel, characterise, measure, model, modelbench, stimulus, training
 from microburst.ngspice import SimulationError
 from microburst.prbs import prbs7
 
+CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 UI = 125 * PS
 VDD = 0.7
@@ -245,8 +247,8 @@ def test_trained_codes_fall_back_on_the_trace():
 
     ready = Training(31, {("a", 0): 178, ("b", 0): 180}, True, False, False, 25600, 51.2, [(0.0, 32, 1088, 1088)])
     assert modelbench.trained_codes(ready) == {"a": 178, "b": 180}
-    failed = Training(31, {}, False, False, True, 4850, 9.7, [(0.0, 32, 1088, 1088), (7.5, 31, 0, 2)])
-    assert modelbench.trained_codes(failed) == {"a": 0, "b": 2}
+    failed = training.read_result(CASES / "training_trim_fail.json", (0,))
+    assert modelbench.trained_codes(failed) == {"a": 0, "b": 0}
     with pytest.raises(SimulationError):
         modelbench.trained_codes(Training(31, {}, False, True, False, 100, 0.2, []))
 

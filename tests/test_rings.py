@@ -267,7 +267,7 @@ def test_failed_trim_is_read_back(tmp_path, monkeypatch):
     monkeypatch.setattr(ringbench.training, "train", fails)
     result = ringbench.train(None, tmp_path, bands=(0,))
     assert result.trim_fail and not result.ready
-    assert ringbench.trained_codes(result) == {("a", 0): 0, ("b", 0): 1}
+    assert ringbench.trained_codes(result) == {("a", 0): 0, ("b", 0): 0}
 
 
 def test_logic_run_that_left_no_result_raises(tmp_path, monkeypatch):

@@ -8,11 +8,23 @@ from pathlib import Path
 
 import pytest
 
-from microburst import logicbench, logicsim, training
+from microburst import lane, logicbench, logicsim, modelbench, ringbench, training
 from microburst.prbs import prbs7
 from microburst.training import TrainingError
 
 CASES = Path(__file__).parent / "cases"
+TRIM_AIM   = 0.0015
+TRIM_SLACK = 0.0010
+CODE_RESET = 0x440
+
+# Fastest frequency and ratio of each ring in band 0, and the code that the
+# failed trim must leave on it (None for a ring that reaches 4 GHz)
+TRIM_FAILS = {
+    "both_slow": ({"a": (3.6e9, 2.4), "b": (3.6e9, 2.4)}, {"a": 0, "b": 0}),
+    "both_fast": ({"a": (10.0e9, 2.1), "b": (10.0e9, 2.1)}, {"a": 2047, "b": 2047}),
+    "a_slow":    ({"a": (3.6e9, 2.4), "b": (6.1e9, 2.4)}, {"a": 0, "b": None}),
+    "b_fast":    ({"a": (6.0e9, 2.4), "b": (10.0e9, 2.1)}, {"a": None, "b": 2047}),
+}
 
 
 def ready_record():
@@ -187,6 +199,7 @@ def test_flagged_stop_is_returned(tmp_path, monkeypatch):
     monkeypatch.setattr(training, "train", stopped("training_trim_fail.json"))
     result = training.train_to_end(None, tmp_path, (0,))
     assert result.trim_fail and not result.ready
+    assert result.trace[-1][1:] == (30, 0, 0)
 
 
 def test_stop_without_flag_or_result_raises(tmp_path, monkeypatch):
@@ -205,3 +218,42 @@ def test_stop_without_flag_or_result_raises(tmp_path, monkeypatch):
     shutil.copy(tmp_path / "timeout.json", tmp_path / "training.json")
     with pytest.raises(TrainingError):
         training.train_to_end(None, tmp_path, (0,))
+
+
+# ------------------------------------------------------------------------------
+# Codes left by a failed trim
+# ------------------------------------------------------------------------------
+
+def test_trim_fail_case_is_generated():
+    record = json.loads((CASES / "training_trim_fail.json").read_text())
+    assert "make_training_trim_fail.py" in record["generated"]
+    assert (CASES / "make_training_trim_fail.py").is_file()
+    assert record["codes"] == {"a0": 0, "b0": 0, "a1": CODE_RESET, "b1": CODE_RESET}
+
+
+@pytest.mark.parametrize("name", sorted(TRIM_FAILS))
+def test_failed_trim_leaves_the_nearest_codes(tmp_path, name):
+    rings, nearest = TRIM_FAILS[name]
+    plant = logicbench.plant(10.0, {(ring, 0): value for ring, value in rings.items()})
+    found = lane.run_logic(plant, tmp_path)
+    assert found.trim_fail and not found.ready and not found.cal_fail
+    assert found.trim == logicbench.expected_trim(plant.trim_high)
+
+    # Registers of band 0 against the plant, band 1 untouched
+    registers = json.loads((tmp_path / "training.json").read_text())["codes"]
+    left = {ring: registers[f"{ring}0"] for ring in ("a", "b")}
+    for ring, code in nearest.items():
+        if code is None:
+            table = plant.rings[(ring, 0)]
+            error = abs(table.hz(left[ring]) / logicbench.TARGET_HZ[0] - 1)
+            best = abs(table.hz(logicbench.best_code(table, 0)) / logicbench.TARGET_HZ[0] - 1)
+            assert error <= TRIM_AIM and error <= best + TRIM_SLACK
+        else:
+            assert left[ring] == code
+    assert registers["a1"] == registers["b1"] == CODE_RESET
+
+    # Every bench reads the same codes
+    assert found.codes == {(ring, 0): code for ring, code in left.items()}
+    result = training.read_result(tmp_path / "training.json", (0,))
+    assert ringbench.trained_codes(result) == {(ring, 0): code for ring, code in left.items()}
+    assert modelbench.trained_codes(result) == left

@@ -195,6 +195,14 @@ trim_fail is set when a ring measured at code 0 is still slow or a ring
 measured at code 2047 is still fast. A trim from reset takes about 25,000
 reference cycles (50 µs) at 8 Gb/s, of which the final phase takes 20,420.
 
+A failed trim still writes the code registers of the band it trained, while
+trim_fail stays set and ready stays low. A ring that fails is held on the end
+code at which it was measured, code 0 when it is slow and code 2047 when it is
+fast, and the other ring trims on to its own code. trim_fail then rises when
+the final phase ends, or at once when both rings have failed. These are the
+nearest codes that the rings can reach, and they serve a user best, because
+the lane then runs as close to rate as it can.
+
 7 Words and PRBS
 ================
 
@@ -225,7 +233,7 @@ errors at its end.
 ``make rtl`` lints the logic with Verilator (``--lint-only -Wall``) and
 synthesises it with Yosys (read_slang, generic ``synth``). It fails on any
 warning of the lint, any latch and any cell left unmapped. The generic netlist
-has 6,488 cells, of which 672 are flip-flops (128 of them the FIFO's storage,
+has 6,503 cells, of which 674 are flip-flops (128 of them the FIFO's storage,
 which has no reset).
 
 9 Logic bench
@@ -255,8 +263,10 @@ bring_up               offset +10 mV, rings 6.0 and 6.1 GHz at code 0; ready,  p
                        trim at the first code past the flip, both codes        (+0.042 %, −0.017 %), 49.9 µs
 cal_fail_low           offset −150 mV, output high at every code               pass, cal_fail after 260 cycles
 cal_fail_high          offset +150 mV, output low at every code                pass, cal_fail after 292 cycles
-trim_fail_slow         every code below 4 GHz                                  pass, trim_fail after 4,851 cycles
-trim_fail_fast         every code above 4 GHz                                  pass, trim_fail after 4,851 cycles
+trim_fail_slow         every code below 4 GHz; both band 0 codes 0, band 1     pass, trim_fail after 4,851 cycles,
+                       codes 0x440, ca and cb carry the band 0 codes           codes 0 and 0
+trim_fail_fast         every code above 4 GHz; both band 0 codes 2047, band 1  pass, trim_fail after 4,851 cycles,
+                       codes 0x440, ca and cb carry the band 0 codes           codes 2047 and 2047
 fast_mid_code          code 0x440 at 4.40 and 4.44 GHz (design review R3)      pass, codes 1349 and 1364
                                                                                (+0.088 %, +0.042 %)
 mode_retention         band 0, idle, a mode request held off while hold is     pass, band 1 codes 861 and 945
@@ -276,7 +286,7 @@ checker on the same words (240 bits and 23 errors, all of them in words that
 carry postamble bits). The results come from the model, in a run of
 ``signoff sim signoff/microburst.toml logic --corner tt`` on the present
 files. The bench printed failures = 0, cases = 11 and unknown_outputs = 0,
-and took 153 s of CPU.
+and took 119 s of CPU.
 
 The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim count only
 the rising edges of div32. On a copy with the patch applied, the logic bench
@@ -314,3 +324,8 @@ module-level signals, one element for each ring.
 A trim from reset takes about 50 µs at 8 Gb/s, against the stretch goal of
 30 µs, because the final phase compares five codes on 4,000 cycles each.
 Accuracy is kept ahead of training time.
+
+A failed trim first wrote no code register, so the lane fell back to the
+reset code 0x440 (design review U9). At ss the rings then ran at 1.75 GHz
+instead of the 3.40 GHz that code 0 reaches. The runs at ss recorded in the
+ring, lane and model notes were made with that logic.
