@@ -26,20 +26,33 @@ vt7    vdd7  0  {vdd}
 * ------------------------------------------------------------------------------
 * Ring code
 * ------------------------------------------------------------------------------
-* code 98 with band low, shared by every rstgen and ddel
+* The logic's band 0 code of the corner, shared by every rstgen and ddel. The
+* corner is told apart by its supply (lane bench training, ss, tt and ff).
+.param code = {vdd < 0.68 ? 169 : vdd > 0.72 ? 1388 : 845}
 
 rband  band  0    1k
-rc0    c0    0    1k
-rc1    c1    vdd7 1k
-rc2    c2    0    1k
-rc3    c3    0    1k
-rc4    c4    0    1k
-rc5    c5    vdd7 1k
-rc6    c6    vdd7 1k
-rc7    c7    0    1k
-rc8    c8    0    1k
-rc9    c9    0    1k
-rc10   c10   0    1k
+vc0   sc0   0 {floor(code/1)%2*vdd}
+rc0   sc0   c0   1k
+vc1   sc1   0 {floor(code/2)%2*vdd}
+rc1   sc1   c1   1k
+vc2   sc2   0 {floor(code/4)%2*vdd}
+rc2   sc2   c2   1k
+vc3   sc3   0 {floor(code/8)%2*vdd}
+rc3   sc3   c3   1k
+vc4   sc4   0 {floor(code/16)%2*vdd}
+rc4   sc4   c4   1k
+vc5   sc5   0 {floor(code/32)%2*vdd}
+rc5   sc5   c5   1k
+vc6   sc6   0 {floor(code/64)%2*vdd}
+rc6   sc6   c6   1k
+vc7   sc7   0 {floor(code/128)%2*vdd}
+rc7   sc7   c7   1k
+vc8   sc8   0 {floor(code/256)%2*vdd}
+rc8   sc8   c8   1k
+vc9   sc9   0 {floor(code/512)%2*vdd}
+rc9   sc9   c9   1k
+vc10  sc10  0 {floor(code/1024)%2*vdd}
+rc10  sc10  c10  1k
 
 * ------------------------------------------------------------------------------
 * Data

@@ -369,3 +369,119 @@ is kept with its reason.
      - After the split ddel's delay (289 ps at tt) passes the two UI between
        data edges of one direction, and reading the next dd edge after each
        data edge misread it by up to 250 ps on some edges.
+
+6. Findings after the logic and model
+-------------------------------------
+
+The plan was reviewed a third time after the logic and the model had landed,
+from the requirements, the updated plan, the design as built and the sign-off
+run's reports. The table gives each case with its fix and the run that covers
+it. Where the fix is not built, the cover is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - U1
+     - At ss code 0 ran the ring at 3.40 GHz, so the logic ended in trim_fail
+       and every row held at every corner failed there. The DAC's off-state
+       switches loaded each node with 7.5 to 14.0 fF at code 0.
+     - critical
+     - 30-fin stages, a fine field of series capacitors into switched nets
+       (22 switch fins), 4-fin coarse switches and a 24-fin band switch into
+       a 1152-fin load (ring notes, section 1). Code 0 runs at 4.49 GHz
+       at ss and the top code at 3.08 GHz at ff (ring bench, schematic).
+     - ring bench (range_margin_pct 24.7 %, 8.5 % and 8.7 %
+       at tt, ss and ff), gring.
+   * - R1 at ss
+     - With the rings trimmed at ss, ring A came 28 ps late on a rising edge
+       that intersymbol interference had moved early. The freeze landed 24 ps
+       after s3n moved, the polarity latch missed the move, and ring A
+       restarted in antiphase with ring B (41 errors in the first burst, lane
+       bench at ss).
+     - critical
+     - The latch follows s2p, two stages ahead of ck, which centres its window
+       on the freeze (ring notes, section 1.3).
+     - lane (prbs_errors, latch_margin_ps) at every corner.
+   * - U2
+     - The plan's 0.2 mW a ring cannot be met, because a stage's own load and
+       fan-out already exceed what it allows at 4 GHz.
+     - major
+     - The plan budgets about 1 mW a ring at tt. The energy row stays at
+       1.5 pJ/bit.
+     - lane (energy_pj_per_bit); ring power printed by gring.
+   * - U3
+     - ddel's stage copy switches through its inputs while the ring's first
+       edge comes through its reset, and a 7 fF capacitor that follows cscale
+       stands in for the difference, so the opening and closing margins part
+       by corner.
+     - major
+     - Not built. The copy stage is to be released through its reset with its
+       preset, and any trim left made a device.
+     - lane (opening and closing margins at every corner), listed in
+       ``signoff/pending`` as sampling-skew.
+   * - U4
+     - rstgen and ddel took ring A's code for both replicas and both chains,
+       so with mismatch ring B's pulse would end off its own T/4.
+     - major
+     - Ring B's replica and the falling chain take ring B's code (rstgen and
+       ddel take ca0..ca10 and cb0..cb10).
+     - The bench case with the rings trimmed 1 % apart is not written, listed
+       in ``signoff/pending``.
+   * - U5
+     - hdel's first stage is driven by s2d's 4-fin inverters and its outputs
+       carry pctl's gates, so the replica is longer than T/4.
+     - major
+     - Not built.
+     - model path deck (replica_a_ps, replica_b_ps), listed in
+       ``signoff/pending`` as replica.
+   * - U6
+     - The model's sampling error took the clock edge nearest each bit
+       centre, so a clock 0.75 UI late read 0.25 UI and passed.
+     - major
+     - Each bit is read at its own sampling edge, signed. In a run the first
+       bit owns the edge nearest its centre and bit j the edge j places later.
+     - tests of the model bench with clocks 0.75 UI and 1 UI late, which
+       fail the row; model bench (sampling_error_ui).
+   * - U7
+     - Training takes about 51 us, 41 us of it in the final comparison of
+       five codes on 4000-cycle windows.
+     - major
+     - Not built (reciprocal counting).
+     - model (training_us, a stretch row), listed in ``signoff/pending`` as
+       training-time.
+   * - U8
+     - The time-outs are far longer than any trim, and a fired one would
+       leave the trim running.
+     - major
+     - Not built (abort into offset_cal and ring_trim).
+     - logic bench case, listed in ``signoff/pending``.
+   * - U9
+     - A trim failure left the rings on the start code, and a hand-written
+       fixture gave other codes.
+     - major
+     - A ring that meets an end of its range is held on that end code, the
+       nearest it can reach, while the other ring trims on, and the sequencer
+       stores the codes with trim_fail set. The fixture is made by the logic
+       with its generator beside it.
+     - logic bench (trim_fail_slow and trim_fail_fast check the codes left);
+       tests of the training run to trim_fail.
+   * - U10
+     - The lane, ring and model benches start several ngspice runs each
+       beside the eight benches of a sign-off run, which loads the machine
+       past its cores.
+     - major
+     - Not built. The benches still run two or three decks side by side.
+     - bench run times in the lane notes and CI time, listed in
+       ``signoff/pending`` as lane-runtime and bench-runtime.
+   * - U11
+     - Size comments in gstage, fdac and the ring notes no longer matched the
+       netlists.
+     - minor
+     - The comments and notes follow the netlists.
+     - reading of gstage, fdac, fdacc and the ring notes.

@@ -120,7 +120,7 @@ def find_vref(corner, plan):
 
 PROBES = ["b1", "cmp", "bclk"] + [f"q{index}" for index in range(8)] + [
     "xlane.ck", "xlane.dd", "xlane.cka", "xlane.ckb", "xlane.holdi", "xlane.gate",
-    "xlane.xringa.rsti", "xlane.xringb.rsti", "xlane.xringa.s3n", "xlane.xringb.s3n"]
+    "xlane.xringa.rsti", "xlane.xringb.rsti", "xlane.xringa.s2p", "xlane.xringb.s2p"]
 
 
 def lane_ports():
@@ -254,8 +254,8 @@ def diagnostics(plan, codes, time, level, received, half):
         print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
     try:
         latch = []
-        # Each polarity latch follows its ring's s3n and closes on the net that freezes the stages.
-        for node, pulse in (("xlane.xringa.s3n", "xlane.xringa.rsti"), ("xlane.xringb.s3n", "xlane.xringb.rsti")):
+        # Each polarity latch follows its ring's s2p and closes on the net that freezes the stages.
+        for node, pulse in (("xlane.xringa.s2p", "xlane.xringa.rsti"), ("xlane.xringb.s2p", "xlane.xringb.rsti")):
             instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
             latch.append(measure.latch_margin(time, level[node], instants, half)[0])
         found["latch_margin_ps"] = min(latch)

@@ -21,9 +21,12 @@ xs4 s3p s3n ck  ckb rsti p  vdd vss gstage
 xdrv rst rsti vdd vss rdrv
 
 * polarity latch
-* The latch follows s3n, which leads ck by one stage, so its own lag is
-* cancelled and a freeze just after a ring edge still latches the new level.
-xpol rsti hold set s3n p pb vdd vss pol
+* The latch follows s2p, the level that ck takes two stages later. With s3n,
+* one stage ahead, a ring 28 ps late on its data edge at ss was frozen 24 ps
+* after s3n moved, the latch missed it, and the ring restarted in antiphase.
+* Two stages centre the window on the freeze, which lands about one stage after
+* a ring edge.
+xpol rsti hold set s2p p pb vdd vss pol
 
 * ------------------------------------------------------------------------------
 * Frequency DACs

@@ -187,7 +187,7 @@ The deck carries ring stages, so it runs with trapezoidal integration and a
 every corner and source stepping fails at ff, so the operating point is taken
 from a transient of 2 ns at 2 ps alone (section 6.10).
 
-The first part drives rstgen on ring code 98 with band low. d carries an
+The first part drives rstgen on the corner's band 0 ring code with band low. d carries an
 8 Gb/s pattern through 200 ohm with 20 ps edges, and hold, release and free
 follow in turn. hctl takes hold with free and bclk low and gives rstgen its
 holdi, and each pulse drives a reset driver under a ring's reset load. The
@@ -204,7 +204,9 @@ edge, and the second pulse of ring A must be as wide as an isolated one within
 10 ps. Both bounds follow the corner, because the pulse width is set by the
 replica.
 
-Table 1 gives the pulse and hold figures.
+Table 1 gives the pulse and hold figures. Tables 1 and 2 were measured on the
+ring before its redesign, at code 98 for every corner. Section 7 gives the
+figures of the redesigned ring.
 
 ========================= ======= ======= ======= ==================================
 Figure                    tt      ss      ff      Condition
@@ -455,11 +457,15 @@ narrow at ss and within 1.2 ps at tt and ff (Table 2).
 7 Open points
 =============
 
-ddel narrows a single 1 by 7.4 ps at ss, against 5 ps, after the three sizings
-of sections 6.11, 6.12 and 6.14. ddel's offset against the clock path is not
-characterised at ss, because the rings cannot be trimmed to 4 GHz there. Ring
-A is released 3 to 4 ps later than ring B (Table 1), which a dummy load on the
-complement output of esplit's s2d would even out.
+After the ring's redesign the edge bench runs each corner on the logic's band 0
+code of that corner (845, 169 and 1388 at tt, ss and ff, lane bench training).
+Both single bits pass rstgen and ddel at every corner. ddel changes the single
+1 by −1.4 ps, −7.5 ps and −0.6 ps and the single 0 by +1.6 ps, +0.6 ps and
++0.8 ps at tt, ss and ff (``signoff sim`` of bench edge, schematic), so the
+single 1 at ss stays 7.5 ps narrow against 5 ps after the three sizings of
+sections 6.11, 6.12 and 6.14. Ring A's pulse now ends 60.6 ps after its
+replica edge and ring B's 53.0 ps after its own at tt (56.1 ps and 56.2 ps
+before the redesign), and 77.8 ps and 73.5 ps at ss.
 pctl's comparing gates load both outputs of hdel, and the replica measures
-73.2 ps in the model's path deck at tt (sign-off run) against a quarter period
-of 62.5 ps, so hdel must be set again with the ring redesign.
+71.8 ps, 74.5 ps and 68.5 ps in the model's path deck at tt, ss and ff
+(``signoff sim`` of bench model) against a quarter period of 62.5 ps.

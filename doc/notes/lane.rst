@@ -236,6 +236,50 @@ release, on a preamble bit that no row counts. The ring codes belong to the
 frequency DAC of that time. Its rings could not reach 4 GHz at ss (3.32 GHz at
 code 0), so the lane was not trimmed at ss and made errors there.
 
+4.1 Results at every corner
+---------------------------
+
+After the ring's redesign (ring notes, section 1) the lane bench was run with
+``signoff sim`` at tt, ss and ff, three corners side by side, each on the codes
+that the logic found at its corner. The table gives the figures (schematic,
+except the model margin).
+
+============================== ========= ========= =========
+Figure                         tt        ss        ff
+============================== ========= ========= =========
+prbs_errors                    0         0         0
+prbs_bits                      127       127       127
+resume_errors                  0         0         0
+resume_bits                    40        40        40
+energy_pj_per_bit              0.7082    0.5223    0.9726
+duty_cycle_pct                 37.9      37.9      37.9
+comparator_duty_pct            35.36     34.9      36.08
+vref_mv                        407.9     389.7     425
+trim_code                      32        31        32
+ring_a_code                    845       169       1389
+ring_a_error_pct               0.02403   -0.005806 0.01655
+latch_margin_ps                26.48     34.53     21.68
+sampling_margin_ui             0.2123    0.1113    0.1598
+opening_ps                     31.67     13.91     40.45
+closing_ps                     26.53     39.45     19.98
+worst_bit                      24        30        24
+model_margin_ui                0.2008    0.1418    0.1483
+margin_agreement_pct           5.404     27.47     7.222
+============================== ========= ========= =========
+
+The lane carries both bursts without an error at every corner. The first run
+at ss, with the polarity latch still on s3n, made 41 errors in the first burst
+and none after the hold. Ring A was frozen 24 ps after s3n moved on a rising
+edge that intersymbol interference had brought early, the latch missed the
+move, and ring A restarted in antiphase with ring B, so the interpolated clock
+lost its edges for about 3 UI (ring notes, section 1.3). With the latch on
+s2p the latch margin is 26.5 ps, 34.5 ps and 21.7 ps at tt, ss and ff.
+
+The margins move by corner as ddel's stage copy and trim fail to track the
+ring's release. At ss the clock sits about 13 ps early in its bit, and the
+lane's opening margin (13.9 ps) is 5.6 ps less than the model's, so the margin
+agreement is 27.5 % there against 20 %.
+
 5. Run time
 -----------
 

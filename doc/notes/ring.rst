@@ -15,7 +15,7 @@ S1 fed from S4 crossed, so the ring runs at 1/(8 t_s), with t_s the stage
 delay. ck and ckb are S4's outputs. Each of the eight stage outputs carries
 one frequency DAC (``fdac``) on the common code c0..c10 and band, and a 2 fF
 route. A reset driver (``rdrv``) buffers rst onto the stages' enables as rsti.
-The polarity latch (``pol``) follows s3n while rsti is low and supplies the
+The polarity latch (``pol``) follows s2p while rsti is low and supplies the
 preset level P to S1, S3 and S4 and its complement to S2.
 
 1.1 Stage
@@ -100,11 +100,16 @@ inverter by NOR of that enable and hold. While hold is high a third clocked
 inverter drives x from the static tie set, so p equals set (vss for ring A,
 vdd for ring B).
 
-The latch input is s3n, not ck. S4 inverts s3p, so s3n is the level that ck
-takes one stage later, and the latch's own lag of about one stage is
-cancelled. A freeze that comes just after a ring edge then stores the new
-level of ck, and a freeze just before one stores a level that ck was about to
-take, so neither case pulls ck back. Each stage inverts pv into pvb with an
+The latch input is s2p, not ck. Each stage inverts, so s2p is the level that
+ck takes two stages later. A freeze lands about one stage after a ring edge
+when the ring sits on its data edge's timing. A freeze that comes just after a
+ring edge stores the new level of ck, and a freeze just before one stores a
+level that ck was about to take, so neither case pulls ck back. The latch took
+s3n, one stage ahead of ck, until the lane ran at ss on trimmed rings. There a
+ring 28 ps late on its data edge was frozen 24 ps after s3n moved, the latch
+missed the move, and the ring restarted in antiphase with the other (41 errors
+in the first burst). Two stages of lead cover a ring about half a UI early or
+late at every corner. Each stage inverts pv into pvb with an
 8-fin inverter, because P moves with every ring edge and must settle at the
 presets before the next pulse.
 
@@ -156,15 +161,15 @@ The cells use the following port order.
 3 Results
 =========
 
-The figures below come from ``benches/gring.sp`` (bench gring, schematic,
-run with ``signoff sim`` at each corner on the present stage, with 24-fin
-presets and the reset driver). The ring is loaded on ck and ckb by two 2-fin
-inverter inputs and 2 fF each. The mid codes are 199 in band 0 and 768 in
-band 1; the lane bench trims ring A to code 98 at tt. hdel_ps is the delay
-from the s2d output to the replica output, averaged over both edges, and
-quarter_ps is a quarter of the ring period at code 199. first_edge_ps runs
+The figures below come from ``benches/gring.sp`` (bench gring, schematic, run
+with ``signoff sim`` at each corner on the ring of section 1, with the latch
+on s2p). The ring is loaded on ck and ckb by two 2-fin inverter inputs and
+2 fF each. The mid codes are 960 in band 0 and 1152 in band 1, and the lane
+bench trims ring A to codes 845, 169 and 1388 at tt, ss and ff. hdel_ps is the
+delay from the s2d output to the replica output, averaged over both edges, and
+quarter_ps is a quarter of the ring period at code 960. first_edge_ps runs
 from the fall of a 62.5 ps rst pulse to the next crossing of ck. power_uw is
-drawn by the ring alone at code 199.
+drawn by the ring alone at code 960.
 
 .. list-table::
    :header-rows: 1
@@ -174,67 +179,71 @@ drawn by the ring alone at code 199.
      - ss
      - ff
    * - freq_max_ghz (code 0)
-     - 4.73
-     - 3.32
-     - 6.36
-   * - freq_mid_ghz (code 199)
-     - 3.79
-     - 2.69
-     - 4.98
+     - 6.264
+     - 4.378
+     - 8.401
+   * - freq_mid_ghz (code 960)
+     - 3.747
+     - 2.678
+     - 4.847
    * - freq_min_ghz (code 2047)
-     - 1.64
-     - 1.24
-     - 1.92
+     - 2.442
+     - 1.715
+     - 3.054
    * - ratio_full
-     - 2.88
-     - 2.67
-     - 3.31
+     - 2.565
+     - 2.553
+     - 2.75
    * - freq_half_max_ghz
-     - 2.65
-     - 1.94
-     - 3.34
-   * - freq_half_mid_ghz (code 768)
-     - 1.88
-     - 1.31
-     - 2.30
+     - 2.99
+     - 2.134
+     - 4.016
+   * - freq_half_mid_ghz (code 1152)
+     - 1.922
+     - 1.502
+     - 2.349
    * - freq_half_min_ghz
-     - 1.25
-     - 0.90
-     - 1.66
+     - 1.541
+     - 1.145
+     - 1.817
    * - ratio_half
-     - 2.12
-     - 2.16
-     - 2.01
+     - 1.94
+     - 1.863
+     - 2.21
    * - first_edge_ps
-     - 51.0
-     - 69.4
-     - 40.4
+     - 57.53
+     - 78.48
+     - 46.43
    * - polarity_ok
      - 1
      - 1
      - 1
    * - freq_after_ghz (after restart)
-     - 3.80
-     - 2.70
-     - 5.00
+     - 3.751
+     - 2.684
+     - 4.846
    * - hdel_ps
-     - 68.0
-     - 95.7
-     - 51.5
+     - 66.84
+     - 93.64
+     - 51.34
    * - quarter_ps
-     - 66.0
-     - 92.9
-     - 50.2
+     - 66.73
+     - 93.37
+     - 51.58
    * - power_uw
-     - 673
-     - 430
-     - 1040
+     - 798.6
+     - 507.9
+     - 1244
 
-4 GHz lies inside the band 0 range at tt and ff but not at ss, where code 0
-reaches only 3.32 GHz, and 2 GHz lies inside the band 1 range at tt and ff but
-not at ss (1.94 GHz at code 0). hdel is 3.1 % (tt), 3.0 % (ss) and 2.6 % (ff)
-longer than a quarter period, against a budget of 3 %. The presets grew from 12 to
-24 fins, which slowed the ring by about 4 % and narrowed both tuning ratios.
+Code 0 reaches 4.38 GHz at ss here, and 4.49 GHz in the ring bench, whose
+ring drives the shaper and div32 as in the lane (section 6). The top code runs
+at 3.05 GHz at ff, so 4 GHz lies inside band 0 at every corner with more than
+5 % to spare, and band 1 spans 2 GHz with 6.7 % to spare at ss code 0 here
+(8.5 % in the ring bench). hdel lies within 0.5 % of a quarter period at every
+corner in this loading. In the lane, where pctl's gates load its outputs, the
+model bench's path deck (signoff sim at each corner) reads 71.8 ps, 74.5 ps
+and 68.5 ps at tt, ss and ff against 62.5 ps. A ring draws 0.80 mW at 3.75 GHz, tt, against the plan's budget of
+about 1 mW.
 
 4 Integration setting
 =====================
@@ -440,10 +449,11 @@ The bench prints the figures below.
        table took
 
 The results below come from ``signoff sim`` of bench ring at tt, ss and ff on
-the schematic. The wscale = 2 column is the same bench at tt with every wire
-load doubled, which signoff runs for the stretch rows of the doubled wire
-loads. The ss column was run before div32 was added to the ring deck, which
-slows the ring by 0.04 %.
+the schematic of section 1. The wscale = 2 columns are the same bench with
+every wire load doubled, which signoff runs for the stretch rows of the doubled
+wire loads. The tt run started with the polarity latch on s3n, and the decks it
+started after the latch moved to s2p carried the new wiring, which moves one
+3-fin gate load from s3n to s2p.
 
 .. list-table::
    :header-rows: 1
@@ -452,78 +462,94 @@ slows the ring by 0.04 %.
      - tt
      - tt, wscale = 2
      - ss
+     - ss, wscale = 2
      - ff
    * - error_full_pct
-     - 0.06617
-     - 0.1419
-     - 56.13
-     - 0.09453
+     - 0.03578
+     - 0.007797
+     - 0.009628
+     - 39.75
+     - 0.0779
    * - error_half_pct
-     - 0.04997
-     - 0.02179
+     - 0.01291
+     - 0.03596
+     - 0.002102
      - (none)
-     - 0.08205
+     - 0.1192
    * - range_margin_pct
-     - 20.68
-     - 11.71
-     - -15.05
-     - 27.36
+     - 24.74
+     - 26.95
+     - 8.536
+     - -1.223
+     - 8.682
    * - fine_step_pct
-     - 0.3607
-     - 0.4787
-     - 0.7455
-     - 0.3238
+     - 0.09545
+     - 0.06402
+     - 0.1293
+     - 0.1069
+     - 0.05408
    * - code_a_0, code_b_0
-     - 178, 178
-     - 55, 55
+     - 845, 845
+     - 697, 697
+     - 169, 169
      - 1088, 1088
-     - 566, 566
+     - 1388, 1388
    * - code_a_1, code_b_1
-     - 563, 563
-     - 442, 442
+     - 988, 988
+     - 857, 857
+     - 156, 156
      - (none)
-     - 1088, 1088
+     - 1710, 1710
    * - freq_a_0_ghz
-     - 3.9973
-     - 3.9943
-     - 1.7549
-     - 4.0038
+     - 4.001
+     - 4
+     - 4
+     - 2.41
+     - 4.003
    * - freq_a_1_ghz
-     - 2.0010
-     - 1.9996
+     - 2
+     - 2.001
+     - 2
      - (none)
-     - 1.9984
+     - 1.998
    * - table_error_a_0_pct
-     - 0.02642
-     - 0.05658
-     - -0.3513
-     - -0.0056
+     - -0.009486
+     - -0.002697
+     - 0.006662
+     - 0.339
+     - -0.001175
    * - table_error_a_1_pct
-     - 0.0029
-     - 0.00083
+     - -0.003262
+     - -0.001972
+     - -0.01144
      - (none)
-     - 0
+     - -0.002339
    * - freq_code0_0_ghz
-     - 4.8272
-     - 4.4684
-     - 3.3981
-     - 6.4718
+     - 6.408
+     - 5.737
+     - 4.493
+     - 3.951
+     - 8.562
    * - freq_top_0_ghz
-     - 1.5865
-     - 1.5287
-     - 1.1760
-     - 1.9308
+     - 2.467
+     - 2.363
+     - 1.8
+     - 1.708
+     - 3.079
    * - freq_code0_1_ghz
-     - 2.6872
-     - 2.5591
-     - 1.9684
-     - 3.3741
+     - 3.036
+     - 2.807
+     - 2.171
+     - 1.992
+     - 4.062
    * - freq_top_1_ghz
-     - 1.2095
-     - 1.1742
-     - 0.9021
-     - 1.4527
+     - 1.505
+     - 1.461
+     - 1.119
+     - 1.079
+     - 1.826
    * - trim_fail
+     - 0
      - 0
      - 0
      - 1
@@ -532,37 +558,33 @@ slows the ring by 0.04 %.
      - 32
      - 32
      - 31
+     - 31
      - 32
    * - training_us
+     - 47.74
+     - 52.07
      - 51.24
-     - 52.74
      - 9.702
-     - 49.91
+     - 52.74
    * - home_coarse_0, home_coarse_1
-     - 1, 4
-     - 0, 3
+     - 6, 7
+     - 5, 6
+     - 1, 0
      - 0, 0
-     - 4, 8
+     - 10, 13
 
-Both rows of the trim error and the range row are met at tt and ff, and the
-two stretch rows of the doubled wire loads are met at tt. At ss code 0 reaches
-only 3.40 GHz (1.97 GHz in band 1), so the trim fails at code 0, the fast end
-of the range, and the logic restores its start code 1088. The errors at ss are
-those of that code. The logic then never enters band 1, so error_half_pct is
-not printed there and its row fails as not measured. The fine step near the
-trimmed code is 0.28 % to 0.36 % at tt and ff, above the 0.15 % that the fdac
-must meet, because the lowest fine bits weigh more than their binary share.
-The trimmed error still stays below 0.1 % at tt and ff, because the trim
-compares the codes beside its estimate. Near the trimmed code the table is
-within 0.03 % of the transistor runs at tt and ff, and within 0.057 % with the
-wire loads doubled.
+Every row of the trim error and the range is met at every corner. The range is
+least in band 1 at ss and ff, 8.5 % and 8.7 %, where code 0 runs at 2.17 GHz
+and the top code at 1.83 GHz. The fine step near the trimmed code is 0.095 %,
+0.129 % and 0.054 % at tt, ss and ff, inside the 0.15 % that the fdac must
+meet. With every wire load doubled the rows hold at tt and ff, but at ss code
+0 reaches only 3.95 GHz, the trim fails at the fast end and the logic leaves
+the rings on the start code. Those are stretch rows, and the doubled loads
+cost about 12 % of ring speed.
 
-A run of the bench took 12.6 minutes at tt (beside the wscale = 2 run, on a
-shared machine with a load of about 9), 11.8 minutes at ss (load about 8) and
-5.9 minutes at ff (load about 3), with two ngspice runs at a time. At tt the
-characterisation took about 3 minutes in band 0 and 5.5 minutes in band 1, the
-trim table and the logic 1.5 minutes, and the ring runs on the logic's codes
-2.5 minutes.
+A run of the bench took 10.1 minutes at tt, 8.4 minutes at ss and 9.0 minutes
+at ff, each beside its wscale = 2 run and two or three lane benches, with two
+ngspice runs at a time for each.
 
 7 Design failures
 =================
@@ -665,31 +687,33 @@ benches).
        load dominates.
      - Band load from 544 to 1152 fins behind a 24-fin switch, which puts
        2 GHz about 8 % inside both ends of band 1.
+   * - The first lane run at ss on trimmed rings made 41 errors in the first
+       burst.
+     - Ring A, 28 ps late on an early rising edge, was frozen 24 ps after s3n
+       moved. The polarity latch at ss missed the move, and ring A restarted
+       in antiphase with ring B.
+     - The latch follows s2p, two stages ahead of ck (section 1.3).
 
 
 8 Open points
 =============
 
-The figures of section 3 were measured on the version described in section 1
-(4-fin keepers, 24-fin presets, the reset driver and the s3n polarity latch).
+The ring meets its range, trim and fine-step figures at every corner (section
+6). A ring draws 0.80 mW at tt, inside the plan's revised budget of about
+1 mW but four times its first 0.2 mW, because each node carries its own
+stage, the next stage's input and a 2 fF route.
 
-4 GHz is out of reach at ss, where the ring is 0.70 times as fast as at tt
-(the kit inverter ring slows by 0.80). Code 0 must run at about 6 GHz at tt to
-leave 5 % at ss. Power is 0.67 mW a ring at tt, more than three times the
-0.2 mW allowed, because each node carries about 25 fF of driver, route and DAC
-off-state load at the trimmed code. The replica is 3.1 % longer than T/4 at tt
-against a 3 % budget, because the replica output and ck see different loads.
-The first edge of the bench is 1.5 stage delays after rst falls, not one,
-because the enables reach the 26-fin drivers through one gate. In the lane,
-where the reset driver's edge is sharper, the first edge comes about 30 ps
-(one stage) after the stages' reset net falls at tt.
+The first edge of the gring bench comes 57.5 ps after rst falls at tt, about
+1.7 stage delays, because the enables reach the 30-fin drivers through one
+gate. In the lane the first edge comes 31.7 ps after the stages' reset net
+falls at tt (model path deck, latency_a_ps). ddel's stage copy switches through
+its inputs instead of its reset, and the lane's opening and closing margins
+still part by corner.
 
-The fine field steps by up to 0.36 % a code near the trimmed code (ring bench
-at tt), against the 0.15 % that the fdac must meet. The lowest fine bits weigh
-more than their binary share, because each bit's load net carries its own
-0.15 fF, and the carry from 63 to 64 steps backwards by 0.87 % at tt (codes
-191 and 192, band 0).
+With every wire load doubled, code 0 runs at 3.95 GHz at ss, so the doubled
+loads of the layout step leave no range at ss.
 
-The ring bench takes 6 to 13 minutes a corner with two ngspice runs at a
-time, depending on the load of the machine, against 10 minutes allowed. Band 1 costs about twice band 0, because its
-rings run at half the frequency over the same count of periods.
+The ring bench takes 8 to 10 minutes a corner with two ngspice runs at a time
+beside the lane benches, against 10 minutes allowed. Band 1 costs about twice
+band 0, because its rings run at half the frequency over the same count of
+periods.

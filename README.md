@@ -23,72 +23,78 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ## 1 Results
 
-The table gives the figures of the last sign-off run (`signoff run` whole, on
-a clean clone, every bench at tt, ss and ff), each with its bench. Lane, ring,
-offset and block figures come from the transistor schematics with estimated
-wire loads (schematic). The sampling point, the model margin and the training
-time come from the bit-level model, whose parameters are characterised on the
-schematics in the same bench run (model). The logic figures come from the
-SystemVerilog in Icarus against the model. Nothing has been extracted from a
-layout. Rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+The table gives the figures of `signoff sim` runs of each bench at tt, ss and
+ff on the present design (30-fin ring stages, the capacitor fine field and the
+polarity latch on s2p), each with its bench. The lane, model and ring benches
+were run on this design. The offset and interp figures come from the last
+whole sign-off run before the ring was redesigned, which left the front end
+and the interpolator unchanged. Lane, ring, offset and block figures come from
+the transistor schematics with estimated wire loads (schematic). The sampling
+point, the model margin and the training time come from the bit-level model,
+whose parameters are characterised on the schematics in the same bench run
+(model). The logic figures come from the SystemVerilog in Icarus against the
+model. Nothing has been extracted from a layout. Rows that are not met or not
+built yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Specification | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, 38 % duty | 0 | 0 | 75, not met | 0 | lane | schematic |
-| PRBS7 bits compared | at least 127 | 127 | 88, not met | 127 | lane | schematic |
-| Errors after 20 ns of hold, from the third bit | 0 | 0 | 11, not met | 0 | lane | schematic |
+| PRBS7 errors at 8 Gb/s, 38 % duty | 0 | 0 | 0 | 0 | lane | schematic |
+| PRBS7 bits compared | at least 127 | 127 | 127 | 127 | lane | schematic |
+| Errors after 20 ns of hold, from the third bit | 0 | 0 | 0 | 0 | lane | schematic |
 | Bits compared after the hold | at least 32 | 40 | 40 | 40 | lane | schematic |
-| Energy per bit, termination included | at most 1.5 pJ/bit | 0.67 | 0.51 | 0.91 | lane | schematic |
+| Energy per bit, termination included | at most 1.5 pJ/bit | 0.71 | 0.52 | 0.97 | lane | schematic |
 | Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
-| Signed sampling margin (opening, closing) | (printed) | 0.211 UI (32.3 ps, 26.4 ps) | no trimmed clock | 0.155 UI (41.6 ps, 19.3 ps) | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.201 UI | none | 0.147 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 5.2 % | none, not met | 5.1 % | lane | both |
-| Codes from the logic (trim, ring A, ring B) | | 32, 178, 178 | 31, trim_fail | 32, 566, 566 | lane | logic on model |
-| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.066 % | 56 %, not met | 0.095 % | ring | schematic |
-| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.050 % | not trained, not met | 0.082 % | ring | schematic |
-| Ring range left beyond the trimmed code | at least 5 % | 20.7 % | −15.1 %, not met | 27.4 % | ring | schematic |
-| Largest fine step near the trimmed code | (0.15 %) | 0.36 % | 0.75 % | 0.32 % | ring | schematic |
+| Signed sampling margin (opening, closing) | (printed) | 0.212 UI (31.7 ps, 26.5 ps) | 0.111 UI (13.9 ps, 39.4 ps) | 0.160 UI (40.5 ps, 20.0 ps) | lane | schematic |
+| Polarity latch margin | (printed) | 26.5 ps | 34.5 ps | 21.7 ps | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.201 UI | 0.142 UI | 0.148 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 5.4 % | 27.5 %, not met | 7.2 % | lane | both |
+| Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
+| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.036 % | 0.0096 % | 0.078 % | ring | schematic |
+| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.013 % | 0.0021 % | 0.119 % | ring | schematic |
+| Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
+| Largest fine step near the trimmed code | (0.15 %) | 0.095 % | 0.129 % | 0.054 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.199 UI | no value (b), not met | 0.221 UI | model | model |
-| Longest run within 1/3 UI | (printed) | 247 bits | no value (b) | 218 bits | model | model |
-| Training from reset to ready | (stretch 30 us) | 51.2 us | no value (b) | 49.9 us | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.148 UI | 0.150 UI | 0.224 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 752 bits | 1704 bits | 1229 bits | model | model |
+| Training from reset to ready | (stretch 30 us) | 47.7 us | 51.2 us | 52.7 us | model | model |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
-(b) At ss the model bench ran past its allowance of 15 minutes while the three
-lane decks ran, so it printed nothing. The allowance is now 30 minutes. In the
-run before, the logic ended in trim_fail there and the model lost its clock
-(1 UI).
+The sampling point is read at each bit's own clock edge, signed, so a clock
+that drifts past half a UI reads its whole offset. At ss the lane's clock sits
+about 13 ps early in its bit on the first bits of many runs, where the model
+places it about 5.6 ps later, so the margin agreement misses there. The lane
+benches took 50 to 54 minutes a corner and the model and ring benches about
+10, beside one another.
 
-At ss no code brings the rings to 4 GHz (3.40 GHz at code 0 with div32 in
-place), so the logic ends in trim_fail and the lane runs off frequency there.
-The plot below, made by
-`python3 -m microburst.plots` from the lane bench run at tt of the same
-sign-off run, shows the pad and the delayed data folded on every recovered
+The plot below, made by `python3 -m microburst.plots` from the lane bench run
+at tt above, shows the pad and the delayed data folded on every recovered
 clock edge inside the bursts. The training trace of the model bench at tt
 (both ring codes and the trim code from reset to ready) is in
-doc/plots/training_tt.png.
+doc/plots/training_tt.png, copied from the same model bench run.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
 
 The block benches below are not run by `signoff run`, because no row of the
 specification reads them. Their figures come from `signoff sim` runs of each
-bench at the corners named.
+bench at the corners named. The div32 and clocking figures were measured on
+the ring before its redesign.
 
 | Figure | Budget | Result | Bench | Source |
 |---|---|---|---|---|
 | Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp at ss | schematic |
 | Comparator delay, rise and fall, tt | 40 ps | 36.8 ps, 37.3 ps | frontend at tt | schematic |
 | Trim step and range, tt | LSB 4 mV, range 100 mV | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend at tt | schematic |
-| Ring tuning ratio, full and half band, tt | at least 2.1 | 2.88, 2.12 | gring at tt | schematic |
-| Ring power, tt | 0.2 mW | 0.67 mW a ring | gring at tt | schematic |
-| Reset pulse end after replica edge, rr and rf, tt | equal | 56.1 ps, 56.2 ps | edge at tt | schematic |
-| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.1 ps and 1.2 ps at tt, −7.4 ps (not met) and 0.4 ps at ss, −0.1 ps and 0.8 ps at ff | edge at tt, ss, ff | schematic |
-| div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt, ss, ff | div32 at tt, ss, ff | schematic |
-| Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss | clocking at tt, ss | schematic |
-| Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff | clocking | schematic |
+| Ring at code 0 and at the top code, band 0 | 4 GHz 5 % inside at every corner | 6.26 and 2.44 GHz at tt, 4.38 and 1.71 GHz at ss, 8.40 and 3.05 GHz at ff | gring at tt, ss, ff | schematic |
+| Ring tuning ratio, full and half band, tt | at least 2.1 | 2.56, 1.94 (not met in band 1) | gring at tt | schematic |
+| Replica against a quarter period at code 960, tt | within 3 % | 66.8 ps against 66.7 ps | gring at tt | schematic |
+| Ring power at 3.75 GHz, tt | about 1 mW | 0.80 mW a ring | gring at tt | schematic |
+| Reset pulse end after replica edge, rr and rf, tt | equal | 60.6 ps, 53.0 ps (not met) | edge at tt | schematic |
+| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.4 ps and 1.6 ps at tt, −7.5 ps (not met) and 0.6 ps at ss, −0.6 ps and 0.8 ps at ff | edge at tt, ss, ff | schematic |
+| div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt, ss, ff (before the redesign) | div32 at tt, ss, ff | schematic |
+| Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss (before the redesign) | clocking at tt, ss | schematic |
+| Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff (before the redesign) | clocking | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
 
 ## 2 Use
