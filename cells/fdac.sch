@@ -202,6 +202,6 @@ C {devices/lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
 C {devices/capa.sym} 150 1180 0 0 {name=CXB m=1 value="'0.15f*cscale*wscale'"}
 C {devices/lab_pin.sym} 150 1150 0 0 {name=l125 lab=xb}
 C {devices/lab_pin.sym} 150 1210 0 0 {name=l126 lab=vss}
-T {24 fins: band switch, 1.2 fF of off-state on the node} 90 1090 0 0 0.18 0.18 {}
+T {24 fins: band switch, about 1.2 fF of off-state on the node} 90 1090 0 0 0.18 0.18 {}
 T {1152 fins: 2 GHz 8 % inside both ends of band 1 from ss to ff} 90 1210 0 0 0.18 0.18 {}
 T {1 fin: parks the band load at vdd} 90 1330 0 0 0.18 0.18 {}

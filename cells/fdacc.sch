@@ -113,6 +113,6 @@ C {devices/lab_pin.sym} 20 1000 0 1 {name=l68 lab=vdd}
 C {devices/capa.sym} 150 880 0 0 {name=CXB m=1 value="'0.15f*cscale*wscale'"}
 C {devices/lab_pin.sym} 150 850 0 0 {name=l69 lab=xb}
 C {devices/lab_pin.sym} 150 910 0 0 {name=l70 lab=vss}
-T {24 fins: band switch, 1.2 fF of off-state on the node} 90 790 0 0 0.18 0.18 {}
+T {24 fins: band switch, about 1.2 fF of off-state on the node} 90 790 0 0 0.18 0.18 {}
 T {1152 fins: 2 GHz 8 % inside both ends of band 1 from ss to ff} 90 910 0 0 0.18 0.18 {}
 T {1 fin: parks the band load at vdd} 90 1030 0 0 0.18 0.18 {}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l2 lab=ap}
 C {devices/lab_pin.sym} -20 -270 0 0 {name=l3 lab=ip}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=vdd}
-T {30 fins: leaves 4 GHz 5 % inside code 0 at ss under the full DAC off-state} 90 -280 0 0 0.18 0.18 {}
+T {30 fins: code 0 runs 12 % above 4 GHz at ss under the full DAC off-state} 90 -280 0 0 0.18 0.18 {}
 C {pfet.sym} 0 -170 0 0 {name=NMPE model=pmos_lvt nfin=30 m=1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l5 lab=ap}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l6 lab=op}
