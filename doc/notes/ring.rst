@@ -578,8 +578,10 @@ least in band 1 at ss and ff, 8.5 % and 8.7 %, where code 0 runs at 2.17 GHz
 and the top code at 1.83 GHz. The fine step near the trimmed code is 0.095 %,
 0.129 % and 0.054 % at tt, ss and ff, inside the 0.15 % that the fdac must
 meet. With every wire load doubled the rows hold at tt and ff, but at ss code
-0 reaches only 3.95 GHz, the trim fails at the fast end and the logic leaves
-the rings on the start code. Those are stretch rows, and the doubled loads
+0 reaches only 3.95 GHz and the trim fails at the fast end. In these runs the
+logic then left the rings on the start code (39.8 % from 4 GHz). The logic now
+keeps the nearest reachable code, and the whole CI run on commit 78ba5c9 gives
+code 0 there, 1.22 % from 4 GHz. Those are stretch rows, and the doubled loads
 cost about 12 % of ring speed.
 
 A run of the bench took 10.1 minutes at tt, 8.4 minutes at ss and 9.0 minutes

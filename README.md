@@ -23,18 +23,17 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ## 1 Results
 
-The table gives the figures of `signoff sim` runs of each bench at tt, ss and
-ff on the present design (30-fin ring stages, the capacitor fine field and the
-polarity latch on s2p), each with its bench. The lane, model and ring benches
-were run on this design. The offset and interp figures come from the last
-whole sign-off run before the ring was redesigned, which left the front end
-and the interpolator unchanged. Lane, ring, offset and block figures come from
-the transistor schematics with estimated wire loads (schematic). The sampling
-point, the model margin and the training time come from the bit-level model,
-whose parameters are characterised on the schematics in the same bench run
-(model). The logic figures come from the SystemVerilog in Icarus against the
-model. Nothing has been extracted from a layout. Rows that are not met or not
-built yet are listed in `signoff/pending`, which CI prints.
+The table gives the figures of the last whole sign-off run (`.ci/run` on a
+clean clone of commit 78ba5c9, `signoff run` with every bench at tt, ss and
+ff, SIGNOFF OPEN), each with its bench. The design is the ring with 30-fin
+stages, the capacitor fine field and the polarity latch on s2p. Lane, ring,
+offset and block figures come from the transistor schematics with estimated
+wire loads (schematic). The sampling point, the model margin and the training
+time come from the bit-level model, whose parameters are characterised on the
+schematics in the same bench run (model). The logic figures come from the
+SystemVerilog in Icarus against the model. Nothing has been extracted from a
+layout. Rows that are not met or not built yet are listed in `signoff/pending`,
+which CI prints.
 
 | Figure | Specification | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -49,10 +48,10 @@ built yet are listed in `signoff/pending`, which CI prints.
 | Model margin on the lane stimulus | (printed) | 0.201 UI | 0.142 UI | 0.148 UI | lane | model |
 | Margin agreement, model against transistors | at most 20 % | 5.4 % | 27.5 %, not met | 7.2 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
-| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.036 % | 0.0096 % | 0.078 % | ring | schematic |
-| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.013 % | 0.0021 % | 0.119 % | ring | schematic |
+| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
+| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0089 % | 0.037 % | 0.120 % | ring | schematic |
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
-| Largest fine step near the trimmed code | (0.15 %) | 0.095 % | 0.129 % | 0.054 % | ring | schematic |
+| Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
 | Sampling point over 64 identical bits | at most 1/3 UI | 0.148 UI | 0.150 UI | 0.224 UI | model | model |
@@ -64,15 +63,18 @@ built yet are listed in `signoff/pending`, which CI prints.
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. At ss the lane's clock sits
 about 13 ps early in its bit on the first bits of many runs, where the model
-places it about 5.6 ps later, so the margin agreement misses there. The lane
-benches took 50 to 54 minutes a corner and the model and ring benches about
-10, beside one another.
+places it about 5.6 ps later, so the margin agreement misses there. In that
+run the lane benches took 57 to 62 minutes a corner, the model benches 12 to
+13, the ring benches 12 to 15 and the offset benches 6 to 9, and the whole CI
+took 85 minutes (sign-off rows 63 minutes, faults 20 minutes).
 
-The plot below, made by `python3 -m microburst.plots` from the lane bench run
-at tt above, shows the pad and the delayed data folded on every recovered
+The plot below, made by `python3 -m microburst.plots` from a `signoff sim` run
+of the lane bench at tt on the same commit, whose figures equal those above,
+shows the pad and the delayed data folded on every recovered
 clock edge inside the bursts. The training trace of the model bench at tt
 (both ring codes and the trim code from reset to ready) is in
-doc/plots/training_tt.png, copied from the same model bench run.
+doc/plots/training_tt.png, copied from a `signoff sim` run of the model bench
+at tt on the same commit.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
 
