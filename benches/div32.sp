@@ -45,8 +45,8 @@ cfa    fa    0  '2f*cscale*wscale'
 * ------------------------------------------------------------------------------
 * Bench clocks
 * ------------------------------------------------------------------------------
-* 8 GHz is the fastest that code 0 can reach at ff once the ring's range is
-* moved up. 1 GHz is below the slowest ring in the half band at ss.
+* The ring above covers the fastest code (8.56 GHz at code 0, ff). 1 GHz is
+* below the slowest ring in the half band at ss.
 
 vckf   ckf_src 0  PULSE(0 {vdd} 220p 15p 15p 47.5p 125p)
 rckf   ckf_src ckf 100

@@ -329,17 +329,23 @@ schematic.
 ==================== ======= ======= ======= ========================================
 Figure               tt      ss      ff      Condition
 ==================== ======= ======= ======= ========================================
-ring_ghz             4.825   3.395   6.468   ring A at code 0
-ring_ratio           32.000  32.000  32.000  q period over ck period
-ring_half            16.025  16.025  16.025  q high time over ck period
+ring_ghz             6.403   4.488   8.556   ring A at code 0
+ring_ratio           32.000  32.000  31.999  q period over ck period
+ring_half            16.033  16.033  16.034  q high time over ck period
 fast_ratio           32.000  32.000  32.000  at 8 GHz
 fast_half            16.041  16.058  16.031  at 8 GHz
 slow_half            16.006  16.008  16.004  at 1 GHz
 divide_ok            1       1       1       ratios within 0.1, half periods within 0.5
 stop_ok              1       1       1       q low with en low, ring still running
-running_uw           13.6    9.1     20.6    at the ring's rate
-stopped_nw           14.3    61.2    16.2    en low, leakage
+running_uw           18.1    11.9    27.2    at the ring's rate
+stopped_nw           20.1    77.9    26.7    en low, leakage
 ==================== ======= ======= ======= ========================================
+
+The table comes from ``signoff sim`` runs of the div32 bench on the
+redesigned ring (ring notes, section 1), one at each corner. Code 0 now runs
+the ring at 8.56 GHz at ff, above the 8 GHz bench clock, and the divider
+still divides by 32 there. The bench clock stays at 8 GHz because the ring
+itself covers the fastest code.
 
 The half period is slightly more than 16 because the last flop and its
 driver delay a falling edge of q by 4 ps (ff) to 7 ps (ss) more than a
