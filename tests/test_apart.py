@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from microburst import apart, logicbench, rings, training as trainings
-from microburst.ngspice import SimulationError
+from microburst.ngspice import Corner, SimulationError
 from microburst.plant import Plant
 from microburst.training import Training
 
@@ -26,6 +26,58 @@ def training(codes, ready=True):
 
 def path(skew, freeze=(90.0, 92.0), release=(150.0, 153.0)):
     return {"skew": skew, "freeze": dict(zip("ab", freeze)), "release": dict(zip("ab", release))}
+
+
+# ------------------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------------------
+
+class KnownRing:
+    """Period base + L + curvature L^2, with L the sum of the loads of the code bits that are on."""
+
+    loads = np.array([0.9, 1.3, 2.1, 3.8, 7.1, 13.7, 27.1, 20.7, 41.0, 84.0, 175.0]) * PS
+
+    def __init__(self, failing=None):
+        self.calls = []
+        self.failing = failing
+
+    def period(self, code):
+        total = ((code >> np.arange(11)) & 1) @ self.loads
+        return 207 * PS + total + 4e8 * total ** 2
+
+    def measure(self, corner, code, band, preset, tag="", expected_hz=None, **options):
+        if code == self.failing:
+            raise SimulationError("the measure ck_rise found nothing")
+        self.calls.append(code)
+        return 1 / self.period(code)
+
+
+def corner(tmp_path):
+    return Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_table_follows_a_known_ring(tmp_path, monkeypatch):
+    ring = KnownRing()
+    monkeypatch.setattr(rings, "measure", ring.measure)
+    table = apart.ring_table(corner(tmp_path))
+    home = table.home
+    assert 1 / ring.period(rings.join(home, 64)) == pytest.approx(4e9, rel=0.06)
+    assert len(ring.calls) == len(set(ring.calls)) <= 10
+    assert {rings.join(home, 0), rings.join(home, 127), 0, rings.join(15, 0)} <= set(ring.calls)
+    for code in ring.calls:
+        assert table.hz(code) == pytest.approx(1 / ring.period(code), rel=1e-12)
+    for fine in range(128):
+        code = rings.join(home, fine)
+        assert table.hz(code) == pytest.approx(1 / ring.period(code), rel=0.01)
+    assert np.all(np.diff(table.periods[rings.join(home, 0):rings.join(home + 1, 0)]) > 0)
+    for code in range(2048):
+        assert table.hz(code) == pytest.approx(1 / ring.period(code), rel=0.03)
+
+
+def test_table_with_a_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(rings, "measure", KnownRing(failing=rings.join(2, 0)).measure)
+    with pytest.raises(SimulationError):
+        apart.ring_table(corner(tmp_path))
 
 
 # ------------------------------------------------------------------------------
