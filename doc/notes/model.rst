@@ -106,7 +106,7 @@ this assumption.
 The parameters below are measured by characterise.lane_parameters at the
 bench's corner, on the trained codes. The values come from the model bench
 runs C (tt) and D (ff) of section 4. Their τ_dd of rising edges still
-includes the path deck's first data edge and reads 10 to 12 ps low (section 5).
+includes the path deck's first data edge and reads 10 to 12 ps low (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ parameters from the schematic decks of the same run.
    * - Run
      - Tree
    * - A
-     - tt, before the narrow-pulse deck and ddel's delay trim (section 5 only)
+     - tt, before the narrow-pulse deck and ddel's delay trim (section 6 only)
    * - C
      - tt, with the narrow-pulse deck and ddel's delay trim
    * - D
@@ -379,7 +379,7 @@ Run G differs from run C in the ring decks, where div32 now loads ck. The
 rings then run 0.066 % slow at the trained code, against 0.026 % in run C, so
 the drift over the run grows and longest_run_bits falls from 840 to 326.
 
-Runs H and I follow the fix of the last failure in section 5. Their figures
+Runs H and I follow the fix of the last failure in section 6. Their figures
 are given in the table below, with τ_i fitted and read directly.
 
 .. list-table::
@@ -427,7 +427,144 @@ The plot below shows the codes of the training run of run C.
 
 .. image:: ../plots/training_tt.png
 
-5 Design failures
+5 Apart bench
+=============
+
+5.1 Case
+--------
+
+Ring B's replica in rstgen and ddel's falling chain take ring B's code, and
+ring A's take ring A's. The decks carry no mismatch, so the logic finds equal
+codes for the two rings on the model bench's plant, and no other bench runs
+the paths on codes that differ. The apart bench (bench apart,
+``python3 -m microburst.apart``) covers that case (design review, U4).
+
+The bench builds the plant as the model bench does, with the trim table and
+one ring table for band 0, but ring B's table is that table with every code
+1 % faster. The logic, run in Icarus on that plant, trims ring B onto a
+slower code than ring A. The bench fails when the logic does not reach ready,
+when the two codes are equal or when ring B's code is not the slower one. The
+path deck of section 2 is then run twice: with each ring on its own code
+(apart) and with both rings on ring A's code (matched). One ngspice runs at a
+time.
+
+The rings in the path deck are one circuit, so ring B on its own code runs
+about 1 % slower than ring A there, where a ring with mismatch would run at
+ring A's frequency. The apart run's skew therefore holds ring B's drift over
+each run of bits as well as the change of its replica and of the falling
+chain, and the bench does not separate the two.
+
+5.2 Ring table
+--------------
+
+The table is built from the runs of ``rings.characterise`` without its run
+of each fine bit alone: code 0, each coarse bit alone and coarse 15 at fine
+code 0, and fine codes 0 and 127 of the slowest coarse value that still runs
+faster than the target at fine code 0 and of the home value (ring notes,
+section 5.2). The fine field is taken as linear between its two ends. That is
+10 runs at tt and 7 at ss, against 17 and 14. On the full tables of runs J and
+K, the logic found the same codes on a table built this way at tt, and at ss
+ring A one code lower (168 against 169), where the two tables differ by up to
+0.12 % over the home coarse value. The codes here need only be apart, and
+both path runs share ring A's code.
+
+5.3 Figures
+-----------
+
+The bench prints the figures below. There is no sign-off row on them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - code_a, code_b
+     - the logic's codes of ring A and ring B in band 0
+   * - apart_skew_ps, matched_skew_ps
+     - path deck's clock-to-data skew (mean ck edge from the dd bit
+       centres, positive for a late clock) in the apart and matched runs
+   * - apart_shift_ps
+     - apart_skew_ps − matched_skew_ps
+   * - apart_freeze_R_ps, apart_release_R_ps, matched_freeze_R_ps,
+       matched_release_R_ps
+     - mean delay from the comparator edge that restarts ring R to the
+       rising (freeze) and falling (release) edge of its rsti, in each run
+   * - table_runs, table_minutes, training_minutes, path_minutes,
+       bench_minutes
+     - lone-ring runs of the table and the wall time of each step
+
+5.4 Results
+-----------
+
+Each run below is ``signoff sim signoff/microburst.toml apart --corner X``,
+on the schematic. Runs J and K built the ring table with
+``rings.characterise`` (every fine bit run alone), and runs L and M with the
+table of section 5.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (J)
+     - ss (K)
+     - tt (L)
+     - ss (M)
+   * - code_a, code_b
+     - 845, 858
+     - 169, 177
+     - 845, 858
+     - 168, 177
+   * - apart_skew_ps
+     - −6.73
+     - −19.17
+     - −6.73
+     - −19.35
+   * - matched_skew_ps
+     - −7.99
+     - −20.44
+     - −7.99
+     - −20.80
+   * - apart_shift_ps
+     - +1.25
+     - +1.27
+     - +1.25
+     - +1.45
+   * - ring A freeze, release (both runs)
+     - 156.8, 228.5 ps
+     - 221.4, 295.8 ps
+     - 156.8, 228.5 ps
+     - 221.4, 295.7 ps
+   * - ring B freeze, release, apart
+     - 155.5, 228.1 ps
+     - 219.8, 295.0 ps
+     - 155.5, 228.1 ps
+     - 219.8, 295.0 ps
+   * - ring B freeze, release, matched
+     - 155.6, 227.3 ps
+     - 219.9, 294.2 ps
+     - 155.6, 227.3 ps
+     - 219.9, 294.1 ps
+   * - table runs
+     - 17
+     - 14
+     - 10
+     - 7
+   * - table, path decks, bench time
+     - 3.2, 5.7, 9.2 min
+     - 3.5, 6.1, 10.1 min
+     - 2.6, 5.3, 8.3 min
+     - 2.5, 5.1, 8.0 min
+
+With ring B on its own code the clock sits 1.3 to 1.5 ps later in its bit
+than with both rings on ring A's code. Ring B's replica (release − freeze) is
+0.77 ps longer at tt and 0.80 to 0.90 ps at ss, about 1 % of the 62.5 ps
+quarter period, so it follows ring B's code. Ring A's timing is the same in
+both runs. Runs L and M each took about 8 minutes with the load at 2 to 8 on
+8 cores, of which the two path decks took 5.1 to 5.3 minutes and the logic
+under half a minute.
+
+6 Design failures
 =================
 
 The failures below were met while the model and its decks were brought up.
