@@ -471,7 +471,9 @@ both path runs share ring A's code.
 5.3 Figures
 -----------
 
-The bench prints the figures below. There is no sign-off row on them yet.
+The bench prints the figures below. The row rings_apart holds apart_shift_ps
+within 3 ps either way at every corner, the bound of the sampling point's
+centring (the architecture's sampling budget).
 
 .. list-table::
    :header-rows: 1
