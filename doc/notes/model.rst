@@ -472,8 +472,9 @@ both path runs share ring A's code.
 -----------
 
 The bench prints the figures below. The row rings_apart holds apart_shift_ps
-within 3 ps either way at every corner, the bound of the sampling point's
-centring (the architecture's sampling budget).
+within 3 ps either way at every corner, the same bound that the lane's
+sampling point is held to when half the difference of its worst opening and
+closing margins is taken.
 
 .. list-table::
    :header-rows: 1
