@@ -1,43 +1,79 @@
 * ==============================================================================
 * dchain.sp    one toggle through a copy of the clock path
 * ==============================================================================
-* The copy holds the clock path after the half-UI replica: hdel's s2d, pctl's
-* gates, the reset drivers under a ring's reset load, one ring stage with its
-* coarse and band loads, the shaper, a dummy interpolator and c2c.
+* The copy holds the clock path after the half-UI replica: hdel's s2d and
+* driver stage, pctl's gates, the reset drivers under a ring's reset load, a
+* ring stage released through its reset, the shaper, a dummy interpolator and
+* c2c. A stage only copies the ring's restart on its release, so the chain has
+* two stage copies, each held in reset for one level of the toggle, and the
+* join passes the copy that was released last.
 
 .subckt dchain t c7 c8 c9 c10 band nbias o ob vdd vss
 
-xs2d     t tp tn vdd vss s2d
-xcopyp   vss vdd tp tn gp vdd vss pcopy
-xcopyn   vss vdd tn tp gn vdd vss pcopy
+* ------------------------------------------------------------------------------
+* Replica driver copy
+* ------------------------------------------------------------------------------
+
+xs2d     t sp sn vdd vss s2d
+xdrv     sn sp tp tn vss vss vdd vss gstage
+xdrvl    tp tn tlp tln vss vss vdd vss gstage
+xf0p     tp c7 c8 c9 c10 band vdd vss fdacc
+xf0n     tn c7 c8 c9 c10 band vdd vss fdacc
+csp      sp vss '2f*cscale*wscale'
+csn      sn vss '2f*cscale*wscale'
 ctp      tp vss '2f*cscale*wscale'
 ctn      tn vss '2f*cscale*wscale'
-cgp      gp vss '2f*cscale*wscale'
-cgn      gn vss '2f*cscale*wscale'
 
-* delay trim
-* 7 fF on each reset driver input brings the worst opening and closing
-* margins of the lane within 6 ps of each other at tt.
-ctrimp   gp vss '7f*cscale'
-ctrimn   gn vss '7f*cscale'
+* ------------------------------------------------------------------------------
+* Pulse gates and reset drivers
+* ------------------------------------------------------------------------------
+* gp follows the toggle and gn its complement, each through pctl's stacks.
 
-* reset driver copies under the load of a ring's reset net
+xcopyp   vss vdd tp tn gp vdd vss pcopy
+xcopyn   vss vdd tn tp gn vdd vss pcopy
 xdrvp    gp gpr vdd vss rdrv
 xdrvn    gn gnr vdd vss rdrv
 xloadgp  gpr vdd vss rload
 xloadgn  gnr vdd vss rload
+cgp      gp  vss '2f*cscale*wscale'
+cgn      gn  vss '2f*cscale*wscale'
 cgpr     gpr vss '2f*cscale*wscale'
 cgnr     gnr vss '2f*cscale*wscale'
 
-* ring stage copy
-* One stage, taken crossed so that the chain keeps its polarity. With two
-* stages and no trim the clock sampled 11 ps early at tt.
-xstage   gpr gnr op on vss vss vdd vss gstage
-xloadp   op c7 c8 c9 c10 band vdd vss fdacc
-xloadn   on c7 c8 c9 c10 band vdd vss fdacc
+* ------------------------------------------------------------------------------
+* Stage copies
+* ------------------------------------------------------------------------------
+* Each copy is preset with op high and released towards op low, as S4 is
+* released from P. xfall is held while the toggle is high and xrise while it
+* is low, so xfall's release follows a falling toggle and xrise's a rising one.
+* Each output carries a ring node's loads: the coarse and band DAC, S1's input
+* and a route.
 
-* dummy interpolator and c2c
-xshape   on op hp hn vdd vss shaper
+xfall    vdd vss fp fn gpr vdd vdd vss gstage
+xrise    vdd vss rp rn gnr vdd vdd vss gstage
+xfl      fp fn flp fln vss vss vdd vss gstage
+xrl      rp rn rlp rln vss vss vdd vss gstage
+xffp     fp c7 c8 c9 c10 band vdd vss fdacc
+xffn     fn c7 c8 c9 c10 band vdd vss fdacc
+xfrp     rp c7 c8 c9 c10 band vdd vss fdacc
+xfrn     rn c7 c8 c9 c10 band vdd vss fdacc
+cfp      fp vss '2f*cscale*wscale'
+cfn      fn vss '2f*cscale*wscale'
+crp      rp vss '2f*cscale*wscale'
+crn      rn vss '2f*cscale*wscale'
+
+* join
+* The reset nets select, so the presetting copy is already deselected when its
+* preset edge comes, and only release edges reach the shaper.
+xjoin    rn rp fp fn gpr gnr jp jn vdd vss cjoin
+cjp      jp vss '0.15f*cscale*wscale'
+cjn      jn vss '0.15f*cscale*wscale'
+
+* ------------------------------------------------------------------------------
+* Dummy interpolator and c2c
+* ------------------------------------------------------------------------------
+
+xshape   jp jn hp hn vdd vss shaper
 xdummy   hp hn hp hn nbias ip in vdd vss interp
 xc2c     ip in vss o ob vdd vss c2c
 chp      hp vss '2f*cscale*wscale'

@@ -7,7 +7,12 @@
 * ------------------------------------------------------------------------------
 * Stages
 * ------------------------------------------------------------------------------
-xs2d d   dp  dn  vdd vss s2d
+xs2d d   sp  sn  vdd vss s2d
+
+* A ring stage drives the first replica stage, as S4 drives S1, so the replica
+* and the pulse start both run from an edge of the ring's own shape. Taken
+* crossed, so dp keeps the data's polarity.
+xdrv sn  sp  dp  dn  vss vss vdd vss gstage
 xh1  dp  dn  h1p h1n vss vss vdd vss gstage
 xh2  h1p h1n hp  hn  vss vss vdd vss gstage
 
@@ -17,6 +22,8 @@ xh3  hp  hn  h3p h3n vss vss vdd vss gstage
 * ------------------------------------------------------------------------------
 * Frequency DACs
 * ------------------------------------------------------------------------------
+xf0p dp  c7 c8 c9 c10 band vdd vss fdacc
+xf0n dn  c7 c8 c9 c10 band vdd vss fdacc
 xf1p h1p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
 xf1n h1n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
 xf2p hp  c7 c8 c9 c10 band vdd vss fdacc
@@ -25,6 +32,8 @@ xf2n hn  c7 c8 c9 c10 band vdd vss fdacc
 * ------------------------------------------------------------------------------
 * Routes
 * ------------------------------------------------------------------------------
+cw_sp   sp   vss '2f*cscale*wscale'
+cw_sn   sn   vss '2f*cscale*wscale'
 cw_dp   dp   vss '2f*cscale*wscale'
 cw_dn   dn   vss '2f*cscale*wscale'
 cw_h1p  h1p  vss '2f*cscale*wscale'

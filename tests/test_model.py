@@ -434,4 +434,5 @@ def test_ddel_fault_patch_applies(tmp_path):
     done = subprocess.run(["patch", "-p1"], input=patch, cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     patched = (tmp_path / "spice" / "dchain.sp").read_text()
-    assert "gstage" not in patched and "xshape   gpr gnr hp hn" in patched
+    assert "xfall" not in patched and "xrise" not in patched and "xjoin" not in patched
+    assert "xshape   gpr gnr hp hn" in patched
