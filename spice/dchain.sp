@@ -1,10 +1,10 @@
 * ==============================================================================
 * dchain.sp    one toggle through a copy of the clock path
 * ==============================================================================
-* The copy holds the clock path after the half-UI replica: hdel's s2d and
-* driver stage, pctl's gates, the reset drivers under a ring's reset load, a
+* The copy holds the clock path less the half-UI replica: hdel's s2d and
+* driver stage, a copy of pctl, the reset drivers under a ring's reset load, a
 * ring stage released through its reset, the shaper, a dummy interpolator and
-* c2c. A stage only copies the ring's restart on its release, so the chain has
+* c2c. A stage copies the ring's restart only on its release, so the chain has
 * two stage copies, each held in reset for one level of the toggle, and the
 * join passes the copy that was released last.
 
@@ -16,7 +16,6 @@
 
 xs2d     t sp sn vdd vss s2d
 xdrv     sn sp tp tn vss vss vdd vss gstage
-xdrvl    tp tn tlp tln vss vss vdd vss gstage
 xf0p     tp c7 c8 c9 c10 band vdd vss fdacc
 xf0n     tn c7 c8 c9 c10 band vdd vss fdacc
 csp      sp vss '2f*cscale*wscale'
@@ -25,12 +24,21 @@ ctp      tp vss '2f*cscale*wscale'
 ctn      tn vss '2f*cscale*wscale'
 
 * ------------------------------------------------------------------------------
-* Pulse gates and reset drivers
+* Pulse gate copies and reset drivers
 * ------------------------------------------------------------------------------
-* gp follows the toggle and gn its complement, each through pctl's stacks.
+* pctl's four small gate levels are matched by dxor's two levels behind the
+* chain and one output inverter here, and a ring stage stands in for the
+* fourth. Its DAC takes the upper coarse bits alone, with c7 and c8 parked,
+* because the full coarse field left ddel 3 to 7 ps late and no DAC 6 to 17 ps
+* early. gp follows the toggle and gn its complement.
 
-xcopyp   vss vdd tp tn gp vdd vss pcopy
-xcopyn   vss vdd tn tp gn vdd vss pcopy
+xdel     tp tn up un vss vss vdd vss gstage
+xf1p     up vss vss c9 c10 band vdd vss fdacc
+xf1n     un vss vss c9 c10 band vdd vss fdacc
+cup      up vss '2f*cscale*wscale'
+cun      un vss '2f*cscale*wscale'
+xcopyp   up gp vdd vss pcopy
+xcopyn   un gn vdd vss pcopy
 xdrvp    gp gpr vdd vss rdrv
 xdrvn    gn gnr vdd vss rdrv
 xloadgp  gpr vdd vss rload

@@ -278,7 +278,8 @@ s2p the latch margin is 26.5 ps, 34.5 ps and 21.7 ps at tt, ss and ff.
 The margins move by corner as ddel's stage copy and trim fail to track the
 ring's release. At ss the clock sits about 13 ps early in its bit, and the
 lane's opening margin (13.9 ps) is 5.6 ps less than the model's, so the margin
-agreement is 27.5 % there against 20 %.
+agreement is 27.5 % there against 20 %. ddel has since been redesigned
+(edge notes, section 1.3), and the lane bench has not been run on it yet.
 
 5. Run time
 -----------

@@ -124,11 +124,14 @@ only once the stages are frozen.
 1.4 Replica
 -----------
 
-hdel is an ``s2d`` followed by two gstages with rst and pv tied to vss. The
-first stage carries fdac and the second fdacc, as S1 and S2 of the ring do. A
-third gstage loads the second as a ring stage is loaded. hdel exports the s2d
-outputs (dp, dn) and the second stage's outputs (hp, hn). s2d makes op through two
-inverters and on through a pass gate and one inverter, with a 1-fin
+hdel is an ``s2d``, a driver gstage and two replica gstages, all with rst and
+pv tied to vss. The driver carries fdacc and the first replica stage fdac, as
+S4 and S1 of the ring do, and the second replica stage carries fdacc. A fourth
+gstage loads the second as a ring stage is loaded. The driver is sized as a
+ring stage, so the first replica stage is driven by an edge of the ring's own
+shape and not by the s2d's 4-fin inverters. hdel exports the driver outputs
+(dp, dn) and the second stage's outputs (hp, hn). s2d makes its op through two
+inverters and its on through a pass gate and one inverter, with a 1-fin
 cross-coupled pair to pull the crossings together.
 
 2 Ports
@@ -166,7 +169,7 @@ with ``signoff sim`` at each corner on the ring of section 1, with the latch
 on s2p). The ring is loaded on ck and ckb by two 2-fin inverter inputs and
 2 fF each. The mid codes are 960 in band 0 and 1152 in band 1, and the lane
 bench trims ring A to codes 845, 169 and 1388 at tt, ss and ff. hdel_ps is the
-delay from the s2d output to the replica output, averaged over both edges, and
+delay from the driver output to the replica output, averaged over both edges, and
 quarter_ps is a quarter of the ring period at code 960. first_edge_ps runs
 from the fall of a 62.5 ps rst pulse to the next crossing of ck. power_uw is
 drawn by the ring alone at code 960.
@@ -708,9 +711,11 @@ stage, the next stage's input and a 2 fF route.
 The first edge of the gring bench comes 57.5 ps after rst falls at tt, about
 1.7 stage delays, because the enables reach the 30-fin drivers through one
 gate. In the lane the first edge comes 31.7 ps after the stages' reset net
-falls at tt (model path deck, latency_a_ps). ddel's stage copy switches through
-its inputs instead of its reset, and the lane's opening and closing margins
-still part by corner.
+falls at tt (model path deck, latency_a_ps). In the lane runs of this section
+ddel's stage copy switched through its inputs instead of its reset, and the
+opening and closing margins parted by corner. ddel's stage copies are now
+released through their reset (edge notes, section 1.3), and the lane bench
+has not been run on them yet.
 
 With every wire load doubled, code 0 runs at 3.95 GHz at ss, so the doubled
 loads of the layout step leave no range at ss.
