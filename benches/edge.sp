@@ -3,6 +3,7 @@ rstgen, hctl and ddel testbench
 * edge.sp    reset pulses, hold control and data delay testbench
 * ==============================================================================
 
+.include spice/gro.sp
 .include spice/hdel.sp
 .include spice/esplit.sp
 .include spice/dchain.sp
@@ -150,6 +151,27 @@ crr7   rr7   0 '2f*cscale*wscale'
 crf7   rf7   0 '2f*cscale*wscale'
 
 * ------------------------------------------------------------------------------
+* Ring for the replica's reference
+* ------------------------------------------------------------------------------
+* Ring A on the same code, with ck loaded by a shaper, div32 and routes as in the
+* lane, gives the trimmed period that each replica must quarter. It runs from
+* its own supply so that the power figure stays rstgen's and hctl's. hctl's
+* 3-fin cka input is left out.
+
+vring  vddr  0  {vdd}
+vrrst  rrsrc 0  pwl(0 {vdd} 290p {vdd} 310p 0)
+rrrst  rrsrc rring 200
+rrhold rhold 0  1k
+rrdiv  rdiven 0 1k
+xring  rring rhold 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ckr ckrb vddr 0 gro
+xshr   ckr ckrb shrp shrn vddr 0 shaper
+xdivr  ckr rdiven rdivq vddr 0 div32
+cckr   ckr   0 '2f*cscale*wscale'
+cckrb  ckrb  0 '2f*cscale*wscale'
+cshrp  shrp  0 '2f*cscale*wscale'
+cshrn  shrn  0 '2f*cscale*wscale'
+
+* ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 
@@ -183,6 +205,22 @@ let d_to_rr_fall_ps  = (t_rr_fall - t_d_rise) * 1e12
 let d_to_rf_fall_ps  = (t_rf_fall - t_d_fall) * 1e12
 let dh_to_rr_fall_ps = (t_rr_fall - t_dh_rise) * 1e12
 let dh_to_rf_fall_ps = (t_rf_fall - t_dh_fall) * 1e12
+
+* replicas in the lane's loading
+* Each replica runs from its driver stage's output to its second stage's output
+* inside rstgen, on the isolated edges, and is set against a quarter of the
+* ring's period over 16 periods. The pulse width at rr and rf is longer by
+* pctl's and rdrv's fall delay less their rise delay, which ddel copies on
+* its release edge.
+meas tran t_ring_from when v(ckr)=vh rise=4 td=1000p
+meas tran t_ring_to   when v(ckr)=vh rise=20 td=1000p
+let quarter_ps = (t_ring_to - t_ring_from) / 64 * 1e12
+meas tran t_da_rise when v(xrst.tap)=vh cross=1 td=3375p
+meas tran t_db_fall when v(xrst.tbp)=vh cross=1 td=3250p
+let replica_a_ps = (t_dh_rise - t_da_rise) * 1e12
+let replica_b_ps = (t_dh_fall - t_db_fall) * 1e12
+let replica_a_error_pct = (replica_a_ps / quarter_ps - 1) * 100
+let replica_b_error_pct = (replica_b_ps / quarter_ps - 1) * 100
 
 * release from hold
 * Both pulses must stay high from hold until the replica edge of their own first
@@ -294,6 +332,11 @@ echo "holdi_clear_ps = $&holdi_clear_ps"
 echo "gate_ok = $&gate_ok"
 echo "gate_release_ps = $&gate_release_ps"
 echo "power_uw = $&power_uw"
+echo "quarter_ps = $&quarter_ps"
+echo "replica_a_ps = $&replica_a_ps"
+echo "replica_b_ps = $&replica_b_ps"
+echo "replica_a_error_pct = $&replica_a_error_pct"
+echo "replica_b_error_pct = $&replica_b_error_pct"
 echo "cmp_one_ps = $&cmp_one_ps"
 echo "cmp_zero_ps = $&cmp_zero_ps"
 echo "ddel_one_passed = $&ddel_one_passed"

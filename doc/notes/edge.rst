@@ -43,9 +43,11 @@ does not toggle. The slave's NOR on clr holds q low during the clear.
 1.2 Ring pulses
 ---------------
 
-rstgen gives each toggle its own half-UI replica (hdel). pctl compares the
-toggle at hdel's own s2d outputs (t, tb) with its replica at hdel's second
-stage (td, tdb) and drives the ring's reset pulse::
+rstgen gives each toggle its own half-UI replica (hdel). hdel's s2d drives a
+gstage sized and loaded as a ring stage, so the replica's first stage sees an
+edge of the ring's own shape (design review, U5). pctl compares the toggle at
+this driver's outputs (t, tb) with its replica at hdel's second stage (td,
+tdb) and drives the ring's reset pulse::
 
    r = not free and (xor(t, td) or armed)
 
@@ -67,21 +69,39 @@ forces both pulses low whatever the latch state.
 --------------
 
 ddel has an esplit of its own, cleared by holdi as rstgen's is, and runs each
-toggle through its own copy of the clock path (dchain). A chain holds hdel's
-s2d, two pcopy cells (one for each polarity), the reset driver copies under a
-ring's reset load, two ring stages with their coarse and band loads, the
-shaper, a dummy interpolator and c2c. pcopy is pctl with free low and the latch
-cleared, and its tied devices keep pctl's stacks, so it copies the path from
-the replica edge to the release. dxor joins the two chains again::
+toggle through its own copy of the clock path (dchain). The copy holds the
+clock path less the replica's two stages: hdel's s2d and driver stage, a
+copy of pctl's delay for each polarity, the reset driver copies under a ring's
+reset load, two ring stage copies and their join (cjoin), the shaper, a dummy
+interpolator and c2c. dxor joins the two chains again::
 
    dd = xor(rx, fx)
 
-dxor is built as two halves with the inputs swapped and is sized so that a
-rising and a falling data edge reach dd in the same time. A chain holds one
-ring stage copy, taken crossed so that it keeps the chain's polarity, and each
-reset driver input carries a delay trim of 7 fF beyond its route. The stage
-count and the trim were set from lane runs at tt, which left the worst opening
-and closing margins within 6 ps of each other there (section 5).
+The rising chain copies ring A and runs on its code, and the falling chain
+copies ring B on ring B's code.
+
+A ring restarts through its reset. While rsti is high the presets hold S4 with
+its input pointing the other way, and the first ck edge follows the fall of
+rsti by 1.5 to 1.6 stage delays, a ratio that moves with the corner. A stage
+copy that switches through its inputs cannot follow that ratio, so each chain
+has two stage copies that are released through their reset, as S4 is. Both
+have their inputs tied and are preset with op high, so each release gives a
+falling op. xfall is held by the reset net copy that follows the toggle (gpr)
+and xrise by the one that follows its complement (gnr), so every toggle edge
+releases one copy and presets the other. cjoin is a pass-gate select on the
+same two nets. It passes xrise's outputs crossed while gpr is high and xfall's
+while gpr is low, so the copy that is being preset is deselected before its
+preset edge comes and only release edges reach the shaper. Each stage output
+carries the loads of a ring node: the coarse and band DAC on the chain's code,
+a dummy stage as S1's input and a route.
+
+pctl's delay from its replica input is four small gate levels. dxor adds two
+such levels behind the chains that the clock path does not have, so a chain
+copies pctl with one gate level (pcopy, pctl's 8/6-fin output inverter) and a
+gstage (xdel) under a coarse and band DAC that takes c9, c10 and band of the
+chain's code, with c7 and c8 parked. xdel stands in for the fourth level and
+follows the trimmed ring, where a small gate would not. No capacitor is left
+in the chain. Section 5.1 gives the designs that led to this split.
 
 1.4 Single bits
 ---------------
@@ -93,8 +113,9 @@ within 5 ps. Copies of the clock path cannot carry a pulse much narrower than
 half the clock's half period without changing the delay they copy, so the
 split carries each bit as two events on separate toggles, each of which lasts
 until the next edge of its direction. Both blocks pass both single bits at
-every corner. ddel keeps their width within 1.2 ps at tt and ff, but narrows
-the single 1 by 7.4 ps at ss, 2.4 ps beyond the requirement (section 4).
+every corner. With the chains of section 1.3 ddel keeps their width within
+1.2 ps at tt and ff, but narrows the single 1 by 6.8 ps at ss, 1.8 ps beyond
+the requirement (section 4.1).
 
 2 Ports
 =======
@@ -121,9 +142,12 @@ pctl    td, tdb   in        replica of the toggle from hdel, and its complement
 pctl    hold      in        holdi, arms the pulse
 pctl    free      in        training mode, forces r low
 pctl    r         out       ring reset pulse
-pcopy   t, tb     in        tied low and high in dchain
-pcopy   td, tdb   in        toggle from the chain's s2d, and its complement
-pcopy   r         out       delayed toggle
+pcopy   in        in        output of the chain's xdel stage
+pcopy   r         out       input of the reset driver copy
+cjoin   ap, an    in        pair passed while s is high
+cjoin   bp, bn    in        pair passed while sb is high
+cjoin   s, sb     in        select and its complement (the reset net copies)
+cjoin   op, on    out       selected pair
 dxor    a, ab     in        output of the rising-edge chain, and its complement
 dxor    b, bb     in        output of the falling-edge chain, and its complement
 dxor    y         out       a xor b
@@ -147,7 +171,7 @@ ddel    nbias     in        interpolator bias
 ddel    dd        out       delayed data to retime
 ======= ========= ========= ====================================================
 
-hdel brings out both s2d outputs and both outputs of its second stage, each
+hdel brings out both driver outputs and both outputs of its second stage, each
 with its 2 fF route. esplit's s2d outputs and clear lines carry a route each,
 as do tr and tf in rstgen and in ddel and both outputs of each chain.
 
@@ -171,10 +195,12 @@ pctl comparing gate            1/1 a half   two halves with the inputs swapped
 pctl arm latch                 1/2          series pair, one inverter of 1/1
 pctl pulse gate                2/4          series pair in the pull-up
 pctl driver                    2/3, 6/8     the reset driver's 22-fin input and a route
-pcopy                          as pctl      same stacks as the path it copies
+pcopy                          6/8          pctl's output inverter
+hdel driver                    30/30        a gstage under fdacc, as S4 drives S1
+dchain xdel                    30/30        a gstage, for pctl's fourth gate level
+cjoin pass gates               10/10        the shaper behind the copy at ss
 dxor comparing gate            2/2 a half   rising and falling data edges matched
 dxor output inverter           4/3          retime flop and a route
-dchain trim                    7 fF         margins equal at tt, on each reset driver input
 ============================== ============ ==========================================
 
 4 Measured figures
@@ -267,6 +293,51 @@ edge_zero_passed          1       1       1       rr and rf pulses for the singl
 At ss the single 1 reaches dd above the 0.599 V that 90 % of the supply asks,
 but its width error is outside the 5 ps of section 1.4 (section 6.14).
 
+4.1 Redesigned replica and chains
+---------------------------------
+
+Tables 1 and 2 predate hdel's driver stage and the chains of section 1.3.
+Table 6 gives the edge bench on them (``signoff sim`` of bench edge at tt, ss
+and ff, schematic). The bench now carries ring A on the same code with ck
+loaded by a shaper, div32 and routes as in the lane, and quarter_ps is a
+quarter of its period over 16 periods. Each replica is hdel's delay inside
+rstgen from its driver output to its replica output, on the isolated edge of
+its ring, with pctl's gates on both ends as in the lane. Ring B's replica is
+set against ring A's period, because the bench runs both on one code, and
+hctl's 3-fin load on ring A's ck is left out.
+
+========================= ======= ======= ======= ==================================
+Figure                    tt      ss      ff      Condition
+========================= ======= ======= ======= ==================================
+quarter_ps                63.4    63.9    63.0    a quarter of ring A's period on the code
+replica_a_ps              65.2    64.5    65.7    hdel of ring A, driver to replica output
+replica_b_ps              63.2    63.3    63.3    hdel of ring B, driver to replica output
+replica_a_error_pct       2.9     0.9     4.3     against quarter_ps (limit 3 %)
+replica_b_error_pct       −0.3    −1.0    0.4     against quarter_ps (limit 3 %)
+rr_width_ps               66.5    73.6    61.7    isolated rising edge
+rf_width_ps               67.7    75.0    62.8    isolated falling edge
+d_to_rr_fall_ps           234.2   294.2   198.5   d rising to rr falling (release)
+d_to_rf_fall_ps           231.8   291.2   196.7   d falling to rf falling (release)
+arm_release_ok            1       1       1       pulses held until their own edges
+free_ok                   1       1       1       both pulses low under free
+power_uw                  433.3   293.0   638.3   rstgen and hctl together
+ddel_one_passed           1       1       1       single 1 through ddel
+ddel_zero_passed          1       1       1       single 0 through ddel
+ddel_one_error_ps         −1.2    −6.8    −0.6    dd width less cmp width (limit 5)
+ddel_zero_error_ps        0.2     −1.8    −0.1    dd width less cmp width (limit 5)
+edge_one_passed           1       1       1       rr and rf pulses for the single 1
+edge_zero_passed          1       1       1       rr and rf pulses for the single 0
+========================= ======= ======= ======= ==================================
+
+Ring B's replica lies within 1.0 % of the quarter period at every corner.
+Ring A's reads 2.9 % long at tt and 4.3 % long at ff, against 3 %. The two
+replicas are the same cell on the same code, so the difference of about 2 ps
+is taken to be hdel's own rise and fall mismatch, with the toggles moving in
+opposite directions on these edges (not checked in the waveforms). The ring
+itself runs 0.8 % to 2.2 % below 4 GHz on the lane's codes in this deck. Both single bits pass rstgen and ddel at every
+corner. The single 1 through ddel is 6.8 ps narrow at ss, against 7.5 ps
+before the redesign and 5 ps allowed.
+
 5 Sampling margins
 ==================
 
@@ -317,6 +388,47 @@ The toggles' output inverters speed rstgen and ddel alike, so only the trim
 moved the margins between the first two runs. The last is the design, with
 its margins within 6 ps of each other. The single 1 of bit 24 now bounds the
 closing margin at 26.4 ps where it gave 17.7 ps before the split.
+
+5.1 Clock-to-data skew in the path deck
+---------------------------------------
+
+The lane bench takes about an hour a corner, so the chain was set on the
+model's path deck (``characterise.path_deck`` and ``path_timing``, run by hand
+at each corner on the netlists of ``signoff sim`` of bench edge, schematic,
+trapezoidal integration at a 2 ps step, both rings on the logic's band 0 code
+of the corner). Its skew is the mean offset of ck from the bit centres of dd.
+On the design of Table 4 it read −8.0 ps, −20.4 ps and −3.2 ps at tt, ss and
+ff, where the lane bench gave half the difference of the worst opening and
+closing margins as +2.6 ps, −12.75 ps and +10.25 ps. The lane therefore sits
+10.6 ps, 7.7 ps and 13.4 ps later than the path deck, and a centred lane
+needs a skew of −10.6 ps, −7.7 ps and −13.4 ps at tt, ss and ff. These offsets
+come from the lane's comparator, channel and bit patterns and were taken on
+the previous chain.
+
+Table 5 gives the path deck on each chain that was tried, as the lane's
+half-difference that its skew stands for (skew plus the offset above). A
+figure within 3 ps of zero centres the lane at that corner.
+
+=========================================================== ======== ======== ========
+ddel chains                                                 tt       ss       ff
+=========================================================== ======== ======== ========
+one stage copy through its inputs, 7 fF trim (Table 4)      +2.6     −12.7    +10.2
+released stage copies and cjoin, pcopy as pctl              −8.9     −25.5    +0.9
+as above, pcopy without pctl's pulse gate and its inverter  +3.9     −7.7     +10.1
+pcopy as pctl's output inverter, xdel under fdacc           −4.5     −3.0     −6.9
+as above, xdel with no DAC                                  +13.4    +6.0     +17.0
+as above, xdel under c9, c10 and band                       +0.2     −0.3     −2.6
+=========================================================== ======== ======== ========
+
+cjoin's pass gates had 6 fins in the second row and 10 fins from the third.
+The last row is the design. In the same runs the replica pulse at the ring's
+reset net (``replica_a_ps``, release less freeze) fell from 71.7 ps, 74.4 ps
+and 68.5 ps to 67.1 ps, 74.3 ps and 62.5 ps at tt, ss and ff, and hdel's own
+delay from its driver output to its replica output read 62.8 ps, 63.0 ps
+and 63.1 ps (hand-run probe of the second design, which has the same hdel).
+The pulse is longer than the replica by pctl's and rdrv's fall delay less
+their rise delay, about 11 ps at ss. That difference does not move the
+sampling point, because the chains copy the falling pulse edge alone.
 
 6 Design failures met
 =====================
@@ -454,18 +566,52 @@ the toggles' 2-fin output inverters. The output inverters were raised to 4 and
 ss. With the single stage copy and 7 fF trim of section 1.3 it is 7.4 ps
 narrow at ss and within 1.2 ps at tt and ff (Table 2).
 
+6.15 Replica driven by s2d
+--------------------------
+
+hdel's first stage was driven by s2d's 4-fin inverters, unlike any edge inside
+the ring, and the replica pulse read 71.7 ps, 74.4 ps and 68.5 ps at tt, ss
+and ff in the path deck against 62.5 ps. A gstage under fdacc now drives the
+first replica stage, as S4 drives S1, and pctl takes the toggle at its
+output. hdel's own delay is then 62.8 ps to 63.1 ps at every corner in the
+path deck (section 5.1).
+
+6.16 Chain late by dxor's gate levels
+-------------------------------------
+
+With the released stage copies and a pcopy that copied pctl whole, ddel came
+out 20.5 ps, 35.5 ps and 13.6 ps later against the clock path at tt, ss and ff
+(hand-run probes of the path deck). Of this, dxor's two gate levels behind the
+chains were 25.5 ps, 38.1 ps and 18.3 ps, a delay that the clock path does not
+have. Two of pctl's levels, its pulse gate and the inverter behind it, were
+taken out of pcopy (Table 5, third row).
+
+6.17 Small gates against the trimmed ring
+-----------------------------------------
+
+A ring stage on the trimmed code has about the same delay at every corner,
+while a small gate takes about twice as long at ss as at ff. With pcopy reduced to
+two gate levels the chain still drifted by 17.8 ps between ss and ff (Table
+5). The comparing gate was replaced by a ring stage (xdel). Under the full
+coarse and band DAC it left ddel 3 ps to 7 ps late, and with no DAC 6 ps to
+17 ps early, because the coarse field has 1, 6 and 10 units set at ss, tt and
+ff. xdel's DAC now takes c9, c10 and band, with c7 and c8
+parked.
+
 7 Open points
 =============
 
-After the ring's redesign the edge bench runs each corner on the logic's band 0
-code of that corner (845, 169 and 1388 at tt, ss and ff, lane bench training).
-Both single bits pass rstgen and ddel at every corner. ddel changes the single
-1 by −1.4 ps, −7.5 ps and −0.6 ps and the single 0 by +1.6 ps, +0.6 ps and
-+0.8 ps at tt, ss and ff (``signoff sim`` of bench edge, schematic), so the
-single 1 at ss stays 7.5 ps narrow against 5 ps after the three sizings of
-sections 6.11, 6.12 and 6.14. Ring A's pulse now ends 60.6 ps after its
-replica edge and ring B's 53.0 ps after its own at tt (56.1 ps and 56.2 ps
-before the redesign), and 77.8 ps and 73.5 ps at ss.
-pctl's comparing gates load both outputs of hdel, and the replica measures
-71.8 ps, 74.5 ps and 68.5 ps in the model's path deck at tt, ss and ff
-(``signoff sim`` of bench model) against a quarter period of 62.5 ps.
+The lane bench has not been run on the redesigned replica and chains, so the
+lane's opening and closing margins of section 5 are still those of the
+previous chain, and the centring of section 5.1 rests on the path deck and on
+offsets to the lane that were taken on the previous chain. The replica pulse
+at the ring's reset net stays 11.8 ps longer than hdel at ss (74.3 ps in the
+path deck) because pctl's and rdrv's falling edges are slower than their
+rising ones there. It does not move the sampling point, but the model's
+replica_a_ps and replica_b_ps read the pulse. The gring bench has not been
+rerun since hdel gained its driver stage. The redesign adds about 470
+transistors to the 2,587 of the lane deck (in each chain a driver copy, xdel,
+two stage copies with their dummy stages, their DACs and cjoin, and in each
+hdel a driver with its DACs), which the lane's run time will feel.
+Ring A's replica is 4.3 % long at ff (Table 6), against 3 %, and the single 1 through ddel is 6.8 ps narrow at ss
+against 5 ps.
