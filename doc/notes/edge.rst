@@ -385,7 +385,8 @@ one stage copy, 7 fF trim, 4/6-fin toggle output   32.3 ps   26.4 ps   0.211 UI 
 ================================================== ========= ========= ======== ==========
 
 The toggles' output inverters speed rstgen and ddel alike, so only the trim
-moved the margins between the first two runs. The last is the design, with
+moved the margins between the first two runs. The last was the design until
+the chains of section 1.3, with
 its margins within 6 ps of each other. The single 1 of bit 24 now bounds the
 closing margin at 26.4 ps where it gave 17.7 ps before the split.
 
@@ -563,7 +564,7 @@ decks had no route on ddel's toggles and no delay trim. The 2 fF routes that
 the wire load rule puts on tr and tf cost the single 1 about 5 ps at ss behind
 the toggles' 2-fin output inverters. The output inverters were raised to 4 and
 6 fins and the trim was taken out, which left the single 1 6.6 ps narrow at
-ss. With the single stage copy and 7 fF trim of section 1.3 it is 7.4 ps
+ss. With the previous single stage copy and its 7 fF trim it was 7.4 ps
 narrow at ss and within 1.2 ps at tt and ff (Table 2).
 
 6.15 Replica driven by s2d
