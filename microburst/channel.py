@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -443,7 +444,7 @@ def run_ngspice(deck, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
+                          text=True, timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = done.stdout + done.stderr
     if done.returncode != 0 or "error" in output.lower():
         raise ChannelError(f"ngspice failed in {folder}:\n{output[-2000:]}")

@@ -5,7 +5,6 @@
 import dataclasses
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -22,12 +21,6 @@ RING_TARGET_HZ = 4e9
 RINGS          = (("a", 0), ("b", 1))
 RESUME_SKIP    = 2
 OFFSET_MV      = 10.0
-
-# At most four ngspice runs go at once, each on one thread: three runs of the
-# ring table beside the trim table or the vref deck, and later the lane deck
-# beside one ring or one characterisation deck.
-TABLE_RUNS     = 3
-SIDE_JOBS      = 2
 
 # vref is aimed 0.1 % under the 38 % duty cycle, so that the small difference in
 # pad loading between the reference deck and the lane cannot lift the lane's
@@ -91,8 +84,8 @@ def ring_errors(corner, trained):
 
 
 def model_parameters(corner, lane_plant, trained, errors):
-    """The model's block characterisation at the logic's codes, once the rings' own errors are in."""
-    return characterise.lane_parameters(corner, lane_plant, trained, errors.result())
+    """The model's block characterisation at the logic's codes, with the rings' own errors."""
+    return characterise.lane_parameters(corner, lane_plant, trained, errors)
 
 
 # ------------------------------------------------------------------------------
@@ -290,11 +283,11 @@ def model_figures(parameters, plan, transistor_margin, vref):
 
 
 # ------------------------------------------------------------------------------
-# Jobs beside the main line
+# Steps
 # ------------------------------------------------------------------------------
 
 class JobError(RuntimeError):
-    """A job beside the bench's main line failed; the message names the job."""
+    """A step of the bench failed; the message names the step."""
 
     def __init__(self, job, failure):
         super().__init__(f"{job}: {failure}")
@@ -302,73 +295,26 @@ class JobError(RuntimeError):
 
 
 class Clock:
-    """Wall time of each step, noted in the log as the step ends."""
+    """Runs the bench's steps one after another and notes each one's wall time in the log as it ends.
+
+    A step that raises is raised again as a JobError that names it.
+    """
 
     def __init__(self):
         self.began = time.monotonic()
 
     def step(self, name, function, *arguments, **keywords):
         began = time.monotonic()
-        result = function(*arguments, **keywords)
+        try:
+            result = function(*arguments, **keywords)
+        except JobError:
+            raise
+        except Exception as failure:
+            raise JobError(name, failure) from failure
         ended = time.monotonic()
         print(f"lane: {name} took {(ended - began) / 60:.1f} min, ending {(ended - self.began) / 60:.1f} min "
               f"into the bench", file=sys.stderr, flush=True)
         return result
-
-
-class Job:
-    def __init__(self, name, future):
-        self.name = name
-        self.future = future
-        self.reported = False
-
-    def result(self):
-        try:
-            return self.future.result()
-        except JobError:
-            self.reported = True
-            raise
-        except Exception as failure:
-            self.reported = True
-            raise JobError(self.name, failure) from failure
-
-    def failure(self):
-        if self.future.cancelled():
-            return None
-        return self.future.exception()
-
-
-class SideJobs:
-    """Jobs on a few threads beside the main line, each timed on the bench's clock.
-
-    Leaving the block waits for every job that has started and drops those that
-    have not. A failure that no result() has raised raises there, or is printed
-    when another failure is already on its way out, so none goes unreported.
-    """
-
-    def __init__(self, threads, clock):
-        self.pool = ThreadPoolExecutor(max_workers=threads, thread_name_prefix="lane")
-        self.clock = clock
-        self.jobs = []
-
-    def start(self, name, function, *arguments, **keywords):
-        job = Job(name, self.pool.submit(self.clock.step, name, function, *arguments, **keywords))
-        self.jobs.append(job)
-        return job
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, failure, trace):
-        self.pool.shutdown(wait=True, cancel_futures=kind is not None)
-        failed = [job for job in self.jobs if job.failure() is not None and not job.reported]
-        if kind is not None:
-            for job in failed:
-                print(f"lane: {job.name} failed as well: {job.failure()}", file=sys.stderr)
-            return False
-        if failed:
-            raise JobError(", ".join(job.name for job in failed), "; ".join(str(job.failure()) for job in failed))
-        return False
 
 
 # ------------------------------------------------------------------------------
@@ -381,29 +327,26 @@ def report(values):
 
 
 def lane_bench(corner, plan, clock):
-    with SideJobs(SIDE_JOBS, clock) as side:
-        # Plant tables and vref side by side
-        table = side.start("ring table", rings.characterise, corner, BAND, RINGS[0][1], workers=TABLE_RUNS)
-        trim = side.start("trim table", plant.trim_table, corner)
-        vref = side.start("vref deck", find_vref, corner, plan)
+    # One ngspice run at a time: under signoff run the bench has one core.
+    table = clock.step("ring table", rings.characterise, corner, BAND, RINGS[0][1])
+    trim = clock.step("trim table", plant.trim_table, corner)
+    vref = clock.step("vref deck", find_vref, corner, plan)
 
-        # Logic on the plant
-        lane_plant = lane_plant_of(trim.result(), table.result())
-        trained = clock.step("logic training", run_logic, lane_plant, corner.folder / "training")
+    # Logic on the plant, then each ring on its own at the logic's codes
+    lane_plant = lane_plant_of(trim, table)
+    trained = clock.step("logic training", run_logic, lane_plant, corner.folder / "training")
+    errors = clock.step("rings at the logic's codes", ring_errors, corner, trained)
 
-        # Lane deck, with the rings at the logic's codes and the model's characterisation beside it
-        errors = side.start("rings at the logic's codes", ring_errors, corner, trained)
-        parameters = side.start("model characterisation", model_parameters, corner, lane_plant, trained, errors)
-        codes = trained_codes(trained, vref.result())
-        traces = clock.step("lane deck", run_lane, corner, codes, plan)
+    # Lane deck. Its figures are printed before the model's characterisation and runs, so that a
+    # model failure leaves them in the log.
+    codes = trained_codes(trained, vref)
+    codes.error_a, codes.error_b = errors["a"], errors["b"]
+    traces = clock.step("lane deck", run_lane, corner, codes, plan)
+    values = figures(corner, codes, plan, traces)
+    report(values)
 
-        # The lane's figures are printed before the model runs, so that a model failure leaves them in the log.
-        found = errors.result()
-        codes.error_a, codes.error_b = found["a"], found["b"]
-        values = figures(corner, codes, plan, traces)
-        report(values)
-        report(clock.step("model runs", model_figures, parameters.result(), plan, values.get("sampling_margin_ui"),
-                          codes.vref))
+    parameters = clock.step("model characterisation", model_parameters, corner, lane_plant, trained, errors)
+    report(clock.step("model runs", model_figures, parameters, plan, values.get("sampling_margin_ui"), codes.vref))
 
 
 def main():

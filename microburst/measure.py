@@ -372,6 +372,42 @@ def own_edge_offsets(centres, clock_edges):
 
 
 # ------------------------------------------------------------------------------
+# Step halving
+# ------------------------------------------------------------------------------
+
+def edge_shifts(reference, other, t_from=-np.inf, t_to=np.inf):
+    """Shift of each edge of other against its own edge of reference, in seconds, over reference's edges in a window.
+
+    Each reference edge in t_from..t_to is paired with the nearest edge of other.
+    The pairs must be one to one: an edge that other lost, one that it gained
+    between the first and last reference edges, or a shift of half the smallest
+    spacing of the reference edges or more, which would pair an edge with its
+    neighbour, raises. The shift is other minus reference, positive for a late edge.
+    """
+    reference = _times(reference, "reference edges")
+    other = _times(other, "edges to compare")
+    reference = reference[(reference >= t_from) & (reference <= t_to)]
+    if reference.size == 0:
+        raise ValueError(f"no reference edge lies in {t_from:g}..{t_to:g}")
+    if other.size == 0:
+        raise ValueError("no edges to compare with the reference")
+    paired = _nearest_index(reference, other)
+    if np.any(np.diff(paired) <= 0):
+        lost = int(np.flatnonzero(np.diff(paired) <= 0)[0]) + 1
+        raise ValueError(f"an edge is missing near {reference[lost]:.6g} s: two reference edges pair with one")
+    shifts = other[paired] - reference
+    if reference.size > 1 and np.max(np.abs(shifts)) >= np.min(np.diff(reference)) / 2:
+        worst = int(np.argmax(np.abs(shifts)))
+        raise ValueError(f"the edge at {reference[worst]:.6g} s moved {shifts[worst]:.3g} s, half the edge spacing "
+                         f"or more, so it cannot be paired")
+    between = np.flatnonzero((other > reference[0]) & (other < reference[-1]))
+    extra = np.setdiff1d(between, paired)
+    if extra.size:
+        raise ValueError(f"an extra edge at {other[extra[0]]:.6g} s has no reference edge")
+    return shifts
+
+
+# ------------------------------------------------------------------------------
 # Energy
 # ------------------------------------------------------------------------------
 

@@ -61,14 +61,20 @@ def composites():
     return [ROOT / "spice" / f"{name}.sp" for name in names]
 
 
+def environment():
+    """The environment of an ngspice run: one thread, because a bench under signoff run has one core."""
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
 def run(deck_text, folder, name):
-    """Write the deck, run ngspice in batch mode and return its log."""
+    """Write the deck, run ngspice in batch mode on one thread and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=environment())
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or FAILURE.search(text):

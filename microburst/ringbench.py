@@ -10,7 +10,6 @@ from .training import TrainingError
 
 BANDS   = (0, 1)
 PRESETS = {"a": 0, "b": 1}
-WORKERS = 2
 
 # Neighbours on either side of a trimmed code that are run for the fine step
 NEIGHBOURS = 1
@@ -84,7 +83,7 @@ def run_bench(corner):
 
     # Rings A and B are the same circuit with no mismatch in these decks, so one
     # table of ring A serves both, and the range runs of ring A stand for B.
-    tables = {band: rings.characterise(corner, band, PRESETS["a"], workers=WORKERS) for band in BANDS}
+    tables = {band: rings.characterise(corner, band, PRESETS["a"]) for band in BANDS}
     for band, table in tables.items():
         values[f"home_coarse_{band}"] = table.home
         values[f"characterisation_runs_{band}"] = len(table.measured)
@@ -136,8 +135,8 @@ def run_bench(corner):
         nearby = [near for near in range(code - NEIGHBOURS, code + NEIGHBOURS + 1) if 0 <= near <= rings.TOP_CODE]
         frequencies = {code: values[f"freq_a_{band}_ghz"] * 1e9}
         jobs = [near for near in nearby if near not in frequencies]
-        frequencies.update(rings.parallel(corner, jobs, band, PRESETS["a"],
-                                          {near: table.hz(near) for near in jobs}, WORKERS, "_near"))
+        frequencies.update(rings.measure_codes(corner, jobs, band, PRESETS["a"],
+                                               {near: table.hz(near) for near in jobs}, "_near"))
         values[f"fine_step_{band}_pct"] = largest_step_pct(frequencies)
         steps.append(values[f"fine_step_{band}_pct"])
     if steps:

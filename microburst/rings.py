@@ -2,7 +2,6 @@
 # rings.py    ring frequency runs and code tables
 # ==============================================================================
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -186,7 +185,7 @@ def field_periods(base, increments, all_on, width):
     return base + totals + curvature * totals ** 2
 
 
-def characterise(corner, band, preset, target_hz=None, workers=1, tag=""):
+def characterise(corner, band, preset, target_hz=None, tag=""):
     """RingTable of one ring and band from transistor runs at the ring integration setting.
 
     The coarse field is run at fine code 0 with each coarse bit alone and with
@@ -203,7 +202,7 @@ def characterise(corner, band, preset, target_hz=None, workers=1, tag=""):
     def run(codes, period):
         jobs = [code for code in dict.fromkeys(codes) if code not in measured]
         expected = {code: 1 / period(code) for code in jobs}
-        measured.update(parallel(corner, jobs, band, preset, expected, workers, tag))
+        measured.update(measure_codes(corner, jobs, band, preset, expected, tag))
 
     def period(code):
         return 1 / measured[code]
@@ -255,10 +254,6 @@ def scaled_spans(coarse, spans):
     return result
 
 
-def parallel(corner, codes, band, preset, expected, workers, tag=""):
-    """measure() on several codes, up to workers runs at a time; any failure raises."""
-    if workers <= 1 or len(codes) <= 1:
-        return {code: measure(corner, code, band, preset, tag, expected[code]) for code in codes}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {code: pool.submit(measure, corner, code, band, preset, tag, expected[code]) for code in codes}
-        return {code: future.result() for code, future in futures.items()}
+def measure_codes(corner, codes, band, preset, expected, tag=""):
+    """measure() on several codes, one run at a time; any failure raises."""
+    return {code: measure(corner, code, band, preset, tag, expected[code]) for code in codes}

@@ -245,42 +245,26 @@ def test_lane_deck(plan, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Jobs beside the main line
+# Steps
 # ------------------------------------------------------------------------------
 
-def test_failed_job_raises_with_its_name():
+def test_step_returns_and_logs_its_time(capsys):
     clock = lane.Clock()
-    with lane.SideJobs(2, clock) as side:
-        good = side.start("trim table", lambda: [True, False])
-        bad = side.start("ring table", lambda: 1 / 0)
-        assert good.result() == [True, False]
-        with pytest.raises(lane.JobError, match=r"^ring table: division by zero"):
-            bad.result()
+    assert clock.step("trim table", lambda: [True, False]) == [True, False]
+    assert re.search(r"^lane: trim table took \d+\.\d min, ending \d+\.\d min into the bench$",
+                     capsys.readouterr().err, re.MULTILINE)
 
 
-def test_failure_never_asked_for_raises_on_leaving():
-    with pytest.raises(lane.JobError, match="vref deck"):
-        with lane.SideJobs(2, lane.Clock()) as side:
-            side.start("trim table", lambda: 1)
-            side.start("vref deck", lambda: (_ for _ in ()).throw(ngspice.SimulationError("no pad.txt")))
+def test_failed_step_raises_with_its_name():
+    with pytest.raises(lane.JobError, match=r"^ring table: division by zero"):
+        lane.Clock().step("ring table", lambda: 1 / 0)
 
 
-def test_side_failure_printed_beside_main_failure(capsys):
-    with pytest.raises(ValueError, match="main line"):
-        with lane.SideJobs(2, lane.Clock()) as side:
-            job = side.start("vref deck", lambda: (_ for _ in ()).throw(ngspice.SimulationError("no pad.txt")))
-            job.future.exception()
-            raise ValueError("main line")
-    assert "vref deck failed as well: no pad.txt" in capsys.readouterr().err
-
-
-def test_dependent_job_carries_the_first_name():
-    with lane.SideJobs(2, lane.Clock()) as side:
-        first = side.start("rings at the logic's codes", lambda: 1 / 0)
-        second = side.start("model characterisation", lambda job: job.result(), first)
-        for job in (first, second):
-            with pytest.raises(lane.JobError, match=r"^rings at the logic's codes: division"):
-                job.result()
+def test_nested_step_keeps_the_inner_name():
+    clock = lane.Clock()
+    with pytest.raises(lane.JobError, match=r"^vref deck: no pad.txt"):
+        clock.step("outer", clock.step, "vref deck",
+                   lambda: (_ for _ in ()).throw(ngspice.SimulationError("no pad.txt")))
 
 
 # ------------------------------------------------------------------------------
@@ -302,7 +286,6 @@ class FakeLane:
         self.most = 0
         self.calls = []
         self.failing = failing
-        self.characterised = threading.Event()
         for name, value in (("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25"),
                             ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice")):
             monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -348,17 +331,12 @@ class FakeLane:
 
     def lane(self, corner, codes, plan):
         self.lane_codes = dataclasses.replace(codes)
-        # The model's characterisation must run while the lane deck is on.
-        assert self.characterised.wait(5), "the model characterisation did not run beside the lane deck"
         self.simulation("lane")
         return {}
 
     def parameters(self, corner, lane_plant, trained, errors):
         self.errors = errors
-        try:
-            self.simulation("characterise")
-        finally:
-            self.characterised.set()
+        self.simulation("characterise")
         return SimpleNamespace(vref=0.403)
 
     def figures(self, corner, codes, plan, traces):
@@ -377,12 +355,12 @@ def test_bench_story(monkeypatch, tmp_path, capsys):
     assert [line.split(" = ")[0] for line in output.out.splitlines()] == [
         "prbs_errors", "ring_a_error_pct", "ring_b_error_pct", "sampling_margin_ui", "model_margin_ui"]
 
-    # One table of 16 runs serves both rings, the trim table and vref ran beside it, four runs at most
+    # One table serves both rings, and every ngspice run went alone
     assert fake.plant.rings[("a", 0)] is fake.plant.rings[("b", 0)]
     table = fake.plant.rings[("a", 0)]
     assert fake.calls.count("ring") == len(table.measured) <= 17 and {"trim", "vref"} <= set(fake.calls)
     assert table.preset == 0 and table.hz(0) == pytest.approx(1 / fake_period(0))
-    assert 2 <= fake.most <= 4
+    assert fake.most == 1
 
     # Each ring on its own at its code and preset; ring B runs 0.1 % fast
     trained = [call for call in fake.calls if isinstance(call, tuple) and call[3].endswith("trained")]
@@ -403,13 +381,11 @@ def test_bench_story(monkeypatch, tmp_path, capsys):
     ("ring", "ring table", False),
     ("trim", "trim table", False),
     ("vref", "vref deck", False),
-    ("ring_trained", "rings at the logic's codes", True),
+    ("ring_trained", "rings at the logic's codes", False),
     ("characterise", "model characterisation", True),
 ])
 def test_side_failure_fails_the_bench_by_name(monkeypatch, tmp_path, capsys, failing, job, lane_ran):
     fake = FakeLane(monkeypatch, tmp_path, failing)
-    if failing == "ring_trained":
-        fake.characterised.set()
     assert lane.main() == 1
     output = capsys.readouterr()
     assert f"lane bench failed: {job}: planted failure in {failing}" in output.err

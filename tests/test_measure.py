@@ -391,3 +391,48 @@ def test_own_edges_bad_input():
         measure.own_edge_offsets(np.concatenate((RUN[:10], RUN[9:])), clock)
     with pytest.raises(ValueError):
         measure.own_edge_offsets(RUN, np.append(clock, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# Step halving
+# ------------------------------------------------------------------------------
+
+EDGES = 1e-9 + 62.5 * PS * np.arange(40)
+
+
+def test_edge_shifts_known_answer():
+    moved = EDGES + np.linspace(-0.3, 0.45, 40) * PS
+    shifts = measure.edge_shifts(EDGES, moved[::-1])
+    assert shifts / PS == pytest.approx(np.linspace(-0.3, 0.45, 40), abs=1e-9)
+    # Edges of the other list outside the reference's window are not paired
+    around = np.concatenate(([0.2e-9], moved, [4e-9]))
+    assert measure.edge_shifts(EDGES, around, 1.5e-9, 3e-9) / PS == pytest.approx(
+        np.linspace(-0.3, 0.45, 40)[(EDGES >= 1.5e-9) & (EDGES <= 3e-9)], abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [0, 17, 39])
+def test_edge_shifts_missing_edge_fails(index):
+    with pytest.raises(ValueError, match="missing"):
+        measure.edge_shifts(EDGES, np.delete(EDGES + 0.2 * PS, index))
+
+
+def test_edge_shifts_extra_edge_fails():
+    with pytest.raises(ValueError, match="extra"):
+        measure.edge_shifts(EDGES, np.insert(EDGES, 20, EDGES[19] + 30 * PS))
+
+
+def test_edge_shifts_edge_moved_half_a_spacing_fails():
+    with pytest.raises(ValueError, match="half the edge spacing"):
+        measure.edge_shifts(EDGES, np.where(np.arange(40) == 12, EDGES + 37.5 * PS, EDGES))
+    # A whole list late by more than half the spacing pairs every edge with its neighbour
+    with pytest.raises(ValueError):
+        measure.edge_shifts(EDGES, EDGES + 32 * PS)
+
+
+def test_edge_shifts_bad_input():
+    with pytest.raises(ValueError):
+        measure.edge_shifts(EDGES, [])
+    with pytest.raises(ValueError):
+        measure.edge_shifts(EDGES, EDGES, 10e-9, 11e-9)
+    with pytest.raises(ValueError):
+        measure.edge_shifts(np.append(EDGES, np.nan), EDGES)
