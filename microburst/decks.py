@@ -31,11 +31,15 @@ def tran(stop, step=STEP):
 # ------------------------------------------------------------------------------
 # With the edge toggles of rstgen and ddel in the deck, gmin and source stepping
 # both fail, and a transient started after them fails too. The operating point
-# is therefore taken from a transient of 2 ns at 2 ps alone, with the supplies
-# as given. ngspice's own fallback steps 100 ns and fails. This line goes in
-# the control section ahead of the run.
+# is therefore taken from a transient of 2 ns alone, with the supplies as given.
+# ngspice's own fallback steps 100 ns and fails. The 2 ns are needed: after 0.5
+# or 1 ns a toggle of ddel sits in its other state at ss. At a 10 ps step the
+# lane starts with every stored node as at 2 ps (within 13 mV, internal stack
+# nodes only, at ss, tt and ff), the narrow-pulse deck prints the same widths
+# to 0.001 ps, and the lane's operating point takes 24 s instead of 78 s; at
+# 20 ps it fails. This line goes in the control section ahead of the run.
 
-OPERATING_POINT = "optran 0 0 0 2p 2n 0\n"
+OPERATING_POINT = "optran 0 0 0 10p 2n 0\n"
 
 
 # ------------------------------------------------------------------------------
