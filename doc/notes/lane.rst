@@ -14,17 +14,19 @@ transistor lane at one corner, and compares the bits at q0..q7 with those sent.
 It finds every setting at its own corner, in this order:
 
 #. one ring code table in band 0 (``rings.characterise``, ring A with preset
-   0), which serves both rings, and beside it the comparator output against
-   trim code with cal set (``plant.trim_table``) and vref for the received
-   duty cycle (section 2),
+   0), which serves both rings, then the comparator output against trim code
+   with cal set (``plant.trim_table``) and vref for the received duty cycle
+   (section 2),
 #. the logic's training in Icarus against that plant (``training.train``),
    which gives the trim code and both ring codes,
-#. the lane deck on those codes, and beside it both rings on transistors at
-   the logic's codes, each with its own preset, whose errors from 4 GHz are
-   printed, and then the model's block characterisation at the same codes,
-#. three model runs on the same stimulus (section 3).
+#. both rings on transistors at the logic's codes, each with its own preset,
+   whose errors from 4 GHz are printed,
+#. the lane deck on those codes, whose figures are printed as soon as it
+   ends,
+#. the model's block characterisation at the same codes and three model runs
+   on the same stimulus (section 3).
 
-Section 5.1 gives what runs side by side.
+Every step runs one ngspice at a time on one thread (section 5.1).
 
 When the logic stops on trim_fail or cal_fail, which is expected at ss where
 no code reaches 4 GHz, the lane runs on the codes that the logic left on its
@@ -307,95 +309,137 @@ CPU time a step                                   57-104 ms  44-127 ms
 
 Both runs took exactly the same steps, so the spread between them comes from
 the load on the machine and not from the circuit. A lane run of 416 UI takes
-about 28,000 steps, which at 44 to 127 ms a step is 20 to 60 minutes of CPU
-time. With its characterisation and the model the bench then takes 35 to 70
-minutes a corner.
+27,970 steps at tt, so the lane deck's time is its step count times the cost
+of a step, and that cost depends on what else runs on the machine:
 
-The ``signoff sim`` run of section 4 took 67.9 minutes at tt, with the other
-seven cores busy. Its steps are given in the table below.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 38
 
-================================== ==========
-Step                               Minutes
-================================== ==========
-ring tables A and B, 16 runs each  7.2
-trim table                         0.5
-logic training in Icarus           0.4
-rings at the logic's codes         0.4
-vref deck                          1.0
-lane deck (416 UI, 27,970 steps)   54.7
-model characterisation             3.2
-model runs (three)                 0.5
-total                              67.9
-================================== ==========
+   * - Run
+     - Time a step
+     - Beside it
+   * - whole CI run on 78ba5c9, lane deck at tt, ss and ff (58, 54 and 59
+       minutes)
+     - 116 to 127 ms
+     - eight benches side by side, the lane, ring and model benches with two
+       or three ngspice runs of their own, load 13 to 14 on the eight cores
+       (design review U10)
+   * - ``signoff sim`` of the lane at tt on the side-by-side schedule, on an
+       earlier netlist (codes 32, 178 and 178)
+     - 65 ms
+     - other simulations on the eight cores, load not recorded
+   * - ``signoff sim`` of the lane at tt on the side-by-side schedule, netlist
+       of section 4
+     - 109 ms
+     - the lane at ss and ff and the model benches side by side, each with
+       ngspice runs of its own
+   * - ``signoff sim`` of the lane at tt, one ngspice at a time (section 5.1)
+     - 98 ms
+     - the model, ring and offset benches and two other workers'
+       simulations, load 1.9 to 9.2 (median 4.6)
+   * - shortened lane deck, 7 ns at a 2.5 ps cap (section 5.5)
+     - 97 ms
+     - four to six other simulations, load 5 to 8
+   * - shortened lane deck, 7 ns at a 1.25 ps cap
+     - 86 ms
+     - the same
 
-The lane deck alone is over the plan's budget of 25 minutes a corner for the
-whole bench. The time goes into the device evaluations of every step, 117 ms
-a step in that run, and the hold and the lead before the first release are 176
-of the 416 UI. ngspice holds one maximum step through a run, so the hold
-cannot take a longer step than the bursts in the same run, and a hold split
-into a second run would no longer be the same run that the specification asks
-for.
+The machine is shared with other work, so no run of the lane deck alone on a
+quiet machine was possible; 65 ms, on an earlier netlist, is the
+lowest cost measured, and the present lane deck took 98 to 109 ms a step in
+``signoff sim`` runs. At 120 ms a step the lane deck alone takes 56 minutes,
+at 98 ms 46 minutes and at 65 ms 30 minutes.
 
 5.1 Schedule
 ~~~~~~~~~~~~
 
-The bench runs its steps on a main line and two side threads, with at most
-four ngspice runs at once, each on one thread. The table below gives what runs
-beside each step.
+``signoff run`` counts each bench as one core and runs eight side by side, so
+every command bench runs one ngspice at a time, on one thread
+(``OMP_NUM_THREADS=1`` in the environment of every ngspice run, and
+``num_threads=1`` in every deck), and the lane bench runs its steps one after
+another in the order of section 1 (design review U10). The lane's figures are
+printed when the lane deck ends, ahead of the model's characterisation, so a
+model failure leaves them in the log. A step that fails stops the bench with a
+non-zero exit and a message that names the step. Each step writes its wall
+time to the bench's log as it ends (``lane: ring table took 4.3 min``).
 
-=============================== ======================================== =====================
-Step                            Beside it                                ngspice runs, at most
-=============================== ======================================== =====================
-ring table, three runs at once  trim table, then vref deck               4
-logic training in Icarus        vref deck, if still running              1
-lane deck                       rings at the logic's codes, then the     2
-                                model's characterisation
-model runs (three)              nothing                                  0
-=============================== ======================================== =====================
+The table gives the steps of a ``signoff sim`` run of the lane bench at tt on
+this schedule (schematic, 21 December 2026, started 16:25 with the model and
+ring benches beside it, then the offset bench; load 1.9 to 9.2 on the eight
+cores, median 4.6), against the ``signoff sim`` run of section 4 on the side-by-side
+schedule it replaces (three ring runs at once, the trim table and vref deck
+beside the ring table, and the rings and the model's characterisation beside
+the lane deck).
 
-One ring table (ring A with preset 0) serves both rings in the plant, as in
-the model bench, because rings A and B are the same circuit and no deck
-carries mismatch. Each ring is still run on its own at the logic's code and
-with its own preset, and those runs give ring_a_error_pct and
-ring_b_error_pct. The model's characterisation starts after them, because it
-takes the rings' errors. The lane's figures are printed when the lane deck
-ends, in the same order as before and ahead of the model runs. A side step
-that fails stops the bench with a non-zero exit and a message that names the
-step. A side failure that the main line never reads is raised when the bench
-leaves its steps, or printed beside another failure. Each step writes its
-wall time to the bench's log as it ends (``lane: ring table took 1.5 min``).
+================================== =============== ===============
+Step                               Side by side    One at a time
+================================== =============== ===============
+ring table (17 runs)               1.8             4.3
+trim table                         0.5, beside     0.7
+vref deck                          0.9, beside     0.9
+logic training in Icarus           0.3             0.5
+rings at the logic's codes         0.4, beside     0.5
+ahead of the lane deck             2.5             6.8
+lane deck (416 UI, 27,970 steps)   50.8            45.5
+model characterisation             5.7, beside     4.0
+model runs (three)                 under 0.1       under 0.1
+total (minutes)                    52.9            56.2
+================================== =============== ===============
+
+The run on one ngspice at a time printed every lane figure of the run of
+section 4 on the same codes (32, 845 and 845) and the same 27,970 steps:
+prbs_errors 0 of 127, resume_errors 0 of 40, energy_pj_per_bit 0.708233 to
+the last digit, sampling_margin_ui 0.21227 against 0.21225 and closing_ps
+26.534 against 26.532, from the operating point at a 10 ps step. The model's
+margin moved from 0.2008 to 0.2016 UI with the path deck's delays (section
+5.2), so margin_agreement_pct went from 5.40 to 5.03. The lane deck took 45.5
+minutes against 50.8, 98 ms a step; the bench took 56.2 minutes against 52.9,
+because the model's characterisation no longer hides beside the lane deck.
+
+The steps ahead of the lane deck now take 6.8 minutes against the minute
+that the design review asked for. A ring run costs 9 to 35 s at this load
+(ngspice's own operating point with gmin stepping is about 3 s of it), and the
+ring table's 17 runs are what it needs to place the home coarse value and the
+fine profile on transistors (ring notes, section 5.2); section 5.6 gives the
+cuts that were tried.
 
 5.2 Measured times
 ~~~~~~~~~~~~~~~~~~
 
-The table compares the sign-off run of section 4 at tt, whose steps are timed
-from its output files, with a ``signoff sim`` run of the lane bench at tt on
-the schedule of section 5.1, whose steps come from its log. Both are
-schematic runs on the same netlist and the same lane deck, and both ran
-beside other simulations on the eight cores.
+Each bench's wall time in minutes, before on the side-by-side schedule and
+after on one ngspice at a time (schematic). The before column is the whole CI
+run on 78ba5c9 at tt, ss and ff, eight benches side by side (the design
+review gives a load of 13 to 14 on the eight cores in such a run). The after
+column is one ``signoff sim`` run of each bench at tt on 21 December 2026
+from 16:25, the lane, model and ring benches side by side and the offset
+bench after the model, beside other workers' simulations; the load is the
+range of the one-minute load average, read every minute of the run.
 
-================================== =============== ===============
-Step                               Sign-off run    Side by side
-================================== =============== ===============
-ring tables                        8.5 (A and B)   1.5 (one)
-trim table                         0.4             0.5, beside
-vref deck                          0.6             0.6, beside
-logic training in Icarus           0.3             0.3
-rings at the logic's codes         0.4             0.4, beside
-lane deck (416 UI)                 34.0            30.3
-model characterisation             2.3             2.8, beside
-model runs (three)                 under 0.1       under 0.1
-total (minutes)                    46.7            32.1
-================================== =============== ===============
+=============== ============ ============= ================ ===========
+Bench           Budget       Before        After            Load
+=============== ============ ============= ================ ===========
+lane            30           57 to 62      56.3             1.9 to 9.2
+model           10           12 to 13      11.9             5.3 to 9.3
+ring            10           12 to 15      14.5             5.8 to 9.5
+offset          10           6 to 9        3.4              3.8 to 6.4
+=============== ============ ============= ================ ===========
 
-The side-by-side run printed every figure of the sign-off run at tt to the
-last digit, on the same codes (32, 178, 178): prbs_errors 0 of 127,
-resume_errors 0 of 40, sampling_margin_ui 0.142, model_margin_ui 0.218 and
-margin_agreement_pct 53.4. Its lane deck took the same 27,970 steps, at 65 ms
-a step. The schedule saves about 11 minutes a corner, and the lane deck is now
-30 of the bench's 32 minutes, so the bench stays over its budget of 25
-minutes until the lane deck itself gets shorter. The budget must be set again
-from these costs.
+The model bench printed every figure of a ``signoff sim`` run at tt on the
+same netlist within 0.1 ps: the path deck's ddel_fall_ps moved from 291.945 to 292.044 ps and
+skew_ps from -7.988 to -8.040 ps with the operating point at a 10 ps step
+(section 5.6), and sampling_error_ui from 0.1477 to 0.1473 UI. The ring bench
+printed the same codes (845 in band 0, 988 in band 1) and errors (0.0240 %
+and 0.0089 %) as the CI run on 78ba5c9. Its table runs took 4.3 minutes in
+band 0 and 6.7 in band 1, whose rings run at 2 GHz and take twice the
+simulated time.
+
+Over budget: the lane bench, because its deck alone takes 28,000 steps of
+the whole lane (sections 5.4 to 5.6), and the model and ring benches by 2 to 5
+minutes, because their ring tables alone take 4 to 11 minutes one run at a
+time. The ``minutes`` time-outs of signoff/microburst.toml (lane 120, model
+30, ring 30, offset 25) keep at least twice the times measured here and are
+unchanged.
 
 5.3 Integration without a maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -492,13 +536,115 @@ Device evaluation takes 91 % of the transient's CPU time, at about 32 ms an
 iteration for the lane's 2,587 transistors, and a step takes 2.6 iterations,
 close to the two that a converged step needs at the least. Looser current or
 relative tolerances therefore save no iterations. The transient operating
-point (2 ns at 2 ps) adds about 80 s to every deck that carries rstgen or
-ddel. The 2.5 ps cap saved 18 % of the steps and 21 % of the CPU time, and
-moved ck's first five edges by 0.36 to 0.47 ps against the 2 ps cap. It is
-left for the ring's halving test to decide, because every deck that carries a
-ring must take the same setting (design review T2). The lane deck's CPU time is
-then set by its 28,000 steps and its 2,587 transistors, and no setting of the
-solver brings the bench under 25 minutes a corner.
+point took about 80 s at a 2 ps step in every deck that carries rstgen or
+ddel; at a 10 ps step over the same 2 ns it takes about 24 s in the lane deck
+(section 5.6). The 2.5 ps cap saved 18 % of the steps and 21 % of the CPU
+time, and moved ck's first five edges by 0.36 to 0.47 ps against the 2 ps cap,
+but it fails both halving tests (section 5.5), so the cap stays at 2 ps. The
+lane deck's CPU time is then set by its 28,000 steps and its 2,587
+transistors, and no setting of the solver brings the bench under 30 minutes a
+corner.
+
+5.5 Halving test at 2.5 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck that carries a ring takes one integration setting (design review
+T2), so a 2.5 ps cap had to pass two tests: the lane's own clock and data
+edges, and a lone ring near 4 GHz.
+
+The lane test ran the lane deck of the ``signoff sim`` run of section 4 at tt
+(schematic, codes 32, 845 and 845, same netlist and stimulus), stopped at 7 ns:
+release of hold, the lead, the preamble and the first 38 PRBS bits. Its
+crossings of xlane.ck and xlane.dd at vdd/2 at a 2.5 ps cap were paired with
+those at 1.25 ps by ``measure.edge_shifts``, which fails on an edge that one
+run lost or gained.
+
+=========== ============== ======= ================ ================
+Node        Caps compared  Edges   Largest shift    Mean shift
+=========== ============== ======= ================ ================
+xlane.ck    2.5 to 1.25 ps 36      1.13 ps          +0.86 ps
+xlane.dd    2.5 to 1.25 ps 15      0.95 ps          +0.79 ps
+cmp         2.5 to 1.25 ps 17      0.32 ps          +0.15 ps
+xlane.ck    2 to 1 ps      36      0.75 ps          +0.56 ps
+xlane.dd    2 to 1 ps      15      0.63 ps          +0.52 ps
+cmp         2 to 1 ps      17      0.22 ps          +0.10 ps
+=========== ============== ======= ================ ================
+
+The edges at 2.5 ps come late by up to 1.13 ps, over the 0.5 ps that the test
+allows, so 2.5 ps fails. The shared 2 ps cap fails the same test too: halving
+it moves ck's edges by up to 0.75 ps and dd's by up to 0.63 ps, late by
+0.56 and 0.52 ps on average (0.005 UI), while the lone ring passes at 2 ps.
+Which limit the lane's edges should meet, and whether 2 ps stands, is left
+to the design review; nothing was changed on it here. The runs took 3,106, 3,786, 5,906 and
+7,306 steps at 2.5, 2, 1.25 and 1 ps, at 97, 106, 86 and 90 ms a step beside
+three to six other simulations on the eight cores (load 4 to 8).
+
+The ring test (ring notes, section 4) moved ring A at code 845 by -0.052 %
+when the step was halved from 2.5 ps, over the 0.05 % allowed, and by -0.032 %
+from 2 ps. Both tests fail at 2.5 ps, so every deck keeps the 2 ps cap and
+decks.STEP and the benches' .tran lines are unchanged.
+
+5.6 Cuts tried
+~~~~~~~~~~~~~~
+
+Operating point. The lane, path and narrow-pulse decks take their operating
+point from a transient of 2 ns with the supplies as given (``optran``,
+``decks.OPERATING_POINT``). A shorter transient leaves a toggle in another
+state: the narrow-pulse deck at ss (schematic, codes of the model bench on
+78ba5c9) started with xddel.fxb 0.66 V away after 1 ns at 10 ps and after
+0.5 ns at 5 ps, and then printed high-pulse widths 1.0 to 7.7 ps away from
+the 2 ns run. The same 2 ns at a 10 ps step instead of 2 ps gave the same
+widths to 0.001 ps at ss, tt and ff, and started the lane deck with every
+node within 13 mV of the 2 ps operating point at ss, tt and ff, the
+differences all on internal nodes of transistor stacks (largest 130 mV on the
+internal node of an off stack in a toggle of esplit at tt). The operating
+point of the lane deck then takes 24 to 26 s instead of 74 to 78 s (load 4 to
+5); at a 20 ps step it fails. ``decks.OPERATING_POINT`` is therefore
+``optran 0 0 0 10p 2n 0``. benches/edge.sp keeps its own 2 ps line.
+
+Ring runs. The same kind of transient operating point ahead of a lone ring
+run (0.2 ns at 10 ps) saved 2.2 s of a 13.7 s run but moved the ring by
+-0.012 % (ring notes, section 4), so the ring runs keep ngspice's own
+operating point. The ring table was not cut: its fine bits step the ring by
+0.10, 0.19, 0.36 and 0.69 % for bits 0 to 3 at tt (code 768), not in a
+binary ratio, and with a fine step of 0.1 % an error of a few hundredths of a
+percent in the table can move the logic's code by one step; no shorter table
+was run against the rows in the time of this change.
+
+Shorter stimulus (study, not made). The rows need 127 PRBS bits in the first
+burst, 20 ns of hold and 32 bits counted from the third PRBS bit of the
+second burst, so the second burst could hold 34 PRBS bits instead of 40, and
+its postamble and the tail (24 and 8 UI) could shrink to about 14 UI, enough
+for the last counted bit (about 3 UI from the pad to dd) to reach q0..q7 on
+the next word (8 UI) with a margin. That saves about 24 of 416 UI, 6 % of the
+steps. The first postamble carries the duty-cycle window and hold entry
+(design review R5) and stays. No lane run has been made on such a stimulus.
+
+Static devices (study, not made). In mission mode free is low, so each div32
+holds its clock gate's output high and only two of its 122 transistors see
+ck; the other 120 are static through the whole run but are evaluated at
+every iteration. A ring run (code 845, tt, 2 ps, 3 ns, timed over
+16 periods on both edges) with div32 cleared ran at 4.0010026 GHz, and with
+div32 cut to its clock gate, the first inverter after it and a tied output
+stage (8 transistors) at 4.0010139 GHz, +0.0003 %, inside the 0.01 %
+allowed. For both dividers the cut removes 228 of the lane's 2,587
+transistors, about 9 % of the device evaluations. The shortened lane deck of
+section 5.5 at the 2 ps cap with both dividers cut this way took the same
+3,786 steps as with the whole dividers, its 36 ck edges moved by at most
+0.012 ps and its dd and cmp edges not at all, and its transient took 331 s
+against 400 s (17 % less, one pair of runs at load 5 to 7, partly side by
+side). The cut would have to be taken from each corner's own div32 netlist,
+so that an extracted netlist keeps its wiring on ck, and no whole lane run
+has been made with it yet.
+
+The parked elements of the frequency DACs hang on the ring's own nodes and set
+its frequency, and trimdac sets the comparator's offset, so neither can go.
+
+With both studies the lane deck would take about 94 % of its steps at about
+85 % of the cost a step, about 24 minutes at 65 ms a step and 45 at 120 ms,
+so even then the lane bench does not meet 30 minutes a corner with its
+characterisation at the load of a sign-off run. That needs both fewer steps
+than the halving test allows and fewer devices than the lane has.
 
 6. Failures met
 ---------------
@@ -624,9 +770,13 @@ schematic, with a shortened stimulus.
        ddel's delay past two UI (section 4). With that mended the agreement
        is 5.2 % at tt.
    * - The lane bench took 67.9 minutes at tt against a budget of 25
-       minutes a corner.
+       minutes a corner, and 57 to 62 minutes a corner in the whole CI run on
+       78ba5c9 against 30.
      - The 2 ps cap gives every UI about 67 steps, held or active, and each
-       step evaluates every device of the lane.
-     - The bench's steps run side by side (section 5.1), which brought it
-       to 32 minutes at tt. The lane deck alone still takes about 30
-       minutes, so the budget is not met.
+       step evaluates every device of the lane. In the CI run eight benches
+       ran side by side and the lane, ring and model benches started two or
+       three ngspice runs each, so a lane step cost 116 to 127 ms.
+     - Every bench runs one ngspice at a time (section 5.1) and the lane's
+       operating point takes a 10 ps step (section 5.6). A 2.5 ps cap fails
+       both halving tests (section 5.5). The lane deck alone still takes 30
+       to 56 minutes, so the budget is not met.

@@ -288,6 +288,31 @@ Halving the step from 2 ps to 1 ps moves the ring by 0.028 %, inside the
 0.05 % that the setting must meet. A run at 2 ps cost about 1.5 times one of
 gear at 3 ps, and one at 1 ps about 2.5 times.
 
+A second halving test asked whether the cap could rise to 2.5 ps, which would
+save about a fifth of the lane deck's steps (lane notes, section 5.4). It ran
+``rings.measure`` on ring A as in the characterisation (shaper and counting
+div32 load, band 0, preset 0, code 845, the logic's code at tt, schematic,
+December 2026), one period timed from each of two crossings.
+
+============ ============== ================
+Maximum step Frequency      Against 0.625 ps
+============ ============== ================
+2.5 ps       3.999936 GHz   -0.065 %
+2 ps         4.000961 GHz   -0.039 %
+1.25 ps      4.002019 GHz   -0.013 %
+1 ps         4.002252 GHz   -0.007 %
+0.625 ps     4.002535 GHz   0
+============ ============== ================
+
+Halving 2.5 ps to 1.25 ps moves the ring by -0.052 %, which fails the 0.05 %
+test, while halving 2 ps to 1 ps moves it by -0.032 %. The lane's own halving
+test failed too (lane notes, section 5.5), so the cap stays at 2 ps.
+
+A transient operating point (``optran``, 0.2 ns at 10 ps) ahead of a ring run
+instead of ngspice's own operating point with gmin stepping saved 2.2 s of a
+13.7 s run but moved the ring by -0.012 % (4.0009614 against 4.0004665 GHz at
+code 845, tt, 2 ps), so the ring runs keep their own operating point.
+
 gring was brought to the same setting and rerun at tt (``signoff sim``, bench
 gring). No printed figure moved by more than a unit in its last digit:
 freq_min_ghz went from 1.6431 to 1.6430, first_edge_ps from 50.969 to 50.971,
