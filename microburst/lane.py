@@ -260,6 +260,7 @@ def diagnostics(plan, codes, time, level, received, half):
         found["sampling_margin_ui"] = sampling.worst_ui
         found["opening_ps"] = sampling.opening_ps
         found["closing_ps"] = sampling.closing_ps
+        found["centre_offset_ps"] = sampling.centre_offset_ps
         found["worst_bit"] = sampling.worst_bit
     except ValueError as missing:
         print(f"lane: sampling margin not printed: {missing}", file=sys.stderr)

@@ -277,6 +277,11 @@ class SamplingMargins:
     closing: np.ndarray
     offset: np.ndarray
 
+    @property
+    def centre_offset_ps(self):
+        """Half the worst opening less the worst closing margin, positive for a late clock."""
+        return (self.opening_ps - self.closing_ps) / 2
+
 
 def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges):
     """Signed margins of each counted bit's sampling edge to the transitions that bound its run.

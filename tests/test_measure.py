@@ -249,6 +249,7 @@ def test_margins_known_answer():
     assert margins.worst_ui == pytest.approx(57.5 / 125)
     assert margins.closing_ps == pytest.approx(57.5)
     assert margins.opening_ps == pytest.approx(67.5)
+    assert margins.centre_offset_ps == pytest.approx(5.0)
     assert margins.offset == pytest.approx(np.full(60, 5.0))
 
     # A seven-bit run opens 6.5 UI before its last bit's clock edge
@@ -277,6 +278,7 @@ def test_margins_early_clock_names_the_opening_side():
     margins = measure.sampling_margins(STREAM, range(14, 74), latency, UI, clock, edges_of(STREAM, latency))
     assert margins.opening_ps == pytest.approx(42.5)
     assert margins.closing_ps == pytest.approx(82.5)
+    assert margins.centre_offset_ps == pytest.approx(-20.0)
     assert margins.worst_ui == pytest.approx(42.5 / 125)
 
 
