@@ -337,8 +337,8 @@ of a step, and that cost depends on what else runs on the machine:
        ngspice runs of its own
    * - ``signoff sim`` of the lane at tt, one ngspice at a time (section 5.1)
      - 98 ms
-     - the model, ring and offset benches and two other workers'
-       simulations, load 1.9 to 9.2 (median 4.6)
+     - the model, ring and offset benches and other block simulations,
+       load 1.9 to 9.2 (median 4.6)
    * - shortened lane deck, 7 ns at a 2.5 ps cap (section 5.5)
      - 97 ms
      - four to six other simulations, load 5 to 8
@@ -414,7 +414,7 @@ run on 78ba5c9 at tt, ss and ff, eight benches side by side (the design
 review gives a load of 13 to 14 on the eight cores in such a run). The after
 column is one ``signoff sim`` run of each bench at tt on 21 December 2026
 from 16:25, the lane, model and ring benches side by side and the offset
-bench after the model, beside other workers' simulations; the load is the
+bench after the model, beside other block simulations. The load is the
 range of the one-minute load average, read every minute of the run.
 
 =============== ============ ============= ================ ===========
