@@ -431,8 +431,10 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
      - major
      - Ring B's replica and the falling chain take ring B's code (rstgen and
        ddel take ca0..ca10 and cb0..cb10).
-     - The bench case with the rings trimmed 1 % apart is not written, listed
-       in ``signoff/pending``.
+     - apart bench (row rings_apart): with ring B's table 1 % fast the logic
+       trims the rings onto codes 845 and 858 at tt and 168 and 177 at ss,
+       and the path deck's sampling point moves 1.25 ps and 1.45 ps against
+       both rings on ring A's code (model notes, section 5).
    * - U5
      - hdel's first stage is driven by s2d's 4-fin inverters and its outputs
        carry pctl's gates, so the replica is longer than T/4.
@@ -476,8 +478,13 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        beside the eight benches of a sign-off run, which loads the machine
        past its cores.
      - major
-     - Not built. The benches still run two or three decks side by side.
-     - bench run times in the lane notes and CI time, listed in
+     - Every command bench runs one ngspice at a time, each with
+       OMP_NUM_THREADS=1, and the transient operating point takes a 10 ps
+       step. A 2.5 ps cap failed both halving tests (the lane's ck edges
+       moved up to 1.13 ps and a ring at code 845 by 0.052 %), so the 2 ps
+       cap stays (lane notes, section 5.5).
+     - bench run times in the lane notes and CI time. The lane bench still
+       takes about 56 minutes a corner against 30, listed in
        ``signoff/pending`` as lane-runtime and bench-runtime.
    * - U11
      - Size comments in gstage, fdac and the ring notes no longer matched the
