@@ -421,10 +421,17 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        stands in for the difference, so the opening and closing margins part
        by corner.
      - major
-     - Not built. The copy stage is to be released through its reset with its
-       preset, and any trim left made a device.
-     - lane (opening and closing margins at every corner), listed in
-       ``signoff/pending`` as sampling-skew.
+     - Each chain has two stage copies, preset as S4 is and released through
+       their reset from rdrv copies, one held while the toggle is low and one
+       while it is high, joined by pass gates (cjoin) that pass only release
+       edges. Each copy carries a ring node's loads. The 7 fF trim is gone,
+       and the trim left is a ring stage (xdel) under the upper coarse bits
+       (edge notes, section 1.3).
+     - lane (row sampling_centre): the sampling point lies 0.45 ps, −0.10 ps
+       and −2.28 ps from the centre of the worst margins at tt, ss and ff,
+       and the signed margin is 0.230, 0.215 and 0.222 UI (lane notes,
+       section 4.1); fault ddel-stages moves sampling_point to 0.478 UI at
+       tt (model bench on the planted copy).
    * - U4
      - rstgen and ddel took ring A's code for both replicas and both chains,
        so with mismatch ring B's pulse would end off its own T/4.
@@ -439,9 +446,14 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
      - hdel's first stage is driven by s2d's 4-fin inverters and its outputs
        carry pctl's gates, so the replica is longer than T/4.
      - major
-     - Not built.
-     - model path deck (replica_a_ps, replica_b_ps), listed in
-       ``signoff/pending`` as replica.
+     - A ring stage with the coarse and band loads drives hdel's first
+       stage, as S4 drives S1, and pctl takes its pulse start from that
+       stage.
+     - edge (rows replica_a_error and replica_b_error, each replica against a
+       quarter period of ring A on the same code in the lane's loading).
+       Ring B's is within 1.0 % at every corner, ring A's 2.9 %, 0.9 % and
+       4.3 % long at tt, ss and ff, so replica_a_error is listed in
+       ``signoff/pending``.
    * - U6
      - The model's sampling error took the clock edge nearest each bit
        centre, so a clock 0.75 UI late read 0.25 UI and passed.

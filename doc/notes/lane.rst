@@ -241,33 +241,37 @@ code 0), so the lane was not trimmed at ss and made errors there.
 4.1 Results at every corner
 ---------------------------
 
-After the ring's redesign (ring notes, section 1) the lane bench was run with
-``signoff sim`` at tt, ss and ff, three corners side by side, each on the codes
-that the logic found at its corner. The table gives the figures (schematic,
-except the model margin).
+The lane bench was run with ``signoff sim`` at tt, ss and ff on commit
+0c5617d, three corners side by side with other block benches, each on the
+codes that the logic found at its corner. The design is the redesigned ring
+(ring notes, section 1), hdel driven by a ring stage and ddel's chains with
+stage copies released through their reset (edge notes, section 1.3). The
+table gives the figures (schematic, except the model margin). The run before
+the chains' redesign, on commit 78ba5c9, is given beside for the margins.
 
-============================== ========= ========= =========
-Figure                         tt        ss        ff
-============================== ========= ========= =========
-prbs_errors                    0         0         0
-prbs_bits                      127       127       127
-resume_errors                  0         0         0
-resume_bits                    40        40        40
-energy_pj_per_bit              0.7082    0.5223    0.9726
-duty_cycle_pct                 37.9      37.9      37.9
-comparator_duty_pct            35.36     34.9      36.08
-vref_mv                        407.9     389.7     425
-trim_code                      32        31        32
-ring_a_code                    845       169       1389
-ring_a_error_pct               0.02403   -0.005806 0.01655
-latch_margin_ps                26.48     34.53     21.68
-sampling_margin_ui             0.2123    0.1113    0.1598
-opening_ps                     31.67     13.91     40.45
-closing_ps                     26.53     39.45     19.98
-worst_bit                      24        30        24
-model_margin_ui                0.2008    0.1418    0.1483
-margin_agreement_pct           5.404     27.47     7.222
-============================== ========= ========= =========
+=============================== ========= ========= ========= ============================
+Figure                          tt        ss        ff        Before, tt / ss / ff
+=============================== ========= ========= ========= ============================
+prbs_errors                     0         0         0         0 / 0 / 0
+prbs_bits                       127       127       127       127 / 127 / 127
+resume_errors                   0         0         0         0 / 0 / 0
+resume_bits                     40        40        40        40 / 40 / 40
+energy_pj_per_bit               0.758     0.554     1.051     0.708 / 0.522 / 0.973
+duty_cycle_pct                  37.9      37.9      37.9      37.9 / 37.9 / 37.9
+comparator_duty_pct             35.37     34.91     36.07     35.36 / 34.9 / 36.08
+vref_mv                         407.9     389.7     425.0     407.9 / 389.7 / 425
+trim_code                       32        31        32        32 / 31 / 32
+ring_a_code, ring_b_code        845       169       1389      845 / 169 / 1389
+ring_a_error_pct                0.02403   -0.005806 0.01655   the same
+latch_margin_ps                 25.67     34.52     18.41     26.48 / 34.53 / 21.68
+sampling_margin_ui              0.2297    0.2154    0.2220    0.2123 / 0.1113 / 0.1598
+opening_ps                      29.62     26.92     27.75     31.67 / 13.91 / 40.45
+closing_ps                      28.72     27.12     32.30     26.53 / 39.45 / 19.98
+centre_offset_ps                0.45      -0.10     -2.28     2.57 / -12.77 / 10.24
+worst_bit                       24        30        30        24 / 30 / 24
+model_margin_ui                 0.2204    0.1764    0.2455    0.2008 / 0.1418 / 0.1483
+margin_agreement_pct            4.04      18.10     10.57     5.40 / 27.47 / 7.22
+=============================== ========= ========= ========= ============================
 
 The lane carries both bursts without an error at every corner. The first run
 at ss, with the polarity latch still on s3n, made 41 errors in the first burst
@@ -275,13 +279,22 @@ and none after the hold. Ring A was frozen 24 ps after s3n moved on a rising
 edge that intersymbol interference had brought early, the latch missed the
 move, and ring A restarted in antiphase with ring B, so the interpolated clock
 lost its edges for about 3 UI (ring notes, section 1.3). With the latch on
-s2p the latch margin is 26.5 ps, 34.5 ps and 21.7 ps at tt, ss and ff.
+s2p the latch margin is 25.7 ps, 34.5 ps and 18.4 ps at tt, ss and ff.
 
-The margins move by corner as ddel's stage copy and trim fail to track the
-ring's release. At ss the clock sits about 13 ps early in its bit, and the
-lane's opening margin (13.9 ps) is 5.6 ps less than the model's, so the margin
-agreement is 27.5 % there against 20 %. ddel has since been redesigned
-(edge notes, section 1.3), and the lane bench has not been run on it yet.
+On the earlier chains the margins moved by corner, because ddel's stage copy
+switched through its inputs and a trim that followed cscale stood in for the
+ring's release, and the clock sat about 13 ps early in its bit at ss. With
+the stage copies released through their reset the sampling point lies within
+2.3 ps of the centre of the worst margins at every corner (centre_offset_ps,
+row sampling_centre), and the signed margin at ss and ff is 6.3 % and 3.4 %
+below its value at tt. The margin agreement is met at every corner, with
+18.1 % at ss the closest to its limit of 20 %, where the model places the
+worst bit's margin 0.039 UI below the lane's.
+
+The lane deck took 50.2, 47.8 and 51.6 minutes and the whole bench 60.4,
+57.2 and 62.6 minutes at tt, ss and ff in these runs (load 3 to 7 on the
+eight cores). The new chains and hdel's driver stage add about 470
+transistors to the lane deck.
 
 5. Run time
 -----------

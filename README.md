@@ -23,13 +23,16 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ## 1 Results
 
-The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit 78ba5c9, `signoff run` with every bench at tt, ss and
-ff, SIGNOFF OPEN), each with its bench. The design is the ring with 30-fin
-stages, the capacitor fine field and the polarity latch on s2p. Lane, ring,
-offset and block figures come from the transistor schematics with estimated
-wire loads (schematic). The sampling point, the model margin and the training
-time come from the bit-level model, whose parameters are characterised on the
+The table gives each figure with its bench and source. The lane, model, apart
+and edge figures come from `signoff sim` runs of those benches at tt, ss and
+ff on commit 0c5617d, the design with the redesigned ring, hdel driven by a
+ring stage and ddel's stage copies released through their reset. The ring,
+offset, interpolator and logic figures come from the last whole sign-off run
+(`.ci/run` on a clean clone of commit 78ba5c9, SIGNOFF OPEN), whose ring,
+front-end and logic netlists are those of 0c5617d. Lane, ring, offset and
+block figures come from the transistor schematics with estimated wire loads
+(schematic). The sampling point, the model margin and the training time come
+from the bit-level model, whose parameters are characterised on the
 schematics in the same bench run (model). The logic figures come from the
 SystemVerilog in Icarus against the model. Nothing has been extracted from a
 layout. Rows that are not met or not built yet are listed in `signoff/pending`,
@@ -41,12 +44,13 @@ which CI prints.
 | PRBS7 bits compared | at least 127 | 127 | 127 | 127 | lane | schematic |
 | Errors after 20 ns of hold, from the third bit | 0 | 0 | 0 | 0 | lane | schematic |
 | Bits compared after the hold | at least 32 | 40 | 40 | 40 | lane | schematic |
-| Energy per bit, termination included | at most 1.5 pJ/bit | 0.71 | 0.52 | 0.97 | lane | schematic |
+| Energy per bit, termination included | at most 1.5 pJ/bit | 0.76 | 0.55 | 1.05 | lane | schematic |
 | Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
-| Signed sampling margin (opening, closing) | (printed) | 0.212 UI (31.7 ps, 26.5 ps) | 0.111 UI (13.9 ps, 39.4 ps) | 0.160 UI (40.5 ps, 20.0 ps) | lane | schematic |
-| Polarity latch margin | (printed) | 26.5 ps | 34.5 ps | 21.7 ps | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.201 UI | 0.142 UI | 0.148 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 5.4 % | 27.5 %, not met | 7.2 % | lane | both |
+| Signed sampling margin (opening, closing) | (printed) | 0.230 UI (29.6 ps, 28.7 ps) | 0.215 UI (26.9 ps, 27.1 ps) | 0.222 UI (27.8 ps, 32.3 ps) | lane | schematic |
+| Sampling point from the centre of the worst margins | within 3 ps | 0.45 ps | −0.10 ps | −2.28 ps | lane | schematic |
+| Polarity latch margin | (printed) | 25.7 ps | 34.5 ps | 18.4 ps | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.220 UI | 0.176 UI | 0.245 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 4.0 % | 18.1 % | 10.6 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
 | Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0089 % | 0.037 % | 0.120 % | ring | schematic |
@@ -54,34 +58,37 @@ which CI prints.
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.148 UI | 0.150 UI | 0.224 UI | model | model |
-| Longest run within 1/3 UI | (printed) | 752 bits | 1704 bits | 1229 bits | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.131 UI | 0.215 UI | 0.130 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 692 bits | 1704 bits | 848 bits | model | model |
 | Training from reset to ready | (stretch 30 us) | 47.7 us | 51.2 us | 52.7 us | model | model |
+| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.25 ps | 1.45 ps | 1.07 ps | apart | schematic |
+| Replica A and B against a quarter period | within 3 % | 2.9 %, −0.3 % | 0.9 %, −1.0 % | 4.3 % (not met), 0.4 % | edge | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
-that drifts past half a UI reads its whole offset. At ss the lane's clock sits
-about 13 ps early in its bit on the first bits of many runs, where the model
-places it about 5.6 ps later, so the margin agreement misses there. In that
-run the lane benches took 57 to 62 minutes a corner, the model benches 12 to
-13, the ring benches 12 to 15 and the offset benches 6 to 9, and the whole CI
-took 85 minutes (sign-off rows 63 minutes, faults 20 minutes).
+that drifts past half a UI reads its whole offset. The apart figures at tt
+and ss come from runs made before the chains' redesign (model notes, section
+5.4), and the one at ff from a run on commit 7337c9f. In the runs on 0c5617d the lane benches
+took 60, 57 and 63 minutes at tt, ss and ff and the model benches 10, 9 and
+10 minutes, three corners side by side with one ngspice each. The whole CI
+has not been timed on this design. In the sign-off run on 78ba5c9 it took 85
+minutes.
 
-The plot below, made by `python3 -m microburst.plots` from a `signoff sim` run
-of the lane bench at tt on the same commit, whose figures equal those above,
-shows the pad and the delayed data folded on every recovered
-clock edge inside the bursts. The training trace of the model bench at tt
-(both ring codes and the trim code from reset to ready) is in
-doc/plots/training_tt.png, copied from a `signoff sim` run of the model bench
-at tt on the same commit.
+The plot below, made by `python3 -m microburst.plots` from the `signoff sim`
+run of the lane bench at tt on commit 0c5617d whose figures are given above,
+shows the pad and the delayed data folded on every recovered clock edge
+inside the bursts. The training trace of the model bench at tt (both ring
+codes and the trim code from reset to ready) is in doc/plots/training_tt.png,
+copied from the `signoff sim` run of the model bench at tt on the same
+commit.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
 
 The block benches below are not run by `signoff run`, because no row of the
 specification reads them. Their figures come from `signoff sim` runs of each
-bench at the corners named. The div32 and clocking figures were measured on
-the ring before its redesign.
+bench at the corners named. The clocking figures were measured on the ring
+before its redesign, and the edge figures on commit 0c5617d's chains.
 
 | Figure | Budget | Result | Bench | Source |
 |---|---|---|---|---|
@@ -90,11 +97,11 @@ the ring before its redesign.
 | Trim step and range, tt | LSB 4 mV, range 100 mV | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend at tt | schematic |
 | Ring at code 0 and at the top code, band 0 | 4 GHz 5 % inside at every corner | 6.26 and 2.44 GHz at tt, 4.38 and 1.71 GHz at ss, 8.40 and 3.05 GHz at ff | gring at tt, ss, ff | schematic |
 | Ring tuning ratio, full and half band, tt | at least 2.1 | 2.56, 1.94 (not met in band 1) | gring at tt | schematic |
-| Replica against a quarter period at code 960, tt | within 3 % | 66.8 ps against 66.7 ps | gring at tt | schematic |
+| Replica against a quarter period at code 960, tt, both edges | within 3 % | 70.8 ps against 66.7 ps (6.2 % long, gring's own loading) | gring at tt | schematic |
 | Ring power at 3.75 GHz, tt | about 1 mW | 0.80 mW a ring | gring at tt | schematic |
-| Reset pulse end after replica edge, rr and rf, tt | equal | 60.6 ps, 53.0 ps (not met) | edge at tt | schematic |
-| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.4 ps and 1.6 ps at tt, −7.5 ps (not met) and 0.6 ps at ss, −0.6 ps and 0.8 ps at ff | edge at tt, ss, ff | schematic |
-| div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt, ss, ff (before the redesign) | div32 at tt, ss, ff | schematic |
+| Reset pulse end after replica edge, rr and rf, tt | equal | 60.2 ps, 51.1 ps (not met) | edge at tt | schematic |
+| Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.2 ps and 0.2 ps at tt, −6.8 ps (not met) and −1.8 ps at ss, −0.6 ps and −0.1 ps at ff | edge at tt, ss, ff | schematic |
+| div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt and ss, 31.999 at ff (ring at 6.40, 4.49 and 8.56 GHz) | div32 at tt, ss, ff | schematic |
 | Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss (before the redesign) | clocking at tt, ss | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff (before the redesign) | clocking | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
