@@ -504,3 +504,18 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
      - minor
      - The comments and notes follow the netlists.
      - reading of gstage, fdac, fdacc and the ring notes.
+
+Two figures of the plan did not hold once these fixes were built.
+
+* The plan gives the lane deck about 28 minutes a corner at the 2 ps cap
+  uncontended and about 22 minutes at 2.5 ps. The 2.5 ps cap failed both
+  halving tests, and with the released chains and hdel's driver stage the
+  deck holds about 470 more transistors, so it took 48 to 52 minutes a corner
+  with one ngspice a bench and a load of 3 to 7 (lane notes, sections 4.1 and
+  5.5). The budget of 30 minutes a lane bench cannot be met by scheduling
+  alone, and the lane bench stays listed as lane-runtime.
+* The plan holds the replica to 3 % of T/4 on one edge. On the same code the
+  two replicas differ by about 2 ps, which is hdel's own rise and fall
+  mismatch, so the bound is met by ring B's replica at every corner and missed
+  by ring A's at ff (4.3 %), while the lane's sampling point stays within
+  2.3 ps of the centre of its worst margins at every corner.
