@@ -495,9 +495,10 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        step. A 2.5 ps cap failed both halving tests (the lane's ck edges
        moved up to 1.13 ps and a ring at code 845 by 0.052 %), so the 2 ps
        cap stays (lane notes, section 5.5).
-     - bench run times in the lane notes and CI time. The lane bench still
-       takes about 56 minutes a corner against 30, listed in
-       ``signoff/pending`` as lane-runtime and bench-runtime.
+     - bench run times in the lane notes and CI time. In the whole CI run on
+       fda04e3 the lane bench took 57 to 64 minutes a corner against 30 and
+       the whole CI 82 minutes against 60, listed in ``signoff/pending`` as
+       lane-runtime and bench-runtime.
    * - U11
      - Size comments in gstage, fdac and the ring notes no longer matched the
        netlists.

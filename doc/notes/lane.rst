@@ -293,7 +293,9 @@ worst bit's margin 0.039 UI below the lane's.
 
 The lane deck took 50.2, 47.8 and 51.6 minutes and the whole bench 60.4,
 57.2 and 62.6 minutes at tt, ss and ff in these runs (load 3 to 7 on the
-eight cores). The new chains and hdel's driver stage add about 470
+eight cores). The whole CI run on commit fda04e3, on the same netlists,
+printed the same lane figures at every corner, and its lane benches took
+60.3, 57.0 and 63.9 minutes. The new chains and hdel's driver stage add about 470
 transistors to the lane deck.
 
 5. Run time

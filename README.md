@@ -23,20 +23,19 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 
 ## 1 Results
 
-The table gives each figure with its bench and source. The lane, model, apart
-and edge figures come from `signoff sim` runs of those benches at tt, ss and
-ff on commit 0c5617d, the design with the redesigned ring, hdel driven by a
-ring stage and ddel's stage copies released through their reset. The ring,
-offset, interpolator and logic figures come from the last whole sign-off run
-(`.ci/run` on a clean clone of commit 78ba5c9, SIGNOFF OPEN), whose ring,
-front-end and logic netlists are those of 0c5617d. Lane, ring, offset and
-block figures come from the transistor schematics with estimated wire loads
-(schematic). The sampling point, the model margin and the training time come
-from the bit-level model, whose parameters are characterised on the
-schematics in the same bench run (model). The logic figures come from the
-SystemVerilog in Icarus against the model. Nothing has been extracted from a
-layout. Rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+The table gives the figures of the last whole sign-off run (`.ci/run` on a
+clean clone of commit fda04e3, `signoff run` with every bench at tt, ss and
+ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
+hdel driven by a ring stage and ddel's stage copies released through their
+reset. The edge figures come from `signoff sim` runs of the edge bench at
+each corner on the same netlists. Lane, ring, offset and block figures come
+from the transistor schematics with estimated wire loads (schematic). The
+sampling point, the model margin and the training time come from the
+bit-level model, whose parameters are characterised on the schematics in the
+same bench run (model). The logic figures come from the SystemVerilog in
+Icarus against the model. Nothing has been extracted from a layout. Rows that
+are not met or not built yet are listed in `signoff/pending`, which CI
+prints.
 
 | Figure | Specification | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -61,22 +60,19 @@ which CI prints.
 | Sampling point over 64 identical bits | at most 1/3 UI | 0.131 UI | 0.215 UI | 0.130 UI | model | model |
 | Longest run within 1/3 UI | (printed) | 692 bits | 1704 bits | 848 bits | model | model |
 | Training from reset to ready | (stretch 30 us) | 47.7 us | 51.2 us | 52.7 us | model | model |
-| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.25 ps | 1.45 ps | 1.07 ps | apart | schematic |
+| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.28 ps | 1.44 ps | 1.07 ps | apart | schematic |
 | Replica A and B against a quarter period | within 3 % | 2.9 %, −0.3 % | 0.9 %, −1.0 % | 4.3 % (not met), 0.4 % | edge | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
-that drifts past half a UI reads its whole offset. The apart figures at tt
-and ss come from runs made before the chains' redesign (model notes, section
-5.4), and the one at ff from a run on commit 7337c9f. In the runs on 0c5617d the lane benches
-took 60, 57 and 63 minutes at tt, ss and ff and the model benches 10, 9 and
-10 minutes, three corners side by side with one ngspice each. The whole CI
-has not been timed on this design. In the sign-off run on 78ba5c9 it took 85
-minutes.
+that drifts past half a UI reads its whole offset. In that run the lane
+benches took 60, 57 and 64 minutes at tt, ss and ff, the model benches 10, 9
+and 12, the apart benches 9, 8 and 9, and the whole CI took 82 minutes (sign-off
+rows 64 minutes, faults 17 minutes), against 60.
 
 The plot below, made by `python3 -m microburst.plots` from the `signoff sim`
-run of the lane bench at tt on commit 0c5617d whose figures are given above,
+run of the lane bench at tt on commit 0c5617d, whose figures equal those above,
 shows the pad and the delayed data folded on every recovered clock edge
 inside the bursts. The training trace of the model bench at tt (both ring
 codes and the trim code from reset to ready) is in doc/plots/training_tt.png,
@@ -88,7 +84,7 @@ commit.
 The block benches below are not run by `signoff run`, because no row of the
 specification reads them. Their figures come from `signoff sim` runs of each
 bench at the corners named. The clocking figures were measured on the ring
-before its redesign, and the edge figures on commit 0c5617d's chains.
+before its redesign, and the edge figures on the chains of fda04e3.
 
 | Figure | Budget | Result | Bench | Source |
 |---|---|---|---|---|
