@@ -18,7 +18,8 @@ PREAMBLE_UI     = 2
 PRBS_FIRST      = 127
 POSTAMBLE_UI    = 24
 IDLE            = 20e-9
-PRBS_SECOND     = 40
+PRBS_SECOND     = 34
+POSTAMBLE_LAST  = 12
 TAIL_UI         = 8
 HOLD_DELAY_UI   = 4
 RELEASE_LEAD    = 1e-9
@@ -147,7 +148,7 @@ def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE, prbs_first=PRBS_FIRST,
         ("idle",   [0] * idle_ui),
         ("pre2",   _alternating(PREAMBLE_UI)),
         ("prbs2",  prbs[prbs_first:]),
-        ("post2",  _alternating(POSTAMBLE_UI)),
+        ("post2",  _alternating(POSTAMBLE_LAST)),
         ("tail",   [0] * tail_ui),
     ]
 

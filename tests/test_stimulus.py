@@ -36,12 +36,12 @@ def test_ui_follows_bitrate():
 
 def test_burst_layout(stimulus):
     bits, seg = stimulus.bits, stimulus.segments
-    prbs = prbs7(127 + 40, 0x7F)
+    prbs = prbs7(127 + 34, 0x7F)
 
     assert bits[seg["pre1"].start:seg["pre1"].end] == [1, 0]
     assert bits[seg["prbs1"].start:seg["prbs1"].end] == prbs[:127]
     assert bits[seg["post1"].start:seg["post1"].end] == [1, 0] * 12
-    assert seg["pre2"].count == 2 and seg["post2"].count == 24
+    assert seg["pre2"].count == 2 and seg["post2"].count == 12
     assert bits[seg["prbs2"].start:seg["prbs2"].end] == prbs[127:]
     assert seg["prbs2"].count >= 34
 
