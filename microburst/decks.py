@@ -2,6 +2,8 @@
 # decks.py    shared pieces of the bench decks
 # ==============================================================================
 
+from pathlib import Path
+
 from . import ngspice
 
 CODE_BITS = 11
@@ -78,3 +80,64 @@ def transmitter(pwl_victim, pwl_neighbours):
 
 def reference(vref):
     return f"vrefs vrefs 0 {vref:.5f}\nrref vrefs vref 2k\ncref vref 0 200f\n"
+
+
+# ------------------------------------------------------------------------------
+# Divider load
+# ------------------------------------------------------------------------------
+# ck reaches only div32's clock gate, and everything after the gate's inverter
+# is isolated from it. OSDI devices are evaluated at every iteration whether they
+# switch or not, so the decks carry the corner's own div32 cut to the devices on
+# ck, on the gate's nets and on that inverter (ring A at code 845, tt, counting:
+# +0.0001 % against the whole divider, in two thirds of the time).
+
+DIVIDER_GATE = "div32_gate"
+RAIL_NETS    = {"vdd", "vss", "0"}
+
+
+def subcircuit(netlist_text, name):
+    """Ports and element lines of one .subckt of a netlist, continuation lines joined."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, body = None, []
+    for line in lines:
+        words = line.split()
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower().startswith(".ends"):
+            return ports, body
+        else:
+            body.append(line)
+    if ports is None:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    raise ValueError(f"the subcircuit {name} has no .ends")
+
+
+def gate_of_divider(netlist_text, clock="ck", output="q"):
+    """div32 of the netlist cut to its clock gate and the inverter after it, q held low."""
+    ports, body = subcircuit(netlist_text, "div32")
+    for port in (clock, output):
+        if port not in ports:
+            raise ValueError(f"div32 has no port {port}: {' '.join(ports)}")
+    devices = [line for line in body if line[0] in "NnMm"]
+    terminals = {line: line.split()[1:5] for line in devices}
+    gate = [line for line in devices if clock in terminals[line]]
+    if not gate:
+        raise ValueError(f"no device of div32 is on {clock}")
+    inner = {net for line in gate for net in terminals[line]} - RAIL_NETS - set(ports)
+    kept = [line for line in devices if set(terminals[line]) & (inner | {clock})]
+    nets = {net for line in kept for net in terminals[line]} - RAIL_NETS - set(ports)
+    loads = [line for line in body if line[0] in "Cc" and line.split()[1] in nets]
+    text = [f".subckt {DIVIDER_GATE} {' '.join(ports)}", *kept, *loads, f"rclear {output} vss 1k",
+            f".ends {DIVIDER_GATE}"]
+    return "\n".join(text) + "\n"
+
+
+def divider_gate(corner):
+    return gate_of_divider(Path(corner.netlist).read_text())

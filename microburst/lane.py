@@ -6,13 +6,12 @@ import dataclasses
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import characterise, measure, model, ngspice, plant, rings, stimulus, training, wave
-from .decks import (CODE_BITS, OPERATING_POINT, TRIM_BITS, code_lines, deck_head, integration, rails, reference, tie,
-                    tran, transmitter)
+from .decks import (CODE_BITS, DIVIDER_GATE, OPERATING_POINT, TRIM_BITS, code_lines, deck_head, divider_gate, integration,
+                    rails, reference, tie, tran, transmitter)
 from .ngspice import SimulationError
 
 BITRATE        = 8e9
@@ -112,66 +111,19 @@ def find_vref(corner, plan):
 # Dividers in mission mode
 # ------------------------------------------------------------------------------
 # free is low through the whole lane deck, so each div32 holds its clock gate's
-# output high and its flops cleared, and only the gate sees ck. OSDI devices are
-# evaluated at every iteration whether they switch or not, so the lane deck
-# carries the corner's own div32 cut to the devices on ck, on the gate's nets
-# and on the inverter that the gate drives, with q held low as the clear holds it.
+# output high and its flops cleared. The lane deck runs both on the gate alone
+# (decks.divider_gate), which the clear would hold low at q.
 
-RAIL_NETS     = {"vdd", "vss", "0"}
-IDLE_DIVIDER  = "div32_idle"
 DIVIDER_LINES = ("xdiva", "xdivb")
 
 
-def subcircuit(netlist_text, name):
-    """Ports and element lines of one .subckt of a netlist, continuation lines joined."""
-    lines = []
-    for raw in netlist_text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    ports, body = None, []
-    for line in lines:
-        words = line.split()
-        if ports is None:
-            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-                ports = [word for word in words[2:] if "=" not in word]
-        elif words[0].lower().startswith(".ends"):
-            return ports, body
-        else:
-            body.append(line)
-    if ports is None:
-        raise ValueError(f"the netlist holds no subcircuit {name}")
-    raise ValueError(f"the subcircuit {name} has no .ends")
-
-
-def idle_divider(netlist_text, clock="ck", output="q"):
-    """div32 of the netlist as the lane sees it with free low: its clock gate and the inverter after it."""
-    ports, body = subcircuit(netlist_text, "div32")
-    for port in (clock, output):
-        if port not in ports:
-            raise ValueError(f"div32 has no port {port}: {' '.join(ports)}")
-    devices = [line for line in body if line[0] in "NnMm"]
-    terminals = {line: line.split()[1:5] for line in devices}
-    gate = [line for line in devices if clock in terminals[line]]
-    if not gate:
-        raise ValueError(f"no device of div32 is on {clock}")
-    inner = {net for line in gate for net in terminals[line]} - RAIL_NETS - set(ports)
-    kept = [line for line in devices if set(terminals[line]) & (inner | {clock})]
-    nets = {net for line in kept for net in terminals[line]} - RAIL_NETS - set(ports)
-    loads = [line for line in body if line[0] in "Cc" and line.split()[1] in nets]
-    text = [f".subckt {IDLE_DIVIDER} {' '.join(ports)}", *kept, *loads, f"rclear {output} vss 1k", f".ends {IDLE_DIVIDER}"]
-    return "\n".join(text) + "\n"
-
-
 def lane_subcircuit(lane_text):
-    """rx_lane with both dividers swapped for the mission-mode cut."""
+    """rx_lane with both dividers on their clock gates alone."""
     swapped, count = [], 0
     for line in lane_text.splitlines():
         words = line.split()
         if words and words[0] in DIVIDER_LINES and words[-1] == "div32":
-            line = line[:line.rindex("div32")] + IDLE_DIVIDER
+            line = line[:line.rindex("div32")] + DIVIDER_GATE
             count += 1
         swapped.append(line)
     if count != len(DIVIDER_LINES):
@@ -180,12 +132,12 @@ def lane_subcircuit(lane_text):
 
 
 def lane_head(corner, title):
-    """Deck head of the lane: the shared head without rx_lane, then the cut dividers and rx_lane on them."""
+    """The shared deck head with rx_lane written out on the dividers' clock gates."""
     lane_file = ngspice.ROOT / "spice" / "rx_lane.sp"
     head = deck_head(corner, title).replace(f'.include "{lane_file}"\n', "")
     if str(lane_file) in head:
         raise ValueError("the deck head names rx_lane in a form the lane bench does not replace")
-    return head + idle_divider(Path(corner.netlist).read_text()) + lane_subcircuit(lane_file.read_text())
+    return head + divider_gate(corner) + lane_subcircuit(lane_file.read_text())
 
 
 # ------------------------------------------------------------------------------

@@ -49,9 +49,10 @@ def ring_deck(corner, code, band, preset, stop, trace, step=decks.STEP, integrat
     deck += "xring rst hold vset c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band ck ckb vddrx 0 gro\n"
     deck += "xload ck ckb lp ln vddrx 0 shaper\n"
     deck += "clp lp 0 '2f*cscale*wscale'\ncln ln 0 '2f*cscale*wscale'\n"
-    # The divider counts, as while the logic trims. Stopped, it slows the ring
-    # by 0.012 % less (code 178, tt).
-    deck += "xcount ck ven count vddrx 0 div32\n" + tie("ven", 1) + "ccount count 0 '2f*cscale*wscale'\n"
+    # The divider's gate counts, as while the logic trims. Stopped, the divider
+    # slows the ring by 0.012 % less (code 178, tt).
+    deck += decks.divider_gate(corner)
+    deck += f"xcount ck ven count vddrx 0 {decks.DIVIDER_GATE}\n" + tie("ven", 1) + "ccount count 0 '2f*cscale*wscale'\n"
     # At ss with every load in, the operating point is singular at the fdac's
     # internal nets unless each has a shunt. 1 Tohm leaks under 1 pA a net.
     deck += ".option rshunt=1e12 klu\n"

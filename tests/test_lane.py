@@ -17,6 +17,8 @@ import pytest
 from microburst import lane, ngspice, rings, training
 from microburst.stimulus import Segment, lane_plan
 
+import test_decks
+
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 UI = 125 * PS
@@ -220,47 +222,18 @@ def subckt_ports(text, name):
     return match.group(1).replace("\n+", " ").split()
 
 
-def divider_netlist():
-    """div32 from the schematic netlist, with its .subckt lines as signoff writes them."""
-    text = (Path(ngspice.ROOT) / "build" / "netlist" / "div32.spice").read_text()
-    return text.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-
-
-def test_idle_divider_keeps_the_clock_gate():
-    cut = lane.idle_divider(divider_netlist())
-    lines = cut.splitlines()
-    assert lines[0] == ".subckt div32_idle ck en q vdd vss" and lines[-1] == ".ends div32_idle"
-    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("N")}
-    assert devices == {"N1": ["ckgb", "ck", "vdd", "vdd"], "N2": ["ckgb", "en", "vdd", "vdd"],
-                       "N3": ["ckgb", "ck", "ckgb_pd", "vss"], "N4": ["ckgb_pd", "en", "vss", "vss"],
-                       "N5": ["c1", "ckgb", "vdd", "vdd"], "N6": ["c1", "ckgb", "vss", "vss"]}
-    assert sorted(line.split()[1] for line in lines if line.startswith("C")) == ["c1", "ckgb", "ckgb_pd"]
-    assert "rclear q vss 1k" in lines
-
-
-def test_idle_divider_refuses_a_netlist_without_it():
-    with pytest.raises(ValueError, match="no subcircuit div32"):
-        lane.idle_divider(".subckt div16 ck en q vdd vss\nN1 q ck vdd vdd pmos_lvt\n.ends\n")
-    with pytest.raises(ValueError, match="no .ends"):
-        lane.idle_divider(".subckt div32 ck en q vdd vss\nN1 q ck vdd vdd pmos_lvt\n")
-    with pytest.raises(ValueError, match="no port ck"):
-        lane.idle_divider(".subckt div32 clk en q vdd vss\nN1 q clk vdd vdd pmos_lvt\n.ends\n")
-    with pytest.raises(ValueError, match="no device of div32 is on ck"):
-        lane.idle_divider(".subckt div32 ck en q vdd vss\nN1 q en vdd vdd pmos_lvt\n.ends\n")
-
-
 def test_lane_subcircuit_swaps_both_dividers():
     text = (Path(ngspice.ROOT) / "spice" / "rx_lane.sp").read_text()
     swapped = lane.lane_subcircuit(text)
-    assert re.findall(r"^(xdiv\w) .* (\S+)$", swapped, re.MULTILINE) == [("xdiva", "div32_idle"), ("xdivb", "div32_idle")]
-    assert swapped.replace("div32_idle", "div32") == text
+    assert re.findall(r"^(xdiv\w) .* (\S+)$", swapped, re.MULTILINE) == [("xdiva", "div32_gate"), ("xdivb", "div32_gate")]
+    assert swapped.replace("div32_gate", "div32") == text
     with pytest.raises(ValueError, match="1 of its 2 div32 lines"):
         lane.lane_subcircuit(re.sub(r"^xdivb.*$", "", text, flags=re.MULTILINE))
 
 
 def test_lane_deck(plan, tmp_path):
     corner = ngspice.Corner("tt", 0.7, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    corner.netlist.write_text(divider_netlist())
+    corner.netlist.write_text(test_decks.divider_netlist())
     codes = lane.Codes(37, 0b10000000001, 98, 0.0, 0.0, vref=0.41234)
     deck = lane.lane_deck(corner, codes, plan)
     assert ".option klu" in deck and ".option method=trap" in deck
@@ -284,8 +257,8 @@ def test_lane_deck(plan, tmp_path):
 
     # Both dividers run on their mission-mode cut, and rx_lane is written into the deck once
     assert not re.search(r"^\.include .*rx_lane\.sp", deck, re.MULTILINE) and deck.count(".subckt rx_lane ") == 1
-    assert deck.count(".subckt div32_idle ") == 1
-    assert len(re.findall(r"^xdiv[ab] .* div32_idle$", deck, re.MULTILINE)) == 2
+    assert deck.count(".subckt div32_gate ") == 1
+    assert len(re.findall(r"^xdiv[ab] .* div32_gate$", deck, re.MULTILINE)) == 2
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,8 @@ from microburst import ringbench, rings
 from microburst.ngspice import Corner, SimulationError
 from microburst.training import Training, TrainingError
 
+import test_decks
+
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 VDD = 0.7
@@ -73,6 +75,7 @@ def test_run_window_holds_the_timed_crossings():
 # ------------------------------------------------------------------------------
 
 def corner(tmp_path):
+    (tmp_path / "cells.spice").write_text(test_decks.divider_netlist())
     return Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
