@@ -24,59 +24,14 @@ RINGS = ("a", "b")
 # ------------------------------------------------------------------------------
 # Ring table
 # ------------------------------------------------------------------------------
-# The runs of rings.characterise without its runs of each fine bit alone,
-# which are 7 of its 17 runs at tt and 7 of 14 at ss. The fine field is taken
-# as linear between the home value's fine codes 0 and 127. The codes here only
-# have to be apart, not on the ring's best code. Against the full table the
-# logic found the same codes at tt and ring A one code lower at ss, a code
-# that both path runs share.
+# The runs of each fine bit alone are left out, which are 7 of the table's 17
+# runs at tt and 7 of 14 at ss. The codes here only have to be apart, not on
+# the ring's best code. Against the full table the logic found the same codes
+# at tt and ring A one code lower at ss, a code that both path runs share.
 
 def ring_table(corner, band=BAND, preset=0):
-    """RingTable of one ring and band from the coarse runs and the fine ends of two coarse values."""
-    wanted = 1 / rings.TARGET_HZ[band]
-    coarse_top = (1 << rings.COARSE_BITS) - 1
-    measured = {}
-
-    def run(codes, period):
-        for code in dict.fromkeys(codes):
-            if code not in measured:
-                measured[code] = rings.measure(corner, code, band, preset, expected_hz=1 / period(code))
-
-    def period(code):
-        return 1 / measured[code]
-
-    # Coarse field at fine code 0
-    run([0], lambda code: wanted)
-    growth = rings.COARSE_GROWTH[band]
-    run([rings.join(1 << bit, 0) for bit in range(rings.COARSE_BITS)] + [rings.join(coarse_top, 0)],
-        lambda code: period(0) * (1 + growth * rings.split(code)[0]) * 1.05)
-    increments = [period(rings.join(1 << bit, 0)) - period(0) for bit in range(rings.COARSE_BITS)]
-    coarse = rings.field_periods(period(0), increments, period(rings.join(coarse_top, 0)), rings.COARSE_BITS)
-
-    spans = {}
-
-    def fine_span(value):
-        run([rings.join(value, 0), rings.join(value, rings.FINE_TOP)],
-            lambda code: coarse[value] * (1 + 0.25 * rings.split(code)[1] / rings.FINE_TOP))
-        coarse[value] = period(rings.join(value, 0))
-        spans[value] = period(rings.join(value, rings.FINE_TOP)) - coarse[value]
-
-    # Fine span where the target lies, to find the home value, then at home
-    below = np.flatnonzero(coarse <= wanted)
-    fine_span(int(below[-1]) if len(below) else 0)
-    middles = coarse + 0.5 * rings.scaled_spans(coarse, spans)
-    home = int(np.argmin(np.abs(middles - wanted)))
-    fine_span(home)
-
-    # Table
-    periods = np.empty(rings.TOP_CODE + 1)
-    profile = np.arange(rings.FINE_TOP + 1) / rings.FINE_TOP
-    for value, span in enumerate(rings.scaled_spans(coarse, spans)):
-        periods[rings.join(value, 0):rings.join(value + 1, 0)] = coarse[value] + span * profile
-    for code, hz in measured.items():
-        periods[code] = 1 / hz
-    return rings.RingTable(band=band, preset=preset, periods=periods, measured=dict(sorted(measured.items())),
-                           anchors=tuple(sorted(spans)), home=home)
+    """RingTable of one ring and band with the fine field taken as linear at home."""
+    return rings.characterise(corner, band, preset, fine_bits=False)
 
 
 # ------------------------------------------------------------------------------

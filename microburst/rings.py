@@ -186,14 +186,15 @@ def field_periods(base, increments, all_on, width):
     return base + totals + curvature * totals ** 2
 
 
-def characterise(corner, band, preset, target_hz=None, tag=""):
+def characterise(corner, band, preset, target_hz=None, tag="", fine_bits=True):
     """RingTable of one ring and band from transistor runs at the ring integration setting.
 
     The coarse field is run at fine code 0 with each coarse bit alone and with
     every bit on. The coarse value whose middle fine code lies nearest the
     target, where the trim settles, is run with each fine bit alone and with
     every fine bit on. Every other coarse value scales that fine profile to its
-    own period.
+    own period. Without fine_bits only the fine ends of that value are run, and
+    the fine field is taken as linear between them.
     """
     target = target_hz or TARGET_HZ[band]
     wanted = 1 / target
@@ -227,17 +228,23 @@ def characterise(corner, band, preset, target_hz=None, tag=""):
 
     # Each fine bit alone at home. The bits are close to binary but not exactly,
     # because the switch's own net sits in series with each capacitor.
-    span = scaled_spans(coarse, spans)[home]
-    run([join(home, 0), join(home, FINE_TOP)] + [join(home, 1 << bit) for bit in range(FINE_BITS)],
-        lambda code: coarse[home] + 1.2 * span * min(1, (split(code)[1] + 2) / FINE_TOP))
+    if fine_bits:
+        span = scaled_spans(coarse, spans)[home]
+        run([join(home, 0), join(home, FINE_TOP)] + [join(home, 1 << bit) for bit in range(FINE_BITS)],
+            lambda code: coarse[home] + 1.2 * span * min(1, (split(code)[1] + 2) / FINE_TOP))
+    else:
+        run([join(home, 0), join(home, FINE_TOP)], lambda code: coarse[home] * (1 + 0.25 * split(code)[1] / FINE_TOP))
     coarse[home] = period(join(home, 0))
     spans[home] = period(join(home, FINE_TOP)) - coarse[home]
-    increments = [period(join(home, 1 << bit)) - coarse[home] for bit in range(FINE_BITS)]
-    fine = field_periods(coarse[home], increments, period(join(home, FINE_TOP)), FINE_BITS) - coarse[home]
+    if fine_bits:
+        increments = [period(join(home, 1 << bit)) - coarse[home] for bit in range(FINE_BITS)]
+        fine = field_periods(coarse[home], increments, period(join(home, FINE_TOP)), FINE_BITS) - coarse[home]
+        profile = fine / fine[-1]
+    else:
+        profile = np.arange(FINE_TOP + 1) / FINE_TOP
 
     # Table
     periods = np.empty(TOP_CODE + 1)
-    profile = fine / fine[-1]
     for value, span in enumerate(scaled_spans(coarse, spans)):
         periods[join(value, 0):join(value + 1, 0)] = coarse[value] + span * profile
     for code, hz in measured.items():
