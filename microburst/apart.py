@@ -141,15 +141,7 @@ def run(corner):
 
 
 def main():
-    try:
-        corner = ngspice.Corner.from_environment()
-        values = run(corner)
-    except (SimulationError, ValueError, trainings.TrainingError) as failure:
-        print(f"apart bench failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.bench_main("apart bench", run, (trainings.TrainingError,))
 
 
 if __name__ == "__main__":

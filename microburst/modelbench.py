@@ -225,18 +225,7 @@ def run(corner):
 
 
 def main():
-    try:
-        corner = ngspice.Corner.from_environment()
-        values = run(corner)
-    except (SimulationError, ValueError, trainings.TrainingError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        if np.isfinite(value):
-            print(f"{name} = {value:.6g}")
-        else:
-            print(f"model bench: {name} is not defined at this corner", file=sys.stderr)
-    return 0
+    return ngspice.bench_main("model bench", run, (trainings.TrainingError,))
 
 
 if __name__ == "__main__":

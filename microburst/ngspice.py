@@ -2,9 +2,11 @@
 # ngspice.py    batch ngspice runs for the lane benches
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -94,3 +96,18 @@ def measures(text, wanted):
             raise SimulationError(f"the measure {name} found nothing")
         found[name] = values[key]
     return found
+
+
+def bench_main(name, run, failures):
+    """A command bench's entry: run at the signoff corner, print each figure, exit 1 on any of failures."""
+    try:
+        values = run(Corner.from_environment())
+    except (SimulationError, ValueError, *failures) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        return 1
+    for figure, value in values.items():
+        if math.isfinite(value):
+            print(f"{figure} = {value:.6g}")
+        else:
+            print(f"{name}: {figure} is not defined at this corner", file=sys.stderr)
+    return 0

@@ -5,7 +5,6 @@
 import sys
 
 from . import ngspice, plant, rings, training
-from .ngspice import SimulationError
 from .training import TrainingError
 
 BANDS   = (0, 1)
@@ -145,15 +144,7 @@ def run_bench(corner):
 
 
 def main():
-    corner = ngspice.Corner.from_environment()
-    try:
-        values = run_bench(corner)
-    except (SimulationError, TrainingError, ValueError) as failure:
-        print(f"ring bench failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.bench_main("ring bench", run_bench, (TrainingError,))
 
 
 if __name__ == "__main__":
