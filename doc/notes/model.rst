@@ -665,3 +665,9 @@ The failures below were met while the model and its decks were brought up.
      - The receive port is terminated in 50 Ω times rscale. The replay at ff
        then gave 0.146 UI against 0.155 UI (5.5 %), with the pads' single 1s
        within 0.5 ps of each other.
+   * - After ddel's chains gained their join (cjoin), the apart bench's path
+       decks stopped on an unknown subcircuit.
+     - cjoin was missing from the apart bench's cell list in the sign-off
+       configuration, so the corner's netlist did not hold it.
+     - cjoin is listed for the apart bench, as for the lane and model
+       benches.
