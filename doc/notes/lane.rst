@@ -298,6 +298,13 @@ printed the same lane figures at every corner, and its lane benches took
 60.3, 57.0 and 63.9 minutes. The new chains and hdel's driver stage add about 470
 transistors to the lane deck.
 
+With both dividers cut to their clock gates and the second burst shortened
+(section 5.6), ``signoff sim`` runs of the lane bench at tt, ss and ff on
+commit 9babe2c, side by side (load 1 to 9 on the eight cores), printed every
+figure of the table to its last digit, except resume_bits, which is 34 on
+the shorter burst. The lane deck took 32.5, 30.3 and 34.2 minutes and the
+whole bench 40.7, 37.8 and 42.6 minutes at tt, ss and ff.
+
 5. Run time
 -----------
 
@@ -627,40 +634,40 @@ binary ratio, and with a fine step of 0.1 % an error of a few hundredths of a
 percent in the table can move the logic's code by one step; no shorter table
 was run against the rows in the time of this change.
 
-Shorter stimulus (study, not made). The rows need 127 PRBS bits in the first
-burst, 20 ns of hold and 32 bits counted from the third PRBS bit of the
-second burst, so the second burst could hold 34 PRBS bits instead of 40, and
-its postamble and the tail (24 and 8 UI) could shrink to about 14 UI, enough
-for the last counted bit (about 3 UI from the pad to dd) to reach q0..q7 on
-the next word (8 UI) with a margin. That saves about 24 of 416 UI, 6 % of the
-steps. The first postamble carries the duty-cycle window and hold entry
-(design review R5) and stays. No lane run has been made on such a stimulus.
+Shorter stimulus. The rows need 127 PRBS bits in the first burst, 20 ns of
+hold and 32 bits counted from the third PRBS bit of the second burst, so the
+second burst holds 34 PRBS bits instead of 40, and its postamble 12 UI
+instead of 24, ahead of the 8-UI tail. The last counted bit comes about 3 UI
+from the pad to dd and then has 17 UI to reach q0..q7 on the next word. The
+first postamble carries the duty-cycle window and hold entry (design review
+R5) and stays. The stimulus holds 398 UI instead of 416.
 
-Static devices (study, not made). In mission mode free is low, so each div32
-holds its clock gate's output high and only two of its 122 transistors see
-ck; the other 120 are static through the whole run but are evaluated at
-every iteration. A ring run (code 845, tt, 2 ps, 3 ns, timed over
-16 periods on both edges) with div32 cleared ran at 4.0010026 GHz, and with
-div32 cut to its clock gate, the first inverter after it and a tied output
-stage (8 transistors) at 4.0010139 GHz, +0.0003 %, inside the 0.01 %
-allowed. For both dividers the cut removes 228 of the lane's 2,587
-transistors, about 9 % of the device evaluations. The shortened lane deck of
-section 5.5 at the 2 ps cap with both dividers cut this way took the same
-3,786 steps as with the whole dividers, its 36 ck edges moved by at most
-0.012 ps and its dd and cmp edges not at all, and its transient took 331 s
-against 400 s (17 % less, one pair of runs at load 5 to 7, partly side by
-side). The cut would have to be taken from each corner's own div32 netlist,
-so that an extracted netlist keeps its wiring on ck, and no whole lane run
-has been made with it yet.
+Static devices. In mission mode free is low, so each div32 holds its clock
+gate's output high and only two of its 122 transistors see ck, while the
+others are static through the whole run and still evaluated at every
+iteration. A ring run (code 845, tt, 2 ps, 3 ns, timed over 16 periods on
+both edges) with div32 cleared ran at 4.0010026 GHz, and with div32 cut to its
+clock gate, the first inverter after it and a tied output stage at
+4.0010139 GHz, +0.0003 %. The shortened lane deck of section 5.5 with both
+dividers cut this way took the same 3,786 steps as with the whole dividers,
+its 36 ck edges moved by at most 0.012 ps and its dd and cmp edges not at
+all, and its transient took 331 s against 400 s (one pair of runs at load 5
+to 7, partly side by side). The lane deck and every ring run now carry div32
+cut to the devices on ck, on the clock gate's nets and on the inverter the
+gate drives (6 of its 122 devices), taken by ``decks.divider_gate`` from the
+corner's own netlist, so that an extracted div32 keeps its wiring on ck. The
+lane deck then holds 2,659 device instances against 2,891.
 
 The parked elements of the frequency DACs hang on the ring's own nodes and set
 its frequency, and trimdac sets the comparator's offset, so neither can go.
 
-With both studies the lane deck would take about 94 % of its steps at about
-85 % of the cost a step, about 24 minutes at 65 ms a step and 45 at 120 ms,
-so even then the lane bench does not meet 30 minutes a corner with its
-characterisation at the load of a sign-off run. That needs both fewer steps
-than the halving test allows and fewer devices than the lane has.
+With both cuts the lane deck took 30 to 34 minutes a corner in ``signoff
+sim`` runs at a load of 1 to 9 (section 4.1), against 48 to 52 minutes before,
+and the lane bench 38 to 43 minutes. The bench still misses 30 minutes a
+corner, because the deck alone takes about 25,000 steps of 2,659 devices and
+the steps ahead of it and the model's characterisation after it take about
+8 minutes. Meeting the budget needs fewer steps than the halving test allows
+or a deck that does not carry the hold at the 2 ps cap.
 
 6. Failures met
 ---------------

@@ -333,8 +333,14 @@ earlier runs.
 ``rings.measure`` runs one ring with its code and band tied through 1 kohm. ck
 and ckb drive the shaper, with 2 fF on its outputs, and ck drives a counting
 div32, as in the lane while the logic trims. The divider slows the ring by
-0.040 % while it counts and by 0.028 % when stopped (code 178, tt). Ring A's
-ck also drives hctl in the lane, which the deck leaves out. rst holds the ring
+0.040 % while it counts and by 0.028 % when stopped (code 178, tt). Only the
+divider's clock gate sees ck, so the deck carries div32 cut to the gate, its
+enable and the inverter that the gate drives (6 of 122 devices), taken from
+the corner's own netlist by ``decks.divider_gate``. Ring A at code 845, tt,
+ran 0.0001 % faster on the cut than on the whole divider, timed over 17
+periods, and took 24 s against 37 s (runs outside the benches, side by side,
+schematic). Ring A's ck also drives hctl in the lane, which the deck leaves
+out. rst holds the ring
 until 50 ps. The first three crossings of ck are dropped, because the first
 period after the presets release runs up to 1 % off and the second up to
 0.05 %, and one period is then timed from each of the next two crossings, so both
