@@ -208,17 +208,41 @@ let dh_to_rf_fall_ps = (t_rf_fall - t_dh_fall) * 1e12
 
 * replicas in the lane's loading
 * Each replica runs from its driver stage's output to its second stage's output
-* inside rstgen, on the isolated edges, and is set against a quarter of the
-* ring's period over 16 periods. The pulse width at rr and rf is longer by
-* pctl's and rdrv's fall delay less their rise delay, which ddel copies on
-* its release edge.
+* inside rstgen, and is set against a quarter of the ring's period over 16
+* periods. A replica carries its toggle both ways in the lane, so each is
+* measured on a rising and a falling toggle, each on an edge whose toggle has
+* been still for at least 375 ps, and the figure is the worse of the two. Hold
+* leaves both toggles low, so tr rises on the third rising data edge (2915 ps)
+* and falls on the fourth (3415 ps), and tf rises on the third falling edge
+* (3290 ps) and falls on the sixth (4290 ps). The pulse width at rr and rf is
+* longer by pctl's and rdrv's fall delay less their rise delay, which ddel
+* copies on its release edge.
 meas tran t_ring_from when v(ckr)=vh rise=4 td=1000p
 meas tran t_ring_to   when v(ckr)=vh rise=20 td=1000p
 let quarter_ps = (t_ring_to - t_ring_from) / 64 * 1e12
-meas tran t_da_rise when v(xrst.tap)=vh cross=1 td=3375p
-meas tran t_db_fall when v(xrst.tbp)=vh cross=1 td=3250p
-let replica_a_ps = (t_dh_rise - t_da_rise) * 1e12
-let replica_b_ps = (t_dh_fall - t_db_fall) * 1e12
+
+meas tran t_ta_rise when v(xrst.tap)=vh  rise=1 td=2875p
+meas tran t_ha_rise when v(xrst.thp)=vh  rise=1 td=2875p
+meas tran t_ta_fall when v(xrst.tap)=vh  fall=1 td=3375p
+meas tran t_ha_fall when v(xrst.thp)=vh  fall=1 td=3375p
+meas tran t_tb_rise when v(xrst.tbp)=vh  rise=1 td=3250p
+meas tran t_hb_rise when v(xrst.tfhp)=vh rise=1 td=3250p
+meas tran t_tb_fall when v(xrst.tbp)=vh  fall=1 td=4250p
+meas tran t_hb_fall when v(xrst.tfhp)=vh fall=1 td=4250p
+let replica_a_rise_ps = (t_ha_rise - t_ta_rise) * 1e12
+let replica_a_fall_ps = (t_ha_fall - t_ta_fall) * 1e12
+let replica_b_rise_ps = (t_hb_rise - t_tb_rise) * 1e12
+let replica_b_fall_ps = (t_hb_fall - t_tb_fall) * 1e12
+let replica_a_rise_error_pct = (replica_a_rise_ps / quarter_ps - 1) * 100
+let replica_a_fall_error_pct = (replica_a_fall_ps / quarter_ps - 1) * 100
+let replica_b_rise_error_pct = (replica_b_rise_ps / quarter_ps - 1) * 100
+let replica_b_fall_error_pct = (replica_b_fall_ps / quarter_ps - 1) * 100
+
+* worse direction of each replica, with its sign
+let a_rise_worse = abs(replica_a_rise_error_pct) gt abs(replica_a_fall_error_pct)
+let b_rise_worse = abs(replica_b_rise_error_pct) gt abs(replica_b_fall_error_pct)
+let replica_a_ps = a_rise_worse * replica_a_rise_ps + (1 - a_rise_worse) * replica_a_fall_ps
+let replica_b_ps = b_rise_worse * replica_b_rise_ps + (1 - b_rise_worse) * replica_b_fall_ps
 let replica_a_error_pct = (replica_a_ps / quarter_ps - 1) * 100
 let replica_b_error_pct = (replica_b_ps / quarter_ps - 1) * 100
 
@@ -337,6 +361,14 @@ echo "replica_a_ps = $&replica_a_ps"
 echo "replica_b_ps = $&replica_b_ps"
 echo "replica_a_error_pct = $&replica_a_error_pct"
 echo "replica_b_error_pct = $&replica_b_error_pct"
+echo "replica_a_rise_ps = $&replica_a_rise_ps"
+echo "replica_a_fall_ps = $&replica_a_fall_ps"
+echo "replica_b_rise_ps = $&replica_b_rise_ps"
+echo "replica_b_fall_ps = $&replica_b_fall_ps"
+echo "replica_a_rise_error_pct = $&replica_a_rise_error_pct"
+echo "replica_a_fall_error_pct = $&replica_a_fall_error_pct"
+echo "replica_b_rise_error_pct = $&replica_b_rise_error_pct"
+echo "replica_b_fall_error_pct = $&replica_b_fall_error_pct"
 echo "cmp_one_ps = $&cmp_one_ps"
 echo "cmp_zero_ps = $&cmp_zero_ps"
 echo "ddel_one_passed = $&ddel_one_passed"
