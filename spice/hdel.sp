@@ -11,11 +11,11 @@ xs2d d   sp  sn  vdd vss s2d
 
 * Cross-coupled pull-downs hold each s2d output's rise until the other has
 * fallen, so the driver gets the late rising leg that S3 gives S4. Without
-* them the driver's outputs are 11 to 15 ps apart where ck and ckb are 8 to
-* 12 ps apart, and the leg that starts falling runs 2 to 4 % longer than the
-* other.
-nksp sp  sn  vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, driver skew as ck's
-nksn sn  sp  vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, driver skew as ck's
+* them the driver's outputs are 11 to 17 ps apart where ck and ckb are 8 to
+* 12 ps apart, and the leg that starts with a falling driver output runs up
+* to 2.9 ps longer than the other.
+nksp sp  sn  vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, driver skew as at ck (2 left ff 3.2 % long)
+nksn sn  sp  vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, driver skew as at ck (2 left ff 3.2 % long)
 
 * A ring stage drives the first replica stage, as S4 drives S1, so the replica
 * and the pulse start both run from an edge of the ring's own shape. Taken

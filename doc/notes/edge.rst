@@ -45,7 +45,9 @@ does not toggle. The slave's NOR on clr holds q low during the clear.
 
 rstgen gives each toggle its own half-UI replica (hdel). hdel's s2d drives a
 gstage sized and loaded as a ring stage, so the replica's first stage sees an
-edge of the ring's own shape (design review, U5). pctl compares the toggle at
+edge of the ring's own shape (design review, U5). A cross-coupled pair of
+pull-downs on the s2d outputs holds each rise until the other output has
+fallen, so the driver's outputs lie as far apart as ck and ckb (section 6.18). pctl compares the toggle at
 this driver's outputs (t, tb) with its replica at hdel's second stage (td,
 tdb) and drives the ring's reset pulse::
 
@@ -101,7 +103,8 @@ copies pctl with one gate level (pcopy, pctl's 8/6-fin output inverter) and a
 gstage (xdel) under a coarse and band DAC that takes c9, c10 and band of the
 chain's code, with c7 and c8 parked. xdel stands in for the fourth level and
 follows the trimmed ring, where a small gate would not. No capacitor is left
-in the chain. Section 5.1 gives the designs that led to this split.
+in the chain. Section 5.1 gives the designs that led to this split. The
+chains' s2d carries hdel's pair of pull-downs.
 
 1.4 Single bits
 ---------------
@@ -197,6 +200,7 @@ pctl pulse gate                2/4          series pair in the pull-up
 pctl driver                    2/3, 6/8     the reset driver's 22-fin input and a route
 pcopy                          6/8          pctl's output inverter
 hdel driver                    30/30        a gstage under fdacc, as S4 drives S1
+hdel s2d pull-downs            4/-          cross-coupled, driver skew as ck's
 dchain xdel                    30/30        a gstage, for pctl's fourth gate level
 cjoin pass gates               10/10        the shaper behind the copy at ss
 dxor comparing gate            2/2 a half   rising and falling data edges matched
@@ -330,13 +334,90 @@ edge_zero_passed          1       1       1       rr and rf pulses for the singl
 ========================= ======= ======= ======= ==================================
 
 Ring B's replica lies within 1.0 % of the quarter period at every corner.
-Ring A's reads 2.9 % long at tt and 4.3 % long at ff, against 3 %. The two
-replicas are the same cell on the same code, so the difference of about 2 ps
-is taken to be hdel's own rise and fall mismatch, with the toggles moving in
-opposite directions on these edges (not checked in the waveforms). The ring
+Ring A's reads 2.9 % long at tt and 4.3 % long at ff, against 3 %. Each
+replica was read on one toggle direction only, ring A's on a falling tr and
+ring B's on a rising tf, and section 4.2 shows that the difference lies
+between the two directions and not between the rings. The ring
 itself runs 0.8 % to 2.2 % below 4 GHz on the lane's codes in this deck. Both single bits pass rstgen and ddel at every
 corner. The single 1 through ddel is 6.8 ps narrow at ss, against 7.5 ps
 before the redesign and 5 ps allowed.
+
+4.2 Replica on both toggle directions
+-------------------------------------
+
+Each replica carries its toggle both ways in the lane. The edge bench now
+measures each one on a rising and a falling toggle, on edges whose toggle has
+been still for at least 375 ps, and replica_a_error_pct and
+replica_b_error_pct carry the worse direction with its sign.
+
+A gstage's falling output leads its rising one, because the rising output
+completes through the keeper once its partner has fallen. In the ring, the
+falling one of ck and ckb leads the rising one by 8.2 ps at tt and 11.6 ps at
+ff. hdel's driver, fed by s2d outputs that cross within 3 ps of each other,
+led by 10.9 to 12.4 ps at tt and 15.4 to 16.7 ps at ff. In both hdels the leg
+that starts with a falling driver output therefore ran 1.6 to 2.9 ps longer
+than the other at tt and ff. On a falling toggle that leg is the one from tap
+to thp that the bench reads. pctl ends its pulse when the falling output of
+the replica pair passes, which is the end of the long leg in either toggle
+direction, so the lane follows the long leg. The differential crossing lay
+between the two legs, 0.6 % long at tt and 1.3 % to 1.6 % long at ff. These
+figures come from the waveforms of the hand-run decks of Table 7 on commit
+5612a29 (schematic). Section 6.18 gives the change that closed the gap.
+
+Table 7 gives the replica delays in ps, from tap to thp for ring A and from
+tbp to tfhp for ring B, with their errors against quarter_ps in percent. The
+rows of commit 5612a29 come from hand-run decks of the edge bench with the
+waveforms kept (schematic), and those of commit 35b789b from ``signoff sim``
+of bench edge at tt, ss and ff (schematic).
+
+======= ====== ============= ============= ============= ============= =======
+Commit  Corner A rise        A fall        B rise        B fall        Quarter
+======= ====== ============= ============= ============= ============= =======
+5612a29 tt     63.04 (−0.6)  65.21 (+2.9)  63.20 (−0.3)  64.95 (+2.4)  63.40
+5612a29 ss     63.14 (−1.2)  64.50 (+0.9)  63.31 (−1.0)  64.36 (+0.7)  63.93
+5612a29 ff     63.24 (+0.3)  65.73 (+4.3)  63.30 (+0.4)  65.32 (+3.6)  63.03
+35b789b tt     63.78 (+0.6)  63.73 (+0.5)  63.95 (+0.9)  63.40 (+0.0)  63.40
+35b789b ss     64.29 (+0.6)  62.64 (−2.0)  64.46 (+0.8)  62.50 (−2.2)  63.93
+35b789b ff     63.83 (+1.3)  64.51 (+2.3)  63.89 (+1.4)  64.05 (+1.6)  63.03
+======= ====== ============= ============= ============= ============= =======
+
+Before the change ring B's replica was 3.6 % long on its falling toggle at
+ff, which the previous bench did not read. With the pull-downs every direction
+of both replicas lies within 2.4 % of the quarter period at every corner.
+Table 8 gives the other figures of the same runs, to be set against Table 6.
+
+========================= ======= ======= ======= ==================================
+Figure                    tt      ss      ff      Condition
+========================= ======= ======= ======= ==================================
+rr_width_ps               69.3    77.8    64.0    isolated rising edge
+rf_width_ps               69.7    78.0    64.4    isolated falling edge
+d_to_rr_fall_ps           239.7   302.3   202.7   d rising to rr falling (release)
+d_to_rf_fall_ps           235.9   297.3   199.9   d falling to rf falling (release)
+arm_release_ok            1       1       1       pulses held until their own edges
+free_ok                   1       1       1       both pulses low under free
+power_uw                  436.6   297.2   641.7   rstgen and hctl together
+ddel_one_error_ps         −1.2    −6.8    −0.7    dd width less cmp width (limit 5)
+ddel_zero_error_ps        1.6     0.4     1.0     dd width less cmp width (limit 5)
+edge_one_passed           1       1       1       rr and rf pulses for the single 1
+edge_zero_passed          1       1       1       rr and rf pulses for the single 0
+========================= ======= ======= ======= ==================================
+
+Both single bits still pass rstgen and ddel at every corner. The single 1
+through ddel keeps its width error of Table 6. The single 0 comes out 1.6 ps
+and 1.0 ps wide at tt and ff, where it was within 0.2 ps, and 0.4 ps wide at
+ss, where it was 1.8 ps narrow.
+
+The pair holds back the driver's falling output, which the pulse end follows,
+more than its rising output, which starts the pulse. The release therefore
+comes 4.2 to 8.1 ps later after the data edge, and the pulses are 2.3 to
+4.2 ps wider than in Table 6. ddel's chains copy hdel's s2d and driver, so
+they carry the same pair, but the lane's sampling point must be taken again
+from the lane bench, which has not been run on this change.
+
+gring (``signoff sim`` of bench gring at tt, schematic, commit 35b789b) reads
+hdel_ps 70.44 ps against a quarter period of 66.73 ps at code 960. Its ring
+carries two inverter inputs on ck and ckb in place of the shaper and div32, so
+its quarter period is shorter than in the lane.
 
 5 Sampling margins
 ==================
@@ -599,6 +680,38 @@ coarse and band DAC it left ddel 3 ps to 7 ps late, and with no DAC 6 ps to
 ff. xdel's DAC now takes c9, c10 and band, with c7 and c8
 parked.
 
+6.18 Replica legs apart by the driver's skew
+--------------------------------------------
+
+The waveforms of the edge bench at tt and ff showed that hdel's driver took
+s2d outputs that cross almost together. Its falling output therefore led its
+rising one by more than in the ring, and the leg of the replica that starts
+with a falling driver output ran 2.0 % to 4.3 % longer than a quarter period
+(section 4.2). Two cross-coupled 4-fin pull-downs now hold each s2d output's
+rise until the other output has fallen, as a ring stage's keeper holds it, and
+ddel's chains carry the same pair in their copy of hdel's s2d. The sizings
+below were tried in turn, at tt on a hand-run deck of rstgen and ring A cut
+from the edge bench (to 3.8 ns), and at ss and ff on the whole edge deck, run
+by hand or by ``signoff sim`` (schematic). The range runs over both
+directions of both replicas.
+
+====================================== ====== ================ ====================
+Sizing                                 Corner Range            Run
+====================================== ====== ================ ====================
+2-fin pull-downs on sp and sn          tt     +0.1 % to +1.4 % rstgen deck
+2-fin pull-downs on sp and sn          ff     +0.8 % to +3.2 % edge deck, by hand
+4-fin cross-coupled pull-ups on dp, dn tt     −0.5 % to +1.9 % rstgen deck
+4-fin pull-downs on sp and sn          tt     −0.3 % to +0.9 % rstgen deck
+4-fin pull-downs on sp and sn          ss     −2.2 % to +0.8 % edge deck, by hand
+4-fin pull-downs, copied in dchain     tt     +0.0 % to +0.9 % signoff sim
+4-fin pull-downs, copied in dchain     ss     −2.2 % to +0.8 % signoff sim
+4-fin pull-downs, copied in dchain     ff     +1.3 % to +2.3 % signoff sim
+====================================== ====== ================ ====================
+
+The 2-fin pair left ring A's falling toggle 3.2 % long at ff, and the
+pull-ups on the driver outputs closed less of the gap at tt than either
+pull-down pair. The pull-ups would also have loaded pctl's start directly.
+
 7 Open points
 =============
 
@@ -609,10 +722,13 @@ offsets to the lane that were taken on the previous chain. The replica pulse
 at the ring's reset net stays 11.8 ps longer than hdel at ss (74.3 ps in the
 path deck) because pctl's and rdrv's falling edges are slower than their
 rising ones there. It does not move the sampling point, but the model's
-replica_a_ps and replica_b_ps read the pulse. The gring bench has not been
-rerun since hdel gained its driver stage. The redesign adds about 470
-transistors to the 2,587 of the lane deck (in each chain a driver copy, xdel,
-two stage copies with their dummy stages, their DACs and cjoin, and in each
-hdel a driver with its DACs), which the lane's run time will feel.
-Ring A's replica is 4.3 % long at ff (Table 6), against 3 %, and the single 1 through ddel is 6.8 ps narrow at ss
-against 5 ps.
+replica_a_ps and replica_b_ps read the pulse. Since hdel gained its driver
+stage the gring bench has been rerun at tt alone (section 4.2). The redesign
+adds about 470 transistors to the 2,587 of the lane deck (in each chain a
+driver copy, xdel, two stage copies with their dummy stages, their DACs and
+cjoin, and in each hdel a driver with its DACs), which the lane's run time
+will feel.
+
+The pull-downs of section 6.18 move the release after each data edge and
+ddel's chains alike, and the lane bench has not been run on them. The single
+1 through ddel is 6.8 ps narrow at ss against 5 ps (section 4.2).

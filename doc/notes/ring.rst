@@ -132,7 +132,10 @@ ring stage, so the first replica stage is driven by an edge of the ring's own
 shape and not by the s2d's 4-fin inverters. hdel exports the driver outputs
 (dp, dn) and the second stage's outputs (hp, hn). s2d makes its op through two
 inverters and its on through a pass gate and one inverter, with a 1-fin
-cross-coupled pair to pull the crossings together.
+cross-coupled pair to pull the crossings together. hdel adds a cross-coupled
+pair of 4-fin pull-downs on the s2d outputs, which holds each rise until the
+other output has fallen, so the driver's outputs lie as far apart as ck and
+ckb (edge notes, section 6.18).
 
 2 Ports
 =======
