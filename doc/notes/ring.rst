@@ -228,7 +228,7 @@ drawn by the ring alone at code 960.
      - 3.751
      - 2.684
      - 4.846
-   * - hdel_ps
+   * - hdel_ps (before hdel's driver stage)
      - 66.84
      - 93.64
      - 51.34
@@ -245,11 +245,14 @@ Code 0 reaches 4.38 GHz at ss here, and 4.49 GHz in the ring bench, whose
 ring drives the shaper and div32 as in the lane (section 6). The top code runs
 at 3.05 GHz at ff, so 4 GHz lies inside band 0 at every corner with more than
 5 % to spare, and band 1 spans 2 GHz with 6.7 % to spare at ss code 0 here
-(8.5 % in the ring bench). hdel lies within 0.5 % of a quarter period at every
-corner in this loading. In the lane, where pctl's gates load its outputs, the
-model bench's path deck (signoff sim at each corner) reads 71.8 ps, 74.5 ps
-and 68.5 ps at tt, ss and ff against 62.5 ps. A ring draws 0.80 mW at 3.75 GHz, tt, against the plan's budget of
-about 1 mW.
+(8.5 % in the ring bench). The hdel_ps row was taken before hdel gained its
+driver stage and its cross-coupled pull-downs. On commit 35b789b, with both,
+gring reads hdel_ps 70.44 ps against a quarter period of 66.73 ps at tt
+(``signoff sim``, schematic). gring's ring carries two small inverters on ck
+instead of the shaper and div32, so its period is shorter than the lane
+ring's, and the replica is held to a quarter period by the edge bench, against
+ring A on the same code in the lane's loading (edge notes, section 4.2). A
+ring draws 0.80 mW at 3.75 GHz, tt, against the plan's budget of about 1 mW.
 
 4 Integration setting
 =====================
