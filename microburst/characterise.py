@@ -379,12 +379,19 @@ def path_timing(traces, vdd, ui=UI):
         clears = measure.crossings(time, level[reset], half, "falling")
         ring_edges[ring] = measure.crossings(time, level[clock] - level[clock_bar], 0.0)
         found = {"freeze": [], "release": [], "latency": []}
-        # The first edge of each kind after hold ends a pulse that hold set, so it is skipped.
-        # An edge that comes while the last pulse is still high sets no pulse of its own, and is skipped.
-        for edge in data[kind][1:]:
-            frozen = _after(sets, edge)
-            if frozen is None or frozen - edge > 2 * ui:
-                continue
+        # The first edge of each kind after hold ends the pulse that hold set. Every later edge
+        # sets one pulse, since edges of a kind come at least 2 UI apart and a pulse is a replica
+        # delay long, so pulses are paired with edges in order. At ss the freeze comes about
+        # 2 UI after its edge, past the next edge of the same kind.
+        edges = data[kind][1:]
+        pulses = sets[sets > data[kind][0]] if data[kind].size else sets
+        if pulses.size != edges.size:
+            raise SimulationError(f"ring {ring}: {pulses.size} reset pulses for {edges.size} {kind} data edges "
+                                  f"in the path deck")
+        for edge, frozen in zip(edges, pulses):
+            if not 0 < frozen - edge < 4 * ui:
+                raise SimulationError(f"ring {ring}: a reset pulse set {(frozen - edge) * 1e12:.1f} ps after its "
+                                      f"data edge")
             cleared = _after(clears, frozen)
             if cleared is None:
                 raise SimulationError(f"ring {ring}: the reset pulse set at {frozen * 1e12:.1f} ps never ends")

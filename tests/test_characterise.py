@@ -79,11 +79,11 @@ def trace(time, edges, initial, low=0.0, high=VDD, ramp=10 * PS):
     return low + (high - low) * value
 
 
-def ring(restarts, stop, initial, half=UI):
+def ring(restarts, stop, initial, half=UI, freeze=FREEZE, release=RELEASE):
     edges, level = [], initial
     for index, restart in enumerate(restarts):
-        limit = restarts[index + 1] + FREEZE + half / 4 if index + 1 < len(restarts) else stop
-        instant = restart + RELEASE + LATENCY
+        limit = restarts[index + 1] + freeze + half / 4 if index + 1 < len(restarts) else stop
+        instant = restart + release + LATENCY
         while instant < limit:
             level = 1 - level
             edges.append((instant, level))
@@ -91,8 +91,9 @@ def ring(restarts, stop, initial, half=UI):
     return edges
 
 
-def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL)):
-    bits, release = characterise.path_plan(UI)
+def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL), freeze=FREEZE, release=RELEASE,
+                lose_pulse=False):
+    bits, _ = characterise.path_plan(UI)
     stop = len(bits) * UI + max(ddel)
     time = np.arange(0, stop, STEP)
     index = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
@@ -101,18 +102,18 @@ def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL)):
     traces = {"d": trace(time, [(k * UI, bits[k]) for k in index], bits[0])}
 
     for name, restarts, held in (("a", rises, 0), ("b", falls, 1)):
-        reset = [(restarts[0] + RELEASE, 0)]
-        for restart in restarts[1:]:
-            reset += [(restart + FREEZE, 1), (restart + RELEASE, 0)]
+        reset = [(restarts[0] + release, 0)]
+        for restart in restarts[1:-1] if lose_pulse else restarts[1:]:
+            reset += [(restart + freeze, 1), (restart + release, 0)]
         traces[f"xring{name}.rsti"] = trace(time, reset, 1)
-        edges = ring(restarts, stop, held)
+        edges = ring(restarts, stop, held, freeze=freeze, release=release)
         clock = "cka" if name == "a" else "ckb"
         traces[clock] = trace(time, edges, held, VDD / 2 - 0.15, VDD / 2 + 0.15)
         traces[clock + "b"] = trace(time, edges, held, VDD / 2 + 0.15, VDD / 2 - 0.15)
 
     # Both rings run on one grid here, so each clock edge sits INTERP after both
-    edges_a = dict(ring(rises, stop, 0))
-    edges_b = dict(ring(falls, stop, 1))
+    edges_a = dict(ring(rises, stop, 0, freeze=freeze, release=release))
+    edges_b = dict(ring(falls, stop, 1, freeze=freeze, release=release))
     shared = [(instant + INTERP, level) for instant, level in edges_a.items()
               if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
     traces["ck"] = trace(time, shared, 0)
@@ -134,6 +135,20 @@ def test_path_timing_known_answer():
 
     # Clock path 155 ps, bit centre at dd 95 + 62.5 ps after the data edge
     assert timing["skew"] == pytest.approx(-2.5, abs=0.1)
+
+
+@pytest.mark.parametrize("freeze, release", [(160, 230), (255, 330)])
+def test_path_timing_freeze_near_two_ui(freeze, release):
+    # At ss the freeze comes about 2 UI after its data edge, past the next edge of the same kind
+    timing = characterise.path_timing(path_traces(freeze=freeze * PS, release=release * PS), VDD, UI)
+    for ring_name in ("a", "b"):
+        assert timing["freeze"][ring_name] == pytest.approx(freeze, abs=0.1)
+        assert timing["release"][ring_name] == pytest.approx(release, abs=0.1)
+
+
+def test_path_timing_lost_pulse_raises():
+    with pytest.raises(SimulationError, match="reset pulses for"):
+        characterise.path_timing(path_traces(lose_pulse=True), VDD, UI)
 
 
 def test_path_timing_ignores_ddel_first_edge():
