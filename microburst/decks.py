@@ -37,11 +37,13 @@ def tran(stop, step=STEP):
 # ngspice's own fallback steps 100 ns and fails. The 2 ns are needed: after 0.5
 # or 1 ns a toggle of ddel sits in its other state at ss. At a 10 ps step the
 # lane starts with every stored node as at 2 ps (within 13 mV, internal stack
-# nodes only, at ss, tt and ff), the narrow-pulse deck prints the same widths
-# to 0.001 ps, and the lane's operating point takes 24 s instead of 78 s; at
-# 20 ps it fails. This line goes in the control section ahead of the run.
+# nodes only, at ss, tt and ff) and the narrow-pulse deck prints the same
+# widths to 0.001 ps, but since hdel's s2d outputs carry cross-coupled
+# pull-downs the lane's operating point fails at ff at 10 ps (and over 3 ns),
+# so the step is 5 ps; at 20 ps it fails everywhere. This line goes in the
+# control section ahead of the run.
 
-OPERATING_POINT = "optran 0 0 0 10p 2n 0\n"
+OPERATING_POINT = "optran 0 0 0 5p 2n 0\n"
 
 
 # ------------------------------------------------------------------------------
