@@ -803,3 +803,12 @@ schematic, with a shortened stimulus.
        operating point takes a 10 ps step (section 5.6). A 2.5 ps cap fails
        both halving tests (section 5.5). The lane deck alone still takes 30
        to 56 minutes, so the budget is not met.
+   * - With cross-coupled pull-downs on hdel's s2d outputs (edge notes,
+       section 6.18), the lane deck at ff stopped in its operating point
+       ("timestep too small" in the 2 ns transient at a 10 ps step).
+     - The pull-downs make s2d a latch, whose start from the supplies'
+       ramp the 10 ps step could not follow at ff. A 3 ns transient at
+       10 ps failed the same way.
+     - The operating point takes a 5 ps step (``decks.OPERATING_POINT``),
+       which succeeded at ff, as 2 ps did, in runs of the operating point
+       alone on the lane deck of that corner.

@@ -671,3 +671,12 @@ The failures below were met while the model and its decks were brought up.
        configuration, so the corner's netlist did not hold it.
      - cjoin is listed for the apart bench, as for the lane and model
        benches.
+   * - With hdel's pull-downs the model and apart benches stopped at ss with
+       "only 0 restarts in the path deck".
+     - Each data edge took the first reset pulse set after it, and an edge
+       was dropped when that pulse came over 2 UI later. At ss the freeze
+       comes 253 ps after its edge (249 ps before the pull-downs, so only
+       two of the four edges were read then).
+     - Every data edge of a kind after the first sets one pulse, so pulses
+       and edges are paired in order, and a count that differs stops the
+       bench.
