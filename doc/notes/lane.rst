@@ -806,9 +806,9 @@ schematic, with a shortened stimulus.
    * - With cross-coupled pull-downs on hdel's s2d outputs (edge notes,
        section 6.18), the lane deck at ff stopped in its operating point
        ("timestep too small" in the 2 ns transient at a 10 ps step).
-     - The pull-downs make s2d a latch, whose start from the supplies'
-       ramp the 10 ps step could not follow at ff. A 3 ns transient at
-       10 ps failed the same way.
+     - The same deck without the pull-downs passed at ff at 10 ps. The
+       pull-downs make a latch of s2d's outputs, and at ff the transient
+       that settles it did not converge at a 10 ps step, over 2 ns or 3 ns.
      - The operating point takes a 5 ps step (``decks.OPERATING_POINT``),
        which succeeded at ff, as 2 ps did, in runs of the operating point
        alone on the lane deck of that corner.
