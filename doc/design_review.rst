@@ -448,12 +448,13 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
      - major
      - A ring stage with the coarse and band loads drives hdel's first
        stage, as S4 drives S1, and pctl takes its pulse start from that
-       stage.
-     - edge (rows replica_a_error and replica_b_error, each replica against a
-       quarter period of ring A on the same code in the lane's loading).
-       Ring B's is within 1.0 % at every corner, ring A's 2.9 %, 0.9 % and
-       4.3 % long at tt, ss and ff, so replica_a_error is listed in
-       ``signoff/pending``.
+       stage. Cross-coupled 4-fin pull-downs on s2d's outputs give that
+       driver the skew between falling and rising outputs that ck and ckb
+       have (edge notes, section 6.18).
+     - edge (rows replica_a_error and replica_b_error, each replica on both
+       directions of its toggle against a quarter period of ring A on the
+       same code in the lane's loading): within −2.2 % to +2.4 % at tt, ss
+       and ff (edge notes, section 4.2).
    * - U6
      - The model's sampling error took the clock edge nearest each bit
        centre, so a clock 0.75 UI late read 0.25 UI and passed.
@@ -515,8 +516,9 @@ Two figures of the plan did not hold once these fixes were built.
   with one ngspice a bench and a load of 3 to 7 (lane notes, sections 4.1 and
   5.5). The budget of 30 minutes a lane bench cannot be met by scheduling
   alone, and the lane bench stays listed as lane-runtime.
-* The plan holds the replica to 3 % of T/4 on one edge. On the same code the
-  two replicas differ by about 2 ps, which is hdel's own rise and fall
-  mismatch, so the bound is met by ring B's replica at every corner and missed
-  by ring A's at ff (4.3 %), while the lane's sampling point stays within
-  2.3 ps of the centre of its worst margins at every corner.
+* The plan holds the replica to 3 % of T/4 on one edge. Each replica carries
+  its toggle both ways, and pctl ends its pulse on the leg that starts with a
+  falling driver output, which ran 2.4 % to 4.3 % long at tt and ff while
+  s2d's outputs crossed almost together. With the pull-downs both directions
+  of both replicas lie within 2.4 % at every corner (edge notes, section
+  4.2).
