@@ -305,6 +305,46 @@ figure of the table to its last digit, except resume_bits, which is 34 on
 the shorter burst. The lane deck took 32.5, 30.3 and 34.2 minutes and the
 whole bench 40.7, 37.8 and 42.6 minutes at tt, ss and ff.
 
+4.2 Replica on both toggle directions
+-------------------------------------
+
+hdel's s2d outputs gained cross-coupled pull-downs, in both replicas and in
+ddel's chains, so that the replica leg that ends each pulse is a quarter
+period long (edge notes, section 4.2). The release then comes 4 to 8 ps later
+after each data edge, and ddel's chains carry the same change. The table gives
+``signoff sim`` runs of the lane bench on that design (schematic, except the
+model margin): tt on commit 7267fa7 with the operating point at a 10 ps step,
+ss and ff on commit 70a06a6 with the 5 ps step of section 6, against the runs
+of section 4.1.
+
+=============================== ========= ========= ========= ============================
+Figure                          tt        ss        ff        Section 4.1, tt / ss / ff
+=============================== ========= ========= ========= ============================
+prbs_errors                     0         0         0         0 / 0 / 0
+resume_errors, resume_bits      0, 34     0, 34     0, 34     0, 34 at every corner
+energy_pj_per_bit               0.759     0.555     1.051     0.758 / 0.554 / 1.051
+latch_margin_ps                 26.12     34.53     19.28     25.67 / 34.52 / 18.41
+sampling_margin_ui              0.2311    0.2162    0.2225    0.2297 / 0.2154 / 0.2220
+opening_ps                      29.77     27.22     27.82     29.62 / 26.92 / 27.75
+closing_ps                      28.89     27.03     32.56     28.72 / 27.12 / 32.30
+centre_offset_ps                0.44      0.10      -2.37     0.45 / -0.10 / -2.28
+model_margin_ui                 0.2223    0.1740    (a)       0.2204 / 0.1764 / 0.2455
+margin_agreement_pct            3.84      19.52     (a)       4.04 / 18.10 / 10.57
+lane deck, bench (minutes)      39.0, 48  41.8, 50  45.7, (a) 32.5 / 30.3 / 34.2, 41 / 38 / 43
+=============================== ========= ========= ========= ============================
+
+(a) The model's part of the run at ff had not ended when this table was
+written, and the whole CI run gives it (section 4.3).
+
+The sampling margins moved by at most 0.3 ps (0.002 UI) and the latch
+margins by at most 0.9 ps, so the pull-downs keep the sampling point where it
+was. At ss the model's margin
+fell by 0.0024 UI, because the path deck now reads all four restarts of each
+ring, where it read two before (model notes, section 6), and margin_agreement
+rose to 19.5 % against its limit of 20 %. The lane deck took 20 % to 38 %
+longer than in section 4.1 at a similar load (1 to 9), which has not been
+traced to its cause.
+
 5. Run time
 -----------
 
@@ -656,7 +696,8 @@ to 7, partly side by side). The lane deck and every ring run now carry div32
 cut to the devices on ck, on the clock gate's nets and on the inverter the
 gate drives (6 of its 122 devices), taken by ``decks.divider_gate`` from the
 corner's own netlist, so that an extracted div32 keeps its wiring on ck. The
-lane deck then holds 2,659 device instances against 2,891.
+lane deck then holds 2,659 device instances against 2,891 (2,667 since hdel
+and ddel gained their pull-downs, section 4.2).
 
 The parked elements of the frequency DACs hang on the ring's own nodes and set
 its frequency, and trimdac sets the comparator's offset, so neither can go.
