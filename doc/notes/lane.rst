@@ -342,8 +342,11 @@ was. At ss the model's margin
 fell by 0.0024 UI, because the path deck now reads all four restarts of each
 ring, where it read two before (model notes, section 6), and margin_agreement
 rose to 19.5 % against its limit of 20 %. The lane deck took 20 % to 38 %
-longer than in section 4.1 at a similar load (1 to 9), which has not been
-traced to its cause.
+longer than in section 4.1 at a similar load (1 to 9). The first 4 ns of the
+lane deck at tt took 2,159 steps and 6,216 iterations both with and without
+the pull-downs (215 s and 221 s of analysis, ngspice's ``rusage``, run side by
+side), so the circuit does not account for it, and the cost of a step on the
+shared machine does.
 
 5. Run time
 -----------

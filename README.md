@@ -115,7 +115,7 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about an hour at tt. `make test` runs pytest on the channel, the stimulus, the
+about 50 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
