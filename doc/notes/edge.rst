@@ -411,8 +411,10 @@ The pair holds back the driver's falling output, which the pulse end follows,
 more than its rising output, which starts the pulse. The release therefore
 comes 4.2 to 8.1 ps later after the data edge, and the pulses are 2.3 to
 4.2 ps wider than in Table 6. ddel's chains copy hdel's s2d and driver, so
-they carry the same pair, but the lane's sampling point must be taken again
-from the lane bench, which has not been run on this change.
+they carry the same pair. In the whole CI run on commit f103f12 the lane's
+sampling point lies 0.44, 0.10 and −2.37 ps from the centre of its worst
+margins at tt, ss and ff, within 0.2 ps of where it was before the pair (lane
+notes, section 4.2).
 
 gring (``signoff sim`` of bench gring at tt, schematic, commit 35b789b) reads
 hdel_ps 70.44 ps against a quarter period of 66.73 ps at code 960. Its ring

@@ -312,10 +312,13 @@ hdel's s2d outputs gained cross-coupled pull-downs, in both replicas and in
 ddel's chains, so that the replica leg that ends each pulse is a quarter
 period long (edge notes, section 4.2). The release then comes 4 to 8 ps later
 after each data edge, and ddel's chains carry the same change. The table gives
-``signoff sim`` runs of the lane bench on that design (schematic, except the
-model margin): tt on commit 7267fa7 with the operating point at a 10 ps step,
-ss and ff on commit 70a06a6 with the 5 ps step of section 6, against the runs
-of section 4.1.
+the lane bench of the whole CI run on commit f103f12 (``.ci/run`` on a clean
+clone, schematic except the model margin), against the runs of section 4.1.
+``signoff sim`` runs of the lane bench at ss and ff on commit 70a06a6 printed
+the same figures to the last digit. The run at tt on commit 7267fa7, with the
+operating point still at a 10 ps step (section 6), differed by at most
+0.001 ps in the margins and by 0.0002 UI in the model's margin
+(margin_agreement 3.84 % against 3.93 %).
 
 =============================== ========= ========= ========= ============================
 Figure                          tt        ss        ff        Section 4.1, tt / ss / ff
@@ -328,25 +331,26 @@ sampling_margin_ui              0.2311    0.2162    0.2225    0.2297 / 0.2154 / 
 opening_ps                      29.77     27.22     27.82     29.62 / 26.92 / 27.75
 closing_ps                      28.89     27.03     32.56     28.72 / 27.12 / 32.30
 centre_offset_ps                0.44      0.10      -2.37     0.45 / -0.10 / -2.28
-model_margin_ui                 0.2223    0.1740    (a)       0.2204 / 0.1764 / 0.2455
-margin_agreement_pct            3.84      19.52     (a)       4.04 / 18.10 / 10.57
-lane deck, bench (minutes)      39.0, 48  41.8, 50  45.7, (a) 32.5 / 30.3 / 34.2, 41 / 38 / 43
+model_margin_ui                 0.2221    0.1740    0.2421    0.2204 / 0.1764 / 0.2455
+margin_agreement_pct            3.93      19.52     8.82      4.04 / 18.10 / 10.57
+lane deck (minutes)             46.2      42.5      47.0      32.5 / 30.3 / 34.2
+lane bench (minutes)            55.7      51.9      57.4      40.7 / 37.8 / 42.6
 =============================== ========= ========= ========= ============================
-
-(a) The model's part of the run at ff had not ended when this table was
-written, and the whole CI run gives it (section 4.3).
 
 The sampling margins moved by at most 0.3 ps (0.002 UI) and the latch
 margins by at most 0.9 ps, so the pull-downs keep the sampling point where it
-was. At ss the model's margin
-fell by 0.0024 UI, because the path deck now reads all four restarts of each
-ring, where it read two before (model notes, section 6), and margin_agreement
-rose to 19.5 % against its limit of 20 %. The lane deck took 20 % to 38 %
-longer than in section 4.1 at a similar load (1 to 9). The first 4 ns of the
-lane deck at tt took 2,159 steps and 6,216 iterations both with and without
-the pull-downs (215 s and 221 s of analysis, ngspice's ``rusage``, run side by
-side), so the circuit does not account for it, and the cost of a step on the
-shared machine does.
+was. At ss the model's margin fell by 0.0024 UI, because the path deck now
+reads all four restarts of each ring, where it read two before (model notes,
+section 6), and margin_agreement rose to 19.5 % against its limit of 20 %.
+
+The times of section 4.1 come from ``signoff sim`` runs at a load of 1 to 9,
+and those of this table from the whole CI run, with eight benches side by
+side. The ``signoff sim`` runs on 7267fa7 and 70a06a6 took 39.0, 41.8 and
+45.7 minutes for the lane deck at a similar load to section 4.1. The first
+4 ns of the lane deck at tt took 2,159 steps and 6,216 iterations both with
+and without the pull-downs (215 s and 221 s of analysis, ngspice's
+``rusage``, run side by side), so the longer decks come from the cost of a
+step on the shared machine and not from the circuit.
 
 5. Run time
 -----------

@@ -24,52 +24,52 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit fda04e3, `signoff run` with every bench at tt, ss and
+clean clone of commit f103f12, `signoff run` with every bench at tt, ss and
 ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
-hdel driven by a ring stage and ddel's stage copies released through their
-reset. The edge figures come from `signoff sim` runs of the edge bench at
-each corner on the same netlists. Lane, ring, offset and block figures come
-from the transistor schematics with estimated wire loads (schematic). The
-sampling point, the model margin and the training time come from the
-bit-level model, whose parameters are characterised on the schematics in the
-same bench run (model). The logic figures come from the SystemVerilog in
-Icarus against the model. Nothing has been extracted from a layout. Rows that
-are not met or not built yet are listed in `signoff/pending`, which CI
-prints.
+hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs,
+and ddel's stage copies released through their reset. Lane, ring, offset,
+edge and block figures come from the transistor schematics with estimated
+wire loads (schematic). The sampling point, the model margin and the training
+time come from the bit-level model, whose parameters are characterised on the
+schematics in the same bench run (model). The logic figures come from the
+SystemVerilog in Icarus against the model. Nothing has been extracted from a
+layout. Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints.
 
 | Figure | Specification | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, 38 % duty | 0 | 0 | 0 | 0 | lane | schematic |
 | PRBS7 bits compared | at least 127 | 127 | 127 | 127 | lane | schematic |
 | Errors after 20 ns of hold, from the third bit | 0 | 0 | 0 | 0 | lane | schematic |
-| Bits compared after the hold | at least 32 | 40 | 40 | 40 | lane | schematic |
+| Bits compared after the hold | at least 32 | 34 | 34 | 34 | lane | schematic |
 | Energy per bit, termination included | at most 1.5 pJ/bit | 0.76 | 0.55 | 1.05 | lane | schematic |
 | Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
-| Signed sampling margin (opening, closing) | (printed) | 0.230 UI (29.6 ps, 28.7 ps) | 0.215 UI (26.9 ps, 27.1 ps) | 0.222 UI (27.8 ps, 32.3 ps) | lane | schematic |
-| Sampling point from the centre of the worst margins | within 3 ps | 0.45 ps | −0.10 ps | −2.28 ps | lane | schematic |
-| Polarity latch margin | (printed) | 25.7 ps | 34.5 ps | 18.4 ps | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.220 UI | 0.176 UI | 0.245 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 4.0 % | 18.1 % | 10.6 % | lane | both |
+| Signed sampling margin (opening, closing) | (printed) | 0.231 UI (29.8 ps, 28.9 ps) | 0.216 UI (27.2 ps, 27.0 ps) | 0.223 UI (27.8 ps, 32.6 ps) | lane | schematic |
+| Sampling point from the centre of the worst margins | within 3 ps | 0.44 ps | 0.10 ps | −2.37 ps | lane | schematic |
+| Polarity latch margin | (printed) | 26.1 ps | 34.5 ps | 19.3 ps | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.222 UI | 0.174 UI | 0.242 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 3.9 % | 19.5 % | 8.8 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
-| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0089 % | 0.037 % | 0.120 % | ring | schematic |
+| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.120 % | ring | schematic |
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.131 UI | 0.215 UI | 0.130 UI | model | model |
-| Longest run within 1/3 UI | (printed) | 692 bits | 1704 bits | 848 bits | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.135 UI | 0.126 UI | 0.128 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 705 bits | 1023 bits | 848 bits | model | model |
 | Training from reset to ready | (stretch 30 us) | 47.7 us | 51.2 us | 52.7 us | model | model |
-| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.28 ps | 1.44 ps | 1.07 ps | apart | schematic |
-| Replica A and B against a quarter period | within 3 % | 2.9 %, −0.3 % | 0.9 %, −1.0 % | 4.3 % (not met), 0.4 % | edge | schematic |
-| Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
+| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.26 ps | 1.56 ps | 1.09 ps | apart | schematic |
+| Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
+| Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run the lane
-benches took 60, 57 and 64 minutes at tt, ss and ff, the model benches 10, 9
-and 12, the apart benches 9, 8 and 9, and the whole CI took 82 minutes (sign-off
-rows 64 minutes, faults 17 minutes), against 60.
+benches took 55.7, 51.9 and 57.4 minutes at tt, ss and ff (lane deck 46.2,
+42.5 and 47.0), the model benches 9.5, 8.9 and 10.9, the apart benches 8.5,
+7.8 and 8.9, and the whole CI took 73 minutes (sign-off rows 57.4
+minutes, faults 14.2 minutes), against 60.
 
 The plot below, made by `python3 -m microburst.plots` from the `signoff sim`
 run of the lane bench at tt on commit 0c5617d, whose figures equal those above,
