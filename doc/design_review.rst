@@ -427,11 +427,12 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        edges. Each copy carries a ring node's loads. The 7 fF trim is gone,
        and the trim left is a ring stage (xdel) under the upper coarse bits
        (edge notes, section 1.3).
-     - lane (row sampling_centre): the sampling point lies 0.45 ps, −0.10 ps
-       and −2.28 ps from the centre of the worst margins at tt, ss and ff,
-       and the signed margin is 0.230, 0.215 and 0.222 UI (lane notes,
-       section 4.1); fault ddel-stages moves sampling_point to 0.478 UI at
-       tt (model bench on the planted copy).
+     - lane (row sampling_centre): in the whole CI run on f103f12 the
+       sampling point lies 0.44 ps, 0.10 ps and −2.37 ps from the centre of
+       the worst margins at tt, ss and ff, and the signed margin is 0.231,
+       0.216 and 0.223 UI (lane notes, section 4.2); fault ddel-stages moves
+       sampling_point to 0.45 to 0.50 UI (model bench on the planted copy,
+       same run).
    * - U4
      - rstgen and ddel took ring A's code for both replicas and both chains,
        so with mismatch ring B's pulse would end off its own T/4.
@@ -492,14 +493,17 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        past its cores.
      - major
      - Every command bench runs one ngspice at a time, each with
-       OMP_NUM_THREADS=1, and the transient operating point takes a 10 ps
+       OMP_NUM_THREADS=1, and the transient operating point takes a 5 ps
        step. A 2.5 ps cap failed both halving tests (the lane's ck edges
        moved up to 1.13 ps and a ring at code 845 by 0.052 %), so the 2 ps
-       cap stays (lane notes, section 5.5).
+       cap stays (lane notes, section 5.5). The lane deck and every ring run
+       carry div32 cut to its clock gate and the inverter after it, and the
+       second burst holds 34 PRBS bits (lane notes, section 5.6).
      - bench run times in the lane notes and CI time. In the whole CI run on
-       fda04e3 the lane bench took 57 to 64 minutes a corner against 30 and
-       the whole CI 82 minutes against 60, listed in ``signoff/pending`` as
-       lane-runtime and bench-runtime.
+       f103f12 the lane bench took 52 to 57 minutes a corner against 30, the
+       ring bench 9 to 9.4, the model bench 8.9 to 10.9 against 10, and the
+       whole CI 73 minutes against 60 (82 on fda04e3), listed in
+       ``signoff/pending`` as lane-runtime and bench-runtime.
    * - U11
      - Size comments in gstage, fdac and the ring notes no longer matched the
        netlists.
@@ -512,10 +516,13 @@ Two figures of the plan did not hold once these fixes were built.
 * The plan gives the lane deck about 28 minutes a corner at the 2 ps cap
   uncontended and about 22 minutes at 2.5 ps. The 2.5 ps cap failed both
   halving tests, and with the released chains and hdel's driver stage the
-  deck holds about 470 more transistors, so it took 48 to 52 minutes a corner
-  with one ngspice a bench and a load of 3 to 7 (lane notes, sections 4.1 and
-  5.5). The budget of 30 minutes a lane bench cannot be met by scheduling
-  alone, and the lane bench stays listed as lane-runtime.
+  deck holds about 470 more transistors. With the dividers cut to their
+  clock gates and the shorter second burst it took 30 to 46 minutes a corner
+  in ``signoff sim`` runs and 42 to 47 minutes in the whole CI run, where the
+  cost of a step rises with eight benches side by side (lane notes, sections
+  4.2 and 5.6). The budget of 30 minutes a lane bench cannot be met by
+  scheduling and these cuts, and the lane bench stays listed as
+  lane-runtime.
 * The plan holds the replica to 3 % of T/4 on one edge. Each replica carries
   its toggle both ways, and pctl ends its pulse on the leg that starts with a
   falling driver output, which ran 2.4 % to 4.3 % long at tt and ff while
