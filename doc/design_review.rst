@@ -501,7 +501,7 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        second burst holds 34 PRBS bits (lane notes, section 5.6).
      - bench run times in the lane notes and CI time. In the whole CI run on
        f103f12 the lane bench took 52 to 57 minutes a corner against 30, the
-       ring bench 9 to 9.4, the model bench 8.9 to 10.9 against 10, and the
+       ring bench 8.8 to 9.4, the model bench 8.9 to 10.9 against 10, and the
        whole CI 73 minutes against 60 (82 on fda04e3), listed in
        ``signoff/pending`` as lane-runtime and bench-runtime.
    * - U11
