@@ -71,13 +71,12 @@ benches took 55.7, 51.9 and 57.4 minutes at tt, ss and ff (lane deck 46.2,
 7.8 and 8.9, and the whole CI took 73 minutes (sign-off rows 57.4
 minutes, faults 14.2 minutes), against 60.
 
-The plot below, made by `python3 -m microburst.plots` from the `signoff sim`
-run of the lane bench at tt on commit 0c5617d, whose figures equal those above,
-shows the pad and the delayed data folded on every recovered clock edge
-inside the bursts. The training trace of the model bench at tt (both ring
-codes and the trim code from reset to ready) is in doc/plots/training_tt.png,
-copied from the `signoff sim` run of the model bench at tt on the same
-commit.
+The plot below, made by `python3 -m microburst.plots` from the lane bench at
+tt of that sign-off run, shows the pad and the delayed data folded on every
+recovered clock edge inside the bursts. The training trace of the model bench
+at tt (both ring codes and the trim code from reset to ready) is in
+doc/plots/training_tt.png, copied from the model bench at tt of the same
+run.
 
 ![Pad and delayed data against the recovered clock, lane bench at tt](doc/plots/lane_eye_tt.png)
 
