@@ -669,8 +669,10 @@ node within 13 mV of the 2 ps operating point at ss, tt and ff, the
 differences all on internal nodes of transistor stacks (largest 130 mV on the
 internal node of an off stack in a toggle of esplit at tt). The operating
 point of the lane deck then takes 24 to 26 s instead of 74 to 78 s (load 4 to
-5); at a 20 ps step it fails. ``decks.OPERATING_POINT`` is therefore
-``optran 0 0 0 10p 2n 0``. benches/edge.sp keeps its own 2 ps line.
+5); at a 20 ps step it fails. ``decks.OPERATING_POINT`` was therefore
+``optran 0 0 0 10p 2n 0``, and has taken 5 ps since hdel's pull-downs made
+the 10 ps step fail at ff (section 6). benches/edge.sp keeps its own 2 ps
+line.
 
 Ring runs. The same kind of transient operating point ahead of a lone ring
 run (0.2 ns at 10 ps) saved 2.2 s of a 13.7 s run but moved the ring by
