@@ -50,9 +50,10 @@ OPERATING_POINT = "optran 0 0 0 5p 2n 0\n"
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def deck_head(corner, title):
+def deck_head(corner, title, without=()):
+    """Title, corner header, corner netlist and every composite but those named in without."""
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [f'.include "{path}"' for path in ngspice.composites()]
+    lines += [f'.include "{path}"' for path in ngspice.composites() if path.stem not in without]
     return "\n".join(lines) + "\n"
 
 

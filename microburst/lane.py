@@ -134,10 +134,7 @@ def lane_subcircuit(lane_text):
 def lane_head(corner, title):
     """The shared deck head with rx_lane written out on the dividers' clock gates."""
     lane_file = ngspice.ROOT / "spice" / "rx_lane.sp"
-    head = deck_head(corner, title).replace(f'.include "{lane_file}"\n', "")
-    if str(lane_file) in head:
-        raise ValueError("the deck head names rx_lane in a form the lane bench does not replace")
-    return head + divider_gate(corner) + lane_subcircuit(lane_file.read_text())
+    return deck_head(corner, title, without=("rx_lane",)) + divider_gate(corner) + lane_subcircuit(lane_file.read_text())
 
 
 # ------------------------------------------------------------------------------
