@@ -279,8 +279,9 @@ runs at tt. The table gives each case with its fix and the run that covers it.
        keeps a single bit's width within 5 ps.
      - edge bench (50 ps pulse after 1 ns, every corner): after the split of
        section 5, rstgen and ddel pass both single bits at tt, ss and ff, and
-       ddel keeps their width within 1.2 ps at tt and ff. At ss it narrows
-       the single 1 by 7.4 ps, listed in signoff/pending.
+       ddel keeps their width within 1.6 ps at tt and ff in the whole CI run
+       on f103f12. At ss it narrows the single 1 by 6.8 ps, listed in
+       signoff/pending.
    * - T8
      - At tt the clock came at least 30.5 ps after the opening transition of
        dd and 20.6 ps before the closing one, so it sampled about 5 ps late.

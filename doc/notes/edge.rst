@@ -116,9 +116,9 @@ within 5 ps. Copies of the clock path cannot carry a pulse much narrower than
 half the clock's half period without changing the delay they copy, so the
 split carries each bit as two events on separate toggles, each of which lasts
 until the next edge of its direction. Both blocks pass both single bits at
-every corner. With the chains of section 1.3 ddel keeps their width within
-1.2 ps at tt and ff, but narrows the single 1 by 6.8 ps at ss, 1.8 ps beyond
-the requirement (section 4.1).
+every corner. With the chains of section 1.3 and hdel's pull-downs ddel
+keeps their width within 1.6 ps at tt and ff, but narrows the single 1 by
+6.8 ps at ss, 1.8 ps beyond the requirement (sections 4.1 and 4.2).
 
 2 Ports
 =======
