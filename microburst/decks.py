@@ -29,6 +29,29 @@ def tran(stop, step=STEP):
 
 
 # ------------------------------------------------------------------------------
+# Coarse steps through a quiet stretch
+# ------------------------------------------------------------------------------
+# With no maximum step on .tran, ngspice caps the step at the print step, or at
+# a fiftieth of the run once nostepsizelimit is set, and it reads that choice
+# again on every resume. A deck that stops at each end of a quiet stretch can
+# therefore take its active parts at the 2 ps cap and the stretch on the
+# truncation-error control alone. The stop times are breakpoints, and the first
+# step after the stretch is a tenth of the last one inside it, above the cap, so
+# the stretch must end in quiet time.
+
+def stepped_tran(stop):
+    return f".tran {STEP} {stop:.4e}\n"
+
+
+def quiet_stretch(start, end):
+    """Control lines that run the deck with the cap lifted from start to end."""
+    if not 0 < start < end:
+        raise ValueError(f"a quiet stretch must start after 0 and end after it starts, got {start:.4e} to {end:.4e}")
+    return (f"stop when time > {start:.6e}\nrun\ndelete all\nset nostepsizelimit\n"
+            f"stop when time > {end:.6e}\nresume\ndelete all\nunset nostepsizelimit\nresume\n")
+
+
+# ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
 # With the edge toggles of rstgen and ddel in the deck, gmin and source stepping

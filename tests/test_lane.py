@@ -237,7 +237,14 @@ def test_lane_deck(plan, tmp_path):
     codes = lane.Codes(37, 0b10000000001, 98, 0.0, 0.0, vref=0.41234)
     deck = lane.lane_deck(corner, codes, plan)
     assert ".option klu" in deck and ".option method=trap" in deck
-    assert re.search(r"^\.tran 0\.5p \S+ 0 2p$", deck, re.MULTILINE)
+    assert re.search(r"^\.tran 2p \S+$", deck, re.MULTILINE)
+
+    # The operating point comes first, then the run with the cap lifted through the quiet stretch
+    control = deck[deck.index(".control"):]
+    start, end = lane.quiet_window(plan)
+    assert control.index("optran") < control.index(f"stop when time > {start:.6e}\nrun\n")
+    assert control.index("set nostepsizelimit") < control.index(f"stop when time > {end:.6e}\nresume\n")
+    assert control.index("unset nostepsizelimit\nresume\n") < control.index("wrdata lane.txt")
     assert "vrefs vrefs 0 0.41234" in deck
 
     # Trim 37 sets t0, t2 and t5; ring A's code sets ca0 and ca10
@@ -264,6 +271,51 @@ def test_lane_deck(plan, tmp_path):
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Quiet stretch
+# ------------------------------------------------------------------------------
+
+def test_quiet_window_inside_the_hold(plan):
+    start, end = lane.quiet_window(plan)
+    assert start == pytest.approx(plan.hold_rise + 16 * UI) and end == pytest.approx(plan.hold_fall - 8 * UI)
+    assert plan.segments["post1"].t_stop < start < end < plan.segments["pre2"].t_start
+    short = dataclasses.replace(plan, hold_fall=plan.hold_rise + 20 * UI)
+    with pytest.raises(ValueError, match="no quiet stretch"):
+        lane.quiet_window(short)
+
+
+def quiet_traces(edge_at=None, name="xlane.ck", span=(0.0, 50e-9)):
+    """Every probe flat at 0 V over span; one probe ramps through 0.35 V at edge_at."""
+    time = np.linspace(*span, 5001)
+    traces = {probe: (time, np.zeros_like(time)) for probe in lane.PROBES}
+    if edge_at is not None:
+        traces[name] = (time, 0.7 * np.clip((time - edge_at) / 100e-12 + 0.5, 0.0, 1.0))
+    return traces
+
+
+def test_quiet_stretch_passes_edges_outside_it():
+    window = (20e-9, 40e-9)
+    lane.check_quiet(quiet_traces(), window, 0.35)
+    lane.check_quiet(quiet_traces(19.9e-9), window, 0.35)
+    lane.check_quiet(quiet_traces(40.1e-9, "bclk"), window, 0.35)
+    lane.check_quiet(quiet_traces(30e-9, "b1"), window, 0.35)
+
+
+@pytest.mark.parametrize("name", ["xlane.ck", "cmp", "q7", "xlane.xringb.s2p"])
+def test_quiet_stretch_refuses_an_edge_inside_it(name):
+    with pytest.raises(ValueError, match=rf"{re.escape(name)} crosses 0.350 V at 30.0\d\d ns, inside the quiet stretch"):
+        lane.check_quiet(quiet_traces(30e-9, name), (20e-9, 40e-9), 0.35)
+
+
+def test_quiet_stretch_refuses_a_missing_or_short_trace():
+    traces = quiet_traces()
+    del traces["xlane.dd"]
+    with pytest.raises(ValueError, match="no trace of xlane.dd"):
+        lane.check_quiet(traces, (20e-9, 40e-9), 0.35)
+    with pytest.raises(ValueError, match="does not span"):
+        lane.check_quiet(quiet_traces(span=(0.0, 30e-9)), (20e-9, 40e-9), 0.35)
+
 
 def test_step_returns_and_logs_its_time(capsys):
     clock = lane.Clock()
