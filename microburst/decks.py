@@ -36,19 +36,29 @@ def tran(stop, step=STEP):
 # again on every resume. A deck that stops at each end of a quiet stretch can
 # therefore take its active parts at the 2 ps cap and the stretch on the
 # truncation-error control alone. The stop times are breakpoints, and the first
-# step after the stretch is a tenth of the last one inside it, above the cap, so
-# the stretch must end in quiet time.
+# step after a stretch is a tenth of the last one inside it, above the cap, so
+# a stretch must end in quiet time. One that starts at 0 begins with the run.
 
 def stepped_tran(stop):
     return f".tran {STEP} {stop:.4e}\n"
 
 
-def quiet_stretch(start, end):
-    """Control lines that run the deck with the cap lifted from start to end."""
-    if not 0 < start < end:
-        raise ValueError(f"a quiet stretch must start after 0 and end after it starts, got {start:.4e} to {end:.4e}")
-    return (f"stop when time > {start:.6e}\nrun\ndelete all\nset nostepsizelimit\n"
-            f"stop when time > {end:.6e}\nresume\ndelete all\nunset nostepsizelimit\nresume\n")
+def quiet_stretches(windows):
+    """Control lines that run the deck with the cap lifted through each (start, end) window, in order."""
+    lines, running, last = [], False, 0.0
+    for start, end in windows:
+        if start < 0 or start >= end or (running and start <= last):
+            raise ValueError(f"quiet stretches must follow each other in time, got {start:.4e} to {end:.4e} "
+                             f"after {last:.4e}")
+        if start > 0:
+            lines += [f"stop when time > {start:.6e}", "resume" if running else "run", "delete all"]
+            running = True
+        lines += ["set nostepsizelimit", f"stop when time > {end:.6e}", "resume" if running else "run",
+                  "delete all", "unset nostepsizelimit"]
+        running, last = True, end
+    if not running:
+        raise ValueError("no quiet stretch given")
+    return "\n".join(lines + ["resume"]) + "\n"
 
 
 # ------------------------------------------------------------------------------

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import characterise, measure, model, ngspice, plant, rings, stimulus, training, wave
-from .decks import (CODE_BITS, DIVIDER_GATE, OPERATING_POINT, TRIM_BITS, code_lines, deck_head, divider_gate, integration,
-                    quiet_stretch, rails, reference, stepped_tran, tie, tran, transmitter)
+from .decks import (CODE_BITS, DIVIDER_GATE, OPERATING_POINT, TRIM_BITS, code_lines, deck_head, divider_gate,
+                    integration, quiet_stretches, rails, reference, stepped_tran, tie, tran, transmitter)
 from .ngspice import SimulationError
 
 BITRATE        = 8e9
@@ -170,7 +170,7 @@ def lane_deck(corner, codes, plan):
     deck += ".option rshunt=1e12\n"
     deck += ".option klu\n" + integration() + stepped_tran(plan.stop)
     saves = " ".join(f"v({name})" for name in PROBES) + " i(vrx)"
-    deck += f".save {saves}\n.control\nset num_threads=1\n" + OPERATING_POINT + quiet_stretch(*quiet_window(plan))
+    deck += f".save {saves}\n.control\nset num_threads=1\n" + OPERATING_POINT + quiet_stretches(quiet_windows(plan))
     deck += "set wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata lane.txt {saves}\n.endc\n.end\n"
     return deck
@@ -179,46 +179,54 @@ def lane_deck(corner, codes, plan):
 def run_lane(corner, codes, plan):
     ngspice.run(lane_deck(corner, codes, plan), corner.folder, "lane")
     traces = wave.read(corner.folder / "lane.txt", PROBES + ["i_vrx"])
-    check_quiet(traces, quiet_window(plan), corner.vdd / 2)
+    check_quiet(traces, quiet_windows(plan), corner.vdd / 2)
     return traces
 
 
 # ------------------------------------------------------------------------------
-# Quiet stretch of the hold
+# Quiet stretches
 # ------------------------------------------------------------------------------
-# The middle of the hold runs without the 2 ps cap (decks.quiet_stretch). It
-# starts 16 UI after hold rises, once hold has found its falling ck edge with
-# bclk low and the rings are preset, and ends 8 UI before hold falls. No probe
-# but the pad may cross vdd/2 inside it, or the coarse steps could have moved
-# an edge, so the bench fails if one does.
+# Four stretches run without the 2 ps cap (decks.quiet_stretches): the lead
+# before hold is released, the lead after it until the preamble is 2 UI away,
+# the hold from 16 UI after hold rises (once hold has found its falling ck
+# edge with bclk low and the rings are preset) to 4 UI before it falls, and the
+# release ahead of the second preamble. The rings wait for the data after
+# release, so nothing but hold's own nets moves there. No probe but the pad
+# may cross vdd/2 inside a stretch, or the coarse steps could have moved an
+# edge, so the bench fails if one does.
 
-QUIET_AFTER_UI  = 16
-QUIET_BEFORE_UI = 8
-
-
-def quiet_window(plan):
-    start = plan.hold_rise + QUIET_AFTER_UI * plan.ui
-    end = plan.hold_fall - QUIET_BEFORE_UI * plan.ui
-    if end <= start:
-        raise ValueError(f"the hold of {(plan.hold_fall - plan.hold_rise) / plan.ui:.0f} UI leaves no quiet stretch")
-    return start, end
+QUIET_MARGIN_UI = 2
+HOLD_ENTRY_UI   = 16
+HOLD_EXIT_UI    = 4
 
 
-def check_quiet(traces, window, level):
-    start, end = window
+def quiet_windows(plan):
+    ui, margin = plan.ui, QUIET_MARGIN_UI * plan.ui
+    windows = [(0.0, plan.hold_start - margin),
+               (plan.hold_start + margin, plan.segments["pre1"].t_start - margin),
+               (plan.hold_rise + HOLD_ENTRY_UI * ui, plan.hold_fall - HOLD_EXIT_UI * ui),
+               (plan.hold_fall + margin, plan.segments["pre2"].t_start - margin)]
+    for start, end in windows:
+        if end <= start:
+            raise ValueError(f"the stimulus leaves no quiet stretch between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return windows
+
+
+def check_quiet(traces, windows, level):
     for name in PROBES:
         if name == "b1":
             continue
         if name not in traces:
-            raise ValueError(f"the lane run gave no trace of {name} to check the quiet stretch")
+            raise ValueError(f"the lane run gave no trace of {name} to check the quiet stretches")
         time, value = traces[name]
-        if time[0] > start or time[-1] < end:
-            raise ValueError(f"the trace of {name} does not span the quiet stretch")
         edges = measure.crossings(time, value, level)
-        inside = edges[(edges > start) & (edges < end)]
-        if inside.size:
-            raise ValueError(f"{name} crosses {level:.3f} V at {inside[0] * 1e9:.3f} ns, inside the quiet stretch "
-                             f"({start * 1e9:.3f} to {end * 1e9:.3f} ns) that runs on coarse steps")
+        for start, end in windows:
+            if time[0] > start or time[-1] < end:
+                raise ValueError(f"the trace of {name} does not span the quiet stretch from {start * 1e9:.3f} ns")
+            inside = edges[(edges > start) & (edges < end)]
+            if inside.size:
+                raise ValueError(f"{name} crosses {level:.3f} V at {inside[0] * 1e9:.3f} ns, inside the quiet "
+                                 f"stretch from {start * 1e9:.3f} to {end * 1e9:.3f} ns that runs on coarse steps")
 
 
 def burst_windows(plan):

@@ -48,35 +48,45 @@ def test_divider_gate_refuses_a_netlist_without_it():
 # ------------------------------------------------------------------------------
 
 def test_quiet_stretch_lines():
-    lines = decks.quiet_stretch(2e-9, 5e-9).splitlines()
+    lines = decks.quiet_stretches([(2e-9, 5e-9)]).splitlines()
     assert lines == ["stop when time > 2.000000e-09", "run", "delete all", "set nostepsizelimit",
                      "stop when time > 5.000000e-09", "resume", "delete all", "unset nostepsizelimit", "resume"]
     assert decks.stepped_tran(6e-9) == ".tran 2p 6.0000e-09\n"
 
 
-@pytest.mark.parametrize("start, end", [(5e-9, 2e-9), (0.0, 2e-9), (3e-9, 3e-9)])
-def test_quiet_stretch_refuses_a_stretch_out_of_order(start, end):
+def test_quiet_stretches_from_the_start_and_after_each_other():
+    lines = decks.quiet_stretches([(0.0, 1e-9), (2e-9, 3e-9)]).splitlines()
+    assert lines == ["set nostepsizelimit", "stop when time > 1.000000e-09", "run", "delete all",
+                     "unset nostepsizelimit", "stop when time > 2.000000e-09", "resume", "delete all",
+                     "set nostepsizelimit", "stop when time > 3.000000e-09", "resume", "delete all",
+                     "unset nostepsizelimit", "resume"]
+
+
+@pytest.mark.parametrize("windows", [[(5e-9, 2e-9)], [(-1e-9, 2e-9)], [(3e-9, 3e-9)], [(1e-9, 3e-9), (3e-9, 4e-9)],
+                                     [(4e-9, 5e-9), (1e-9, 2e-9)], [(0.0, 1e-9), (0.0, 2e-9)], []])
+def test_quiet_stretches_refuse_windows_out_of_order(windows):
     with pytest.raises(ValueError, match="quiet stretch"):
-        decks.quiet_stretch(start, end)
+        decks.quiet_stretches(windows)
 
 
 def test_quiet_stretch_lifts_the_cap_only_inside(tmp_path):
     # A slow RC on a 0.25 GHz sine: the truncation-error control alone would take
     # steps far above 2 ps everywhere.
+    windows = [(0.0, 0.5e-9), (1e-9, 2e-9)]
     deck = ("* quiet stretch\nvin in 0 sin(0 1 0.25e9)\nr1 in out 1k\nc1 out 0 20f\n" + decks.stepped_tran(3e-9)
-            + ".control\n" + decks.quiet_stretch(1e-9, 2e-9) + "set wr_singlescale\nwrdata out.txt v(out)\n.endc\n.end\n")
+            + ".control\n" + decks.quiet_stretches(windows) + "set wr_singlescale\nwrdata out.txt v(out)\n.endc\n.end\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     ngspice.run(deck, tmp_path, "quiet")
     time = np.loadtxt(tmp_path / "out.txt")[:, 0]
     step, begun = np.diff(time), time[:-1]
-
-    before = step[begun < 1e-9]
-    inside = step[(begun >= 1e-9) & (begun < 2e-9)]
-    after = step[begun >= 2e-9]
     assert time[-1] == pytest.approx(3e-9)
-    assert before.max() == pytest.approx(2e-12, rel=1e-6)
-    assert inside.max() > 10e-12 and inside.size < 100
-    assert after[1:].max() == pytest.approx(2e-12, rel=1e-6)
 
-    # The stop is a breakpoint, so the first step after it is a tenth of the last one inside
-    assert 2e-12 < after[0] <= 0.1 * inside.max() * (1 + 1e-6)
+    for (start, end), next_start in zip(windows, (1e-9, 3e-9)):
+        inside = step[(begun >= start) & (begun < end)]
+        after = step[(begun >= end) & (begun < next_start)]
+        assert inside.max() > 10e-12 and inside.size < 100
+        assert after[1:].max() == pytest.approx(2e-12, rel=1e-6)
+
+        # The stop is a breakpoint, so the first step after it is a tenth of the last one inside
+        assert 2e-12 < after[0] <= 0.1 * inside.max() * (1 + 1e-6)
+

@@ -239,13 +239,13 @@ def test_lane_deck(plan, tmp_path):
     assert ".option klu" in deck and ".option method=trap" in deck
     assert re.search(r"^\.tran 2p \S+$", deck, re.MULTILINE)
 
-    # The operating point comes first, then the run with the cap lifted through the quiet stretch
+    # The operating point comes first, then the run with the cap lifted through each quiet stretch
     control = deck[deck.index(".control"):]
-    start, end = lane.quiet_window(plan)
-    assert control.index("optran") < control.index(f"stop when time > {start:.6e}\nrun\n")
-    assert control.index("set nostepsizelimit") < control.index(f"stop when time > {end:.6e}\nresume\n")
-    assert control.index("unset nostepsizelimit\nresume\n") < control.index("wrdata lane.txt")
-    assert "vrefs vrefs 0 0.41234" in deck
+    assert control.index("optran") < control.index("set nostepsizelimit\n")
+    assert control.count("set nostepsizelimit") - control.count("unset nostepsizelimit") == 4
+    for start, end in lane.quiet_windows(plan)[1:]:
+        assert f"stop when time > {start:.6e}\nresume\ndelete all\nset nostepsizelimit\n" in control
+    assert control.rindex("unset nostepsizelimit\nresume\n") < control.index("wrdata lane.txt")
 
     # Trim 37 sets t0, t2 and t5; ring A's code sets ca0 and ca10
     high = set(re.findall(r"^rtie_(\w+) vhigh", deck, re.MULTILINE))
@@ -276,13 +276,16 @@ def test_lane_deck(plan, tmp_path):
 # Quiet stretch
 # ------------------------------------------------------------------------------
 
-def test_quiet_window_inside_the_hold(plan):
-    start, end = lane.quiet_window(plan)
-    assert start == pytest.approx(plan.hold_rise + 16 * UI) and end == pytest.approx(plan.hold_fall - 8 * UI)
-    assert plan.segments["post1"].t_stop < start < end < plan.segments["pre2"].t_start
+def test_quiet_windows_of_the_plan(plan):
+    windows = lane.quiet_windows(plan)
+    pre1, pre2 = plan.segments["pre1"].t_start, plan.segments["pre2"].t_start
+    expected = [(0.0, plan.hold_start - 2 * UI), (plan.hold_start + 2 * UI, pre1 - 2 * UI),
+                (plan.hold_rise + 16 * UI, plan.hold_fall - 4 * UI), (plan.hold_fall + 2 * UI, pre2 - 2 * UI)]
+    assert np.ravel(windows) == pytest.approx(np.ravel(expected))
+    assert plan.segments["post1"].t_stop < windows[2][0]
     short = dataclasses.replace(plan, hold_fall=plan.hold_rise + 20 * UI)
     with pytest.raises(ValueError, match="no quiet stretch"):
-        lane.quiet_window(short)
+        lane.quiet_windows(short)
 
 
 def quiet_traces(edge_at=None, name="xlane.ck", span=(0.0, 50e-9)):
@@ -294,27 +297,32 @@ def quiet_traces(edge_at=None, name="xlane.ck", span=(0.0, 50e-9)):
     return traces
 
 
+WINDOWS = [(2e-9, 5e-9), (20e-9, 40e-9)]
+
+
 def test_quiet_stretch_passes_edges_outside_it():
-    window = (20e-9, 40e-9)
-    lane.check_quiet(quiet_traces(), window, 0.35)
-    lane.check_quiet(quiet_traces(19.9e-9), window, 0.35)
-    lane.check_quiet(quiet_traces(40.1e-9, "bclk"), window, 0.35)
-    lane.check_quiet(quiet_traces(30e-9, "b1"), window, 0.35)
+    lane.check_quiet(quiet_traces(), WINDOWS, 0.35)
+    lane.check_quiet(quiet_traces(19.9e-9), WINDOWS, 0.35)
+    lane.check_quiet(quiet_traces(10e-9, "cmp"), WINDOWS, 0.35)
+    lane.check_quiet(quiet_traces(40.1e-9, "bclk"), WINDOWS, 0.35)
+    lane.check_quiet(quiet_traces(30e-9, "b1"), WINDOWS, 0.35)
 
 
-@pytest.mark.parametrize("name", ["xlane.ck", "cmp", "q7", "xlane.xringb.s2p"])
-def test_quiet_stretch_refuses_an_edge_inside_it(name):
-    with pytest.raises(ValueError, match=rf"{re.escape(name)} crosses 0.350 V at 30.0\d\d ns, inside the quiet stretch"):
-        lane.check_quiet(quiet_traces(30e-9, name), (20e-9, 40e-9), 0.35)
+@pytest.mark.parametrize("name, at", [("xlane.ck", 30e-9), ("cmp", 30e-9), ("q7", 3e-9), ("xlane.xringb.s2p", 3e-9)])
+def test_quiet_stretch_refuses_an_edge_inside_it(name, at):
+    start, end = WINDOWS[0] if at < 10e-9 else WINDOWS[1]
+    message = f"{name} crosses 0.350 V at {at * 1e9:.3f} ns, inside the quiet stretch from {start * 1e9:.3f} to {end * 1e9:.3f} ns"
+    with pytest.raises(ValueError, match=re.escape(message)):
+        lane.check_quiet(quiet_traces(at, name), WINDOWS, 0.35)
 
 
 def test_quiet_stretch_refuses_a_missing_or_short_trace():
     traces = quiet_traces()
     del traces["xlane.dd"]
     with pytest.raises(ValueError, match="no trace of xlane.dd"):
-        lane.check_quiet(traces, (20e-9, 40e-9), 0.35)
-    with pytest.raises(ValueError, match="does not span"):
-        lane.check_quiet(quiet_traces(span=(0.0, 30e-9)), (20e-9, 40e-9), 0.35)
+        lane.check_quiet(traces, WINDOWS, 0.35)
+    with pytest.raises(ValueError, match="does not span the quiet stretch from 20.000 ns"):
+        lane.check_quiet(quiet_traces(span=(0.0, 30e-9)), WINDOWS, 0.35)
 
 
 def test_step_returns_and_logs_its_time(capsys):
