@@ -360,7 +360,7 @@ control included (about 2,230 before the data path was split by edge
 direction). At the shared integration setting the step stays at
 the 2 ps cap (1.85 ps on average, 67 steps a UI) through every part of the
 stimulus, bursts and hold alike, so a held bit takes as many steps as an
-active one. The table below gives the CPU cost of each part of a short lane
+active one. Since section 5.7 the deck lifts the cap in four quiet stretches. The table below gives the CPU cost of each part of a short lane
 segment at tt, from two development runs of the lane deck with breakpoints
 (48 PRBS bits and the first 64 UI of hold, schematic). The first ran on the
 netlist before the divide-by-32 pair and the new hold control were added,
@@ -718,6 +718,62 @@ corner, because the deck alone takes about 25,000 steps of 2,659 devices and
 the steps ahead of it and the model's characterisation after it take about
 8 minutes. Meeting the budget needs fewer steps than the halving test allows
 or a deck that does not carry the hold at the 2 ps cap.
+
+5.7 Quiet stretches
+~~~~~~~~~~~~~~~~~~~
+
+ngspice reads its step cap again each time a paused transient is resumed. With
+no maximum step on the ``.tran`` line the cap is the print step (2 ps), and
+with the front-end variable ``nostepsizelimit`` set it is a fiftieth of the
+run. The lane deck therefore stops at each end of four stretches in which
+nothing but hold's own nets and the neighbours move, sets or clears the
+variable and resumes (``decks.quiet_stretches``, ``lane.quiet_windows``):
+
+=============================== ==================================================
+Stretch                         From, to
+=============================== ==================================================
+lead, before the first release  0 to 2 UI before hold falls
+lead, after the first release   2 UI after hold falls to 2 UI before the preamble
+hold                            16 UI after hold rises to 4 UI before it falls
+second release                  2 UI after hold falls to 2 UI before the preamble
+=============================== ==================================================
+
+Inside a stretch the neighbours' PWL corners still set breakpoints, so the
+steps follow them at about 16 a UI. The first step after a stretch is a
+tenth of the last one inside it. After each lane run the bench checks that no
+probe but the pad crosses vdd/2 inside a stretch and fails with the probe's
+name and time if one does. At tt the last edge of hold entry (bclk) came
+0.88 ns after hold rose, 1.1 ns ahead of the hold stretch, and holdi fell
+0.05 ns after hold at release.
+
+The runs below are ``signoff sim`` runs of the lane bench at tt on the
+schematic, 22 December 2026, on the same codes (32, 845 and 845), each beside
+five to eight other simulations (load 6 to 9). The first is the 2 ps cap
+throughout, on the deck of 4b0cecb. Edges are the vdd/2 crossings of the 14
+probes other than the pad, paired with the first run's in order, 1,650 in all.
+
+===================================== ========= ============ ==================
+Deck                                  Points    Lane deck    Largest edge shift
+===================================== ========= ============ ==================
+2 ps cap throughout                   26,741    49.7 min     (reference)
+hold stretch only (fdc0321)           19,833    39.3 min     under 0.0001 ps
+four stretches (bf54744)              18,892    33.2 min     under 0.0001 ps
+four stretches, sources from files    20,974    35.6 min     0.10 ps
+===================================== ========= ============ ==================
+
+The hold stretch took 2,189 points over 136 UI (16.1 a UI) where the 2 ps
+cap takes 67.5, and every other part kept its 67 points a UI. The state at the
+end of the stretch, and with it every edge of the second burst, matched the
+2 ps run to 0.0001 ps, and every figure that the bench prints came out the
+same to the last digit printed. In the last row, each transmitter source was
+read from a file by XSPICE's filesource outside the stretches, so that its
+corners set no breakpoints (a PWL in series carried the corners inside them).
+On a stretch of 4.5 ns it saved 7 % of the steps, but over the whole deck the
+truncation-error control rejected enough steps at the unmarked corners to
+take 11 % more points, so the transmitter stays on PWL sources.
+
+With four stretches the lane bench took 36.8 minutes to the end of the lane
+deck at tt, against 55.8 minutes for the 2 ps cap throughout beside it.
 
 6. Failures met
 ---------------
