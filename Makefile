@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 test clean
 
 all: netlists channel rtl
 
@@ -69,6 +69,10 @@ build/deps.stamp: requirements.txt
 
 lane: deps all
 	signoff sim signoff/microburst.toml lane --corner tt
+
+# Every estimated wire load doubled, in a folder of its own
+lane-wire2: deps all
+	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
