@@ -1,0 +1,69 @@
+# ==============================================================================
+# wire_margin.py    plot generator: lane margin against wscale
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# Run as a plain script from the project root, so the package is put on the path
+sys.path.insert(0, str(HERE.parent.parent))
+
+from microburst.wires import read_points  # noqa: E402
+
+STYLE = {"tt": ("tab:blue", "o"), "ss": ("tab:orange", "s"), "ff": ("tab:green", "^")}
+
+
+def plot(points, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(4.6, 3.0), dpi=72)
+    for corner, (colour, marker) in STYLE.items():
+        own = sorted((point for point in points if point["corner"] == corner), key=lambda point: point["wscale"])
+        if not own:
+            continue
+        scales = [point["wscale"] for point in own]
+        margins = [point["sampling_margin_ui"] for point in own]
+        axis.plot(scales, margins, color=colour, marker=marker, linestyle="-" if len(own) > 1 else "none",
+                  label=corner)
+        for point in own:
+            axis.annotate(f"{point['opening_ps']:.1f} / {point['closing_ps']:.1f} ps",
+                          (point["wscale"], point["sampling_margin_ui"]), textcoords="offset points",
+                          xytext=(6, -3 if corner != "ff" else 6), fontsize=7, color=colour)
+
+    axis.axhline(0, color="black", linewidth=0.6)
+    axis.set_xlim(0.8, 2.5)
+    axis.set_xticks([1, 2])
+    axis.set_xlabel("wire load scale (wscale)")
+    axis.set_ylabel("signed sampling margin (UI)")
+    axis.set_title("lane bench, schematic (opening / closing)", fontsize=9)
+    axis.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+    # A 32-colour palette keeps the committed plot small
+    from PIL import Image
+    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=32).save(png, optimize=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lane sampling margin against wscale")
+    parser.add_argument("data", nargs="?", default=str(HERE / "wire_margin.csv"))
+    parser.add_argument("png", nargs="?", default=str(HERE / "wire_margin.png"))
+    arguments = parser.parse_args(argv)
+    try:
+        points = read_points(arguments.data)
+    except (OSError, ValueError) as failure:
+        print(f"wire_margin: {failure}", file=sys.stderr)
+        return 1
+    plot(points, arguments.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
