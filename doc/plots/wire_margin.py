@@ -15,13 +15,16 @@ from microburst.wires import read_points  # noqa: E402
 
 STYLE = {"tt": ("tab:blue", "o"), "ss": ("tab:orange", "s"), "ff": ("tab:green", "^")}
 
+# label offsets in points, so that the three corners at wscale 1 stay apart
+LABEL = {"tt": ((8, 4), "left"), "ss": ((-8, -14), "right"), "ff": ((-8, 6), "right")}
+
 
 def plot(points, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(4.6, 3.0), dpi=72)
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=72)
     for corner, (colour, marker) in STYLE.items():
         own = sorted((point for point in points if point["corner"] == corner), key=lambda point: point["wscale"])
         if not own:
@@ -30,18 +33,20 @@ def plot(points, png):
         margins = [point["sampling_margin_ui"] for point in own]
         axis.plot(scales, margins, color=colour, marker=marker, linestyle="-" if len(own) > 1 else "none",
                   label=corner)
+        offset, align = LABEL[corner]
         for point in own:
             axis.annotate(f"{point['opening_ps']:.1f} / {point['closing_ps']:.1f} ps",
                           (point["wscale"], point["sampling_margin_ui"]), textcoords="offset points",
-                          xytext=(6, -3 if corner != "ff" else 6), fontsize=7, color=colour)
+                          xytext=offset, ha=align, fontsize=7, color=colour)
 
     axis.axhline(0, color="black", linewidth=0.6)
-    axis.set_xlim(0.8, 2.5)
+    axis.set_xlim(0.4, 2.6)
+    axis.set_ylim(0, 0.3)
     axis.set_xticks([1, 2])
     axis.set_xlabel("wire load scale (wscale)")
     axis.set_ylabel("signed sampling margin (UI)")
     axis.set_title("lane bench, schematic (opening / closing)", fontsize=9)
-    axis.legend(fontsize=8, loc="lower left")
+    axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
