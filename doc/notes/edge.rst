@@ -714,6 +714,21 @@ The 2-fin pair left ring A's falling toggle 3.2 % long at ff, and the
 pull-ups on the driver outputs closed less of the gap at tt than either
 pull-down pair. The pull-ups would also have loaded pctl's start directly.
 
+6.19 Doubled wire loads at ss
+-----------------------------
+
+With every wire load doubled (wscale = 2) the edge bench at ss lost the single
+1 of 50 ps in both blocks. esplit's s2d output sp, under its doubled route,
+rose to 0.59 V of 0.665 V for 44.5 ps, and the rising toggle's master did not
+take so short a clock pulse (tr dipped to 0.56 V and returned), so rr7 never
+pulsed and ddel's toggles stayed out of step after the bit. The hold flop
+also missed the bench's 100 ps bounds (holdi 114.6 ps after ck, cleared
+104.1 ps after hold), and both replica rows read -4.4 % and -4.6 % against a
+ring that no code brings to 4 GHz there. Nothing was changed. The doubled wire
+load notes (section 5) give the runs and what a fix would take. At tt and ff
+every check of the bench passed with doubled loads, though ddel narrowed the
+single 1 by 4.9 ps at tt (1.2 ps with wscale = 1), just inside 5 ps.
+
 7 Open points
 =============
 

@@ -862,3 +862,13 @@ schematic, with a shortened stimulus.
      - The operating point takes a 5 ps step (``decks.OPERATING_POINT``),
        which succeeded at ff, as 2 ps did, in runs of the operating point
        alone on the lane deck of that corner.
+   * - With every wire load doubled (wscale = 2) the lane at tt carried both
+       bursts without an error, but the clock sat 10.05 ps early in its bit
+       (row sampling_centre, limit 3 ps) and margin_agreement was 34.3 %
+       (``make lane-wire2``, schematic).
+     - ddel's copies carry their own routes, which match the clock path's
+       devices but not its wire loads node by node, so the doubled loads
+       delay dd by 9.5 ps more than ck (doubled wire load notes, section 4.4).
+     - Not mended. The copies' routes must follow the clock path's, or ddel
+       needs a delay that follows the wire loads (doubled wire load notes,
+       section 5).

@@ -737,6 +737,22 @@ benches).
      - The latch follows s2p, two stages ahead of ck (section 1.3).
 
 
+The failure below was met with every wire load doubled (wscale = 2, ring
+bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss code 0 ran at 3.95 GHz in band 0 and 1.99 GHz in band 1, so the
+       trim failed and the range margin was -1.22 %.
+     - The doubled routes and inner-net loads add a fixed capacitance to
+       every node, which lengthens the period at code 0 by 13.7 % at ss.
+     - Not mended. Code 0 must run about 6 % faster at ss, from less fixed
+       load on each node (doubled wire load notes, section 5.1).
+
 8 Open points
 =============
 
@@ -755,7 +771,9 @@ released through their reset (edge notes, section 1.3), and the lane bench
 has not been run on them yet.
 
 With every wire load doubled, code 0 runs at 3.95 GHz at ss, so the doubled
-loads of the layout step leave no range at ss.
+loads of the layout step leave no range at ss. Interpolated between the runs
+at wscale 1 and 2, band 1 keeps its 5 % at ss up to 1.37 times the estimated
+wire loads and band 0 up to 1.51 times (doubled wire load notes, section 5.1).
 
 The ring bench takes 8 to 10 minutes a corner with two ngspice runs at a time
 beside the lane benches, against 10 minutes allowed. Band 1 costs about twice
