@@ -259,6 +259,16 @@ def figures(corner, codes, plan, traces):
         "comparator_duty_pct": 100 * duty_comp,
     }
     values.update(diagnostics(plan, codes, time, level, received, half))
+
+    # q0..q7 change on bclk's falling edge, so a crossing more than a quarter of bclk's
+    # period from every falling edge would be timed against the wrong one.
+    try:
+        delays = measure.launch_delays(time, [level[f"q{index}"] for index in range(8)], level["bclk"], half,
+                                       burst_windows(plan), measure.WORD * plan.ui / 4)
+        values["q_delay_min_ps"] = 1e12 * float(delays.min())
+        values["q_delay_max_ps"] = 1e12 * float(delays.max())
+    except ValueError as missing:
+        print(f"lane: q delays not printed: {missing}", file=sys.stderr)
     return values
 
 

@@ -97,6 +97,35 @@ def sample_words(t, signals, clock, level):
     return np.column_stack(samples).astype(int).ravel()
 
 
+def launch_delays(t, outputs, clock, level, windows, limit):
+    """Signed delay of every output crossing inside the windows from the nearest falling clock crossing, in s.
+
+    A crossing further than limit from every falling clock crossing raises, because it
+    would be timed against the wrong edge.
+    """
+    if limit <= 0:
+        raise ValueError(f"limit must be positive, got {limit}")
+    if not windows:
+        raise ValueError("no windows to measure in")
+    falls = crossings(t, clock, level, "falling")
+    if falls.size == 0:
+        raise ValueError("the clock has no falling crossing")
+    changes = np.concatenate([crossings(t, output, level) for output in outputs]) if len(outputs) else np.array([])
+    keep = np.zeros(changes.shape, dtype=bool)
+    for start, stop in windows:
+        keep |= (changes > start) & (changes < stop)
+    changes = changes[keep]
+    if changes.size == 0:
+        raise ValueError("no output crosses the level inside the windows")
+    delays = changes - falls[_nearest_index(changes, falls)]
+    far = np.abs(delays) > limit
+    if far.any():
+        worst = int(np.argmax(np.abs(delays)))
+        raise ValueError(f"the output crossing at {changes[worst]:.6g} s lies {delays[worst]:.3g} s from the nearest "
+                         f"falling clock crossing, beyond {limit:.3g} s")
+    return delays
+
+
 # ------------------------------------------------------------------------------
 # Bit comparison
 # ------------------------------------------------------------------------------

@@ -59,6 +59,68 @@ def test_sample_words_order():
         measure.sample_words(t, signals[:7], clock, 0.35)
 
 
+
+# bclk of 1 ns rises at 0 and falls at 500 ps in every period
+LAUNCH_T = np.arange(0, 4000 * PS, 1 * PS)
+LAUNCH_CLOCK = square(1000 * PS, 0.5, 10 * PS, 4, step=1 * PS)[1]
+LAUNCH_WINDOWS = [(0, 3000 * PS)]
+
+
+def toggling(changes, ramp=10 * PS, vdd=0.7):
+    """Output that toggles at each given instant, with a linear ramp centred on it."""
+    times, levels, level = [0.0], [0.0], 0.0
+    for change in sorted(changes):
+        times += [change - ramp / 2, change + ramp / 2]
+        levels += [level, vdd - level]
+        level = vdd - level
+    return np.interp(LAUNCH_T, times + [LAUNCH_T[-1]], levels + [level])
+
+
+def launch(outputs, windows=LAUNCH_WINDOWS, clock=LAUNCH_CLOCK, limit=250 * PS):
+    return measure.launch_delays(LAUNCH_T, outputs, clock, 0.35, windows, limit)
+
+
+def test_launch_delays_known_answer():
+    # q7's change at 3530 ps lies outside the window
+    outputs = [toggling([540 * PS, 2540 * PS]), toggling([1560 * PS]), toggling([1490 * PS])]
+    outputs += [toggling([])] * 4 + [toggling([3530 * PS])]
+    delays = launch(outputs)
+    assert np.sort(delays) / PS == pytest.approx([-10, 40, 40, 60], abs=0.05)
+
+
+@pytest.mark.parametrize("early, late", [(1540 * PS, 2570 * PS), (2570 * PS, 1540 * PS)])
+def test_launch_delays_extremes_in_either_order(early, late):
+    delays = launch([toggling([early]), toggling([late])])
+    assert delays.min() / PS == pytest.approx(40, abs=0.05)
+    assert delays.max() / PS == pytest.approx(70, abs=0.05)
+
+
+def test_launch_delays_against_a_rising_clock_edge_fail():
+    # Changes 40 ps after the rising edges lie 460 ps from every falling edge
+    with pytest.raises(ValueError, match="beyond"):
+        launch([toggling([1040 * PS, 2040 * PS])])
+    inverted = 0.7 - LAUNCH_CLOCK
+    with pytest.raises(ValueError, match="beyond"):
+        launch([toggling([540 * PS])], clock=inverted)
+
+
+def test_launch_delays_bad_input():
+    with pytest.raises(ValueError, match="no output"):
+        launch([toggling([])] * 8)
+    with pytest.raises(ValueError, match="no output"):
+        launch([toggling([3540 * PS])])
+    with pytest.raises(ValueError, match="falling"):
+        launch([toggling([540 * PS])], clock=np.zeros_like(LAUNCH_T))
+    with pytest.raises(ValueError):
+        launch([toggling([540 * PS])[:-1]])
+    with pytest.raises(ValueError):
+        launch([np.where(LAUNCH_T > 600 * PS, np.nan, 0.0)])
+    with pytest.raises(ValueError):
+        launch([toggling([540 * PS])], windows=[])
+    with pytest.raises(ValueError):
+        launch([toggling([540 * PS])], limit=0)
+
+
 # ------------------------------------------------------------------------------
 # Bit comparison
 # ------------------------------------------------------------------------------
