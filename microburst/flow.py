@@ -87,8 +87,12 @@ def make(work, targets, delays, log):
     work = Path(work).resolve()
     command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1",
                *targets]
-    with open(log, "w") as output:
-        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment(delays))
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment(delays))
+    except OSError as failure:
+        raise FlowError(f"make {' '.join(targets)} could not start: {failure}") from None
     if done.returncode != 0:
         raise FlowError(f"make {' '.join(targets)} failed (exit {done.returncode}), see {log}")
 

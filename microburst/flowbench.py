@@ -113,9 +113,12 @@ def judge(work, corner, libraries, delays):
                        JUDGE_SDC=str(flow.SDC))
     for name in ("JUDGE_ODB", "JUDGE_SPEF"):
         read(environment[name], f"the flow's {Path(environment[name]).suffix} file")
-    with open(log, "w") as output:
-        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(JUDGE)], stdout=output,
-                              stderr=subprocess.STDOUT, env=environment)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(JUDGE)], stdout=output,
+                                  stderr=subprocess.STDOUT, env=environment)
+    except OSError as failure:
+        raise FlowError(f"the {corner} corner's timing run could not start: {failure}") from None
     if done.returncode != 0:
         raise FlowError(f"the {corner} corner's timing run failed (exit {done.returncode}), see {log}")
     return worst_slacks_ns(read(log, f"the {corner} corner's timing log"))
