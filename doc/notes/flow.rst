@@ -100,19 +100,23 @@ ss      57.91       74.29       -max
 ff      30.43       39.71       -min
 ======  ==========  ==========  ======================
 
-The window lies far inside bclk's half period of 500 ps, so the byte that
-word12 takes at bclk's rising edge is settled by then at every corner.
+The whole window lies within the first 75 ps of bclk's low half period of
+500 ps, ahead of the rising edge at which word12 takes the byte.
 
 5 Results
 =========
 
 The flow bench ran once (``signoff sim``, bench flow, started 2026-12-22
-04:19 UTC on commit c2ee3fd). signoff stopped it at the bench's first time-out of 60 minutes, during
-KLayout's DRC, after the final database, extraction and GDS had been written.
+04:19 UTC on commit c2ee3fd). signoff stopped it at the bench's first time-out
+of 60 minutes, during KLayout's DRC, after the final database, extraction and
+GDS had been written.
 The slacks and the router's figures below were then taken from that run's
 work folder with the bench's own functions (``flowbench.judge``,
 ``route_violations``, ``antenna_violations``), by hand, and KLayout's DRC was
-started again on its GDS (KLAYOUT_STATUS). The time-out is now 180 minutes.
+started again on its GDS. That DRC run spent more than 16 minutes on one
+front-end rule (GATE.ACTIVE.S.4, line 186 of the deck) and was stopped after
+19 minutes, so no KLayout DRC count exists for the routed block. The bench's
+time-out is now 180 minutes.
 
 Each slack is the worse of the worst setup and the worst hold slack, with a
 derate of 0.95 on early and 1.05 on late delays, from an OpenSTA session with
@@ -133,8 +137,9 @@ passes), and the antenna check after routing found 0 nets. The core is about
 utilisation after the flow's repairs. A picture of the routed block from its
 final GDS is in ``doc/plots/flow_routed.png`` (``flow/plot_layout.py``).
 
-The flow took 54 minutes to the final report, and KLayout's DRC had run 7
-minutes when the bench was stopped. The stages took the times below, with
+The flow took 54 minutes to the final report. KLayout's DRC had run 7
+minutes when the bench was stopped, and 19 minutes unfinished when it was run
+again by hand. The stages took the times below, with
 OpenROAD on one thread and the machine shared with other runs.
 
 ====================================  ==========
@@ -146,7 +151,7 @@ Clock tree and its repair             1.4 min
 Global routing (pin access 5.5 min)   6.6 min
 Detailed routing                      40.4 min
 Fill, final report and extraction     1.2 min
-KLayout DRC                           over 7 min
+KLayout DRC                           over 19 min
 ====================================  ==========
 
 
