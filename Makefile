@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane lane-wire2 test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 flow test clean
 
 all: netlists channel rtl
 
@@ -73,6 +73,10 @@ lane: deps all
 # Every estimated wire load doubled, in a folder of its own
 lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
+
+# The logic's layout flow takes about an hour, so it runs outside CI
+flow: deps all
+	OMP_NUM_THREADS=1 signoff sim benches/flow.toml flow --out build/signoff/flow
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

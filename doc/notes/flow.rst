@@ -26,6 +26,13 @@ folder, and then times the final database at each corner on its own. OpenROAD
 runs on one thread (``NUM_CORES = 1``), because the bench counts as one core
 under signoff.
 
+The bench and its layout fault are declared in benches/flow.toml, which
+includes the sign-off configuration and adds only them, and ``make flow`` runs
+the bench from there (``signoff sim benches/flow.toml flow``). The sign-off
+run does not carry them yet, because the flow takes about an hour (section 7)
+and the whole run must end within 60 minutes, so the rows flow_violations,
+flow_slack_slow and flow_slack_fast stay open there.
+
 2 Settings
 ==========
 
@@ -194,7 +201,7 @@ The first run repaired setup at the floorplan for more than 660 iterations on
 that path with no gain. TNS_END_PERCENT = 5 now limits repair to the worst
 endpoints, and the repair after global routing took 24 s.
 
-The flow is slow for a bench that runs in every CI. Pin access took 309 s in
+The flow is too slow for the sign-off run. Pin access took 309 s in
 global routing and 305 s again in detailed routing, and detailed routing took
 40 minutes in all, with OpenROAD on one thread beside other runs. Global
 routing used about 26 % of the routing resources of M2 to M4, so the time is
