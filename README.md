@@ -63,13 +63,31 @@ layout. Rows that are not met or not built yet are listed in
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
+| Interpolator crossing error, every wire load doubled | (stretch) at most 4 ps | 1.03 ps | 0.48 ps | 1.97 ps | interp | schematic |
+| Ring error from 4 GHz, every wire load doubled | (stretch) at most 0.4 % | 0.039 % | 1.22 % (trim fails at code 0) | 0.055 % | ring | schematic |
+| Ring range left, every wire load doubled | (stretch) at least 5 % | 26.9 % | −1.22 % | 10.7 % | ring | schematic |
+| q0 to q7 after bclk's falling edge, least and most | (constrains the flow) | 40.6, 52.4 ps | 57.9, 74.3 ps | 30.4, 39.7 ps | lane | schematic |
+| Routed logic: router and antenna violations, DRC | 0 | 0, 0, DRC not finished | | | flow | layout |
+| Routed logic: worst slack at the slow and fast corners, 5 % derate | at least 0 | −1.102 ns (setup, not met), 0.024 ns (hold) | | | flow | layout |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run the lane
 benches took 55.7, 51.9 and 57.4 minutes at tt, ss and ff (lane deck 46.2,
 42.5 and 47.0), the model benches 9.5, 8.9 and 10.9, the apart benches 8.5,
 7.8 and 8.9, and the whole CI took 73 minutes (sign-off rows 57.4
-minutes, faults 14.2 minutes), against 60.
+minutes, faults 14.2 minutes), against 60. The lane deck has since lifted its
+step cap through the quiet parts of the stimulus, which took it from 49.7 to
+33.2 minutes at tt in `signoff sim` runs with every lane figure unchanged
+(lane notes, section 5.7).
+
+The doubled-wire rows come from the whole CI run on f103f12, except the
+interpolator at tt and ff, which come from `signoff sim` runs on fe0baa8. With
+every wire load doubled the lane at tt (`make lane-wire2`) made no error but
+sampled 10.05 ps early, with a signed margin of 0.144 UI (doubled wire load
+notes). The q delays come from `signoff sim` runs of the lane bench on
+6cbe8a0. The routed-logic rows come from one run of the flow bench on
+c2ee3fd, read by hand from its files after a time-out, and the flow runs
+outside the sign-off run (`make flow`, flow notes).
 
 The plot below, made by `python3 -m microburst.plots` from the lane bench at
 tt of that sign-off run, shows the pad and the delayed data folded on every
@@ -115,12 +133,16 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about 50 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
+about 40 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
 packages, builds, runs the tests and then runs `signoff run
 signoff/microburst.toml` whole.
+
+Two longer runs are make targets whose results are recorded in the notes:
+`make lane-wire2` runs the lane at tt with every wire load doubled, and
+`make flow` lays out the logic through the kit's OpenROAD flow (about an hour).
 
 ## 3 Tools
 
