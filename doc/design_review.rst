@@ -134,8 +134,10 @@ the state of each.
      - q0 to q7 change on the falling edge of bclk and are captured on its
        rising edge. The flow will take minimum and maximum q-to-bclk delays
        measured on the transistor lane at each corner.
-     - clocking block bench for the edge relation; the flow constraint comes
-       with the flow script and is listed in signoff/pending.
+     - clocking block bench for the edge relation; lane bench
+       (q_delay_min_ps and q_delay_max_ps at tt, ss and ff). The flow's SDC
+       takes its maximum from ss and its minimum from ff, from the lane runs
+       on 6cbe8a0 (flow notes, section 4).
 
 3. Changes to the plan found in design
 --------------------------------------
@@ -499,7 +501,9 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        moved up to 1.13 ps and a ring at code 845 by 0.052 %), so the 2 ps
        cap stays (lane notes, section 5.5). The lane deck and every ring run
        carry div32 cut to its clock gate and the inverter after it, and the
-       second burst holds 34 PRBS bits (lane notes, section 5.6).
+       second burst holds 34 PRBS bits (lane notes, section 5.6). The lane
+       deck lifts the cap in four quiet stretches of its stimulus, and fails
+       on any probe edge inside one (lane notes, section 5.7).
      - bench run times in the lane notes and CI time. In the whole CI run on
        f103f12 the lane bench took 52 to 57 minutes a corner against 30, the
        ring bench 8.8 to 9.4, the model bench 8.9 to 10.9 against 10, and the
@@ -521,12 +525,84 @@ Two figures of the plan did not hold once these fixes were built.
   clock gates and the shorter second burst it took 30 to 46 minutes a corner
   in ``signoff sim`` runs and 42 to 47 minutes in the whole CI run, where the
   cost of a step rises with eight benches side by side (lane notes, sections
-  4.2 and 5.6). The budget of 30 minutes a lane bench cannot be met by
-  scheduling and these cuts, and the lane bench stays listed as
-  lane-runtime.
+  4.2 and 5.6). With the step cap lifted through the quiet stretches the
+  deck took 33.2 minutes at tt against 49.7 beside it (lane notes, section
+  5.7). The budget of 30 minutes a lane bench is still not met, and the lane
+  bench stays listed as lane-runtime.
 * The plan holds the replica to 3 % of T/4 on one edge. Each replica carries
   its toggle both ways, and pctl ends its pulse on the leg that starts with a
   falling driver output, which ran 2.4 % to 4.3 % long at tt and ff while
   s2d's outputs crossed almost together. With the pull-downs both directions
   of both replicas lie within 2.4 % at every corner (edge notes, section
   4.2).
+
+7. Findings of the layout step
+------------------------------
+
+Nothing analog is drawn on ASAP7, so the layout step doubles every estimated
+wire load (wscale = 2) and lays out the logic through the kit's OpenROAD
+flow. The cases below were found in those runs. Where the fix is not built,
+the cover is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - With every wire load doubled, code 0 runs at 3.95 GHz at ss (1.99 GHz
+       in band 1), so the trim fails. The range holds up to about 1.4 times
+       the estimated loads.
+     - major
+     - Not built. The ring needs about 6 % less load on each node at code 0,
+       from the DAC's off state or band 1's load (doubled wire load notes,
+       section 5.1).
+     - ring bench at wscale 2 (stretch rows ring_error_wire2 and
+       ring_range_wire2); wire-loads.
+   * - L2
+     - With every wire load doubled, ddel's copies gain 9.5 ps more delay
+       than the clock path, so the lane at tt samples 10.05 ps early and the
+       model, whose skew comes from the path deck, disagrees by 34.3 %.
+     - major
+     - Not built. ddel's copies need routes that follow the clock path's
+       nodes one for one.
+     - ``make lane-wire2``; wire-loads.
+   * - L3
+     - With every wire load doubled, the edge bench at ss loses the 50 ps
+       single 1 in esplit and reads both replicas 4.4 % and 4.6 % short.
+     - major
+     - Not built.
+     - edge bench at wscale 2; wire-loads.
+   * - L4
+     - The edge bench's reference ring carries a 2 fF route on ckr and ckrb
+       that ring A in the lane does not, so the replica rows are read against
+       a quarter period 0.9 % to 2.2 % long.
+     - major
+     - Not built. The bench's reference ring must be loaded as ring A is.
+     - edge bench; edge-reference.
+   * - L5
+     - The model's path deck puts a second route on rr and rf beside gro's
+       own.
+     - minor
+     - Not built.
+     - model bench path deck; path-deck-route.
+   * - L6
+     - ring_trim's Setup state forms a product, its absolute value and a sum
+       in one clk_ref cycle, 3.59 ns at the slow corner against 1.97 ns, so
+       the routed logic misses setup by 1.102 ns.
+     - major
+     - Not built. The product needs a state of its own (flow notes,
+       section 7).
+     - flow bench (flow_slack_slow), run by ``make flow``.
+   * - L7
+     - The routed logic takes about an hour on one thread, 40 minutes of it
+       in detailed routing, and KLayout's DRC did not end within 19 minutes.
+     - major
+     - Not built. The flow and its layout fault run outside the sign-off run
+       (benches/flow.toml).
+     - ``make flow``; flow-runtime, fault-layout.
+
