@@ -50,13 +50,13 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l22 lab=vref}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l23 lab=calb}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 200 320 0 0 {name=N7 model=nmos_lvt nfin=4 m=10}
+C {nfet.sym} 200 320 0 0 {name=N7 model=nmos_lvt nfin=4 m=14}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l25 lab=tn}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l26 lab=inp}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l27 lab=tailp}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l28 lab=vss}
-T {40 fins: Vgs near 0.3 V at 0.35 V input} 230 360 0 0 0.2 0.2 {}
-C {nfet.sym} 480 320 0 0 {name=N8 model=nmos_lvt nfin=4 m=10}
+T {56 fins: tail headroom for code 0 at ss and 0 C} 230 360 0 0 0.2 0.2 {}
+C {nfet.sym} 480 320 0 0 {name=N8 model=nmos_lvt nfin=4 m=14}
 C {devices/lab_pin.sym} 500 290 0 0 {name=l29 lab=tp}
 C {devices/lab_pin.sym} 460 320 0 0 {name=l30 lab=vref}
 C {devices/lab_pin.sym} 500 350 0 0 {name=l31 lab=tailn}
