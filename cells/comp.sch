@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} 500 290 0 0 {name=l29 lab=tp}
 C {devices/lab_pin.sym} 460 320 0 0 {name=l30 lab=vref}
 C {devices/lab_pin.sym} 500 350 0 0 {name=l31 lab=tailn}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l32 lab=vss}
-C {devices/res.sym} 760 320 0 0 {name=R1 value="'800*rscale'" m=1}
+C {devices/res.sym} 760 320 0 0 {name=R1 value="'1.6k*rscale'" m=1}
 C {devices/lab_pin.sym} 760 290 0 0 {name=l33 lab=tailp}
 C {devices/lab_pin.sym} 760 350 0 0 {name=l34 lab=tailn}
-T {degeneration: sets the trim LSB} 790 360 0 0 0.2 0.2 {}
+T {1.6 kohm: trim step against the wider pair's gm} 790 360 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 320 0 0 {name=N9 model=nmos_lvt nfin=2 m=12}
 C {devices/lab_pin.sym} 1060 290 0 0 {name=l35 lab=tailp}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l36 lab=nbias}

@@ -14,8 +14,9 @@ The locked corners move process, supply, temperature and the passives
 together. The specification allows 0 to 105 °C, 0.70 V ±5 % and a 15 % spread
 of every resistor and capacitor that is independent of the transistors, so
 the four crossings below were run once on the block benches frontend,
-interp, div32 and offset. They are not part of
-the sign-off run.
+interp, div32 and offset, and once more on the benches that carry the
+redesigned ring (gring and edge), on the clocking bench and on the lane bench.
+They are not part of the sign-off run.
 
 =====  ==================================  =======  ======  ======  ======  ======
 No.    Crossing                            Process  vdd     temp    rscale  cscale
@@ -42,7 +43,17 @@ for example, ``signoff sim benches/crossed.toml frontend --corner ss_rc_low``.
 The header of
 every run was checked for its model file, temperature, supply, rscale and
 cscale. The interp bench also runs its doubled wire load case (wscale = 2) at
-each crossing. Every figure below comes from the schematic.
+each crossing. Every figure below comes from the schematic, except the
+model figures of the lane bench.
+
+The gring, edge, clocking and lane benches took the crossings in the same
+way. The lane bench is a command bench, and ``--at`` reaches it through the
+corner header and its SIGNOFF_TEMP and SIGNOFF_VDD settings, which the lane's
+own decks read. Every block of the lane, the characterisation, the logic's
+training and the model therefore ran at the crossing. The edge bench picks
+the logic's band 0 code from the supply alone (169 below 0.68 V, 1388 above
+0.72 V, 845 between), so it ran on those codes, and not on the codes that
+the logic found in the lane bench at each crossing (section 8).
 
 2 Front end
 ===========
@@ -178,7 +189,50 @@ their tables from operating points as the bench provides. Code 0, which never
 trips in the frontend bench at crossing 1 (section 2), was chosen on no seed
 at that crossing (the lowest code found was 19).
 
-6 Failures met
+8 Lane
+======
+
+The lane bench and its figures are described in the lane integration notes
+(sections 1 and 4.2). At each crossing the whole bench ran: the ring table,
+the trim table and vref, the logic's training on that plant, both rings at
+the logic's codes, the transistor lane on those codes and the model on the
+same stimulus. The crossings ran under ``signoff sim`` on commit 4b0cecb,
+whose lane circuits are those of commit f103f12, on 22 December 2026, two
+lane benches at a time beside other simulations on the eight cores. The
+table below gives the crossings beside the locked corners, whose figures come
+from the whole CI run on commit f103f12 (lane integration notes, section
+4.2). The figures are from the schematic, except model_vref_mv,
+model_margin_ui and margin_agreement_pct.
+
+============================  ======  ======  ======  ======  ======  ======  ======
+Figure                        tt      ss      ff      1       2       3       4
+============================  ======  ======  ======  ======  ======  ======  ======
+prbs_errors                   0       0       0       0       0       @x3_pe  @x4_pe
+prbs_bits                     127     127     127     127     127     @x3_pb  @x4_pb
+resume_errors                 0       0       0       0       0       @x3_re  @x4_re
+resume_bits                   34      34      34      34      34      @x3_rb  @x4_rb
+energy_pj_per_bit             0.759   0.555   1.051   0.554   0.802   @x3_en  @x4_en
+comparator_duty_pct           35.37   34.91   36.07   34.69   34.90   @x3_cd  @x4_cd
+vref_mv                       407.9   389.7   425.0   389.7   384.5   @x3_vr  @x4_vr
+trim_code                     32      31      32      32      32      @x3_tc  @x4_tc
+ring_a_code, ring_b_code      845     169     1389    323     939     @x3_rc  @x4_rc
+ring_a_error_pct              0.024   −0.006  0.017   −0.034  0.021   @x3_ra  @x4_ra
+latch_margin_ps               26.1    34.5    19.3    32.2    24.5    @x3_lm  @x4_lm
+sampling_margin_ui            0.231   0.216   0.223   0.206   0.179   @x3_sm  @x4_sm
+opening_ps                    29.8    27.2    27.8    29.0    33.4    @x3_op  @x4_op
+closing_ps                    28.9    27.0    32.6    25.8    22.4    @x3_cl  @x4_cl
+centre_offset_ps              0.44    0.10    −2.37   1.61    5.51    @x3_co  @x4_co
+worst_bit                     24      24      30      24      24      @x3_wb  @x4_wb
+model_vref_mv                 403.2   385.2   420.2   385.2   380.2   @x3_mv  @x4_mv
+model_margin_ui               0.222   0.174   0.242   0.180   0.156   @x3_mm  @x4_mm
+margin_agreement_pct          3.9     19.5    8.8     12.7    12.9    @x3_ma  @x4_ma
+lane deck (minutes)           46.2    42.5    47.0    45.2    45.4    @x3_ld  @x4_ld
+lane bench (minutes)          55.7    51.9    57.4    55.3    54.8    @x3_lb  @x4_lb
+============================  ======  ======  ======  ======  ======  ======  ======
+
+@lane_text
+
+9 Failures met
 ==============
 
 The failures met at the crossings are listed below. None was mended.
