@@ -207,30 +207,58 @@ model_margin_ui and margin_agreement_pct.
 ============================  ======  ======  ======  ======  ======  ======  ======
 Figure                        tt      ss      ff      1       2       3       4
 ============================  ======  ======  ======  ======  ======  ======  ======
-prbs_errors                   0       0       0       0       0       @x3_pe  @x4_pe
-prbs_bits                     127     127     127     127     127     @x3_pb  @x4_pb
-resume_errors                 0       0       0       0       0       @x3_re  @x4_re
-resume_bits                   34      34      34      34      34      @x3_rb  @x4_rb
-energy_pj_per_bit             0.759   0.555   1.051   0.554   0.802   @x3_en  @x4_en
-comparator_duty_pct           35.37   34.91   36.07   34.69   34.90   @x3_cd  @x4_cd
-vref_mv                       407.9   389.7   425.0   389.7   384.5   @x3_vr  @x4_vr
-trim_code                     32      31      32      32      32      @x3_tc  @x4_tc
-ring_a_code, ring_b_code      845     169     1389    323     939     @x3_rc  @x4_rc
-ring_a_error_pct              0.024   −0.006  0.017   −0.034  0.021   @x3_ra  @x4_ra
-latch_margin_ps               26.1    34.5    19.3    32.2    24.5    @x3_lm  @x4_lm
-sampling_margin_ui            0.231   0.216   0.223   0.206   0.179   @x3_sm  @x4_sm
-opening_ps                    29.8    27.2    27.8    29.0    33.4    @x3_op  @x4_op
-closing_ps                    28.9    27.0    32.6    25.8    22.4    @x3_cl  @x4_cl
-centre_offset_ps              0.44    0.10    −2.37   1.61    5.51    @x3_co  @x4_co
-worst_bit                     24      24      30      24      24      @x3_wb  @x4_wb
-model_vref_mv                 403.2   385.2   420.2   385.2   380.2   @x3_mv  @x4_mv
-model_margin_ui               0.222   0.174   0.242   0.180   0.156   @x3_mm  @x4_mm
-margin_agreement_pct          3.9     19.5    8.8     12.7    12.9    @x3_ma  @x4_ma
-lane deck (minutes)           46.2    42.5    47.0    45.2    45.4    @x3_ld  @x4_ld
-lane bench (minutes)          55.7    51.9    57.4    55.3    54.8    @x3_lb  @x4_lb
+prbs_errors                   0       0       0       0       0       0       0
+prbs_bits                     127     127     127     127     127     127     127
+resume_errors                 0       0       0       0       0       0       0
+resume_bits                   34      34      34      34      34      34      34
+energy_pj_per_bit             0.759   0.555   1.051   0.554   0.802   0.647   0.933
+comparator_duty_pct           35.37   34.91   36.07   34.69   34.90   33.78   36.48
+vref_mv                       407.9   389.7   425.0   389.7   384.5   384.5   430.7
+trim_code                     32      31      32      32      32      28      32
+ring_a_code, ring_b_code      845     169     1389    323     939     224     1330
+ring_a_error_pct              0.024   −0.006  0.017   −0.034  0.021   0.030   0.061
+latch_margin_ps               26.1    34.5    19.3    32.2    24.5    33.7    19.8
+sampling_margin_ui            0.231   0.216   0.223   0.206   0.179   0.080   0.167
+opening_ps                    29.8    27.2    27.8    29.0    33.4    36.2    20.9
+closing_ps                    28.9    27.0    32.6    25.8    22.4    10.0    42.2
+centre_offset_ps              0.44    0.10    −2.37   1.61    5.51    13.08   −10.69
+worst_bit                     24      24      30      24      24      24      30
+model_vref_mv                 403.2   385.2   420.2   385.2   380.2   380.2   @x4_mv
+model_margin_ui               0.222   0.174   0.242   0.180   0.156   0.011   @x4_mm
+margin_agreement_pct          3.9     19.5    8.8     12.7    12.9    86.1    @x4_ma
+lane deck (minutes)           46.2    42.5    47.0    45.2    45.4    42.7    @x4_ld
+lane bench (minutes)          55.7    51.9    57.4    55.3    54.8    53.2    @x4_lb
 ============================  ======  ======  ======  ======  ======  ======  ======
 
-@lane_text
+The lane carries both bursts without an error at every crossing, and the
+logic trims both rings to within 0.061 % of 4 GHz on the trim code and ring
+codes that it finds there. At crossing 3 the comparator's systematic offset
+(section 2) moves the trim code to 28.
+
+The sampling point moves with the passives against the devices. With the
+passives 15 % low on slow devices (crossing 3) the clock lands 13.1 ps late
+in the bit, the closing margin falls to 10.0 ps and the signed margin to
+0.080 UI. With the passives 15 % high on fast devices (crossing 4) it lands
+10.7 ps early, with 20.9 ps to the opening edge. At the locked corners, where
+R and C move with the devices, the sampling point lies within 2.4 ps of the
+centre of the worst margins. Crossing 2, on the passives of ff, puts it 5.5 ps
+late. The row sampling_centre (within 3 ps, design review, U3) is therefore
+missed at crossings 2, 3 and 4, and margin_agreement (at most 20 %) at
+crossing 3, where the model gives 0.011 UI against the lane's 0.080 UI.
+
+The waveforms of the lane deck give the two paths from the release of ring
+A's reset pulse (rsti falling) on rising data edges, as medians over the
+first burst. From ff to crossing 2 the release to the next ck edge grew from
+84.3 ps to 93.8 ps, and the release to the rising edge of dd from 51.9 ps to
+55.9 ps, so the clock path after the release slowed by 5.5 ps more than
+ddel's copy of it. At code 939 the coarse field sets c7, c8 and c9, and
+xdel's DAC carries c9 alone (edge notes, section 1.3), so xdel lacks three of
+the seven coarse units of the ring stage that it stands for, against two at
+tt and ff. A coarse unit is worth about 2 ps of stage delay at tt (7.0 % of
+the period over eight stage delays), so it may account for part of the shift.
+No run has confirmed this, and the cause of the shifts at crossings 3 and 4,
+where the coarse fields match those of ss and ff, was not located. Any mend
+lies in ddel's chains, which were not changed here.
 
 9 Failures met
 ==============

@@ -1,3 +1,8 @@
+..
+   ==============================================================================
+   frontend.rst    termination, comparator, trim DAC and bias notes
+   ==============================================================================
+
 =======================
 Front end design notes
 =======================
@@ -232,3 +237,43 @@ and 16 still stopped, and trapezoidal integration passed seed 2 with 20 ps
 edges but not with 100 ps edges. The pad capacitor was left out, because it
 plays no part in a static measurement, and a seed whose walk stops takes its
 table from operating points.
+
+7 Trim at slow devices and 0 °C
+===============================
+
+At crossing 1 of the corner notes (ss, 0.665 V, 0 °C, passives 15 % high)
+trim code 0 never trips and the range ends 97.9 mV above code 32 (corner
+notes, section 2). With the pad low the 32 units of code 0 sink 121 µA from
+tn, while the vref side of the pair carries at most 114 µA, because the
+pair's larger Vgs when cold leaves the split tails deep in triode. The range
+above code 32 is 31 units times the input-referred step of one unit. Both
+figures scale with the unit current, so the trim DAC alone cannot mend both.
+A unit small enough for code 0 to trip (below 3.56 µA against 3.78 µA) would
+end the range near 92 mV by proportion. The mend must raise the current that
+the vref side can carry when cold, or the input-referred step per unit of
+current, and both lie in the comparator.
+
+The trials below were each checked with the frontend bench at crossing 1
+(``signoff sim signoff/microburst.toml frontend --corner ss --at temp=0``,
+schematic, 22 December 2026). The first row is the design, from the corner
+notes. Ranges are measured from code 32, down to code 0 and up to code 63.
+
+=====================================  ========  ============  ==========  =========  ===========  ========
+Design                                 Commit    Code 0        Range down  Range up   LSB, delay   Verdict
+=====================================  ========  ============  ==========  =========  ===========  ========
+40-fin pair, 800 Ω degeneration        1ba7b25   never trips   (none)      97.9 mV    3.25 mV,     fails
+                                                                                      45.4 ps
+56-fin pair, 800 Ω                     9b91750   −116.7 mV     119.2 mV    89.4 mV    2.89 mV,     fails
+                                                                                      46.4 ps
+56-fin pair, 1.6 kΩ                    3a28f95   −149.2 mV     152.3 mV    120.0 mV   3.52 mV,     passes
+                                                                                      46.7 ps
+=====================================  ========  ============  ==========  =========  ===========  ========
+
+The wider pair (trial 1) lowers Vgs by enough to leave the tails the headroom
+that code 0 needs, but its larger transconductance cuts the step of a unit
+by 11 %, so the range above code 32 shrinks further. Doubling the
+degeneration (trial 2) raises the step by 22 % over trial 1, and both ends of
+the range then exceed 100 mV at crossing 1. The delay column gives the
+slower of the two edges.
+
+@locked_text
