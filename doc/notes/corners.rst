@@ -223,11 +223,11 @@ opening_ps                    29.8    27.2    27.8    29.0    33.4    36.2    20
 closing_ps                    28.9    27.0    32.6    25.8    22.4    10.0    42.2
 centre_offset_ps              0.44    0.10    −2.37   1.61    5.51    13.08   −10.69
 worst_bit                     24      24      30      24      24      24      30
-model_vref_mv                 403.2   385.2   420.2   385.2   380.2   380.2   @x4_mv
-model_margin_ui               0.222   0.174   0.242   0.180   0.156   0.011   @x4_mm
-margin_agreement_pct          3.9     19.5    8.8     12.7    12.9    86.1    @x4_ma
-lane deck (minutes)           46.2    42.5    47.0    45.2    45.4    42.7    @x4_ld
-lane bench (minutes)          55.7    51.9    57.4    55.3    54.8    53.2    @x4_lb
+model_vref_mv                 403.2   385.2   420.2   385.2   380.2   380.2   425.8
+model_margin_ui               0.222   0.174   0.242   0.180   0.156   0.011   0.193
+margin_agreement_pct          3.9     19.5    8.8     12.7    12.9    86.1    15.5
+lane deck (minutes)           46.2    42.5    47.0    45.2    45.4    42.7    46.5
+lane bench (minutes)          55.7    51.9    57.4    55.3    54.8    53.2    58.3
 ============================  ======  ======  ======  ======  ======  ======  ======
 
 The lane carries both bursts without an error at every crossing, and the
@@ -296,7 +296,21 @@ The failures met at the crossings are listed below. None was mended.
      - Slow devices, as at ss (49.1 ps). At crossing 3 the systematic offset
        of 16 mV delays the rising edge further.
      - Not mended. No row of the specification reads the delay, and the lane
-       was not run at the crossings.
+       carries both bursts without an error at crossings 1 and 3 (section 8).
+   * - The lane's sampling point lies 5.5 ps, 13.1 ps and −10.7 ps from the
+       centre of its worst margins at crossings 2, 3 and 4, against 3 ps (row
+       sampling_centre). The lane makes no error, and its signed margin is
+       0.179, 0.080 and 0.167 UI.
+     - The clock path and ddel's copy of it part when the passives move
+       against the devices (section 8). At crossing 2 the clock path after
+       the release slowed by 5.5 ps more than the copy from ff, and xdel
+       lacks one coarse unit more of the ring stage that it stands for than
+       at tt and ff. The cause at crossings 3 and 4 was not located.
+     - Not mended. The mend lies in ddel's chains, the lane's data path.
+   * - margin_agreement reads 86.1 % at crossing 3, against 20 %.
+     - The model gives 0.011 UI where the lane gives 0.080 UI. Which of the
+       model's block figures carries the difference was not examined.
+     - Not mended.
    * - ``signoff sim --at rscale=0.85`` refused the frontend and interp
        benches.
      - signoff accepts a parameter with ``--at`` only when the bench deck
