@@ -101,6 +101,10 @@ cl_d   d   0 '2f*cscale*wscale'
 * ------------------------------------------------------------------------------
 .control
 
+* The restart pulse is parked beyond every frequency run, because at 1.5 ns
+* it fell inside the timed period of a slow ring (band 1, code 2047, ss at 0 C).
+alterparam t_restart = 10n
+
 * fastest and slowest codes, band 0
 alterparam code = 0
 alterparam band = 0
@@ -153,7 +157,6 @@ set freq_half_mid = "$&freq"
 * trimmed code: frequency, power, replica
 alterparam band = 0
 alterparam code = 960
-alterparam t_restart = 10n
 reset
 tran 0.5p 2.2037n 0 2p
 let half = v(vdd)[0]/2

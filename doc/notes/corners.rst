@@ -189,6 +189,55 @@ their tables from operating points as the bench provides. Code 0, which never
 trips in the frontend bench at crossing 1 (section 2), was chosen on no seed
 at that crossing (the lowest code found was 19).
 
+6 Rings
+=======
+
+6.1 Gated ring
+--------------
+
+The gring bench and its figures are described in the ring notes (section 3).
+It runs one ring with its replica, loaded by two small inverters on ck and
+ckb, at the codes named in the table. The table below gives the crossings
+beside the locked corners, which the ring notes (section 3) give from
+``signoff sim`` runs of the same ring. The crossings ran under ``signoff
+sim`` on 22 December 2026, with the ring and hdel of commit f103f12.
+
+@gring_table
+
+(a) Measured before hdel gained its driver stage and is not comparable. The
+tt figure comes from commit 35b789b, whose hdel is that of the sign-off run.
+
+@gring_text
+
+6.2 Reset pulses and data delay
+-------------------------------
+
+The edge bench and its figures are described in the edge notes (sections 4.1
+and 4.2). The table below gives the crossings beside the locked corners,
+whose figures come from the edge benches of the whole CI run on commit
+f103f12. The replica rows give each replica's error against a quarter of
+ring A's period on each toggle direction (rows replica_a_error and
+replica_b_error take the worse direction, within 3 %). The bench ran on code
+169 at crossings 1, 2 and 3 and on code 1388 at crossing 4 (section 1),
+where the lane's logic found 323, 939, 224 and 1330.
+
+@edge_table
+
+@edge_text
+
+7 Clocking
+==========
+
+The clocking bench and its figures are described in the notes on retiming,
+clock division, demultiplexing and hold control (sections 5.1 and 5.2). It
+carries no ring. The table below gives the crossings beside the locked
+corners, which those notes give from ``signoff sim`` runs of the same cells.
+The hold control cases were not run at ff there.
+
+@clk_table
+
+@clk_text
+
 8 Lane
 ======
 
