@@ -312,7 +312,7 @@ lies in ddel's chains, which were not changed here.
 9 Failures met
 ==============
 
-The failures met at the crossings are listed below. None was mended.
+The failures met at the crossings are listed below. Two of them were in the benches and were mended there, and no block was changed.
 
 .. list-table::
    :header-rows: 1
@@ -333,13 +333,17 @@ The failures met at the crossings are listed below. None was mended.
        pad level from −0.22 V to 0.53 V at code 0, so code 0 reads as a trip
        point below any pad level and the codes keep their order. Code 1
        trips 247 mV below code 32, and no seed of the offset bench chose code
-       0 at that crossing.
+       0 at that crossing. Two sizings of the comparator were tried (front
+       end design notes, section 7). A pair of 56 fins a side with 1.6 kΩ
+       degeneration mends both failures at crossing 1 but raises the LSB to
+       4.01 mV at tt, so the design was kept.
    * - Trim range at crossing 1 ends 97.9 mV above code 32, below the 100 mV
        that the trim DAC's budget asks for in each direction.
      - The mean step above code 32 is 3.16 mV when cold, against at least
        3.5 mV at the locked corners, whose smaller end is 110 mV or more. The
        cause was not examined.
-     - Not mended. The offset bench needed at most code 53 at that crossing.
+     - Not mended, as above. The offset bench needed at most code 53 at that
+       crossing.
    * - The comparator's delay exceeds its 40 ps budget at crossings 1 and 3
        (45.4 ps and 53.2 ps).
      - Slow devices, as at ss (49.1 ps). At crossing 3 the systematic offset
@@ -360,6 +364,23 @@ The failures met at the crossings are listed below. None was mended.
      - The model gives 0.011 UI where the lane gives 0.080 UI. Which of the
        model's block figures carries the difference was not examined.
      - Not mended.
+   * - gring read freq_half_min_ghz 3.081 and freq_half_mid_ghz 1.437 at
+       crossing 1, a half-band ratio of 0.77.
+     - The bench's restart pulse stood at 1.5 ns in every frequency run. The
+       ring at band 1 and code 2047 runs slowly enough when cold for the
+       pulse to fall between the two rising edges that the bench times, so
+       the period read was cut by the restart. A hand-run of that case with
+       the waveform kept gave a period of 785 ps (1.274 GHz).
+     - Mended in the bench (commit aa2fee8). The pulse is parked beyond the
+       frequency runs, and the rerun at crossing 1 reads 1.273 GHz and
+       1.630 GHz. @gring_lk
+   * - The clocking bench found no operating point at crossing 1. Dynamic and
+       true gmin stepping, source stepping and ngspice's fallback transient
+       all failed, and the run stopped at its first time point on node ck.
+     - Not found. The lane, which carries the same cells, ran at crossing 1
+       with its operating point from a transient (section 8).
+     - Mended in the bench (commit b5cd330). The operating point comes from
+       a 2 ns transient at 2 ps, as in the edge bench. @clk_lk
    * - ``signoff sim --at rscale=0.85`` refused the frontend and interp
        benches.
      - signoff accepts a parameter with ``--at`` only when the bench deck

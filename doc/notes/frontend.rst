@@ -276,4 +276,25 @@ degeneration (trial 2) raises the step by 22 % over trial 1, and both ends of
 the range then exceed 100 mV at crossing 1. The delay column gives the
 slower of the two edges.
 
-@locked_text
+Trial 2 was then run at tt (``signoff sim`` of bench frontend, schematic,
+commit 3a28f95). The table below sets it against the design at tt (section
+4).
+
+==================  ========  ========
+Figure              Design    Trial 2
+==================  ========  ========
+delay_rise_ps       36.8      38.6
+delay_fall_ps       37.3      38.3
+power_mw            0.54      0.56
+offset_mv           1.7       1.8
+trim_lsb_mv         3.52      4.01
+trim_step_max_mv    5.0       4.9
+trim_range_mv       110       138
+==================  ========  ========
+
+The larger step moves the LSB to 4.01 mV, beyond the 4 mV of the trim DAC's
+budget, and the comparator is 1.8 ps slower. A larger step also widens the
+worst trimmed offset, which is at most one step at the flip (section 5). The
+trial therefore moves the locked corners, and the design stays as it is
+(40-fin pair, 800 Ω). @fa2_more No third trial was made, and the failure
+stays open.
