@@ -466,12 +466,4 @@ ct6hbclk  t6hbclk  0  '4f*cscale*wscale'
 
 .options method=gear
 .tran 1p 8.6n
-
-* At ss and 0 C gmin stepping, source stepping and ngspice's fallback transient
-* all fail to find the operating point, so it comes from a 2 ns transient at
-* 2 ps with the supplies up, as in the edge bench.
-.control
-optran 0 0 0 2p 2n 0
-run
-.endc
 .end
