@@ -200,14 +200,25 @@ It runs one ring with its replica, loaded by two small inverters on ck and
 ckb, at the codes named in the table. The table below gives the crossings
 beside the locked corners, which the ring notes (section 3) give from
 ``signoff sim`` runs of the same ring. The crossings ran under ``signoff
-sim`` on 22 December 2026, with the ring and hdel of commit f103f12.
+sim`` on 22 December 2026, with the ring and hdel of commit f103f12, on the
+bench as mended at commit aa2fee8 (section 9), except crossing 2, which ran
+before the mend.
 
 @gring_table
 
 (a) Measured before hdel gained its driver stage and is not comparable. The
 tt figure comes from commit 35b789b, whose hdel is that of the sign-off run.
 
-@gring_text
+Code 0 of band 0 runs at @g_c0 at the crossings and the top code at
+@g_top, so 4 GHz stays more than 5 % inside band 0 at every crossing, as
+it does at the locked corners. Band 1 keeps 2 GHz inside its range as well.
+Crossing 1, cold, runs the ring 11 % faster at code 960 than ss, so the hot
+end stays the slow end of the ring. The replica reads 5.7 % and 5.5 % above
+gring's quarter period at crossings 1 and 2, against 5.6 % at tt, because
+gring's ring carries no shaper or div32. The edge bench holds the replica to
+the ring in the lane's loading (section 6.2). The first run at crossing 1
+read a half-band ratio of 0.77, which was the bench's fault (section 9).
+
 
 6.2 Reset pulses and data delay
 -------------------------------
@@ -221,9 +232,41 @@ replica_b_error take the worse direction, within 3 %). The bench ran on code
 169 at crossings 1, 2 and 3 and on code 1388 at crossing 4 (section 1),
 where the lane's logic found 323, 939, 224 and 1330.
 
-@edge_table
+==============================  ======  ======  ======  ======  ======  ======  ======
+Figure                          tt      ss      ff      1       2       3       4
+==============================  ======  ======  ======  ======  ======  ======  ======
+quarter_ps                      63.4    63.9    63.0    58.4    41.0    60.5    65.8
+replica A, rising toggle (%)    0.6     0.6     1.3     −0.1    1.8     1.1     0.8
+replica A, falling toggle (%)   0.5     −2.0    2.3     −1.9    −1.1    −1.4    1.9
+replica B, rising toggle (%)    0.9     0.8     1.4     0.2     2.0     1.4     0.9
+replica B, falling toggle (%)   0.0     −2.2    1.6     −2.1    −1.3    −1.6    1.1
+rr_width_ps                     69.3    77.8    64.0    69.6    49.3    72.9    67.5
+rf_width_ps                     69.7    78.0    64.4    69.8    49.5    73.2    67.9
+d_to_rr_fall_ps                 239.7   302.3   202.7   276.7   195.5   280.5   214.9
+d_to_rf_fall_ps                 235.9   297.3   199.9   272.0   192.0   275.6   211.8
+arm_release_ok                  1       1       1       1       1       1       1
+free_ok                         1       1       1       1       1       1       1
+holdi_ok                        1       1       1       1       1       1       1
+gate_ok                         1       1       1       1       1       1       1
+gate_release_ps                 54.7    76.4    41.3    72.1    49.0    67.8    46.0
+power_uw                        437     297     642     278     317     282     665
+ddel_one_error_ps               −1.2    −6.8    −0.7    −4.0    −0.6    −4.3    −0.9
+ddel_zero_error_ps              1.6     0.4     1.0     1.5     1.4     2.0     1.1
+ddel_one_passed                 1       1       1       1       1       1       1
+ddel_zero_passed                1       1       1       1       1       1       1
+edge_one_passed                 1       1       1       1       1       1       1
+edge_zero_passed                1       1       1       1       1       1       1
+==============================  ======  ======  ======  ======  ======  ======  ======
 
-@edge_text
+Both replicas stay within 2.1 % of the quarter period on both toggle
+directions at every crossing, inside the 3 % of rows replica_a_error and
+replica_b_error, and every pulse, hold and gate check passes. Both single
+bits pass rstgen and ddel, and ddel keeps their width within 4.3 ps at every
+crossing, inside the 5 ps that it misses at ss (6.8 ps). At crossing 2 the
+bench's code runs ring A with a quarter period of 41.0 ps (6.1 GHz), so its
+pulse and release figures there are not those of the lane, whose logic
+trimmed the rings to code 939.
+
 
 7 Clocking
 ==========
@@ -379,8 +422,10 @@ The failures met at the crossings are listed below. Two of them were in the benc
        all failed, and the run stopped at its first time point on node ck.
      - Not found. The lane, which carries the same cells, ran at crossing 1
        with its operating point from a transient (section 8).
-     - Mended in the bench (commit b5cd330). The operating point comes from
-       a 2 ns transient at 2 ps, as in the edge bench. @clk_lk
+     - Not mended. With the operating point from a 2 ns transient at 2 ps,
+       as in the edge bench (commit b5cd330), the bench ran at crossing 1
+       (section 7). That setting was not rerun at tt, ss and ff, so it was
+       taken out again (commit 8c398dd).
    * - ``signoff sim --at rscale=0.85`` refused the frontend and interp
        benches.
      - signoff accepts a parameter with ``--at`` only when the bench deck

@@ -296,5 +296,6 @@ The larger step moves the LSB to 4.01 mV, beyond the 4 mV of the trim DAC's
 budget, and the comparator is 1.8 ps slower. A larger step also widens the
 worst trimmed offset, which is at most one step at the flip (section 5). The
 trial therefore moves the locked corners, and the design stays as it is
-(40-fin pair, 800 Ω). @fa2_more No third trial was made, and the failure
-stays open.
+(40-fin pair, 800 Ω). Trial 2 was not run at ss and ff, nor through the
+offset bench, because the tt run already showed the move. No third trial
+was made, and the failure stays open.
