@@ -204,14 +204,32 @@ sim`` on 22 December 2026, with the ring and hdel of commit f103f12, on the
 bench as mended at commit aa2fee8 (section 9), except crossing 2, which ran
 before the mend.
 
-@gring_table
+============================  ======  ======  ======  ======  ======  ======  ======
+Figure                        tt      ss      ff      1       2       3       4
+============================  ======  ======  ======  ======  ======  ======  ======
+freq_max_ghz (code 0)         6.264   4.378   8.401   4.789   6.791   4.590   8.046
+freq_mid_ghz (code 960)       3.747   2.678   4.847   2.973   3.898   2.810   4.646
+freq_min_ghz (code 2047)      2.442   1.715   3.054   2.005   2.451   1.859   2.944
+ratio_full                    2.57    2.55    2.75    2.39    2.77    2.47    2.73
+freq_half_max_ghz             2.990   2.134   4.016   2.373   3.141   2.202   3.881
+freq_half_mid_ghz (1152)      1.922   1.502   2.349   1.630   1.872   1.459   2.309
+freq_half_min_ghz             1.541   1.145   1.817   1.273   1.525   1.145   1.772
+ratio_half                    1.94    1.86    2.21    1.86    2.06    1.92    2.19
+first_edge_ps                 57.5    78.5    46.4    71.0    55.5    75.5    47.8
+polarity_ok                   1       1       1       1       1       1       1
+freq_after_ghz                3.751   2.684   4.846   2.980   3.899   2.816   4.646
+hdel_ps                       70.4    (a)     (a)     88.9    67.7    93.4    57.1
+quarter_ps                    66.7    93.4    51.6    84.1    64.1    89.0    53.8
+power_uw                      799     508     1244    521     847     509     1240
+============================  ======  ======  ======  ======  ======  ======  ======
 
 (a) Measured before hdel gained its driver stage and is not comparable. The
 tt figure comes from commit 35b789b, whose hdel is that of the sign-off run.
 
-Code 0 of band 0 runs at @g_c0 at the crossings and the top code at
-@g_top, so 4 GHz stays more than 5 % inside band 0 at every crossing, as
-it does at the locked corners. Band 1 keeps 2 GHz inside its range as well.
+Code 0 of band 0 runs at 4.59 GHz or more at the crossings and the top
+code at 2.94 GHz or less, so 4 GHz stays more than 5 % inside band 0 at every crossing, as
+it does at the locked corners. In band 1 code 0 runs at 2.20 GHz or more
+and the top code at 1.77 GHz or less, so 2 GHz stays 5 % inside as well.
 Crossing 1, cold, runs the ring 11 % faster at code 960 than ss, so the hot
 end stays the slow end of the ring. The replica reads 5.7 % and 5.5 % above
 gring's quarter period at crossings 1 and 2, against 5.6 % at tt, because
@@ -279,7 +297,14 @@ The hold control cases were not run at ff there.
 
 @clk_table
 
-@clk_text
+At crossing 1 the bench found no operating point (section 9). Column 1
+comes from the bench with its operating point taken from a 2 ns transient at
+2 ps (commit b5cd330), which was not kept. Crossing 3 was not run. At
+crossing 4 every check passes. The hold entry with ck stopped comes 5.60 ns
+after hold, inside the 1 to 8 ns that the bench allows, and the dividers'
+shortest pulse after entry is 225.6 ps, as at ss, because the clear's RC
+delay is 15 % high in both.
+
 
 8 Lane
 ======
@@ -416,7 +441,7 @@ The failures met at the crossings are listed below. Two of them were in the benc
        the waveform kept gave a period of 785 ps (1.274 GHz).
      - Mended in the bench (commit aa2fee8). The pulse is parked beyond the
        frequency runs, and the rerun at crossing 1 reads 1.273 GHz and
-       1.630 GHz. @gring_lk
+       1.630 GHz.
    * - The clocking bench found no operating point at crossing 1. Dynamic and
        true gmin stepping, source stepping and ngspice's fallback transient
        all failed, and the run stopped at its first time point on node ck.
