@@ -295,11 +295,36 @@ carries no ring. The table below gives the crossings beside the locked
 corners, which those notes give from ``signoff sim`` runs of the same cells.
 The hold control cases were not run at ff there.
 
-@clk_table
+============================  ======  ======  ======  ======  ======  ======  ======
+Figure                        tt      ss      ff      1       2       3       4
+============================  ======  ======  ======  ======  ======  ======  ======
+order_ok                      1       1       1       1       (a)     (a)     1
+first_bclk_rise_ps            936.9   961.5   921.8   956.5   (a)     (a)     926.6
+power_uw                      82.0    76.3    91.8    73.0    (a)     (a)     101.0
+setup_margin_ps               60      55      60      55      (a)     (a)     60
+hold_margin_ps                55      55      55      55      (a)     (a)     55
+entry_pulse_ps                167.7   224.7   118.0   230.7   (a)     (a)     225.6
+entry_reset_ok                1       1       1       1       (a)     (a)     1
+s1_holdi_ps                   54.8    77.7            70.8    (a)     (a)     45.2
+s1_ok                         1       1               1       (a)     (a)     1
+s2_wait_ps                    617.7   673.4           161.3   (a)     (a)     606.9
+s2_entry_ps                   59.5    85.5            79.6    (a)     (a)     48.7
+s2_bclk_low_ps                535.4   638.9           489.4   (a)     (a)     572.5
+s2_ok                         1       1               0       (a)     (a)     1
+t6_entry_ns                   4.43    6.10            6.00    (a)     (a)     5.60
+t6_ok                         1       1               1       (a)     (a)     1
+t6h_entry_ns                  4.45    6.13            6.01    (a)     (a)     5.62
+t6h_ok                        1       1               1       (a)     (a)     1
+============================  ======  ======  ======  ======  ======  ======  ======
+
+(a) Not run (crossing 3) or not finished (crossing 2).
 
 At crossing 1 the bench found no operating point (section 9). Column 1
 comes from the bench with its operating point taken from a 2 ns transient at
-2 ps (commit b5cd330), which was not kept. Crossing 3 was not run. At
+2 ps (commit b5cd330), which was not kept. There s2_ok reads 0 because bclk
+had already fallen when hold rose (s2_request_bclk 0 V), so the case that S2
+checks did not arise. hctl entered the hold 79.6 ps after the next falling
+edge of ck with bclk low, as it must, and every other check passes. At
 crossing 4 every check passes. The hold entry with ck stopped comes 5.60 ns
 after hold, inside the 1 to 8 ns that the bench allows, and the dividers'
 shortest pulse after entry is 225.6 ps, as at ss, because the clear's RC
@@ -450,7 +475,8 @@ The failures met at the crossings are listed below. Two of them were in the benc
      - Not mended. With the operating point from a 2 ns transient at 2 ps,
        as in the edge bench (commit b5cd330), the bench ran at crossing 1
        (section 7). That setting was not rerun at tt, ss and ff, so it was
-       taken out again (commit 8c398dd).
+       taken out again (commit 8c398dd). In that run the hold case S2 did
+       not arise, because bclk had already fallen when hold rose.
    * - ``signoff sim --at rscale=0.85`` refused the frontend and interp
        benches.
      - signoff accepts a parameter with ``--at`` only when the bench deck
