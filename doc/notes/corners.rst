@@ -466,7 +466,10 @@ The failures met at the crossings are listed below. Two of them were in the benc
        the waveform kept gave a period of 785 ps (1.274 GHz).
      - Mended in the bench (commit aa2fee8). The pulse is parked beyond the
        frequency runs, and the rerun at crossing 1 reads 1.273 GHz and
-       1.630 GHz.
+       1.630 GHz. The mended bench at ss reads freq_min_ghz 1.779,
+       freq_half_mid_ghz 1.431 and freq_half_min_ghz 1.111 against 1.715,
+       1.502 and 1.145 in the ring notes, so the same restart cut those
+       periods at ss as well. tt and ff were not rerun.
    * - The clocking bench found no operating point at crossing 1. Dynamic and
        true gmin stepping, source stepping and ngspice's fallback transient
        all failed, and the run stopped at its first time point on node ck.
