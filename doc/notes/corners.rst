@@ -298,26 +298,26 @@ The hold control cases were not run at ff there.
 ============================  ======  ======  ======  ======  ======  ======  ======
 Figure                        tt      ss      ff      1       2       3       4
 ============================  ======  ======  ======  ======  ======  ======  ======
-order_ok                      1       1       1       1       (a)     (a)     1
-first_bclk_rise_ps            936.9   961.5   921.8   956.5   (a)     (a)     926.6
-power_uw                      82.0    76.3    91.8    73.0    (a)     (a)     101.0
-setup_margin_ps               60      55      60      55      (a)     (a)     60
-hold_margin_ps                55      55      55      55      (a)     (a)     55
-entry_pulse_ps                167.7   224.7   118.0   230.7   (a)     (a)     225.6
-entry_reset_ok                1       1       1       1       (a)     (a)     1
-s1_holdi_ps                   54.8    77.7            70.8    (a)     (a)     45.2
-s1_ok                         1       1               1       (a)     (a)     1
-s2_wait_ps                    617.7   673.4           161.3   (a)     (a)     606.9
-s2_entry_ps                   59.5    85.5            79.6    (a)     (a)     48.7
-s2_bclk_low_ps                535.4   638.9           489.4   (a)     (a)     572.5
-s2_ok                         1       1               0       (a)     (a)     1
-t6_entry_ns                   4.43    6.10            6.00    (a)     (a)     5.60
-t6_ok                         1       1               1       (a)     (a)     1
-t6h_entry_ns                  4.45    6.13            6.01    (a)     (a)     5.62
-t6h_ok                        1       1               1       (a)     (a)     1
+order_ok                      1       1       1       1       1       (a)       1
+first_bclk_rise_ps            936.9   961.5   921.8   956.5   930.2   (a)       926.6
+power_uw                      82.0    76.3    91.8    73.0    77.4    (a)       101.0
+setup_margin_ps               60      55      60      55      60      (a)       60
+hold_margin_ps                55      55      55      55      55      (a)       55
+entry_pulse_ps                167.7   224.7   118.0   230.7   116.6   (a)       225.6
+entry_reset_ok                1       1       1       1       1       (a)       1
+s1_holdi_ps                   54.8    77.7            70.8    49.2    (a)       45.2
+s1_ok                         1       1               1       1       (a)       1
+s2_wait_ps                    617.7   673.4           161.3   598.5   (a)       606.9
+s2_entry_ps                   59.5    85.5            79.6    53.3    (a)       48.7
+s2_bclk_low_ps                535.4   638.9           489.4   474.9   (a)       572.5
+s2_ok                         1       1               0       1       (a)       1
+t6_entry_ns                   4.43    6.10            6.00    3.27    (a)       5.60
+t6_ok                         1       1               1       1       (a)       1
+t6h_entry_ns                  4.45    6.13            6.01    3.29    (a)       5.62
+t6h_ok                        1       1               1       1       (a)       1
 ============================  ======  ======  ======  ======  ======  ======  ======
 
-(a) Not run (crossing 3) or not finished (crossing 2).
+(a) Not run.
 
 At crossing 1 the bench found no operating point (section 9). Column 1
 comes from the bench with its operating point taken from a 2 ns transient at
@@ -325,7 +325,8 @@ comes from the bench with its operating point taken from a 2 ns transient at
 had already fallen when hold rose (s2_request_bclk 0 V), so the case that S2
 checks did not arise. hctl entered the hold 79.6 ps after the next falling
 edge of ck with bclk low, as it must, and every other check passes. At
-crossing 4 every check passes. The hold entry with ck stopped comes 5.60 ns
+crossings 2 and 4 every check passes, with the hold entry on a stopped ck at
+3.27 ns at crossing 2, where R and C are 15 % low. The hold entry with ck stopped comes 5.60 ns
 after hold, inside the 1 to 8 ns that the bench allows, and the dividers'
 shortest pulse after entry is 225.6 ps, as at ss, because the clear's RC
 delay is 15 % high in both.
