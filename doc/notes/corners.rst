@@ -326,7 +326,7 @@ had already fallen when hold rose (s2_request_bclk 0 V), so the case that S2
 checks did not arise. hctl entered the hold 79.6 ps after the next falling
 edge of ck with bclk low, as it must, and every other check passes. At
 crossings 2 and 4 every check passes, with the hold entry on a stopped ck at
-3.27 ns at crossing 2, where R and C are 15 % low. The hold entry with ck stopped comes 5.60 ns
+3.27 ns at crossing 2, where R and C are 15 % low. At crossing 4 it comes 5.60 ns
 after hold, inside the 1 to 8 ns that the bench allows, and the dividers'
 shortest pulse after entry is 225.6 ps, as at ss, because the clear's RC
 delay is 15 % high in both.
