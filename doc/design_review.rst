@@ -435,7 +435,10 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        the worst margins at tt, ss and ff, and the signed margin is 0.231,
        0.216 and 0.223 UI (lane notes, section 4.2); fault ddel-stages moves
        sampling_point to 0.45 to 0.50 UI (model bench on the planted copy,
-       same run).
+       same run). At the crossed corners the sampling point lies 13.1 ps late
+       with the passives 15 % low on slow devices and 10.7 ps early with them
+       15 % high on fast devices (corner notes, section 8), so U3 holds at the
+       locked corners only (L8).
    * - U4
      - rstgen and ddel took ring A's code for both replicas and both chains,
        so with mismatch ring B's pulse would end off its own T/4.
@@ -605,4 +608,26 @@ the cover is listed in ``signoff/pending``.
      - Not built. The flow and its layout fault run outside the sign-off run
        (benches/flow.toml).
      - ``make flow``; flow-runtime, fault-layout.
+   * - L8
+     - At the crossed corners the lane makes no error, but the sampling point
+       lies 5.5 ps late at ff, 105 °C and 0.665 V, 13.1 ps late with the
+       passives 15 % low on slow devices and 10.7 ps early with them 15 %
+       high on fast devices, and the model disagrees by 86 % at the third.
+     - major
+     - Not built. ddel's copies must follow the clock path when the passives
+       move against the devices.
+     - lane at the crossings (corner notes, section 8); crossed-rings.
+   * - L9
+     - At slow devices and 0 °C the clocking bench finds no operating point
+       (gmin and source stepping and the fallback transient fail).
+     - minor
+     - Not built. A transient operating point, as the edge bench takes,
+       lets it run.
+     - clocking at crossing 1; crossed-rings.
+   * - L10
+     - gring's restart pulse fell inside the timed period of a slow ring,
+       which cut band 1's figures at ss and at slow devices and 0 °C.
+     - minor
+     - The pulse is moved clear of every frequency run (benches/gring.sp).
+     - gring at crossing 1 and at ss after the change.
 
