@@ -12,6 +12,18 @@ from . import measure, wave
 from .lane import PROBES, UI
 
 
+def save_small(figure, png, colours=32):
+    """Write the figure, then cut it to a small palette so that the committed plot stays small."""
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+    from PIL import Image
+    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=colours).save(png, optimize=True)
+
+
 def eye(time, data, clock, level, windows, span=2 * UI):
     """Segments of data around each recovered clock edge inside the windows, as (offsets, values)."""
     edges = measure.crossings(time, clock, level)
@@ -45,13 +57,7 @@ def plot_lane(folder, png, windows, vref, vdd):
         axis.set_xlabel("time from recovered clock edge (ps)")
         axis.set_ylabel("V")
 
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
-
-    # A 64-colour palette keeps the committed plot small
-    from PIL import Image
-    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=64).save(png, optimize=True)
+    save_small(figure, png, colours=64)
 
 
 def plot_training(trace, png, title):
@@ -74,12 +80,7 @@ def plot_training(trace, png, title):
     offset.step(time_us, trim, where="post", color="tab:green")
     offset.set_ylabel("trim code")
     offset.set_xlabel("time from reset (us)")
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
-
-    from PIL import Image
-    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=32).save(png, optimize=True)
+    save_small(figure, png)
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 # Run as a plain script from the project root, so the package is put on the path
 sys.path.insert(0, str(HERE.parent.parent))
 
+from microburst.plots import save_small  # noqa: E402
 from microburst.wires import read_points  # noqa: E402
 
 STYLE = {"tt": ("tab:blue", "o"), "ss": ("tab:orange", "s"), "ff": ("tab:green", "^")}
@@ -47,13 +48,7 @@ def plot(points, png):
     axis.set_ylabel("signed sampling margin (UI)")
     axis.set_title("lane bench, schematic (opening / closing)", fontsize=9)
     axis.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
-
-    # A 32-colour palette keeps the committed plot small
-    from PIL import Image
-    Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=32).save(png, optimize=True)
+    save_small(figure, png)
 
 
 def main(argv=None):
