@@ -752,20 +752,26 @@ five to eight other simulations (load 6 to 9). The first is the 2 ps cap
 throughout, on the deck of 4b0cecb. Edges are the vdd/2 crossings of the 14
 probes other than the pad, paired with the first run's in order, 1,650 in all.
 
-===================================== ========= ============ ==================
-Deck                                  Points    Lane deck    Largest edge shift
-===================================== ========= ============ ==================
-2 ps cap throughout                   26,741    49.7 min     (reference)
-hold stretch only (fdc0321)           19,833    39.3 min     under 0.0001 ps
-four stretches (bf54744)              18,892    33.2 min     under 0.0001 ps
-four stretches, sources from files    20,974    35.6 min     0.10 ps
-===================================== ========= ============ ==================
+===================================== ====== ========= ============ ==================
+Deck                                  Corner Points    Lane deck    Largest edge shift
+===================================== ====== ========= ============ ==================
+2 ps cap throughout                   tt     26,741    49.7 min     (reference)
+hold stretch only (fdc0321)           tt     19,833    39.3 min     under 0.0001 ps
+four stretches (bf54744)              tt     18,892    33.2 min     under 0.0001 ps
+four stretches, sources from files    tt     20,974    35.6 min     0.10 ps
+2 ps cap throughout                   ss     26,741    46.7 min     (reference)
+four stretches (bf54744)              ss     18,877    35.2 min     under 0.0001 ps
+2 ps cap throughout                   ff     26,741    51.6 min     (reference)
+four stretches (bf54744)              ff     18,917    39.3 min     under 0.0001 ps
+===================================== ====== ========= ============ ==================
 
 The hold stretch took 2,189 points over 136 UI (16.1 a UI) where the 2 ps
 cap takes 67.5, and every other part kept its 67 points a UI. The state at the
 end of the stretch, and with it every edge of the second burst, matched the
-2 ps run to 0.0001 ps, and every figure that the bench prints came out the
-same to the last digit printed. In the last row, each transmitter source was
+2 ps run to 0.0001 ps at each corner. Every lane figure that the bench prints
+came out the same to the last digit printed, but centre_offset_ps, which moved
+by at most 0.00001 ps (0.440062 against 0.44006 at tt). The ss and ff runs
+ran beside each other and three other simulations. In the last row, each transmitter source was
 read from a file by XSPICE's filesource outside the stretches, so that its
 corners set no breakpoints (a PWL in series carried the corners inside them).
 On a stretch of 4.5 ns it saved 7 % of the steps, but over the whole deck the
