@@ -510,8 +510,11 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
      - bench run times in the lane notes and CI time. In the whole CI run on
        f103f12 the lane bench took 52 to 57 minutes a corner against 30, the
        ring bench 8.8 to 9.4, the model bench 8.9 to 10.9 against 10, and the
-       whole CI 73 minutes against 60 (82 on fda04e3), listed in
-       ``signoff/pending`` as lane-runtime and bench-runtime.
+       whole CI 73 minutes against 60 (82 on fda04e3). In the whole CI run
+       on 265504f, after the quiet stretches, the lane bench took 42.6 to
+       49.6 minutes, the model bench 8.7 to 10.0 and the whole CI 66.5
+       minutes, listed in ``signoff/pending`` as lane-runtime and
+       bench-runtime.
    * - U11
      - Size comments in gstage, fdac and the ring notes no longer matched the
        netlists.

@@ -76,9 +76,11 @@ benches took 55.7, 51.9 and 57.4 minutes at tt, ss and ff (lane deck 46.2,
 42.5 and 47.0), the model benches 9.5, 8.9 and 10.9, the apart benches 8.5,
 7.8 and 8.9, and the whole CI took 73 minutes (sign-off rows 57.4
 minutes, faults 14.2 minutes), against 60. The lane deck has since lifted its
-step cap through the quiet parts of the stimulus, which took it from 49.7 to
-33.2 minutes at tt in `signoff sim` runs with every lane figure unchanged
-(lane notes, section 5.7).
+step cap through the quiet parts of the stimulus, with every lane figure
+unchanged (lane notes, section 5.7). In the whole CI run on 265504f, which
+printed the same lane figures, the lane benches took 47.0, 42.6 and 49.6
+minutes (lane deck 37.7, 33.6 and 39.1), the model benches 9.4, 8.7 and 10.0,
+and the whole CI 66.5 minutes (sign-off rows 49.7, faults 14.8), against 60.
 
 The doubled-wire rows come from the whole CI run on f103f12, except the
 interpolator at tt and ff, which come from `signoff sim` runs on fe0baa8. With
