@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .ngspice import ROOT, VALUE
+from .ngspice import ROOT, printed_figures
 
 FLOW_DIR = ROOT / "flow"
 CONFIG   = FLOW_DIR / "config.mk"
@@ -25,11 +25,6 @@ class FlowError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Lane delays
 # ------------------------------------------------------------------------------
-
-def printed_figures(text):
-    """Figures a bench printed as name = value lines."""
-    return {match[1]: float(match[2]) for match in VALUE.finditer(text)}
-
 
 def lane_delays(text):
     """q-to-bclk delays that one lane bench log printed, as (min, max) in ps."""

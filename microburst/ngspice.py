@@ -18,6 +18,7 @@ FAILURE = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 MEASURE_FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|measure\s+(\w+).*failed", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
 
 
@@ -95,6 +96,22 @@ def measures(text, wanted):
         if key in failed or key not in values:
             raise SimulationError(f"the measure {name} found nothing")
         found[name] = values[key]
+    return found
+
+
+def printed_figures(text):
+    """Every "name = number" line of a bench log; a name printed twice with two values raises."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            continue
+        if name in found and found[name] != number:
+            raise ValueError(f"{name} is printed twice, as {found[name]:g} and {number:g}")
+        found[name] = number
     return found
 
 

@@ -6,30 +6,14 @@ import argparse
 import csv
 import io
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+from .ngspice import printed_figures
+
 LANE_FIGURES = ("sampling_margin_ui", "opening_ps", "closing_ps", "energy_pj_per_bit")
 COLUMNS = ("corner", "wscale") + LANE_FIGURES + ("run",)
 CORNERS = ("tt", "ss", "ff")
-
-
-def printed_figures(text):
-    """Every "name = number" line of a bench log; a name printed twice with two values raises."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            continue
-        if not math.isfinite(number):
-            continue
-        if name in found and found[name] != number:
-            raise ValueError(f"{name} is printed twice, as {found[name]:g} and {number:g}")
-        found[name] = number
-    return found
 
 
 def lane_point(text, corner, wscale, run):

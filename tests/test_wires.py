@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from microburst.wires import lane_point, printed_figures, read_points, write_points
+from microburst.ngspice import printed_figures
+from microburst.wires import lane_point, read_points, write_points
 
 CASES = Path(__file__).parent / "cases"
 PLOT = Path(__file__).parent.parent / "doc" / "plots" / "wire_margin.py"
