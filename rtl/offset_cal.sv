@@ -8,6 +8,7 @@ module offset_cal #(
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       start_i,
+  input  logic       abort_i,
   input  logic       cmp_i,
   output logic       cal_o,
   output logic [5:0] trim_o,
@@ -111,6 +112,14 @@ module offset_cal #(
 
       default: state_d = Idle;
     endcase
+
+    // A sequencer time-out stops the search and leaves the mid code
+    if (abort_i) begin
+      state_d = Idle;
+      trim_d  = 6'd32;
+      done_d  = 1'b0;
+      fail_d  = 1'b0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -11,6 +11,7 @@ module ring_trim #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        start_i,
+  input  logic        abort_i,
   input  logic        band_i,
   input  logic        fa_i,
   input  logic        fb_i,
@@ -376,6 +377,13 @@ module ring_trim #(
 
       default: state_d = Idle;
     endcase
+
+    // A sequencer time-out stops the search where it stands, codes kept
+    if (abort_i) begin
+      state_d = Idle;
+      done_d  = 1'b0;
+      fail_d  = 1'b0;
+    end
   end
 
   function automatic product_t abs_product(product_t value);

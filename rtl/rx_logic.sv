@@ -40,9 +40,9 @@ module rx_logic (
   logic [5:0]  trim_reg;
   logic [10:0] code_a_reg [2];
   logic [10:0] code_b_reg [2];
-  logic        cal_start, cal_busy, cal_done, cal_fail;
+  logic        cal_start, cal_abort, cal_busy, cal_done, cal_fail;
   logic [5:0]  cal_trim;
-  logic        trim_start, trim_done, trim_fail;
+  logic        trim_start, trim_abort, trim_done, trim_fail;
   logic [10:0] trim_code_a, trim_code_b;
   logic        training, trim_we, code_we;
   logic [3:0]  state;
@@ -114,9 +114,11 @@ module rx_logic (
     .hold_i       (hold_request),
     .mode_i       (mode),
     .cal_start_o  (cal_start),
+    .cal_abort_o  (cal_abort),
     .cal_done_i   (cal_done),
     .cal_fail_i   (cal_fail),
     .trim_start_o (trim_start),
+    .trim_abort_o (trim_abort),
     .trim_done_i  (trim_done),
     .trim_fail_i  (trim_fail),
     .den_o,
@@ -142,6 +144,7 @@ module rx_logic (
     .clk_i,
     .rst_ni,
     .start_i (cal_start),
+    .abort_i (cal_abort),
     .cmp_i   (cmp_sync),
     .cal_o   (cal_busy),
     .trim_o  (cal_trim),
@@ -153,6 +156,7 @@ module rx_logic (
     .clk_i,
     .rst_ni,
     .start_i  (trim_start),
+    .abort_i  (trim_abort),
     .band_i   (band_o),
     .fa_i     (fa_sync),
     .fb_i     (fb_sync),

@@ -19,11 +19,13 @@ module rx_seq #(
 
   // Offset calibration
   output logic       cal_start_o,
+  output logic       cal_abort_o,
   input  logic       cal_done_i,
   input  logic       cal_fail_i,
 
   // Ring trim
   output logic       trim_start_o,
+  output logic       trim_abort_o,
   input  logic       trim_done_i,
   input  logic       trim_fail_i,
 
@@ -82,8 +84,10 @@ module rx_seq #(
     cal_fail_d  = cal_fail_q;
     trim_fail_d = trim_fail_q;
     timeout_d   = timeout_q;
-    trim_we_o   = 1'b0;
-    code_we_o   = 1'b0;
+    trim_we_o    = 1'b0;
+    code_we_o    = 1'b0;
+    cal_abort_o  = 1'b0;
+    trim_abort_o = 1'b0;
 
     unique case (state_q)
       Reset: begin
@@ -110,8 +114,9 @@ module rx_seq #(
             trim_we_o = 1'b1;
           end
         end else if (timer_q == 17'(CAL_TIMEOUT - 1)) begin
-          state_d   = Fail;
-          timeout_d = 1'b1;
+          state_d     = Fail;
+          timeout_d   = 1'b1;
+          cal_abort_o = 1'b1;
         end
       end
 
@@ -128,8 +133,9 @@ module rx_seq #(
             state_d = Freeze;
           end
         end else if (timer_q == 17'(TRIM_TIMEOUT - 1)) begin
-          state_d   = Fail;
-          timeout_d = 1'b1;
+          state_d      = Fail;
+          timeout_d    = 1'b1;
+          trim_abort_o = 1'b1;
         end
       end
 
