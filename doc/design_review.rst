@@ -634,3 +634,107 @@ the cover is listed in ``signoff/pending``.
      - The pulse is moved clear of every frequency run (benches/gring.sp).
      - gring at crossing 1 and at ss after the change.
 
+
+8. Findings after the corners
+-----------------------------
+
+The landed design was run whole on a clean clone (SIGNOFF OPEN, every binding
+row met at tt, ss and ff except the mode and flow rows, which had no bench in
+the run), the lane's waveforms were read at each corner, and the netlists,
+the logic and the notes were read again. The cases below came from that
+reading and from those runs. Where the fix is not built, the cover is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The ring runs about 0.1 % per °C faster as it cools (2.678 GHz at
+       105 °C and 2.973 GHz at 0 °C on ss devices, supply and passives at
+       code 960), and nothing trims it again once the lane is ready. A lane
+       trained hot that cools by 2 °C in idle drifts 0.20 UI over 96 UI,
+       which with the other terms of the sampling budget passes 1/3 UI.
+     - critical
+     - Not built. The ring bench is to print the error at the trained code
+       5 °C from the corner's temperature, and a tracking trim during long
+       holds (ring_trim's final phase from the stored code, aborted by hold
+       release) is the first mode beyond the specification.
+     - ring bench (error after a 5 °C step); review-V1.
+   * - V2
+     - dchain's stand-in for a gate level of pctl is a ring stage with a DAC
+       on c9, c10 and band, so in band 1 it adds 16 to 30 ps that the clock
+       path does not have, and in band 0 its load jumps by four coarse units
+       where c9 or c10 change.
+     - major
+     - Not built. A device-only copy of pctl's gate level, with DAC and band
+       loads only on the copies of ring nodes.
+     - edge bench in band 1 and either side of a coarse boundary; mode
+       bench; review-V2.
+   * - V3
+     - The polarity latch's margin (19.3 ps at ff, to the nearest s2p
+       crossing, with no allowance for the latch's follow time) is less than
+       the 24 ps that a ring 0.15 % off drifts over 128 UI, and the lane's
+       PRBS7 has no run longer than seven bits.
+     - major
+     - Not built. A transistor case of 64 ones after 64 zeros with the rings
+       0.15 % off in opposite directions, the latch margin printed per side
+       less its follow time, and the model's latch window from the
+       characterised latch.
+     - long-run case at tt, ss and ff; review-V3.
+   * - V4
+     - A failed first entry into band 1 ends in Fail with the band still
+       set, so start trains band 1 again and fails again, and only a reset
+       leaves, which forgets band 0's valid codes.
+     - major
+     - In Fail with hold asserted, a mode request to a trained band goes
+       through ModeHold to Ready on its stored codes, and a failure clears
+       only the failed band's trained bit (logic notes, section 4).
+     - logic bench (logic_failures), case of a band-1 failure and the return
+       to band 0 with a burst on the stored codes.
+   * - V5
+     - ring_trim was three quarters of the logic (4,694 of 6,503 generic
+       cells), and its secant operands were formed in one reference cycle,
+       3.59 ns at the slow corner against 1.97 ns, so the routed logic
+       missed setup by 1.10 ns and the flow ran outside the sign-off run.
+     - major
+     - ring_trim rebuilt with reciprocal counting and a secant step by shift
+       and add over cycles (logic notes, section 6). The flow bench runs
+       inside the sign-off run with OpenROAD on four threads, and KLayout's
+       DRC of the routed block is a make target outside it (flow notes).
+     - flow bench (flow_violations, flow_slack_slow, flow_slack_fast) and
+       its fault flow-route-cut; model bench (training_time); logic bench.
+   * - W1
+     - Model and transistors agree only on the committed stimulus. With
+       another PRBS phase, other neighbour phases and another release offset
+       the lane at ss sampled 5.47 ps late with a margin of 0.137 UI, and
+       the model gave 0.024 UI (82.6 % apart). The worst bit is a single 1
+       after four 0s.
+     - critical
+     - Not built. The model is to search the stimulus variants for its
+       worst margin, and the lane bench to run that variant on transistors.
+     - lane (margin_agreement, sampling_centre) on the model's worst
+       variant; review-W1.
+   * - W2
+     - The same commit's whole CI took 25.1 minutes on one machine and 65 on
+       another, so a run-time budget in minutes is met on one and missed on
+       the other.
+     - minor
+     - Run-time budgets are read as ratios of two benches in one run, and a
+       figure in minutes names the run and machine that gave it.
+     - bench times in the report of each whole sign-off run; lane-runtime
+       and bench-runtime keep both machines' figures.
+   * - W3
+     - The interpolator's output is late by 6.0 to 10.9 ps at 50 ps of
+       spacing and 9.2 to 15.8 ps at 64 ps, where the lane's rings sit 35 to
+       47 ps apart, so the sampling point follows the duty cycle. At ss with
+       vref 10 mV high the signed margin fell to 0.088 UI.
+     - major
+     - Not built. The interpolator, or the shaper's edges into it, linear to
+       64 ps at every corner.
+     - interp bench (error to 64 ps printed beside the row); review-W3.
