@@ -2,7 +2,10 @@
 // rx_logic.sv    receive lane logic on the reference clock
 // =============================================================================
 
-module rx_logic (
+module rx_logic #(
+  parameter int unsigned CAL_TIMEOUT  = 4096,
+  parameter int unsigned TRIM_TIMEOUT = 131071
+) (
   input  logic        clk_i,
   input  logic        rst_ni,
 
@@ -107,7 +110,10 @@ module rx_logic (
     .code_b_o      (code_b_reg)
   );
 
-  rx_seq u_seq (
+  rx_seq #(
+    .CAL_TIMEOUT  (CAL_TIMEOUT),
+    .TRIM_TIMEOUT (TRIM_TIMEOUT)
+  ) u_seq (
     .clk_i,
     .rst_ni,
     .start_i      (start),

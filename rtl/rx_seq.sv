@@ -59,15 +59,24 @@ module rx_seq #(
     Fail      = 4'd8
   } state_e;
 
-  state_e      state_q, state_d;
-  logic [16:0] timer_q, timer_d;
-  logic        band_q, band_d;
-  logic [1:0]  trained_q, trained_d;
-  logic        cal_fail_q, cal_fail_d;
-  logic        trim_fail_q, trim_fail_d;
-  logic        timeout_q, timeout_d;
-  logic        hold_q, hold_d;
-  logic        free_q, free_d;
+  // Timer wide enough for the longest count
+  function automatic int unsigned larger(int unsigned first, int unsigned second);
+    return (first > second) ? first : second;
+  endfunction
+
+  localparam int unsigned Longest    = larger(larger(BIAS_CYCLES, CAL_TIMEOUT),
+                                              larger(TRIM_TIMEOUT, larger(FREEZE, HOLD_WAIT)));
+  localparam int unsigned TimerWidth = $clog2(Longest + 1);
+
+  state_e                state_q, state_d;
+  logic [TimerWidth-1:0] timer_q, timer_d;
+  logic                  band_q, band_d;
+  logic [1:0]            trained_q, trained_d;
+  logic                  cal_fail_q, cal_fail_d;
+  logic                  trim_fail_q, trim_fail_d;
+  logic                  timeout_q, timeout_d;
+  logic                  hold_q, hold_d;
+  logic                  free_q, free_d;
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -96,7 +105,7 @@ module rx_seq #(
       end
 
       Bias: begin
-        if (timer_q == 17'(BIAS_CYCLES - 1)) begin
+        if (timer_q == TimerWidth'(BIAS_CYCLES - 1)) begin
           state_d = Calibrate;
           timer_d = '0;
         end
@@ -104,7 +113,7 @@ module rx_seq #(
 
       // offset_cal clears its done flag on the start edge, two cycles in
       Calibrate: begin
-        if (timer_q > 17'd3 && cal_done_i) begin
+        if (timer_q > TimerWidth'(3) && cal_done_i) begin
           timer_d = '0;
           if (cal_fail_i) begin
             state_d    = Fail;
@@ -113,7 +122,7 @@ module rx_seq #(
             state_d   = Trim;
             trim_we_o = 1'b1;
           end
-        end else if (timer_q == 17'(CAL_TIMEOUT - 1)) begin
+        end else if (timer_q == TimerWidth'(CAL_TIMEOUT - 1)) begin
           state_d     = Fail;
           timeout_d   = 1'b1;
           cal_abort_o = 1'b1;
@@ -121,44 +130,51 @@ module rx_seq #(
       end
 
       // A failed trim still stores its codes, which are the nearest the
-      // rings can reach, so that the lane runs as close to rate as it can
+      // rings can reach, so that the lane runs as close to rate as it can.
+      // A time-out stores nothing. Either failure leaves the other band's
+      // codes and trained bit alone.
       Trim: begin
-        if (timer_q > 17'd3 && trim_done_i) begin
+        if (timer_q > TimerWidth'(3) && trim_done_i) begin
           timer_d   = '0;
           code_we_o = 1'b1;
           if (trim_fail_i) begin
-            state_d     = Fail;
-            trim_fail_d = 1'b1;
+            state_d           = Fail;
+            trim_fail_d       = 1'b1;
+            trained_d[band_q] = 1'b0;
           end else begin
             state_d = Freeze;
           end
-        end else if (timer_q == 17'(TRIM_TIMEOUT - 1)) begin
-          state_d      = Fail;
-          timeout_d    = 1'b1;
-          trim_abort_o = 1'b1;
+        end else if (timer_q == TimerWidth'(TRIM_TIMEOUT - 1)) begin
+          state_d           = Fail;
+          timeout_d         = 1'b1;
+          trim_abort_o      = 1'b1;
+          trained_d[band_q] = 1'b0;
         end
       end
 
       Freeze: begin
-        if (timer_q == 17'(FREEZE - 1)) begin
+        if (timer_q == TimerWidth'(FREEZE - 1)) begin
           state_d = Release;
           timer_d = '0;
         end
       end
 
       Release: begin
-        if (timer_q == 17'(FREEZE - 1)) begin
+        if (timer_q == TimerWidth'(FREEZE - 1)) begin
           state_d            = Ready;
           trained_d[band_q]  = 1'b1;
         end
       end
 
-      // A mode change waits for hold from the bus
+      // A mode change waits for hold from the bus. start clears the flags,
+      // which are still set after a return from Fail to a trained band.
       Ready: begin
         timer_d = '0;
         if (start_i) begin
           state_d     = Calibrate;
           trained_d   = '0;
+          trim_fail_d = 1'b0;
+          timeout_d   = 1'b0;
         end else if (hold_i && mode_i != band_q) begin
           state_d = ModeHold;
         end
@@ -166,14 +182,22 @@ module rx_seq #(
 
       // Long enough for hctl to enter hold on a stopped ck
       ModeHold: begin
-        if (timer_q == 17'(HOLD_WAIT - 1)) begin
+        if (timer_q == TimerWidth'(HOLD_WAIT - 1)) begin
           timer_d = '0;
           band_d  = mode_i;
-          if (trained_q[mode_i]) state_d = Ready;
-          else                   state_d = Trim;
+          if (trained_q[mode_i]) begin
+            state_d = Ready;
+          end else begin
+            state_d     = Trim;
+            trim_fail_d = 1'b0;
+            timeout_d   = 1'b0;
+          end
         end
       end
 
+      // The present band is never trained here, so a mode request in hold can
+      // only return to the other band, which runs on its stored codes. The
+      // flags stay set until the next training.
       Fail: begin
         timer_d = '0;
         if (start_i) begin
@@ -182,6 +206,8 @@ module rx_seq #(
           cal_fail_d  = 1'b0;
           trim_fail_d = 1'b0;
           timeout_d   = 1'b0;
+        end else if (hold_i && trained_q[mode_i]) begin
+          state_d = ModeHold;
         end
       end
 
