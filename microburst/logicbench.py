@@ -123,8 +123,35 @@ TESTS = {
     "trim_fail_fast": ["trim_fail_fast"],
     "fast_mid_code": ["fast_mid_code"],
     "mode_retention": ["mode_retention"],
+    "failed_band_return": ["failed_band_return"],
     "bursts": ["antiphase_training", "odd_bytes_before_hold", "hold_after_drift"],
+    "trim_timeout": ["trim_timeout"],
+    "cal_timeout": ["cal_timeout"],
 }
+
+# ------------------------------------------------------------------------------
+# Images with a time-out shrunk
+# ------------------------------------------------------------------------------
+# The trim time-out is set to 1.5 times the band 0 training from reset that
+# bring_up measured on the first image. Band 0 then still trains, while a first
+# entry into band 1, whose windows are twice as long, runs out of time. The
+# value follows the trim's own length, so it needs no change when ring_trim
+# does. The calibration time-out stops the search about three quarters of the
+# way through.
+
+TRIM_TIMEOUT_SHARE = 1.5
+CAL_TIMEOUT_CYCLES = 150
+
+
+def shrunk_images(bring_up_cycles):
+    """Test name to the parameters of its own image."""
+    images = {"cal_timeout": {"CAL_TIMEOUT": CAL_TIMEOUT_CYCLES}}
+    if bring_up_cycles:
+        images["trim_timeout"] = {"TRIM_TIMEOUT": round(TRIM_TIMEOUT_SHARE * bring_up_cycles)}
+    return images
+
+
+SHRUNK = ("trim_timeout", "cal_timeout")
 
 
 def read_records(path):
@@ -152,9 +179,18 @@ def main():
     records_path.unlink(missing_ok=True)
     started = time.time()
 
+    environment = {"MICROBURST_CASES": str(records_path)}
     try:
-        passed_tests, failed_tests = logicsim.run(folder / "sim", "microburst.logiccases",
-                                                  {"MICROBURST_CASES": str(records_path)})
+        passed_tests, failed_tests = logicsim.run(folder / "sim", "microburst.logiccases", environment,
+                                                  testcase=[name for name in TESTS if name not in SHRUNK])
+        records = read_records(records_path)
+        cycles = records.get("bring_up", {}).get("figures", {}).get("cycles")
+        if not cycles:
+            print("logic: the trim time-out image needs the band 0 training cycles of bring_up", file=sys.stderr)
+        for name, parameters in shrunk_images(cycles).items():
+            passed, failed = logicsim.run(folder / name, "microburst.logiccases", environment, testcase=[name],
+                                          parameters=parameters)
+            passed_tests, failed_tests = passed_tests + passed, failed_tests + failed
         records = read_records(records_path)
     except logicsim.LogicRunError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

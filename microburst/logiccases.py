@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from . import logicbench as bench
 from .clockpath import ClockPath
 from .logicdrive import (CAL_FAIL, CODE_ADDRESS, CONTROL, ERRORS, BITS_HIGH, BITS_LOW, HOLD, MODE, PRBS_EN, READY,
-                         REFERENCE_NS, SLIPS, STATUS, TIMEOUT, TRIM, TRIM_FAIL, Bus, now_s, start, start_lane,
+                         REFERENCE_NS, SLIPS, START, STATUS, TIMEOUT, TRIM, TRIM_FAIL, Bus, now_s, start, start_lane,
                          wait_settled)
 from .prbs import prbs7
 
@@ -22,6 +22,13 @@ STORED_CYCLES  = 100         # a mode change on stored codes must be ready withi
 OUTPUTS        = ("hold_o", "free_o", "cal_o", "den_o", "band_o", "t_o", "ca_o", "cb_o",
                   "rdata_o", "word_o", "word_valid_o")
 OVERFLOW       = 1 << 11
+FLAGS          = CAL_FAIL | TRIM_FAIL | TIMEOUT
+
+# Sequencer states and STATUS fields
+CALIBRATE, TRIM_STATE, FREEZE, RELEASE, READY_STATE, MODE_HOLD, FAIL = 2, 3, 4, 5, 6, 7, 8
+STATE_MASK     = 0xF
+BAND_SHIFT     = 8
+TRAINED_SHIFT  = 9
 
 
 # ------------------------------------------------------------------------------
@@ -137,6 +144,7 @@ async def bring_up(dut):
         case.check(level(dut.t_o) == trim, "t does not carry the stored trim")
         await lane_outputs_idle(dut, case)
         case.figures["training_us"] = cycles * REFERENCE_NS * 1e-3
+        case.figures["cycles"] = cycles
         case.note(f"ready after {cycles} cycles, trim {trim}, codes {codes[('a', 0)]} and {codes[('b', 0)]}")
     case.write()
 
@@ -332,6 +340,293 @@ async def mode_retention(dut):
     case.check(await bus.read(TRIM) == trim, "the trim code changed")
     case.note(f"codes {sorted(second.items())} kept through idle and three mode changes, "
               f"{len(words)} words of a 4 Gb/s burst")
+    case.write()
+
+
+# ------------------------------------------------------------------------------
+# Sequencer trace
+# ------------------------------------------------------------------------------
+
+class States:
+    """Every state the sequencer enters, with the reference cycle of entry."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.entries = []
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        signal = self.dut.u_seq.state_o
+        while True:
+            await RisingEdge(self.dut.clk_i)
+            await ReadOnly()
+            state = level(signal)
+            if not self.entries or self.entries[-1][1] != state:
+                self.entries.append((self.cycle(), state))
+
+    @staticmethod
+    def cycle():
+        return round(now_s() / (REFERENCE_NS * 1e-9))
+
+    def mark(self):
+        return len(self.entries)
+
+    def since(self, mark):
+        return [state for _, state in self.entries[mark:]]
+
+    def lasted(self, state, mark=0):
+        """Cycles spent on the last entry into state after mark, None when not entered and left."""
+        for index in range(len(self.entries) - 1, mark - 1, -1):
+            if self.entries[index][1] == state and index + 1 < len(self.entries):
+                return self.entries[index + 1][0] - self.entries[index][0]
+        return None
+
+
+async def wait_state(dut, state, limit_cycles):
+    """Cycles until the sequencer is in state, None when it is not within limit_cycles."""
+    for cycle in range(limit_cycles + 1):
+        await ReadOnly()
+        if level(dut.u_seq.state_o) == state:
+            return cycle
+        await RisingEdge(dut.clk_i)
+    return None
+
+
+def fields(status):
+    return status & STATE_MASK, status >> BAND_SHIFT & 1, status >> TRAINED_SHIFT & 3
+
+
+async def check_idle_blocks(dut, case, cycles):
+    """offset_cal and ring_trim sit in Idle, ring_trim with done and fail low and its codes put."""
+    trim, cal = dut.u_ring_trim, dut.u_offset_cal
+    await ReadOnly()
+    codes = (level(trim.code_a_o), level(trim.code_b_o))
+    for _ in range(cycles):
+        idle = (level(trim.state_q) == 0 and level(trim.done_o) == 0 and level(trim.fail_o) == 0 and
+                level(cal.state_q) == 0 and level(cal.cal_o) == 0)
+        still = (level(trim.code_a_o), level(trim.code_b_o)) == codes
+        if not case.check(idle and still and level(dut.u_seq.state_o) == FAIL,
+                          f"after the time-out: ring_trim state {trim.state_q.value} done {trim.done_o.value} "
+                          f"codes {trim.code_a_o.value} {trim.code_b_o.value}, offset_cal state "
+                          f"{cal.state_q.value} cal {cal.cal_o.value}, sequencer {dut.u_seq.state_o.value}"):
+            return
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+
+
+# ------------------------------------------------------------------------------
+# Time-outs that act (design review U8)
+# ------------------------------------------------------------------------------
+# These run on images of their own with a time-out shrunk (logicbench). The
+# trim time-out there lies between a band 0 and a band 1 training, so the first
+# entry into band 1 runs out of time on a plant that trains in both bands.
+
+@cocotb.test()
+async def trim_timeout(dut):
+    case = Case("trim_timeout")
+    limit = int(dut.u_seq.TRIM_TIMEOUT.value)
+    case.figures["trim_timeout_cycles"] = limit
+    plant = bench.plant(10.0, bench.nominal_rings())
+    bus = Bus(dut)
+    await start(dut)
+    start_lane(dut, plant)
+    states = States(dut)
+    freed = []
+    cocotb.start_soon(watch_rise(dut.free_o, freed))
+    if await settle(dut, case) is None or not case.check(await bus.read(STATUS) & READY, "band 0 not ready"):
+        case.write()
+        return
+    first = await bus.codes()
+    trim = await bus.read(TRIM)
+
+    # Band 1 runs out of time
+    await bus.write(CONTROL, HOLD | MODE)
+    await ClockCycles(dut.clk_i, 4)
+    if await settle(dut, case) is None:
+        case.write()
+        return
+    await check_idle_blocks(dut, case, 1000)
+    status = await bus.read(STATUS)
+    state, band, trained = fields(status)
+    case.check(state == FAIL and status & FLAGS == TIMEOUT and not status & READY,
+               f"status {status:#06x} after band 1 ran out of time")
+    case.check(band == 1 and trained == 0b01, f"band {band}, trained bits {trained:02b} after the time-out")
+    spent = states.lasted(TRIM_STATE)
+    case.check(spent == limit, f"the band 1 trim ended after {spent} cycles, the time-out is {limit}")
+    after = await bus.codes()
+    case.check(all(after[(ring, 1)] == 0x440 for ring in "ab"), f"band 1 codes {after} changed by a trim that timed out")
+    case.check(all(after[(ring, 0)] == first[(ring, 0)] for ring in "ab"), "band 0 codes changed")
+    await lane_outputs_idle(dut, case)
+
+    # Back to band 0 on its stored codes
+    mark = states.mark()
+    trainings = len(freed)
+    await bus.write(CONTROL, HOLD)
+    cycles = await wait_state(dut, READY_STATE, STORED_CYCLES)
+    case.check(cycles is not None, f"not ready on band 0 within {STORED_CYCLES} cycles")
+    case.check(TRIM_STATE not in states.since(mark) and len(freed) == trainings, "band 0 was trained again")
+    case.check(level(dut.band_o) == 0 and level(dut.ca_o) == first[("a", 0)] and level(dut.cb_o) == first[("b", 0)],
+               "the lane is not on the stored band 0 codes")
+
+    # The next start trains band 0 again, well before the aborted band 1 run would have ended
+    mark = states.mark()
+    await bus.write(CONTROL, HOLD | START)
+    await ClockCycles(dut.clk_i, 4)
+    status = await bus.read(STATUS)
+    case.check(not status & FLAGS, f"status {status:#06x} after the start, the flags must clear")
+    if await settle(dut, case) is not None:
+        status = await bus.read(STATUS)
+        state, band, trained = fields(status)
+        case.check(status & READY and not status & FLAGS and band == 0 and trained == 0b01,
+                   f"status {status:#06x} after the start")
+        case.check(states.since(mark)[-5:] == [CALIBRATE, TRIM_STATE, FREEZE, RELEASE, READY_STATE],
+                   f"states {states.since(mark)} after the start")
+        last = await bus.codes()
+        check_codes(case, plant, last, 0)
+        case.check(await bus.read(TRIM) == trim, "the trim code differs from that of the first calibration")
+        case.note(f"band 1 out of time after {spent} cycles with both blocks idle, back on band 0 codes "
+                  f"{first[('a', 0)]} and {first[('b', 0)]}, start ready on {last[('a', 0)]} and {last[('b', 0)]}")
+    case.write()
+
+
+@cocotb.test()
+async def cal_timeout(dut):
+    case = Case("cal_timeout")
+    limit = int(dut.u_seq.CAL_TIMEOUT.value)
+    case.figures["cal_timeout_cycles"] = limit
+    plant = bench.plant(10.0, bench.nominal_rings())
+    bus = Bus(dut)
+    await start(dut)
+    start_lane(dut, plant)
+    states = States(dut)
+    freed = []
+    cocotb.start_soon(watch_rise(dut.free_o, freed))
+    calibrations = []
+    cocotb.start_soon(watch_rise(dut.cal_o, calibrations))
+
+    # The first calibration runs out of time, and the start that follows at once
+    # must run a new one rather than take the aborted run's result
+    for attempt in range(2):
+        mark = states.mark()
+        if attempt:
+            await bus.write(CONTROL, HOLD | START)
+            await ClockCycles(dut.clk_i, 4)
+            status = await bus.read(STATUS)
+            case.check(not status & FLAGS, f"status {status:#06x} after the start, the flags must clear")
+        if await settle(dut, case) is None:
+            break
+        await check_idle_blocks(dut, case, 20)
+        status = await bus.read(STATUS)
+        state, _, trained = fields(status)
+        case.check(state == FAIL and status & FLAGS == TIMEOUT and trained == 0,
+                   f"status {status:#06x} after calibration {attempt + 1}")
+        spent = states.lasted(CALIBRATE, mark)
+        case.check(spent == limit, f"calibration {attempt + 1} ended after {spent} cycles, the time-out is {limit}")
+        case.check(level(dut.u_offset_cal.done_o) == 0 and level(dut.u_offset_cal.fail_o) == 0,
+                   "offset_cal shows done or fail after its abort")
+        case.check(await bus.read(TRIM) == 32 and level(dut.t_o) == 32, "the trim code moved off its reset value")
+        await lane_outputs_idle(dut, case)
+    case.check(len(calibrations) == 2, f"{len(calibrations)} calibrations ran for two starts")
+    case.check(not freed, "ring trim ran")
+    case.note(f"two calibrations aborted after {limit} cycles each, both blocks idle, no trim")
+    case.write()
+
+
+# ------------------------------------------------------------------------------
+# A way out of a failed band (design review V4)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def failed_band_return(dut):
+    case = Case("failed_band_return")
+    rings = bench.nominal_rings()
+    rings.update({("a", 1): (1.9e9, 2.2), ("b", 1): (1.95e9, 2.2)})
+    plant = bench.plant(10.0, rings)
+    case.check(plant.ring_hz("a", 0, 1) < bench.TARGET_HZ[1], "band 1 reaches 2 GHz, the case is mis-built")
+    bus = Bus(dut)
+    await start(dut)
+    model = ClockPath(dut)
+    model.start()
+    start_lane(dut, plant)
+    states = States(dut)
+    words = []
+    cocotb.start_soon(collect_words(dut, words))
+    freed = []
+    cocotb.start_soon(watch_rise(dut.free_o, freed))
+    calibrations = []
+    cocotb.start_soon(watch_rise(dut.cal_o, calibrations))
+    if await settle(dut, case) is None or not case.check(await bus.read(STATUS) & READY, "band 0 not ready"):
+        case.write()
+        return
+    first = await bus.codes()
+    trim = await bus.read(TRIM)
+
+    # The first entry into band 1 fails
+    if await mode_change(dut, bus, HOLD | MODE, case) is None:
+        case.write()
+        return
+    status = await bus.read(STATUS)
+    state, band, trained = fields(status)
+    case.check(state == FAIL and status & FLAGS == TRIM_FAIL, f"status {status:#06x} after band 1 failed")
+    case.check(band == 1 and trained == 0b01, f"band {band}, trained bits {trained:02b} after band 1 failed")
+    failed = await bus.codes()
+    case.check(all(failed[(ring, 1)] == 0 for ring in "ab"), f"band 1 codes {failed}, the nearest reachable is 0")
+    case.check(all(failed[(ring, 0)] == first[(ring, 0)] for ring in "ab"), "band 0 codes changed")
+
+    # Back to band 0 in hold, with no training
+    mark = states.mark()
+    trainings = len(freed)
+    await bus.write(CONTROL, HOLD)
+    cycles = await wait_state(dut, READY_STATE, STORED_CYCLES)
+    if not case.check(cycles is not None, f"not ready on band 0 within {STORED_CYCLES} cycles"):
+        case.write()
+        return
+    case.check(MODE_HOLD in states.since(mark) and TRIM_STATE not in states.since(mark) and len(freed) == trainings,
+               f"states {states.since(mark)} on the way back to band 0")
+    case.check(level(dut.band_o) == 0 and level(dut.ca_o) == first[("a", 0)] and level(dut.cb_o) == first[("b", 0)],
+               "the lane is not on the stored band 0 codes")
+    status = await bus.read(STATUS)
+    state, band, trained = fields(status)
+    case.check(status & READY and status & FLAGS == TRIM_FAIL and trained == 0b01,
+               f"status {status:#06x} back on band 0, trim_fail must stay until the next training")
+    case.check(await bus.codes() == failed, "codes read back differ from those before the return")
+    case.check(await bus.read(TRIM) == trim, "the trim code changed")
+
+    # A burst on band 0
+    ui = 1 / (2 * bench.TARGET_HZ[0])
+    run = await send(dut, bus, model, preamble_burst(prbs7(127)), ui, 370)
+    await ClockCycles(dut.clk_i, 20)
+    errors = None
+    if case.check(run is not None, "; ".join(model.violations) or "the burst found the lane in hold"):
+        expected = run.words()
+        case.check(bool(expected) and words == expected, f"{len(words)} words out of {len(expected)} sent, or they differ")
+        errors, bits, slips = bench.reference_check(expected)
+        counted = (await bus.read(ERRORS), await bus.read(BITS_LOW) | await bus.read(BITS_HIGH) << 16,
+                   await bus.read(SLIPS))
+        case.check(counted == (errors, bits, slips), f"prbs7_chk counted {counted}, the stream gives {(errors, bits, slips)}")
+    case.check(not model.violations, "; ".join(model.violations))
+
+    # The failed band trains again on its next entry, and start from Fail
+    # trains again from calibration in the present band
+    # trim_fail stays set through ModeHold, so the wait starts in Trim
+    mark = states.mark()
+    await bus.write(CONTROL, HOLD | MODE | PRBS_EN)
+    entered = await wait_state(dut, TRIM_STATE, STORED_CYCLES)
+    if case.check(entered is not None, "band 1 was not trained on its next entry") and await settle(dut, case) is not None:
+        case.check(states.since(mark).count(TRIM_STATE) == 1 and level(dut.u_seq.state_o) == FAIL,
+                   f"states {states.since(mark)} on the second entry into band 1")
+        mark = states.mark()
+        calibrated = len(calibrations)
+        if await mode_change(dut, bus, HOLD | MODE | START, case) is not None:
+            status = await bus.read(STATUS)
+            state, band, trained = fields(status)
+            case.check(states.since(mark)[-3:] == [CALIBRATE, TRIM_STATE, FAIL] and len(calibrations) == calibrated + 1,
+                       f"states {states.since(mark)} after start in Fail")
+            case.check(status & FLAGS == TRIM_FAIL and band == 1 and trained == 0,
+                       f"status {status:#06x} after start in Fail")
+    case.figures["burst_words"] = len(words)
+    case.note(f"band 1 failed, band 0 back on codes {first[('a', 0)]} and {first[('b', 0)]} with no training, "
+              f"{len(words)} words of a burst, prbs7_chk as the reference ({errors} errors)")
     case.write()
 
 

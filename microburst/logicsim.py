@@ -41,8 +41,11 @@ def results(path):
     return passed, failed
 
 
-def run(folder, test_module, environment=None, testcase=None):
-    """Builds the logic into folder and runs one cocotb test module; returns (passed, failed)."""
+def run(folder, test_module, environment=None, testcase=None, parameters=None):
+    """Builds the logic into folder and runs one cocotb test module; returns (passed, failed).
+
+    parameters overrides parameters of the top for this image only.
+    """
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -51,7 +54,7 @@ def run(folder, test_module, environment=None, testcase=None):
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=TIMESCALE,
-                     always=True, log_file=folder / "build.log")
+                     parameters=dict(parameters or {}), always=True, log_file=folder / "build.log")
     except (OSError, RuntimeError, SystemExit) as error:
         raise LogicRunError(f"Icarus build of {TOP} failed ({error}); see {folder / 'build.log'}") from None
 
