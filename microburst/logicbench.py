@@ -184,10 +184,8 @@ def main():
         passed_tests, failed_tests = logicsim.run(folder / "sim", "microburst.logiccases", environment,
                                                   testcase=[name for name in TESTS if name not in SHRUNK])
         records = read_records(records_path)
-        cycles = records.get("bring_up", {}).get("figures", {}).get("cycles")
-        if not cycles:
-            print("logic: the trim time-out image needs the band 0 training cycles of bring_up", file=sys.stderr)
-        for name, parameters in shrunk_images(cycles).items():
+        images = shrunk_images(records.get("bring_up", {}).get("figures", {}).get("cycles"))
+        for name, parameters in images.items():
             passed, failed = logicsim.run(folder / name, "microburst.logiccases", environment, testcase=[name],
                                           parameters=parameters)
             passed_tests, failed_tests = passed_tests + passed, failed_tests + failed
@@ -195,7 +193,10 @@ def main():
     except logicsim.LogicRunError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    crashed = [name for name in TESTS if name not in passed_tests + failed_tests]
+
+    # A test whose image could not be set up counts as a miss, not a crash
+    unbuilt = [name for name in SHRUNK if name not in images]
+    crashed = [name for name in TESTS if name not in passed_tests + failed_tests + unbuilt]
 
     failures = 0
     for test, cases in TESTS.items():
@@ -203,7 +204,9 @@ def main():
             record = records.get(case)
             if record is None:
                 failures += 1
-                print(f"logic: MISS {case}: no result (cocotb test {test} did not finish)", file=sys.stderr)
+                reason = ("its image needs the band 0 training cycles of bring_up" if test in unbuilt
+                          else f"cocotb test {test} did not finish")
+                print(f"logic: MISS {case}: no result ({reason})", file=sys.stderr)
             elif not record["passed"]:
                 failures += 1
                 print(f"logic: MISS {case}: {record.get('detail', '')}", file=sys.stderr)
