@@ -625,8 +625,9 @@ async def failed_band_return(dut):
             case.check(status & FLAGS == TRIM_FAIL and band == 1 and trained == 0,
                        f"status {status:#06x} after start in Fail")
     case.figures["burst_words"] = len(words)
-    case.note(f"band 1 failed, band 0 back on codes {first[('a', 0)]} and {first[('b', 0)]} with no training, "
-              f"{len(words)} words of a burst, prbs7_chk as the reference ({errors} errors)")
+    case.figures["return_cycles"] = cycles
+    case.note(f"band 1 failed, band 0 back on codes {first[('a', 0)]} and {first[('b', 0)]} in {cycles} cycles "
+              f"with no training, {len(words)} words of a burst, prbs7_chk as the reference ({errors} errors)")
     case.write()
 
 
