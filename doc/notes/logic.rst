@@ -100,6 +100,34 @@ over a bus write in the same cycle. A code written over the bus reaches the
 lane at once when its band is the present one. The PRBS counters clear when
 prbs_en rises and hold their values while it is low.
 
+cal_fail, trim_fail and timeout describe the last training. They clear when a
+training starts, on start or on the entry into an untrained band, and stay set
+through a return from Fail to a trained band. ready and a flag can therefore
+be set together, which tells that the lane runs on one band while the other
+failed.
+
+What each failure leaves in the registers is listed below. "Kept" means the
+value from before the failed step, which is the reset value, a bus write or
+an earlier training. A failure never changes the codes of the other band, and
+the lane is left in hold on the band of the failed step, with t, ca and cb
+driven from TRIM and that band's code registers.
+
+====================  =========  =====================  ========================  ==================
+Failure               Flag       TRIM                   Codes of the failed band  Trained bits
+====================  =========  =====================  ========================  ==================
+Calibration fails     cal_fail   kept                   kept                      both clear
+Calibration time-out  timeout    kept                   kept                      both clear
+Trim fails            trim_fail  the new calibration,   nearest reachable codes   failed band clear,
+                                 or kept on a first     (section 6)               other band kept
+                                 entry into a band
+Trim time-out         timeout    as for a failed trim   kept                      failed band clear,
+                                                                                  other band kept
+====================  =========  =====================  ========================  ==================
+
+Calibration runs only after reset or start, which both clear the trained
+bits, so both bits are clear after a calibration failure. A trim that times
+out stores nothing, because the aborted search stands at no useful code.
+
 4 Sequence
 ==========
 
@@ -117,21 +145,69 @@ Code   State      hold   free   Leaves when                             Time-out
 5      Release    1      0      8 cycles                                --
 6      Ready      bus    0      start, or a mode change in hold         --
 7      ModeHold   1      0      16 cycles                               --
-8      Fail       1      0      start                                   --
+8      Fail       1      0      start, or a mode request in hold to a   --
+                                trained band
 =====  =========  =====  =====  ======================================  ===============
+
+Training runs from Reset through Bias, Calibrate, Trim, Freeze and Release to
+Ready. Every other transition is listed below.
+
+=========  ==============================================  =========
+From       Condition                                       To
+=========  ==============================================  =========
+Calibrate  offset_cal done with fail set                   Fail
+Calibrate  time-out, offset_cal aborted                    Fail
+Trim       ring_trim done with fail set                    Fail
+Trim       time-out, ring_trim aborted                     Fail
+Ready      start                                           Calibrate
+Ready      hold set and mode differs from the band         ModeHold
+ModeHold   16 cycles, the requested band trained           Ready
+ModeHold   16 cycles, the requested band not trained       Trim
+Fail       start                                           Calibrate
+Fail       hold set and mode names a trained band          ModeHold
+=========  ==============================================  =========
 
 Training ends by raising hold while free is still set and dropping free eight
 cycles later. hctl takes a hold during free at once, so the rings are frozen
 even when they run in antiphase and ck has no edge to align the hold to. A
 failed calibration, a failed trim and a time-out each end in Fail, with
-cal_fail, trim_fail or timeout set, and the lane is left in hold.
+cal_fail, trim_fail or timeout set, and the lane is left in hold. A failure
+clears the trained bit of its own band alone.
 
 In Ready the hold output follows the CONTROL register. A mode change is taken
 only while that hold is set. ModeHold keeps hold for 16 cycles, which covers
 hctl's entry on a stopped ck, then applies the band and its stored codes. A
-band that has not been trained since reset is trained on its first entry, and
-the sequence then runs Trim, Freeze and Release in that band. start in Ready
-or Fail trains again from Calibrate and forgets both bands.
+band that has not been trained since reset, or whose last training failed, is
+trained on its entry, and the sequence then runs Trim, Freeze and Release in
+that band. start in Ready or Fail trains again from Calibrate in the present
+band and forgets both bands.
+
+In Fail the present band is never trained. A mode request in hold to the other
+band, when that band is trained, leaves through ModeHold to Ready on its
+stored codes, with no training. This is the way back to band 0 after a first
+entry into band 1 has failed or timed out (design review V4). Note that start
+also clears the other band's trained bit, so when a start in the failed band
+fails again, only reset leaves that band.
+
+Each time-out counts reference cycles from the entry into its step. When it
+expires, the sequencer raises the abort of the step's block for one cycle,
+which returns offset_cal or ring_trim to Idle at once with done and fail low.
+The next start therefore begins a new search and never takes the result of an
+aborted one (design review U8). The time-outs are the parameters CAL_TIMEOUT
+and TRIM_TIMEOUT of ``rx_logic``, and the values in the table are the
+product's. The timer is as wide as the longest count needs.
+
+The time-outs sit well above the longest step. The iteration caps of
+ring_trim (6 coarse, 12 fine and 5 final windows, each with 84 cycles of guard
+and arithmetic) bound a trim at about 35,400 cycles in band 0 and 68,900
+cycles in band 1, where every window is twice as long. TRIM_TIMEOUT (131,071
+cycles, 262 µs) is 3.7 times the first bound and 1.9 times the second. The
+trim itself takes about 24,600 of the 24,953 cycles from reset to ready in the
+bring_up case. The lean ring_trim of design review V5 aims at about 11,700
+cycles in band 0 and about twice that in band 1, against which the time-out
+would lie 5.6 times above the longest trim. A calibration takes at most 7
+steps of 32 cycles and a few cycles of start and finish, about 230 cycles in
+all, and CAL_TIMEOUT (4,096 cycles) is about 18 times that.
 
 5 Offset calibration
 ====================
@@ -150,6 +226,10 @@ sampled once more. Both cases set fail_o and leave the trim at 32. A
 comparator of the opposite sense also ends in one of these cases. A
 calibration takes 6 or 7 steps of 32 cycles (0.4 µs), and done_o stays high
 until the next rising edge of start_i.
+
+abort_i, raised by the sequencer's time-out, returns the search to Idle at
+once with the trim at 32 and done_o and fail_o low. The next rising edge of
+start_i begins a new search.
 
 6 Ring trim
 ===========
@@ -272,26 +352,56 @@ fast_mid_code          code 0x440 at 4.40 and 4.44 GHz (design review R3)      p
 mode_retention         band 0, idle, a mode request held off while hold is     pass, band 1 codes 861 and 945
                        low, band 1 trained on entry, a 4 Gb/s burst, then      (+0.023 %, +0.011 %), 6 words
                        bands 0, 1, 0 on stored codes; codes read back
+failed_band_return     band 1 below 2 GHz at every code; band 1 fails,         pass, back on codes 709 and 730 in
+                       mode 0 in hold returns to band 0 on its stored codes    17 cycles, 11 words, band 1 codes
+                       with no Trim, codes read back, a burst; band 1 trained  0 and 0
+                       again on its next entry, start in Fail calibrates
+                       again (design review V4)
 antiphase_training     training on identical rings, free released only after   pass, 53 words in 6 bursts
                        hold has acted, then the first burst (S1)
 odd_bytes_before_hold  a burst leaves an odd count of bytes before hold, the   pass, 13 bytes before hold
                        next burst keeps its word boundary (S2)
 hold_after_drift       rings drift into antiphase after a burst and ck stops,  pass, hold entered on the stopped
                        hold is requested about 15 ns later, next burst (T6)    ck, next burst intact
+trim_timeout           own image, trim time-out 1.5 times the training of      pass, time-out after 37,430 cycles,
+                       bring_up; band 1 runs out of time, both blocks stay     ready again on codes 709 and 730
+                       idle for 1,000 cycles, band 0 on its stored codes,
+                       start ends ready (design review U8)
+cal_timeout            own image, calibration time-out 150 cycles; two         pass, each calibration aborted
+                       starts, each calibration aborted with both blocks idle  after 150 cycles, TRIM 32, no trim
 =====================  ======================================================  ====================================
 
 Every burst case compares each word out of the FIFO with the word that the
 model's bytes give, and compares the counts of prbs7_chk with a reference
 checker on the same words (240 bits and 23 errors, all of them in words that
-carry postamble bits). The results come from the model, in a run of
-``signoff sim signoff/microburst.toml logic --corner tt`` on the present
-files. The bench printed failures = 0, cases = 11 and unknown_outputs = 0,
-and took 119 s of CPU.
+carry postamble bits). failed_band_return does the same for its one burst.
+
+The two time-out cases run on Icarus images of their own, built with
+TRIM_TIMEOUT or CAL_TIMEOUT overridden, while every other case runs on the
+product's values. The trim time-out is set to 1.5 times the cycles from reset
+to ready that bring_up measured, so band 0 still trains and the first entry
+into band 1, whose windows are twice as long, runs out of time. The value
+follows the length of the trim, so it holds when ring_trim changes. Without
+a bring_up result that image is not built and trim_timeout counts as a
+failure. The calibration time-out of 150 cycles stops the search about three
+quarters of the way through. Each case reads the states of offset_cal and
+ring_trim through the hierarchy. With both abort inputs tied low on a copy,
+trim_timeout found ring_trim still counting after the time-out and band 0
+trained onto the band 1 codes 861 and 945 (−7.0 %), and cal_timeout found
+offset_cal still searching and the second start running a trim on the
+aborted calibration.
+
+The results come from the model, in a run of
+``signoff sim signoff/microburst.toml logic --corner tt`` on commit 2aae437.
+The bench printed failures = 0, cases = 14 and unknown_outputs = 0, and took
+83 s of CPU.
 
 The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim count only
-the rising edges of div32. On a copy with the patch applied, the logic bench
-printed failures = 7 (bring_up, trim_fail_fast, fast_mid_code, mode_retention
-and the three burst cases), so the fault fails the row logic_failures.
+the rising edges of div32. On a copy of commit a2deeea with the patch applied,
+``python3 -m microburst.logicbench`` printed failures = 9 (bring_up,
+trim_fail_fast, fast_mid_code, mode_retention, failed_band_return, the three
+burst cases, and trim_timeout, whose image needs a ready bring_up), so the
+fault fails the row logic_failures.
 
 10 Design failures met
 ======================
@@ -329,3 +439,8 @@ A failed trim first wrote no code register, so the lane fell back to the
 reset code 0x440 (design review U9). At ss the rings then ran at 1.75 GHz
 instead of the 3.40 GHz that code 0 reaches. The runs at ss recorded in the
 ring, lane and model notes were made with that logic.
+
+The first return from Fail to a trained band left trim_fail and timeout set
+in Ready, where start cleared only the trained bits. A start after the return
+then trained with timeout still set, and trim_timeout read the flag in
+Calibrate. start now clears the flags in Ready as it does in Fail.
