@@ -1,13 +1,8 @@
 // =============================================================================
-// ring_trim.sv    ring frequency trim against the reference
+// ring_trim.sv    ring frequency trim by reciprocal counting
 // =============================================================================
 
-module ring_trim #(
-  parameter int unsigned COARSE_WINDOW = 250,
-  parameter int unsigned FINE_WINDOW   = 1000,
-  parameter int unsigned FINAL_WINDOW  = 4000,
-  parameter int unsigned GUARD         = 16
-) (
+module ring_trim (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        start_i,
@@ -24,29 +19,36 @@ module ring_trim #(
   // ---------------------------------------------------------------------------
   // Constants
   // ---------------------------------------------------------------------------
-  // div32 toggles every 16 ring periods, so both edges give 2 f / 16 counts a
-  // second. At 4 GHz against 500 MHz that is half a count a cycle. Band 1 runs
-  // at 2 GHz and doubles every window, so the targets are the same in both bands.
+  // A window times a fixed count of div32 edges from its first edge, which
+  // is good to one reference cycle however many edges it spans. div32
+  // toggles every 16 ring periods, every two cycles at 4 GHz, so the target
+  // spans of 256, 1,024 and 2,048 cycles hold 128, 512 and 1,024 edges. Band 1
+  // counts half as many edges, so the targets and the resolution are the same
+  // in both bands.
 
-  localparam int unsigned Rings        = 2;
-  localparam int unsigned CountWidth   = 15;
-  localparam int unsigned TimerWidth   = 15;
-  localparam int unsigned MaxIter      = 6;
-  localparam int unsigned FinalCodes   = 5;
-  localparam int unsigned QuotientCap  = 64;
-  localparam int unsigned DivideCycles = QuotientCap + 2;
-  localparam int          CoarseLimit  = 4;
-  localparam int          FineLimit    = 64;
-  localparam int          FineTrial    = 16;
-  localparam int          FineMid      = 64;
-  localparam int          CoarseMid    = 8;
-  localparam int          CoarseShifts = 2;
+  localparam int unsigned Rings         = 2;
+  localparam int unsigned SpanWidth     = 12;
+  localparam int unsigned EdgeWidth     = 10;
+  localparam int unsigned CoarseSpan    = 256;
+  localparam int unsigned FineSpan      = 1024;
+  localparam int unsigned FinalSpan     = 2048;
+  localparam int unsigned GuardCycles   = 8;
+  localparam int unsigned CoarseWindows = 6;
+  localparam int unsigned FineWindows   = 4;
+  localparam int unsigned FinalWindows  = 8;
+  localparam int unsigned CoarseMid     = 8;
+  localparam int unsigned FineMid       = 64;
+  localparam int unsigned CoarseTrial   = 1;
+  localparam int unsigned FineTrial     = 16;
+  localparam int unsigned Near          = 8;
+  localparam int unsigned FactorBits    = 7;
 
   typedef enum logic [2:0] {
     Idle,
     Guard,
-    Count,
-    Setup,
+    Measure,
+    Evaluate,
+    Multiply,
     Divide,
     Apply,
     Finish
@@ -58,142 +60,259 @@ module ring_trim #(
     Final
   } phase_e;
 
-  typedef logic signed [CountWidth+1:0] error_t;
-  typedef logic signed [CountWidth+8:0] product_t;
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+  // last_q and last_x_q hold the span and position of the older secant point,
+  // and in the final phase the span and fine code of the best so far. first_q
+  // marks the first point of a phase, and in the final phase a walk downwards.
+  // moved_q marks a coarse field moved in the fine phase, and crossed_q a
+  // final phase whose errors have changed sign.
 
   state_e                 state_q, state_d;
   phase_e                 phase_q, phase_d;
-  logic [TimerWidth-1:0]  timer_q, timer_d;
-  logic [3:0]             iter_q, iter_d;
-  logic [2:0]             candidate_q, candidate_d;
-  logic [6:0]             divide_q, divide_d;
+  logic [3:0]             timer_q, timer_d;
+  logic [2:0]             window_q, window_d;
+  logic                   select_q, select_d;
   logic                   band_q;
-  logic                   fail_q, fail_d;
   logic                   done_q, done_d;
+  logic                   fail_q, fail_d;
 
   logic [Rings-1:0]       level_q;
-  logic [Rings-1:0]       level_in;
+  logic [Rings-1:0]       running_q, running_d;
+  logic [Rings-1:0]       counted_q, counted_d;
   logic [Rings-1:0]       settled_q, settled_d;
   logic [Rings-1:0]       ended_q, ended_d;
   logic [Rings-1:0]       first_q, first_d;
-  logic [3:0]             coarse_q   [Rings], coarse_d   [Rings];
-  logic [6:0]             fine_q     [Rings], fine_d     [Rings];
-  logic [1:0]             shifts_q   [Rings], shifts_d   [Rings];
-  logic [CountWidth-1:0]  count_q    [Rings], count_d    [Rings];
-  logic [CountWidth-1:0]  previous_q [Rings], previous_d [Rings];
-  logic signed [7:0]      last_x_q   [Rings], last_x_d   [Rings];
-  logic [CountWidth-1:0]  best_q     [Rings], best_d     [Rings];
-  logic [6:0]             best_fine_q[Rings], best_fine_d[Rings];
-  product_t               remain_q   [Rings], remain_d   [Rings];
-  product_t               divisor_q  [Rings], divisor_d  [Rings];
-  logic [6:0]             quotient_q [Rings], quotient_d [Rings];
-  logic                   negative_q [Rings], negative_d [Rings];
-  logic                   fallback_q [Rings], fallback_d [Rings];
+  logic [Rings-1:0]       moved_q, moved_d;
+  logic [Rings-1:0]       crossed_q, crossed_d;
+  logic [3:0]             coarse_q [Rings], coarse_d [Rings];
+  logic [6:0]             fine_q   [Rings], fine_d   [Rings];
+  logic [SpanWidth-1:0]   span_q   [Rings], span_d   [Rings];
+  logic [EdgeWidth-1:0]   edges_q  [Rings], edges_d  [Rings];
+  logic [SpanWidth-1:0]   last_q   [Rings], last_d   [Rings];
+  logic [6:0]             last_x_q [Rings], last_x_d [Rings];
 
-  logic [TimerWidth-1:0]  window;
-  logic [CountWidth-1:0]  target;
+  logic [SpanWidth-1:0]   high_q, high_d;
+  logic [FactorBits-1:0]  low_q, low_d;
+  logic                   round_q, round_d;
+  logic                   down_q, down_d;
+  logic                   secant_q, secant_d;
+
+  logic [Rings-1:0]       level_in;
+  logic [Rings-1:0]       toggled;
 
   assign level_in = {fb_i, fa_i};
+  assign toggled  = level_in ^ level_q;
 
   // ---------------------------------------------------------------------------
-  // Window and target of the present phase
+  // Start of a window
   // ---------------------------------------------------------------------------
+  // Each span is loaded with minus its target at the first edge, so it ends
+  // as the error in cycles, positive for a slow ring. It saturates at
+  // SpanMax, 2,047 cycles beyond the target.
+
+  localparam logic [SpanWidth-1:0] SpanMax = {1'b0, {(SpanWidth - 1){1'b1}}};
+
+  logic [SpanWidth-1:0]   span_load;
+  logic [EdgeWidth-1:0]   edge_load;
 
   always_comb begin
     unique case (phase_q)
-      Coarse:  window = TimerWidth'(COARSE_WINDOW);
-      Fine:    window = TimerWidth'(FINE_WINDOW);
-      default: window = TimerWidth'(FINAL_WINDOW);
+      Coarse: begin
+        span_load = SpanWidth'(-CoarseSpan);
+        edge_load = band_q ? EdgeWidth'(CoarseSpan / 4 - 1) : EdgeWidth'(CoarseSpan / 2 - 1);
+      end
+      Fine: begin
+        span_load = SpanWidth'(-FineSpan);
+        edge_load = band_q ? EdgeWidth'(FineSpan / 4 - 1) : EdgeWidth'(FineSpan / 2 - 1);
+      end
+      default: begin
+        span_load = SpanWidth'(-FinalSpan);
+        edge_load = band_q ? EdgeWidth'(FinalSpan / 4 - 1) : EdgeWidth'(FinalSpan / 2 - 1);
+      end
     endcase
-    target = CountWidth'(window >> 1);
-    if (band_q) window = window << 1;
   end
 
   // ---------------------------------------------------------------------------
-  // Per-ring arithmetic
+  // Point of the selected ring
   // ---------------------------------------------------------------------------
+  // Both rings share one datapath and are evaluated one after the other.
 
-  typedef logic signed [9:0] step_t;
-
-  error_t             error      [Rings];
-  error_t             slope      [Rings];
-  error_t             best_error [Rings];
-  logic signed [7:0]  position   [Rings];
-  logic signed [7:0]  dx         [Rings];
-  product_t           numerator  [Rings];
-  step_t              step       [Rings];
-  step_t              next       [Rings];
-  logic [Rings-1:0]   slow;
-  logic [Rings-1:0]   at_end;
+  logic [3:0]             coarse_s;
+  logic [6:0]             fine_s;
+  logic [SpanWidth-1:0]   span_s;
+  logic [SpanWidth-1:0]   last_s;
+  logic [6:0]             last_x_s;
+  logic [6:0]             position;
+  logic [SpanWidth-1:0]   error_size;
+  logic [SpanWidth:0]     rise;
+  logic [SpanWidth-1:0]   rise_size;
+  logic [7:0]             shift;
+  logic [6:0]             shift_size;
+  logic                   slow;
+  logic                   close;
+  logic                   slope_ok;
+  logic                   at_end;
 
   always_comb begin
-    for (int r = 0; r < Rings; r++) begin
-      error[r]      = error_t'(target) - error_t'(count_q[r]);
-      slow[r]       = error[r] > 0;
-      slope[r]      = error_t'(count_q[r]) - error_t'(previous_q[r]);
-      best_error[r] = abs_error(error_t'(target) - error_t'(best_q[r]));
-      position[r]   = (phase_q == Coarse) ? 8'(coarse_q[r]) : 8'(fine_q[r]);
-      dx[r]         = position[r] - last_x_q[r];
-      numerator[r]  = product_t'(error[r]) * product_t'(dx[r]);
-      at_end[r]     = ({coarse_q[r], fine_q[r]} == 11'd0 && slow[r]) ||
-                      ({coarse_q[r], fine_q[r]} == 11'h7ff && error[r] < 0);
+    coarse_s   = coarse_q[select_q];
+    fine_s     = fine_q[select_q];
+    span_s     = span_q[select_q];
+    last_s     = last_q[select_q];
+    last_x_s   = last_x_q[select_q];
+    position   = (phase_q == Coarse) ? {3'b000, coarse_s} : fine_s;
 
-      // Secant step, a single step where the slope is unusable, a trial step on
-      // the first point of a phase
-      if (fallback_q[r])     step[r] = slow[r] ? -step_t'(1) : step_t'(1);
-      else if (negative_q[r]) step[r] = -step_t'(quotient_q[r]);
-      else                   step[r] = step_t'(quotient_q[r]);
-      if (first_q[r]) begin
-        if (error[r] == 0)        step[r] = '0;
-        else if (phase_q == Fine) step[r] = slow[r] ? -step_t'(FineTrial) : step_t'(FineTrial);
-        else                      step[r] = slow[r] ? -step_t'(1) : step_t'(1);
+    error_size = span_s[SpanWidth-1] ? -span_s : span_s;
+    slow       = !span_s[SpanWidth-1] && span_s != '0;
+    close      = error_size <= SpanWidth'(1);
+
+    rise       = {span_s[SpanWidth-1], span_s} - {last_s[SpanWidth-1], last_s};
+    rise_size  = rise[SpanWidth] ? SpanWidth'(-rise) : rise[SpanWidth-1:0];
+    shift      = {1'b0, position} - {1'b0, last_x_s};
+    shift_size = shift[7] ? 7'(-shift) : shift[6:0];
+
+    // The span must grow with the code
+    slope_ok   = (rise_size != '0) && (shift_size != '0) && (rise[SpanWidth] == shift[7]);
+
+    at_end     = ({coarse_s, fine_s} == 11'd0 && slow) ||
+                 ({coarse_s, fine_s} == 11'h7ff && span_s[SpanWidth-1]);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Secant step by shift and add
+  // ---------------------------------------------------------------------------
+  // Multiply forms error_size x shift_size in {high, low}, one bit a cycle.
+  // Divide first checks that the quotient fits seven bits, then divides by
+  // rise_size one bit a cycle into low and takes a last bit for rounding.
+  // Both use the one adder.
+
+  logic                   multiply;
+  logic [SpanWidth:0]     dividend;
+  logic [SpanWidth+1:0]   operand;
+  logic [SpanWidth+1:0]   total;
+  logic                   fits;
+
+  always_comb begin
+    multiply = (state_q == Multiply);
+    if (multiply || timer_q == 4'd0) dividend = {1'b0, high_q};
+    else                             dividend = {high_q, low_q[FactorBits-1] & (timer_q != 4'(FactorBits + 1))};
+    if (multiply) operand = low_q[0] ? {2'b00, error_size} : '0;
+    else          operand = ~{2'b00, rise_size};
+    total = {1'b0, dividend} + operand + {{(SpanWidth + 1){1'b0}}, !multiply};
+    fits  = !total[SpanWidth+1];
+  end
+
+  // ---------------------------------------------------------------------------
+  // Final phase
+  // ---------------------------------------------------------------------------
+  // The estimate is measured first, then the code below and the code above,
+  // so a tie keeps the estimate. The walk steps on towards the target while
+  // every error so far has one sign, and otherwise from the best when it
+  // lies at an edge and for as long as each code improves on it. A fine
+  // carry that steps backwards cannot hold it (design review T1).
+
+  logic [SpanWidth-1:0]   best_size;
+  logic                   better;
+  logic [6:0]             best_x;
+  logic                   crossed;
+  logic                   lower;
+  logic                   walk;
+
+  always_comb begin
+    best_size = last_s[SpanWidth-1] ? -last_s : last_s;
+    better    = (window_q == 3'd0) || (error_size < best_size);
+    best_x    = better ? fine_s : last_x_s;
+    crossed   = (span_s == '0) ||
+                (window_q != 3'd0 && (crossed_q[select_q] || span_s[SpanWidth-1] != last_s[SpanWidth-1]));
+    unique case (window_q)
+      3'd0: begin
+        lower = 1'b0;
+        walk  = 1'b1;
       end
-      if (phase_q == Coarse) begin
-        if (step[r] >  step_t'(CoarseLimit)) step[r] =  step_t'(CoarseLimit);
-        if (step[r] < -step_t'(CoarseLimit)) step[r] = -step_t'(CoarseLimit);
-      end else begin
-        if (step[r] >  step_t'(FineLimit))   step[r] =  step_t'(FineLimit);
-        if (step[r] < -step_t'(FineLimit))   step[r] = -step_t'(FineLimit);
+      3'd1: begin
+        lower = better;
+        walk  = 1'b1;
       end
-      next[r] = step_t'(position[r]) + step[r];
+      3'd2: begin
+        lower = crossed ? first_q[select_q] && !better : !span_s[SpanWidth-1];
+        walk  = better || lower || !crossed;
+      end
+      default: begin
+        lower = first_q[select_q];
+        walk  = better || !crossed;
+      end
+    endcase
+  end
+
+  // ---------------------------------------------------------------------------
+  // Next code
+  // ---------------------------------------------------------------------------
+  // Apply moves the position by the step, rounded through the carry. In the
+  // final phase the code moves one down from the estimate, two up, then three
+  // down or one up, and one at a time after that. A step of one code or less
+  // is within the resolution of a fine window, so it ends the fine phase.
+
+  logic [8:0]             offset;
+  logic                   carry;
+  logic [8:0]             next;
+  logic                   below;
+  logic                   above;
+  logic                   stop;
+
+  always_comb begin
+    offset = {{2{down_q}}, low_q ^ {FactorBits{down_q}}};
+    carry  = down_q ^ round_q;
+    if (state_q != Apply) begin
+      carry = 1'b0;
+      unique case (window_q)
+        3'd0:    offset = 9'h1ff;
+        3'd1:    offset = 9'd2;
+        3'd2:    offset = lower ? 9'h1fd : 9'd1;
+        default: offset = lower ? 9'h1ff : 9'd1;
+      endcase
     end
+    next  = {2'b00, position} + offset + {8'd0, carry};
+    below = next[8];
+    above = !next[8] && (phase_q == Coarse ? next[7:4] != 4'd0 : next[7]);
+    stop  = low_q[FactorBits-1:1] == '0 && !(low_q[0] && round_q) && (secant_q || (!low_q[0] && !round_q));
   end
 
   // ---------------------------------------------------------------------------
   // Search
   // ---------------------------------------------------------------------------
-  // Each window ends in three steps. Setup forms the operands of
-  // round(error * dx / dcount), the secant step from the last two points, and
-  // Divide finds it by repeated subtraction for both rings at once. Apply moves
-  // the code and marks a ring settled when the step is zero.
+
+  logic                   advance;
 
   always_comb begin
-    state_d     = state_q;
-    phase_d     = phase_q;
-    timer_d     = timer_q;
-    iter_d      = iter_q;
-    candidate_d = candidate_q;
-    divide_d    = divide_q;
-    settled_d   = settled_q;
-    ended_d     = ended_q;
-    first_d     = first_q;
-    fail_d      = fail_q;
-    done_d      = done_q;
+    state_d   = state_q;
+    phase_d   = phase_q;
+    timer_d   = timer_q;
+    window_d  = window_q;
+    select_d  = select_q;
+    done_d    = done_q;
+    fail_d    = fail_q;
+    running_d = running_q;
+    counted_d = counted_q;
+    settled_d = settled_q;
+    ended_d   = ended_q;
+    first_d   = first_q;
+    moved_d   = moved_q;
+    crossed_d = crossed_q;
+    high_d    = high_q;
+    low_d     = low_q;
+    round_d   = round_q;
+    down_d    = down_q;
+    secant_d  = secant_q;
+    advance   = 1'b0;
 
     for (int r = 0; r < Rings; r++) begin
-      coarse_d[r]    = coarse_q[r];
-      fine_d[r]      = fine_q[r];
-      shifts_d[r]    = shifts_q[r];
-      count_d[r]     = count_q[r];
-      previous_d[r]  = previous_q[r];
-      last_x_d[r]    = last_x_q[r];
-      best_d[r]      = best_q[r];
-      best_fine_d[r] = best_fine_q[r];
-      remain_d[r]    = remain_q[r];
-      divisor_d[r]   = divisor_q[r];
-      quotient_d[r]  = quotient_q[r];
-      negative_d[r]  = negative_q[r];
-      fallback_d[r]  = fallback_q[r];
+      coarse_d[r] = coarse_q[r];
+      fine_d[r]   = fine_q[r];
+      span_d[r]   = span_q[r];
+      edges_d[r]  = edges_q[r];
+      last_d[r]   = last_q[r];
+      last_x_d[r] = last_x_q[r];
     end
 
     unique case (state_q)
@@ -202,181 +321,231 @@ module ring_trim #(
           state_d   = Guard;
           phase_d   = Coarse;
           timer_d   = '0;
-          iter_d    = '0;
+          window_d  = '0;
           settled_d = '0;
           ended_d   = '0;
           first_d   = '1;
-          fail_d    = 1'b0;
           done_d    = 1'b0;
+          fail_d    = 1'b0;
           for (int r = 0; r < Rings; r++) begin
             coarse_d[r] = 4'(CoarseMid);
             fine_d[r]   = 7'(FineMid);
-            shifts_d[r] = '0;
           end
         end
       end
 
-      // Let the new codes and the synchroniser settle before counting
+      // New codes and the synchroniser settle before the window opens. A
+      // change of phase is taken on the first cycle.
       Guard: begin
         timer_d = timer_q + 1'b1;
-        if (timer_q == TimerWidth'(GUARD - 1)) begin
-          state_d = Count;
-          timer_d = '0;
-          for (int r = 0; r < Rings; r++) count_d[r] = '0;
-        end
-      end
-
-      // Both edges of each div32 output
-      Count: begin
-        timer_d = timer_q + 1'b1;
-        for (int r = 0; r < Rings; r++) begin
-          if (level_in[r] != level_q[r]) count_d[r] = count_q[r] + 1'b1;
-        end
-        if (timer_q == window - 1'b1) state_d = Setup;
-      end
-
-      // Counts fall as the code rises. A flat or rising pair of points gives no
-      // usable slope, so the ring then takes a single step.
-      Setup: begin
-        state_d  = Divide;
-        divide_d = '0;
-        for (int r = 0; r < Rings; r++) begin
-          fallback_d[r] = (dx[r] == 0) || (slope[r] == 0) || ((slope[r] < 0) == (dx[r] < 0));
-          negative_d[r] = (numerator[r] < 0) != (slope[r] < 0);
-          remain_d[r]   = (abs_product(numerator[r]) <<< 1) + abs_product(product_t'(slope[r]));
-          divisor_d[r]  = abs_product(product_t'(slope[r])) <<< 1;
-          quotient_d[r] = '0;
-        end
-      end
-
-      Divide: begin
-        divide_d = divide_q + 1'b1;
-        for (int r = 0; r < Rings; r++) begin
-          if (remain_q[r] >= divisor_q[r] && quotient_q[r] < 7'(QuotientCap) && divisor_q[r] != 0) begin
-            remain_d[r]   = remain_q[r] - divisor_q[r];
-            quotient_d[r] = quotient_q[r] + 1'b1;
-          end
-        end
-        if (divide_q == 7'(DivideCycles - 1)) state_d = Apply;
-      end
-
-      Apply: begin
-        state_d = Guard;
-        timer_d = '0;
-        iter_d  = iter_q + 1'b1;
-        for (int r = 0; r < Rings; r++) begin
+        if (timer_q == 4'd0) begin
           unique case (phase_q)
             Coarse: begin
-              if (!settled_q[r]) begin
-                previous_d[r] = count_q[r];
-                last_x_d[r]   = position[r];
-                first_d[r]    = 1'b0;
-                if (next[r] < 0)       coarse_d[r] = 4'd0;
-                else if (next[r] > 15) coarse_d[r] = 4'd15;
-                else                   coarse_d[r] = 4'(next[r]);
-                if (coarse_d[r] == coarse_q[r]) settled_d[r] = 1'b1;
+              if (&settled_q || window_q == 3'(CoarseWindows)) begin
+                phase_d   = Fine;
+                window_d  = '0;
+                settled_d = ended_q;
+                first_d   = '1;
+                moved_d   = '0;
+                for (int r = 0; r < Rings; r++) fine_d[r] = 7'(FineMid);
               end
             end
 
-            // A point close to the last one gives a slope of little more than
-            // count noise, so the secant keeps its older point then
+            // A ring whose coarse field has moved takes two more windows.
+            // The final phase starts on the estimate, kept one code inside
+            // the fine field so that both neighbours exist.
             Fine: begin
-              if (!settled_q[r]) begin
-                if (first_q[r] || dx[r] >= 8'sd8 || dx[r] <= -8'sd8) begin
-                  previous_d[r] = count_q[r];
-                  last_x_d[r]   = position[r];
-                end
-                first_d[r]    = 1'b0;
-                // A target beyond the fine field moves the coarse field by one
-                // and starts the fine field again from its middle
-                if (next[r] < 0 && fine_q[r] == 7'd0 && coarse_q[r] != 4'd0 &&
-                    shifts_q[r] != 2'(CoarseShifts)) begin
-                  coarse_d[r] = coarse_q[r] - 1'b1;
-                  fine_d[r]   = 7'(FineMid);
-                  shifts_d[r] = shifts_q[r] + 1'b1;
-                  first_d[r]  = 1'b1;
-                end else if (next[r] > 127 && fine_q[r] == 7'd127 && coarse_q[r] != 4'd15 &&
-                             shifts_q[r] != 2'(CoarseShifts)) begin
-                  coarse_d[r] = coarse_q[r] + 1'b1;
-                  fine_d[r]   = 7'(FineMid);
-                  shifts_d[r] = shifts_q[r] + 1'b1;
-                  first_d[r]  = 1'b1;
-                end else begin
-                  if (next[r] < 0)        fine_d[r] = 7'd0;
-                  else if (next[r] > 127) fine_d[r] = 7'd127;
-                  else                    fine_d[r] = 7'(next[r]);
-                  if (!first_q[r] && step_t'(fine_d[r]) - step_t'(fine_q[r]) <= 2 &&
-                      step_t'(fine_d[r]) - step_t'(fine_q[r]) >= -2) settled_d[r] = 1'b1;
+              if (&settled_q || window_q == 3'(FineWindows + 2) ||
+                  (window_q == 3'(FineWindows) && (moved_q & ~settled_q) == '0)) begin
+                phase_d   = Final;
+                window_d  = '0;
+                settled_d = ended_q;
+                for (int r = 0; r < Rings; r++) begin
+                  if (!ended_q[r] && fine_q[r] == 7'd0)   fine_d[r] = 7'd1;
+                  if (!ended_q[r] && fine_q[r] == 7'd127) fine_d[r] = 7'd126;
                 end
               end
             end
 
             default: begin
-              if (candidate_q == 3'd0 || abs_error(error[r]) < best_error[r]) begin
-                best_d[r]      = count_q[r];
-                best_fine_d[r] = fine_q[r];
-              end
-              fine_d[r] = fine_q[r] + 1'b1;
+              if (&settled_q) state_d = Finish;
             end
           endcase
+
+          // A ring measured at an end of the range has failed and keeps that
+          // code, the nearest it can reach, while the other trims on
+          if (&ended_q) state_d = Finish;
+        end else if (timer_q == 4'(GuardCycles - 1)) begin
+          state_d   = Measure;
+          running_d = '0;
+          counted_d = settled_q;
+          for (int r = 0; r < Rings; r++) span_d[r] = '0;
         end
+      end
 
-        // Phase changes
-        unique case (phase_q)
-          Coarse: begin
-            if (&settled_d || iter_q == 4'(MaxIter - 1)) begin
-              phase_d   = Fine;
-              iter_d    = '0;
-              settled_d = '0;
-              first_d   = '1;
-              for (int r = 0; r < Rings; r++) fine_d[r] = 7'(FineMid);
-            end
-          end
-
-          Fine: begin
-            if (&settled_d || iter_q == 4'(2 * MaxIter - 1)) begin
-              phase_d     = Final;
-              iter_d      = '0;
-              candidate_d = '0;
-              for (int r = 0; r < Rings; r++) begin
-                if (fine_d[r] < 7'd2)        fine_d[r] = 7'd0;
-                else if (fine_d[r] > 7'd125) fine_d[r] = 7'd123;
-                else                         fine_d[r] = fine_d[r] - 7'd2;
+      // A ring that never toggles saturates its span and reads as slow
+      Measure: begin
+        for (int r = 0; r < Rings; r++) begin
+          if (!counted_q[r]) begin
+            if (toggled[r] && !running_q[r]) begin
+              running_d[r] = 1'b1;
+              span_d[r]    = span_load;
+              edges_d[r]   = edge_load;
+            end else begin
+              if (span_q[r] == SpanMax) counted_d[r] = 1'b1;
+              else                      span_d[r]    = span_q[r] + 1'b1;
+              if (toggled[r]) begin
+                if (edges_q[r] == '0) counted_d[r] = 1'b1;
+                else                  edges_d[r]   = edges_q[r] - 1'b1;
               end
             end
           end
+        end
+        if (&counted_d) begin
+          state_d  = Evaluate;
+          select_d = 1'b0;
+        end
+      end
 
-          default: begin
-            candidate_d = candidate_q + 1'b1;
-            if (candidate_q == 3'(FinalCodes - 1)) begin
-              state_d = Finish;
-              for (int r = 0; r < Rings; r++) fine_d[r] = best_fine_d[r];
-            end
+      Evaluate: begin
+        down_d  = slow;
+        round_d = 1'b0;
+        if (settled_q[select_q]) begin
+          advance = 1'b1;
+        end else if (at_end) begin
+          ended_d[select_q]   = 1'b1;
+          settled_d[select_q] = 1'b1;
+          advance             = 1'b1;
+        end else if (phase_q == Final) begin
+          advance = 1'b1;
+          first_d[select_q]   = lower;
+          crossed_d[select_q] = crossed;
+          if (better) begin
+            last_d[select_q]   = span_s;
+            last_x_d[select_q] = fine_s;
           end
-        endcase
+          if (walk && !below && !above && window_q != 3'(FinalWindows - 1)) begin
+            fine_d[select_q] = next[6:0];
+          end else begin
+            fine_d[select_q]    = best_x;
+            settled_d[select_q] = 1'b1;
+          end
 
-        // A ring measured at an end of the range has failed. It is held on
-        // that end code, the nearest it can reach, while the other ring trims
-        // on, and the search stops as soon as both have failed.
-        ended_d = ended_q | at_end;
-        for (int r = 0; r < Rings; r++) begin
-          if (ended_d[r]) begin
-            coarse_d[r]  = coarse_q[r];
-            fine_d[r]    = fine_q[r];
-            settled_d[r] = 1'b1;
+        // A trial step on the first point of a phase unless it is already
+        // within a cycle, no step on no error, a single step where the slope
+        // is flat or falls, the secant otherwise
+        end else if (first_q[select_q] || error_size == '0) begin
+          state_d  = Apply;
+          secant_d = 1'b0;
+          if (close)                low_d = '0;
+          else if (phase_q == Fine) low_d = FactorBits'(FineTrial);
+          else                      low_d = FactorBits'(CoarseTrial);
+        end else if (!slope_ok) begin
+          state_d  = Apply;
+          secant_d = 1'b0;
+          low_d    = FactorBits'(1);
+        end else begin
+          state_d  = Multiply;
+          secant_d = 1'b1;
+          timer_d  = '0;
+          high_d   = '0;
+          low_d    = shift_size;
+        end
+      end
+
+      Multiply: begin
+        timer_d = timer_q + 1'b1;
+        high_d  = total[SpanWidth:1];
+        low_d   = {total[0], low_q[FactorBits-1:1]};
+        if (timer_q == 4'(FactorBits - 1)) begin
+          state_d = Divide;
+          timer_d = '0;
+        end
+      end
+
+      // A quotient of 128 or more is cut to 127, which leaves either field
+      Divide: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == 4'd0) begin
+          if (fits) begin
+            state_d = Apply;
+            low_d   = '1;
+          end
+        end else if (timer_q == 4'(FactorBits + 1)) begin
+          state_d = Apply;
+          round_d = fits;
+        end else begin
+          high_d = fits ? total[SpanWidth-1:0] : dividend[SpanWidth-1:0];
+          low_d  = {low_q[FactorBits-2:0], fits};
+        end
+      end
+
+      Apply: begin
+        advance = 1'b1;
+        if (phase_q == Coarse) begin
+          // A step back onto the last point means that the two bracket the
+          // target, so the coarse field settles on the nearer of them
+          if (below)      coarse_d[select_q] = 4'd0;
+          else if (above) coarse_d[select_q] = 4'd15;
+          else            coarse_d[select_q] = next[3:0];
+          settled_d[select_q] = (coarse_d[select_q] == coarse_s) ||
+                                (!first_q[select_q] && coarse_d[select_q] == last_x_s[3:0]);
+          last_d[select_q]    = span_s;
+          last_x_d[select_q]  = position;
+          first_d[select_q]   = 1'b0;
+        end else begin
+          // A point close to the stored one gives a slope of little more
+          // than the count noise, so the older point is kept then
+          if (first_q[select_q] || shift_size >= 7'(Near)) begin
+            last_d[select_q]   = span_s;
+            last_x_d[select_q] = position;
+          end
+          first_d[select_q]   = 1'b0;
+          settled_d[select_q] = stop;
+
+          // An estimate beyond the fine field moves the coarse field by one
+          // and starts the fine field again from its middle, once only, so
+          // that a gap between two coarse values cannot keep it moving
+          if (below && !stop && !moved_q[select_q] && coarse_s != 4'd0) begin
+            coarse_d[select_q] = coarse_s - 1'b1;
+            fine_d[select_q]   = 7'(FineMid);
+            first_d[select_q]  = 1'b1;
+            moved_d[select_q]  = 1'b1;
+          end else if (above && !stop && !moved_q[select_q] && coarse_s != 4'd15) begin
+            coarse_d[select_q] = coarse_s + 1'b1;
+            fine_d[select_q]   = 7'(FineMid);
+            first_d[select_q]  = 1'b1;
+            moved_d[select_q]  = 1'b1;
+          end else if (below) begin
+            fine_d[select_q] = 7'd0;
+          end else if (above) begin
+            fine_d[select_q] = 7'd127;
+          end else begin
+            fine_d[select_q] = next[6:0];
           end
         end
-        if (&ended_d) state_d = Finish;
       end
 
       Finish: begin
+        state_d = Idle;
         done_d  = 1'b1;
         fail_d  = |ended_q;
-        state_d = Idle;
       end
 
       default: state_d = Idle;
     endcase
+
+    // Second ring, then the next window
+    if (advance) begin
+      select_d = !select_q;
+      if (!select_q) begin
+        state_d  = Evaluate;
+      end else begin
+        state_d  = Guard;
+        timer_d  = '0;
+        window_d = window_q + 1'b1;
+      end
+    end
 
     // A sequencer time-out stops the search where it stands, codes kept
     if (abort_i) begin
@@ -386,76 +555,70 @@ module ring_trim #(
     end
   end
 
-  function automatic product_t abs_product(product_t value);
-    return value < 0 ? -value : value;
-  endfunction
-
-  function automatic error_t abs_error(error_t value);
-    return value < 0 ? -value : value;
-  endfunction
-
   // ---------------------------------------------------------------------------
-  // Registers
+  // Flip-flops
   // ---------------------------------------------------------------------------
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q     <= Idle;
-      phase_q     <= Coarse;
-      timer_q     <= '0;
-      iter_q      <= '0;
-      candidate_q <= '0;
-      divide_q    <= '0;
-      band_q      <= 1'b0;
-      settled_q   <= '0;
-      ended_q     <= '0;
-      first_q     <= '1;
-      fail_q      <= 1'b0;
-      done_q      <= 1'b0;
-      level_q     <= '0;
+      state_q   <= Idle;
+      phase_q   <= Coarse;
+      timer_q   <= '0;
+      window_q  <= '0;
+      select_q  <= 1'b0;
+      band_q    <= 1'b0;
+      done_q    <= 1'b0;
+      fail_q    <= 1'b0;
+      level_q   <= '0;
+      running_q <= '0;
+      counted_q <= '0;
+      settled_q <= '0;
+      ended_q   <= '0;
+      first_q   <= '1;
+      moved_q   <= '0;
+      crossed_q <= '0;
+      high_q    <= '0;
+      low_q     <= '0;
+      round_q   <= 1'b0;
+      down_q    <= 1'b0;
+      secant_q  <= 1'b0;
       for (int r = 0; r < Rings; r++) begin
-        coarse_q[r]    <= 4'(CoarseMid);
-        fine_q[r]      <= 7'(FineMid);
-        shifts_q[r]    <= '0;
-        count_q[r]     <= '0;
-        previous_q[r]  <= '0;
-        last_x_q[r]    <= '0;
-        best_q[r]      <= '0;
-        best_fine_q[r] <= '0;
-        remain_q[r]    <= '0;
-        divisor_q[r]   <= '0;
-        quotient_q[r]  <= '0;
-        negative_q[r]  <= 1'b0;
-        fallback_q[r]  <= 1'b1;
+        coarse_q[r] <= 4'(CoarseMid);
+        fine_q[r]   <= 7'(FineMid);
+        span_q[r]   <= '0;
+        edges_q[r]  <= '0;
+        last_q[r]   <= '0;
+        last_x_q[r] <= '0;
       end
     end else begin
-      state_q     <= state_d;
-      phase_q     <= phase_d;
-      timer_q     <= timer_d;
-      iter_q      <= iter_d;
-      candidate_q <= candidate_d;
-      divide_q    <= divide_d;
-      settled_q   <= settled_d;
-      ended_q     <= ended_d;
-      first_q     <= first_d;
-      fail_q      <= fail_d;
-      done_q      <= done_d;
-      level_q     <= level_in;
+      state_q   <= state_d;
+      phase_q   <= phase_d;
+      timer_q   <= timer_d;
+      window_q  <= window_d;
+      select_q  <= select_d;
+      done_q    <= done_d;
+      fail_q    <= fail_d;
+      level_q   <= level_in;
+      running_q <= running_d;
+      counted_q <= counted_d;
+      settled_q <= settled_d;
+      ended_q   <= ended_d;
+      first_q   <= first_d;
+      moved_q   <= moved_d;
+      crossed_q <= crossed_d;
+      high_q    <= high_d;
+      low_q     <= low_d;
+      round_q   <= round_d;
+      down_q    <= down_d;
+      secant_q  <= secant_d;
       if (state_q == Idle && start_i) band_q <= band_i;
       for (int r = 0; r < Rings; r++) begin
-        coarse_q[r]    <= coarse_d[r];
-        fine_q[r]      <= fine_d[r];
-        shifts_q[r]    <= shifts_d[r];
-        count_q[r]     <= count_d[r];
-        previous_q[r]  <= previous_d[r];
-        last_x_q[r]    <= last_x_d[r];
-        best_q[r]      <= best_d[r];
-        best_fine_q[r] <= best_fine_d[r];
-        remain_q[r]    <= remain_d[r];
-        divisor_q[r]   <= divisor_d[r];
-        quotient_q[r]  <= quotient_d[r];
-        negative_q[r]  <= negative_d[r];
-        fallback_q[r]  <= fallback_d[r];
+        coarse_q[r] <= coarse_d[r];
+        fine_q[r]   <= fine_d[r];
+        span_q[r]   <= span_d[r];
+        edges_q[r]  <= edges_d[r];
+        last_q[r]   <= last_d[r];
+        last_x_q[r] <= last_x_d[r];
       end
     end
   end
