@@ -122,6 +122,7 @@ TESTS = {
     "trim_fail_slow": ["trim_fail_slow"],
     "trim_fail_fast": ["trim_fail_fast"],
     "fast_mid_code": ["fast_mid_code"],
+    "fine_dither": ["fine_dither"],
     "mode_retention": ["mode_retention"],
     "failed_band_return": ["failed_band_return"],
     "bursts": ["antiphase_training", "odd_bytes_before_hold", "hold_after_drift"],

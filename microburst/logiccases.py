@@ -4,15 +4,18 @@
 
 import json
 import os
+from dataclasses import dataclass
 
 import cocotb
-from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer, ValueChange
 
 from . import logicbench as bench
 from .clockpath import ClockPath
 from .logicdrive import (CAL_FAIL, CODE_ADDRESS, CONTROL, ERRORS, BITS_HIGH, BITS_LOW, HOLD, MODE, PRBS_EN, READY,
-                         REFERENCE_NS, SLIPS, START, STATUS, TIMEOUT, TRIM, TRIM_FAIL, Bus, now_s, start, start_lane,
+                         REFERENCE_NS, SLIPS, START, STATUS, TIMEOUT, TRIM, TRIM_FAIL, Bus, Trace, now_s, start,
+                         start_lane,
                          wait_settled)
+from .plant import Plant
 from .prbs import prbs7
 
 SETTLE_LIMIT   = 300_000
@@ -261,6 +264,88 @@ async def fast_mid_code(dut):
             check_codes(case, plant, codes, 0)
             case.check(await bus.read(TRIM) == bench.expected_trim(plant.trim_high), "trim is not the first code past the flip")
             case.note(f"codes {codes[('a', 0)]} and {codes[('b', 0)]} from a mid code at 4.40 and 4.44 GHz")
+    case.write()
+
+
+# ------------------------------------------------------------------------------
+# The plant on which the fine search dithered (design review U7)
+# ------------------------------------------------------------------------------
+# The first plant of the bench gave each fine bit 1.5 units of its own wire, so
+# its carries step back by up to 0.4 % and its fine steps reach 0.16 %. On it
+# the search that counted edges took ring A through 720, 711, 702, 707, 712,
+# 709 and 707, seven fine windows.
+
+DITHER_WIRE    = 1.5
+DITHER_BUDGET  = 11_700      # reference cycles from reset to ready
+
+
+@dataclass(frozen=True)
+class WiredRing:
+    fastest_hz: float
+    ratio: float
+    wire: float
+
+    def load_units(self, code):
+        fine = sum(2**bit + self.wire for bit in range(bench.FINE_BITS) if code >> bit & 1)
+        return fine + bench.COARSE_UNITS * (code >> bench.FINE_BITS)
+
+    def hz(self, code):
+        if not 0 <= code < bench.CODES:
+            raise ValueError(f"ring code {code} is outside 0..{bench.CODES - 1}")
+        full = self.load_units(bench.CODES - 1)
+        return self.fastest_hz / (1 + (self.ratio - 1) * self.load_units(code) / full)
+
+
+async def watch_phases(dut, origin, marks):
+    """Reference cycles from reset at which the trim starts, enters its fine and final phases, and ends."""
+    def cycles():
+        return round((now_s() - origin) / (REFERENCE_NS * 1e-9))
+
+    trim = dut.u_ring_trim
+    await RisingEdge(dut.free_o)
+    marks.append(cycles())
+    for _ in range(2):
+        await ValueChange(trim.phase_q)
+        marks.append(cycles())
+    await RisingEdge(trim.done_o)
+    marks.append(cycles())
+
+
+def visited(trace, column):
+    codes = []
+    for entry in trace.entries:
+        if not codes or codes[-1] != entry[column]:
+            codes.append(entry[column])
+    return codes
+
+
+@cocotb.test()
+async def fine_dither(dut):
+    case = Case("fine_dither")
+    rings = {key: WiredRing(*value, DITHER_WIRE) for key, value in bench.nominal_rings().items() if key[1] == 0}
+    plant = Plant(bench.comparator_table(10.0), rings)
+    bus = Bus(dut)
+    origin = await start(dut)
+    trace = Trace(origin)
+    marks = []
+    cocotb.start_soon(watch_phases(dut, origin, marks))
+    start_lane(dut, plant, trace)
+    cycles = await settle(dut, case)
+    if cycles is not None:
+        status = await bus.read(STATUS)
+        if case.check(status & READY and not status & (CAL_FAIL | TRIM_FAIL | TIMEOUT), f"status {status:#06x}"):
+            codes = {key: await bus.read(CODE_ADDRESS[key]) for key in rings}
+            check_codes(case, plant, codes, 0)
+            case.check(cycles <= DITHER_BUDGET, f"ready after {cycles} cycles, beyond the budget of {DITHER_BUDGET}")
+            case.figures["cycles"] = cycles
+            phases = ""
+            if case.check(len(marks) == 4, "the trim did not pass through its three phases"):
+                spans = [later - earlier for earlier, later in zip(marks, marks[1:])]
+                case.figures.update(zip(("coarse_cycles", "fine_cycles", "final_cycles"), spans))
+                phases = f", trim from cycle {marks[0]}: coarse {spans[0]}, fine {spans[1]}, final {spans[2]} cycles"
+            path = ", ".join(str(code) for code in visited(trace, 2))
+            case.note(f"ready after {cycles} cycles of {DITHER_BUDGET}, codes {codes[('a', 0)]} and "
+                      f"{codes[('b', 0)]}{phases}, ring A through {path}")
     case.write()
 
 
