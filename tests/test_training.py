@@ -101,9 +101,20 @@ def test_training_finds_the_flip_and_the_best_codes(tmp_path):
         table = plant.rings[(ring, 0)]
         best = table.hz(logicbench.best_code(table, 0)) / 4e9 - 1
         assert abs(table.hz(result.codes[(ring, 0)]) / 4e9 - 1) <= abs(best) + 0.001
-    assert 20 < result.training_us < 60
+    assert 10 < result.training_us < 30
     assert result.trace[0][1:] == (32, 0x440, 0x440)
     assert result.trace[-1][1:] == (30, result.codes[("a", 0)], result.codes[("b", 0)])
+
+
+def test_training_trims_both_bands(tmp_path):
+    plant = logicbench.plant(10.0, logicbench.nominal_rings())
+    result = training.train(plant, tmp_path, bands=(0, 1))
+    for (ring, band), code in result.codes.items():
+        table = plant.rings[(ring, band)]
+        target = logicbench.TARGET_HZ[band]
+        best = abs(table.hz(logicbench.best_code(table, band)) / target - 1)
+        error = abs(table.hz(code) / target - 1)
+        assert error <= TRIM_AIM and error <= best + TRIM_SLACK
 
 
 # ------------------------------------------------------------------------------
