@@ -234,54 +234,109 @@ start_i begins a new search.
 6 Ring trim
 ===========
 
-``ring_trim`` counts both edges of each synchronised div32 output. div32
-toggles every 16 ring periods, so a ring at 4 GHz gives one edge every two
-reference cycles. Band 1 doubles every window, so the count at the target is
-the same in both bands. Both rings are counted at once, and a ring that has
-settled waits for the other. Each window follows a guard of 16 cycles after a
-code change, and it is followed by 68 cycles of arithmetic.
+``ring_trim`` measures both rings by reciprocal counting. A window opens on
+the first edge of a synchronised div32 output and closes on a fixed count of
+further edges, rising and falling. Its span, the reference cycles from the
+first edge to the last, is good to one cycle however many edges it holds.
+div32 toggles every 16 ring periods, so a ring at 4 GHz gives an edge every
+two reference cycles. Band 1 counts half as many edges, so the target spans
+and the resolution are the same in both bands. Both rings are measured in the
+same windows, each from its own first edge, and a window ends when the last
+ring still searching has counted its edges.
 
-The search runs in the three phases below.
+The windows of the three phases are listed below.
 
-========  ===============  ============  ===========================================
-Phase     Window (band 0)  Target count  Step
-========  ===============  ============  ===========================================
-Coarse    250 cycles       125           c[10:7], secant, at most 4, fine at 64
-Fine      1,000 cycles     500           c[6:0], secant, at most 64
-Final     4,000 cycles     2,000         each fine code within two of the estimate
-========  ===============  ============  ===========================================
+========  ============  ===================  ==========  ===================================
+Phase     Target span   Edges, band 0 and 1  Resolution  Windows
+========  ============  ===================  ==========  ===================================
+Coarse    256 cycles    128 and 64           0.39 %      at most 6
+Fine      1,024 cycles  512 and 256          0.10 %      at most 4, or 6 after a coarse move
+Final     2,048 cycles  1,024 and 512        0.05 %      3, at most 8
+========  ============  ===================  ==========  ===================================
+
+Each window follows a guard of 8 cycles after a code change. The span counter
+is loaded with minus the target at the first edge, so it ends as the error in
+cycles, positive for a slow ring. It saturates 2,047 cycles past the target,
+so a ring that never toggles reads as slow.
 
 Every trim starts from 0x440 (coarse 8, fine 64), because code 0 at ff may run
-near 8 GHz, where div32 toggles every reference cycle and its count aliases.
-The first point of the coarse phase moves the code by one step towards the
-target and the first point of the fine phase by 16. Every later point moves
-it by round(error × Δcode / Δcount) from the last two points, found by
-repeated subtraction. A flat or rising pair gives a single step instead,
-because the count must fall as the code rises. In the fine phase a point
-closer than 8 codes to the last one keeps the older point for the slope,
-since a short pair resolves little more than the count noise. The coarse
-phase settles on a zero step (at most 6 windows) and the fine phase on a step
-of two or less (at most 12 windows). A fine code driven past 0 or 127 moves
-the coarse field by one and starts the fine field again from 64, at most
-twice.
+near 8 GHz, where div32 toggles every reference cycle. The coarse phase moves
+c[10:7] with the fine field at 64, and the fine phase moves c[6:0] from 64.
+The first point of a phase takes a trial step towards the target, one coarse
+value or 16 fine codes, unless its error is one cycle or less. Every later
+point steps by the secant round(error × Δcode / Δspan) through the stored
+point. A pair whose span does not grow with the code gives a single step
+instead. A fine point closer than 8 codes to the stored one leaves the stored
+point in place, since such a pair resolves little more than the count noise.
 
-The final phase measures the five fine codes from the estimate minus two to
-the estimate plus two, shifted to stay inside the fine field, and keeps the
-one whose count is closest to 2,000. A window of 4,000 cycles resolves 0.05 %
-a count, and a carry of the fine field that steps backwards cannot stop the
-search between two codes (design review T1).
+The coarse phase settles on a zero step, or on a step back onto the stored
+point, because the two then bracket the target. The fine phase settles on a
+secant step of one code or less, which lies within the resolution of its
+window, or on a point without error, and it ends after four windows. A fine
+estimate beyond 0 or 127 moves the coarse field by one and starts the fine
+field again from 64, once for each ring, and that ring may then take two more
+windows.
+
+No product or quotient is formed within one reference cycle. Both rings share
+one datapath and are evaluated one after the other when a window ends. The
+product of the error and the code step is built by shift and add in 7 cycles,
+and its quotient by the span step by restoring division in 9 cycles. The first
+of these checks that the quotient fits 7 bits, and a larger step is cut to 127.
+The last gives the rounding bit. One 14-bit adder serves both.
+
+The final phase measures the estimate, the code below it and the code above
+it, and keeps the code with the smallest error, so a tie keeps the estimate.
+While every error measured so far has one sign, the target lies beyond the
+three codes, and the search walks on towards it. Otherwise it walks on from
+the best only when the best lies at an edge, and goes on while each code
+improves on the best. A carry of the fine field that steps backwards therefore
+cannot hold the search between two codes (design review T1). The estimate is
+kept one code inside the fine field, and the walk stops at either end of the
+field and after eight windows.
 
 trim_fail is set when a ring measured at code 0 is still slow or a ring
-measured at code 2047 is still fast. A trim from reset takes about 25,000
-reference cycles (50 µs) at 8 Gb/s, of which the final phase takes 20,420.
+measured at code 2047 is still fast. A failed trim still writes the code
+registers of the band it trained, while trim_fail stays set and ready stays
+low. A ring that fails is held on the end code at which it was measured, code
+0 when it is slow and code 2047 when it is fast, and the other ring trims on
+to its own code. trim_fail then rises when the final phase ends, or at once
+when both rings have failed. These are the nearest codes that the rings can
+reach, and they serve a user best, because the lane then runs as close to rate
+as it can. An abort from the sequencer returns the block to idle with done and
+fail low and the codes kept.
 
-A failed trim still writes the code registers of the band it trained, while
-trim_fail stays set and ready stays low. A ring that fails is held on the end
-code at which it was measured, code 0 when it is slow and code 2047 when it is
-fast, and the other ring trims on to its own code. trim_fail then rises when
-the final phase ends, or at once when both rings have failed. These are the
-nearest codes that the rings can reach, and they serve a user best, because
-the lane then runs as close to rate as it can.
+The reference cycles of each step of the fine_dither case of the logic bench
+(section 9) are given below. Each fine and final window takes about 30 cycles
+more than its span, for the guard, the wait for the first edge and the
+arithmetic.
+
+==================================  ======  =======
+Step                                Cycles  Windows
+==================================  ======  =======
+Reset, bias and offset calibration     260
+Coarse phase                           941  3
+Fine phase                           4,248  4
+Final phase                          6,183  3
+Freeze and release                      17
+Reset to ready                      11,649
+==================================  ======  =======
+
+The figures come from the logic on the model, in a run of ``signoff sim
+signoff/microburst.toml logic --corner tt`` on commit 51ef278. In the same run
+bring_up was ready after 10,568 cycles (21.1 µs), against the architecture's
+estimate of about 11,700 cycles for two rings measured at once. On the model
+bench at tt (``signoff sim signoff/microburst.toml model --corner tt``, same
+commit) the logic on the model trained in 25.1 µs, the final phase taking four
+windows because ring A walked on past an edge. The ring bench trained in
+28.4 µs at ss and 27.7 µs at ff.
+
+Generic synthesis of ring_trim alone (Yosys, ``read_slang --top ring_trim
+rtl/ring_trim.sv; synth -top ring_trim -flatten; stat``) gives 1,654 cells, 164
+of them flip-flops, on commit 51ef278. The search that counted edges gave 4,680
+cells, 287 of them flip-flops, with the same command on commit a16aa9f (4,694
+in the design review). The widest registers are the two 12-bit spans, the two
+12-bit stored spans, the 12-bit partial remainder and the two 10-bit edge
+counters.
 
 7 Words and PRBS
 ================
@@ -312,9 +367,10 @@ errors at its end.
 
 ``make rtl`` lints the logic with Verilator (``--lint-only -Wall``) and
 synthesises it with Yosys (read_slang, generic ``synth``). It fails on any
-warning of the lint, any latch and any cell left unmapped. The generic netlist
-has 6,503 cells, of which 674 are flip-flops (128 of them the FIFO's storage,
-which has no reset).
+warning of the lint, any latch and any cell left unmapped. On commit 51ef278
+the generic netlist has 3,469 cells, of which 551 are flip-flops (128 of them
+the FIFO's storage, which has no reset), and ring_trim is 1,654 of them
+(section 6).
 
 9 Logic bench
 =============
@@ -339,16 +395,19 @@ within 0.15 % of the target and within 0.1 % of the best code of the table.
 Case                   Run and check                                           Result
 =====================  ======================================================  ====================================
 reset                  no output unknown over 200 cycles after reset           pass, 0 of 11 outputs unknown
-bring_up               offset +10 mV, rings 6.0 and 6.1 GHz at code 0; ready,  pass, trim 30, codes 709 and 730
-                       trim at the first code past the flip, both codes        (+0.042 %, −0.017 %), 49.9 µs
+bring_up               offset +10 mV, rings 6.0 and 6.1 GHz at code 0; ready,  pass, trim 30, codes 710 and 730
+                       trim at the first code past the flip, both codes        (−0.039 %, −0.017 %), 21.1 µs
 cal_fail_low           offset −150 mV, output high at every code               pass, cal_fail after 260 cycles
 cal_fail_high          offset +150 mV, output low at every code                pass, cal_fail after 292 cycles
-trim_fail_slow         every code below 4 GHz; both band 0 codes 0, band 1     pass, trim_fail after 4,851 cycles,
+trim_fail_slow         every code below 4 GHz; both band 0 codes 0, band 1     pass, trim_fail after 5,268 cycles,
                        codes 0x440, ca and cb carry the band 0 codes           codes 0 and 0
-trim_fail_fast         every code above 4 GHz; both band 0 codes 2047, band 1  pass, trim_fail after 4,851 cycles,
+trim_fail_fast         every code above 4 GHz; both band 0 codes 2047, band 1  pass, trim_fail after 3,498 cycles,
                        codes 0x440, ca and cb carry the band 0 codes           codes 2047 and 2047
-fast_mid_code          code 0x440 at 4.40 and 4.44 GHz (design review R3)      pass, codes 1349 and 1364
-                                                                               (+0.088 %, +0.042 %)
+fast_mid_code          code 0x440 at 4.40 and 4.44 GHz (design review R3)      pass, codes 1350 and 1364
+                                                                               (+0.024 %, +0.042 %)
+fine_dither            the rings of bring_up on the first plant's fine field,  pass, codes 709 and 729
+                       1.5 units of wire a bit (design review U7); ready       (−0.009 %, −0.074 %), 11,649 cycles
+                       within 11,700 cycles, both codes
 mode_retention         band 0, idle, a mode request held off while hold is     pass, band 1 codes 861 and 945
                        low, band 1 trained on entry, a 4 Gb/s burst, then      (+0.023 %, +0.011 %), 6 words
                        bands 0, 1, 0 on stored codes; codes read back
@@ -392,16 +451,18 @@ offset_cal still searching and the second start running a trim on the
 aborted calibration.
 
 The results come from the model, in a run of
-``signoff sim signoff/microburst.toml logic --corner tt`` on commit 2aae437.
-The bench printed failures = 0, cases = 14 and unknown_outputs = 0, and took
-83 s of CPU.
+``signoff sim signoff/microburst.toml logic --corner tt`` on commit 51ef278.
+The bench printed failures = 0, cases = 12 and unknown_outputs = 0, and took
+18 s of CPU.
 
-The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim count only
-the rising edges of div32. On a copy of commit a2deeea with the patch applied,
-``python3 -m microburst.logicbench`` printed failures = 9 (bring_up,
-trim_fail_fast, fast_mid_code, mode_retention, failed_band_return, the three
-burst cases, and trim_timeout, whose image needs a ready bring_up), so the
-fault fails the row logic_failures.
+The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim step its
+edge count only on the rising edges of div32, so every window holds twice the
+edges it should and each ring reads about twice as slow as it runs. On a copy
+of commit 51ef278 with the patch applied, the logic bench printed failures = 8
+(bring_up, trim_fail_fast, fast_mid_code, fine_dither, mode_retention and the
+three burst cases), so the fault fails the row logic_failures. In
+trim_fail_fast the rings, which run above 4 GHz at every code, were trimmed to
+codes 430 and 425 and reported ready.
 
 10 Design failures met
 ======================
@@ -431,9 +492,51 @@ Icarus 13 rejected automatic variables declared inside procedural blocks and
 the inside operator. The arithmetic of ring_trim was moved into arrays of
 module-level signals, one element for each ring.
 
-A trim from reset takes about 50 µs at 8 Gb/s, against the stretch goal of
-30 µs, because the final phase compares five codes on 4,000 cycles each.
-Accuracy is kept ahead of training time.
+A trim from reset took about 50 µs at 8 Gb/s, against the stretch goal of
+30 µs, because the final phase compared five codes on 4,000 cycles each
+(design review U7). The search by reciprocal counting of section 6 replaced
+it, and so did a single datapath for both rings in place of a secant product
+formed within one cycle (design review V5).
+
+The reciprocal search was tried on the plants of the bench and on rough ring
+plants, in runs outside the benches: 24 bench rings of 4.4 to 7.6 GHz at code
+0, and 90 rings whose fine bits are binary within 3 % with 0.1 to 1.5 units of
+wire each and whose coarse elements are within 5 % and grow by up to 3 % for
+each further element on, each trained in both bands. Those runs met the
+failures below.
+
+* The coarse phase first settled only on a zero step. Where the target lay
+  half way between two coarse values, the rounded secant stepped between them
+  until the window limit. It now settles on a step back onto its stored point.
+* Settling the coarse field on an estimate one value away, unmeasured, saved
+  a window but left a band 1 ring 3 % off at fine code 64, because the coarse
+  steps were uneven. The coarse field now settles only on a measured point.
+* A ring whose estimate left the fine field in the last fine window started
+  the final phase from an untried point of the next coarse value and ended
+  1.04 % off, and a target in a gap between two coarse values moved the
+  coarse field back and forth. The coarse field now moves once for each ring,
+  and that ring may take two more windows.
+* The final phase first compared magnitudes alone. Where a carry stepped back
+  by 0.08 %, the estimate and both neighbours were slow with the estimate the
+  best, and the search stopped 0.17 % off. It now walks on towards the target
+  while every error has one sign. A first coding of that walk went on after a
+  worse code, and it now goes on only on an improvement or one sign.
+* The fine phase first stopped on an error of one cycle or less, which left
+  an estimate two codes off and added two final windows. It now stops on a
+  secant step of one code or less.
+* The first reciprocal build took 14,075 cycles on the plant of fine_dither,
+  over its budget, with four coarse windows and a walk past an edge. The
+  present one takes 11,649, with a guard of 8 cycles instead of 16.
+
+In the last of those runs every ring ended within 0.15 % of its target. One
+band 1 ring, whose carry at fine code 64 stepped back by 0.5 % (beyond the
+largest step of the T1 fix), ended 0.134 % off against 0.017 % for its best
+code, because the walk ran out of windows. Reset to ready took at most 15,020
+cycles (30.0 µs) on the bench rings and 21,364 cycles on the rough rings,
+where a coarse move or a long walk adds windows.
+
+Verilator rejects ``small`` as a signal name, because it is a strength keyword
+of Verilog.
 
 A failed trim first wrote no code register, so the lane fell back to the
 reset code 0x440 (design review U9). At ss the rings then ran at 1.75 GHz
