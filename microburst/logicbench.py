@@ -134,9 +134,9 @@ TESTS = {
 # Images with a time-out shrunk
 # ------------------------------------------------------------------------------
 # The trim time-out is set to 1.5 times the band 0 training from reset that
-# bring_up measured on the first image. Band 0 then still trains, while a first
-# entry into band 1, whose windows are twice as long, runs out of time. The
-# value follows the trim's own length, so it needs no change when ring_trim
+# bring_up measured on the first image. Band 0 then still trains, while the
+# case's band 1 rings barely run, so the first entry into band 1 runs out of
+# time. The value follows the trim's own length, so it needs no change when ring_trim
 # does. The calibration time-out stops the search about three quarters of the
 # way through.
 

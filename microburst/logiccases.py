@@ -26,6 +26,7 @@ OUTPUTS        = ("hold_o", "free_o", "cal_o", "den_o", "band_o", "t_o", "ca_o",
                   "rdata_o", "word_o", "word_valid_o")
 OVERFLOW       = 1 << 11
 FLAGS          = CAL_FAIL | TRIM_FAIL | TIMEOUT
+STUCK_HZ       = 1e6         # band 1 ring of the trim time-out case
 
 # Sequencer states and STATUS fields
 CALIBRATE, TRIM_STATE, FREEZE, RELEASE, READY_STATE, MODE_HOLD, FAIL = 2, 3, 4, 5, 6, 7, 8
@@ -511,7 +512,12 @@ async def trim_timeout(dut):
     case = Case("trim_timeout")
     limit = int(dut.u_seq.TRIM_TIMEOUT.value)
     case.figures["trim_timeout_cycles"] = limit
-    plant = bench.plant(10.0, bench.nominal_rings())
+
+    # Band 1's rings barely run, as with a band load stuck on, so every
+    # window of its trim waits to the end of its span
+    rings = bench.nominal_rings()
+    rings.update({("a", 1): (STUCK_HZ, 1.0), ("b", 1): (STUCK_HZ, 1.0)})
+    plant = bench.plant(10.0, rings)
     bus = Bus(dut)
     await start(dut)
     start_lane(dut, plant)

@@ -197,15 +197,13 @@ aborted one (design review U8). The time-outs are the parameters CAL_TIMEOUT
 and TRIM_TIMEOUT of ``rx_logic``, and the values in the table are the
 product's. The timer is as wide as the longest count needs.
 
-The time-outs sit well above the longest step. The iteration caps of
-ring_trim (6 coarse, 12 fine and 5 final windows, each with 84 cycles of guard
-and arithmetic) bound a trim at about 35,400 cycles in band 0 and 68,900
-cycles in band 1, where every window is twice as long. TRIM_TIMEOUT (131,071
-cycles, 262 µs) is 3.7 times the first bound and 1.9 times the second. The
-trim itself takes about 24,600 of the 24,953 cycles from reset to ready in the
-bring_up case. The lean ring_trim of design review V5 aims at about 11,700
-cycles in band 0 and about twice that in band 1, against which the time-out
-would lie 5.6 times above the longest trim. A calibration takes at most 7
+The time-outs sit well above the longest step. A window of ring_trim ends
+at the latest 2,047 cycles past its target span, and its iteration caps (6
+coarse, 6 fine and 8 final windows, each with about 30 cycles of guard and
+arithmetic) bound a trim at about 65,600 cycles in either band, because both
+bands use the same spans. TRIM_TIMEOUT (131,071 cycles, 262 µs) is twice that
+bound and about 12 times the 10,300 cycles that the bring_up case spends in
+Trim. A calibration takes at most 7
 steps of 32 cycles and a few cycles of start and finish, about 230 cycles in
 all, and CAL_TIMEOUT (4,096 cycles) is about 18 times that.
 
@@ -438,9 +436,11 @@ carry postamble bits). failed_band_return does the same for its one burst.
 The two time-out cases run on Icarus images of their own, built with
 TRIM_TIMEOUT or CAL_TIMEOUT overridden, while every other case runs on the
 product's values. The trim time-out is set to 1.5 times the cycles from reset
-to ready that bring_up measured, so band 0 still trains and the first entry
-into band 1, whose windows are twice as long, runs out of time. The value
-follows the length of the trim, so it holds when ring_trim changes. Without
+to ready that bring_up measured, so band 0 still trains. Band 1's rings run
+at 1 MHz in that case, as with a band load stuck on, so every window of the
+band-1 trim waits to the end of its span and the first entry into band 1 runs
+out of time. The value follows the length of the trim, so it holds when
+ring_trim changes. Without
 a bring_up result that image is not built and trim_timeout counts as a
 failure. The calibration time-out of 150 cycles stops the search about three
 quarters of the way through. Each case reads the states of offset_cal and
