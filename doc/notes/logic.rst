@@ -451,18 +451,19 @@ offset_cal still searching and the second start running a trim on the
 aborted calibration.
 
 The results come from the model, in a run of
-``signoff sim signoff/microburst.toml logic --corner tt`` on commit 51ef278.
-The bench printed failures = 0, cases = 12 and unknown_outputs = 0, and took
-18 s of CPU.
+``signoff sim signoff/microburst.toml logic --corner tt`` on commit 0bb3df7.
+The bench printed failures = 0, cases = 15 and unknown_outputs = 0, and took
+40 s of CPU.
 
 The fault ``tests/faults/ring_trim_one_edge.patch`` makes ring_trim step its
 edge count only on the rising edges of div32, so every window holds twice the
 edges it should and each ring reads about twice as slow as it runs. On a copy
-of commit 51ef278 with the patch applied, the logic bench printed failures = 8
-(bring_up, trim_fail_fast, fast_mid_code, fine_dither, mode_retention and the
-three burst cases), so the fault fails the row logic_failures. In
-trim_fail_fast the rings, which run above 4 GHz at every code, were trimmed to
-codes 430 and 425 and reported ready.
+of commit 0bb3df7 with the patch applied, the logic bench printed failures = 10
+(bring_up, trim_fail_fast, fast_mid_code, fine_dither, mode_retention,
+failed_band_return, the three burst cases, and trim_timeout, whose image needs
+a ready bring_up), so the fault fails the row logic_failures. On the earlier
+commit 51ef278 the same run showed the rings of trim_fail_fast, which run above
+4 GHz at every code, trimmed to codes 430 and 425 and reported ready.
 
 10 Design failures met
 ======================
