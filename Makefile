@@ -74,9 +74,8 @@ lane: deps all
 lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
 
-# The logic's layout flow takes about an hour, so it runs outside CI
 flow: deps all
-	OMP_NUM_THREADS=1 signoff sim benches/flow.toml flow --out build/signoff/flow
+	signoff sim signoff/microburst.toml flow --corner tt --out build/signoff/flow
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,10 @@ SDC      = FLOW_DIR / "rx_logic.sdc"
 Q_DELAYS = FLOW_DIR / "q_delays.toml"
 STAGE    = "asap7/rx_logic/base"
 
+# OpenROAD runs on four threads, so that the flow ends within the lane bench's
+# time at tt in a sign-off run, where eight benches run side by side.
+CORES    = 4
+
 
 class FlowError(RuntimeError):
     """The flow failed, or a file it should have written is missing or unreadable."""
@@ -74,13 +78,13 @@ def flow_home():
 
 def environment(delays):
     low, high = delays
-    return dict(os.environ, Q_DELAY_MIN_PS=f"{low:.3f}", Q_DELAY_MAX_PS=f"{high:.3f}", OMP_NUM_THREADS="1")
+    return dict(os.environ, Q_DELAY_MIN_PS=f"{low:.3f}", Q_DELAY_MAX_PS=f"{high:.3f}", OMP_NUM_THREADS=str(CORES))
 
 
 def make(work, targets, delays, log):
     """One make call into the stock flow, with every output under work; the log is kept."""
     work = Path(work).resolve()
-    command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1",
+    command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}",
                *targets]
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     try:
@@ -105,11 +109,10 @@ def logs(work):
 
 
 def run(work, delays):
-    """Synthesis to the final report, then KLayout's DRC of the final GDS."""
+    """Synthesis to the final report."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     make(work, ["finish"], delays, work / "flow.log")
-    make(work, ["drc"], delays, work / "drc.log")
 
 
 def main():

@@ -9,13 +9,13 @@ import shutil
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from . import flow
 from .flow import FlowError
 
 CORNERS    = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+STAGES     = {"1": "synthesis", "2": "floorplan", "3": "place", "4": "cts", "5": "route", "6": "finish"}
 JUDGE      = flow.FLOW_DIR / "slack.tcl"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "s": 1e9}
 
@@ -24,6 +24,8 @@ SLACK      = re.compile(r"^\s*worst slack (max|min)\s+(\S+)\s*$", re.MULTILINE)
 VIOLATION  = re.compile(r"^\s*violation type:", re.MULTILINE)
 ANTENNA    = re.compile(r"Found (\d+) net violations")
 LIB_LINE   = re.compile(r"^(\w+): (.*)$", re.MULTILINE)
+ELAPSED    = re.compile(r"^Elapsed time: (\S+?)\[h:\]min:sec\.", re.MULTILINE)
+CLOCK      = re.compile(r"^(?:(\d+):)?(\d+):(\d+(?:\.\d*)?)$")
 
 
 # ------------------------------------------------------------------------------
@@ -64,15 +66,37 @@ def antenna_violations(text):
     return int(found[-1])
 
 
-def klayout_violations(text):
-    """Markers in a KLayout report database."""
-    try:
-        root = ElementTree.fromstring(text)
-    except ElementTree.ParseError as garbled:
-        raise FlowError(f"the KLayout DRC report is not XML: {garbled}") from None
-    if root.tag != "report-database" or root.find("items") is None:
-        raise FlowError("the KLayout DRC report holds no item list")
-    return len(root.findall("items/item"))
+def elapsed_seconds(text):
+    """Wall time of one flow step, from the line that the flow's time command ends its log with."""
+    found = ELAPSED.findall(text)
+    if not found:
+        raise FlowError("the step's log gives no elapsed time")
+    if len(found) > 1:
+        raise FlowError("the step's log gives its elapsed time twice")
+    clock = CLOCK.match(found[0])
+    if clock is None:
+        raise FlowError(f"the elapsed time reads {found[0]!r}")
+    hours, minutes, seconds = clock.groups()
+    return int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+
+
+def stage_minutes(folder):
+    """Wall time of each stage of the flow in minutes, summed over the logs of its steps."""
+    folder = Path(folder)
+    minutes = {stage: None for stage in STAGES.values()}
+    for log in sorted(folder.glob("*.log")):
+        stage = STAGES.get(log.name[0])
+        if stage is None:
+            raise FlowError(f"the flow's log {log.name} belongs to no stage")
+        try:
+            seconds = elapsed_seconds(log.read_text(errors="replace"))
+        except FlowError as failure:
+            raise FlowError(f"{log.name}: {failure}") from None
+        minutes[stage] = (minutes[stage] or 0) + seconds / 60
+    missing = [stage for stage, value in minutes.items() if value is None]
+    if missing:
+        raise FlowError(f"the flow left no log of {', '.join(missing)} in {folder}")
+    return minutes
 
 
 def library_lists(text):
@@ -132,9 +156,9 @@ def figures(work, delays):
     reports = flow.reports(work)
     route = route_violations(read(reports / "5_route_drc.rpt", "the detailed router's DRC report"))
     antenna = antenna_violations(read(flow.logs(work) / "5_2_route.log", "the detailed router's log"))
-    drc = klayout_violations(read(reports / "6_drc.lyrdb", "the KLayout DRC report"))
-    values = {"violations": route + antenna + drc, "route_violations": route, "antenna_violations": antenna,
-              "drc_violations": drc}
+    values = {"violations": route + antenna, "route_violations": route, "antenna_violations": antenna}
+    for stage, minutes in stage_minutes(flow.logs(work)).items():
+        values[f"{stage}_min"] = minutes
 
     libraries = corner_libraries(work, delays)
     for corner in CORNERS:

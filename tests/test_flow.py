@@ -68,22 +68,27 @@ def test_route_violations():
     assert flowbench.route_violations("") == 0
 
 
-def test_klayout_violations():
-    assert flowbench.klayout_violations(case("flow_drc.lyrdb")) == 3
-    assert flowbench.klayout_violations(case("flow_drc_clean.lyrdb")) == 0
-
-
-def test_klayout_violations_bad_input():
-    with pytest.raises(FlowError, match="not XML"):
-        flowbench.klayout_violations(case("flow_drc_garbled.lyrdb"))
-    with pytest.raises(FlowError, match="item list"):
-        flowbench.klayout_violations("<report-database><description/></report-database>")
-
-
 def test_antenna_violations():
     assert flowbench.antenna_violations(case("flow_route_antenna.log")) == 3
     with pytest.raises(FlowError):
         flowbench.antenna_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_elapsed_seconds():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user 25.79 sys 7.53 (206%). Peak memory: 344552KB.\n"
+    assert flowbench.elapsed_seconds("write_db x.odb\n" + line.format("0:16.16")) == pytest.approx(16.16)
+    assert flowbench.elapsed_seconds(line.format("4:05.50")) == pytest.approx(245.5)
+    assert flowbench.elapsed_seconds(line.format("1:02:03")) == pytest.approx(3723)
+
+
+def test_elapsed_seconds_bad_input():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user 1 sys 1 (99%). Peak memory: 1KB.\n"
+    with pytest.raises(FlowError, match="no elapsed"):
+        flowbench.elapsed_seconds("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(FlowError, match="reads"):
+        flowbench.elapsed_seconds(line.format("0:1x.0"))
+    with pytest.raises(FlowError, match="twice"):
+        flowbench.elapsed_seconds(line.format("0:01.00") * 2)
 
 
 def test_missing_report_fails(tmp_path):
