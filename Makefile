@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane lane-wire2 flow test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 flow flow-drc flow-gcd test clean
 
 all: netlists channel rtl
 
@@ -57,7 +57,7 @@ build/rtl/rx_logic.v: $(RTL)
 	@mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
-# Lane and tests
+# Lane
 # ------------------------------------------------------------------------------
 
 deps: build/deps.stamp
@@ -74,8 +74,31 @@ lane: deps all
 lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
 
+# ------------------------------------------------------------------------------
+# Logic layout: the flow bench, and KLayout's DRC of a final GDS with the
+# flow's own deck on one core, outside the sign-off run
+# ------------------------------------------------------------------------------
+
+FLOW_GDS ?= build/signoff/flow/spec/flow/tt/orfs/results/asap7/rx_logic/base/6_final.gds
+FLOW_DRC ?= build/flow/drc
+GCD      := build/flow/gcd
+
 flow: deps all
 	signoff sim signoff/microburst.toml flow --corner tt --out build/signoff/flow
+
+flow-drc:
+	$(PYTHON) -m microburst.flow drc $(FLOW_GDS) $(FLOW_DRC)
+
+# The kit's own gcd design, for the rules that its cells break by themselves
+flow-gcd:
+	@mkdir -p $(GCD)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(FLOW_HOME)/designs/asap7/gcd/config.mk \
+	        WORK_HOME=$(CURDIR)/$(GCD) NUM_CORES=4 finish >$(GCD).log 2>&1 || { tail -20 $(GCD).log; exit 1; }
+	$(PYTHON) -m microburst.flow drc $(GCD)/results/asap7/gcd/base/6_final.gds $(GCD)/drc
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

@@ -74,6 +74,34 @@ def test_antenna_violations():
         flowbench.antenna_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+def test_drc_counts_known_answer():
+    counts = flow.drc_counts(case("flow_drc.lyrdb"))
+    assert list(counts) == ["M1.A.1", "(blank)", "M1.S.3", "M1.W.1"]
+    assert [rule.markers for rule in counts.values()] == [4, 1, 1, 1]
+    assert counts["M1.A.1"].in_cells == 1
+    assert counts["M1.W.1"].in_cells == 0
+    assert counts["(blank)"].description.startswith("M1.S.2 :")
+
+
+def test_drc_counts_clean():
+    assert flow.drc_counts(case("flow_drc_clean.lyrdb")) == {}
+
+
+def test_drc_counts_bad_input():
+    with pytest.raises(FlowError, match="not XML"):
+        flow.drc_counts(case("flow_drc_garbled.lyrdb"))
+    with pytest.raises(FlowError, match="item list"):
+        flow.drc_counts("<report-database><categories/></report-database>")
+    unknown = case("flow_drc.lyrdb").replace("<category>'M1.W.1'</category>", "<category>'M1.X.9'</category>")
+    with pytest.raises(FlowError, match="unknown category"):
+        flow.drc_counts(unknown)
+
+
+def test_drc_of_missing_gds_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        flow.drc(tmp_path / "6_final.gds", tmp_path / "drc")
+
+
 def test_elapsed_seconds():
     line = "Elapsed time: {}[h:]min:sec. CPU time: user 25.79 sys 7.53 (206%). Peak memory: 344552KB.\n"
     assert flowbench.elapsed_seconds("write_db x.odb\n" + line.format("0:16.16")) == pytest.approx(16.16)
