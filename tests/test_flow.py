@@ -119,6 +119,30 @@ def test_elapsed_seconds_bad_input():
         flowbench.elapsed_seconds(line.format("0:01.00") * 2)
 
 
+def test_stage_minutes_known_answer():
+    minutes = flowbench.stage_minutes(CASES / "flow_logs")
+    expected = {"synthesis": 18.62, "floorplan": 27.06, "place": 61.78, "cts": 31.74, "route": 369.07,
+                "finish": 26.65}
+    assert minutes == pytest.approx({stage: seconds / 60 for stage, seconds in expected.items()})
+
+
+def test_stage_minutes_bad_input(tmp_path):
+    for log in (CASES / "flow_logs").glob("*.log"):
+        if not log.name.startswith("4_"):
+            (tmp_path / log.name).write_text(log.read_text())
+    with pytest.raises(FlowError, match="no log of cts"):
+        flowbench.stage_minutes(tmp_path)
+    (tmp_path / "4_1_cts.tmp.log").write_text("[INFO CTS-0001] Running clock tree synthesis.\n")
+    with pytest.raises(FlowError, match="4_1_cts.tmp.log: .*no elapsed"):
+        flowbench.stage_minutes(tmp_path)
+    (tmp_path / "4_1_cts.tmp.log").unlink()
+    (tmp_path / "7_extra.log").write_text("Elapsed time: 0:01.00[h:]min:sec.\n")
+    with pytest.raises(FlowError, match="no stage"):
+        flowbench.stage_minutes(tmp_path)
+    with pytest.raises(FlowError, match="no log of"):
+        flowbench.stage_minutes(tmp_path / "absent")
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FlowError, match="missing"):
         flowbench.read(tmp_path / "5_route_drc.rpt", "the detailed router's DRC report")
