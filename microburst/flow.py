@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -23,6 +24,7 @@ STAGE    = "asap7/rx_logic/base"
 DECK     = Path("platforms") / "asap7" / "drc" / "asap7.lydrc"
 THREADS  = "threads(8)"
 BLANK    = "(blank)"
+SETTING  = re.compile(r"^[A-Z][A-Z0-9_]*=\S*$")
 
 # OpenROAD runs on four threads, so that the flow ends within the lane bench's
 # time at tt in a sign-off run, where eight benches run side by side.
@@ -91,11 +93,14 @@ def environment(delays):
     return dict(os.environ, Q_DELAY_MIN_PS=f"{low:.3f}", Q_DELAY_MAX_PS=f"{high:.3f}", OMP_NUM_THREADS=str(CORES))
 
 
-def make(work, targets, delays, log):
-    """One make call into the stock flow, with every output under work; the log is kept."""
+def make(work, targets, delays, log, settings=()):
+    """One make call into the stock flow, with every output under work; the log is kept.
+
+    settings are NAME=VALUE words that override the design's own, for trial runs by hand.
+    """
     work = Path(work).resolve()
     command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}",
-               *targets]
+               *settings, *targets]
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     try:
         with open(log, "w") as output:
@@ -118,11 +123,11 @@ def logs(work):
     return Path(work).resolve() / "logs" / STAGE
 
 
-def run(work, delays):
+def run(work, delays, settings=()):
     """Synthesis to the final report."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    make(work, ["finish"], delays, work / "flow.log")
+    make(work, ["finish"], delays, work / "flow.log", settings)
 
 
 # ------------------------------------------------------------------------------
@@ -227,7 +232,11 @@ def main():
             print(drc(arguments[1], arguments[2]), end="")
         else:
             work = Path(arguments[0]) if arguments else ROOT / "build" / "flow" / "run"
-            run(work, q_delays())
+            settings = arguments[1:]
+            if not all(SETTING.match(word) for word in settings):
+                print("usage: python3 -m microburst.flow [FOLDER [NAME=VALUE ...]]", file=sys.stderr)
+                return 2
+            run(work, q_delays(), settings)
     except FlowError as failure:
         print(f"flow failed: {failure}", file=sys.stderr)
         return 1
