@@ -151,12 +151,16 @@ def drc_counts(text):
     if not top:
         raise FlowError("the KLayout DRC report names no top cell")
 
-    descriptions = {}
+    # Two rules of the ASAP7 deck lack the comma between name and description,
+    # so KLayout names them by both joined, and their label is cut at the colon
+    descriptions, labels = {}, {}
     for category in root.findall("categories/category"):
         name = category.findtext("name")
         if name is None:
             raise FlowError("a category of the KLayout DRC report has no name")
-        descriptions[name.strip()] = (category.findtext("description") or "").strip()
+        name, description = name.strip(), (category.findtext("description") or "").strip()
+        labels[name] = name.split(" : ")[0] if not description and " : " in name else name
+        descriptions[name] = description or name
 
     markers, in_cells = Counter(), Counter()
     for item in root.findall("items/item"):
@@ -169,7 +173,7 @@ def drc_counts(text):
         markers[name] += 1
         in_cells[name] += cell.strip() != top
     ranked = sorted(markers.items(), key=lambda pair: (-pair[1], pair[0]))
-    return {(name or BLANK): RuleCount(count, in_cells[name], descriptions[name]) for name, count in ranked}
+    return {(labels[name] or BLANK): RuleCount(count, in_cells[name], descriptions[name]) for name, count in ranked}
 
 
 def drc_table(counts, gds, minutes, peak_gb):

@@ -76,11 +76,12 @@ def test_antenna_violations():
 
 def test_drc_counts_known_answer():
     counts = flow.drc_counts(case("flow_drc.lyrdb"))
-    assert list(counts) == ["M1.A.1", "(blank)", "M1.S.3", "M1.W.1"]
-    assert [rule.markers for rule in counts.values()] == [4, 1, 1, 1]
+    assert list(counts) == ["M1.A.1", "LIG.LISD.S.7LIG.LISD.S.7", "(blank)", "M1.S.3", "M1.W.1"]
+    assert [rule.markers for rule in counts.values()] == [4, 2, 1, 1, 1]
     assert counts["M1.A.1"].in_cells == 1
     assert counts["M1.W.1"].in_cells == 0
     assert counts["(blank)"].description.startswith("M1.S.2 :")
+    assert "corner-to-corner spacing between LISD and LIG" in counts["LIG.LISD.S.7LIG.LISD.S.7"].description
 
 
 def test_drc_counts_clean():
