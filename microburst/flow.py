@@ -24,7 +24,7 @@ STAGE    = "asap7/rx_logic/base"
 DECK     = Path("platforms") / "asap7" / "drc" / "asap7.lydrc"
 THREADS  = "threads(8)"
 BLANK    = "(blank)"
-SETTING  = re.compile(r"^[A-Z][A-Z0-9_]*=\S*$")
+SETTING  = re.compile(r"^[A-Z][A-Z0-9_]*=")
 
 # OpenROAD runs on four threads, so that the flow ends within the lane bench's
 # time at tt in a sign-off run, where eight benches run side by side.
