@@ -134,7 +134,7 @@ def main():
     legend = [Patch(facecolor=CELL, edgecolor="#888888", label="logic cells"),
               Patch(facecolor=SPARE, edgecolor="#bbbbbb", label="fill, decap, tap"),
               Patch(facecolor=POWER, alpha=0.55, label="power grid (M5, M6, M1 rails)")]
-    legend += [Patch(facecolor=colour, label=f"{name} signal") for name, (_, colour) in ROUTES.items()]
+    legend += [Patch(facecolor=colour, label=f"{name} signal") for name, (_, colour) in ROUTES.items() if layers[name]]
     figure.legend(handles=legend, loc="lower center", ncol=4, fontsize=8, frameon=False)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(png)
