@@ -68,22 +68,80 @@ def test_route_violations():
     assert flowbench.route_violations("") == 0
 
 
-def test_klayout_violations():
-    assert flowbench.klayout_violations(case("flow_drc.lyrdb")) == 3
-    assert flowbench.klayout_violations(case("flow_drc_clean.lyrdb")) == 0
-
-
-def test_klayout_violations_bad_input():
-    with pytest.raises(FlowError, match="not XML"):
-        flowbench.klayout_violations(case("flow_drc_garbled.lyrdb"))
-    with pytest.raises(FlowError, match="item list"):
-        flowbench.klayout_violations("<report-database><description/></report-database>")
-
-
 def test_antenna_violations():
     assert flowbench.antenna_violations(case("flow_route_antenna.log")) == 3
     with pytest.raises(FlowError):
         flowbench.antenna_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_drc_counts_known_answer():
+    counts = flow.drc_counts(case("flow_drc.lyrdb"))
+    assert list(counts) == ["M1.A.1", "LIG.LISD.S.7LIG.LISD.S.7", "(blank)", "M1.S.3", "M1.W.1"]
+    assert [rule.markers for rule in counts.values()] == [4, 2, 1, 1, 1]
+    assert counts["M1.A.1"].in_cells == 1
+    assert counts["M1.W.1"].in_cells == 0
+    assert counts["(blank)"].description.startswith("M1.S.2 :")
+    assert "corner-to-corner spacing between LISD and LIG" in counts["LIG.LISD.S.7LIG.LISD.S.7"].description
+
+
+def test_drc_counts_clean():
+    assert flow.drc_counts(case("flow_drc_clean.lyrdb")) == {}
+
+
+def test_drc_counts_bad_input():
+    with pytest.raises(FlowError, match="not XML"):
+        flow.drc_counts(case("flow_drc_garbled.lyrdb"))
+    with pytest.raises(FlowError, match="item list"):
+        flow.drc_counts("<report-database><categories/></report-database>")
+    unknown = case("flow_drc.lyrdb").replace("<category>'M1.W.1'</category>", "<category>'M1.X.9'</category>")
+    with pytest.raises(FlowError, match="unknown category"):
+        flow.drc_counts(unknown)
+
+
+def test_drc_of_missing_gds_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        flow.drc(tmp_path / "6_final.gds", tmp_path / "drc")
+
+
+def test_elapsed_seconds():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user 25.79 sys 7.53 (206%). Peak memory: 344552KB.\n"
+    assert flowbench.elapsed_seconds("write_db x.odb\n" + line.format("0:16.16")) == pytest.approx(16.16)
+    assert flowbench.elapsed_seconds(line.format("4:05.50")) == pytest.approx(245.5)
+    assert flowbench.elapsed_seconds(line.format("1:02:03")) == pytest.approx(3723)
+
+
+def test_elapsed_seconds_bad_input():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user 1 sys 1 (99%). Peak memory: 1KB.\n"
+    with pytest.raises(FlowError, match="no elapsed"):
+        flowbench.elapsed_seconds("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(FlowError, match="reads"):
+        flowbench.elapsed_seconds(line.format("0:1x.0"))
+    with pytest.raises(FlowError, match="twice"):
+        flowbench.elapsed_seconds(line.format("0:01.00") * 2)
+
+
+def test_stage_minutes_known_answer():
+    minutes = flowbench.stage_minutes(CASES / "flow_logs")
+    expected = {"synthesis": 18.62, "floorplan": 27.06, "place": 61.78, "cts": 31.74, "route": 369.07,
+                "finish": 26.65}
+    assert minutes == pytest.approx({stage: seconds / 60 for stage, seconds in expected.items()})
+
+
+def test_stage_minutes_bad_input(tmp_path):
+    for log in (CASES / "flow_logs").glob("*.log"):
+        if not log.name.startswith("4_"):
+            (tmp_path / log.name).write_text(log.read_text())
+    with pytest.raises(FlowError, match="no log of cts"):
+        flowbench.stage_minutes(tmp_path)
+    (tmp_path / "4_1_cts.tmp.log").write_text("[INFO CTS-0001] Running clock tree synthesis.\n")
+    with pytest.raises(FlowError, match="4_1_cts.tmp.log: .*no elapsed"):
+        flowbench.stage_minutes(tmp_path)
+    (tmp_path / "4_1_cts.tmp.log").unlink()
+    (tmp_path / "7_extra.log").write_text("Elapsed time: 0:01.00[h:]min:sec.\n")
+    with pytest.raises(FlowError, match="no stage"):
+        flowbench.stage_minutes(tmp_path)
+    with pytest.raises(FlowError, match="no log of"):
+        flowbench.stage_minutes(tmp_path / "absent")
 
 
 def test_missing_report_fails(tmp_path):
