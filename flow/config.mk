@@ -29,8 +29,8 @@ export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
 
 # Run time
-# Repair works on the worst 5 % of failing endpoints, because sizing cannot
-# close ring_trim's secant operand path at the slow corner.
+# Repair works on the worst 5 % of failing endpoints, which bounds its time
+# where a path is beyond what sizing can mend.
 export SKIP_LAST_GASP     = 1
 export TNS_END_PERCENT    = 5
 
