@@ -1,8 +1,8 @@
 # ==============================================================================
 # plot_layout.py    routed logic's cells, power grid and routes
 # ==============================================================================
-# Run with $PYTHON_EXE, which carries KLayout's module and matplotlib:
-#   $PYTHON_EXE flow/plot_layout.py GDS PNG [TITLE]
+# Needs KLayout's Python module beside matplotlib, as python3 has here:
+#   python3 flow/plot_layout.py GDS PNG [TITLE]
 
 import sys
 from pathlib import Path
