@@ -46,7 +46,8 @@ log without its time line fails the bench.
 OpenROAD runs on four threads (``NUM_CORES = 4``, set in
 ``microburst/flow.py``), so that the flow ends within the lane bench's time at
 tt in a sign-off run, where eight benches run side by side. The bench's
-time-out is 30 minutes.
+time-out is 60 minutes, which leaves room for a machine 2.6 times slower than
+the one that gave the figures below.
 
 KLayout's DRC of the final GDS is not part of the bench, because it takes
 about 40 minutes on one core (section 6). It runs outside the sign-off run as
