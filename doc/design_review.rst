@@ -601,16 +601,19 @@ the cover is listed in ``signoff/pending``.
        in one clk_ref cycle, 3.59 ns at the slow corner against 1.97 ns, so
        the routed logic misses setup by 1.102 ns.
      - major
-     - Not built. The product needs a state of its own (flow notes,
-       section 7).
-     - flow bench (flow_slack_slow), run by ``make flow``.
+     - ring_trim rebuilt with reciprocal counting and its secant step by
+       shift and add over cycles (V5). The routed logic meets both corners
+       (0.052 ns and 0.021 ns, whole CI run on a601503).
+     - flow bench (flow_slack_slow) in the sign-off run.
    * - L7
      - The routed logic takes about an hour on one thread, 40 minutes of it
        in detailed routing, and KLayout's DRC did not end within 19 minutes.
      - major
-     - Not built. The flow and its layout fault run outside the sign-off run
-       (benches/flow.toml).
-     - ``make flow``; flow-runtime, fault-layout.
+     - OpenROAD on four threads and the lean ring_trim bring the flow bench
+       to 9.4 minutes in the sign-off run, against 23.1 for the lane bench at
+       tt, and its fault's run to 4.4. KLayout's DRC runs outside the
+       sign-off run (``make flow-drc``).
+     - flow bench and fault flow-route-cut in the sign-off run; klayout-drc.
    * - L8
      - At the crossed corners the lane makes no error, but the sampling point
        lies 5.5 ps late at ff, 105 °C and 0.665 V, 13.1 ps late with the

@@ -24,7 +24,7 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit f103f12, `signoff run` with every bench at tt, ss and
+clean clone of commit a601503, `signoff run` with every bench at tt, ss and
 ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
 hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs,
 and ddel's stage copies released through their reset. Lane, ring, offset,
@@ -51,45 +51,46 @@ layout. Rows that are not met or not built yet are listed in
 | Margin agreement, model against transistors | at most 20 % | 3.9 % | 19.5 % | 8.8 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
-| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.120 % | ring | schematic |
+| Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.0036 % | ring | schematic |
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
 | Sampling point over 64 identical bits | at most 1/3 UI | 0.135 UI | 0.126 UI | 0.128 UI | model | model |
 | Longest run within 1/3 UI | (printed) | 705 bits | 1023 bits | 848 bits | model | model |
-| Training from reset to ready | (stretch 30 us) | 47.7 us | 51.2 us | 52.7 us | model | model |
+| Training from reset to ready | (stretch 30 us) | 25.1 us | 28.4 us | 27.7 us | model | model |
 | Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.26 ps | 1.56 ps | 1.09 ps | apart | schematic |
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
-| Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 11, 0 | | | logic | logic on model |
+| Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 15, 0 | | | logic | logic on model |
 | Interpolator crossing error, every wire load doubled | (stretch) at most 4 ps | 1.03 ps | 0.48 ps | 1.97 ps | interp | schematic |
 | Ring error from 4 GHz, every wire load doubled | (stretch) at most 0.4 % | 0.039 % | 1.22 % (trim fails at code 0) | 0.055 % | ring | schematic |
 | Ring range left, every wire load doubled | (stretch) at least 5 % | 26.9 % | −1.22 % | 10.7 % | ring | schematic |
 | q0 to q7 after bclk's falling edge, least and most | (constrains the flow) | 40.6, 52.4 ps | 57.9, 74.3 ps | 30.4, 39.7 ps | lane | schematic |
-| Routed logic: router and antenna violations, DRC | 0 | 0, 0, DRC not finished | | | flow | layout |
-| Routed logic: worst slack at the slow and fast corners, 5 % derate | at least 0 | −1.102 ns (setup, not met), 0.024 ns (hold) | | | flow | layout |
+| Routed logic: router and antenna violations | 0 | 0, 0 | | | flow | layout |
+| Routed logic: worst slack at the slow and fast corners, 5 % derate | at least 0 | 0.052 ns, 0.021 ns (both hold) | | | flow | layout |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
-that drifts past half a UI reads its whole offset. In that run the lane
-benches took 55.7, 51.9 and 57.4 minutes at tt, ss and ff (lane deck 46.2,
-42.5 and 47.0), the model benches 9.5, 8.9 and 10.9, the apart benches 8.5,
-7.8 and 8.9, and the whole CI took 73 minutes (sign-off rows 57.4
-minutes, faults 14.2 minutes), against 60. The lane deck has since lifted its
-step cap through the quiet parts of the stimulus, with every lane figure
-unchanged (lane notes, section 5.7). In the whole CI run on 265504f, which
-printed the same lane figures, the lane benches took 47.0, 42.6 and 49.6
-minutes (lane deck 37.7, 33.6 and 39.1), the model benches 9.4, 8.7 and 10.0,
-and the whole CI 66.5 minutes (sign-off rows 49.7, faults 14.8), against 60.
+that drifts past half a UI reads its whole offset. In that run, on the
+developers' machine with nothing else running, the whole CI took 31.2 minutes
+(sign-off rows 24.1, faults 6.3), the lane benches 23.1, 21.6 and 24.1 minutes
+at tt, ss and ff, the model benches 4.4, 4.1 and 5.1, and the flow bench 9.4
+(its fault's run 4.4). The lane deck's figures are the same as those of the
+earlier runs on f103f12 and 265504f, whose whole CI took 73 and 66.5 minutes
+on a slower machine of the same kind, so run-time budgets are read as ratios
+within one run.
 
 The doubled-wire rows come from the whole CI run on f103f12, except the
 interpolator at tt and ff, which come from `signoff sim` runs on fe0baa8. With
 every wire load doubled the lane at tt (`make lane-wire2`) made no error but
 sampled 10.05 ps early, with a signed margin of 0.144 UI (doubled wire load
 notes). The q delays come from `signoff sim` runs of the lane bench on
-6cbe8a0. The routed-logic rows come from one run of the flow bench on
-c2ee3fd, read by hand from its files after a time-out, and the flow runs
-outside the sign-off run (`make flow`, flow notes).
+6cbe8a0. The routed-logic rows come from the flow bench in the sign-off run,
+which lays out the logic through the kit's OpenROAD flow on four threads.
+KLayout's DRC of the routed block with the kit's own deck runs outside it
+(`make flow-drc`, about 40 minutes on one core). It found 70 markers on the
+block's present settings, every one under a rule that the kit's own gcd
+design also breaks or inside the kit's cells (flow notes).
 
 The plot below, made by `python3 -m microburst.plots` from the lane bench at
 tt of that sign-off run, shows the pad and the delayed data folded on every
@@ -143,9 +144,11 @@ and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
 packages, builds, runs the tests and then runs `signoff run
 signoff/microburst.toml` whole.
 
-Two longer runs are make targets whose results are recorded in the notes:
-`make lane-wire2` runs the lane at tt with every wire load doubled, and
-`make flow` lays out the logic through the kit's OpenROAD flow (about an hour).
+Longer runs are make targets whose results are recorded in the notes:
+`make lane-wire2` runs the lane at tt with every wire load doubled, `make
+flow` runs the flow bench alone (about 10 minutes), `make flow-drc` runs
+KLayout's DRC of its routed block and counts the markers by rule, and `make
+flow-gcd` does the same for the kit's own gcd design.
 
 ## 3 Tools
 
