@@ -162,7 +162,31 @@ The whole window lies within the first 75 ps of bclk's low half period of
 5 Results
 =========
 
-The flow bench ran with ``make flow`` (``signoff sim
+In the whole sign-off run (``.ci/run`` on a clean clone of commit a601503,
+started 2026-12-22 19:40 UTC, with nothing else running), which carries the
+ring_trim rebuilt with reciprocal counting, the flow bench printed the figures
+below, from the routed layout. The bench ran beside seven other benches and
+took 9.4 minutes, against 23.1 minutes for the lane bench at tt. The core held
+588 µm² of cells at 49 % utilisation.
+
+=========================  ==============  ==============
+Figure                     Slow corner     Fast corner
+=========================  ==============  ==============
+Worst setup slack          0.088 ns        0.415 ns
+Worst hold slack           0.052 ns        0.021 ns
+slack_slow_ns, _fast_ns    0.052 ns        0.021 ns
+=========================  ==============  ==============
+
+The router and the antenna check left 0 violations. The stages took 0.23
+(synthesis), 0.40 (floorplan), 1.07 (place), 0.28 (clock tree), 6.53 (route)
+and 0.39 minutes (finish). The picture of the routed block
+(``doc/plots/flow_routed.png``) is drawn from that run's final GDS by
+``python3 flow/plot_layout.py GDS doc/plots/flow_routed.png "rx_logic on
+a601503 (signoff run)"``.
+
+The runs described in the rest of this section and in sections 6 and 7 were
+made before the rebuilt ring_trim, on the earlier logic, and the slow
+corner's setup slack they give is that logic's. The flow bench ran with ``make flow`` (``signoff sim
 signoff/microburst.toml flow --corner tt --out build/signoff/flow``) on commit
 f8a90a7, started 2026-12-22 18:57 UTC on the shared eight-core machine, beside
 other work and one KLayout DRC. Every figure below comes from the routed
@@ -205,7 +229,7 @@ Finish                                    0.46 min     0.44 min
 Bench in all, with both corners' timing   10.44 min    9.37 min
 ========================================  ===========  ===========
 
-A picture of the routed block (``doc/plots/flow_routed.png``) was drawn from
+An earlier picture of the routed block was drawn from
 the final GDS of the run on f8a90a7 by ``flow/plot_layout.py``, with
 ``python3 flow/plot_layout.py GDS doc/plots/flow_routed.png "rx_logic on
 f8a90a7 (make flow)"``. It shows the whole block and a 3 µm detail at its
@@ -369,7 +393,10 @@ final report counts 83 failing setup endpoints. Sizing and buffering cannot
 close it. The fix lies in the logic: the product is registered in a state of
 its own ahead of Setup, so that Setup forms only the absolute values and the
 sum, or the product is built by shift and add over several cycles as the
-quotient is. Neither is made yet, so the slow corner's slack fails its row.
+quotient is. ring_trim was rebuilt with reciprocal counting and its secant
+step by shift and add over cycles (logic notes, section 6), and the routed
+logic of the sign-off run on a601503 meets the slow corner with 0.088 ns of
+setup and 0.052 ns of hold slack (section 5).
 
 The first run repaired setup at the floorplan for more than 660 iterations on
 that path with no gain. TNS_END_PERCENT = 5 now limits repair to the worst
