@@ -89,6 +89,13 @@ async def settle(dut, case):
         return None
 
 
+async def band0_ready(dut, case, bus):
+    """Band 0's codes and the trim code once the lane is ready, None when it is not."""
+    if await settle(dut, case) is None or not case.check(await bus.read(STATUS) & READY, "band 0 not ready"):
+        return None
+    return await bus.codes(), await bus.read(TRIM)
+
+
 async def sample(dut):
     await RisingEdge(dut.clk_i)
     await ReadOnly()
@@ -524,11 +531,11 @@ async def trim_timeout(dut):
     states = States(dut)
     freed = []
     cocotb.start_soon(watch_rise(dut.free_o, freed))
-    if await settle(dut, case) is None or not case.check(await bus.read(STATUS) & READY, "band 0 not ready"):
+    band0 = await band0_ready(dut, case, bus)
+    if band0 is None:
         case.write()
         return
-    first = await bus.codes()
-    trim = await bus.read(TRIM)
+    first, trim = band0
 
     # Band 1 runs out of time
     await bus.write(CONTROL, HOLD | MODE)
@@ -646,11 +653,11 @@ async def failed_band_return(dut):
     cocotb.start_soon(watch_rise(dut.free_o, freed))
     calibrations = []
     cocotb.start_soon(watch_rise(dut.cal_o, calibrations))
-    if await settle(dut, case) is None or not case.check(await bus.read(STATUS) & READY, "band 0 not ready"):
+    band0 = await band0_ready(dut, case, bus)
+    if band0 is None:
         case.write()
         return
-    first = await bus.codes()
-    trim = await bus.read(TRIM)
+    first, trim = band0
 
     # The first entry into band 1 fails
     if await mode_change(dut, bus, HOLD | MODE, case) is None:
