@@ -13,6 +13,10 @@ PRESETS = {"a": 0, "b": 1}
 # Neighbours on either side of a trimmed code that are run for the fine step
 NEIGHBOURS = 1
 
+# Temperature step after training, inside the specification's 0 to 105 C
+STEP_C     = 5
+TEMP_RANGE = (0.0, 105.0)
+
 
 # ------------------------------------------------------------------------------
 # Training
@@ -77,6 +81,24 @@ def largest_step_pct(frequencies):
     return 100 * max(steps)
 
 
+def step_temperature(temp, step=STEP_C, limits=TEMP_RANGE):
+    """The corner's temperature less step, or plus step where less would leave the range."""
+    low, high = limits
+    if not low <= temp <= high:
+        raise ValueError(f"the corner's {temp:g} C lies outside {low:g} to {high:g} C")
+    for stepped in (temp - step, temp + step):
+        if low <= stepped <= high:
+            return stepped
+    raise ValueError(f"a step of {step:g} C from {temp:g} C leaves {low:g} to {high:g} C either way")
+
+
+def drift_pct_per_c(hz, temp, stepped_hz, stepped_temp):
+    """Frequency change per degree C from the corner's temperature to the stepped one, in %."""
+    if stepped_temp == temp:
+        raise ValueError("the stepped temperature equals the corner's")
+    return 100 * (stepped_hz / hz - 1) / (stepped_temp - temp)
+
+
 def run_bench(corner):
     values = {}
 
@@ -96,9 +118,11 @@ def run_bench(corner):
 
     # Rings on the logic's codes
     errors = {band: [] for band in BANDS}
+    trained_hz = {}
     for (ring, band), code in sorted(codes.items(), key=lambda item: (item[0][1], item[0][0])):
         table = tables[band]
         hz = rings.measure(corner, code, band, PRESETS[ring], tag="_trained", expected_hz=table.hz(code))
+        trained_hz[(ring, band)] = hz
         errors[band].append(error_pct(hz, band))
         values[f"code_{ring}_{band}"] = code
         values[f"freq_{ring}_{band}_ghz"] = hz / 1e9
@@ -112,6 +136,22 @@ def run_bench(corner):
     if missing:
         print(f"ring bench: the logic found no code in band {missing[0]}, so its error is not printed",
               file=sys.stderr)
+
+    # Held codes after the temperature step
+    stepped = step_temperature(corner.temp)
+    values["step_temp_c"] = stepped
+    step_errors = {band: [] for band in BANDS}
+    for (ring, band), hz in trained_hz.items():
+        code = codes[(ring, band)]
+        stepped_hz = rings.measure(corner, code, band, PRESETS[ring], tag="_step", expected_hz=hz, temp=stepped)
+        step_errors[band].append(error_pct(stepped_hz, band))
+        values[f"freq_step_{ring}_{band}_ghz"] = stepped_hz / 1e9
+        values[f"error_step_{ring}_{band}_pct"] = error_pct(stepped_hz, band)
+        values[f"drift_{ring}_{band}_pct_per_c"] = drift_pct_per_c(hz, corner.temp, stepped_hz, stepped)
+    if step_errors[0]:
+        values["error_step_full_pct"] = worst_error_pct(step_errors[0])
+    if step_errors[1]:
+        values["error_step_half_pct"] = worst_error_pct(step_errors[1])
 
     # Tuning range
     margins = []

@@ -2,6 +2,7 @@
 # rings.py    ring frequency runs and code tables
 # ==============================================================================
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -34,15 +35,22 @@ SPAN_EXPONENT = 0.25
 # enough for the widest tuning range (ff, band 0), so a first run is long enough.
 COARSE_GROWTH = {0: 0.14, 1: 0.08}
 
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
+
 
 # ------------------------------------------------------------------------------
 # One ring on transistors
 # ------------------------------------------------------------------------------
 
-def ring_deck(corner, code, band, preset, stop, trace, step=decks.STEP, integration=None):
+def ring_deck(corner, code, band, preset, stop, trace, step=decks.STEP, integration=None, temp=None):
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"ring code {code} is outside 0..{TOP_CODE}")
-    deck = deck_head(corner, f"ring at code {code}, band {band}") + rails()
+    deck = deck_head(corner, f"ring at code {code}, band {band}")
+    # A later .temp overrides the corner header's own. ".options temp" does
+    # not, and leaves the run at the corner's temperature.
+    if temp is not None:
+        deck += f".temp {temp:g}\n"
+    deck += rails()
     deck += decks.integration() if integration is None else integration
     deck += "vrst rsts 0 PWL(0 {vdd} 30p {vdd} 50p 0)\nrrst rsts rst 1k\n"
     deck += tie("hold", 0) + tie("band", band) + tie("vset", preset) + code_lines("c", code, CODE_BITS)
@@ -89,16 +97,30 @@ def run_window(expected_hz):
     return RELEASE + 1.1 * periods / expected_hz
 
 
-def measure(corner, code, band, preset, tag="", expected_hz=None, step=decks.STEP, integration=None):
-    """Frequency of one ring in Hz at code and band, on transistors, at the ring integration setting."""
+def analysis_temperature(log):
+    """The temperature that ngspice reports for its analysis; none, or two different ones, raise."""
+    found = {float(value) for value in ANALYSIS_TEMP.findall(log)}
+    if len(found) != 1:
+        raise SimulationError(f"the run reports {len(found)} analysis temperatures, and one is needed")
+    return found.pop()
+
+
+def measure(corner, code, band, preset, tag="", expected_hz=None, step=decks.STEP, integration=None, temp=None):
+    """Frequency of one ring in Hz at code and band, on transistors, at the ring integration setting.
+
+    temp, in degrees C, replaces the corner's temperature, and the run must
+    report it.
+    """
     expected = expected_hz or 0.6 * TARGET_HZ[band]
     folder = corner.folder / "rings"
     name = f"ring{tag}_{band}_{code}_{preset}"
     trace = folder / f"{name}.txt"
     for attempt in range(ATTEMPTS):
         trace.unlink(missing_ok=True)
-        deck = ring_deck(corner, code, band, preset, run_window(expected), trace.name, step, integration)
-        ngspice.run(deck, folder, name)
+        deck = ring_deck(corner, code, band, preset, run_window(expected), trace.name, step, integration, temp)
+        log = ngspice.run(deck, folder, name)
+        if temp is not None and abs(analysis_temperature(log) - temp) > 1e-6:
+            raise SimulationError(f"{name} ran at {analysis_temperature(log):g} C, not at {temp:g} C")
         time, ck = wave.read(trace, ["ck"])["ck"]
         try:
             return frequency_from_trace(time, ck, corner.vdd / 2)

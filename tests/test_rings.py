@@ -280,3 +280,90 @@ def test_logic_run_that_left_no_result_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(ringbench.training, "train", crashes)
     with pytest.raises(TrainingError):
         ringbench.train(None, tmp_path, bands=(0,))
+
+
+# ------------------------------------------------------------------------------
+# Temperature step
+# ------------------------------------------------------------------------------
+
+def test_step_stays_inside_the_range():
+    assert ringbench.step_temperature(25.0) == 20.0
+    assert ringbench.step_temperature(105.0) == 100.0
+    assert ringbench.step_temperature(0.0) == 5.0
+    assert ringbench.step_temperature(3.0) == 8.0
+    for outside in (-5.0, 110.0):
+        with pytest.raises(ValueError):
+            ringbench.step_temperature(outside)
+    with pytest.raises(ValueError):
+        ringbench.step_temperature(2.0, limits=(0.0, 4.0))
+
+
+def test_drift_per_degree_has_its_sign():
+    # 0.5 % faster 5 C cooler is -0.1 % per C, from either end
+    assert ringbench.drift_pct_per_c(4.0e9, 105.0, 4.02e9, 100.0) == pytest.approx(-0.1)
+    assert ringbench.drift_pct_per_c(4.0e9, 0.0, 3.98e9, 5.0) == pytest.approx(-0.1)
+    assert ringbench.drift_pct_per_c(4.0e9, 0.0, 4.02e9, 5.0) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        ringbench.drift_pct_per_c(4.0e9, 25.0, 4.0e9, 25.0)
+
+
+def test_stepped_deck_sets_its_temperature_after_the_header(tmp_path):
+    deck = rings.ring_deck(corner(tmp_path), 100, 0, 0, 1e-9, "ck.txt", temp=20.0)
+    assert deck.index(".temp 20\n") > deck.index("header.spice")
+    assert ".temp" not in rings.ring_deck(corner(tmp_path), 100, 0, 0, 1e-9, "ck.txt")
+
+
+def stepped_ngspice(monkeypatch, source, log):
+    calls = fake_ngspice(monkeypatch, source)
+    run = rings.ngspice.run
+    monkeypatch.setattr(rings.ngspice, "run", lambda deck, folder, name: run(deck, folder, name) or log)
+    return calls
+
+
+def test_stepped_run_must_report_its_temperature(tmp_path, monkeypatch):
+    time, ck = ring_trace(250 * PS)
+    source = tmp_path / "ck.txt"
+    np.savetxt(source, np.column_stack([time, ck]), header="time v(ck)", comments="")
+    analysis = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
+
+    calls = stepped_ngspice(monkeypatch, source, analysis.format("20.000000"))
+    assert rings.measure(corner(tmp_path), 100, 0, 0, expected_hz=4e9, temp=20.0) == pytest.approx(4e9, rel=1e-5)
+    assert ".temp 20\n" in calls[0]
+
+    for log in (analysis.format("25.000000"), "", analysis.format("20.0") + analysis.format("25.0")):
+        stepped_ngspice(monkeypatch, source, log)
+        with pytest.raises(SimulationError):
+            rings.measure(corner(tmp_path), 100, 0, 0, expected_hz=4e9, temp=20.0)
+
+
+class WarmRing:
+    """A ring 0.1 % slower each degree C above the corner's temperature, 0.2 % fast there."""
+
+    def __init__(self, corner_temp):
+        self.corner_temp = corner_temp
+        self.temps = []
+
+    def measure(self, corner, code, band, preset, tag="", expected_hz=None, temp=None, **options):
+        self.temps.append(temp)
+        hot = (corner.temp if temp is None else temp) - self.corner_temp
+        return 1.002 * rings.TARGET_HZ[band] * (1 - 0.001 * hot)
+
+
+def test_bench_prints_the_stepped_error(tmp_path, monkeypatch):
+    here = Corner("ss", 0.665, 105.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    ring = WarmRing(105.0)
+    codes = {("a", 0): 169, ("b", 0): 170, ("a", 1): 156, ("b", 1): 156}
+    table = rings.RingTable(band=0, preset=0, periods=np.full(2048, 250 * PS), measured={0: 4.4e9, 2047: 3.6e9})
+    monkeypatch.setattr(rings, "measure", ring.measure)
+    monkeypatch.setattr(rings, "characterise", lambda *arguments, **options: table)
+    monkeypatch.setattr(ringbench.plant, "trim_table", lambda corner: None)
+    monkeypatch.setattr(ringbench.plant, "Plant", lambda *arguments: None)
+    monkeypatch.setattr(ringbench, "train_bands", lambda plant, folder: (training(True, [], codes), codes))
+    values = ringbench.run_bench(here)
+    assert values["step_temp_c"] == 100.0
+    assert values["error_full_pct"] == pytest.approx(0.2)
+    assert values["error_step_a_0_pct"] == pytest.approx(100 * (1.002 * 1.005 - 1))
+    assert values["error_step_full_pct"] == pytest.approx(0.701, abs=1e-3)
+    assert values["error_step_half_pct"] == pytest.approx(0.701, abs=1e-3)
+    assert values["drift_b_1_pct_per_c"] == pytest.approx(-0.1)
+    assert ring.temps.count(100.0) == 4
