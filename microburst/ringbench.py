@@ -2,9 +2,12 @@
 # ringbench.py    ring trim on the logic's codes, both bands
 # ==============================================================================
 
+import argparse
+import dataclasses
+import pickle
 import sys
 
-from . import ngspice, plant, rings, training
+from . import modelbench, ngspice, plant, rings, training
 from .training import TrainingError
 
 BANDS   = (0, 1)
@@ -16,6 +19,11 @@ NEIGHBOURS = 1
 # Temperature step after training, inside the specification's 0 to 105 C
 STEP_C     = 5
 TEMP_RANGE = (0.0, 105.0)
+
+# Search for the common ring error that the model's sampling case holds
+HELD_SCAN_PCT   = 0.05
+HELD_SCAN_STEPS = 40
+HELD_BISECTIONS = 12
 
 
 # ------------------------------------------------------------------------------
@@ -183,7 +191,76 @@ def run_bench(corner):
     return values
 
 
-def main():
+# ------------------------------------------------------------------------------
+# Held codes on the model
+# ------------------------------------------------------------------------------
+
+def shifted(parameters, error_pct):
+    """Lane parameters with both rings moved by error_pct from their trained frequencies."""
+    return dataclasses.replace(parameters, ring_hz={ring: hz * (1 + error_pct / 100)
+                                                    for ring, hz in parameters.ring_hz.items()})
+
+
+def held_error_limit(parameters, direction, length=modelbench.RUN_BITS):
+    """Common ring error in %, fast for direction 1 and slow for -1, at which the model's sampling case fails.
+
+    Both rings move together, as they do with the die's temperature. The error
+    is scanned from the trained rings outwards and the first failing step is
+    bisected, so the figure is the smallest error that fails.
+    """
+    if direction not in (-1, 1):
+        raise ValueError(f"direction is 1 (fast) or -1 (slow), got {direction!r}")
+
+    def fails(error):
+        return modelbench.sampling_error(shifted(parameters, error), length) > modelbench.SAMPLING_LIMIT
+
+    if fails(0.0):
+        raise ValueError("the sampling case fails on the trained rings")
+    good, bad = 0.0, None
+    for step in range(1, HELD_SCAN_STEPS + 1):
+        error = direction * step * HELD_SCAN_PCT
+        if fails(error):
+            bad = error
+            break
+        good = error
+    if bad is None:
+        raise ValueError(f"the sampling case holds to {good:+g} %, the end of the search")
+    for _ in range(HELD_BISECTIONS):
+        middle = (good + bad) / 2
+        if fails(middle):
+            bad = middle
+        else:
+            good = middle
+    return (good + bad) / 2
+
+
+def held_main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m microburst.ringbench held",
+                                     description="ring error and temperature change that held codes stand on the model")
+    parser.add_argument("parameters", help="parameters.pkl of a model bench run")
+    parser.add_argument("--drift", type=float, required=True,
+                        help="ring frequency change per degree C at the corner, in %% (ring bench, drift_*)")
+    options = parser.parse_args(arguments)
+    if options.drift == 0:
+        parser.error("a drift of 0 % per degree C gives no temperature change")
+    try:
+        with open(options.parameters, "rb") as stream:
+            parameters = pickle.load(stream)
+        values = {"held_fast_pct": held_error_limit(parameters, 1), "held_slow_pct": held_error_limit(parameters, -1)}
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError, TypeError, ValueError) as failure:
+        print(f"held codes: {failure}", file=sys.stderr)
+        return 1
+    values["held_fast_c"] = values["held_fast_pct"] / options.drift
+    values["held_slow_c"] = values["held_slow_pct"] / options.drift
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments[:1] == ["held"]:
+        return held_main(arguments[1:])
     return ngspice.bench_main("ring bench", run_bench, (TrainingError,))
 
 

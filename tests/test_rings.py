@@ -14,6 +14,7 @@ from microburst.ngspice import Corner, SimulationError
 from microburst.training import Training, TrainingError
 
 import test_decks
+import test_model
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -367,3 +368,65 @@ def test_bench_prints_the_stepped_error(tmp_path, monkeypatch):
     assert values["error_step_half_pct"] == pytest.approx(0.701, abs=1e-3)
     assert values["drift_b_1_pct_per_c"] == pytest.approx(-0.1)
     assert ring.temps.count(100.0) == 4
+
+
+# ------------------------------------------------------------------------------
+# Held codes on the model
+# ------------------------------------------------------------------------------
+
+def lopsided_model(monkeypatch, trained=0.13):
+    """Sampling error trained + e for a fast ring error of e %, and trained - e/2 for a slow one."""
+    def sampling_error(parameters, length):
+        error = 100 * (parameters.ring_hz["a"] / 4e9 - 1)
+        assert parameters.ring_hz["b"] == pytest.approx(parameters.ring_hz["a"] * 1.001)
+        return trained + (error if error > 0 else -error / 2)
+
+    monkeypatch.setattr(ringbench.modelbench, "sampling_error", sampling_error)
+    return test_model.parameters(ring_hz={"a": 4e9, "b": 4.004e9})
+
+
+def test_held_error_in_each_direction(monkeypatch):
+    lane = lopsided_model(monkeypatch)
+    assert ringbench.held_error_limit(lane, 1) == pytest.approx(1 / 3 - 0.13, abs=1e-4)
+    assert ringbench.held_error_limit(lane, -1) == pytest.approx(-2 * (1 / 3 - 0.13), abs=1e-4)
+    with pytest.raises(ValueError):
+        ringbench.held_error_limit(lane, 0)
+
+
+def test_held_error_needs_a_passing_start_and_a_failing_end(monkeypatch):
+    with pytest.raises(ValueError):
+        ringbench.held_error_limit(lopsided_model(monkeypatch, trained=0.4), 1)
+    monkeypatch.setattr(ringbench.modelbench, "sampling_error", lambda parameters, length: 0.1)
+    with pytest.raises(ValueError):
+        ringbench.held_error_limit(test_model.parameters(), 1)
+
+
+def test_held_error_on_ideal_rings():
+    # 64 bits after 64 move the clock by about 95 error UI (model tests), from
+    # a centred start under 0.06 UI.
+    limit = ringbench.held_error_limit(test_model.drifting(1.0, 1.0), 1)
+    assert 100 * (1 / 3 - 0.06) / 95 < limit < 100 * (1 / 3 + 0.045) / 95
+
+
+def test_held_command_prints_the_temperature_change(tmp_path, monkeypatch, capsys):
+    lane = lopsided_model(monkeypatch)
+    saved = tmp_path / "parameters.pkl"
+    saved.write_bytes(pickle.dumps(lane))
+    assert ringbench.main(["held", str(saved), "--drift", "-0.1"]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["held_fast_c"]) == pytest.approx(-10 * (1 / 3 - 0.13), abs=2e-3)
+    assert float(figures["held_slow_c"]) == pytest.approx(20 * (1 / 3 - 0.13), abs=2e-3)
+
+
+def test_held_command_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    lopsided_model(monkeypatch)
+    assert ringbench.main(["held", str(tmp_path / "none.pkl"), "--drift", "-0.1"]) == 1
+    garbled = tmp_path / "garbled.pkl"
+    garbled.write_bytes(b"not a pickle")
+    assert ringbench.main(["held", str(garbled), "--drift", "-0.1"]) == 1
+    other = tmp_path / "other.pkl"
+    other.write_bytes(pickle.dumps({"ring_hz": {"a": 4e9}}))
+    assert ringbench.main(["held", str(other), "--drift", "-0.1"]) == 1
+    with pytest.raises(SystemExit):
+        ringbench.main(["held", str(other)])
