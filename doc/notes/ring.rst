@@ -628,6 +628,191 @@ A run of the bench took 10.1 minutes at tt, 8.4 minutes at ss and 9.0 minutes
 at ff, each beside its wscale = 2 run and two or three lane benches, with two
 ngspice runs at a time for each.
 
+6.1 Temperature step
+--------------------
+
+The logic trims each ring once and keeps its codes through idle and mode
+changes, so a ring trimmed at one temperature runs off target when the die's
+temperature moves. After the runs at the logic's codes, the bench runs both
+rings again at the same codes, 5 °C from the corner's temperature and inside
+the specification's 0 to 105 °C. The step is taken downwards at tt (25 to
+20 °C) and ss (105 to 100 °C), and upwards at ff (0 to 5 °C), because ff
+already sits at the bottom of the range. Supply, process and passives stay at
+the corner's.
+
+The deck carries a second .temp card after the corner header, because the
+header sets the corner's temperature with its own .temp card and the later
+card overrides it. Each stepped run reads back the temperature that ngspice
+reports for its analysis and fails when it differs from the step. The table
+below gives the check, ring A at code 845 at tt (schematic, runs outside the
+benches on commit 159beee with the ring deck of ``rings.ring_deck`` edited by
+hand).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Frequency
+   * - corner header alone (25 °C)
+     - 4.00096 GHz
+   * - ``.options temp=20`` after the header
+     - 4.00096 GHz
+   * - ``.temp 20`` after the header
+     - 4.02383 GHz
+   * - ``.temp 30`` after the header
+     - 3.97874 GHz
+
+The bench prints the figures below beside those of section 6. No row judges
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - step_temp_c
+     - temperature of the stepped runs, in °C
+   * - freq_step_R_B_ghz, error_step_R_B_pct
+     - frequency of ring R in band B at its trained code after the step, and
+       its error from 4 GHz or 2 GHz, in %
+   * - error_step_full_pct, error_step_half_pct
+     - worst error of ring A or B after the step, in band 0 and band 1, in %
+   * - drift_R_B_pct_per_c
+     - frequency change of ring R in band B from the corner's temperature to
+       the step, in % per °C, negative where the ring slows as it warms
+
+The results below come from bench ring on the schematic of section 1, run as
+``signoff sim -j 1 signoff/microburst.toml ring --corner CORNER --out
+build/signoff/ring-CORNER``, on commit 17444b8 at tt and 7d86b16 at ss and ff
+(the ring bench is the same in both). Rings A and B carry the same codes and
+no mismatch, so their figures agree to within 1e-6 %, and ring A's are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - step_temp_c
+     - 20
+     - 100
+     - 5
+   * - code_a_0, code_a_1
+     - 845, 988
+     - 169, 92
+     - 1389, 1706
+   * - error_a_0_pct (corner's temperature)
+     - 0.024
+     - −0.006
+     - 0.017
+   * - error_step_full_pct
+     - 0.596
+     - 0.297
+     - 0.625
+   * - drift_a_0_pct_per_c
+     - −0.1143
+     - −0.0606
+     - −0.1283
+   * - error_a_1_pct (corner's temperature)
+     - 0.009
+     - 0.037
+     - −0.004
+   * - error_step_half_pct
+     - 0.679
+     - 0.430
+     - 0.740
+   * - drift_a_1_pct_per_c
+     - −0.1339
+     - −0.0785
+     - −0.1473
+
+The ring runs faster as it cools at every corner and in both bands. After
+the step both rings sit past the 0.4 % of the trim row at tt and ff in both
+bands, and at ss in band 1. At ss in band 0 the trimmed code lies at coarse
+value 1, where the node carries little switched load, and the ring changes
+by about half as much per degree as at tt. The corner notes' 0.1 % per °C comes from
+code 960 between 105 and 0 °C. Worked by hand from the table, the trim row's
+0.4 % is reached 3.3 °C from the trim temperature at tt, 6.7 °C at ss and
+3.3 °C at ff in band 0, and 2.9 °C, 4.6 °C and 2.7 °C in band 1, each in the
+direction of the step.
+
+6.2 Held codes on the model
+---------------------------
+
+``python3 -m microburst.ringbench held PARAMETERS --drift D`` reads the lane
+parameters of a model bench run and moves both rings together by a common
+error from their trained frequencies, as a temperature change does. The error
+is scanned outwards from the trained rings in steps of 0.05 %, in each
+direction, and the first step at which sampling_error_ui (model notes,
+section 3) exceeds 1/3 UI is bisected. The command prints that error, fast
+(held_fast_pct) and slow (held_slow_pct), and each divided by D, the ring's
+change in % per °C, as a temperature change in °C (held_fast_c,
+held_slow_c, negative for cooling). Only the rings move. The comparator, ddel
+and the interpolator keep their figures at the corner's temperature.
+
+The table below gives the model's figures at each corner. The parameters come
+from ``signoff sim -j 1 signoff/microburst.toml model --corner CORNER --out
+build/signoff/model-CORNER`` on commit 5944e17 (schematic), and D is ring A's
+drift in band 0 from section 6.1, taken for both directions. The model runs
+band 0 only, so band 1 is not run on it. Its rings change by 1.15 to 1.3
+times as much per degree as band 0's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sampling_error_ui (trained rings)
+     - 0.135
+     - 0.126
+     - 0.128
+   * - held_fast_pct
+     - +0.244
+     - +0.297
+     - +0.202
+   * - held_slow_pct
+     - −0.234
+     - −0.059
+     - −0.293
+   * - D, % per °C
+     - −0.1143
+     - −0.0606
+     - −0.1283
+   * - held_fast_c (cooling)
+     - −2.14
+     - −4.90
+     - −1.58
+   * - held_slow_c (warming)
+     - +2.05
+     - +0.97
+     - +2.29
+
+In the direction of each corner's step the held codes keep the sampling row
+on the model for 2.14 °C of cooling at tt, 4.90 °C of cooling at ss and
+2.29 °C of warming at ff. Across both directions the least is 0.97 °C of
+warming at ss, then 2.05 °C of warming at tt. A lane trained on ss devices
+below 105 °C can warm by that much inside the range, so held codes are valid
+for about 2 °C at tt and ff, and at ss for 4.9 °C of cooling but only about
+1 °C of warming.
+
+On the fast side the sampling point drifts smoothly, by about 0.98 UI per %
+of common error at tt, close to the 95 ε of the model notes (section 3). On the slow side each corner fails by a step at +10 mV of offset. With
+both rings 0.059 % slow at ss (0.234 % at tt, 0.293 % at ff) ring A enters
+the second counted run in antiphase with ring B, and the clock sits about
+0.4 UI early through the whole run. At 0.058 % slow at ss the same run reads
+0.171 UI. The model decides a restart's polarity by its latch window of one
+stage after the freeze (model notes, section 1.3), so the slow limits follow
+that window and not the drift, and they will move when the window is taken
+from the characterised latch (design review, V3).
+
+Nothing in the lane re-trims the rings once the logic is ready. The repair is
+a tracking trim during long holds, which runs ring_trim's final phase from the
+stored code and is aborted by hold release. It is the first mode beyond the
+specification.
+
 7 Design failures
 =================
 
@@ -678,6 +863,13 @@ The failures below were met while the ring was brought up at tt.
        check takes for a failed run.
      - The ring run writes ck with wrdata and times the crossings itself, so
        a short run is repeated with a longer window.
+   * - A ring run with ``.options temp=20`` after the corner header ran at
+       4.00096 GHz, the same as at 25 °C (code 845, tt).
+     - The header sets the corner's temperature with a .temp card, which
+       ``.options temp`` does not override.
+     - The stepped deck carries a second .temp card after the header, and
+       the run fails unless ngspice reports the stepped temperature for its
+       analysis (section 6.1).
    * - Frequencies timed from the second rising edge read up to 0.05 % off.
      - The first period after the presets release runs 0.5 % to 1 % off and
        the second up to 0.05 %.
@@ -774,6 +966,11 @@ With every wire load doubled, code 0 runs at 3.95 GHz at ss, so the doubled
 loads of the layout step leave no range at ss. Interpolated between the runs
 at wscale 1 and 2, band 1 keeps its 5 % at ss up to 1.37 times the estimated
 wire loads and band 0 up to 1.51 times (doubled wire load notes, section 5.1).
+
+The held codes keep the sampling row on the model for about 2 °C of change
+from the trim temperature at tt and ff and about 1 °C of warming at ss
+(section 6.2), and after a 5 °C step both rings sit past the trim row's
+0.4 % at tt and ff. A tracking trim during long holds is not built.
 
 The ring bench takes 8 to 10 minutes a corner with two ngspice runs at a time
 beside the lane benches, against 10 minutes allowed. Band 1 costs about twice
