@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import os
 import sys
 import time
 from dataclasses import dataclass
@@ -26,6 +27,20 @@ OFFSET_MV      = 10.0
 # pad loading between the reference deck and the lane cannot lift the lane's
 # printed figure over 38 %.
 DUTY_AIM       = 0.379
+
+
+def duty_aim(environment):
+    """Received duty cycle that vref is set for, DUTY_AIM unless LANE_DUTY_AIM gives a fraction in (0, 0.5]."""
+    text = environment.get("LANE_DUTY_AIM")
+    if text is None:
+        return DUTY_AIM
+    try:
+        aim = float(text)
+    except ValueError:
+        raise ValueError(f"LANE_DUTY_AIM is not a number: {text!r}") from None
+    if not 0 < aim <= 0.5:
+        raise ValueError(f"LANE_DUTY_AIM must lie in (0, 0.5], got {aim}")
+    return aim
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +108,7 @@ def model_parameters(corner, lane_plant, trained, errors):
 # ------------------------------------------------------------------------------
 
 def find_vref(corner, plan):
-    """vref at which the pad spends DUTY_AIM of the first postamble above it, neighbours running."""
+    """vref at which the pad spends the duty aim of the first postamble above it, neighbours running."""
     folder = corner.folder / "vref"
     post = plan.segments["post1"]
     deck = deck_head(corner, "received duty cycle") + rails() + transmitter(plan.victim_pwl, plan.neighbour_pwl)
@@ -104,7 +119,7 @@ def find_vref(corner, plan):
     deck += ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pad.txt v(b1)\n.endc\n.end\n"
     ngspice.run(deck, folder, "vref")
     time, pad = wave.read(folder / "pad.txt", ["pad"])["pad"]
-    return measure.level_for_duty(time, pad, DUTY_AIM, post.t_start, post.t_stop)
+    return measure.level_for_duty(time, pad, duty_aim(os.environ), post.t_start, post.t_stop)
 
 
 # ------------------------------------------------------------------------------
@@ -420,6 +435,9 @@ def lane_bench(corner, plan, clock):
     # One ngspice run at a time: under signoff run the bench has one core.
     table = clock.step("ring table", rings.characterise, corner, BAND, RINGS[0][1])
     trim = clock.step("trim table", plant.trim_table, corner)
+    aim = duty_aim(os.environ)
+    if aim != DUTY_AIM:
+        print(f"lane: vref set for {100 * aim:.1f} % received duty cycle", file=sys.stderr, flush=True)
     vref = clock.step("vref deck", find_vref, corner, plan)
 
     # Logic on the plant, then each ring on its own at the logic's codes

@@ -253,10 +253,12 @@ def _transitions(bits):
 def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
     """Time at which bit 0 starts at the data output, from its transitions.
 
-    Every candidate lag pairs one of the first data edges with one sent transition,
-    and the lag that places most data edges within window UI of a sent transition
-    wins. The result is the mean of the rising and the falling offsets of the
-    matched pairs, so an equal and opposite shift of the two kinds of edge cancels.
+    Rising and falling data edges are matched each to the sent transitions of
+    their own direction, with a lag of their own: for each direction the lag that
+    places most data edges within window UI of a sent transition wins. The result
+    is the mean of the rising and the falling offsets of the matched pairs, so an
+    equal and opposite shift of the two kinds of edge cancels, however far it
+    stretches or shrinks the ones.
     """
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
@@ -267,31 +269,55 @@ def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
         raise ValueError(f"the sent stream has {index.size} transitions, too few to align on")
     if edges.size < 8:
         raise ValueError(f"{edges.size} data edges are too few to align on")
-    sent = index * ui
     tolerance = window * ui
 
-    def matches(lag):
+    def matches(sent, lag, within=tolerance):
         shifted = edges - lag
         nearest = _nearest_index(shifted, sent)
-        return nearest, np.abs(sent[nearest] - shifted) <= tolerance
+        return nearest, np.abs(sent[nearest] - shifted) <= within
 
-    candidates = (edges[:16, None] - sent[None, :]).ravel()
-    candidates = np.unique(np.round(candidates[(candidates >= 0) & (candidates <= max_lag_ui * ui)] / tolerance))
-    if candidates.size == 0:
-        raise ValueError(f"no lag between 0 and {max_lag_ui} UI pairs a data edge with a sent transition")
-    scores = [np.count_nonzero(matches(step * tolerance)[1]) for step in candidates]
-    lag = candidates[int(np.argmax(scores))] * tolerance
+    # The coarse lag is scored on half the window, so that it cannot settle between the edges of one
+    # direction and those of the other that lie one UI away.
+    def aligned(sent):
+        step = tolerance / 4
+        candidates = (edges[:16, None] - sent[None, :]).ravel()
+        candidates = np.unique(np.round(candidates[(candidates >= 0) & (candidates <= max_lag_ui * ui)] / step))
+        if candidates.size == 0:
+            raise ValueError(f"no lag between 0 and {max_lag_ui} UI pairs a data edge with a sent transition")
+        scores = [np.count_nonzero(matches(sent, candidate * step, tolerance / 2)[1]) for candidate in candidates]
+        lag = candidates[int(np.argmax(scores))] * step
+        nearest, good = matches(sent, lag)
+        lag += np.median(edges[good] - lag - sent[nearest[good]])
+        nearest, good = matches(sent, lag)
+        offsets = edges - sent[nearest]
+        return good, offsets, np.abs(offsets - lag)
 
-    # Refine on the matched pairs
-    nearest, good = matches(lag)
-    nearest, good = matches(lag + np.median(edges[good] - lag - sent[nearest[good]]))
-    if np.count_nonzero(good) < max(8, edges.size // 2):
-        raise ValueError(f"only {np.count_nonzero(good)} of {edges.size} data edges match the sent stream")
-    offsets = edges[good] - sent[nearest[good]]
-    kinds = rising[nearest[good]]
-    if kinds.all() or not kinds.any():
+    # Each direction on its own, because a duty cycle far from 50 % splits them by up to 0.4 UI each way.
+    # An edge that both directions claim goes to the one it lies nearer.
+    sent = index * ui
+    if rising.all() or not rising.any():
+        raise ValueError("the sent transitions are all of one direction")
+    good_rising, offsets_rising, residual_rising = aligned(sent[rising])
+    good_falling, offsets_falling, residual_falling = aligned(sent[~rising])
+    both = good_rising & good_falling
+    good_rising &= ~(both & (residual_falling < residual_rising))
+    good_falling &= ~(both & (residual_rising <= residual_falling))
+    if not good_rising.any() or not good_falling.any():
         raise ValueError("the matched data edges are all of one direction")
-    return float((offsets[kinds].mean() + offsets[~kinds].mean()) / 2)
+
+    # One trace's crossings alternate in direction
+    matched = np.count_nonzero(good_rising) + np.count_nonzero(good_falling)
+    if matched < max(8, edges.size // 2):
+        raise ValueError(f"only {matched} of {edges.size} data edges match the sent stream")
+    kinds = good_rising[good_rising | good_falling]
+    repeats = np.count_nonzero(kinds[1:] == kinds[:-1])
+    if repeats > matched // 4:
+        raise ValueError(f"{repeats} of {matched} matched data edges follow one of their own direction")
+    rising_offsets, falling_offsets = offsets_rising[good_rising], offsets_falling[good_falling]
+    split = abs(np.median(rising_offsets) - np.median(falling_offsets))
+    if split >= ui:
+        raise ValueError(f"rising and falling data edges lie {split / ui:.2f} UI apart")
+    return float((rising_offsets.mean() + falling_offsets.mean()) / 2)
 
 
 @dataclass(frozen=True)
