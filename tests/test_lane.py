@@ -174,6 +174,18 @@ def test_vref_from_first_postamble(plan, tmp_path, monkeypatch):
         assert f"vtx{index} txs{index} 0 {pwl}" in deck
     assert re.search(rf"^\.tran 0\.5p {post.t_stop + 2 * UI:.4e} 0 2p$", deck, re.MULTILINE)
 
+    # Another duty aim from the environment
+    monkeypatch.setenv("LANE_DUTY_AIM", "0.319")
+    assert lane.find_vref(corner, plan) == pytest.approx(0.681, abs=1e-3)
+
+
+def test_duty_aim():
+    assert lane.duty_aim({}) == lane.DUTY_AIM
+    assert lane.duty_aim({"LANE_DUTY_AIM": "0.319"}) == 0.319
+    for text in ("", "32 %", "nan", "0", "-0.3", "0.62", "32"):
+        with pytest.raises(ValueError):
+            lane.duty_aim({"LANE_DUTY_AIM": text})
+
 
 # ------------------------------------------------------------------------------
 # Codes from the logic

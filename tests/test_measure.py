@@ -288,6 +288,32 @@ def test_latency_cancels_duty_cycle_distortion():
     assert measure.data_latency(STREAM, UI, late) == pytest.approx(2 * UI + 40 * PS, abs=0.01 * PS)
 
 
+def test_latency_at_a_wide_duty_split():
+    # A 32 % duty cycle: ones 0.36 UI short, both edges pulled in
+    for latency in (287 * PS, 300 * PS, 330 * PS, 2 * UI + 40 * PS):
+        data = edges_of(STREAM, latency, rising_shift=22.5 * PS, falling_shift=-22.5 * PS)
+        assert measure.data_latency(STREAM, UI, data) == pytest.approx(latency, abs=0.01 * PS)
+        data = edges_of(STREAM, latency, rising_shift=40 * PS, falling_shift=-40 * PS)
+        assert measure.data_latency(STREAM, UI, data[::-1]) == pytest.approx(latency, abs=0.01 * PS)
+
+    # Unequal shifts: the mean of the two, so a swapped edge or a sign shows
+    data = edges_of(STREAM, 300 * PS, rising_shift=40 * PS, falling_shift=-20 * PS)
+    assert measure.data_latency(STREAM, UI, data) == pytest.approx(310 * PS, abs=0.01 * PS)
+    data = edges_of(STREAM, 300 * PS, rising_shift=-20 * PS, falling_shift=40 * PS)
+    assert measure.data_latency(STREAM, UI, data) == pytest.approx(310 * PS, abs=0.01 * PS)
+    data = edges_of(STREAM, 300 * PS, rising_shift=-44 * PS, falling_shift=8 * PS)
+    assert measure.data_latency(STREAM, UI, data) == pytest.approx(282 * PS, abs=0.01 * PS)
+
+
+def test_latency_of_one_direction_fails():
+    data = edges_of(STREAM, 300 * PS, rising_shift=30 * PS, falling_shift=-30 * PS)
+    bits = np.asarray(STREAM)
+    rising = bits[np.flatnonzero(bits[1:] != bits[:-1]) + 1] == 1
+    for kind in (rising, ~rising):
+        with pytest.raises(ValueError):
+            measure.data_latency(STREAM, UI, data[kind])
+
+
 def test_latency_bad_input():
     data = edges_of(STREAM, 287 * PS)
     with pytest.raises(ValueError):
