@@ -8,11 +8,11 @@
 * Two bench clocks, each through its own shaper, into one interp and its c2c.
 * B lags A by delay_b - delay_a.  Every route between blocks carries 2 fF.
 
-.subckt slot nbias vshape vint vconv vss delay_a=0 delay_b=0 gate_level=0
-va    clka   vss  PULSE(0 {vdd} {100p+delay_a} 20p 20p 105p 250p)
-vab   clkab  vss  PULSE({vdd} 0 {100p+delay_a} 20p 20p 105p 250p)
-vb    clkb   vss  PULSE(0 {vdd} {100p+delay_b} 20p 20p 105p 250p)
-vbb   clkbb  vss  PULSE({vdd} 0 {100p+delay_b} 20p 20p 105p 250p)
+.subckt slot nbias vshape vint vconv vss delay_a=0 delay_b=0 gate_level=0 period=250p
+va    clka   vss  PULSE(0 {vdd} {100p+delay_a} 20p 20p {period/2-20p} {period})
+vab   clkab  vss  PULSE({vdd} 0 {100p+delay_a} 20p 20p {period/2-20p} {period})
+vb    clkb   vss  PULSE(0 {vdd} {100p+delay_b} 20p 20p {period/2-20p} {period})
+vbb   clkbb  vss  PULSE({vdd} 0 {100p+delay_b} 20p 20p {period/2-20p} {period})
 ra    clka   ia   1k
 rab   clkab  iab  1k
 rb    clkb   ib   1k
@@ -67,13 +67,21 @@ xp30   nbias vdd vdd vdd 0 slot delay_b=30p
 xn10   nbias vdd vdd vdd 0 slot delay_a=10p
 xn20   nbias vdd vdd vdd 0 slot delay_a=20p
 xn30   nbias vdd vdd vdd 0 slot delay_a=30p
+xp40   nbias vdd vdd vdd 0 slot delay_b=40p
+xp50   nbias vdd vdd vdd 0 slot delay_b=50p
+xn40   nbias vdd vdd vdd 0 slot delay_a=40p
+xn50   nbias vdd vdd vdd 0 slot delay_a=50p
 xp64   nbias vdd vdd vdd 0 slot delay_b=64p
 xn64   nbias vdd vdd vdd 0 slot delay_a=64p
 xp100  nbias vdd vdd vdd 0 slot delay_b=100p
 xn100  nbias vdd vdd vdd 0 slot delay_a=100p
 xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 
-.tran 0.5p 1250p 0 0.5p
+* Half and quarter rate, as ddel's copy of the path sees the data toggles
+xr500  nbias vdd vdd vdd 0 slot period=500p
+xr1000 nbias vdd vdd vdd 0 slot period=1000p
+
+.tran 0.5p 1300p 0 0.5p
 
 * ------------------------------------------------------------------------------
 * Measurement window
@@ -134,6 +142,34 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 .meas tran bf_n30  WHEN v(xn30.bp)=v(xn30.bn) FALL=1 TD=965p
 .meas tran of_n30  WHEN v(xn30.op)=v(xn30.on) FALL=1 TD=965p
 
+.meas tran ar_p40  WHEN v(xp40.ap)=v(xp40.an) RISE=1 TD=840p
+.meas tran br_p40  WHEN v(xp40.bp)=v(xp40.bn) RISE=1 TD=840p
+.meas tran or_p40  WHEN v(xp40.op)=v(xp40.on) RISE=1 TD=840p
+.meas tran af_p40  WHEN v(xp40.ap)=v(xp40.an) FALL=1 TD=965p
+.meas tran bf_p40  WHEN v(xp40.bp)=v(xp40.bn) FALL=1 TD=965p
+.meas tran of_p40  WHEN v(xp40.op)=v(xp40.on) FALL=1 TD=965p
+
+.meas tran ar_n40  WHEN v(xn40.ap)=v(xn40.an) RISE=1 TD=840p
+.meas tran br_n40  WHEN v(xn40.bp)=v(xn40.bn) RISE=1 TD=840p
+.meas tran or_n40  WHEN v(xn40.op)=v(xn40.on) RISE=1 TD=840p
+.meas tran af_n40  WHEN v(xn40.ap)=v(xn40.an) FALL=1 TD=965p
+.meas tran bf_n40  WHEN v(xn40.bp)=v(xn40.bn) FALL=1 TD=965p
+.meas tran of_n40  WHEN v(xn40.op)=v(xn40.on) FALL=1 TD=965p
+
+.meas tran ar_p50  WHEN v(xp50.ap)=v(xp50.an) RISE=1 TD=840p
+.meas tran br_p50  WHEN v(xp50.bp)=v(xp50.bn) RISE=1 TD=840p
+.meas tran or_p50  WHEN v(xp50.op)=v(xp50.on) RISE=1 TD=840p
+.meas tran af_p50  WHEN v(xp50.ap)=v(xp50.an) FALL=1 TD=965p
+.meas tran bf_p50  WHEN v(xp50.bp)=v(xp50.bn) FALL=1 TD=965p
+.meas tran of_p50  WHEN v(xp50.op)=v(xp50.on) FALL=1 TD=965p
+
+.meas tran ar_n50  WHEN v(xn50.ap)=v(xn50.an) RISE=1 TD=840p
+.meas tran br_n50  WHEN v(xn50.bp)=v(xn50.bn) RISE=1 TD=840p
+.meas tran or_n50  WHEN v(xn50.op)=v(xn50.on) RISE=1 TD=840p
+.meas tran af_n50  WHEN v(xn50.ap)=v(xn50.an) FALL=1 TD=965p
+.meas tran bf_n50  WHEN v(xn50.bp)=v(xn50.bn) FALL=1 TD=965p
+.meas tran of_n50  WHEN v(xn50.op)=v(xn50.on) FALL=1 TD=965p
+
 .meas tran ar_p64  WHEN v(xp64.ap)=v(xp64.an) RISE=1 TD=840p
 .meas tran br_p64  WHEN v(xp64.bp)=v(xp64.bn) RISE=1 TD=840p
 .meas tran or_p64  WHEN v(xp64.op)=v(xp64.on) RISE=1 TD=840p
@@ -179,6 +215,14 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 .meas tran df_n20  param='of_n20-(af_n20+bf_n20)/2'
 .meas tran dr_n30  param='or_n30-(ar_n30+br_n30)/2'
 .meas tran df_n30  param='of_n30-(af_n30+bf_n30)/2'
+.meas tran dr_p40  param='or_p40-(ar_p40+br_p40)/2'
+.meas tran df_p40  param='of_p40-(af_p40+bf_p40)/2'
+.meas tran dr_n40  param='or_n40-(ar_n40+br_n40)/2'
+.meas tran df_n40  param='of_n40-(af_n40+bf_n40)/2'
+.meas tran dr_p50  param='or_p50-(ar_p50+br_p50)/2'
+.meas tran df_p50  param='of_p50-(af_p50+bf_p50)/2'
+.meas tran dr_n50  param='or_n50-(ar_n50+br_n50)/2'
+.meas tran df_n50  param='of_n50-(af_n50+bf_n50)/2'
 .meas tran dr_p64  param='or_p64-(ar_p64+br_p64)/2'
 .meas tran df_p64  param='of_p64-(af_p64+bf_p64)/2'
 .meas tran dr_n64  param='or_n64-(ar_n64+br_n64)/2'
@@ -200,6 +244,14 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 .meas tran ef_n20  param='abs(df_n20-df_z0)'
 .meas tran er_n30  param='abs(dr_n30-dr_z0)'
 .meas tran ef_n30  param='abs(df_n30-df_z0)'
+.meas tran er_p40  param='abs(dr_p40-dr_z0)'
+.meas tran ef_p40  param='abs(df_p40-df_z0)'
+.meas tran er_n40  param='abs(dr_n40-dr_z0)'
+.meas tran ef_n40  param='abs(df_n40-df_z0)'
+.meas tran er_p50  param='abs(dr_p50-dr_z0)'
+.meas tran ef_p50  param='abs(df_p50-df_z0)'
+.meas tran er_n50  param='abs(dr_n50-dr_z0)'
+.meas tran ef_n50  param='abs(df_n50-df_z0)'
 .meas tran er_p64  param='abs(dr_p64-dr_z0)'
 .meas tran ef_p64  param='abs(df_p64-df_z0)'
 .meas tran er_n64  param='abs(dr_n64-dr_z0)'
@@ -212,6 +264,8 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 .meas tran worst10  param='max(max(er_p10,ef_p10),max(er_n10,ef_n10))'
 .meas tran worst20  param='max(max(er_p20,ef_p20),max(er_n20,ef_n20))'
 .meas tran worst30  param='max(max(er_p30,ef_p30),max(er_n30,ef_n30))'
+.meas tran worst40  param='max(max(er_p40,ef_p40),max(er_n40,ef_n40))'
+.meas tran worst50  param='max(max(er_p50,ef_p50),max(er_n50,ef_n50))'
 .meas tran worst64  param='max(max(er_p64,ef_p64),max(er_n64,ef_n64))'
 .meas tran worst100 param='max(max(er_p100,ef_p100),max(er_n100,ef_n100))'
 
@@ -219,8 +273,33 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 * Figures
 * ------------------------------------------------------------------------------
 .meas tran error_ps    param='1e12*max(max(worst10,worst20),worst30)'
-.meas tran error64_ps  param='1e12*worst64'
+.meas tran error64_ps  param='1e12*max(max(max(worst10,worst20),max(worst30,worst40)),max(worst50,worst64))'
 .meas tran error100_ps param='1e12*worst100'
+
+* ------------------------------------------------------------------------------
+* Settling
+* ------------------------------------------------------------------------------
+* Delay from the shaper inputs to out at half and quarter rate, less the delay
+* at 4 GHz.  Each edge follows a level held for 2 or 4 UI, as the toggles reach
+* the copy of the path in ddel, where the rings give one held for 1 UI.
+
+.meas tran ir_z0       WHEN v(xz0.ia)=v(xz0.iab) RISE=1 TD=840p
+.meas tran if_z0       WHEN v(xz0.ia)=v(xz0.iab) FALL=1 TD=965p
+.meas tran cr_z0       WHEN v(xz0.out)={vdd/2} RISE=1 TD=840p
+.meas tran cf_z0       WHEN v(xz0.out)={vdd/2} FALL=1 TD=965p
+.meas tran ir_r500     WHEN v(xr500.ia)=v(xr500.iab) RISE=1 TD=590p
+.meas tran cr_r500     WHEN v(xr500.out)={vdd/2} RISE=1 TD=590p
+.meas tran if_r500     WHEN v(xr500.ia)=v(xr500.iab) FALL=1 TD=840p
+.meas tran cf_r500     WHEN v(xr500.out)={vdd/2} FALL=1 TD=840p
+.meas tran ir_r1000    WHEN v(xr1000.ia)=v(xr1000.iab) RISE=1 TD=1090p
+.meas tran cr_r1000    WHEN v(xr1000.out)={vdd/2} RISE=1 TD=1090p
+.meas tran if_r1000    WHEN v(xr1000.ia)=v(xr1000.iab) FALL=1 TD=590p
+.meas tran cf_r1000    WHEN v(xr1000.out)={vdd/2} FALL=1 TD=590p
+.meas tran sr_r500     param='cr_r500-ir_r500-cr_z0+ir_z0'
+.meas tran sf_r500     param='cf_r500-if_r500-cf_z0+if_z0'
+.meas tran sr_r1000    param='cr_r1000-ir_r1000-cr_z0+ir_z0'
+.meas tran sf_r1000    param='cf_r1000-if_r1000-cf_z0+if_z0'
+.meas tran settle_ps   param='1e12*max(max(abs(sr_r500),abs(sf_r500)),max(abs(sr_r1000),abs(sf_r1000)))'
 
 * ------------------------------------------------------------------------------
 * Differential swing at op and on
@@ -238,8 +317,6 @@ xgated nbias vdd vdd vdd 0 slot gate_level={vdd}
 * ------------------------------------------------------------------------------
 * Converter delay and ck duty cycle
 * ------------------------------------------------------------------------------
-.meas tran cr_z0        WHEN v(xz0.out)={vdd/2} RISE=1 TD=840p
-.meas tran cf_z0        WHEN v(xz0.out)={vdd/2} FALL=1 TD=965p
 .meas tran c2c_delay_ps param='1e12*(cr_z0-or_z0+cf_z0-of_z0)/2'
 .meas tran c2c_skew_ps  param='1e12*(cr_z0-or_z0-cf_z0+of_z0)'
 .meas tran ck_duty_pct  param='100*(cf_z0-cr_z0)/250p'
