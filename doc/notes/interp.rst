@@ -59,10 +59,11 @@ The ports of the three cells are listed in the table below.
 2 Testbench
 ===========
 
-The interp bench instantiates eleven copies of the path (bench clock, two
-shapers, interp, c2c) with B lagging A by 0, ±10, ±20, ±30, ±64 and ±100 ps,
-and a twelfth with gate asserted. Each clock is a 4 GHz pulse with 20 ps edges
-behind 1 kΩ. Every route between blocks carries 2 fF, and out and outb each
+The interp bench instantiates fifteen copies of the path (bench clock, two
+shapers, interp, c2c) with B lagging A by 0, ±10, ±20, ±30, ±40, ±50, ±64 and
+±100 ps, one more with gate asserted, and two at zero spacing clocked at
+2 GHz and 1 GHz. Each clock is a pulse with 20 ps edges behind 1 kΩ, at 4 GHz
+unless stated. Every route between blocks carries 2 fF, and out and outb each
 carry 2 fF of gate load plus a 2 fF route. nbias is a bench 20 µA source into
 a diode nmos_lvt (nfin=2, m=1).
 
@@ -71,7 +72,13 @@ delay from the midpoint of the pair input crossings (ap against an, bp against
 bn) to the output crossing is measured in the fourth clock period, and the
 zero-spacing delay of the same edge direction is subtracted. error_ps is the
 worst absolute value over 10, 20 and 30 ps of spacing, both signs and both
-edges. Swings are the smaller of the positive and negative differential peaks
+edges, and error64_ps the same over 10 to 64 ps.
+
+settle_ps is the largest change, over both edges, of the delay from the
+shaper inputs to out when the clock runs at 2 GHz or 1 GHz instead of 4 GHz.
+It is the delay error that ddel's copy of the path takes on, because the copy's
+shaper is driven by the data toggles, whose levels last 2 UI or more, where the
+rings hold each level for 1 UI. Swings are the smaller of the positive and negative differential peaks
 at op and on. c2c_delay_ps is the mean of the rising and falling delays from the
 op/on crossing to out at vdd/2, and c2c_skew_ps is rising minus falling.
 power_uw is the interp supply alone.
@@ -79,8 +86,9 @@ power_uw is the interp supply alone.
 3 Measured figures
 ==================
 
-The figures below come from ``signoff sim signoff/microburst.toml interp`` at
-each corner, on the schematic netlists.
+The figures below come from ``signoff sim signoff/microburst.toml interp
+--corner CORNER`` at ss, tt and ff on commit efd3e1c, on the schematic netlists
+(the ss run gives the column at wscale=2 as well).
 
 .. list-table::
    :header-rows: 1
@@ -91,39 +99,44 @@ each corner, on the schematic netlists.
      - tt
      - ff
    * - error_ps
-     - 1.42
-     - 0.48
-     - 2.33
+     - 1.56
+     - 0.67
+     - 2.40
      - 3.44
    * - error64_ps
-     - 7.41
-     - 4.08
-     - 11.2
+     - 7.45
+     - 4.13
+     - 11.1
      - 13.3
    * - error100_ps
-     - 13.4
-     - 8.03
-     - 18.7
-     - 24.4
+     - 13.2
+     - 7.76
+     - 18.6
+     - 24.3
+   * - settle_ps
+     - 3.40
+     - 11.0
+     - 1.08
+     - 0.41
    * - swing0_mv
-     - 429
-     - 357
-     - 460
-     - 442
+     - 430
+     - 356
+     - 462
+     - 443
    * - swing64_mv
-     - 324
-     - 246
-     - 368
-     - 377
+     - 326
+     - 247
+     - 371
+     - 379
    * - swing100_mv
-     - 161
-     - 110
-     - 209
+     - 162
+     - 111
+     - 210
      - 241
    * - c2c_delay_ps
-     - 47.7
-     - 61.9
-     - 33.0
+     - 47.8
+     - 62.1
+     - 33.1
      - 24.3
    * - c2c_skew_ps
      - 2.2
@@ -132,13 +145,13 @@ each corner, on the schematic netlists.
      - 1.2
    * - ck_duty_pct
      - 49.1
-     - 48.8
+     - 48.9
      - 49.4
      - 49.5
    * - shaper_rise_ps (20-80 %)
      - 54.8
      - 72.5
-     - 36.4
+     - 36.3
      - 24.9
    * - shaper_swing_pct
      - 92.4
@@ -160,6 +173,49 @@ each corner, on the schematic netlists.
      - 34
      - 31
      - 31
+
+The error at each spacing, the worst over both signs and both edges in ps, is
+given in the next table from the same runs. The output crossing is late at
+every spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing (ps)
+     - ss
+     - tt
+     - ff
+   * - 10
+     - 0.04
+     - 0.08
+     - 0.15
+   * - 20
+     - 0.57
+     - 0.80
+     - 1.17
+   * - 30
+     - 1.56
+     - 2.40
+     - 3.44
+   * - 40
+     - 2.97
+     - 4.59
+     - 6.32
+   * - 50
+     - 4.69
+     - 7.18
+     - 9.47
+   * - 64
+     - 7.45
+     - 11.1
+     - 13.3
+
+The error stays within 4 ps up to 40 ps at ss and up to 30 ps at tt and ff,
+so the interpolator is not linear to 64 ps (section 5). error_ps at ss
+reads 1.56 ps in this deck against 1.42 ps in the deck of twelve copies, for
+the same cells. The extra copies change the time steps that all copies share,
+which moves the interpolated crossings by about 0.1 ps. At tt and ff with
+wscale=2, settle_ps is 4.05 ps and 1.47 ps.
 
 With gate asserted out stays below 0.2 mV and outb at vdd at every corner. The
 specification's limit is 4 ps on error_ps at ss. The error grows with spacing
@@ -205,8 +261,66 @@ Each failure met during the design is listed below with its cause and fix.
      - 6 fF per side was sized before the route capacitance was in the bench.
      - 4 fF per side, and the edge is measured from 20 to 80 % of vdd, which
        the shaper reaches at every corner.
+   * - error64_ps of 7.4 to 13.6 ps (spacings to 64 ps), the output late
+       at every corner, where the lane's rings sit 35 to 47 ps apart
+     - A pair follows its input only while the shaper's edge is still
+       moving. The edges settle within the 125 ps half period, so at 64 ps
+       of spacing one pair has switched before the other starts, and the
+       output pole leaves the crossing near the later input. The error
+       grows with the square of the spacing and is largest at ff, where the
+       edges are fastest.
+     - Not mended (section 5).
 
-5 Limits of this characterisation
+5 Linearity to 64 ps
+====================
+
+The interpolator is linear only while the input edges of both pairs are still
+moving, which at 64 ps of spacing asks for edges that keep moving for about
+40 ps either side of their crossing at ff. Every R·C follows rscale·cscale,
+from 0.72 at ff to 1.32 at ss, so the same edges are still moving half a
+period later at ss. ddel's copy of the path is driven by the data toggles,
+whose levels last 2 UI or more and settle fully, so the copy then runs slower
+than the clock path by settle_ps, and by more after long runs than after short
+ones.
+
+The first row below is the as-built design from section 3. The variants were
+run in copies of the interp bench with the cells changed (positive lags only,
+cells of commit 159beee, not kept in the project), and none gave both figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - error64_ps ss
+     - error64_ps tt
+     - error64_ps ff
+     - settle_ps ss
+   * - As built (2.5 kΩ, 4 fF, pairs on tails)
+     - 7.45
+     - 11.1
+     - 13.3
+     - 3.40
+   * - Pairs on 2 kΩ source resistors without tails, 8 kΩ loads, 3 fF
+     - 4.1
+     - not run
+     - 12.6
+     - 3.8
+   * - Two sections of 7 kΩ with 4 fF and 3 fF, pairs on source resistors
+     - 0.5
+     - 0.7
+     - 1.9
+     - 48
+
+The slowest variant is linear at every corner, but at ss it would place dd
+28 ps later than the clock path after a level of 2 UI and 48 ps later after
+one of 4 UI. The design is therefore left as built. The shaper's edge must have a
+length set by the ring, not by R·C. For example, the shaper could sum ck with
+copies delayed by one and two ring stages on the ring's own code, as hdel
+tracks T/4, so that each edge spans about 62 ps and settles before the next at
+every corner. The copies in ddel would need the same cells on the same codes.
+That changes the ports of shaper, gro and dchain, and it has not been built.
+
+6 Limits of this characterisation
 =================================
 
 The bench is symmetric, so A-early and B-early give the same figures. No

@@ -70,7 +70,9 @@ vref is found in a deck of the transmitter, the channel and the front end
 of the first postamble, neighbours included. It is the level at which the pad
 spends 37.9 % of the first postamble above vref, which is the window in which
 the lane measures duty_cycle_pct. The 0.1 % below 38 % covers the small
-difference in pad loading between this deck and the lane.
+difference in pad loading between this deck and the lane. The environment
+variable LANE_DUTY_AIM sets another aim as a fraction (0.319 for the 32 %
+stretch), and the lane bench notes it in its log.
 
 At tt this gave 407.9 mV, against 404 mV from the earlier deck with a steady
 1010 pattern and quiet neighbours (development run of the vref deck, schematic).
@@ -85,6 +87,42 @@ from the transitions of dd, and ``measure.sampling_margins`` takes, for each
 counted bit, the ck crossing nearest the bit's centre and its signed distance
 to the transitions of dd that open and close the bit's run. A clock edge
 outside its bit gives a negative margin.
+
+The rising and the falling edges of dd are aligned each on a lag of its own,
+and bit 0 is placed at the mean of the two. At a received duty cycle of 32 %
+the rising edges of dd came 16 to 58 ps late and the falling ones 24 to 39 ps
+early (medians 0.50 UI apart), so one lag shared by both could hold only one
+kind within its window of ±0.4 UI.
+
+With vref set for 32 % (``LANE_DUTY_AIM=0.319 signoff sim
+signoff/microburst.toml lane --corner tt``, commit f1e10ae, schematic) the lane
+printed a received duty cycle of 31.9 % (comparator 28.2 %) and carried every
+bit of both bursts. The following figures were printed.
+
+=============================== ==========
+Figure                          tt, 32 %
+=============================== ==========
+vref_mv                         426.6
+sampling_margin_ui              0.0360
+opening_ps                      24.80
+closing_ps                      4.51
+centre_offset_ps                10.15
+worst_bit                       24
+latch_margin_ps                 24.75
+energy_pj_per_bit               0.760
+model_margin_ui                 0.0766
+margin_agreement_pct            112.5
+=============================== ==========
+
+The worst bit is a single 1 after five 0s. The narrowest level was 33.0 ps at
+cmp and 28.1 ps at dd. The model's margin at +10 mV of comparator offset was
+not printed, because its clock had no edge within one UI of bit 31. A replay
+of the bench's model steps on the stored logs of this run (a script not kept
+in the project) showed the model deciding every counted bit right at 0 mV
+(worst bit 52, closing 9.6 ps) and at -10 mV (0.083 UI), and its clock more
+than half a UI off at bits 30 and 31 at +10 mV, the pair of 1s after five 0s.
+The model's narrowest level at dd was 38.1 ps at 0 mV, against 28.1 ps on
+transistors.
 
 The model runs on the same bits, neighbours and hold times
 (``model.simulate`` with ``model.plan_hold``), with the parameters that
@@ -934,3 +972,13 @@ schematic, with a shortened stimulus.
      - Not mended. The copies' routes must follow the clock path's, or ddel
        needs a delay that follows the wire loads (doubled wire load notes,
        section 5).
+   * - At a received duty cycle of 32 % (tt) the lane carried every bit but
+       printed no sampling margin ("the matched data edges are all of one
+       direction").
+     - ``measure.data_latency`` refined its lag on the median of all matched
+       edges. With the rising and falling edges of dd 0.5 UI apart, the
+       median fell in one kind's cluster, and the ±0.4 UI window about it
+       dropped the other kind.
+     - Each direction is aligned on its own lag, an edge claimed by both goes
+       to the nearer, and the matched edges must alternate in direction. The
+       lane then printed 0.036 UI (section 3).
