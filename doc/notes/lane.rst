@@ -99,8 +99,8 @@ dropped, such as a rising edge 55 ps late after a long run of 0s. On the
 parameters of the model bench at tt (commit efd3e1c, ``signoff sim
 signoff/microburst.toml model --corner tt``) bit 0 moved by 0.35 ps at 0 mV
 and 1.44 ps at +10 mV, and sampling_error_ui read 0.123 UI, against 0.135 UI
-with the shared lag. At 38 % the lane's own figures at tt, ss and ff were the
-same as before to the printed digits.
+with the shared lag. At 38 % the lane's own figures at tt, ss and ff (commit
+f1e10ae) matched those of the whole run on a601503 to their printed digits.
 
 With vref set for 32 % (``LANE_DUTY_AIM=0.319 signoff sim
 signoff/microburst.toml lane --corner tt``, commit f1e10ae, schematic) the lane
