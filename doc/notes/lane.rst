@@ -95,8 +95,8 @@ early (medians 0.50 UI apart), so one lag shared by both could hold only one
 kind within its window of ±0.4 UI.
 
 The per-direction windows also keep late edges that the shared window
-dropped, such as a rising edge 55 ps late in the +10 mV case below. On the
-parameters of the model bench at tt (commit efd3e1c, ``signoff sim
+dropped, such as a rising edge 55 ps late in the model bench's +10 mV case. On the
+parameters of the model bench at tt (commit c35be62, ``signoff sim
 signoff/microburst.toml model --corner tt``) bit 0 moved by 0.35 ps at 0 mV
 and 1.44 ps at +10 mV, and sampling_error_ui read 0.123 UI, against 0.135 UI
 with the shared lag. At 38 % the lane's own figures at tt, ss and ff (commit
