@@ -257,8 +257,8 @@ def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
     their own direction, with a lag of their own: for each direction the lag that
     places most data edges within window UI of a sent transition wins. The result
     is the mean of the rising and the falling offsets of the matched pairs, so an
-    equal and opposite shift of the two kinds of edge cancels, however far it
-    stretches or shrinks the ones.
+    equal and opposite shift of the two kinds of edge cancels, up to 0.4 UI each
+    way at the default window.
     """
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
