@@ -257,8 +257,8 @@ def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
     their own direction, with a lag of their own: for each direction the lag that
     places most data edges within window UI of a sent transition wins. The result
     is the mean of the rising and the falling offsets of the matched pairs, so an
-    equal and opposite shift of the two kinds of edge cancels, up to 0.4 UI each
-    way at the default window.
+    equal and opposite shift of the two kinds of edge cancels while they lie less
+    than one UI apart.
     """
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
@@ -292,7 +292,7 @@ def data_latency(sent_bits, ui, data_edges, max_lag_ui=64, window=0.4):
         offsets = edges - sent[nearest]
         return good, offsets, np.abs(offsets - lag)
 
-    # Each direction on its own, because a duty cycle far from 50 % splits them by up to 0.4 UI each way.
+    # Each direction on its own, because a duty cycle far from 50 % moves them half a UI apart or more.
     # An edge that both directions claim goes to the one it lies nearer.
     sent = index * ui
     if rising.all() or not rising.any():
