@@ -99,7 +99,7 @@ dropped, such as a rising edge 55 ps late in the model bench's +10 mV case. On t
 parameters of the model bench at tt (commit c35be62, ``signoff sim
 signoff/microburst.toml model --corner tt``) bit 0 moved by 0.35 ps at 0 mV
 and 1.44 ps at +10 mV. On the parameters of the model bench at each corner
-(tt on c35be62, ss and ff on cfbacee) sampling_error_ui read 0.123, 0.127 and
+(tt on c35be62, ss and ff on 9593504) sampling_error_ui read 0.123, 0.127 and
 0.128 UI at tt, ss and ff, against 0.135, 0.126 and 0.128 UI with the shared
 lag. At 38 % the lane's own figures at tt, ss and ff (commit
 f1e10ae) matched those of the whole run on a601503 to their printed digits.
