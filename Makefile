@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane lane-wire2 flow flow-drc flow-gcd test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 lane-variants flow flow-drc flow-gcd test clean
 
 all: netlists channel rtl
 
@@ -73,6 +73,19 @@ lane: deps all
 # Every estimated wire load doubled, in a folder of its own
 lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
+
+# The model's worst stimulus variant, the committed one and two more at each corner,
+# and the worst at ss with the trimmed comparator offset, each corner in a folder of its own
+VARIANTS_SS ?= worst,offset,0,1
+VARIANTS    ?= worst,0,1
+
+lane-variants: deps all
+	LANE_VARIANTS=$(VARIANTS_SS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner ss \
+	    --out build/signoff/lane-variants-ss
+	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt \
+	    --out build/signoff/lane-variants-tt
+	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner ff \
+	    --out build/signoff/lane-variants-ff
 
 # ------------------------------------------------------------------------------
 # Logic layout: the flow bench, and KLayout's DRC of a final GDS with the

@@ -4,6 +4,7 @@
 
 import dataclasses
 import os
+import pickle
 import sys
 import time
 from dataclasses import dataclass
@@ -169,10 +170,10 @@ def lane_ports():
     return " ".join(ports)
 
 
-def lane_deck(corner, codes, plan):
+def lane_deck(corner, codes, plan, offset_mv=0.0):
     deck = lane_head(corner, "microburst lane") + rails()
     deck += transmitter(plan.victim_pwl, plan.neighbour_pwl)
-    deck += reference(codes.vref)
+    deck += reference(codes.vref + offset_mv / 1e3)
     deck += f"vhold holds 0 {plan.hold_pwl}\nrhold holds hold 1k\n"
     deck += tie("free", 0) + tie("cal", 0) + tie("den", 1) + tie("band", BAND)
     deck += code_lines("t", codes.trim, TRIM_BITS) + code_lines("ca", codes.ring_a, CODE_BITS)
@@ -191,8 +192,8 @@ def lane_deck(corner, codes, plan):
     return deck
 
 
-def run_lane(corner, codes, plan):
-    ngspice.run(lane_deck(corner, codes, plan), corner.folder, "lane")
+def run_lane(corner, codes, plan, offset_mv=0.0):
+    ngspice.run(lane_deck(corner, codes, plan, offset_mv), corner.folder, "lane")
     traces = wave.read(corner.folder / "lane.txt", PROBES + ["i_vrx"])
     check_quiet(traces, quiet_windows(plan), corner.vdd / 2)
     return traces
@@ -281,10 +282,10 @@ def agreement_pct(model_margin, transistor_margin):
     return 100 * abs(model_margin - transistor_margin) / abs(transistor_margin)
 
 
-def model_margins(parameters, plan):
-    """Model margins on the lane's stimulus with no comparator offset and with the offset at either bound."""
+def model_margins(parameters, plan, offset_mv=0.0):
+    """Model margins on the lane's stimulus at the lane's comparator offset and with the offset at either bound."""
     found = {}
-    for offset in (0.0, OFFSET_MV, -OFFSET_MV):
+    for offset in (offset_mv, OFFSET_MV, -OFFSET_MV):
         run = model.simulate(parameters, plan.bits, plan.ui, offset_mv=offset, neighbours=plan.neighbour_bits,
                              hold=model.plan_hold(plan))
         try:
@@ -371,17 +372,17 @@ def diagnostics(plan, codes, time, level, received, half):
     return found
 
 
-def model_figures(parameters, plan, transistor_margin, vref):
+def model_figures(parameters, plan, transistor_margin, vref, offset_mv=0.0):
     # The model runs on the lane's own reference, as part of the same stimulus.
     # Its own choice of vref for the duty cycle is printed beside it.
-    modelled = model_margins(dataclasses.replace(parameters, vref=vref), plan)
+    modelled = model_margins(dataclasses.replace(parameters, vref=vref), plan, offset_mv)
     found = {"model_vref_mv": 1000 * parameters.vref}
-    if 0.0 in modelled:
-        found["model_margin_ui"] = modelled[0.0]
+    if offset_mv in modelled:
+        found["model_margin_ui"] = modelled[offset_mv]
         if transistor_margin is None:
             print("lane: margin agreement not printed: the lane gave no sampling margin", file=sys.stderr)
         else:
-            found["margin_agreement_pct"] = agreement_pct(modelled[0.0], transistor_margin)
+            found["margin_agreement_pct"] = agreement_pct(modelled[offset_mv], transistor_margin)
     if OFFSET_MV in modelled and -OFFSET_MV in modelled:
         found["model_margin_offset_worst_ui"] = min(modelled[OFFSET_MV], modelled[-OFFSET_MV])
     return found
@@ -426,43 +427,149 @@ class Clock:
 # Bench
 # ------------------------------------------------------------------------------
 
-def report(values):
+def report(values, prefix=""):
     for name, value in values.items():
-        print(f"{name} = {value:.6g}", flush=True)
+        print(f"{prefix}{name} = {value:.6g}", flush=True)
 
 
-def lane_bench(corner, plan, clock):
+# Stimulus of the bench: "committed" runs stimulus.lane_plan, "worst" the variant with the
+# least model margin at the corner (stimulus.variants, modelbench.worst_variant).
+STIMULUS = "committed"
+
+# Offset of the trimmed comparator, the worst of the mismatch run at each corner (offset
+# bench, trimmed_mv), for the variant runs.
+TRIMMED_OFFSET_MV = {"tt": 6.67, "ss": 6.80, "ff": 5.77}
+
+
+@dataclass
+class Setting:
+    """Codes, ring errors and model parameters of one corner, which every stimulus of the bench shares."""
+    lane_plant: object
+    trained: object
+    errors: dict
+    parameters: object = None
+
+
+def settle(corner, clock):
     # One ngspice run at a time: under signoff run the bench has one core.
     table = clock.step("ring table", rings.characterise, corner, BAND, RINGS[0][1])
     trim = clock.step("trim table", plant.trim_table, corner)
     aim = duty_aim(os.environ)
     if aim != DUTY_AIM:
         print(f"lane: vref set for {100 * aim:.1f} % received duty cycle", file=sys.stderr, flush=True)
-    vref = clock.step("vref deck", find_vref, corner, plan)
 
     # Logic on the plant, then each ring on its own at the logic's codes
     lane_plant = lane_plant_of(trim, table)
     trained = clock.step("logic training", run_logic, lane_plant, corner.folder / "training")
     errors = clock.step("rings at the logic's codes", ring_errors, corner, trained)
+    return Setting(lane_plant, trained, errors)
 
-    # Lane deck. Its figures are printed before the model's characterisation and runs, so that a
-    # model failure leaves them in the log.
-    codes = trained_codes(trained, vref)
-    codes.error_a, codes.error_b = errors["a"], errors["b"]
-    traces = clock.step("lane deck", run_lane, corner, codes, plan)
+
+def characterise_model(corner, clock, setting):
+    setting.parameters = clock.step("model characterisation", model_parameters, corner, setting.lane_plant,
+                                    setting.trained, setting.errors)
+    with open(corner.folder / "parameters.pkl", "wb") as stream:
+        pickle.dump(setting.parameters, stream)
+
+
+def run_stimulus(corner, clock, setting, plan, offset_mv=0.0, prefix="", harmful=False):
+    """vref, lane deck and figures on one stimulus; the model's figures once it is characterised.
+
+    With harmful set, offset_mv is a magnitude and takes the sign that leaves the model the smaller margin.
+    """
+    vref = clock.step("vref deck", find_vref, corner, plan)
+    if harmful:
+        offset_mv = harmful_offset(dataclasses.replace(setting.parameters, vref=vref), plan, offset_mv)
+    report({"offset_mv": offset_mv} if harmful else {}, prefix)
+    codes = trained_codes(setting.trained, vref)
+    codes.error_a, codes.error_b = setting.errors["a"], setting.errors["b"]
+    traces = clock.step("lane deck", run_lane, corner, codes, plan, offset_mv)
     values = figures(corner, codes, plan, traces)
-    report(values)
+    report(values, prefix)
+    if setting.parameters is None:
+        characterise_model(corner, clock, setting)
+    report(clock.step("model runs", model_figures, setting.parameters, plan, values.get("sampling_margin_ui"),
+                      codes.vref, offset_mv), prefix)
 
-    parameters = clock.step("model characterisation", model_parameters, corner, lane_plant, trained, errors)
-    report(clock.step("model runs", model_figures, parameters, plan, values.get("sampling_margin_ui"), codes.vref))
+
+def worst_of(corner, clock, setting, candidates):
+    """The variant with the least model margin, on the lane's vref for the committed stimulus."""
+    from . import modelbench
+
+    vref = clock.step("vref deck", find_vref, corner, stimulus.lane_plan(BITRATE))
+    parameters = dataclasses.replace(setting.parameters, vref=vref)
+    index, found = modelbench.worst_variant(parameters, candidates)
+    for number, margin in enumerate(found):
+        print(f"lane: variant {number} model margin {margin:.4f} UI", file=sys.stderr)
+    return index, found[index]
+
+
+def harmful_offset(parameters, plan, magnitude):
+    """The sign of a comparator offset of magnitude mV that leaves the model the smaller margin."""
+    from . import modelbench
+
+    margins = {sign: modelbench.lane_margin(parameters, plan, sign * magnitude).worst_ui for sign in (1, -1)}
+    return magnitude if margins[1] <= margins[-1] else -magnitude
+
+
+def lane_bench(corner, clock, choice=STIMULUS):
+    setting = settle(corner, clock)
+    if choice == "committed":
+        # Lane figures go out before the model's characterisation, so that a model failure leaves them in the log.
+        run_stimulus(corner, clock, setting, stimulus.lane_plan(BITRATE))
+        return
+    characterise_model(corner, clock, setting)
+    candidates = stimulus.variants()
+    index, margin = worst_of(corner, clock, setting, candidates)
+    print(f"lane: stimulus variant {index} ({candidates[index].describe()}), model margin {margin:.4f} UI",
+          file=sys.stderr)
+    report({"stimulus_variant": index})
+    run_stimulus(corner, clock, setting, stimulus.variant_plan(candidates[index], BITRATE))
+
+
+# ------------------------------------------------------------------------------
+# Variant runs
+# ------------------------------------------------------------------------------
+# LANE_VARIANTS lists the stimuli of one bench run outside the sign-off run, with
+# commas between them: a variant's number, "worst" for the model's worst variant,
+# and "offset" for the worst variant with the comparator offset at the corner's
+# trimmed figure in its harmful direction. Each prints its figures under its own
+# prefix and keeps its waveforms in a folder of its own.
+
+def variant_names(text, count=stimulus.VARIANT_COUNT):
+    """The stimuli that LANE_VARIANTS lists; a name that is no variant raises ValueError."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    for name in names:
+        if name not in ("worst", "offset") and not (name.isdigit() and int(name) < count):
+            raise ValueError(f"LANE_VARIANTS lists {name!r}, which is neither worst, offset nor a variant 0..{count - 1}")
+    return names
+
+
+def variant_runs(corner, clock, names):
+    setting = settle(corner, clock)
+    characterise_model(corner, clock, setting)
+    candidates = stimulus.variants()
+    worst, _ = worst_of(corner, clock, setting, candidates)
+    for name in names:
+        index = worst if name in ("worst", "offset") else int(name)
+        plan = stimulus.variant_plan(candidates[index], BITRATE)
+        prefix = f"v{index}_offset_" if name == "offset" else f"v{index}_"
+        print(f"lane: {prefix[:-1]} runs variant {index} ({candidates[index].describe()})", file=sys.stderr)
+        folder = corner.folder / prefix[:-1]
+        run_stimulus(dataclasses.replace(corner, folder=folder), clock, setting, plan,
+                     TRIMMED_OFFSET_MV[corner.name] if name == "offset" else 0.0, prefix, name == "offset")
 
 
 def main():
     clock = Clock()
-    plan = stimulus.lane_plan(BITRATE)
     try:
-        lane_bench(ngspice.Corner.from_environment(), plan, clock)
-    except (SimulationError, ValueError, training.TrainingError, JobError) as failure:
+        names = variant_names(os.environ.get("LANE_VARIANTS", ""))
+        corner = ngspice.Corner.from_environment()
+        if names:
+            variant_runs(corner, clock, names)
+        else:
+            lane_bench(corner, clock)
+    except (SimulationError, ValueError, KeyError, training.TrainingError, JobError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -124,17 +124,42 @@ def longest_run(parameters, cap=LONGEST_CAP):
 # Lane stimulus on the model
 # ------------------------------------------------------------------------------
 
-def lane_margin(parameters):
-    """Worst signed sampling margin of the model on the lane stimulus, over the rows' counted bits.
+def lane_margin(parameters, plan=None, offset_mv=0.0):
+    """Worst signed sampling margin of the model on a lane stimulus, over the rows' counted bits.
 
     The rows count every PRBS bit of the first burst and the second burst's from its third bit.
+    The committed stimulus stands in when no plan is given.
     """
-    plan = stimulus.lane_plan()
-    run = model.simulate(parameters, plan.bits, plan.ui, 0.0, plan.neighbour_bits, model.plan_hold(plan))
+    plan = stimulus.lane_plan() if plan is None else plan
+    run = model.simulate(parameters, plan.bits, plan.ui, offset_mv, plan.neighbour_bits, model.plan_hold(plan))
     first, second = plan.segments["prbs1"], plan.segments["prbs2"]
     counted = list(range(first.start, first.end)) + list(range(second.start + 2, second.end))
     bit0 = measure.data_latency(plan.bits, plan.ui, run.data_edges)
     return measure.sampling_margins(plan.bits, counted, bit0, plan.ui, run.clock_edges, run.data_edges)
+
+
+# A variant on which the model loses a bit's clock edge or the stream scores this.
+LOST_MARGIN_UI = -1.0
+
+
+def variant_margins(parameters, candidates, offset_mv=0.0):
+    """The model's worst signed margin on each variant's lane stimulus, in UI."""
+    found = []
+    for index, variant in enumerate(candidates):
+        try:
+            found.append(lane_margin(parameters, stimulus.variant_plan(variant), offset_mv).worst_ui)
+        except ValueError as lost:
+            print(f"model: variant {index} scores {LOST_MARGIN_UI} UI, {lost}", file=sys.stderr)
+            found.append(LOST_MARGIN_UI)
+    return found
+
+
+def worst_variant(parameters, candidates, offset_mv=0.0):
+    """Index of the variant with the least model margin, the first one on a tie, and every variant's margin."""
+    found = variant_margins(parameters, candidates, offset_mv)
+    if not found:
+        raise ValueError("no stimulus variant to search")
+    return int(np.argmin(found)), found
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,9 @@
 import math
 from dataclasses import dataclass, field
 
-from microburst.prbs import prbs7
+import numpy as np
+
+from microburst.prbs import PRBS7_PERIOD, prbs7
 
 # ------------------------------------------------------------------------------
 # Defaults
@@ -190,3 +192,77 @@ def lane_plan(bitrate=BITRATE, vdd="{vdd}", edge=EDGE, prbs_first=PRBS_FIRST,
         neighbour_bits=neighbour_bits,
         neighbour_pwl=[pwl(stream, ui, vdd, edge) for stream in neighbour_bits],
     )
+
+
+# ------------------------------------------------------------------------------
+# Stimulus variants
+# ------------------------------------------------------------------------------
+# A variant keeps the lengths, duty and idle of the lane stimulus and moves the
+# victim's PRBS phase, the neighbours' phases and the hold-release offset.
+# Variant 0 is the committed stimulus, and the rest are drawn from a fixed seed.
+
+VARIANT_COUNT   = 32
+VARIANT_SEED    = 8
+PHASE_GAP       = 8
+RELEASE_RANGE   = (0.05, 0.95)
+
+
+@dataclass(frozen=True)
+class Variant:
+    victim_seed: int = VICTIM_SEED
+    neighbour_seeds: tuple = NEIGHBOUR_SEEDS
+    release_offset: float = RELEASE_OFFSET
+
+    def describe(self):
+        neighbours = ", ".join(f"0x{seed:02X}" for seed in self.neighbour_seeds)
+        return (f"victim seed 0x{self.victim_seed:02X}, neighbour seeds {neighbours}, "
+                f"release offset {self.release_offset:.3f} UI")
+
+
+def prbs_seed(phase, seed=VICTIM_SEED):
+    """Register state that starts PRBS7 phase bits after the one that seed starts."""
+    state = seed
+    for _ in range(phase % PRBS7_PERIOD):
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return state
+
+
+def prbs_phase(seed):
+    """Phase of a register state from VICTIM_SEED, in bits."""
+    for phase in range(PRBS7_PERIOD):
+        if prbs_seed(phase) == seed:
+            return phase
+    raise ValueError(f"{seed!r} is no PRBS7 register state")
+
+
+def phase_gap(first, second):
+    distance = (first - second) % PRBS7_PERIOD
+    return min(distance, PRBS7_PERIOD - distance)
+
+
+def variants(count=VARIANT_COUNT, seed=VARIANT_SEED):
+    """The committed stimulus and count - 1 drawn variants.
+
+    A neighbour that runs within PHASE_GAP bits of the victim's pattern, as it
+    reaches the pad, or of the other neighbour is drawn again, because two
+    aligned aggressors are no case of the channel.
+    """
+    if count < 1:
+        raise ValueError(f"the variant set needs at least the committed stimulus, got {count}")
+    found = [Variant()]
+    draw = np.random.default_rng(seed)
+    lead = LEAD_UI + PREAMBLE_UI
+    while len(found) < count:
+        victim = int(draw.integers(PRBS7_PERIOD))
+        neighbours = [int(value) for value in draw.integers(PRBS7_PERIOD, size=2)]
+        release = float(np.round(draw.uniform(*RELEASE_RANGE), 3))
+        aligned = [phase_gap(phase, victim - lead) for phase in neighbours] + [phase_gap(*neighbours)]
+        if min(aligned) < PHASE_GAP:
+            continue
+        found.append(Variant(prbs_seed(victim), tuple(prbs_seed(phase) for phase in neighbours), release))
+    return found
+
+
+def variant_plan(variant, bitrate=BITRATE):
+    return lane_plan(bitrate, victim_seed=variant.victim_seed, neighbour_seeds=tuple(variant.neighbour_seeds),
+                     release_offset=variant.release_offset)

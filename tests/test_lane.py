@@ -375,6 +375,7 @@ class FakeLane:
         self.most = 0
         self.calls = []
         self.failing = failing
+        self.offsets = []
         for name, value in (("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "0.7"), ("TEMP", "25"),
                             ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice")):
             monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -418,7 +419,8 @@ class FakeLane:
         return training.Training(trim=32, codes={("a", 0): 178, ("b", 0): 179}, ready=True, cal_fail=False,
                                  trim_fail=False, cycles=25600, training_us=51.2)
 
-    def lane(self, corner, codes, plan):
+    def lane(self, corner, codes, plan, offset_mv=0.0):
+        self.offsets.append(offset_mv)
         self.lane_codes = dataclasses.replace(codes)
         self.simulation("lane")
         return {}
@@ -432,7 +434,7 @@ class FakeLane:
         return {"prbs_errors": 0, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
                 "sampling_margin_ui": 0.142}
 
-    def model(self, parameters, plan, margin, vref):
+    def model(self, parameters, plan, margin, vref, offset_mv=0.0):
         assert parameters.vref == 0.403 and margin == 0.142 and vref == 0.408
         return {"model_margin_ui": 0.218}
 

@@ -1,0 +1,160 @@
+# ==============================================================================
+# test_variants.py    stimulus variants and the model's worst one
+# ==============================================================================
+
+import dataclasses
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from microburst import lane, modelbench, stimulus
+from microburst.prbs import PRBS7_PERIOD, prbs7
+
+
+# ------------------------------------------------------------------------------
+# PRBS phases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0, 1, 28, 67, 126])
+def test_seed_starts_the_stream_that_many_bits_on(phase):
+    seed = stimulus.prbs_seed(phase)
+    assert prbs7(40, seed) == prbs7(40 + phase)[phase:]
+    assert stimulus.prbs_phase(seed) == phase
+
+
+def test_committed_neighbours_sit_at_their_phases():
+    assert [stimulus.prbs_phase(seed) for seed in stimulus.NEIGHBOUR_SEEDS] == [28, 67]
+    assert stimulus.prbs_seed(PRBS7_PERIOD) == stimulus.VICTIM_SEED
+
+
+@pytest.mark.parametrize("seed", [0, 128, -1])
+def test_phase_of_no_register_state_fails(seed):
+    with pytest.raises(ValueError, match="no PRBS7 register state"):
+        stimulus.prbs_phase(seed)
+
+
+def test_phase_gap_is_circular_and_symmetric():
+    assert stimulus.phase_gap(3, 120) == stimulus.phase_gap(120, 3) == 10
+    assert stimulus.phase_gap(50, 50) == 0
+
+
+# ------------------------------------------------------------------------------
+# Variant set
+# ------------------------------------------------------------------------------
+
+def test_variant_zero_is_the_committed_stimulus():
+    committed = stimulus.lane_plan()
+    plan = stimulus.variant_plan(stimulus.variants()[0])
+    assert plan.bits == committed.bits and plan.neighbour_bits == committed.neighbour_bits
+    assert (plan.hold_start, plan.hold_fall) == (committed.hold_start, committed.hold_fall)
+
+
+def test_variants_are_fixed_distinct_and_spaced():
+    found = stimulus.variants()
+    assert len(found) == stimulus.VARIANT_COUNT
+    assert found == stimulus.variants()
+    assert len(set(found)) == len(found)
+    lead = stimulus.LEAD_UI + stimulus.PREAMBLE_UI
+    for variant in found[1:]:
+        victim = stimulus.prbs_phase(variant.victim_seed)
+        phases = [stimulus.prbs_phase(seed) for seed in variant.neighbour_seeds]
+        assert min(stimulus.phase_gap(phase, victim - lead) for phase in phases) >= stimulus.PHASE_GAP
+        assert stimulus.phase_gap(*phases) >= stimulus.PHASE_GAP
+        assert stimulus.RELEASE_RANGE[0] <= variant.release_offset <= stimulus.RELEASE_RANGE[1]
+
+
+def test_variants_keep_lengths_and_idle():
+    committed = stimulus.lane_plan()
+    for variant in stimulus.variants()[1:6]:
+        plan = stimulus.variant_plan(variant)
+        assert len(plan.bits) == len(committed.bits) and plan.stop == committed.stop
+        assert {name: (part.start, part.count) for name, part in plan.segments.items()} == \
+               {name: (part.start, part.count) for name, part in committed.segments.items()}
+        assert plan.hold_fall - plan.hold_rise == pytest.approx(
+            committed.hold_fall - committed.hold_rise + (variant.release_offset - stimulus.RELEASE_OFFSET) * plan.ui)
+        assert plan.bits != committed.bits
+
+
+def test_an_empty_variant_set_fails():
+    with pytest.raises(ValueError, match="at least the committed stimulus"):
+        stimulus.variants(0)
+
+
+# ------------------------------------------------------------------------------
+# Model's worst variant
+# ------------------------------------------------------------------------------
+
+def margins_by_victim(monkeypatch, table):
+    def lane_margin(parameters, plan, offset_mv=0.0):
+        margin = table[plan.bits[stimulus.LEAD_UI + stimulus.PREAMBLE_UI:][:7].__repr__()]
+        if margin is None:
+            raise ValueError("bit 40 has no clock edge within one UI of its centre")
+        return SimpleNamespace(worst_ui=margin)
+
+    monkeypatch.setattr(modelbench, "lane_margin", lane_margin)
+
+
+def keyed(candidates, margins):
+    return {stimulus.variant_plan(variant).bits[18:25].__repr__(): margin
+            for variant, margin in zip(candidates, margins)}
+
+
+@pytest.mark.parametrize("margins, worst", [
+    ((0.20, 0.05, 0.15), 1),
+    ((0.05, 0.20, 0.15), 0),
+    ((0.20, 0.15, 0.05), 2),
+    ((0.20, None, 0.05), 1),
+])
+def test_worst_variant_picks_the_least_margin(monkeypatch, capsys, margins, worst):
+    candidates = stimulus.variants(3)
+    margins_by_victim(monkeypatch, keyed(candidates, margins))
+    index, found = modelbench.worst_variant(None, candidates)
+    assert index == worst
+    assert found == [modelbench.LOST_MARGIN_UI if margin is None else margin for margin in margins]
+    assert ("scores -1.0 UI" in capsys.readouterr().err) == (None in margins)
+
+
+def test_worst_variant_needs_a_variant():
+    with pytest.raises(ValueError, match="no stimulus variant"):
+        modelbench.worst_variant(None, [])
+
+
+@pytest.mark.parametrize("plus, minus, sign", [(0.10, 0.18, 1), (0.18, 0.10, -1)])
+def test_harmful_offset_takes_the_sign_of_the_smaller_margin(monkeypatch, plus, minus, sign):
+    calls = []
+
+    def lane_margin(parameters, plan, offset_mv=0.0):
+        calls.append(offset_mv)
+        return SimpleNamespace(worst_ui=plus if offset_mv > 0 else minus)
+
+    monkeypatch.setattr(modelbench, "lane_margin", lane_margin)
+    assert lane.harmful_offset(SimpleNamespace(vref=0.39), stimulus.lane_plan(), 6.8) == pytest.approx(sign * 6.8)
+    assert sorted(calls) == [-6.8, 6.8]
+
+
+# ------------------------------------------------------------------------------
+# Variant runs
+# ------------------------------------------------------------------------------
+
+def test_variant_names():
+    assert lane.variant_names(" worst, offset,0 ,17,") == ["worst", "offset", "0", "17"]
+    assert lane.variant_names("") == []
+
+
+@pytest.mark.parametrize("text", ["worse", "32", "-1", "1.5", "worst,x"])
+def test_a_name_that_is_no_variant_fails(text):
+    with pytest.raises(ValueError, match="LANE_VARIANTS lists"):
+        lane.variant_names(text)
+
+
+def test_lane_deck_moves_vref_by_the_offset(monkeypatch):
+    lines = []
+    monkeypatch.setattr(lane, "reference", lambda vref: lines.append(vref) or "")
+    monkeypatch.setattr(lane, "lane_head", lambda corner, title: "")
+    monkeypatch.setattr(lane, "stepped_tran", lambda stop: "")
+    codes = lane.Codes(31, 169, 169, 0.0, 0.0, vref=0.3897)
+    corner = SimpleNamespace(vdd=0.665)
+    lane.lane_deck(corner, codes, stimulus.lane_plan(), -6.8)
+    lane.lane_deck(corner, codes, stimulus.lane_plan())
+    assert lines == [pytest.approx(0.3829), pytest.approx(0.3897)]
