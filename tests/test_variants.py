@@ -158,3 +158,50 @@ def test_lane_deck_moves_vref_by_the_offset(monkeypatch):
     lane.lane_deck(corner, codes, stimulus.lane_plan(), -6.8)
     lane.lane_deck(corner, codes, stimulus.lane_plan())
     assert lines == [pytest.approx(0.3829), pytest.approx(0.3897)]
+
+
+# ------------------------------------------------------------------------------
+# Bench on the worst variant, on fakes
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_bench(monkeypatch, tmp_path):
+    from tests.test_lane import FakeLane, Parameters
+
+    fake = FakeLane(monkeypatch, tmp_path)
+    monkeypatch.setattr(lane.characterise, "lane_parameters", lambda *arguments: Parameters(vref=0.403))
+    fake.plans = []
+    monkeypatch.setattr(lane, "find_vref", lambda corner, plan: fake.plans.append(plan.bits) or 0.408)
+    candidates = stimulus.variants(4)
+    monkeypatch.setattr(lane.stimulus, "variants", lambda: candidates)
+    margins_by_victim(monkeypatch, keyed(candidates, (0.20, 0.18, 0.07, 0.15)))
+    fake.candidates = candidates
+    return fake
+
+
+def test_bench_runs_the_worst_variant_and_names_it(fake_bench, capsys):
+    assert lane.lane_bench(lane.ngspice.Corner.from_environment(), lane.Clock(), "worst") is None
+    output = capsys.readouterr()
+    assert output.out.splitlines()[0] == "stimulus_variant = 2"
+    assert "prbs_errors = 0" in output.out and "model_margin_ui = 0.218" in output.out
+    assert "lane: stimulus variant 2 (victim seed" in output.err
+    # vref on the committed stimulus for the search, then on the variant for the lane
+    assert fake_bench.plans == [stimulus.lane_plan().bits, stimulus.variant_plan(fake_bench.candidates[2]).bits]
+
+
+def test_variant_runs_print_each_under_its_own_prefix(fake_bench, monkeypatch, capsys):
+    monkeypatch.setenv("LANE_VARIANTS", "worst,offset,1")
+    assert lane.main() == 0
+    output = capsys.readouterr().out.splitlines()
+    prefixes = sorted({line.split("_")[0] + "_" + ("offset" if "_offset_" in line else "") for line in output})
+    assert prefixes == ["v1_", "v2_", "v2_offset"]
+    # Equal margins either way leave the positive offset, at the trimmed figure of tt
+    assert "v2_offset_offset_mv = 6.67" in output
+    assert fake_bench.offsets == [0.0, 6.67, 0.0]
+
+
+def test_variant_runs_refuse_a_garbled_list(fake_bench, monkeypatch, capsys):
+    monkeypatch.setenv("LANE_VARIANTS", "worst,seven")
+    assert lane.main() == 1
+    assert "LANE_VARIANTS lists 'seven'" in capsys.readouterr().err
+    assert fake_bench.calls == []
