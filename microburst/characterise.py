@@ -65,6 +65,15 @@ class LaneParameters:
     width_ps: np.ndarray = None
     narrow_high_ps: np.ndarray = None
     narrow_low_ps: np.ndarray = None
+    ddel_toggle_ps: dict = None
+    restart_toggle_ps: dict = None
+
+    def toggle_split(self, kind):
+        """ddel's delay with its chain's toggle rising less that with it falling, for data edges of one kind."""
+        if self.ddel_toggle_ps is None:
+            return float("nan")
+        up, down = self.ddel_toggle_ps[kind]
+        return up - down
 
     @property
     def replica_ps(self):
@@ -94,6 +103,8 @@ class LaneParameters:
             "interp_swing100_mv":    float(np.interp(100, self.spacing_ps, self.interp_swing_mv)),
             "ddel_rise_ps":          self.ddel_rise_ps,
             "ddel_fall_ps":          self.ddel_fall_ps,
+            "ddel_rise_split_ps":    self.toggle_split("rising"),
+            "ddel_fall_split_ps":    self.toggle_split("falling"),
             "skew_ps":               self.skew_ps,
             "narrow_high65_ps":      float(np.interp(65, self.width_ps, self.narrow_high_ps)) if self.width_ps is not None else float("nan"),
             "narrow_low65_ps":       float(np.interp(65, self.width_ps, self.narrow_low_ps)) if self.width_ps is not None else float("nan"),
@@ -267,13 +278,26 @@ def narrow_deck(corner, code, band=0):
     return deck
 
 
-def narrow_widths(traces, vdd):
+def toggle_rising(edge_count):
+    """Whether each edge of a stream that starts low turns its chain's toggle up.
+
+    esplit's toggles are cleared low in hold, so the first rising and the first falling
+    edge after release turn their own chain's toggle up, the second ones down, and so on.
+    """
+    rising = np.arange(edge_count) % 2 == 0
+    order = np.where(rising, np.cumsum(rising), np.cumsum(~rising))
+    return order % 2 == 1
+
+
+def narrow_widths(traces, vdd, toggle=None):
     """Change of each pulse's width through ddel against its width at d, from the widest pulse's own change.
 
     Returns the widths in ps and the extra change in ps of high and of low pulses.
     The widest pulse of each level comes first and sets the delay at which the
     others' opening edges are looked for. A pulse that ddel swallows gets a
-    change of minus twice its width, so the model drops it too.
+    change of minus twice its width, so the model drops it too. With toggle
+    (LaneParameters.ddel_toggle_ps) each edge's toggle delay is taken out, so
+    that the change is the width's alone.
     """
     time = traces["d"][0]
     half = vdd / 2
@@ -284,6 +308,13 @@ def narrow_widths(traces, vdd):
     inputs = inputs[LEAD_EDGES:]
     outputs = {kind: measure.crossings(time, traces["dd"][1], half, kind) for kind in ("rising", "falling")}
     widths = sorted(WIDTHS_PS, reverse=True)
+    up = toggle_rising(inputs.size + LEAD_EDGES)[LEAD_EDGES:]
+
+    def toggled(index, kind):
+        if toggle is None:
+            return 0.0
+        return 1e-12 * toggle[kind][0 if up[index] else 1]
+
     pulses = [(2 * k, 2 * k + 1, "rising", "falling") for k in range(count)]
     pulses += [(2 * count + 1 + 2 * k, 2 * count + 2 + 2 * k, "falling", "rising") for k in range(count)]
 
@@ -303,7 +334,8 @@ def narrow_widths(traces, vdd):
         end = outputs[closes][outputs[closes] > begin]
         if end.size == 0:
             raise SimulationError(f"ddel never closed the {width} ps pulse")
-        change[(index // count, width)] = (end[0] - begin) - (inputs[closing] - start)
+        change[(index // count, width)] = (end[0] - begin) - (inputs[closing] - start) - toggled(closing, closes) \
+            + toggled(opening, opens)
 
     high = np.array([change[(0, width)] for width in WIDTHS_PS])
     low = np.array([change[(1, width)] for width in WIDTHS_PS])
@@ -373,7 +405,7 @@ def path_timing(traces, vdd, ui=UI):
     half = vdd / 2
     data = {kind: measure.crossings(time, level["d"], half, kind) for kind in ("rising", "falling")}
     rings = {"a": ("xringa.rsti", "cka", "ckab", "rising"), "b": ("xringb.rsti", "ckb", "ckbb", "falling")}
-    freeze, release_delay, latency, ring_edges = {}, {}, {}, {}
+    freeze, release_delay, latency, ring_edges, restart_toggle = {}, {}, {}, {}, {}
     for ring, (reset, clock, clock_bar, kind) in rings.items():
         sets = measure.crossings(time, level[reset], half, "rising")
         clears = measure.crossings(time, level[reset], half, "falling")
@@ -405,6 +437,11 @@ def path_timing(traces, vdd, ui=UI):
             raise SimulationError(f"ring {ring}: only {len(found['freeze'])} restarts in the path deck")
         freeze[ring], release_delay[ring], latency[ring] = (1e12 * float(np.mean(found[key])) for key in ("freeze", "release", "latency"))
 
+        # The list starts at the second edge after release, whose replica toggle goes down
+        up = np.arange(len(found["freeze"])) % 2 == 1
+        restart_toggle[ring] = tuple(tuple(1e12 * float(np.mean(np.asarray(found[key])[side]))
+                                           for key in ("freeze", "release")) for side in (up, ~up))
+
     # Interp and c2c delay on clock edges whose ring edges lie within 10 ps
     clock_edges = measure.crossings(time, level["ck"], half)
     window = (release + 4 * ui, time[-1] - ui)
@@ -423,16 +460,21 @@ def path_timing(traces, vdd, ui=UI):
     # narrow-pulse deck.
     dd = {kind: measure.crossings(time, level["dd"], half, kind) for kind in ("rising", "falling")}
     first = min(data[kind][0] for kind in ("rising", "falling") if data[kind].size)
-    ddel = {}
+    ddel, toggle = {}, {}
     for kind in ("rising", "falling"):
         inputs = data[kind][data[kind] > release]
         outputs = dd[kind][dd[kind] > release]
         if outputs.size != inputs.size:
             raise SimulationError(f"ddel passed {outputs.size} of {inputs.size} {kind} edges in the path deck")
-        shifts = (outputs - inputs)[inputs > first]
+        read = inputs > first
+        shifts = (outputs - inputs)[read]
         if shifts.size < 4 or np.any(shifts <= 0) or np.any(shifts > ddel_reach(ui)):
             raise SimulationError(f"ddel lost {kind} edges in the path deck")
         ddel[kind] = 1e12 * float(np.mean(shifts))
+
+        # Edges of a kind alternate their chain's toggle up and down from the release
+        up = (np.arange(inputs.size) % 2 == 0)[read]
+        toggle[kind] = tuple(1e12 * float(np.mean(shifts[side])) for side in (up, ~up))
 
     # Clock-to-data skew on the bits after the preamble. Rings far from the bit
     # rate (ss, untrimmed) lose clock edges, and then the skew is not defined.
@@ -452,7 +494,8 @@ def path_timing(traces, vdd, ui=UI):
         "freeze": freeze, "release": release_delay, "latency": latency,
         "interp_delay": 1e12 * float(np.mean(delays)) if len(delays) >= 4 else None,
         "cmp_edges": edges[order], "cmp_rising": rising[order],
-        "ddel_rise": ddel["rising"], "ddel_fall": ddel["falling"],
+        "ddel_rise": ddel["rising"], "ddel_fall": ddel["falling"], "ddel_toggle": toggle,
+        "restart_toggle": restart_toggle,
         "skew": skew,
         "margin_ui": margin,
     }
@@ -495,11 +538,11 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
     text = ngspice.run(interp_deck(corner), corner.folder / "characterise", "interp")
     spacing, error, swing, interp_zero = interp_table(text)
     ngspice.run(narrow_deck(corner, codes["a"], band), corner.folder / "characterise", "narrow")
-    widths, narrow_high, narrow_low = narrow_widths(wave.read(corner.folder / "characterise" / "narrow.txt", ["d", "dd"]),
-                                                    corner.vdd)
     ngspice.run(path_deck(corner, codes, ui, band), corner.folder / "characterise", "path")
     traces = wave.read(corner.folder / "characterise" / "path.txt", PATH_PROBES)
     path = path_timing(traces, corner.vdd, ui)
+    widths, narrow_high, narrow_low = narrow_widths(wave.read(corner.folder / "characterise" / "narrow.txt", ["d", "dd"]),
+                                                    corner.vdd, path["ddel_toggle"])
 
     parameters = LaneParameters(
         corner=corner.name, vdd=corner.vdd, cscale=cscale, rscale=rscale, vref=vref,
@@ -510,7 +553,8 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
         interp_delay_ps=path["interp_delay"] if path["interp_delay"] is not None else interp_zero, spacing_ps=spacing, interp_error_ps=error, interp_swing_mv=swing,
         ddel_rise_ps=path["ddel_rise"], ddel_fall_ps=path["ddel_fall"],
         skew_ps=path["skew"] if path["skew"] is not None else float("nan"),
-        width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low,
+        width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low, ddel_toggle_ps=path["ddel_toggle"],
+        restart_toggle_ps=path["restart_toggle"],
     )
 
     # The interp and c2c delay is the one fixed delay of the clock path that is

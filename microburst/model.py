@@ -128,9 +128,29 @@ def comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed):
     return drop_runts(crossing + 1e-12 * (delay + jitter), rising)
 
 
-def data_edges(parameters, cmp_times, cmp_rising):
-    """Edges at dd: t_dd,i = t_c,i + tau_dd(direction) + delta(width of the pulse that edge i closes)."""
+def toggle_up(cmp_times, cmp_rising, releases):
+    """Whether each edge turns its own chain's toggle up: the odd edges of its kind since the last release."""
+    up = np.zeros(cmp_times.size, dtype=bool)
+    epoch = np.searchsorted(np.sort(np.asarray(releases, dtype=float)), cmp_times)
+    for kind in (True, False):
+        for window in np.unique(epoch):
+            chosen = np.flatnonzero((cmp_rising == kind) & (epoch == window))
+            up[chosen[::2]] = True
+    return up
+
+
+def data_edges(parameters, cmp_times, cmp_rising, releases=()):
+    """Edges at dd: t_dd,i = t_c,i + tau_dd(direction, toggle) + delta(width of the pulse that edge i closes).
+
+    esplit sends rising edges down chain A and falling ones down chain B as toggles,
+    cleared low in hold, so a chain's edges alternate up and down from each release and
+    its rising and falling stage delays alternate with them (ddel_toggle_ps).
+    """
     delay = np.where(cmp_rising, parameters.ddel_rise_ps, parameters.ddel_fall_ps)
+    if parameters.ddel_toggle_ps is not None and cmp_times.size:
+        up = toggle_up(cmp_times, cmp_rising, releases)
+        table = {kind: parameters.ddel_toggle_ps[kind] for kind in ("rising", "falling")}
+        delay = np.where(cmp_rising, np.where(up, *table["rising"]), np.where(up, *table["falling"]))
     if parameters.width_ps is not None and cmp_times.size > 1:
         width = 1e12 * np.diff(cmp_times)
         high = cmp_rising[:-1]
@@ -157,12 +177,19 @@ def ring_edges(restarts, half_period, freeze, release, latency, held_level, star
     The ring waits at its held level until its own first restarting edge t_0 after
     start, and then runs as t_n = t_r + L + n T/2 from each restart t_r + R. A restart
     freezes the ring at t_r + F, and an edge due within one stage (T/8) after the
-    freeze still lands, because the polarity latch reads the stage before ck.
+    freeze still lands, because the polarity latch reads the stage before ck. freeze
+    and release are one figure or one figure for each restart.
     """
-    restarts = [instant for instant in restarts if start < instant < stop]
+    restarts = np.asarray(restarts, dtype=float)
+    kept = (restarts > start) & (restarts < stop)
+    freezes = np.broadcast_to(np.asarray(freeze, dtype=float), restarts.shape)[kept]
+    releases = np.broadcast_to(np.asarray(release, dtype=float), restarts.shape)[kept]
+    restarts = list(restarts[kept])
     times, levels = [], []
     level = held_level
     for index, restart in enumerate(restarts):
+        release = releases[index]
+        freeze = freezes[index + 1] if index + 1 < len(restarts) else 0.0
         anchor = restart + release + latency
         limit = restarts[index + 1] + freeze + half_period / 4 if index + 1 < len(restarts) else stop
         limit = min(limit, stop)
@@ -233,18 +260,37 @@ def running_windows(hold, stop):
     return windows
 
 
+def restart_delays(parameters, cmp_times, cmp_rising, releases):
+    """Freeze and release of each ring's restarts in ps, one figure for each restart.
+
+    rstgen's replicas run on toggles that hold clears, as ddel's chains do, so with
+    restart_toggle_ps each restart takes the figures of its toggle's direction.
+    """
+    found = {}
+    up = toggle_up(cmp_times, cmp_rising, releases)
+    for ring, kind in (("a", cmp_rising), ("b", ~cmp_rising)):
+        if parameters.restart_toggle_ps is None:
+            found[ring] = (parameters.freeze_ps[ring], parameters.release_ps[ring])
+            continue
+        (freeze_up, release_up), (freeze_down, release_down) = parameters.restart_toggle_ps[ring]
+        found[ring] = (np.where(up[kind], freeze_up, freeze_down), np.where(up[kind], release_up, release_down))
+    return found
+
+
 def recover(parameters, cmp_times, cmp_rising, stop, hold=()):
     """Data edges at dd, ring edges and clock edges that follow a sequence of comparator edges."""
-    data_times, data_rising = data_edges(parameters, cmp_times, cmp_rising)
+    releases = [start for start, _ in running_windows(hold, stop)]
+    data_times, data_rising = data_edges(parameters, cmp_times, cmp_rising, releases)
     rings = {"a": (cmp_times[cmp_rising], 0), "b": (cmp_times[~cmp_rising], 1)}
+    replica = restart_delays(parameters, cmp_times, cmp_rising, releases)
     clock, found = [], {"a": [], "b": []}
     for start, request in running_windows(hold, stop):
         end = stop if request is None else request + HOLD_WAIT
         edges = {}
         for ring, (restarts, held) in rings.items():
-            edges[ring] = ring_edges(restarts, 0.5 / parameters.ring_hz[ring], 1e-12 * parameters.freeze_ps[ring],
-                                     1e-12 * parameters.release_ps[ring], 1e-12 * parameters.latency_ps[ring],
-                                     held, start, end)
+            freeze, release = replica[ring]
+            edges[ring] = ring_edges(restarts, 0.5 / parameters.ring_hz[ring], 1e-12 * freeze, 1e-12 * release,
+                                     1e-12 * parameters.latency_ps[ring], held, start, end)
         times, levels = interpolate(parameters, edges["a"], edges["b"])
         if request is not None:
             falling = times[(times > request) & (levels == 0)]

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import dataclasses
 import pickle
 import sys
 import time
@@ -140,14 +141,31 @@ def lane_margin(parameters, plan=None, offset_mv=0.0):
 
 # A variant on which the model loses a bit's clock edge or the stream scores this.
 LOST_MARGIN_UI = -1.0
+DUTY_AIM       = 0.379
+
+
+def postamble_reference(parameters, plan, duty=DUTY_AIM):
+    """vref at which the model's pad spends duty of the plan's first postamble above it, as the lane's vref deck."""
+    time, pad = model.pad_voltage(parameters.vdd, parameters.cscale, plan.bits, plan.ui, plan.neighbour_bits,
+                                  parameters.rscale)
+    post = plan.segments["post1"]
+    return measure.level_for_duty(time, pad, duty, post.t_start, post.t_stop)
 
 
 def variant_margins(parameters, candidates, offset_mv=0.0):
-    """The model's worst signed margin on each variant's lane stimulus, in UI."""
+    """The model's worst signed margin on each variant's lane stimulus, in UI.
+
+    The neighbours move the received duty cycle, so each variant runs at parameters.vref
+    moved by the change of the model's own postamble vref from the committed stimulus,
+    as the lane's vref deck moves it.
+    """
     found = []
+    committed = postamble_reference(parameters, stimulus.lane_plan())
     for index, variant in enumerate(candidates):
+        plan = stimulus.variant_plan(variant)
+        moved = dataclasses.replace(parameters, vref=parameters.vref + postamble_reference(parameters, plan) - committed)
         try:
-            found.append(lane_margin(parameters, stimulus.variant_plan(variant), offset_mv).worst_ui)
+            found.append(lane_margin(moved, plan, offset_mv).worst_ui)
         except ValueError as lost:
             print(f"model: variant {index} scores {LOST_MARGIN_UI} UI, {lost}", file=sys.stderr)
             found.append(LOST_MARGIN_UI)
@@ -156,9 +174,9 @@ def variant_margins(parameters, candidates, offset_mv=0.0):
 
 def worst_variant(parameters, candidates, offset_mv=0.0):
     """Index of the variant with the least model margin, the first one on a tie, and every variant's margin."""
-    found = variant_margins(parameters, candidates, offset_mv)
-    if not found:
+    if not candidates:
         raise ValueError("no stimulus variant to search")
+    found = variant_margins(parameters, candidates, offset_mv)
     return int(np.argmin(found)), found
 
 

@@ -85,14 +85,26 @@ def test_an_empty_variant_set_fails():
 # Model's worst variant
 # ------------------------------------------------------------------------------
 
-def margins_by_victim(monkeypatch, table):
+@dataclasses.dataclass
+class Parameters:
+    vref: float = 0.39
+
+
+def margins_by_victim(monkeypatch, table, references=None):
+    """Fake model margins keyed by each plan's first PRBS bits, and the vref each plan ran at."""
+    seen = []
+    monkeypatch.setattr(modelbench, "postamble_reference",
+                        lambda parameters, plan: (references or {}).get(plan.bits[18:25].__repr__(), 0.0))
+
     def lane_margin(parameters, plan, offset_mv=0.0):
+        seen.append(parameters.vref)
         margin = table[plan.bits[stimulus.LEAD_UI + stimulus.PREAMBLE_UI:][:7].__repr__()]
         if margin is None:
             raise ValueError("bit 40 has no clock edge within one UI of its centre")
         return SimpleNamespace(worst_ui=margin)
 
     monkeypatch.setattr(modelbench, "lane_margin", lane_margin)
+    return seen
 
 
 def keyed(candidates, margins):
@@ -109,15 +121,24 @@ def keyed(candidates, margins):
 def test_worst_variant_picks_the_least_margin(monkeypatch, capsys, margins, worst):
     candidates = stimulus.variants(3)
     margins_by_victim(monkeypatch, keyed(candidates, margins))
-    index, found = modelbench.worst_variant(None, candidates)
+    index, found = modelbench.worst_variant(Parameters(), candidates)
     assert index == worst
     assert found == [modelbench.LOST_MARGIN_UI if margin is None else margin for margin in margins]
     assert ("scores -1.0 UI" in capsys.readouterr().err) == (None in margins)
 
 
+def test_each_variant_runs_at_the_vref_its_neighbours_move(monkeypatch):
+    candidates = stimulus.variants(3)
+    references = keyed(candidates, (0.371, 0.365, 0.380))
+    references[stimulus.lane_plan().bits[18:25].__repr__()] = 0.371
+    seen = margins_by_victim(monkeypatch, keyed(candidates, (0.2, 0.2, 0.2)), references)
+    modelbench.worst_variant(Parameters(vref=0.3897), candidates)
+    assert seen == [pytest.approx(0.3897), pytest.approx(0.3837), pytest.approx(0.3987)]
+
+
 def test_worst_variant_needs_a_variant():
     with pytest.raises(ValueError, match="no stimulus variant"):
-        modelbench.worst_variant(None, [])
+        modelbench.worst_variant(Parameters(), [])
 
 
 @pytest.mark.parametrize("plus, minus, sign", [(0.10, 0.18, 1), (0.18, 0.10, -1)])
