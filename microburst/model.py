@@ -313,11 +313,13 @@ MODEL_FIGURES = ("vdd", "cscale", "rscale", "vref", "overdrive_mv", "comparator_
                  "ddel_rise_ps", "ddel_fall_ps", "ring_hz", "freeze_ps", "release_ps", "latency_ps",
                  "interp_delay_ps", "spacing_ps", "interp_error_ps")
 WIDTH_FIGURES = ("width_ps", "narrow_high_ps", "narrow_low_ps")
+TOGGLE_FIGURES = ("ddel_toggle_ps", "restart_toggle_ps")
 
 
 def check_parameters(parameters):
     """Raises ValueError when a figure that the model reads is not a finite number."""
     names = MODEL_FIGURES + (WIDTH_FIGURES if parameters.width_ps is not None else ())
+    names += tuple(name for name in TOGGLE_FIGURES if getattr(parameters, name) is not None)
     for name in names:
         value = getattr(parameters, name)
         values = list(value.values()) if isinstance(value, dict) else value

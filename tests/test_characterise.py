@@ -79,11 +79,17 @@ def trace(time, edges, initial, low=0.0, high=VDD, ramp=10 * PS):
     return low + (high - low) * value
 
 
-def ring(restarts, stop, initial, half=UI, freeze=FREEZE, release=RELEASE):
+def alternate(value, split, count):
+    """value + split/2 on the first, third ... restart or edge after release, value - split/2 on the others."""
+    return [value + (split / 2 if index % 2 == 0 else -split / 2) for index in range(count)]
+
+
+def ring(restarts, stop, initial, half=UI, freeze=FREEZE, release=RELEASE, split=0.0):
     edges, level = [], initial
+    freezes, releases = alternate(freeze, split, len(restarts)), alternate(release, split, len(restarts))
     for index, restart in enumerate(restarts):
-        limit = restarts[index + 1] + freeze + half / 4 if index + 1 < len(restarts) else stop
-        instant = restart + release + LATENCY
+        limit = restarts[index + 1] + freezes[index + 1] + half / 4 if index + 1 < len(restarts) else stop
+        instant = restart + releases[index] + LATENCY
         while instant < limit:
             level = 1 - level
             edges.append((instant, level))
@@ -92,7 +98,7 @@ def ring(restarts, stop, initial, half=UI, freeze=FREEZE, release=RELEASE):
 
 
 def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL), freeze=FREEZE, release=RELEASE,
-                lose_pulse=False):
+                lose_pulse=False, ddel_split=0.0, restart_split=0.0):
     bits, _ = characterise.path_plan(UI)
     stop = len(bits) * UI + max(ddel)
     time = np.arange(0, stop, STEP)
@@ -102,22 +108,25 @@ def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL), fre
     traces = {"d": trace(time, [(k * UI, bits[k]) for k in index], bits[0])}
 
     for name, restarts, held in (("a", rises, 0), ("b", falls, 1)):
-        reset = [(restarts[0] + release, 0)]
-        for restart in restarts[1:-1] if lose_pulse else restarts[1:]:
-            reset += [(restart + freeze, 1), (restart + release, 0)]
+        freezes = alternate(freeze, restart_split, len(restarts))
+        releases = alternate(release, restart_split, len(restarts))
+        reset = [(restarts[0] + releases[0], 0)]
+        for number, restart in enumerate(restarts[1:-1] if lose_pulse else restarts[1:], 1):
+            reset += [(restart + freezes[number], 1), (restart + releases[number], 0)]
         traces[f"xring{name}.rsti"] = trace(time, reset, 1)
-        edges = ring(restarts, stop, held, freeze=freeze, release=release)
+        edges = ring(restarts, stop, held, freeze=freeze, release=release, split=restart_split)
         clock = "cka" if name == "a" else "ckb"
         traces[clock] = trace(time, edges, held, VDD / 2 - 0.15, VDD / 2 + 0.15)
         traces[clock + "b"] = trace(time, edges, held, VDD / 2 + 0.15, VDD / 2 - 0.15)
 
     # Both rings run on one grid here, so each clock edge sits INTERP after both
-    edges_a = dict(ring(rises, stop, 0, freeze=freeze, release=release))
-    edges_b = dict(ring(falls, stop, 1, freeze=freeze, release=release))
+    edges_a = dict(ring(rises, stop, 0, freeze=freeze, release=release, split=restart_split))
+    edges_b = dict(ring(falls, stop, 1, freeze=freeze, release=release, split=restart_split))
     shared = [(instant + INTERP, level) for instant, level in edges_a.items()
               if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
     traces["ck"] = trace(time, shared, 0)
-    data = [(k * UI + (ddel[0] if bits[k] else ddel[1]), bits[k]) for k in index]
+    shifts = {1: alternate(ddel[0], ddel_split, len(rises)), 0: alternate(ddel[1], ddel_split, len(falls))}
+    data = [(k * UI + shifts[bits[k]].pop(0), bits[k]) for k in index]
     data[0] = (data[0][0] - first_early, data[0][1])
     traces["dd"] = trace(time, data[:4] if lose_dd else data, bits[0])
     return {name: (time, value) for name, value in traces.items()}
@@ -165,6 +174,28 @@ def test_path_timing_ddel_beyond_two_ui(rise, fall):
     assert timing["ddel_fall"] == pytest.approx(fall, abs=0.1)
 
 
+@pytest.mark.parametrize("split", [4.0, -3.0])
+def test_path_timing_splits_ddel_by_toggle(split):
+    timing = characterise.path_timing(path_traces(ddel_split=split * PS), VDD, UI)
+    assert timing["ddel_toggle"]["rising"] == pytest.approx((100 + split / 2, 100 - split / 2), abs=0.1)
+    assert timing["ddel_toggle"]["falling"] == pytest.approx((90 + split / 2, 90 - split / 2), abs=0.1)
+    assert np.ravel(timing["restart_toggle"]["a"]) == pytest.approx([20, 90, 20, 90], abs=0.1)
+
+
+@pytest.mark.parametrize("split", [3.4, -4.0])
+def test_path_timing_splits_the_restarts_by_toggle(split):
+    timing = characterise.path_timing(path_traces(restart_split=split * PS), VDD, UI)
+    for ring_name in ("a", "b"):
+        (freeze_up, release_up), (freeze_down, release_down) = timing["restart_toggle"][ring_name]
+        assert (freeze_up, freeze_down) == pytest.approx((20 + split / 2, 20 - split / 2), abs=0.1)
+        assert (release_up, release_down) == pytest.approx((90 + split / 2, 90 - split / 2), abs=0.1)
+    assert timing["ddel_toggle"]["falling"] == pytest.approx((90, 90), abs=0.1)
+
+
+def test_toggle_rising_counts_each_kind_from_release():
+    assert characterise.toggle_rising(7).tolist() == [True, True, False, False, True, True, False]
+
+
 def test_path_timing_lost_data_edges_raise():
     with pytest.raises((SimulationError, ValueError)):
         characterise.path_timing(path_traces(lose_dd=True), VDD, UI)
@@ -197,7 +228,7 @@ def test_model_gives_the_path_skew_of_its_own_parameters():
 # Narrow pulses through ddel
 # ------------------------------------------------------------------------------
 
-def narrow_traces(shorten, swallow=(), first_early=0.0):
+def narrow_traces(shorten, swallow=(), first_early=0.0, fall_split=0.0):
     """ddel of 200 ps that shortens high pulses of width w by shorten(w) and drops those with a width in swallow.
 
     The first edge of the deck passes first_early sooner, as from ddel's DC solution at ff.
@@ -207,6 +238,10 @@ def narrow_traces(shorten, swallow=(), first_early=0.0):
     levels = [(index + 1) % 2 for index in range(len(edges))]
     delayed = {index: instant + 200 * PS for index, instant in enumerate(edges)}
     delayed[0] -= first_early
+    up = characterise.toggle_rising(len(edges))
+    for index in range(len(edges)):
+        if levels[index] == 0:
+            delayed[index] += (fall_split / 2 if up[index] else -fall_split / 2) * PS
     for index, width in enumerate(sorted(characterise.WIDTHS_PS, reverse=True)):
         opening = characterise.LEAD_EDGES + 2 * index
         closing = opening + 1
@@ -223,6 +258,19 @@ def test_narrow_widths_known_answer():
     widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: max(0, 100 - width) / 5), VDD)
     assert widths.tolist() == list(characterise.WIDTHS_PS)
     assert high == pytest.approx([-11.0, -7.0, -2.0, 0.0, 0.0], abs=0.1)
+    assert low == pytest.approx([0.0] * 5, abs=0.1)
+
+
+@pytest.mark.parametrize("split", [-3.4, 2.0])
+def test_narrow_widths_take_out_the_toggle(split):
+    traces = narrow_traces(lambda width: 0, fall_split=split)
+
+    # Falling edges of the 125 and 65 ps high pulses turn chain B's toggle up, the others down
+    _, high, low = characterise.narrow_widths(traces, VDD)
+    assert high == pytest.approx([0.0, split, 0.0, split, 0.0], abs=0.1)
+    toggle = {"rising": (200.0, 200.0), "falling": (200.0 + split / 2, 200.0 - split / 2)}
+    _, high, low = characterise.narrow_widths(traces, VDD, toggle)
+    assert high == pytest.approx([0.0] * 5, abs=0.1)
     assert low == pytest.approx([0.0] * 5, abs=0.1)
 
 

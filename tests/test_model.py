@@ -436,3 +436,55 @@ def test_ddel_fault_patch_applies(tmp_path):
     patched = (tmp_path / "spice" / "dchain.sp").read_text()
     assert "xfall" not in patched and "xrise" not in patched and "xjoin" not in patched
     assert "xshape   gpr gnr hp hn" in patched
+
+
+# ------------------------------------------------------------------------------
+# Toggles of ddel's chains and rstgen's replicas
+# ------------------------------------------------------------------------------
+
+def test_toggles_alternate_from_each_release():
+    times = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]) * 1e-9
+    rising = np.array([True, False, True, False, True, True, False, False])
+    up = model.toggle_up(times, rising, [0.0, 4.5e-9])
+    assert up.tolist() == [True, True, False, False, True, False, True, False]
+
+
+@pytest.mark.parametrize("split", [3.4, -2.0])
+def test_data_edges_alternate_with_the_toggle(split):
+    lane = parameters(ddel_toggle_ps={"rising": (92.5, 92.5), "falling": (92.5 + split / 2, 92.5 - split / 2)})
+    times = (np.arange(8) * 250 + 100) * PS
+    rising = np.arange(8) % 2 == 0
+    found, _ = model.data_edges(lane, times, rising, [0.0])
+    shifts = (found - times) / PS
+    assert shifts[rising] == pytest.approx([92.5] * 4)
+    assert shifts[~rising] == pytest.approx([92.5 + split / 2, 92.5 - split / 2] * 2)
+
+
+@pytest.mark.parametrize("split", [3.4, -4.0])
+def test_restarts_alternate_with_the_toggle(split):
+    up, down = (20.0 + split / 2, 90.0 + split / 2), (20.0 - split / 2, 90.0 - split / 2)
+    lane = parameters(restart_toggle_ps={"a": (up, down), "b": (down, up)})
+    times = (np.arange(6) * 250 + 100) * PS
+    rising = np.arange(6) % 2 == 0
+    found = model.restart_delays(lane, times, rising, [0.0])
+    assert found["a"][1] == pytest.approx([up[1], down[1], up[1]])
+    assert found["b"][0] == pytest.approx([down[0], up[0], down[0]])
+    assert model.restart_delays(parameters(), times, rising, [0.0])["a"] == (20.0, 90.0)
+
+
+def test_a_toggle_split_shifts_the_clock_by_half_of_it():
+    bits = [0] * 4 + [1, 0] * 16 + [0] * 4
+    plain = model.simulate(parameters(), bits, UI)
+    split = 4.0
+    toggled = model.simulate(parameters(restart_toggle_ps={ring: ((20.0 + split / 2, 90.0 + split / 2),
+                                                                  (20.0 - split / 2, 90.0 - split / 2))
+                                                           for ring in ("a", "b")}), bits, UI)
+    shift = (toggled.clock_edges - plain.clock_edges) / PS
+    assert np.abs(shift).max() == pytest.approx(split / 2, abs=0.05)
+    assert shift.min() == pytest.approx(-split / 2, abs=0.05)
+
+
+def test_simulate_refuses_a_toggle_figure_that_is_not_a_number():
+    lane = parameters(ddel_toggle_ps={"rising": (92.5, float("nan")), "falling": (92.5, 92.5)})
+    with pytest.raises(ValueError, match="ddel_toggle_ps"):
+        model.simulate(lane, [0, 1, 0, 1, 1, 0, 0, 1], UI)
