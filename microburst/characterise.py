@@ -67,6 +67,7 @@ class LaneParameters:
     narrow_low_ps: np.ndarray = None
     ddel_toggle_ps: dict = None
     restart_toggle_ps: dict = None
+    interp_split_ps: float = 0.0
 
     def toggle_split(self, kind):
         """ddel's delay with its chain's toggle rising less that with it falling, for data edges of one kind."""
@@ -105,6 +106,7 @@ class LaneParameters:
             "ddel_fall_ps":          self.ddel_fall_ps,
             "ddel_rise_split_ps":    self.toggle_split("rising"),
             "ddel_fall_split_ps":    self.toggle_split("falling"),
+            "interp_split_ps":       self.interp_split_ps,
             "skew_ps":               self.skew_ps,
             "narrow_high65_ps":      float(np.interp(65, self.width_ps, self.narrow_high_ps)) if self.width_ps is not None else float("nan"),
             "narrow_low65_ps":       float(np.interp(65, self.width_ps, self.narrow_low_ps)) if self.width_ps is not None else float("nan"),
@@ -446,12 +448,20 @@ def path_timing(traces, vdd, ui=UI):
     clock_edges = measure.crossings(time, level["ck"], half)
     window = (release + 4 * ui, time[-1] - ui)
     clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
-    delays = []
+    delays, rising_ck = [], []
+    clock_rises = measure.crossings(time, level["ck"], half, "rising")
     for edge in clock_edges:
         before_a = ring_edges["a"][ring_edges["a"] < edge]
         before_b = ring_edges["b"][ring_edges["b"] < edge]
         if before_a.size and before_b.size and abs(before_a[-1] - before_b[-1]) < 10e-12:
             delays.append(edge - (before_a[-1] + before_b[-1]) / 2)
+            rising_ck.append(clock_rises.size > 0 and np.min(np.abs(clock_rises - edge)) < 1e-15)
+
+    # c2c's rising and falling delays differ by a few ps
+    delays, rising_ck = np.asarray(delays), np.asarray(rising_ck, dtype=bool)
+    split = None
+    if np.count_nonzero(rising_ck) >= 2 and np.count_nonzero(~rising_ck) >= 2:
+        split = 1e12 * float(np.mean(delays[rising_ck]) - np.mean(delays[~rising_ck]))
 
     # ddel on every data edge but the first
     # ddel's delay can pass two UI, so the next dd edge of a kind after a data
@@ -495,7 +505,7 @@ def path_timing(traces, vdd, ui=UI):
         "interp_delay": 1e12 * float(np.mean(delays)) if len(delays) >= 4 else None,
         "cmp_edges": edges[order], "cmp_rising": rising[order],
         "ddel_rise": ddel["rising"], "ddel_fall": ddel["falling"], "ddel_toggle": toggle,
-        "restart_toggle": restart_toggle,
+        "restart_toggle": restart_toggle, "interp_split": split,
         "skew": skew,
         "margin_ui": margin,
     }
@@ -555,6 +565,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
         skew_ps=path["skew"] if path["skew"] is not None else float("nan"),
         width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low, ddel_toggle_ps=path["ddel_toggle"],
         restart_toggle_ps=path["restart_toggle"],
+        interp_split_ps=path["interp_split"] if path["interp_split"] is not None else 0.0,
     )
 
     # The interp and c2c delay is the one fixed delay of the clock path that is

@@ -202,7 +202,9 @@ def ring_edges(restarts, half_period, freeze, release, latency, held_level, star
 
 
 def interpolate(parameters, edges_a, edges_b):
-    """Half-phase interpolator: t_ck = (t_A + t_B)/2 + t_i + e(t_B - t_A), for edges of equal level.
+    """Half-phase interpolator: t_ck = (t_A + t_B)/2 + t_i ± s/2 + e(t_B - t_A), for edges of equal level.
+
+    s is c2c's rising less its falling delay (interp_split_ps), + for a rising ck edge.
 
     An edge whose partner lies beyond the characterised spacing is lost, as the
     summed currents of two rings near antiphase cancel.
@@ -221,7 +223,8 @@ def interpolate(parameters, edges_a, edges_b):
         spacing = partner - a_times
         paired = np.abs(spacing) <= limit
         error = np.interp(1e12 * spacing[paired], parameters.spacing_ps, parameters.interp_error_ps)
-        times.append((a_times[paired] + partner[paired]) / 2 + 1e-12 * (parameters.interp_delay_ps + error))
+        direction = (level - 0.5) * parameters.interp_split_ps
+        times.append((a_times[paired] + partner[paired]) / 2 + 1e-12 * (parameters.interp_delay_ps + direction + error))
         levels.append(np.full(np.count_nonzero(paired), level))
     if not times:
         return np.zeros(0), np.zeros(0, dtype=int)
@@ -311,7 +314,7 @@ def recover(parameters, cmp_times, cmp_rising, stop, hold=()):
 # Figures of LaneParameters that the model reads; the width table is read only when given.
 MODEL_FIGURES = ("vdd", "cscale", "rscale", "vref", "overdrive_mv", "comparator_rise_ps", "comparator_fall_ps",
                  "ddel_rise_ps", "ddel_fall_ps", "ring_hz", "freeze_ps", "release_ps", "latency_ps",
-                 "interp_delay_ps", "spacing_ps", "interp_error_ps")
+                 "interp_delay_ps", "interp_split_ps", "spacing_ps", "interp_error_ps")
 WIDTH_FIGURES = ("width_ps", "narrow_high_ps", "narrow_low_ps")
 TOGGLE_FIGURES = ("ddel_toggle_ps", "restart_toggle_ps")
 
