@@ -98,7 +98,7 @@ def ring(restarts, stop, initial, half=UI, freeze=FREEZE, release=RELEASE, split
 
 
 def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL), freeze=FREEZE, release=RELEASE,
-                lose_pulse=False, ddel_split=0.0, restart_split=0.0):
+                lose_pulse=False, ddel_split=0.0, restart_split=0.0, clock_split=0.0):
     bits, _ = characterise.path_plan(UI)
     stop = len(bits) * UI + max(ddel)
     time = np.arange(0, stop, STEP)
@@ -122,7 +122,7 @@ def path_traces(lose_dd=False, first_early=0.0, ddel=(DDEL_RISE, DDEL_FALL), fre
     # Both rings run on one grid here, so each clock edge sits INTERP after both
     edges_a = dict(ring(rises, stop, 0, freeze=freeze, release=release, split=restart_split))
     edges_b = dict(ring(falls, stop, 1, freeze=freeze, release=release, split=restart_split))
-    shared = [(instant + INTERP, level) for instant, level in edges_a.items()
+    shared = [(instant + INTERP + (level - 0.5) * clock_split, level) for instant, level in edges_a.items()
               if any(abs(instant - other) < 1 * PS and edges_b[other] == level for other in edges_b)]
     traces["ck"] = trace(time, shared, 0)
     shifts = {1: alternate(ddel[0], ddel_split, len(rises)), 0: alternate(ddel[1], ddel_split, len(falls))}
@@ -190,6 +190,13 @@ def test_path_timing_splits_the_restarts_by_toggle(split):
         assert (freeze_up, freeze_down) == pytest.approx((20 + split / 2, 20 - split / 2), abs=0.1)
         assert (release_up, release_down) == pytest.approx((90 + split / 2, 90 - split / 2), abs=0.1)
     assert timing["ddel_toggle"]["falling"] == pytest.approx((90, 90), abs=0.1)
+
+
+@pytest.mark.parametrize("split", [2.7, -1.5])
+def test_path_timing_reads_the_clock_split(split):
+    timing = characterise.path_timing(path_traces(clock_split=split * PS), VDD, UI)
+    assert timing["interp_split"] == pytest.approx(split, abs=0.1)
+    assert timing["interp_delay"] == pytest.approx(35, abs=0.6)
 
 
 def test_toggle_rising_counts_each_kind_from_release():

@@ -488,3 +488,15 @@ def test_simulate_refuses_a_toggle_figure_that_is_not_a_number():
     lane = parameters(ddel_toggle_ps={"rising": (92.5, float("nan")), "falling": (92.5, 92.5)})
     with pytest.raises(ValueError, match="ddel_toggle_ps"):
         model.simulate(lane, [0, 1, 0, 1, 1, 0, 0, 1], UI)
+
+
+@pytest.mark.parametrize("split", [2.7, -1.5])
+def test_clock_split_moves_rising_and_falling_edges_apart(split):
+    bits = [0] * 4 + [1, 0] * 16 + [0] * 4
+    plain = model.simulate(parameters(), bits, UI)
+    apart = model.simulate(parameters(interp_split_ps=split), bits, UI)
+    shift = (apart.clock_edges - plain.clock_edges) / PS
+    assert sorted(set(np.round(shift, 6))) == sorted({round(split / 2, 6), round(-split / 2, 6)})
+    levels = model.interpolate(parameters(), plain.ring_edges["a"], plain.ring_edges["b"])[1]
+    assert levels.size == shift.size
+    assert shift[levels == 1] == pytest.approx(split / 2)
