@@ -382,7 +382,8 @@ def path_deck(corner, codes, ui=UI, band=0):
     deck += "xinterp sap san sbp sbn nbias ip in vddrx 0 interp\nxc2c ip in gate ck ckn vddrx 0 c2c\n"
     deck += f"xddel d holdi {field_a} {field_b} band nbias dd vddrx 0 ddel\n"
     deck += "xretime dd ck ckn qe qo vddrx 0 retime\n"
-    for net in ("d", "rr", "rf", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):
+    # rr and rf carry the rings' own routes alone, as in the lane, because gro holds them.
+    for net in ("d", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
     deck += ".option rshunt=1e12 klu\n"
     deck += decks.tran(stop)

@@ -53,11 +53,22 @@ V_os, where V_os is the input offset of the run::
 τ_c is interpolated in log V_od from the comparator table. The data edge at dd
 is::
 
-   t_dd,i = t_c,i + τ_dd(direction) + Δ(t_c,i − t_c,i−1, level)
+   t_dd,i = t_c,i + τ_dd(direction, q_i) + Δ(t_c,i − t_c,i−1, level)
 
 where Δ is the change of a pulse's width through ddel against the width of
 the pulse that edge i closes, zero for a pulse of 250 ps. A pulse that the
 delays turn inside out is removed with both its edges, as a swallowed bit.
+
+esplit sends the rising data edges down chain A and the falling ones down
+chain B as toggles, which hold clears low. The chain's stages therefore carry
+edge i as a rising edge when it is the first, third, fifth ... edge of its
+direction since the last release (q_i up), and as a falling edge otherwise
+(q_i down), and their rising and falling delays differ. The split
+τ_dd(direction, up) − τ_dd(direction, down) is −3.4 ps for falling data
+edges at ss and −2.1 ps at tt, and under 0.5 ps for rising ones (section 4.1).
+Which bits of a stimulus take the short delay follows from the count of
+edges since the release, so the hold-release offset and the victim's PRBS
+phase move it from one bit to another.
 
 1.3 Rings
 ---------
@@ -66,13 +77,16 @@ Ring A restarts on each rising comparator edge t_r and ring B on each falling
 one. A restart freezes the ring at t_r + τ_F and releases it at t_r + τ_R,
 and the ring's edges then fall at::
 
-   t_n = t_r + τ_R + τ_L + n / (2 f_ring),   n = 0, 1, 2 ...
+   t_n = t_r + τ_R(q_r) + τ_L + n / (2 f_ring),   n = 0, 1, 2 ...
 
 until the next freeze. An edge due within one stage (1/(8 f_ring)) after a
 freeze still lands, because the polarity latch reads the stage before ck.
 Each edge toggles the ring's level, and a restart keeps the level, so the
 first edge after a release leaves the level that the ring was frozen at.
-f_ring is the transistor ring's frequency at its trained code.
+f_ring is the transistor ring's frequency at its trained code. rstgen's
+replicas run on toggles as ddel's chains do, so τ_F and τ_R take the value of
+the restart's toggle direction q_r, counted as for the data edges. At ss
+both are 3.1 to 4.0 ps shorter with the toggle up.
 
 1.4 Interpolator and hold
 -------------------------
@@ -80,10 +94,11 @@ f_ring is the transistor ring's frequency at its trained code.
 An edge of ring A is paired with the nearest edge of ring B that moves to the
 same level, and ck follows at::
 
-   t_ck = (t_A + t_B)/2 + τ_i + e(t_B − t_A)
+   t_ck = (t_A + t_B)/2 + τ_i ± s_ck/2 + e(t_B − t_A)
 
 where e is the interpolator's phase error against spacing, zero at zero
-spacing. A pair more than 100 ps apart, the end of the characterised range,
+spacing, and s_ck is c2c's rising delay less its falling one, added to a
+rising ck edge and taken from a falling one. A pair more than 100 ps apart, the end of the characterised range,
 gives no edge, as the summed currents of two rings near antiphase cancel.
 Hold presets ring A low and ring B high and gates ck low. It enters on the
 first falling edge of ck after hold rises, or at once when ck makes none
