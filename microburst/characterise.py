@@ -18,7 +18,7 @@ DUTY       = 0.38
 
 OVERDRIVES_MV = (10, 25, 60, 160)
 SPACINGS_PS   = (0, 15, 30, 50, 64, 80, 100)
-WIDTHS_PS     = (45, 65, 90, 125, 250)
+WIDTHS_PS     = (45, 50, 55, 60, 65, 75, 90, 125, 250)
 PULSE_GAP     = 300e-12
 
 # ddel's delay is looked for up to DDEL_REACH after its data edge. It is about

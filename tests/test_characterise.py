@@ -264,33 +264,33 @@ def narrow_traces(shorten, swallow=(), first_early=0.0, fall_split=0.0):
 def test_narrow_widths_known_answer():
     widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: max(0, 100 - width) / 5), VDD)
     assert widths.tolist() == list(characterise.WIDTHS_PS)
-    assert high == pytest.approx([-11.0, -7.0, -2.0, 0.0, 0.0], abs=0.1)
-    assert low == pytest.approx([0.0] * 5, abs=0.1)
+    assert high == pytest.approx([-11.0, -10.0, -9.0, -8.0, -7.0, -5.0, -2.0, 0.0, 0.0], abs=0.1)
+    assert low == pytest.approx([0.0] * 9, abs=0.1)
 
 
 @pytest.mark.parametrize("split", [-3.4, 2.0])
 def test_narrow_widths_take_out_the_toggle(split):
     traces = narrow_traces(lambda width: 0, fall_split=split)
 
-    # Falling edges of the 125 and 65 ps high pulses turn chain B's toggle up, the others down
+    # Falling edges of every other high pulse from the widest turn chain B's toggle up
     _, high, low = characterise.narrow_widths(traces, VDD)
-    assert high == pytest.approx([0.0, split, 0.0, split, 0.0], abs=0.1)
+    assert high[::-1] == pytest.approx([0.0, split] * 4 + [0.0], abs=0.1)
     toggle = {"rising": (200.0, 200.0), "falling": (200.0 + split / 2, 200.0 - split / 2)}
     _, high, low = characterise.narrow_widths(traces, VDD, toggle)
-    assert high == pytest.approx([0.0] * 5, abs=0.1)
-    assert low == pytest.approx([0.0] * 5, abs=0.1)
+    assert high == pytest.approx([0.0] * 9, abs=0.1)
+    assert low == pytest.approx([0.0] * 9, abs=0.1)
 
 
 def test_narrow_widths_ignore_ddel_first_edge():
     widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: 0, first_early=50 * PS), VDD)
-    assert high == pytest.approx([0.0] * 5, abs=0.1)
-    assert low == pytest.approx([0.0] * 5, abs=0.1)
+    assert high == pytest.approx([0.0] * 9, abs=0.1)
+    assert low == pytest.approx([0.0] * 9, abs=0.1)
 
 
 def test_narrow_widths_swallowed_pulse():
     widths, high, _ = characterise.narrow_widths(narrow_traces(lambda width: 0, swallow=(45,)), VDD)
     assert high[0] == pytest.approx(-90.0, abs=0.1)
-    assert high[1:] == pytest.approx([0.0] * 4, abs=0.1)
+    assert high[1:] == pytest.approx([0.0] * 8, abs=0.1)
 
 
 def test_narrow_widths_garbled_raise():
