@@ -76,8 +76,8 @@ lane-wire2: deps all
 
 # The model's worst stimulus variant, the committed one and two more at each corner,
 # and the worst at ss with the trimmed comparator offset, each corner in a folder of its own
-VARIANTS_SS ?= worst,offset,0,1
-VARIANTS    ?= worst,0,1
+VARIANTS_SS ?= worst,offset,0,10
+VARIANTS    ?= worst,0,10
 
 lane-variants: deps all
 	LANE_VARIANTS=$(VARIANTS_SS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner ss \
