@@ -110,8 +110,19 @@ def drop_runts(times, rising):
     return np.asarray(times), np.asarray(rising, dtype=bool)
 
 
+# Passes of the fixed point between the comparator's delay and the overdrive it reads
+DRIVE_PASSES  = 3
+
+
 def comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed):
-    """Comparator output edges: t_cmp = t_x + t_d(overdrive) + jitter, overdrive read half a UI after the crossing."""
+    """Comparator output edges: t_cmp = t_x + t_d(overdrive) + jitter.
+
+    The comparator switches on the largest overdrive it has seen by the time its
+    output crosses, so the overdrive is the peak of the pad past the threshold
+    within one comparator delay of the crossing, and the delay and the overdrive
+    are solved together. A single bit that turns back before the comparator has
+    switched drives it with its own peak, not with what follows.
+    """
     rises = measure.crossings(time, pad, threshold, "rising")
     falls = measure.crossings(time, pad, threshold, "falling")
     crossing = np.concatenate((rises, falls))
@@ -119,11 +130,17 @@ def comparator_edges(parameters, time, pad, threshold, ui, jitter_ps, seed):
     order = np.argsort(crossing)
     crossing, rising = crossing[order], rising[order]
 
-    overdrive = 1e3 * np.abs(np.interp(crossing + ui / 2, time, pad) - threshold)
+    sign = np.where(rising, 1.0, -1.0)
     log_table = np.log(parameters.overdrive_mv)
-    log_drive = np.log(np.maximum(overdrive, 1e-3))
-    delay = np.where(rising, np.interp(log_drive, log_table, parameters.comparator_rise_ps),
-                     np.interp(log_drive, log_table, parameters.comparator_fall_ps))
+    first = np.searchsorted(time, crossing)
+    delay = np.full(crossing.size, 1e12 * ui / 2)
+    for _ in range(DRIVE_PASSES):
+        last = np.searchsorted(time, crossing + 1e-12 * delay) + 1
+        overdrive = np.array([np.max(direction * (pad[start:stop] - threshold), initial=0.0)
+                              for direction, start, stop in zip(sign, first, last)])
+        log_drive = np.log(np.maximum(1e3 * overdrive, 1e-3))
+        delay = np.where(rising, np.interp(log_drive, log_table, parameters.comparator_rise_ps),
+                         np.interp(log_drive, log_table, parameters.comparator_fall_ps))
     jitter = np.random.default_rng(seed).normal(0.0, jitter_ps, crossing.size) if jitter_ps else 0.0
     return drop_runts(crossing + 1e-12 * (delay + jitter), rising)
 

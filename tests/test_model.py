@@ -500,3 +500,34 @@ def test_clock_split_moves_rising_and_falling_edges_apart(split):
     levels = model.interpolate(parameters(), plain.ring_edges["a"], plain.ring_edges["b"])[1]
     assert levels.size == shift.size
     assert shift[levels == 1] == pytest.approx(split / 2)
+
+
+# ------------------------------------------------------------------------------
+# Comparator drive
+# ------------------------------------------------------------------------------
+
+def bump(peak_mv, top_ps, width_ps, falling=False):
+    """Pad crossing 0.35 V upward at 100 ps, peaking peak_mv past it top_ps later and back across width_ps after it."""
+    time = np.arange(0, 600, 0.5) * PS
+    rise = np.interp(time, [0, 100 * PS, (100 + top_ps) * PS, (100 + width_ps) * PS, 600 * PS],
+                     [-0.05, 0.0, peak_mv / 1e3, 0.0, -0.05])
+    return time, 0.35 + (-rise if falling else rise)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_a_short_bit_drives_the_comparator_with_its_own_peak(falling):
+    lane = parameters(comparator_rise_ps=np.array([70.0, 58.0, 50.0, 45.0]),
+                      comparator_fall_ps=np.array([72.0, 60.0, 52.0, 47.0]))
+    time, pad = bump(25.0, 20.0, 45.0, falling)
+    edges, rising = model.comparator_edges(lane, time, pad, 0.35, UI, 0.0, 1)
+    first = (58.0 if not falling else 60.0)
+    assert rising.tolist() == ([True, False] if not falling else [False, True])
+    assert (edges[0] - 100 * PS) / PS == pytest.approx(first, abs=0.6)
+
+
+def test_a_steady_step_reads_the_table():
+    lane = parameters(comparator_rise_ps=np.array([70.0, 58.0, 50.0, 45.0]))
+    time = np.arange(0, 600, 0.5) * PS
+    pad = 0.35 + np.interp(time, [0, 90 * PS, 110 * PS, 600 * PS], [-0.06, -0.06, 0.06, 0.06])
+    edges, _ = model.comparator_edges(lane, time, pad, 0.35, UI, 0.0, 1)
+    assert (edges[0] - 100 * PS) / PS == pytest.approx(50.0, abs=0.3)
