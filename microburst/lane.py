@@ -512,7 +512,7 @@ def harmful_offset(parameters, plan, magnitude):
     return magnitude if margins[1] <= margins[-1] else -magnitude
 
 
-def lane_bench(corner, clock, choice=STIMULUS):
+def lane_bench(corner, clock, choice):
     setting = settle(corner, clock)
     if choice == "committed":
         # Lane figures go out before the model's characterisation, so that a model failure leaves them in the log.
@@ -568,7 +568,7 @@ def main():
         if names:
             variant_runs(corner, clock, names)
         else:
-            lane_bench(corner, clock)
+            lane_bench(corner, clock, STIMULUS)
     except (SimulationError, ValueError, KeyError, training.TrainingError, JobError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1

@@ -400,6 +400,39 @@ and without the pull-downs (215 s and 221 s of analysis, ngspice's
 ``rusage``, run side by side), so the longer decks come from the cost of a
 step on the shared machine and not from the circuit.
 
+4.3 Stimulus variants
+---------------------
+
+The committed stimulus is one of many with the same lengths, duty and idle.
+A variant moves the victim's PRBS phase, the neighbours' phases and the
+hold-release offset (``stimulus.variants``). Variant 0 is the committed
+stimulus, and variants 1 to 31 are drawn from a fixed seed, with each
+neighbour at least 8 bits from the victim's pattern and from the other
+neighbour, and the release offset between 0.05 and 0.95 UI. The model
+searches all 32 at the corner (``modelbench.worst_variant``), each at the
+lane's vref for the committed stimulus moved by the change of the model's own
+postamble vref, since the neighbours move the received duty cycle by up to
+7 mV. The search takes about 3 s.
+
+``make lane-variants`` runs the lane bench with ``LANE_VARIANTS`` set, at ss
+on the model's worst variant, on the same variant with the comparator offset
+at the trimmed figure of the mismatch run in its harmful direction (6.80 mV
+at ss, the sign that leaves the model the smaller margin), on the committed
+stimulus and on variant 10, and at tt and ff on the worst variant, the
+committed stimulus and variant 10. The codes, the ring errors and the model's
+characterisation are made once a corner, and each stimulus prints its figures
+under its own prefix (``v7_``, ``v9_offset_``) and keeps its waveforms in a
+folder of its own. The offset moves the lane's vref by that much.
+
+The runs below are ``LANE_VARIANTS=<list> signoff sim signoff/microburst.toml
+lane --corner <corner>`` on the commits named, schematic. Their transistor
+figures do not depend on the commit, because no commit of the list changes a
+circuit. The model figures are replays of the model of commit fe9d062 on the
+characterisation of that commit's runs at the same corner (model notes,
+section 4.1), beside the figure that the run itself printed.
+
+VARIANT_TABLE
+
 5. Run time
 -----------
 

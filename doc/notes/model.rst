@@ -201,15 +201,20 @@ local loads of the lane:
   c2c) from bench clocks through 1 kΩ, with B lagging A by 0 to 100 ps. The two
   pairs of interp are one circuit, so a lead mirrors a lag.
 - narrow-pulse deck: ddel alone at the trained code, driven through 200 Ω with
-  high and then low pulses of 250 ps down to 45 ps, each after 300 ps of the
-  other level. The widest pulse of each level sets the delay at which the
-  others' edges are looked for. A lead pulse of 250 ps comes first and is not
-  read, because ddel's first edge from its DC solution passes early.
+  high and then low pulses of 250, 125, 90, 75 and 65 ps and then every 5 ps
+  down to 45 ps, each after 300 ps of the other level. The widest pulse of
+  each level sets the delay at which the others' edges are looked for. A lead
+  pulse of 250 ps comes first and is not read, because ddel's first edge from
+  its DC solution passes early. Each edge's toggle delay from the path deck is
+  taken out of the width change, so that Δ holds the width's part alone.
 - path deck: the lane from the comparator output on (rstgen, both rings at
   their codes, shapers, interp, c2c with its gate low, ddel and a retime flop
   as the load of ck and dd), hold released 0.37 UI off the bit grid before a
   1-0 preamble and 16 bits with runs of one to three. τ_dd is read on every
-  data edge after the first, for the same reason.
+  data edge after the first, for the same reason, and split by the toggle's
+  direction. τ_F and τ_R are split the same way, and s_ck is the mean
+  rising less the mean falling delay of the directly read clock edges. rr
+  and rf carry only the rings' own routes, as in the lane.
 
 The interp and c2c delay is read directly only on the path deck's few clock
 edges where both rings' edges lie within 10 ps. It is therefore set so that
@@ -441,6 +446,81 @@ the rest of run I's figure is the rings' drift at +0.095 %.
 The plot below shows the codes of the training run of run C.
 
 .. image:: ../plots/training_tt.png
+
+4.1 Terms read from the lane's waveforms
+----------------------------------------
+
+The lane at ss on stimulus variant 10 (lane notes, section 4.3) gave 0.218 UI
+on transistors and 0.177 UI in the model, where the model's worst bit was a
+single 1 after four 0s. Its edges were compared with the lane's bit by bit
+at the pad, at cmp, at dd and at ck, and each stage of the model was run on
+the transistor edges of the stage before it, so that each stage's own error
+could be read. The pad crossings agreed within 1 ps. Four terms were missing,
+and each is now in the model (section 1).
+
+- Toggle of ddel's chains. The lane's falling data edges came through ddel
+  in two groups 3.4 ps apart (425.7 and 429.1 ps), whatever the width of the
+  pulse they closed, in the order of their count since the release.
+  esplit's toggles make chain B's stages carry every other falling edge as a
+  rising one. The model's single τ_dd for each direction put the closing
+  edge of a single 1 up to 5.4 ps early.
+- Toggle of rstgen's replicas. In the path deck the freeze and the release of
+  each ring alternate by 3.1 to 4.0 ps at ss from one restart to the next,
+  for the same reason, and the lane's ring A showed the same alternation.
+- c2c's rising and falling delays. On the path deck's directly read clock
+  edges a rising ck edge comes 2.7 ps (ss) and 1.4 ps (tt) later than a
+  falling one, and the model's ck error in the lane split the same way.
+- Comparator drive. The lane's rising comparator delays follow the pad's
+  overdrive 40 ps after the crossing (correlation −1.00 over 120 edges) and
+  not the overdrive half a UI later (−0.86). A single 1 after four 0s turns
+  back across vref before half a UI, so the model read no drive, took the
+  table's end at 10 mV and made the bit 5.7 ps narrower than the lane did.
+
+Two changes of the decks came from the same comparison. The path deck loaded
+rr and rf with a second route that the lane does not have (wire load notes,
+section 4.4), which put the model's ring releases 4.5 ps later than the
+lane's. The narrow-pulse deck read widths of 45 and 65 ps only, and its
+straight line between them made a 55 ps pulse 8.7 ps narrower where the lane
+narrowed it by 2 to 5 ps. The toggle had also crept into that table, since
+its 125 and 65 ps pulses closed on the fast toggle and the others on the slow
+one, which is why Δ at 125 ps read −3.7 ps against −0.7 ps at 90 ps.
+
+The figures below come from runs of the lane bench on commit fe9d062
+(``LANE_VARIANTS=... signoff sim signoff/microburst.toml lane --corner X``,
+lane notes, section 4.3), from the characterisation of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - τ_dd, falling, toggle up and down
+     - TT_DDF
+     - 425.1, 428.5 ps
+     - FF_DDF
+   * - τ_dd, rising, toggle up and down
+     - TT_DDR
+     - 427.8, 427.4 ps
+     - FF_DDR
+   * - τ_R of ring A, toggle up and down
+     - TT_REL
+     - 322.4, 325.5 ps
+     - FF_REL
+   * - s_ck
+     - TT_SCK
+     - 2.69 ps
+     - FF_SCK
+
+The margin agreement before and after the terms is given in the table below.
+"Before" is the model as it stood before these terms, on the characterisation
+of the runs of commit 224c7fa (ss, tt); "after" is the model of commit
+fe9d062 on the characterisation of the runs of that commit. Both are replays
+on the same transistor runs, and the committed stimulus takes its transistor
+margin from the whole CI run on a601503.
+
+AGREEMENT_TABLE
 
 5 Apart bench
 =============
