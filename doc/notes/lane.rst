@@ -429,9 +429,171 @@ lane --corner <corner>`` on the commits named, schematic. Their transistor
 figures do not depend on the commit, because no commit of the list changes a
 circuit. The model figures are replays of the model of commit fe9d062 on the
 characterisation of that commit's runs at the same corner (model notes,
-section 4.1), beside the figure that the run itself printed.
+section 4.1), beside the figure that the run itself printed. The variants that
+were run are given in the table below.
 
-VARIANT_TABLE
+======== ============ ================ ==============
+Variant  Victim seed  Neighbour seeds  Release offset
+======== ============ ================ ==============
+0        0x7F         0x0F, 0x71       0.370 UI
+7        0x61         0x39, 0x22       0.065 UI
+9        0x29         0x46, 0x36       0.457 UI
+10       0x04         0x1B, 0x29       0.171 UI
+17       0x0E         0x68, 0x3D       0.268 UI
+======== ============ ================ ==============
+
+The runs gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stimulus
+     - Offset (mV)
+     - Commit
+     - Errors
+     - vref (mV)
+     - Margin (UI)
+     - Opening (ps)
+     - Closing (ps)
+     - Centre (ps)
+     - Latch (ps)
+     - Model (UI)
+     - Printed agreement
+     - Agreement, fe9d062
+   * - ss
+     - 7
+     - 0
+     - fe9d062
+     - 0, 0
+     - 395.5
+     - 0.1852
+     - 23.1
+     - 26.4
+     - −1.63
+     - 33.4
+     - 0.1842
+     - 0.5 %
+     - 0.5 %
+   * - ss
+     - 7
+     - +6.80
+     - fe9d062
+     - 0, 0
+     - 395.5
+     - none, 0.146 read
+     - 18.3 read
+     - 19.6 read
+     - −0.66 read
+     - 32.6
+     - 0.1667
+     - none
+     - 14 % of the reading
+   * - ss
+     - 9
+     - 0
+     - a69630c
+     - 0, 0
+     - 396.5
+     - 0.1729
+     - 26.1
+     - 21.6
+     - +2.24
+     - 34.5
+     - 0.1891
+     - 63.0 %
+     - 9.4 %
+   * - ss
+     - 10
+     - 0
+     - 224c7fa
+     - 0, 0
+     - 384.3
+     - 0.2181
+     - 27.3
+     - 28.0
+     - −0.38
+     - 32.7
+     - 0.2122
+     - 19.1 %
+     - 2.7 %
+   * - tt
+     - 7
+     - 0
+     - fe9d062
+     - 0, 0
+     - 413.3
+     - 0.2149
+     - 26.9
+     - 32.8
+     - −2.96
+     - 19.4
+     - 0.2154
+     - 0.2 %
+     - 0.2 %
+   * - tt
+     - 10
+     - 0
+     - 224c7fa
+     - 0, 0
+     - 402.3
+     - 0.2448
+     - 30.6
+     - 32.0
+     - −0.72
+     - 17.0
+     - 0.2362
+     - 7.5 %
+     - 3.5 %
+   * - tt
+     - 17
+     - 0
+     - 224c7fa
+     - 0, 0
+     - 402.9
+     - 0.2278
+     - 28.5
+     - 32.5
+     - −2.03
+     - 23.1
+     - 0.2245
+     - 6.8 %
+     - 1.5 %
+   * - ff
+     - 7
+     - 0
+     - fe9d062
+     - 0, 0
+     - 429.9
+     - 0.2048
+     - 25.6
+     - 37.5
+     - −5.93
+     - 3.7
+     - 0.2132
+     - 4.1 %
+     - 4.1 %
+
+Every run carried both bursts without an error. After the model terms of the
+model notes (section 4.1) margin_agreement is within 10 % on every variant
+run, against 63 % for variant 9 at ss before them. The model of fe9d062 takes
+variant 7 as the worst at tt, ss and ff. At ss and tt its sampling point
+holds, but at ff the lane's clock sits 5.93 ps early in its bit on variant 7
+(sampling_centre, limit 3 ps) and the latch margin falls to 3.7 ps, against
+19.3 ps on the committed stimulus. The lane bench therefore keeps the
+committed stimulus (``lane.STIMULUS``), and its rows judge the committed
+stimulus alone until the sampling point at ff holds on the worst variant.
+
+With the comparator offset at +6.80 mV on variant 7 at ss (the harmful sign,
+model 0.167 UI against 0.201 UI at −6.80 mV) the lane carried both bursts
+without an error, but the bench printed no sampling margin: the preamble's
+single 1 after the idle left the comparator 36 ps wide (47 ps without the
+offset), ddel swallowed it, and the run of bit 18 then had no opening edge at
+dd. Read from the same waveforms without bit 18, the margin is 0.146 UI
+(opening 18.3 ps, closing 19.6 ps) and the sampling point sits 0.66 ps early.
+Against that reading the model's 0.167 UI is 14 % off. The model keeps the
+pulse, because its width table ends at 45 ps. The preamble is not counted,
+so no row fails, but the first PRBS bit then opens on no edge at dd.
 
 5. Run time
 -----------
@@ -1025,3 +1187,17 @@ schematic, with a shortened stimulus.
      - Each direction is aligned on its own lag, an edge claimed by both goes
        to the nearer, and the matched edges must alternate in direction. The
        lane then printed 0.036 UI (section 3).
+   * - The first variant run at ss (commit 224c7fa) stopped after its first
+       stimulus, when the offset run asked for the harmful sign.
+     - The sign was taken from the model run on an object that held no
+       parameters, and the error was not one that the bench catches.
+     - ``lane.harmful_offset`` takes the parameters themselves, with a test
+       of both signs.
+   * - The model's search at the committed stimulus's vref took variant 10
+       as the worst (0.066 UI at ss), but the lane's own vref on that
+       variant was 5.4 mV lower, where the model gave 0.177 UI.
+     - The neighbours' phases move the received duty cycle, and so the
+       lane's vref, by up to 7 mV.
+     - Each variant is searched at the committed vref moved by the model's
+       own change of postamble vref, which gave −5.8 mV for variant 10.
+

@@ -497,21 +497,21 @@ lane notes, section 4.3), from the characterisation of each run.
      - ss
      - ff
    * - τ_dd, falling, toggle up and down
-     - TT_DDF
+     - 325.0, 327.1 ps
      - 425.1, 428.5 ps
-     - FF_DDF
+     - 267.1, 268.6 ps
    * - τ_dd, rising, toggle up and down
-     - TT_DDR
+     - 326.0, 325.8 ps
      - 427.8, 427.4 ps
-     - FF_DDR
+     - 267.4, 267.3 ps
    * - τ_R of ring A, toggle up and down
-     - TT_REL
+     - 254.5, 256.7 ps
      - 322.4, 325.5 ps
-     - FF_REL
+     - 214.7, 216.4 ps
    * - s_ck
-     - TT_SCK
+     - 1.43 ps
      - 2.69 ps
-     - FF_SCK
+     - 0.84 ps
 
 The margin agreement before and after the terms is given in the table below.
 "Before" is the model as it stood before these terms, on the characterisation
@@ -520,7 +520,71 @@ fe9d062 on the characterisation of the runs of that commit. Both are replays
 on the same transistor runs, and the committed stimulus takes its transistor
 margin from the whole CI run on a601503.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Corner
+     - Lane margin
+     - Before
+     - After
+   * - committed (variant 0)
+     - tt
+     - 0.2311 UI
+     - 3.9 %
+     - 0.1 %
+   * - committed (variant 0)
+     - ss
+     - 0.2162 UI
+     - 19.5 %
+     - 1.3 %
+   * - committed (variant 0)
+     - ff
+     - 0.2225 UI
+     - 8.8 %
+     - 0.2 %
+   * - variant 10
+     - tt
+     - 0.2448 UI
+     - 7.5 %
+     - 3.5 %
+   * - variant 17
+     - tt
+     - 0.2278 UI
+     - 6.9 %
+     - 1.5 %
+   * - variant 10
+     - ss
+     - 0.2181 UI
+     - 19.0 %
+     - 2.7 %
+   * - variant 9
+     - ss
+     - 0.1729 UI
+     - 62.9 %
+     - 9.4 %
+   * - variant 7
+     - ss
+     - 0.1852 UI
+     - 9.7 %
+     - 0.5 %
+   * - variant 7
+     - ff
+     - 0.2048 UI
+     - 8.3 % (on the decks of fe9d062)
+     - 4.1 %
+   * - variant 7
+     - tt
+     - 0.2149 UI
+     - 16.9 %
+     - 0.2 %
+
+After the terms the model agrees within 10 % on every stimulus run at every
+corner, and within 5 % on all but variant 9 at ss. What is left is mostly
+the comparator: the lane's rising comparator delays are still 3 to 4 ps
+longer than the table gives at the same overdrive, because the comparator
+deck's ramps steepen with overdrive and the pad's edges do not. The model's
+clock now sits 2 to 4 ps earlier in the bit than the lane's.
 
 5 Apart bench
 =============
@@ -775,3 +839,18 @@ The failures below were met while the model and its decks were brought up.
      - Every data edge of a kind after the first sets one pulse, so pulses
        and edges are paired in order, and a count that differs stops the
        bench.
+   * - On stimulus variant 9 at ss the model gave 0.064 UI against the lane's
+       0.173 UI (margin_agreement 62.9 %), its worst bit a single 1 after four
+       0s closing 8.0 ps after the clock.
+     - The model read the comparator's overdrive half a UI after the crossing,
+       where that bit had already turned back, and took the table's delay at
+       10 mV. ddel's width table then narrowed the too narrow pulse along a
+       straight line from 65 to 45 ps, and τ_dd ignored the toggle of chain B.
+     - The terms of section 4.1. The same run replayed on the model of
+       fe9d062 gives 0.189 UI (9.4 %).
+   * - The path deck's ring releases came 4.5 ps later than the lane's, so
+       the model's clock sat 4 ps late in the lane at tt and at ss.
+     - The path deck gave rr and rf a route of their own, beside the one
+       that gro already holds (wire load notes, section 4.4).
+     - rr and rf carry gro's route alone in the path deck.
+
