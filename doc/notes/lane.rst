@@ -60,6 +60,7 @@ model_vref_mv                        vref that the model sets for itself
 model_margin_ui                      margin of the model on the same stimulus
 model_margin_offset_worst_ui         worse model margin with +10 mV or -10 mV of comparator offset
 margin_agreement_pct                 abs(model - transistors) / transistors x 100
+stimulus_variant                     variant the bench ran, with the stimulus set to the worst
 ==================================== =============================================================
 
 2. Received duty cycle
@@ -576,7 +577,7 @@ The runs gave the figures below.
 
 Every run carried both bursts without an error. After the model terms of the
 model notes (section 4.1) margin_agreement is within 10 % on every variant
-run, against 63 % for variant 9 at ss before them. The model of fe9d062 takes
+run without an offset, against 63 % for variant 9 at ss before them. The model of fe9d062 takes
 variant 7 as the worst at tt, ss and ff. At ss and tt its sampling point
 holds, but at ff the lane's clock sits 5.93 ps early in its bit on variant 7
 (sampling_centre, limit 3 ps) and the latch margin falls to 3.7 ps, against

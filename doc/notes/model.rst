@@ -579,8 +579,8 @@ margin from the whole CI run on a601503.
      - 16.9 %
      - 0.2 %
 
-After the terms the model agrees within 10 % on every stimulus run at every
-corner, and within 5 % on all but variant 9 at ss. What is left is mostly
+After the terms the model agrees within 10 % on every stimulus run without
+an offset at every corner, and within 5 % on all but variant 9 at ss. What is left is mostly
 the comparator: the lane's rising comparator delays are still 3 to 4 ps
 longer than the table gives at the same overdrive, because the comparator
 deck's ramps steepen with overdrive and the pad's edges do not. The model's
