@@ -574,14 +574,28 @@ The runs gave the figures below.
      - 0.2132
      - 4.1 %
      - 4.1 %
+   * - ff
+     - 10
+     - 0
+     - fe9d062
+     - 0, 0
+     - 419.3
+     - 0.2285
+     - 28.6
+     - 36.4
+     - −3.92
+     - 1.5
+     - 0.2281
+     - 0.2 %
+     - 0.2 %
 
 Every run carried both bursts without an error. After the model terms of the
 model notes (section 4.1) margin_agreement is within 10 % on every variant
 run without an offset, against 63 % for variant 9 at ss before them. The model of fe9d062 takes
 variant 7 as the worst at tt, ss and ff. At ss and tt its sampling point
 holds, but at ff the lane's clock sits 5.93 ps early in its bit on variant 7
-(sampling_centre, limit 3 ps) and the latch margin falls to 3.7 ps, against
-19.3 ps on the committed stimulus. The lane bench therefore keeps the
+and 3.92 ps early on variant 10 (sampling_centre, limit 3 ps), and the latch
+margin falls to 3.7 and 1.5 ps, against 19.3 ps on the committed stimulus. The lane bench therefore keeps the
 committed stimulus (``lane.STIMULUS``), and its rows judge the committed
 stimulus alone until the sampling point at ff holds on the worst variant.
 
