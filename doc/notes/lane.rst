@@ -533,6 +533,20 @@ The runs gave the figures below.
      - 0.2 %
      - 0.2 %
    * - tt
+     - 0
+     - 0
+     - fe9d062
+     - 0, 0
+     - 407.9
+     - 0.2311
+     - 29.8
+     - 28.9
+     - +0.44
+     - 26.1
+     - 0.2308
+     - 0.1 %
+     - 0.1 %
+   * - tt
      - 10
      - 0
      - 224c7fa
