@@ -25,13 +25,16 @@ vdut   vdd   0  {vdd}
 vt7    vdd7  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Ring code
+* Ring code and band
 * ------------------------------------------------------------------------------
-* The logic's band 0 code of the corner, shared by every rstgen and ddel. The
-* corner is told apart by its supply (lane bench training, ss, tt and ff).
-.param code = {vdd < 0.68 ? 169 : vdd > 0.72 ? 1388 : 845}
+* The logic's code of ring A in the band under test, from the edge bench's own
+* training at the corner, shared by every rstgen and ddel. The bench writes
+* both values in.
+.param code = @code@
+.param band = @band@
 
-rband  band  0    1k
+vband  sband 0 {band*vdd}
+rband  sband band 1k
 vc0   sc0   0 {floor(code/1)%2*vdd}
 rc0   sc0   c0   1k
 vc1   sc1   0 {floor(code/2)%2*vdd}
@@ -153,7 +156,7 @@ crf7   rf7   0 '2f*cscale*wscale'
 * ------------------------------------------------------------------------------
 * Ring for the replica's reference
 * ------------------------------------------------------------------------------
-* Ring A on the same code, with ck loaded by a shaper, div32 and routes as in the
+* Ring A on the same code and band, with ck loaded by a shaper, div32 and routes as in the
 * lane, gives the trimmed period that each replica must quarter. It runs from
 * its own supply so that the power figure stays rstgen's and hctl's. hctl's
 * 3-fin cka input is left out.
@@ -176,6 +179,7 @@ cshrn  shrn  0 '2f*cscale*wscale'
 * ------------------------------------------------------------------------------
 
 .control
+set num_threads=1
 * The edge toggles defeat gmin and source stepping, so the operating point comes
 * from a 2 ns transient at 2 ps with the supplies up.
 optran 0 0 0 2p 2n 0
@@ -209,7 +213,7 @@ let dh_to_rf_fall_ps = (t_rf_fall - t_dh_fall) * 1e12
 * replicas in the lane's loading
 * Each replica runs from its driver stage's output to its second stage's output
 * inside rstgen, and is set against a quarter of the ring's period over 16
-* periods. A replica carries its toggle both ways in the lane, so each is
+* periods in band 0, or 8 in band 1. A replica carries its toggle both ways in the lane, so each is
 * measured on a rising and a falling toggle, each on an edge whose toggle has
 * been still for at least 375 ps, and the figure is the worse of the two. Hold
 * leaves both toggles low, so tr rises on the third rising data edge (2915 ps)
@@ -218,8 +222,8 @@ let dh_to_rf_fall_ps = (t_rf_fall - t_dh_fall) * 1e12
 * longer by pctl's and rdrv's fall delay less their rise delay, which ddel
 * copies on its release edge.
 meas tran t_ring_from when v(ckr)=vh rise=4 td=1000p
-meas tran t_ring_to   when v(ckr)=vh rise=20 td=1000p
-let quarter_ps = (t_ring_to - t_ring_from) / 64 * 1e12
+meas tran t_ring_to   when v(ckr)=vh rise=@last@ td=1000p
+let quarter_ps = (t_ring_to - t_ring_from) / @quarters@ * 1e12
 
 meas tran t_ta_rise when v(xrst.tap)=vh  rise=1 td=2875p
 meas tran t_ha_rise when v(xrst.thp)=vh  rise=1 td=2875p
