@@ -200,3 +200,14 @@ def test_deck_measures_missing_figure_raise():
     text = "quarter_ps = 63.4\nreplica_a_ps = 63.8\n"
     with pytest.raises(SimulationError):
         ngspice.measures(text, edgebench.REPLICA_FIGURES)
+
+
+def test_skew_without_a_figure_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(edgebench.ngspice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(edgebench.wave, "read", lambda path, names: {})
+    monkeypatch.setattr(edgebench.characterise, "path_deck", lambda corner, codes, ui, band: "deck")
+    monkeypatch.setattr(edgebench.characterise, "path_timing", lambda traces, vdd, ui: {"skew": None})
+    with pytest.raises(SimulationError):
+        edgebench.skew(corner(tmp_path), 845, 845, 0, 125e-12, "band0")
+    monkeypatch.setattr(edgebench.characterise, "path_timing", lambda traces, vdd, ui: {"skew": -7.25})
+    assert edgebench.skew(corner(tmp_path), 845, 845, 0, 125e-12, "band0")[0] == -7.25
