@@ -84,27 +84,34 @@ copies ring B on ring B's code.
 
 A ring restarts through its reset. While rsti is high the presets hold S4 with
 its input pointing the other way, and the first ck edge follows the fall of
-rsti by 1.5 to 1.6 stage delays, a ratio that moves with the corner. A stage
-copy that switches through its inputs cannot follow that ratio, so each chain
-has two stage copies that are released through their reset, as S4 is. Both
-have their inputs tied and are preset with op high, so each release gives a
-falling op. xfall is held by the reset net copy that follows the toggle (gpr)
-and xrise by the one that follows its complement (gnr), so every toggle edge
-releases one copy and presets the other. cjoin is a pass-gate select on the
-same two nets. It passes xrise's outputs crossed while gpr is high and xfall's
-while gpr is low, so the copy that is being preset is deselected before its
-preset edge comes and only release edges reach the shaper. Each stage output
-carries the loads of a ring node: the coarse and band DAC on the chain's code,
-a dummy stage as S1's input and a route.
+rsti by about one stage delay (30.2 to 36.5 ps in band 0 and 50.3 ps in band 1
+at tt in the path deck, section 5.2), a ratio that moves with the corner and
+the band. A stage copy that switches through its inputs cannot follow that
+ratio, so each chain has two stage copies that are released through their
+reset, as S4 is. Both have their inputs tied and are preset with op high, so
+each release gives a falling op. xfall is held by the reset net copy that
+follows the toggle (gpr) and xrise by the one that follows its complement
+(gnr), so every toggle edge releases one copy and presets the other. cjoin is
+a pass-gate select on the same two nets. It passes xrise's outputs crossed
+while gpr is high and xfall's while gpr is low, so the copy that is being
+preset is deselected before its preset edge comes and only release edges reach
+the shaper. Each stage output carries the loads of a ring node: the coarse and
+band DAC on the chain's code, a dummy stage as S1's input and a route.
 
 pctl's delay from its replica input is four small gate levels. dxor adds two
 such levels behind the chains that the clock path does not have, so a chain
-copies pctl with one gate level (pcopy, pctl's 8/6-fin output inverter) and a
-gstage (xdel) under a coarse and band DAC that takes c9, c10 and band of the
-chain's code, with c7 and c8 parked. xdel stands in for the fourth level and
-follows the trimmed ring, where a small gate would not. No capacitor is left
-in the chain. Section 5.1 gives the designs that led to this split. The
-chains' s2d carries hdel's pair of pull-downs.
+copies pctl with two gate levels: a copy of pctl's comparing gate (pcmp) and
+of its 8/6-fin output inverter (pcopy). pcmp holds the sixteen devices of
+pctl's gate with t held low, so the toggle switches it through the replica's
+inputs, in the same stack positions as in pctl, and its output rises as xn
+does when the replica catches up. It drives pcopy in place of pctl's pulse
+gate and the arm latch's inputs as in pctl. The driver copy's outputs stand
+for the replica's output at pctl and carry a ring node's loads as hdel's do:
+the coarse and band DAC, a dummy stage and a route. Only the copies of ring
+nodes carry DAC or band loads, so every code-dependent delay of the chain
+comes from a copy of a ring node. No capacitor is left in the chain. Section
+5.1 gives the designs that led to this split. The chains' s2d carries hdel's
+pair of pull-downs.
 
 1.4 Single bits
 ---------------
@@ -201,7 +208,9 @@ pctl driver                    2/3, 6/8     the reset driver's 22-fin input and 
 pcopy                          6/8          pctl's output inverter
 hdel driver                    30/30        a gstage under fdacc, as S4 drives S1
 hdel s2d pull-downs            4/-          cross-coupled, driver skew as ck's
-dchain xdel                    30/30        a gstage, for pctl's fourth gate level
+dchain pcmp                    1/1 a half   pctl's comparing gate, t held low
+dchain pcmp loads              1/2          the arm latch's inputs on pctl's xn
+dchain dummy stage             30/30        hdel's first replica stage on the driver
 cjoin pass gates               10/10        the shaper behind the copy at ss
 dxor comparing gate            2/2 a half   rising and falling data edges matched
 dxor output inverter           4/3          retime flop and a route
@@ -421,6 +430,53 @@ hdel_ps 70.44 ps against a quarter period of 66.73 ps at code 960. Its ring
 carries two inverter inputs on ck and ckb in place of the shaper and div32, so
 its quarter period is shorter than in the lane.
 
+4.3 Trained codes, band 1 and coarse boundaries
+-----------------------------------------------
+
+The edge bench trains the logic at its own corner, as the ring bench does,
+and runs the edge deck on ring A's trained code in each band. In band 1 the
+quarter period is taken over 8 ring periods, because the deck is 8 ns long.
+It then runs the path deck of section 5.1 on both rings' trained codes of
+each band, and on the two codes either side of the c9 or c10 boundary nearest
+to the band 0 code, each with the bit time at its own ring's half period, as
+a lane trimmed to that code would run. The rows read band 0's replica errors,
+the band of the lane. Table 10 gives its figures (``signoff sim
+signoff/microburst.toml edge --corner <corner>`` on commit 5453b49,
+schematic). A skew shift is the skew less that of band 0 on the trained
+code, positive for a clock that moves late against dd.
+
+============================ ======== ======== ======== ====================================
+Figure                       tt       ss       ff       Condition
+============================ ======== ======== ======== ====================================
+code_a_0                     845      169      1389     ring A's trained code, band 0
+code_a_1                     988      92       1706     ring A's trained code, band 1
+quarter_0_ps                 63.4     63.9     63.1     a quarter of ring A's period, band 0
+replica_a_error_0_pct        +0.6     −2.0     +2.4     row replica_a_error (limit 3 %)
+replica_b_error_0_pct        +0.9     −2.2     +1.6     row replica_b_error (limit 3 %)
+quarter_1_ps                 126.0    126.8    125.6    a quarter of ring A's period, band 1
+replica_a_error_1_pct        +5.1     +5.0     +7.5     ring A's replica, band 1
+replica_b_error_1_pct        +4.1     +3.9     +5.8     ring B's replica, band 1
+skew_0_ps                    −9.2     −19.0    −5.7     path deck, band 0, trained codes
+skew_1_shift_ps              +7.0     +13.7    +5.7     band 1, trained codes
+code_below                   1023     511      1535     below a c9 or c10 change
+code_above                   1024     512      1536     above the same change
+ring_below_ghz               3.627    3.213    3.749    ring A at code_below, band 0
+ring_above_ghz               3.792    3.471    3.792    ring A at code_above, band 0
+skew_below_shift_ps          +1.1     +4.6     +0.3     code_below at its own bit time
+skew_above_shift_ps          +0.1     +2.4     −0.1     code_above at its own bit time
+ddel_one_error_ps            −1.2     −7.1     −0.7     dd width less cmp width (limit 5)
+ddel_zero_error_ps           +1.5     +0.0     +0.9     dd width less cmp width (limit 5)
+============================ ======== ======== ======== ====================================
+
+Band 0's replica rows hold at every corner. In band 1 both replicas are
+long at every corner, by 3.9 % to 7.5 %, on their falling toggle (section 7),
+and the skew moves by 7.0 ps, 13.7 ps and 5.7 ps at tt, ss and ff. Across
+the coarse boundary the skew moves by 1.0 ps, 2.3 ps and 0.4 ps at tt, ss
+and ff, where xdel's load jumped by four coarse units. Against the trained
+code every boundary code lies within 3 ps but code 511 at ss, 4.6 ps late,
+whose ring runs at 3.21 GHz. The single 1 through ddel is 7.1 ps narrow at
+ss, as before (section 4.2).
+
 5 Sampling margins
 ==================
 
@@ -502,17 +558,80 @@ as above, pcopy without pctl's pulse gate and its inverter  +3.9     −7.7     
 pcopy as pctl's output inverter, xdel under fdacc           −4.5     −3.0     −6.9
 as above, xdel with no DAC                                  +13.4    +6.0     +17.0
 as above, xdel under c9, c10 and band                       +0.2     −0.3     −2.6
+pcmp with pctl's loads on its output, no dummy stage        −0.5     −13.6    +6.2
+pcmp driving pcopy alone, dummy stage on the driver         +3.5     −8.5     +9.6
+as above, with the arm latch's inputs on pcmp               +1.4     −11.3    +7.7
 =========================================================== ======== ======== ========
 
 cjoin's pass gates had 6 fins in the second row and 10 fins from the third.
-The last row is the design. In the same runs the replica pulse at the ring's
-reset net (``replica_a_ps``, release less freeze) fell from 71.7 ps, 74.4 ps
-and 68.5 ps to 67.1 ps, 74.3 ps and 62.5 ps at tt, ss and ff, and hdel's own
-delay from its driver output to its replica output read 62.8 ps, 63.0 ps
-and 63.1 ps (hand-run probe of the second design, which has the same hdel).
-The pulse is longer than the replica by pctl's and rdrv's fall delay less
-their rise delay, about 11 ps at ss. That difference does not move the
-sampling point, because the chains copy the falling pulse edge alone.
+The last row is the design. The last three rows come from the path deck run by
+hand on the tree of commit c6f4873 with the change named, and the last row's
+ff figure from the edge bench on commit 5453b49 (schematic). The sixth row was
+the design until that commit. In the runs of the first six rows the replica
+pulse at the ring's reset net (``replica_a_ps``, release less freeze) fell
+from 71.7 ps, 74.4 ps and 68.5 ps to 67.1 ps, 74.3 ps and 62.5 ps at tt, ss
+and ff, and hdel's own delay from its driver output to its replica output read
+62.8 ps, 63.0 ps and 63.1 ps (hand-run probe of the second design, which has
+the same hdel). The pulse is longer than the replica by pctl's and rdrv's fall
+delay less their rise delay, about 11 ps at ss. That difference does not move
+the sampling point, because the chains copy the falling pulse edge alone.
+
+5.2 Chain against the clock path, segment by segment
+----------------------------------------------------
+
+Table 9 follows one rising data edge through ring A's clock path and through
+the rising chain of ddel, as medians over the path deck's rising edges (tt,
+ss and ff on the logic's band 0 codes 845, 169 and 1389, band 1 at tt on code
+845 with the bit time set to the ring's own half period, hand-run path deck on
+the design of commit c6f4873 with pcmp's arm latch loads left out,
+schematic). Each row is the chain's delay less the clock path's, in ps.
+
+=============================================== ======== ======== ======== ==========
+Segment, chain against clock path               tt       ss       ff       tt band 1
+=============================================== ======== ======== ======== ==========
+driver copy against hdel's driver               +0.1     +0.1     +0.1     +0.2
+pcmp against pctl's comparing gate              +0.1     +0.7     +1.1     +0.3
+pcopy and dxor against pctl's last three levels +2.4     +6.7     +0.2     +2.8
+rdrv copy against the ring's reset driver       +0.3     +0.2     +0.7     +0.5
+released stage copy and cjoin against restart   +0.1     −0.1     +0.1     −0.6
+shaper                                          +1.6     +3.6     +1.2     +1.3
+dummy interpolator and c2c against interp, c2c  +3.2     +5.1     +2.0     +4.2
+=============================================== ======== ======== ======== ==========
+
+The released stage copy and its join follow the ring's restart within 0.6 ps
+in both bands. In these decks the first edge of ck comes 31.7 ps, 36.5 ps and
+30.2 ps after rsti falls at tt, ss and ff (about one stage delay of the
+trimmed ring), and 50.3 ps in band 1 at tt. The stage copy's own release is
+2 to 3 ps quicker, because its reset net falls in 11.7 ps (80 % to 20 %)
+where rsti falls in 14.7 ps, and cjoin takes up the difference. What is left
+is in the small gates behind and around the copies, which are slower at ss
+than their counterparts, so the chain's delay over the clock path's runs from
+5.4 ps at ff to 16.3 ps at ss. In band 1 the skew moves by 7.4 ps at tt, of
+which 6.4 ps is hdel's replica, 125.3 ps against a quarter period of
+118.9 ps, and not the chain.
+
+5.3 Lane on the gate copy
+-------------------------
+
+Table 11 gives the lane bench on the chains of section 1.3 (``signoff sim
+signoff/microburst.toml lane --corner <corner>`` on commit c6f4873, logic's
+codes 845, 169 and 1389, schematic) beside the whole CI run on commit a601503,
+which carried xdel. Every bit of both bursts was received at every corner.
+
+============================ ========= ========= ========= ========= ========= =========
+Figure                       tt before tt        ss before ss        ff before ff
+============================ ========= ========= ========= ========= ========= =========
+centre_offset_ps (limit ±3)  +0.44     +2.04     +0.10     −10.58    −2.37     +7.88
+sampling_margin_ui           0.231     0.217     0.216     0.131     0.223     0.178
+margin_agreement_pct (20)    3.9       0.1       19.5      20.4      8.8       2.8
+latch_margin_ps              26.1      26.1      34.5      34.5      19.3      19.4
+prbs_errors, resume_errors   0, 0      0, 0      0, 0      0, 0      0, 0      0, 0
+============================ ========= ========= ========= ========= ========= =========
+
+The energy per bit at tt reads 0.755 pJ. The sampling point moved as the
+path deck foretold (Table 5, last row): it stays centred at tt, and lies
+10.6 ps early at ss and 7.9 ps late at ff, both outside 3 ps. At ss
+margin_agreement reads 20.4 % against 20 %. Section 6.21 gives the cause.
 
 6 Design failures met
 =====================
@@ -729,23 +848,64 @@ load notes (section 5) give the runs and what a fix would take. At tt and ff
 every check of the bench passed with doubled loads, though ddel narrowed the
 single 1 by 4.9 ps at tt (1.2 ps with wscale = 1), just inside 5 ps.
 
+6.20 Stand-in gate under the band and the upper coarse bits
+-----------------------------------------------------------
+
+xdel, the ring stage that stood for pctl's comparing gate, carried a DAC on
+c9, c10 and band (section 6.17). In band 1 its band element slowed it far
+beyond any gate of pctl, and the path deck at tt (code 845, bit time at the
+ring's own half period of 2.103 GHz, commit 159beee, run by hand, schematic)
+gave a skew of −49.1 ps against −10.2 ps in band 0, so dd landed 39 ps late
+against ck. In band 0 its load jumped by four coarse units wherever c9 or c10
+changed. xdel and its DAC were replaced by pcmp, a copy of pctl's comparing
+gate with its devices alone, and the driver copy's outputs took a dummy stage
+as hdel's driver outputs carry the first replica stage (section 1.3). The
+same deck then gave +0.3 ps in band 1 against −7.1 ps in band 0 (without the
+arm latch's inputs on pcmp), and the rest of the 7.4 ps is hdel's replica
+(section 5.2).
+
+6.21 Sampling point by corner without the stand-in gate
+--------------------------------------------------------
+
+xdel's DAC had 0, 4 and 8 coarse units set at the ss, tt and ff codes (169,
+845 and 1389), so its delay grew from ss to ff by about as much as the lane's
+own offset against the path deck (7.7, 10.6 and 13.4 ps, section 5.1). That
+held the lane's sampling point within 2.4 ps of the centre at every corner,
+but through the choice of bits and not through a copy of the clock path. With
+pcmp the chain follows the clock path within 0.6 ps wherever a ring node is
+copied (Table 9), and its small gates leave it late by 16.3 ps at ss and 5.4
+ps at ff against the clock path. The lane's offset runs the other way, so no
+gate of the chain can centre the lane at all three corners, and the design was
+set to centre tt. The lane bench then put the sampling point 2.0 ps late at
+tt, 10.6 ps early at ss and 7.9 ps late at ff (Table 11), and margin_agreement
+read 20.4 % at ss. Not mended. The lane's offset grows from ss to ff as the
+interpolator's bend past 30 ps of spacing does (design review, W3), and is
+likely to come from it, so the chain can be centred at every corner once that
+bend is gone. No run has confirmed this.
+
 7 Open points
 =============
 
-The lane bench has not been run on the redesigned replica and chains, so the
-lane's opening and closing margins of section 5 are still those of the
-previous chain, and the centring of section 5.1 rests on the path deck and on
-offsets to the lane that were taken on the previous chain. The replica pulse
+The lane bench has been run on the chains of section 1.3 (Table 11), and the
+offsets of section 5.1 between the lane and the path deck held within 1 ps
+at every corner. The replica pulse
 at the ring's reset net stays 11.8 ps longer than hdel at ss (74.3 ps in the
 path deck) because pctl's and rdrv's falling edges are slower than their
 rising ones there. It does not move the sampling point, but the model's
 replica_a_ps and replica_b_ps read the pulse. Since hdel gained its driver
 stage the gring bench has been rerun at tt alone (section 4.2). The redesign
 adds about 470 transistors to the 2,587 of the lane deck (in each chain a
-driver copy, xdel, two stage copies with their dummy stages, their DACs and
+driver copy, two stage copies with their dummy stages, their DACs and
 cjoin, and in each hdel a driver with its DACs), which the lane's run time
 will feel.
 
-The pull-downs of section 6.18 move the release after each data edge and
-ddel's chains alike, and the lane bench has not been run on them. The single
-1 through ddel is 6.8 ps narrow at ss against 5 ps (section 4.2).
+The sampling point is centred at tt alone since xdel was replaced (section
+6.21), and margin_agreement is 0.4 % past its limit at ss. In band 1 both
+replicas are long on their falling toggle, 5.1 % for ring A and 4.1 % for
+ring B at tt (Table 10), where band 0 reads 0.6 % and 0.9 %, so the skew in
+band 1 moves by 7.0 ps where the chain itself moves by about 1 ps (section
+5.2). The rows read band 0 alone. The rising toggles read 1.9 % and 2.6 %, so
+the gap is likely to be hdel's driver skew of section 6.18, grown with band
+1's slower edges, and its mend lies in hdel.
+
+The single 1 through ddel is 6.8 ps narrow at ss against 5 ps (section 4.2).
