@@ -100,18 +100,14 @@ band DAC on the chain's code, a dummy stage as S1's input and a route.
 
 pctl's delay from its replica input is four small gate levels. dxor adds two
 such levels behind the chains that the clock path does not have, so a chain
-copies pctl with two gate levels: a copy of pctl's comparing gate (pcmp) and
-of its 8/6-fin output inverter (pcopy). pcmp holds the sixteen devices of
-pctl's gate with t held low, so the toggle switches it through the replica's
-inputs, in the same stack positions as in pctl, and its output rises as xn
-does when the replica catches up. It drives pcopy in place of pctl's pulse
-gate and the arm latch's inputs as in pctl. The driver copy's outputs stand
-for the replica's output at pctl and carry a ring node's loads as hdel's do:
-the coarse and band DAC, a dummy stage and a route. Only the copies of ring
-nodes carry DAC or band loads, so every code-dependent delay of the chain
-comes from a copy of a ring node. No capacitor is left in the chain. Section
-5.1 gives the designs that led to this split. The chains' s2d carries hdel's
-pair of pull-downs.
+copies pctl with one gate level (pcopy, pctl's 8/6-fin output inverter) and a
+gstage (xdel) under a coarse and band DAC that takes c9, c10 and band of the
+chain's code, with c7 and c8 parked. xdel stands in for the fourth level and
+follows the trimmed ring, where a small gate would not. No capacitor is left
+in the chain. Section 5.1 gives the designs that led to this split. The
+chains' s2d carries hdel's pair of pull-downs. A copy of pctl's comparing gate
+in xdel's place (pcmp) centred the lane at tt alone and was taken out again
+(sections 5.3 and 6.21).
 
 1.4 Single bits
 ---------------
@@ -208,9 +204,7 @@ pctl driver                    2/3, 6/8     the reset driver's 22-fin input and 
 pcopy                          6/8          pctl's output inverter
 hdel driver                    30/30        a gstage under fdacc, as S4 drives S1
 hdel s2d pull-downs            4/-          cross-coupled, driver skew as ck's
-dchain pcmp                    1/1 a half   pctl's comparing gate, t held low
-dchain pcmp loads              1/2          the arm latch's inputs on pctl's xn
-dchain dummy stage             30/30        hdel's first replica stage on the driver
+dchain xdel                    30/30        a gstage, for pctl's fourth gate level
 cjoin pass gates               10/10        the shaper behind the copy at ss
 dxor comparing gate            2/2 a half   rising and falling data edges matched
 dxor output inverter           4/3          retime flop and a route
@@ -440,9 +434,10 @@ It then runs the path deck of section 5.1 on both rings' trained codes of
 each band, and on the two codes either side of the c9 or c10 boundary nearest
 to the band 0 code, each with the bit time at its own ring's half period, as
 a lane trimmed to that code would run. The rows read band 0's replica errors,
-the band of the lane. Table 10 gives its figures (``signoff sim
-signoff/microburst.toml edge --corner <corner>`` on commit 5453b49,
-schematic). A skew shift is the skew less that of band 0 on the trained
+the band of the lane. Table 10 gives its figures on the chains with pcmp in
+xdel's place (``signoff sim signoff/microburst.toml edge --corner <corner>``
+on commit 5453b49, schematic). The design as kept, with xdel, is run by the
+same bench in every sign-off run. A skew shift is the skew less that of band 0 on the trained
 code, positive for a clock that moves late against dd.
 
 ============================ ======== ======== ======== ====================================
@@ -564,10 +559,10 @@ as above, with the arm latch's inputs on pcmp               +1.4     −11.3    
 =========================================================== ======== ======== ========
 
 cjoin's pass gates had 6 fins in the second row and 10 fins from the third.
-The last row is the design. The last three rows come from the path deck run by
-hand on the tree of commit c6f4873 with the change named, and the last row's
-ff figure from the edge bench on commit 5453b49 (schematic). The sixth row was
-the design until that commit. In the runs of the first six rows the replica
+The sixth row is the design. The last three rows come from the path deck run
+by hand on the tree of commit c6f4873 with the change named, and the last
+row's ff figure from the edge bench on commit 5453b49 (schematic). They are the
+three sizings of pcmp that were tried in xdel's place (section 6.21). In the runs of the first six rows the replica
 pulse at the ring's reset net (``replica_a_ps``, release less freeze) fell
 from 71.7 ps, 74.4 ps and 68.5 ps to 67.1 ps, 74.3 ps and 62.5 ps at tt, ss
 and ff, and hdel's own delay from its driver output to its replica output read
@@ -858,9 +853,9 @@ ring's own half period of 2.103 GHz, commit 159beee, run by hand, schematic)
 gave a skew of −49.1 ps against −10.2 ps in band 0, so dd landed 39 ps late
 against ck. In band 0 its load jumped by four coarse units wherever c9 or c10
 changed. xdel and its DAC were replaced by pcmp, a copy of pctl's comparing
-gate with its devices alone, and the driver copy's outputs took a dummy stage
-as hdel's driver outputs carry the first replica stage (section 1.3). The
-same deck then gave +0.3 ps in band 1 against −7.1 ps in band 0 (without the
+gate with its devices alone (pctl's sixteen 1-fin devices with t held low),
+and the driver copy's outputs took a dummy stage as hdel's driver outputs
+carry the first replica stage. The same deck then gave +0.3 ps in band 1 against −7.1 ps in band 0 (without the
 arm latch's inputs on pcmp), and the rest of the 7.4 ps is hdel's replica
 (section 5.2).
 
@@ -878,7 +873,9 @@ ps at ff against the clock path. The lane's offset runs the other way, so no
 gate of the chain can centre the lane at all three corners, and the design was
 set to centre tt. The lane bench then put the sampling point 2.0 ps late at
 tt, 10.6 ps early at ss and 7.9 ps late at ff (Table 11), and margin_agreement
-read 20.4 % at ss. Not mended. The lane's offset grows from ss to ff as the
+read 20.4 % at ss. Not mended. xdel under c9, c10 and band was put back,
+because it keeps both rows in band 0, so band 1 and the coarse boundaries
+keep the faults of section 6.20 and the edge bench prints them. The lane's offset grows from ss to ff as the
 interpolator's bend past 30 ps of spacing does (design review, W3), and is
 likely to come from it, so the chain can be centred at every corner once that
 bend is gone. No run has confirmed this.
@@ -886,23 +883,23 @@ bend is gone. No run has confirmed this.
 7 Open points
 =============
 
-The lane bench has been run on the chains of section 1.3 (Table 11), and the
+The lane bench has been run on the chains with pcmp (Table 11), and the
 offsets of section 5.1 between the lane and the path deck held within 1 ps
-at every corner. The replica pulse
-at the ring's reset net stays 11.8 ps longer than hdel at ss (74.3 ps in the
+at every corner. The replica pulse at the ring's reset net stays 11.8 ps longer than hdel at ss (74.3 ps in the
 path deck) because pctl's and rdrv's falling edges are slower than their
 rising ones there. It does not move the sampling point, but the model's
 replica_a_ps and replica_b_ps read the pulse. Since hdel gained its driver
 stage the gring bench has been rerun at tt alone (section 4.2). The redesign
 adds about 470 transistors to the 2,587 of the lane deck (in each chain a
-driver copy, two stage copies with their dummy stages, their DACs and
+driver copy, xdel, two stage copies with their dummy stages, their DACs and
 cjoin, and in each hdel a driver with its DACs), which the lane's run time
 will feel.
 
-The sampling point is centred at tt alone since xdel was replaced (section
-6.21), and margin_agreement is 0.4 % past its limit at ss. In band 1 both
-replicas are long on their falling toggle, 5.1 % for ring A and 4.1 % for
-ring B at tt (Table 10), where band 0 reads 0.6 % and 0.9 %, so the skew in
+xdel still carries c9, c10 and band (section 6.20), because the gate copy in
+its place centred the lane at tt alone and left margin_agreement 0.4 % past
+its limit at ss (section 6.21). In band 1 both replicas are long on their
+falling toggle, 5.1 % for ring A and 4.1 % for ring B at tt on the pcmp
+chains (Table 10), where band 0 reads 0.6 % and 0.9 %, so the skew in
 band 1 moves by 7.0 ps where the chain itself moves by about 1 ps (section
 5.2). The rows read band 0 alone. The rising toggles read 1.9 % and 2.6 %, so
 the gap is likely to be hdel's driver skew of section 6.18, grown with band
