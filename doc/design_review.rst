@@ -664,32 +664,44 @@ in ``signoff/pending``.
        trained hot that cools by 2 °C in idle drifts 0.20 UI over 96 UI,
        which with the other terms of the sampling budget passes 1/3 UI.
      - critical
-     - Not built. The ring bench is to print the error at the trained code
-       5 °C from the corner's temperature, and a tracking trim during long
-       holds (ring_trim's final phase from the stored code, aborted by hold
-       release) is the first mode beyond the specification.
-     - ring bench (error after a 5 °C step); review-V1.
+     - The ring bench prints each ring's error at its trained code 5 °C from
+       the corner's temperature (0.60, 0.30 and 0.62 % in band 0 at tt, ss
+       and ff), and the ring notes give the change over which held codes
+       keep the sampling row on the model (about 2 °C at tt and ff, 1 °C of
+       warming at ss). The tracking trim during long holds (ring_trim's
+       final phase from the stored code, aborted by hold release) is the
+       first mode beyond the specification and is not built.
+     - ring bench (error_step figures); tracking-trim.
    * - V2
      - dchain's stand-in for a gate level of pctl is a ring stage with a DAC
        on c9, c10 and band, so in band 1 it adds 16 to 30 ps that the clock
        path does not have, and in band 0 its load jumps by four coarse units
        where c9 or c10 change.
      - major
-     - Not built. A device-only copy of pctl's gate level, with DAC and band
-       loads only on the copies of ring nodes.
-     - edge bench in band 1 and either side of a coarse boundary; mode
-       bench; review-V2.
+     - Not mended. The edge bench now trains at its own corner and prints
+       the skew in band 1 and either side of a coarse boundary. A
+       device-only copy of pctl's comparing gate held both within 2.3 ps at
+       tt and ff, but left the lane 10.6 ps early at ss and 7.9 ps late at
+       ff, because the lane's own offset against the path deck grows from ss
+       to ff as the interpolator's bend does (W3), so the ring stage was
+       kept (edge notes, sections 5.3 and 6.21).
+     - edge bench (skew_1_shift_ps, skew_below_shift_ps,
+       skew_above_shift_ps, printed); review-V2.
    * - V3
      - The polarity latch's margin (19.3 ps at ff, to the nearest s2p
        crossing, with no allowance for the latch's follow time) is less than
        the 24 ps that a ring 0.15 % off drifts over 128 UI, and the lane's
        PRBS7 has no run longer than seven bits.
      - major
-     - Not built. A transistor case of 64 ones after 64 zeros with the rings
-       0.15 % off in opposite directions, the latch margin printed per side
-       less its follow time, and the model's latch window from the
-       characterised latch.
-     - long-run case at tt, ss and ff; review-V3.
+     - Partly built. The long-run bench runs 64 ones after 64 zeros and the
+       reverse with the rings 0.15 % off in opposite directions, the lane
+       prints the latch margin on each side less the latch's follow and
+       hold times, and the model's latch window is a quarter period less the
+       characterised follow time. At ff the margin after the freeze is
+       1.9 ps, and the latch is not yet redesigned (clocking notes,
+       section 5.4).
+     - long-run bench at tt, ss and ff; lane (latch_before_ps,
+       latch_after_ps); review-V3.
    * - V4
      - A failed first entry into band 1 ends in Fail with the band still
        set, so start trains band 1 again and fails again, and only a reset
@@ -719,10 +731,16 @@ in ``signoff/pending``.
        the model gave 0.024 UI (82.6 % apart). The worst bit is a single 1
        after four 0s.
      - critical
-     - Not built. The model is to search the stimulus variants for its
-       worst margin, and the lane bench to run that variant on transistors.
-     - lane (margin_agreement, sampling_centre) on the model's worst
-       variant; review-W1.
+     - The model gained the toggle-direction split of ddel and rstgen,
+       c2c's rise and fall, the comparator's peak overdrive and the lane's
+       own routes on the reset nets, and agrees within 10 % on every variant
+       run. It searches 32 fixed variants, and the lane bench can run its
+       worst (LANE_VARIANTS, make lane-variants). The bench still runs the
+       committed stimulus, because on the worst variant the lane samples
+       5.9 ps early at ff (model notes, section 4.1; lane notes, section
+       4.3).
+     - lane (margin_agreement, sampling_centre) on the committed stimulus;
+       make lane-variants, recorded; review-W1.
    * - W2
      - The same commit's whole CI took 25.1 minutes on one machine and 65 on
        another, so a run-time budget in minutes is met on one and missed on
@@ -738,6 +756,9 @@ in ``signoff/pending``.
        47 ps apart, so the sampling point follows the duty cycle. At ss with
        vref 10 mV high the signed margin fell to 0.088 UI.
      - major
-     - Not built. The interpolator, or the shaper's edges into it, linear to
-       64 ps at every corner.
-     - interp bench (error to 64 ps printed beside the row); review-W3.
+     - Not mended. The interp bench prints the error to 64 ps (7.5, 11.1
+       and 13.3 ps at ss, tt and ff). The designs tried were either still
+       bent at ff or too slow to settle at ss, so linear edges need timing
+       from the ring itself (interp notes, sections 4 and 5). The lane's
+       margin reader now reads the 32 % lane.
+     - interp bench (error64_ps, printed); review-W3.
