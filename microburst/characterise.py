@@ -68,6 +68,8 @@ class LaneParameters:
     ddel_toggle_ps: dict = None
     restart_toggle_ps: dict = None
     interp_split_ps: float = 0.0
+    latch_follow_ps: float = float("nan")
+    latch_hold_ps: float = float("nan")
 
     def toggle_split(self, kind):
         """ddel's delay with its chain's toggle rising less that with it falling, for data edges of one kind."""
@@ -110,6 +112,8 @@ class LaneParameters:
             "skew_ps":               self.skew_ps,
             "narrow_high65_ps":      float(np.interp(65, self.width_ps, self.narrow_high_ps)) if self.width_ps is not None else float("nan"),
             "narrow_low65_ps":       float(np.interp(65, self.width_ps, self.narrow_low_ps)) if self.width_ps is not None else float("nan"),
+            "latch_follow_ps":       self.latch_follow_ps,
+            "latch_hold_ps":         self.latch_hold_ps,
         }
         return values
 
@@ -361,8 +365,8 @@ def path_plan(ui=UI):
     return bits, release
 
 
-def path_deck(corner, codes, ui=UI, band=0):
-    bits, release = path_plan(ui)
+def path_deck(corner, codes, ui=UI, band=0, plan=None, probes=PATH_PROBES, trace="path.txt"):
+    bits, release = plan or path_plan(ui)
 
     # The run goes on past the last bit until ddel has passed its last edge.
     stop = len(bits) * ui + ddel_reach(ui)
@@ -387,9 +391,9 @@ def path_deck(corner, codes, ui=UI, band=0):
         deck += f"cw_{net} {net} 0 '2f*cscale*wscale'\n"
     deck += ".option rshunt=1e12 klu\n"
     deck += decks.tran(stop)
-    saves = " ".join(f"v({name})" for name in PATH_PROBES)
+    saves = " ".join(f"v({name})" for name in probes)
     deck += f".save {saves}\n.control\nset num_threads=1\n" + decks.OPERATING_POINT + "run\nset wr_singlescale\nset wr_vecnames\n"
-    deck += f"wrdata path.txt {saves}\n.endc\n.end\n"
+    deck += f"wrdata {trace} {saves}\n.endc\n.end\n"
     return deck
 
 
@@ -528,11 +532,12 @@ def model_skew(parameters, path, ui=UI):
 # All parameters of a corner
 # ------------------------------------------------------------------------------
 
-def lane_parameters(corner, plant, training, ring_errors, band=0):
+def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
     """Characterise the blocks at the trained codes.
 
     ring_errors maps ring ("a", "b") to the transistor ring's fractional error
     from the band's target frequency at the trained code (measured / target - 1).
+    latch is the polarity latch's (follow, hold) time in ps, run here if not given.
     """
     from . import model
 
@@ -549,6 +554,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
     text = ngspice.run(interp_deck(corner), corner.folder / "characterise", "interp")
     spacing, error, swing, interp_zero = interp_table(text)
     ngspice.run(narrow_deck(corner, codes["a"], band), corner.folder / "characterise", "narrow")
+    follow, hold = latch if latch is not None else latch_characterise(corner)
     ngspice.run(path_deck(corner, codes, ui, band), corner.folder / "characterise", "path")
     traces = wave.read(corner.folder / "characterise" / "path.txt", PATH_PROBES)
     path = path_timing(traces, corner.vdd, ui)
@@ -567,6 +573,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
         width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low, ddel_toggle_ps=path["ddel_toggle"],
         restart_toggle_ps=path["restart_toggle"],
         interp_split_ps=path["interp_split"] if path["interp_split"] is not None else 0.0,
+        latch_follow_ps=follow, latch_hold_ps=hold,
     )
 
     # The interp and c2c delay is the one fixed delay of the clock path that is
@@ -581,3 +588,119 @@ def lane_parameters(corner, plant, training, ring_errors, band=0):
         except ValueError as lost:
             print(f"characterise: interp delay not fitted: {lost}", file=sys.stderr)
     return parameters
+
+
+# ------------------------------------------------------------------------------
+# Polarity latch follow and hold times
+# ------------------------------------------------------------------------------
+# Each slot is a pol as the ring wires it: rsti from its own rdrv, loaded by the
+# enables of four stages whose presets take p (three) and pb (one), and src
+# driven by a stage into a stage's input. The src edge of slot k crosses LEAD
+# ps before the close (rsti rising at mid-rail), negative for a crossing after
+# it, once rising and once falling.
+
+LATCH_LEADS_PS  = tuple(range(-12, 49, 3))
+LATCH_CLOSE     = 300e-12
+LATCH_OPEN      = 560e-12
+LATCH_STOP      = 600e-12
+LATCH_PUSH_OUT  = 0.10
+LATCH_DISTURB   = 0.10
+
+# The driving stage adds its own delay to the input edge. This lead is only a
+# placement, and every slot's real lead is read from its src crossing.
+LATCH_STAGE_PS  = 32
+
+
+def latch_deck(corner, leads_ps=LATCH_LEADS_PS):
+    deck = deck_head(corner, "polarity latch follow and hold times") + rails()
+    deck += f"vrst rst 0 PWL(0 0 {LATCH_CLOSE - 20e-12:.4e} 0 {LATCH_CLOSE:.4e} {{vdd}} {LATCH_OPEN:.4e} {{vdd}} " \
+            f"{LATCH_OPEN + 20e-12:.4e} 0)\n"
+    probes = ["rsti_r0"]
+    for kind, start in (("r", 1), ("f", 0)):
+        for index, lead in enumerate(leads_ps):
+            slot = f"{kind}{index}"
+            edge = LATCH_CLOSE - 1e-12 * (lead + LATCH_STAGE_PS)
+            deck += f"vin_{slot} in_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, start)}\n"
+            deck += f"vinb_{slot} inb_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, 1 - start)}\n"
+            deck += f"xsrc_{slot} in_{slot} inb_{slot} src_{slot} srcb_{slot} vlow vlow vddrx 0 gstage\n"
+            deck += f"xnext_{slot} src_{slot} srcb_{slot} nxp_{slot} nxn_{slot} vlow vlow vddrx 0 gstage\n"
+            deck += f"xdrv_{slot} rst rsti_{slot} vddrx 0 rdrv\n"
+            deck += f"xpol_{slot} rsti_{slot} vlow vlow src_{slot} p_{slot} pb_{slot} vddrx 0 pol\n"
+            for stage, preset in enumerate(("p", "pb", "p", "p"), 1):
+                deck += f"xs{stage}_{slot} vlow vhigh o{stage}p_{slot} o{stage}n_{slot} rsti_{slot} {preset}_{slot} vddrx 0 gstage\n"
+            for net in ("src", "srcb", "rsti", "p", "pb"):
+                deck += f"cw_{net}_{slot} {net}_{slot} 0 '2f*cscale*wscale'\n"
+            probes += [f"src_{slot}", f"p_{slot}"]
+    deck += ".option rshunt=1e12 klu\n" + decks.tran(LATCH_STOP)
+    saves = " ".join(f"v({name})" for name in probes)
+    deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"wrdata latch.txt {saves}\n.endc\n.end\n"
+    return deck, probes
+
+
+def latch_times(traces, vdd, count=len(LATCH_LEADS_PS)):
+    """Follow and hold time of the polarity latch in ps, the worse of the two src directions.
+
+    The follow time is the least lead of an src crossing over the close at which p
+    still takes the new level within LATCH_PUSH_OUT of its delay with the latch
+    open; the hold time is the least lag after the close at which p keeps its old
+    level within LATCH_DISTURB of the supply. Each is read at the slot of the sweep
+    that passes, so it is high by up to one step of the sweep.
+    """
+    half = vdd / 2
+    time = traces["rsti_r0"][0]
+    closes = measure.crossings(time, traces["rsti_r0"][1], half, "rising")
+    if closes.size != 1:
+        raise SimulationError(f"rsti crossed mid-rail {closes.size} times on the rise in the latch deck, not once")
+    close = closes[0]
+    opened = LATCH_OPEN - 10e-12
+    follow, hold = [], []
+    for kind, new in (("r", 1), ("f", 0)):
+        leads, delays, kept, disturbed = [], [], [], []
+        for index in range(count):
+            slot = f"{kind}{index}"
+            if f"src_{slot}" not in traces or f"p_{slot}" not in traces:
+                raise SimulationError(f"the latch deck has no trace of slot {slot}")
+            src = measure.crossings(time, traces[f"src_{slot}"][1], half)
+            if src.size != 1:
+                raise SimulationError(f"src of slot {slot} crossed mid-rail {src.size} times, not once")
+            p = traces[f"p_{slot}"][1]
+            frozen = (time > close) & (time < opened)
+            final = float(np.interp(opened, time, p))
+            leads.append(1e12 * (close - src[0]))
+            took = (final > half) == bool(new)
+            moved = measure.crossings(time, p, half)
+            moved = moved[moved > src[0]]
+            delays.append(1e12 * (moved[0] - src[0]) if took and moved.size else np.inf)
+            old = 0.0 if new else vdd
+            kept.append(not took)
+            disturbed.append(float(np.max(np.abs(p[frozen] - old))) if np.any(frozen) else np.inf)
+        leads, delays = np.asarray(leads), np.asarray(delays)
+        order = np.argsort(leads)
+        leads, delays = leads[order], delays[order]
+        kept = np.asarray(kept)[order]
+        disturbed = np.asarray(disturbed)[order]
+        if not np.isfinite(delays[-1]):
+            raise SimulationError(f"p never followed src at the longest lead ({leads[-1]:.1f} ps, {kind} slots)")
+        good = np.isfinite(delays) & (delays <= (1 + LATCH_PUSH_OUT) * delays[-1])
+        passed = np.flatnonzero(~good)
+        first = passed[-1] + 1 if passed.size else 0
+        if first >= leads.size:
+            raise SimulationError(f"no lead of the sweep lets p follow src cleanly ({kind} slots)")
+        follow.append(leads[first])
+        quiet = kept & (disturbed <= LATCH_DISTURB * vdd)
+        if not quiet[0]:
+            raise SimulationError(f"p moved at the longest lag ({-leads[0]:.1f} ps, {kind} slots)")
+        noisy = np.flatnonzero(~quiet)
+        if noisy.size == 0:
+            raise SimulationError(f"no lead of the sweep disturbed p, so its hold time lies beyond it ({kind} slots)")
+        hold.append(-leads[noisy[0] - 1])
+    return max(follow), max(hold)
+
+
+def latch_characterise(corner):
+    """Follow and hold time of the polarity latch at the corner, in ps."""
+    deck, probes = latch_deck(corner)
+    folder = corner.folder / "characterise"
+    ngspice.run(deck, folder, "latch")
+    return latch_times(wave.read(folder / "latch.txt", probes), corner.vdd)

@@ -99,9 +99,9 @@ def ring_errors(corner, trained):
     return errors
 
 
-def model_parameters(corner, lane_plant, trained, errors):
+def model_parameters(corner, lane_plant, trained, errors, latch=None):
     """The model's block characterisation at the logic's codes, with the rings' own errors."""
-    return characterise.lane_parameters(corner, lane_plant, trained, errors)
+    return characterise.lane_parameters(corner, lane_plant, trained, errors, latch=latch)
 
 
 # ------------------------------------------------------------------------------
@@ -299,7 +299,7 @@ def model_margins(parameters, plan, offset_mv=0.0):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(corner, codes, plan, traces):
+def figures(corner, codes, plan, traces, latch=None):
     half = corner.vdd / 2
     time = traces["bclk"][0]
     level = {name: trace[1] for name, trace in traces.items()}
@@ -323,7 +323,7 @@ def figures(corner, codes, plan, traces):
         "duty_cycle_pct": 100 * duty_pad,
         "comparator_duty_pct": 100 * duty_comp,
     }
-    values.update(diagnostics(plan, codes, time, level, received, half))
+    values.update(diagnostics(plan, codes, time, level, received, half, latch))
 
     # q0..q7 change on bclk's falling edge, so a crossing more than a quarter of bclk's
     # period from every falling edge would be timed against the wrong one.
@@ -337,8 +337,13 @@ def figures(corner, codes, plan, traces):
     return values
 
 
-def diagnostics(plan, codes, time, level, received, half):
-    """Codes, latch and sampling margins and the byte lane; a margin the lane gave no edges for is left out, with a note."""
+def diagnostics(plan, codes, time, level, received, half, latch=None):
+    """Codes, latch and sampling margins and the byte lane; a margin the lane gave no edges for is left out, with a note.
+
+    latch is the polarity latch's (follow, hold) time in ps. With it, the latch margin
+    is also printed on each side of the latch instant, less the follow time before it
+    and the hold time after it.
+    """
     segments = plan.segments
     windows = burst_windows(plan)
     second = segments["prbs2"]
@@ -351,12 +356,20 @@ def diagnostics(plan, codes, time, level, received, half):
     except ValueError as missing:
         print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
     try:
-        latch = []
+        nearest, before, after = [], [], []
         # Each polarity latch follows its ring's s2p and closes on the net that freezes the stages.
         for node, pulse in (("xlane.xringa.s2p", "xlane.xringa.rsti"), ("xlane.xringb.s2p", "xlane.xringb.rsti")):
             instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
-            latch.append(measure.latch_margin(time, level[node], instants, half)[0])
-        found["latch_margin_ps"] = min(latch)
+            nearest.append(measure.latch_margin(time, level[node], instants, half)[0])
+            if latch is not None:
+                sides = measure.latch_sides(time, level[node], instants, half)
+                before.append(float(np.min(sides[0])))
+                after.append(float(np.min(sides[1])))
+        found["latch_margin_ps"] = min(nearest)
+        if latch is not None:
+            found["latch_follow_ps"], found["latch_hold_ps"] = latch
+            found["latch_before_ps"] = min(before) - latch[0]
+            found["latch_after_ps"] = min(after) - latch[1]
     except ValueError as missing:
         print(f"lane: latch margin not printed: {missing}", file=sys.stderr)
     try:
@@ -447,6 +460,7 @@ class Setting:
     lane_plant: object
     trained: object
     errors: dict
+    latch: tuple = None
     parameters: object = None
 
 
@@ -462,12 +476,13 @@ def settle(corner, clock):
     lane_plant = lane_plant_of(trim, table)
     trained = clock.step("logic training", run_logic, lane_plant, corner.folder / "training")
     errors = clock.step("rings at the logic's codes", ring_errors, corner, trained)
-    return Setting(lane_plant, trained, errors)
+    latch = clock.step("latch deck", characterise.latch_characterise, corner)
+    return Setting(lane_plant, trained, errors, latch)
 
 
 def characterise_model(corner, clock, setting):
     setting.parameters = clock.step("model characterisation", model_parameters, corner, setting.lane_plant,
-                                    setting.trained, setting.errors)
+                                    setting.trained, setting.errors, setting.latch)
     with open(corner.folder / "parameters.pkl", "wb") as stream:
         pickle.dump(setting.parameters, stream)
 
@@ -484,7 +499,7 @@ def run_stimulus(corner, clock, setting, plan, offset_mv=0.0, prefix="", harmful
     codes = trained_codes(setting.trained, vref)
     codes.error_a, codes.error_b = setting.errors["a"], setting.errors["b"]
     traces = clock.step("lane deck", run_lane, corner, codes, plan, offset_mv)
-    values = figures(corner, codes, plan, traces)
+    values = figures(corner, codes, plan, traces, setting.latch)
     report(values, prefix)
     if setting.parameters is None:
         characterise_model(corner, clock, setting)

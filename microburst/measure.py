@@ -223,6 +223,21 @@ def latch_margin(node_t, node_v, instants, level):
     return float(distance[worst] * 1e12), float(np.asarray(instants, dtype=float)[worst])
 
 
+def latch_sides(node_t, node_v, instants, level):
+    """Time from each latch instant back to the node's last crossing and on to its next, in ps.
+
+    An instant with no crossing on one side raises, as a margin there is unknown.
+    """
+    edges = np.sort(crossings(node_t, node_v, level, "both"))
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise ValueError("no instants to measure at")
+    after = np.searchsorted(edges, instants, side="right")
+    if np.any(after == 0) or np.any(after == edges.size):
+        raise ValueError("a latch instant has no node crossing on one side")
+    return 1e12 * (instants - edges[after - 1]), 1e12 * (edges[after] - instants)
+
+
 def sampling_margin(clock_edges, data_edges, ui):
     """Worst clock-to-nearest-data-edge distance, as (ps, UI, clock edge)."""
     if ui <= 0:

@@ -188,15 +188,29 @@ def level_at(instants, times, rising, initial):
 # Rings
 # ------------------------------------------------------------------------------
 
-def ring_edges(restarts, half_period, freeze, release, latency, held_level, start, stop):
+def latch_window(parameters, half_period):
+    """Time after a freeze within which a ring edge still lands, in s.
+
+    The polarity latch reads s2p, which leads ck by two of the ring's four stages
+    (T/4), and takes an s2p crossing only if it comes its follow time before the
+    freeze.
+    """
+    follow = parameters.latch_follow_ps
+    if follow is None or not np.isfinite(follow):
+        raise ValueError("the lane parameters carry no follow time of the polarity latch")
+    return half_period / 2 - 1e-12 * follow
+
+
+def ring_edges(restarts, half_period, freeze, release, latency, held_level, start, stop, window=None):
     """Edge times and new levels of one gated ring between a hold release at start and stop.
 
     The ring waits at its held level until its own first restarting edge t_0 after
     start, and then runs as t_n = t_r + L + n T/2 from each restart t_r + R. A restart
-    freezes the ring at t_r + F, and an edge due within one stage (T/8) after the
-    freeze still lands, because the polarity latch reads the stage before ck. freeze
-    and release are one figure or one figure for each restart.
+    freezes the ring at t_r + F, and an edge due within the latch window after the
+    freeze still lands (latch_window; one stage, T/8, if not given). freeze and
+    release are one figure or one figure for each restart.
     """
+    window = half_period / 4 if window is None else window
     restarts = np.asarray(restarts, dtype=float)
     kept = (restarts > start) & (restarts < stop)
     freezes = np.broadcast_to(np.asarray(freeze, dtype=float), restarts.shape)[kept]
@@ -208,7 +222,7 @@ def ring_edges(restarts, half_period, freeze, release, latency, held_level, star
         release = releases[index]
         freeze = freezes[index + 1] if index + 1 < len(restarts) else 0.0
         anchor = restart + release + latency
-        limit = restarts[index + 1] + freeze + half_period / 4 if index + 1 < len(restarts) else stop
+        limit = restarts[index + 1] + freeze + window if index + 1 < len(restarts) else stop
         limit = min(limit, stop)
         count = int(np.floor((limit - anchor) / half_period)) + 1 if limit > anchor else 0
         for instant in anchor + half_period * np.arange(count):
@@ -309,8 +323,10 @@ def recover(parameters, cmp_times, cmp_rising, stop, hold=()):
         edges = {}
         for ring, (restarts, held) in rings.items():
             freeze, release = replica[ring]
-            edges[ring] = ring_edges(restarts, 0.5 / parameters.ring_hz[ring], 1e-12 * freeze, 1e-12 * release,
-                                     1e-12 * parameters.latency_ps[ring], held, start, end)
+            half_period = 0.5 / parameters.ring_hz[ring]
+            edges[ring] = ring_edges(restarts, half_period, 1e-12 * freeze, 1e-12 * release,
+                                     1e-12 * parameters.latency_ps[ring], held, start, end,
+                                     latch_window(parameters, half_period))
         times, levels = interpolate(parameters, edges["a"], edges["b"])
         if request is not None:
             falling = times[(times > request) & (levels == 0)]

@@ -23,6 +23,9 @@ LONGEST_CAP    = 2048
 LEAD_BITS      = 16
 RELEASE_UI     = 9
 
+# The trim leaves each ring within 0.15 % of its target.
+DRIFT          = 0.0015
+
 
 # ------------------------------------------------------------------------------
 # Stimulus of the sampling case
@@ -119,6 +122,15 @@ def longest_run(parameters, cap=LONGEST_CAP):
         else:
             bad = middle
     return good
+
+
+def drifted(parameters, fast, drift=DRIFT):
+    """A copy of the parameters with one ring drift fast of the band's target and the other as slow."""
+    if fast not in ("a", "b"):
+        raise ValueError(f"the fast ring is a or b, got {fast!r}")
+    target = characterise.TARGET_HZ[BAND]
+    ring_hz = {ring: target * (1 + drift if ring == fast else 1 - drift) for ring in ("a", "b")}
+    return dataclasses.replace(parameters, ring_hz=ring_hz)
 
 
 # ------------------------------------------------------------------------------
@@ -245,6 +257,9 @@ def run(corner):
         print(f"model bench: no training time, the logic stopped after {training.training_us:.3g} us without ready",
               file=sys.stderr)
     values["longest_run_bits"] = longest_run(parameters)
+    values["latch_window_ps"] = 1e12 * model.latch_window(parameters, UI)
+    values["longest_drift_run_bits"] = min(longest_run(drifted(parameters, fast))
+                                           for fast in ("a", "b"))
     try:
         margins = lane_margin(parameters)
         values["lane_margin_ui"] = margins.worst_ui

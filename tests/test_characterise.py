@@ -225,7 +225,8 @@ def test_model_gives_the_path_skew_of_its_own_parameters():
         freeze_ps=timing["freeze"], release_ps=timing["release"], latency_ps=timing["latency"],
         interp_delay_ps=timing["interp_delay"], spacing_ps=np.array([-100.0, 0.0, 100.0]),
         interp_error_ps=np.zeros(3), interp_swing_mv=np.full(3, 400.0),
-        ddel_rise_ps=timing["ddel_rise"], ddel_fall_ps=timing["ddel_fall"], skew_ps=timing["skew"])
+        ddel_rise_ps=timing["ddel_rise"], ddel_fall_ps=timing["ddel_fall"], skew_ps=timing["skew"],
+        latch_follow_ps=20.0)
     assert characterise.model_skew(lane, timing, UI) == pytest.approx(-2.5, abs=0.2)
     lane.interp_delay_ps += 10
     assert characterise.model_skew(lane, timing, UI) == pytest.approx(7.5, abs=0.2)
@@ -300,3 +301,82 @@ def test_narrow_widths_garbled_raise():
         characterise.narrow_widths({"d": (time, data), "dd": (time, np.zeros_like(time))}, VDD)
     with pytest.raises(SimulationError):
         characterise.narrow_widths({"d": (time, np.zeros_like(time)), "dd": traces["dd"]}, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Polarity latch sweep
+# ------------------------------------------------------------------------------
+# Slots behave as a latch with the given follow and hold time and delay: a
+# crossing that leads the close by at least the follow time passes after the
+# delay, one a little later passes late, one within the hold time after the
+# close or before it disturbs p without passing, and a later one leaves p alone.
+
+def ramp(time, at, start, end, edge=8 * PS):
+    return start + (end - start) * np.clip((time - at) / edge + 0.5, 0.0, 1.0)
+
+
+def latch_traces(follow=(10.0, 13.0), hold=(4.0, 7.0), delay=(15.0, 18.0), leads=characterise.LATCH_LEADS_PS):
+    time = np.arange(0, characterise.LATCH_STOP, 0.5 * PS)
+    close = characterise.LATCH_CLOSE
+    traces = {"rsti_r0": (time, ramp(time, close, 0.0, VDD))}
+    for kind, new, side in (("r", 1, 0), ("f", 0, 1)):
+        old = VDD * (1 - new)
+        for index, lead in enumerate(leads):
+            src = close - lead * PS
+            traces[f"src_{kind}{index}"] = (time, ramp(time, src, old, VDD - old))
+            if lead >= follow[side]:
+                p = ramp(time, src + delay[side] * PS, old, VDD - old)
+            elif lead >= follow[side] - 5:
+                p = ramp(time, src + 1.5 * delay[side] * PS, old, VDD - old)
+            elif lead > -hold[side]:
+                bump = 0.3 * VDD * np.exp(-((time - close - 15 * PS) / (5 * PS)) ** 2)
+                p = old + (bump if new else -bump)
+            else:
+                p = np.full_like(time, old)
+            traces[f"p_{kind}{index}"] = (time, p)
+    return traces
+
+
+def test_latch_times_known_answer():
+    # Follow 10 and 13 ps and hold 4 and 7 ps read at the 3 ps grid's passing slots
+    follow, hold = characterise.latch_times(latch_traces(), VDD)
+    assert follow == pytest.approx(15.0, abs=0.3)
+    assert hold == pytest.approx(9.0, abs=0.3)
+
+
+def test_latch_times_take_the_worse_direction_either_way_round():
+    follow, hold = characterise.latch_times(latch_traces(follow=(13.0, 10.0), hold=(7.0, 4.0)), VDD)
+    assert follow == pytest.approx(15.0, abs=0.3)
+    assert hold == pytest.approx(9.0, abs=0.3)
+    follow, hold = characterise.latch_times(latch_traces(follow=(25.0, 10.0), hold=(1.0, 10.0)), VDD)
+    assert follow == pytest.approx(27.0, abs=0.3)
+    assert hold == pytest.approx(12.0, abs=0.3)
+
+
+def test_latch_times_missing_slot_fails():
+    traces = latch_traces()
+    del traces["p_f4"]
+    with pytest.raises(SimulationError, match="no trace of slot f4"):
+        characterise.latch_times(traces, VDD)
+
+
+def test_latch_times_refuse_a_latch_that_never_follows():
+    traces = latch_traces()
+    last = len(characterise.LATCH_LEADS_PS) - 1
+    time, src = traces[f"src_r{last}"]
+    traces[f"p_r{last}"] = (time, np.zeros_like(time))
+    with pytest.raises(SimulationError, match="never followed"):
+        characterise.latch_times(traces, VDD)
+
+
+def test_latch_times_refuse_a_sweep_too_short_for_the_hold():
+    with pytest.raises(SimulationError, match="longest lag"):
+        characterise.latch_times(latch_traces(hold=(4.0, 14.0)), VDD)
+
+
+def test_latch_times_refuse_a_garbled_src():
+    traces = latch_traces()
+    time, _ = traces["src_r3"]
+    traces["src_r3"] = (time, VDD * (np.sin(time / (50 * PS)) > 0))
+    with pytest.raises(SimulationError, match="src of slot r3"):
+        characterise.latch_times(traces, VDD)

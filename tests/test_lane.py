@@ -385,6 +385,7 @@ class FakeLane:
         monkeypatch.setattr(lane, "run_logic", self.logic)
         monkeypatch.setattr(lane, "run_lane", self.lane)
         monkeypatch.setattr(lane.characterise, "lane_parameters", self.parameters)
+        monkeypatch.setattr(lane.characterise, "latch_characterise", self.latch)
         monkeypatch.setattr(lane, "figures", self.figures)
         monkeypatch.setattr(lane, "model_figures", self.model)
 
@@ -425,12 +426,18 @@ class FakeLane:
         self.simulation("lane")
         return {}
 
-    def parameters(self, corner, lane_plant, trained, errors):
+    def latch(self, corner):
+        self.simulation("latch")
+        return 9.5, 4.0
+
+    def parameters(self, corner, lane_plant, trained, errors, latch=None):
+        assert latch == (9.5, 4.0)
         self.errors = errors
         self.simulation("characterise")
         return SimpleNamespace(vref=0.403)
 
-    def figures(self, corner, codes, plan, traces):
+    def figures(self, corner, codes, plan, traces, latch=None):
+        assert latch == (9.5, 4.0)
         return {"prbs_errors": 0, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
                 "sampling_margin_ui": 0.142}
 
@@ -464,7 +471,7 @@ def test_bench_story(monkeypatch, tmp_path, capsys):
 
     # Every step's wall time is in the log
     for step in ("ring table", "trim table", "vref deck", "logic training", "rings at the logic's codes",
-                 "model characterisation", "lane deck", "model runs"):
+                 "latch deck", "model characterisation", "lane deck", "model runs"):
         assert re.search(rf"^lane: {step} took \d+\.\d min", output.err, re.MULTILINE), step
 
 
@@ -473,6 +480,7 @@ def test_bench_story(monkeypatch, tmp_path, capsys):
     ("trim", "trim table", False),
     ("vref", "vref deck", False),
     ("ring_trained", "rings at the logic's codes", False),
+    ("latch", "latch deck", False),
     ("characterise", "model characterisation", True),
 ])
 def test_side_failure_fails_the_bench_by_name(monkeypatch, tmp_path, capsys, failing, job, lane_ran):

@@ -222,6 +222,31 @@ def test_latch_margin_without_crossing():
         measure.latch_margin(t, np.zeros_like(t), [100 * PS], 0.5)
 
 
+def test_latch_sides_known_answer():
+    # Crossings at 100, 300 and 500 ps
+    t = np.linspace(0, 600 * PS, 601)
+    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    before, after = measure.latch_sides(t, v, [112 * PS, 290 * PS], 0.5)
+    assert before == pytest.approx([12, 190], abs=0.01)
+    assert after == pytest.approx([188, 10], abs=0.01)
+
+
+def test_latch_sides_keep_the_order_of_the_instants():
+    t = np.linspace(0, 600 * PS, 601)
+    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    before, after = measure.latch_sides(t, v, [290 * PS, 112 * PS], 0.5)
+    assert before == pytest.approx([190, 12], abs=0.01)
+    assert after == pytest.approx([10, 188], abs=0.01)
+
+
+@pytest.mark.parametrize("instants", [[50 * PS], [550 * PS], []])
+def test_latch_sides_without_a_crossing_on_one_side(instants):
+    t = np.linspace(0, 600 * PS, 601)
+    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 600 * PS], [0, 0, 1, 1, 0, 0])
+    with pytest.raises(ValueError):
+        measure.latch_sides(t, v, instants, 0.5)
+
+
 @pytest.mark.parametrize("clock", [[62 * PS, 180 * PS], [180 * PS, 62 * PS]])
 def test_sampling_margin_picks_worst(clock):
     data = [0, 125 * PS, 250 * PS]

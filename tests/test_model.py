@@ -30,7 +30,7 @@ def parameters(**changes):
         spacing_ps=np.array([-100.0, -64.0, -30.0, 0.0, 30.0, 64.0, 100.0]),
         interp_error_ps=np.array([24.0, 12.0, 3.0, 0.0, 3.0, 12.0, 24.0]),
         interp_swing_mv=np.array([220.0, 380.0, 440.0, 467.0, 440.0, 380.0, 220.0]),
-        ddel_rise_ps=92.5, ddel_fall_ps=92.5, skew_ps=0.0)
+        ddel_rise_ps=92.5, ddel_fall_ps=92.5, skew_ps=0.0, latch_follow_ps=31.25)
     values.update(changes)
     return characterise.LaneParameters(**values)
 
@@ -150,6 +150,26 @@ def test_ring_restart_keeps_polarity_and_freezes():
     assert all(abs(instant - 1495 * PS) > 1 * PS for instant in times)
 
 
+def test_latch_window_from_the_follow_time():
+    # s2p leads ck by T/4, 62.5 ps at 4 GHz
+    assert model.latch_window(parameters(latch_follow_ps=20.5), 125 * PS) / PS == pytest.approx(42.0)
+    assert model.latch_window(parameters(latch_follow_ps=40.0), 125 * PS) / PS == pytest.approx(22.5)
+    assert model.latch_window(parameters(latch_follow_ps=20.5), 250 * PS) / PS == pytest.approx(104.5)
+    for missing in (float("nan"), None):
+        with pytest.raises(ValueError, match="no follow time"):
+            model.latch_window(parameters(latch_follow_ps=missing), 125 * PS)
+
+
+def test_slow_latch_drops_an_edge_that_a_fast_one_lets_land():
+    # An edge due 35 ps after the freeze lands with a 42 ps window, not with 22.5 ps
+    half = 125 * PS
+    freeze = 20 * PS
+    wide, _ = model.ring_edges([1000 * PS, 1440 * PS], half, freeze, 90 * PS, 30 * PS, 0, 0.0, 1700 * PS, 42 * PS)
+    narrow, _ = model.ring_edges([1000 * PS, 1440 * PS], half, freeze, 90 * PS, 30 * PS, 0, 0.0, 1700 * PS, 22.5 * PS)
+    assert np.any(np.abs(wide - 1495 * PS) < 0.01 * PS)
+    assert all(abs(instant - 1495 * PS) > 1 * PS for instant in narrow)
+
+
 def test_hold_windows():
     assert model.running_windows([(0.0, 2e-9), (10e-9, 30e-9)], 50e-9) == [(2e-9, 10e-9), (30e-9, None)]
     assert model.running_windows([], 50e-9) == [(0.0, None)]
@@ -178,6 +198,17 @@ def test_ring_error_drifts_the_sampling_point(fast):
     assert modelbench.sampling_error(one, 64, offsets=(0.0,)) == pytest.approx(63.5 * error, abs=0.045)
     assert modelbench.sampling_error(drifting(1 + error, 1 + error), 64, offsets=(0.0,)) == pytest.approx(95 * error, abs=0.045)
     assert modelbench.sampling_error(drifting(1 - error, 1 - error), 64, offsets=(0.0,)) == pytest.approx(95 * error, abs=0.045)
+
+
+@pytest.mark.parametrize("fast", ["a", "b"])
+def test_drifted_rings_run_either_side_of_the_target(fast):
+    lane = modelbench.drifted(parameters(), fast)
+    slow = "b" if fast == "a" else "a"
+    assert lane.ring_hz[fast] == pytest.approx(4e9 * 1.0015)
+    assert lane.ring_hz[slow] == pytest.approx(4e9 * 0.9985)
+    assert lane.freeze_ps == parameters().freeze_ps
+    with pytest.raises(ValueError):
+        modelbench.drifted(parameters(), "c")
 
 
 def test_longest_run_halves_with_twice_the_error():

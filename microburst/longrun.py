@@ -1,0 +1,205 @@
+# ==============================================================================
+# longrun.py    long-run bench: restarts after 128 UI of drift
+# ==============================================================================
+
+import sys
+import time
+
+import numpy as np
+
+from . import apart, characterise, measure, ngspice, rings, wave
+from .ngspice import SimulationError
+
+BAND      = 0
+UI        = characterise.UI
+TARGET_HZ = characterise.TARGET_HZ[BAND]
+RUN_BITS  = 64
+PRESETS   = {"a": 0, "b": 1}
+
+# The trim leaves each ring within 0.15 % of its target. Each ring is set at
+# least that far off, one fast and the other slow, and then the other way round.
+DRIFT     = 0.0015
+CODE_TRIES = 4
+
+# The rings are in phase after the 1-0 preamble from its third bit, so restarts
+# are judged from there on.
+PREAMBLE  = 8
+JUDGED    = characterise.PATH_LEAD + 3
+
+PROBES = ["d", "xringa.rsti", "xringb.rsti", "xringa.s2p", "xringb.s2p", "cka", "ckab", "ckb", "ckbb", "ck", "dd"]
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+# 64 ones after 64 zeros and 64 zeros after 64 ones. Ring A restarts on the
+# rising edge that ends the zeros 128 UI after its last restart, and ring B on
+# the falling edge that ends the second run of ones, also 128 UI after its last.
+
+def long_plan(ui=UI):
+    lead = characterise.PATH_LEAD
+    bits = [0] * lead + [1, 0] * (PREAMBLE // 2)
+    bits += [1] * RUN_BITS + [0] * RUN_BITS + [1] * RUN_BITS + [0, 1] * 4 + [0] * 2
+    release = (lead - 2 + 0.37) * ui
+    return bits, release
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def off_code(table, drift, fast):
+    """Nearest code of the table that runs at least drift off the target, fast or slow."""
+    if not 0 < drift < 0.5:
+        raise ValueError(f"the drift must lie between 0 and 50 %, got {drift}")
+    hertz = np.array([table.hz(code) for code in range(rings.TOP_CODE + 1)])
+    error = hertz / TARGET_HZ - 1
+    wanted = np.flatnonzero(error >= drift) if fast else np.flatnonzero(error <= -drift)
+    if wanted.size == 0:
+        raise SimulationError(f"no code of the table runs {100 * drift:g} % {'fast' if fast else 'slow'}")
+    # A code rises as the ring slows, so the nearest fast code is the highest one.
+    return int(wanted[-1] if fast else wanted[0])
+
+
+def set_off(corner, table, ring, fast):
+    """Code and measured error of one ring set DRIFT off, stepped on from the table's code if short."""
+    code = off_code(table, DRIFT, fast)
+    for _ in range(CODE_TRIES):
+        hertz = rings.measure(corner, code, BAND, PRESETS[ring], tag=f"{ring}_long", expected_hz=TARGET_HZ)
+        error = hertz / TARGET_HZ - 1
+        if (error >= DRIFT) if fast else (error <= -DRIFT):
+            return code, error
+        code += -1 if fast else 1
+    raise SimulationError(f"ring {ring.upper()} is not {100 * DRIFT:g} % {'fast' if fast else 'slow'} within "
+                          f"{CODE_TRIES} codes of the table's")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def restarts(traces, vdd, ring, after):
+    """Freeze (rsti rising) and release (rsti falling) of each restart of a ring from after on."""
+    time, level = traces[f"xring{ring}.rsti"]
+    freezes = measure.crossings(time, level, vdd / 2, "rising")
+    releases = measure.crossings(time, level, vdd / 2, "falling")
+    pairs = []
+    for freeze in freezes[freezes > after]:
+        later = releases[releases > freeze]
+        if later.size == 0:
+            raise SimulationError(f"ring {ring.upper()}'s restart frozen at {freeze * 1e12:.1f} ps is never released")
+        pairs.append((float(freeze), float(later[0])))
+    return pairs
+
+
+def ring_crossings(traces, ring):
+    clock = "cka" if ring == "a" else "ckb"
+    time, level = traces[clock]
+    return measure.crossings(time, level - traces[f"{clock}b"][1], 0.0, "rising"), \
+        measure.crossings(time, level - traces[f"{clock}b"][1], 0.0, "falling")
+
+
+def out_of_phase(own, other, release, ui=UI):
+    """Whether a ring's first edge after its release lies nearer an edge of the other kind on the other ring.
+
+    own and other are (rising, falling) crossing arrays of the two rings' differential clocks.
+    """
+    candidates = [(edge, kind) for kind, edges in enumerate(own) for edge in edges[edges > release][:1]]
+    if not candidates:
+        raise SimulationError(f"a ring made no edge after its release at {release * 1e12:.1f} ps")
+    first, kind = min(candidates)
+    same = measure._nearest([first], other[kind])[0] if other[kind].size else np.inf
+    opposite = measure._nearest([first], other[1 - kind])[0] if other[1 - kind].size else np.inf
+    if not min(same, opposite) < ui:
+        raise SimulationError(f"the other ring made no edge within a UI of {first * 1e12:.1f} ps")
+    return bool(opposite < same)
+
+
+def long_figures(traces, vdd, plan, follow_ps, hold_ps, ui=UI):
+    """Restarts out of phase, ck edges lost and the worst latch margins of one long-run deck."""
+    bits, release = plan
+    time = traces["d"][0]
+    judged = JUDGED * ui
+    clocks = {ring: ring_crossings(traces, ring) for ring in ("a", "b")}
+    values = {"restarts": 0, "out_of_phase": 0}
+    before, after, longest = [], [], {}
+    for ring, other in (("a", "b"), ("b", "a")):
+        pairs = restarts(traces, vdd, ring, judged)
+        if len(pairs) < 2:
+            raise SimulationError(f"ring {ring.upper()} restarted {len(pairs)} times in the long-run deck")
+        freezes = np.array([freeze for freeze, _ in pairs])
+        longest[ring] = float(np.max(np.diff(freezes))) / ui
+        for freeze, cleared in pairs:
+            values["restarts"] += 1
+            values["out_of_phase"] += int(out_of_phase(clocks[ring], clocks[other], cleared, ui))
+        sides = measure.latch_sides(time, traces[f"xring{ring}.s2p"][1], freezes, vdd / 2)
+        before.append(sides[0])
+        after.append(sides[1])
+    if min(longest.values()) < 2 * RUN_BITS - 1:
+        raise SimulationError(f"no restart came 128 UI after the last on every ring: {longest}")
+
+    # Clock edges come one a UI, so a gap of n UI lost n - 1 edges. The ends of
+    # the window count as edges, so a stuck ck loses every edge.
+    end = len(bits) * ui
+    if time[-1] < end:
+        raise SimulationError(f"the long-run deck stopped at {time[-1] * 1e9:.3f} ns, before its last bit")
+    edges = measure.crossings(time, traces["ck"][1], vdd / 2)
+    edges = edges[(edges > judged) & (edges < end)]
+    gaps = np.diff(np.concatenate(([judged], edges, [end]))) / ui
+    values["ck_edges_lost"] = int(np.sum(np.maximum(np.rint(gaps) - 1, 0)))
+    values["ck_edges_extra"] = int(np.sum(gaps[1:-1] < 0.5))
+    values["ck_edges"] = int(edges.size)
+    values["latch_before_ps"] = float(np.min(np.concatenate(before))) - follow_ps
+    values["latch_after_ps"] = float(np.min(np.concatenate(after))) - hold_ps
+    values["longest_a_ui"] = longest["a"]
+    values["longest_b_ui"] = longest["b"]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def long_run(corner, codes, name):
+    folder = corner.folder / name
+    plan = long_plan()
+    deck = characterise.path_deck(corner, codes, UI, BAND, plan=plan, probes=PROBES, trace="long.txt")
+    ngspice.run(deck, folder, "long")
+    return wave.read(folder / "long.txt", PROBES), plan
+
+
+def run(corner):
+    began = time.monotonic()
+    follow, hold = characterise.latch_characterise(corner)
+    values = {"latch_follow_ps": follow, "latch_hold_ps": hold}
+
+    table = apart.ring_table(corner)
+    fast = {ring: set_off(corner, table, ring, True) for ring in ("a", "b")}
+    slow = {ring: set_off(corner, table, ring, False) for ring in ("a", "b")}
+    for ring in ("a", "b"):
+        values[f"fast_{ring}_code"], values[f"fast_{ring}_error_pct"] = fast[ring][0], 100 * fast[ring][1]
+        values[f"slow_{ring}_code"], values[f"slow_{ring}_error_pct"] = slow[ring][0], 100 * slow[ring][1]
+
+    # One run with ring A fast and ring B slow, one the other way round
+    worst = {}
+    for label, codes in (("a_fast", {"a": fast["a"][0], "b": slow["b"][0]}),
+                         ("b_fast", {"a": slow["a"][0], "b": fast["b"][0]})):
+        traces, plan = long_run(corner, codes, f"long_{label}")
+        found = long_figures(traces, corner.vdd, plan, follow, hold)
+        for figure, value in found.items():
+            values[f"{label}_{figure}"] = value
+        for figure in ("out_of_phase", "ck_edges_lost", "ck_edges_extra"):
+            worst[figure] = worst.get(figure, 0) + found[figure]
+        for figure in ("latch_before_ps", "latch_after_ps"):
+            worst[figure] = min(worst.get(figure, np.inf), found[figure])
+    values.update({f"long_{figure}": value for figure, value in worst.items()})
+    values["bench_minutes"] = (time.monotonic() - began) / 60
+    return values
+
+
+def main():
+    return ngspice.bench_main("long-run bench", run, ())
+
+
+if __name__ == "__main__":
+    sys.exit(main())
