@@ -365,7 +365,7 @@ def path_plan(ui=UI):
     return bits, release
 
 
-def path_deck(corner, codes, ui=UI, band=0, plan=None, probes=PATH_PROBES, trace="path.txt"):
+def path_deck(corner, codes, ui=UI, band=0, plan=None, probes=PATH_PROBES, trace="path.txt", data_path=True):
     bits, release = plan or path_plan(ui)
 
     # The run goes on past the last bit until ddel has passed its last edge.
@@ -384,7 +384,8 @@ def path_deck(corner, codes, ui=UI, band=0, plan=None, probes=PATH_PROBES, trace
     deck += f"xringb rf holdi vddrx {field_b} band ckb ckbb vddrx 0 gro\n"
     deck += "xshapea cka ckab sap san vddrx 0 shaper\nxshapeb ckb ckbb sbp sbn vddrx 0 shaper\n"
     deck += "xinterp sap san sbp sbn nbias ip in vddrx 0 interp\nxc2c ip in gate ck ckn vddrx 0 c2c\n"
-    deck += f"xddel d holdi {field_a} {field_b} band nbias dd vddrx 0 ddel\n"
+    # Without the data path, retime's data input is held low.
+    deck += f"xddel d holdi {field_a} {field_b} band nbias dd vddrx 0 ddel\n" if data_path else tie("dd", 0)
     deck += "xretime dd ck ckn qe qo vddrx 0 retime\n"
     # rr and rf carry the rings' own routes alone, as in the lane, because gro holds them.
     for net in ("d", "sap", "san", "sbp", "sbn", "ip", "in", "ck", "ckn", "dd", "qe", "qo", "nbias", "holdi", "gate"):

@@ -337,12 +337,33 @@ def figures(corner, codes, plan, traces, latch=None):
     return values
 
 
+def latch_figures(time, level, windows, half, latch=None):
+    """Worst distance from a latch instant to the nearest s2p crossing, in ps, and with latch each side's margin.
+
+    latch is the polarity latch's (follow, hold) time in ps, taken off the side
+    before the instant and the side after it.
+    """
+    nearest, before, after = [], [], []
+    # Each polarity latch follows its ring's s2p and closes on the net that freezes the stages.
+    for node, pulse in (("xlane.xringa.s2p", "xlane.xringa.rsti"), ("xlane.xringb.s2p", "xlane.xringb.rsti")):
+        instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
+        nearest.append(measure.latch_margin(time, level[node], instants, half)[0])
+        if latch is not None:
+            sides = measure.latch_sides(time, level[node], instants, half)
+            before.append(float(np.min(sides[0])))
+            after.append(float(np.min(sides[1])))
+    found = {"latch_margin_ps": min(nearest)}
+    if latch is not None:
+        found["latch_follow_ps"], found["latch_hold_ps"] = latch
+        found["latch_before_ps"] = min(before) - latch[0]
+        found["latch_after_ps"] = min(after) - latch[1]
+    return found
+
+
 def diagnostics(plan, codes, time, level, received, half, latch=None):
     """Codes, latch and sampling margins and the byte lane; a margin the lane gave no edges for is left out, with a note.
 
-    latch is the polarity latch's (follow, hold) time in ps. With it, the latch margin
-    is also printed on each side of the latch instant, less the follow time before it
-    and the hold time after it.
+    latch is the polarity latch's (follow, hold) time in ps (latch_figures).
     """
     segments = plan.segments
     windows = burst_windows(plan)
@@ -356,20 +377,7 @@ def diagnostics(plan, codes, time, level, received, half, latch=None):
     except ValueError as missing:
         print(f"lane: byte lane not printed: {missing}", file=sys.stderr)
     try:
-        nearest, before, after = [], [], []
-        # Each polarity latch follows its ring's s2p and closes on the net that freezes the stages.
-        for node, pulse in (("xlane.xringa.s2p", "xlane.xringa.rsti"), ("xlane.xringb.s2p", "xlane.xringb.rsti")):
-            instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
-            nearest.append(measure.latch_margin(time, level[node], instants, half)[0])
-            if latch is not None:
-                sides = measure.latch_sides(time, level[node], instants, half)
-                before.append(float(np.min(sides[0])))
-                after.append(float(np.min(sides[1])))
-        found["latch_margin_ps"] = min(nearest)
-        if latch is not None:
-            found["latch_follow_ps"], found["latch_hold_ps"] = latch
-            found["latch_before_ps"] = min(before) - latch[0]
-            found["latch_after_ps"] = min(after) - latch[1]
+        found.update(latch_figures(time, level, windows, half, latch))
     except ValueError as missing:
         print(f"lane: latch margin not printed: {missing}", file=sys.stderr)
     try:

@@ -16,8 +16,9 @@ TARGET_HZ = characterise.TARGET_HZ[BAND]
 RUN_BITS  = 64
 PRESETS   = {"a": 0, "b": 1}
 
-# The trim leaves each ring within 0.15 % of its target. Each ring is set at
-# least that far off, one fast and the other slow, and then the other way round.
+# The trim leaves each ring within 0.15 % of its target. Ring A is set at least
+# that far fast and ring B as far slow, so that the long runs close in on each
+# side of the latch instant, once on each bit parity.
 DRIFT     = 0.0015
 CODE_TRIES = 4
 
@@ -26,20 +27,22 @@ CODE_TRIES = 4
 PREAMBLE  = 8
 JUDGED    = characterise.PATH_LEAD + 3
 
-PROBES = ["d", "xringa.rsti", "xringb.rsti", "xringa.s2p", "xringb.s2p", "cka", "ckab", "ckb", "ckbb", "ck", "dd"]
+PROBES = ["d", "xringa.rsti", "xringb.rsti", "xringa.s2p", "xringb.s2p", "cka", "ckab", "ckb", "ckbb", "ck"]
 
 
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
-# 64 ones after 64 zeros and 64 zeros after 64 ones. Ring A restarts on the
-# rising edge that ends the zeros 128 UI after its last restart, and ring B on
-# the falling edge that ends the second run of ones, also 128 UI after its last.
+# 64 ones after 64 zeros and 64 zeros after 64 ones. Each ring restarts twice
+# after a long run, 128 and 129 UI after its last restart. The odd run moves the
+# restart to the other bit parity, where s2p crosses the other way and the
+# latch's margins differ by about 16 ps.
 
 def long_plan(ui=UI):
     lead = characterise.PATH_LEAD
     bits = [0] * lead + [1, 0] * (PREAMBLE // 2)
-    bits += [1] * RUN_BITS + [0] * RUN_BITS + [1] * RUN_BITS + [0, 1] * 4 + [0] * 2
+    bits += [1] * RUN_BITS + [0] * RUN_BITS + [1] * (RUN_BITS + 1) + [0] * RUN_BITS + [1] * RUN_BITS
+    bits += [0, 1] * 4 + [0] * 2
     release = (lead - 2 + 0.37) * ui
     return bits, release
 
@@ -128,15 +131,17 @@ def long_figures(traces, vdd, plan, follow_ps, hold_ps, ui=UI):
         if len(pairs) < 2:
             raise SimulationError(f"ring {ring.upper()} restarted {len(pairs)} times in the long-run deck")
         freezes = np.array([freeze for freeze, _ in pairs])
-        longest[ring] = float(np.max(np.diff(freezes))) / ui
+        gaps = np.diff(freezes) / ui
+        longest[ring] = float(np.max(gaps))
+        long_restarts = int(np.sum(gaps > 2 * RUN_BITS - 1))
+        if long_restarts < 2:
+            raise SimulationError(f"ring {ring.upper()} restarted {long_restarts} times after a long run, not twice")
         for freeze, cleared in pairs:
             values["restarts"] += 1
             values["out_of_phase"] += int(out_of_phase(clocks[ring], clocks[other], cleared, ui))
         sides = measure.latch_sides(time, traces[f"xring{ring}.s2p"][1], freezes, vdd / 2)
         before.append(sides[0])
         after.append(sides[1])
-    if min(longest.values()) < 2 * RUN_BITS - 1:
-        raise SimulationError(f"no restart came 128 UI after the last on every ring: {longest}")
 
     # Clock edges come one a UI, so a gap of n UI lost n - 1 edges. The ends of
     # the window count as edges, so a stuck ck loses every edge.
@@ -163,7 +168,7 @@ def long_figures(traces, vdd, plan, follow_ps, hold_ps, ui=UI):
 def long_run(corner, codes, name):
     folder = corner.folder / name
     plan = long_plan()
-    deck = characterise.path_deck(corner, codes, UI, BAND, plan=plan, probes=PROBES, trace="long.txt")
+    deck = characterise.path_deck(corner, codes, UI, BAND, plan=plan, probes=PROBES, trace="long.txt", data_path=False)
     ngspice.run(deck, folder, "long")
     return wave.read(folder / "long.txt", PROBES), plan
 
@@ -174,25 +179,13 @@ def run(corner):
     values = {"latch_follow_ps": follow, "latch_hold_ps": hold}
 
     table = apart.ring_table(corner)
-    fast = {ring: set_off(corner, table, ring, True) for ring in ("a", "b")}
-    slow = {ring: set_off(corner, table, ring, False) for ring in ("a", "b")}
-    for ring in ("a", "b"):
-        values[f"fast_{ring}_code"], values[f"fast_{ring}_error_pct"] = fast[ring][0], 100 * fast[ring][1]
-        values[f"slow_{ring}_code"], values[f"slow_{ring}_error_pct"] = slow[ring][0], 100 * slow[ring][1]
+    code_a, error_a = set_off(corner, table, "a", True)
+    code_b, error_b = set_off(corner, table, "b", False)
+    values.update({"ring_a_code": code_a, "ring_a_error_pct": 100 * error_a,
+                   "ring_b_code": code_b, "ring_b_error_pct": 100 * error_b})
 
-    # One run with ring A fast and ring B slow, one the other way round
-    worst = {}
-    for label, codes in (("a_fast", {"a": fast["a"][0], "b": slow["b"][0]}),
-                         ("b_fast", {"a": slow["a"][0], "b": fast["b"][0]})):
-        traces, plan = long_run(corner, codes, f"long_{label}")
-        found = long_figures(traces, corner.vdd, plan, follow, hold)
-        for figure, value in found.items():
-            values[f"{label}_{figure}"] = value
-        for figure in ("out_of_phase", "ck_edges_lost", "ck_edges_extra"):
-            worst[figure] = worst.get(figure, 0) + found[figure]
-        for figure in ("latch_before_ps", "latch_after_ps"):
-            worst[figure] = min(worst.get(figure, np.inf), found[figure])
-    values.update({f"long_{figure}": value for figure, value in worst.items()})
+    traces, plan = long_run(corner, {"a": code_a, "b": code_b}, "long")
+    values.update(long_figures(traces, corner.vdd, plan, follow, hold))
     values["bench_minutes"] = (time.monotonic() - began) / 60
     return values
 

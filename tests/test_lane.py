@@ -494,3 +494,50 @@ def test_side_failure_fails_the_bench_by_name(monkeypatch, tmp_path, capsys, fai
     # A model characterisation failure still leaves the lane's figures in the log
     if failing == "characterise":
         assert "prbs_errors = 0" in output.out and "sampling_margin_ui = 0.142" in output.out
+
+
+# ------------------------------------------------------------------------------
+# Polarity latch margins
+# ------------------------------------------------------------------------------
+# s2p of each ring crosses every 125 ps from 162.5 ps on, and each ring's rsti
+# rises at the instants given, so the distances either side are known.
+
+def latch_level(instants_a, instants_b, stop=2e-9):
+    time = np.arange(0, stop, 0.5e-12)
+    level = {}
+    for ring, instants in (("a", instants_a), ("b", instants_b)):
+        phase = np.mod(time - 100e-12, 250e-12)
+        level[f"xlane.xring{ring}.s2p"] = 0.7 * np.clip((np.minimum(phase, 250e-12 - phase) - 62.5e-12) / 4e-12 + 0.5, 0, 1)
+        pulse = np.zeros_like(time)
+        for instant in instants:
+            pulse = np.maximum(pulse, 0.7 * np.clip((time - instant) / 4e-12 + 0.5, 0, 1)
+                               * np.clip((instant + 60e-12 - time) / 4e-12 + 0.5, 0, 1))
+        level[f"xlane.xring{ring}.rsti"] = pulse
+    return time, level
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_latch_figures_known_answer(order):
+    # s2p crosses at 537.5 and 662.5 ps; ring instants 30 ps after and 20 ps before
+    first, second = [[567.5e-12], [642.5e-12]] if order == ("a", "b") else [[642.5e-12], [567.5e-12]]
+    time, level = latch_level(first, second)
+    found = lane.latch_figures(time, level, [(0.0, 2e-9)], 0.35, (9.0, 3.0))
+    assert found["latch_margin_ps"] == pytest.approx(20.0, abs=0.05)
+    assert found["latch_before_ps"] == pytest.approx(30.0 - 9.0, abs=0.05)
+    assert found["latch_after_ps"] == pytest.approx(20.0 - 3.0, abs=0.05)
+    assert (found["latch_follow_ps"], found["latch_hold_ps"]) == (9.0, 3.0)
+
+
+def test_latch_figures_without_latch_times_print_the_nearest_alone():
+    time, level = latch_level([567.5e-12], [642.5e-12])
+    found = lane.latch_figures(time, level, [(0.0, 2e-9)], 0.35)
+    assert set(found) == {"latch_margin_ps"}
+
+
+def test_latch_figures_without_instants_or_trace_fail():
+    time, level = latch_level([567.5e-12], [642.5e-12])
+    with pytest.raises(ValueError):
+        lane.latch_figures(time, level, [(1.0e-9, 2e-9)], 0.35, (9.0, 3.0))
+    del level["xlane.xringb.s2p"]
+    with pytest.raises(KeyError):
+        lane.latch_figures(time, level, [(0.0, 2e-9)], 0.35, (9.0, 3.0))

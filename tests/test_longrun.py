@@ -90,8 +90,8 @@ def test_rings_on_target_restart_in_phase():
     values = figures(traces, plan)
     assert values["out_of_phase"] == 0
     assert values["ck_edges_lost"] == 0 and values["ck_edges_extra"] == 0
-    assert values["longest_a_ui"] == pytest.approx(128, abs=0.01)
-    assert values["longest_b_ui"] == pytest.approx(128, abs=0.01)
+    assert values["longest_a_ui"] == pytest.approx(129, abs=0.01)
+    assert values["longest_b_ui"] == pytest.approx(129, abs=0.01)
 
     # The ring edge before each data edge sits 5 ps ahead of it, so s2p crossed
     # 67.5 ps before and crosses 57.5 ps after the data edge
@@ -150,6 +150,14 @@ def test_missing_trace_fails():
         figures(traces, plan)
 
 
+def test_a_single_long_restart_fails(monkeypatch):
+    short = longrun.long_plan
+    monkeypatch.setattr(longrun, "long_plan", lambda ui=UI: (short(ui)[0][:-80] + [0] * 2, short(ui)[1]))
+    traces, plan = long_traces()
+    with pytest.raises(SimulationError, match="after a long run, not twice"):
+        figures(traces, plan)
+
+
 def test_a_ring_that_never_restarts_fails():
     traces, plan = long_traces()
     time, _ = traces["xringa.rsti"]
@@ -193,5 +201,5 @@ def test_off_code_refuses_a_table_that_cannot_reach():
 def test_long_plan_holds_both_long_runs():
     bits, release = longrun.long_plan(UI)
     text = "".join(map(str, bits))
-    assert "0" + "1" * 64 + "0" * 64 + "1" * 64 + "0" in text
+    assert "0" + "1" * 64 + "0" * 64 + "1" * 65 + "0" * 64 + "1" * 64 + "0" in text
     assert release < (longrun.characterise.PATH_LEAD - 1) * UI
