@@ -165,12 +165,23 @@ def long_figures(traces, vdd, plan, follow_ps, hold_ps, ui=UI):
 # Bench
 # ------------------------------------------------------------------------------
 
+def forward(traces):
+    """The traces without the rows whose time does not advance, which ngspice repeats at some breakpoints."""
+    time = next(iter(traces.values()))[0]
+    if any(trace[0].shape != time.shape or not np.array_equal(trace[0], time) for trace in traces.values()):
+        raise SimulationError("the traces do not share one time axis")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("the time axis runs backwards")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: (trace[0][keep], trace[1][keep]) for name, trace in traces.items()}
+
+
 def long_run(corner, codes, name):
     folder = corner.folder / name
     plan = long_plan()
     deck = characterise.path_deck(corner, codes, UI, BAND, plan=plan, probes=PROBES, trace="long.txt", data_path=False)
     ngspice.run(deck, folder, "long")
-    return wave.read(folder / "long.txt", PROBES), plan
+    return forward(wave.read(folder / "long.txt", PROBES)), plan
 
 
 def run(corner):

@@ -371,7 +371,7 @@ def test_latch_times_refuse_a_latch_that_never_follows():
 
 def test_latch_times_refuse_a_sweep_too_short_for_the_hold():
     with pytest.raises(SimulationError, match="longest lag"):
-        characterise.latch_times(latch_traces(hold=(4.0, 14.0)), VDD)
+        characterise.latch_times(latch_traces(hold=(4.0, 44.0)), VDD)
 
 
 def test_latch_times_refuse_a_garbled_src():

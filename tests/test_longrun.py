@@ -203,3 +203,24 @@ def test_long_plan_holds_both_long_runs():
     text = "".join(map(str, bits))
     assert "0" + "1" * 64 + "0" * 64 + "1" * 65 + "0" * 64 + "1" * 64 + "0" in text
     assert release < (longrun.characterise.PATH_LEAD - 1) * UI
+
+
+# ------------------------------------------------------------------------------
+# Repeated rows
+# ------------------------------------------------------------------------------
+
+def test_forward_drops_repeated_rows_only():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 3.0]) * PS
+    traces = {"d": (time, np.array([0.0, 0.1, 0.2, 0.25, 0.3])), "ck": (time.copy(), np.arange(5.0))}
+    kept = longrun.forward(traces)
+    assert kept["d"][0] / PS == pytest.approx([0, 1, 2, 3])
+    assert kept["d"][1] == pytest.approx([0.0, 0.1, 0.2, 0.3])
+    assert kept["ck"][1] == pytest.approx([0, 1, 2, 4])
+
+
+def test_forward_refuses_a_time_axis_that_runs_back_or_differs():
+    time = np.array([0.0, 2.0, 1.0, 3.0]) * PS
+    with pytest.raises(SimulationError, match="backwards"):
+        longrun.forward({"d": (time, np.zeros(4))})
+    with pytest.raises(SimulationError, match="one time axis"):
+        longrun.forward({"d": (np.arange(4.0), np.zeros(4)), "ck": (np.arange(5.0), np.zeros(5))})
