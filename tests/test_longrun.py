@@ -224,3 +224,36 @@ def test_forward_refuses_a_time_axis_that_runs_back_or_differs():
         longrun.forward({"d": (time, np.zeros(4))})
     with pytest.raises(SimulationError, match="one time axis"):
         longrun.forward({"d": (np.arange(4.0), np.zeros(4)), "ck": (np.arange(5.0), np.zeros(5))})
+
+
+# ------------------------------------------------------------------------------
+# Codes checked on a lone ring
+# ------------------------------------------------------------------------------
+
+class LoneRing:
+    """A lone ring that runs the table's frequency times scale, and notes each code run."""
+
+    def __init__(self, scale):
+        self.scale, self.codes = scale, []
+
+    def __call__(self, corner, code, band, preset, tag="", expected_hz=None):
+        self.codes.append(code)
+        return table().hz(code) * self.scale
+
+
+def test_set_off_steps_on_while_the_ring_is_short(monkeypatch):
+    # The lone ring runs 0.1 % slower than the table, so the fast code steps down
+    lone = LoneRing(0.999)
+    monkeypatch.setattr(longrun.rings, "measure", lone)
+    code, error = longrun.set_off(None, table(), "a", True)
+    assert lone.codes == [998, 997, 996]
+    assert code == 996 and error == pytest.approx(0.999 / (1 - 4 * 0.0008) - 1, abs=1e-6)
+    lone.codes.clear()
+    code, error = longrun.set_off(None, table(), "b", False)
+    assert lone.codes == [1002] and error <= -0.0015
+
+
+def test_set_off_gives_up_after_its_tries(monkeypatch):
+    monkeypatch.setattr(longrun.rings, "measure", LoneRing(0.99))
+    with pytest.raises(SimulationError, match="not 0.15 % fast"):
+        longrun.set_off(None, table(), "a", True)

@@ -351,6 +351,92 @@ The half period is slightly more than 16 because the last flop and its
 driver delay a falling edge of q by 4 ps (ff) to 7 ps (ss) more than a
 rising one.
 
+5.4 Long runs
+-------------
+
+The long-run bench (``signoff sim signoff/microburst.toml longrun --corner
+<corner>``) runs the clock path alone: the path deck of the model's
+characterisation (rstgen, both rings at their codes, shapers, interp, c2c and
+retime as ck's load) without ddel, with ideal 8 Gb/s edges at d. After a 1-0
+preamble it sends 64 ones, 64 zeros, 65 ones, 64 zeros and 64 ones, then a
+short 0-1 tail. Each ring therefore restarts twice after a long run, 128 and
+129 UI after its previous restart, once on each bit parity. Ring A runs on the
+nearest code at least 0.15 % fast of 4 GHz and ring B on the nearest code at
+least 0.15 % slow. Each code is taken from a ring table with the fine field
+linear and is checked on a lone ring run, which steps one code further while
+the error is short. Ring A's fast drift closes in on the s2p crossing after
+each freeze and ring B's slow drift on the crossing before it.
+
+The bench prints the figures below. A figure that cannot be measured fails the
+bench.
+
+===================================== ===========================================================
+Figure                                Meaning
+===================================== ===========================================================
+ring_a_code, ring_b_code              codes of the fast ring A and the slow ring B
+ring_a_error_pct, ring_b_error_pct    each ring's error from 4 GHz on a lone ring run
+restarts                              restarts of both rings from the third preamble bit on
+out_of_phase                          restarts whose first ring edge lies nearer an edge of the
+                                      other direction on the other ring
+ck_edges_lost, ck_edges_extra         ck gaps of n UI count n - 1 lost edges, gaps under 0.5 UI
+                                      count extra ones
+latch_before_ps, latch_after_ps       worst time from rsti's rise to the s2p crossing before and
+                                      after it, less the latch's follow and hold time
+latch_follow_ps, latch_hold_ps        the latch deck's figures (ring notes, section 1.3)
+longest_a_ui, longest_b_ui            longest time between two restarts of each ring
+===================================== ===========================================================
+
+The runs are listed in the table below (schematic). Run L1 used a first
+stimulus with one long restart a ring, on one parity only, with ddel in the
+deck, and ran twice, ring A fast and ring B slow and then the other way round.
+Runs L2 and L3 are on the stimulus above, L2 before and L3 after the latch's
+input delay of the ring notes (section 1.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - L1, tt
+     - L2, ff
+     - L3, ff
+   * - fast code, slow code
+     - 843, 848
+     - 1386, 1393
+     - RUN3CODES
+   * - fast error, slow error
+     - +0.184 %, -0.209 %
+     - +0.165 %, -0.188 %
+     - RUN3ERRORS
+   * - out_of_phase (of restarts)
+     - 0 (18)
+     - 0 (20)
+     - RUN3PHASE
+   * - ck_edges_lost, ck_edges_extra
+     - 0, 0
+     - 0, 0
+     - RUN3LOST
+   * - latch_before_ps
+     - 44.4 (45.5 with ring B fast)
+     - 43.3
+     - RUN3BEFORE
+   * - latch_after_ps
+     - 17.2 (20.6 with ring B fast)
+     - 1.9
+     - RUN3AFTER
+   * - latch_follow_ps, latch_hold_ps
+     - 20.5, 0.6
+     - 17.8, -1.9
+     - 26.9, -11.0
+
+L1 ran on the bench of commit b57ef96 with a first latch sweep (-36 to 60 ps
+in 3 ps steps), and took 27.0 minutes. L2 ran on commit 8785d05 with the sweep
+of commit baae18a. Its bench failed on rows that ngspice repeats at a
+breakpoint, and its figures were read from its traces with the read of commit
+baae18a. L3 ran on commit baae18a. In L2
+ring A's restart after 129 UI found s2p crossing at the instant rsti rose.
+The latch kept the old level and both rings stayed in phase, but with under
+2 ps of margin after the hold time.
+
 6 Design failures met
 =====================
 

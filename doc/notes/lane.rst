@@ -52,7 +52,10 @@ trim_code, ring_a_code, ring_b_code  codes from the logic
 ring_a_error_pct, ring_b_error_pct   each ring at its code on transistors, from 4 GHz
 trim_fail, cal_fail                  failure flags of the logic (0 or 1)
 byte_lane                            word position of the second preamble's first bit
-latch_margin_ps                      worst polarity-latch margin in the bursts
+latch_margin_ps                      worst time from rsti's rise to the nearest s2p crossing, in the bursts
+latch_before_ps, latch_after_ps      worst time to the s2p crossing before and after rsti's rise, less the
+                                     latch's follow and hold time
+latch_follow_ps, latch_hold_ps       the latch's follow and hold time from the latch deck (ring notes, 1.3)
 sampling_margin_ui                   signed worst sampling margin over the counted bits
 opening_ps, closing_ps               worst margin to the opening and to the closing transition
 worst_bit                            stimulus index of the bit with the worst margin

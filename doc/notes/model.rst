@@ -79,8 +79,11 @@ and the ring's edges then fall at::
 
    t_n = t_r + τ_R(q_r) + τ_L + n / (2 f_ring),   n = 0, 1, 2 ...
 
-until the next freeze. An edge due within one stage (1/(8 f_ring)) after a
-freeze still lands, because the polarity latch reads the stage before ck.
+until the next freeze. An edge due within the latch window after a freeze
+still lands, because the polarity latch reads s2p, which leads ck by two of
+the ring's four stages. The window is 1/(4 f_ring) less the latch's follow
+time from the latch deck (ring notes, section 1.3), in place of the single
+stage (1/(8 f_ring)) taken before.
 Each edge toggles the ring's level, and a restart keeps the level, so the
 first edge after a release leaves the level that the ring was frozen at.
 f_ring is the transistor ring's frequency at its trained code. rstgen's
@@ -264,6 +267,11 @@ The figures are defined below.
    * - longest_run_bits
      - longest n for which n identical bits after n opposite bits keep
        sampling_error_ui within 1/3 UI, searched up to 2048
+   * - longest_drift_run_bits
+     - the same with one ring 0.15 % fast of its target and the other 0.15 %
+       slow, the worse of the two ways round
+   * - latch_window_ps
+     - time after a freeze within which a ring edge still lands
    * - lane_margin_ui
      - worst signed sampling margin of the model on the lane stimulus at 0 mV
        offset, over every PRBS bit of the first burst and the second burst's

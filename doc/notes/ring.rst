@@ -113,6 +113,27 @@ late at every corner. Each stage inverts pv into pvb with an
 8-fin inverter, because P moves with every ring edge and must settle at the
 presets before the next pulse.
 
+s2p reaches the input inverter through two 1-fin inverters, which put the
+latch's window about half a ring stage later against s2p. The window is
+lopsided without them. The freeze itself makes s2p cross, because S2's preset
+drives it to the level after P, and that crossing comes 22 to 43 ps after
+rsti rises, while the crossing before the freeze lies 80 to 105 ps back. A
+ring that runs fast brings the crossing after the freeze closer (section 7).
+The delay also takes the latch's input gate off s2p, which now carries one
+1-fin inverter input, against 3 fins on each side before.
+
+The latch's follow and hold times come from the latch deck of the
+characterisation (characterise.latch_deck), a sweep of s2p's crossing
+against the close in 3 ps steps, each slot a pol wired as in gro, with rsti
+from its own rdrv loaded by four stages and src driven by a stage into a
+stage. The follow time is the least lead of an s2p crossing over rsti's rise
+at which p still takes the new level within 10 % of its delay with the latch
+open. The hold time is the least lag after rsti's rise at which p stays within
+10 % of the supply of its old level. Each is the worse of the two directions of
+s2p, read at the passing slot, so it is high by up to one step. A negative
+hold time means that a crossing that much before rsti's rise no longer
+reaches p.
+
 1.5 Reset driver
 ----------------
 
@@ -927,6 +948,16 @@ benches).
        moved. The polarity latch at ss missed the move, and ring A restarted
        in antiphase with ring B.
      - The latch follows s2p, two stages ahead of ck (section 1.3).
+   * - In the long-run case at ff (bench longrun), ring A set 0.15 % fast
+       restarted after 129 UI with s2p crossing at the instant rsti rose
+       (1.9 ps of margin after the hold time). It restarted in phase, by
+       chance of the latch's decision.
+     - The latch's window sat about one stage after a ring edge, with 22 to
+       43 ps to the crossing after the freeze and 80 to 105 ps to the one
+       before it. A fast ring gains 24 ps over 128 UI and moves the crossing
+       after the freeze onto the freeze.
+     - s2p reaches the latch through two 1-fin inverters, which move the
+       window later against s2p (section 1.3).
 
 
 The failure below was met with every wire load doubled (wscale = 2, ring
