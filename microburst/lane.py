@@ -341,7 +341,9 @@ def latch_figures(time, level, windows, half, latch=None):
     """Worst distance from a latch instant to the nearest s2p crossing, in ps, and with latch each side's margin.
 
     latch is the polarity latch's (follow, hold) time in ps, taken off the side
-    before the instant and the side after it.
+    before the instant and the side after it. The sides are split at the centre
+    of the latch's window, so a crossing that a drifting ring has brought just
+    ahead of the instant is still the one after it.
     """
     nearest, before, after = [], [], []
     # Each polarity latch follows its ring's s2p and closes on the net that freezes the stages.
@@ -349,7 +351,7 @@ def latch_figures(time, level, windows, half, latch=None):
         instants = inside(measure.crossings(time, level[pulse], half, "rising"), windows)
         nearest.append(measure.latch_margin(time, level[node], instants, half)[0])
         if latch is not None:
-            sides = measure.latch_sides(time, level[node], instants, half)
+            sides = measure.latch_sides(time, level[node], instants, half, (latch[0] - latch[1]) / 2)
             before.append(float(np.min(sides[0])))
             after.append(float(np.min(sides[1])))
     found = {"latch_margin_ps": min(nearest)}

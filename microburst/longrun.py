@@ -139,7 +139,7 @@ def long_figures(traces, vdd, plan, follow_ps, hold_ps, ui=UI):
         for freeze, cleared in pairs:
             values["restarts"] += 1
             values["out_of_phase"] += int(out_of_phase(clocks[ring], clocks[other], cleared, ui))
-        sides = measure.latch_sides(time, traces[f"xring{ring}.s2p"][1], freezes, vdd / 2)
+        sides = measure.latch_sides(time, traces[f"xring{ring}.s2p"][1], freezes, vdd / 2, (follow_ps - hold_ps) / 2)
         before.append(sides[0])
         after.append(sides[1])
 

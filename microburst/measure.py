@@ -223,16 +223,21 @@ def latch_margin(node_t, node_v, instants, level):
     return float(distance[worst] * 1e12), float(np.asarray(instants, dtype=float)[worst])
 
 
-def latch_sides(node_t, node_v, instants, level):
+def latch_sides(node_t, node_v, instants, level, split_ps=0.0):
     """Time from each latch instant back to the node's last crossing and on to its next, in ps.
 
+    The crossings are split split_ps ahead of each instant, where the latch's
+    window is centred, so a crossing that has drifted across the instant but
+    not across the centre still counts as the next one, with a negative time.
     An instant with no crossing on one side raises, as a margin there is unknown.
     """
     edges = np.sort(crossings(node_t, node_v, level, "both"))
     instants = np.asarray(instants, dtype=float)
     if instants.size == 0:
         raise ValueError("no instants to measure at")
-    after = np.searchsorted(edges, instants, side="right")
+    if not np.isfinite(split_ps):
+        raise ValueError(f"the split must be finite, got {split_ps}")
+    after = np.searchsorted(edges, instants - 1e-12 * split_ps, side="right")
     if np.any(after == 0) or np.any(after == edges.size):
         raise ValueError("a latch instant has no node crossing on one side")
     return 1e12 * (instants - edges[after - 1]), 1e12 * (edges[after] - instants)

@@ -541,3 +541,11 @@ def test_latch_figures_without_instants_or_trace_fail():
     del level["xlane.xringb.s2p"]
     with pytest.raises(KeyError):
         lane.latch_figures(time, level, [(0.0, 2e-9)], 0.35, (9.0, 3.0))
+
+
+def test_latch_figures_keep_a_crossing_just_ahead_of_the_instant_after_it():
+    # s2p crosses 2 ps before ring A's instant, inside the window's centre (3 ps ahead)
+    time, level = latch_level([539.5e-12], [642.5e-12])
+    found = lane.latch_figures(time, level, [(0.0, 2e-9)], 0.35, (9.0, 3.0))
+    assert found["latch_after_ps"] == pytest.approx(-2.0 - 3.0, abs=0.05)
+    assert found["latch_before_ps"] == pytest.approx(105.0 - 9.0, abs=0.05)

@@ -551,3 +551,17 @@ def test_edge_shifts_bad_input():
         measure.edge_shifts(EDGES, EDGES, 10e-9, 11e-9)
     with pytest.raises(ValueError):
         measure.edge_shifts(np.append(EDGES, np.nan), EDGES)
+
+
+def test_latch_sides_split_ahead_of_the_instant():
+    # A crossing 3 ps before the instant is still the next one while the split lies beyond it
+    t = np.linspace(0, 600 * PS, 601)
+    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    before, after = measure.latch_sides(t, v, [303 * PS], 0.5, 10.0)
+    assert before == pytest.approx([203], abs=0.01)
+    assert after == pytest.approx([-3], abs=0.01)
+    before, after = measure.latch_sides(t, v, [303 * PS], 0.5, 2.0)
+    assert before == pytest.approx([3], abs=0.01)
+    assert after == pytest.approx([197], abs=0.01)
+    with pytest.raises(ValueError):
+        measure.latch_sides(t, v, [303 * PS], 0.5, float("nan"))
