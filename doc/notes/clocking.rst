@@ -402,27 +402,27 @@ input delay of the ring notes (section 1.3).
    * - fast code, slow code
      - 843, 848
      - 1386, 1393
-     - RUN3CODES
+     - 1387, 1394
    * - fast error, slow error
      - +0.184 %, -0.209 %
      - +0.165 %, -0.188 %
-     - RUN3ERRORS
+     - +0.177 %, -0.174 %
    * - out_of_phase (of restarts)
      - 0 (18)
      - 0 (20)
-     - RUN3PHASE
+     - 0 (20)
    * - ck_edges_lost, ck_edges_extra
      - 0, 0
      - 0, 0
-     - RUN3LOST
+     - 0, 0
    * - latch_before_ps
      - 44.4 (45.5 with ring B fast)
      - 43.3
-     - RUN3BEFORE
+     - 35.6
    * - latch_after_ps
      - 17.2 (20.6 with ring B fast)
      - 1.9
-     - RUN3AFTER
+     - 9.2
    * - latch_follow_ps, latch_hold_ps
      - 20.5, 0.6
      - 17.8, -1.9
@@ -432,10 +432,20 @@ L1 ran on the bench of commit b57ef96 with a first latch sweep (-36 to 60 ps
 in 3 ps steps), and took 27.0 minutes. L2 ran on commit 8785d05 with the sweep
 of commit baae18a. Its bench failed on rows that ngspice repeats at a
 breakpoint, and its figures were read from its traces with the read of commit
-baae18a. L3 ran on commit baae18a. In L2
-ring A's restart after 129 UI found s2p crossing at the instant rsti rose.
-The latch kept the old level and both rings stayed in phase, but with under
-2 ps of margin after the hold time.
+baae18a. L3 ran on commit baae18a and took 15.5 minutes. In L2 ring A's
+restart after 129 UI found s2p crossing at the instant rsti rose. The latch
+kept the old level and both rings stayed in phase, but with under 2 ps of
+margin after the hold time.
+
+The input delay moved ring A onto code 1387, 0.177 % fast, where the same
+restart found s2p crossing 1.8 ps before rsti rose, 9.2 ps inside the side
+that the latch no longer takes (hold time -11.0 ps). The bench of commit
+baae18a split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
+that run. Since commit 83d9562 the sides are split at the centre of the
+latch's window, (follow - hold)/2 ahead of rsti's rise, and the figures of the
+table are those of its read of the same traces. L1's and L2's figures are the
+same under both reads. At ff the side after the freeze keeps 9.2 ps with ring
+A 0.177 % fast, which a ring about 0.23 % fast would use up over 129 UI.
 
 6 Design failures met
 =====================
