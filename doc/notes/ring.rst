@@ -114,7 +114,8 @@ late at every corner. Each stage inverts pv into pvb with an
 presets before the next pulse.
 
 s2p reaches the input inverter through two 1-fin inverters, which put the
-latch's window about half a ring stage later against s2p. The window is
+latch's window 9.1 ps later against s2p at ff (follow time 17.8 to 26.9 ps,
+hold time -1.9 to -11.0 ps, latch deck of the long-run bench). The window is
 lopsided without them. The freeze itself makes s2p cross, because S2's preset
 drives it to the level after P, and that crossing comes 22 to 43 ps after
 rsti rises, while the crossing before the freeze lies 80 to 105 ps back. A
@@ -957,7 +958,8 @@ benches).
        before it. A fast ring gains 24 ps over 128 UI and moves the crossing
        after the freeze onto the freeze.
      - s2p reaches the latch through two 1-fin inverters, which move the
-       window later against s2p (section 1.3).
+       window later against s2p (section 1.3). The same restart then keeps
+       9.2 ps after the hold time (clocking notes, section 5.4).
 
 
 The failure below was met with every wire load doubled (wscale = 2, ring
