@@ -600,7 +600,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
 # ps before the close (rsti rising at mid-rail), negative for a crossing after
 # it, once rising and once falling.
 
-LATCH_LEADS_PS  = tuple(range(-42, 49, 3))
+LATCH_LEADS_PS  = tuple(range(-42, 79, 3))
 LATCH_CLOSE     = 300e-12
 LATCH_OPEN      = 560e-12
 LATCH_STOP      = 600e-12
