@@ -10,22 +10,22 @@ import numpy as np
 from . import apart, characterise, measure, ngspice, rings, wave
 from .ngspice import SimulationError
 
-BAND      = 0
-UI        = characterise.UI
-TARGET_HZ = characterise.TARGET_HZ[BAND]
-RUN_BITS  = 64
-PRESETS   = {"a": 0, "b": 1}
+BAND       = 0
+UI         = characterise.UI
+TARGET_HZ  = characterise.TARGET_HZ[BAND]
+RUN_BITS   = 64
+PRESETS    = {"a": 0, "b": 1}
 
 # The trim leaves each ring within 0.15 % of its target. Ring A is set at least
 # that far fast and ring B as far slow, so that the long runs close in on each
 # side of the latch instant, once on each bit parity.
-DRIFT     = 0.0015
+DRIFT      = 0.0015
 CODE_TRIES = 4
 
 # The rings are in phase after the 1-0 preamble from its third bit, so restarts
 # are judged from there on.
-PREAMBLE  = 8
-JUDGED    = characterise.PATH_LEAD + 3
+PREAMBLE   = 8
+JUDGED     = characterise.PATH_LEAD + 3
 
 PROBES = ["d", "xringa.rsti", "xringb.rsti", "xringa.s2p", "xringb.s2p", "cka", "ckab", "ckb", "ckbb", "ck"]
 
