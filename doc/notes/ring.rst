@@ -120,8 +120,8 @@ lopsided without them. The freeze itself makes s2p cross, because S2's preset
 drives it to the level after P, and that crossing comes 22 to 43 ps after
 rsti rises, while the crossing before the freeze lies 80 to 105 ps back. A
 ring that runs fast brings the crossing after the freeze closer (section 7).
-The delay also takes the latch's input gate off s2p, which now carries one
-1-fin inverter input, against 3 fins on each side before.
+The delay also leaves s2p with the gates of one 1-fin inverter (2 fins) in
+place of the input inverter's 6.
 
 The latch's follow and hold times come from the latch deck of the
 characterisation (characterise.latch_deck), a sweep of s2p's crossing
