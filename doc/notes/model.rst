@@ -83,7 +83,8 @@ until the next freeze. An edge due within the latch window after a freeze
 still lands, because the polarity latch reads s2p, which leads ck by two of
 the ring's four stages. The window is 1/(4 f_ring) less the latch's follow
 time from the latch deck (ring notes, section 1.3), in place of the single
-stage (1/(8 f_ring)) taken before.
+stage (1/(8 f_ring)) taken before. The model bench has not yet been run with
+this window, so the results of section 4 are all on the single stage.
 Each edge toggles the ring's level, and a restart keeps the level, so the
 first edge after a release leaves the level that the ring was frozen at.
 f_ring is the transistor ring's frequency at its trained code. rstgen's
