@@ -21,7 +21,7 @@ T {Latch} 0 -360 0 0 0.3 0.3 {}
 C {pfet.sym} 0 -270 0 0 {name=NIPA model=pmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l2 lab=ip}
-C {devices/lab_pin.sym} -20 -270 0 0 {name=l3 lab=sd}
+C {devices/lab_pin.sym} -20 -270 0 0 {name=l3 lab=src}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=vdd}
 T {3 fins: x follows src within about one stage delay} 90 -280 0 0 0.18 0.18 {}
 C {pfet.sym} 0 -170 0 0 {name=NIPE model=pmos_lvt nfin=3 m=1}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l12 lab=vss}
 C {nfet.sym} 0 70 0 0 {name=NINA model=nmos_lvt nfin=3 m=1}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l13 lab=in}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l14 lab=vss}
-C {devices/lab_pin.sym} -20 70 0 0 {name=l15 lab=sd}
+C {devices/lab_pin.sym} -20 70 0 0 {name=l15 lab=src}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l16 lab=vss}
 C {pfet.sym} 400 -270 0 0 {name=NFPA model=pmos_lvt nfin=1 m=1}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l17 lab=vdd}
@@ -175,28 +175,6 @@ C {devices/lab_pin.sym} 1720 660 0 1 {name=l117 lab=holdb}
 C {devices/lab_pin.sym} 1720 720 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1680 690 0 0 {name=l119 lab=hold}
 C {devices/lab_pin.sym} 1720 690 0 1 {name=l120 lab=vss}
-T {Input delay} -800 -360 0 0 0.3 0.3 {}
-T {two 1-fin inverters: s2p reaches the latch about half a ring stage late} -800 -400 0 0 0.18 0.18 {}
-C {pfet.sym} -700 -270 0 0 {name=NDP1 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} -680 -300 0 1 {name=l149 lab=vdd}
-C {devices/lab_pin.sym} -680 -240 0 1 {name=l150 lab=sdb}
-C {devices/lab_pin.sym} -720 -270 0 0 {name=l151 lab=src}
-C {devices/lab_pin.sym} -680 -270 0 1 {name=l152 lab=vdd}
-C {nfet.sym} -700 -30 0 0 {name=NDN1 model=nmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} -680 -60 0 1 {name=l153 lab=sdb}
-C {devices/lab_pin.sym} -680 0 0 1 {name=l154 lab=vss}
-C {devices/lab_pin.sym} -720 -30 0 0 {name=l155 lab=src}
-C {devices/lab_pin.sym} -680 -30 0 1 {name=l156 lab=vss}
-C {pfet.sym} -500 -270 0 0 {name=NDP2 model=pmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} -480 -300 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} -480 -240 0 1 {name=l158 lab=sd}
-C {devices/lab_pin.sym} -520 -270 0 0 {name=l159 lab=sdb}
-C {devices/lab_pin.sym} -480 -270 0 1 {name=l160 lab=vdd}
-C {nfet.sym} -500 -30 0 0 {name=NDN2 model=nmos_lvt nfin=1 m=1}
-C {devices/lab_pin.sym} -480 -60 0 1 {name=l161 lab=sd}
-C {devices/lab_pin.sym} -480 0 0 1 {name=l162 lab=vss}
-C {devices/lab_pin.sym} -520 -30 0 0 {name=l163 lab=sdb}
-C {devices/lab_pin.sym} -480 -30 0 1 {name=l164 lab=vss}
 T {Ports} -260 -60 0 0 0.3 0.3 {}
 T {Wire load on local nets} -20 920 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 1000 0 0 {name=C1 value="'0.15f*cscale*wscale'" m=1}
@@ -241,9 +219,3 @@ C {devices/lab_pin.sym} 960 1030 0 1 {name=l146 lab=vss}
 C {devices/capa.sym} 1040 1000 0 0 {name=C14 value="'0.15f*cscale*wscale'" m=1}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l147 lab=x}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l148 lab=vss}
-C {devices/capa.sym} 1120 1000 0 0 {name=C15 value="'0.15f*cscale*wscale'" m=1}
-C {devices/lab_pin.sym} 1120 970 0 1 {name=l165 lab=sdb}
-C {devices/lab_pin.sym} 1120 1030 0 1 {name=l166 lab=vss}
-C {devices/capa.sym} 1200 1000 0 0 {name=C16 value="'0.15f*cscale*wscale'" m=1}
-C {devices/lab_pin.sym} 1200 970 0 1 {name=l167 lab=sd}
-C {devices/lab_pin.sym} 1200 1030 0 1 {name=l168 lab=vss}

@@ -389,8 +389,9 @@ longest_a_ui, longest_b_ui            longest time between two restarts of each 
 The runs are listed in the table below (schematic). Run L1 used a first
 stimulus with one long restart a ring, on one parity only, with ddel in the
 deck, and ran twice, ring A fast and ring B slow and then the other way round.
-Runs L2 and L3 are on the stimulus above, L2 before and L3 after the latch's
-input delay of the ring notes (section 1.3).
+Runs L2 and L3 are on the stimulus above, L2 on the latch as it stands and L3
+with two 1-fin inverters ahead of its input, which were tried and taken out
+again (ring notes, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -437,15 +438,16 @@ restart after 129 UI found s2p crossing at the instant rsti rose. The latch
 kept the old level and both rings stayed in phase, but with under 2 ps of
 margin after the hold time.
 
-The input delay moved ring A onto code 1387, 0.177 % fast, where the same
+The inverters moved ring A onto code 1387, 0.177 % fast, where the same
 restart found s2p crossing 1.8 ps before rsti rose, 9.2 ps inside the side
 that the latch no longer takes (hold time -11.0 ps). The bench of commit
 baae18a split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
 that run. Since commit 83d9562 the sides are split at the centre of the
 latch's window, (follow - hold)/2 ahead of rsti's rise, and the figures of the
 table are those of its read of the same traces. L1's and L2's figures are the
-same under both reads. At ff the side after the freeze keeps 9.2 ps with ring
-A 0.177 % fast, which a ring about 0.23 % fast would use up over 129 UI.
+same under both reads. On the latch as it stands the long-run case was run at
+tt (L1, one parity) and ff (L2), and not at ss. Both rings restarted in phase
+and ck lost no edge, but at ff the side after the freeze keeps 1.9 ps.
 
 6 Design failures met
 =====================

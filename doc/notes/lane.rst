@@ -626,46 +626,48 @@ dd. Read from the same waveforms without bit 18, the margin is 0.146 UI
 Against that reading the model's 0.167 UI is 14 % off. The model keeps the
 pulse, because its width table ends at 45 ps. The preamble is not counted,
 so no row fails, but the first PRBS bit then opens on no edge at dd.
-=======
-4.3 Polarity latch with its input delay
+
+4.4 Polarity latch margins on each side
 ---------------------------------------
 
 The lane now prints the latch's margin on each side of rsti's rise, less the
 latch's follow time before it and its hold time after it, beside the nearest
-distance of latch_margin_ps. Both come from the latch deck (ring notes,
+distance of latch_margin_ps. Both times come from the latch deck (ring notes,
 section 1.3), which the bench runs ahead of the lane deck. The sides are split
 at the centre of the latch's window, (follow - hold)/2 ahead of rsti's rise.
-s2p now reaches the latch through two 1-fin inverters, which the long runs of
-the clocking notes (section 5.4) called for. The table gives ``signoff sim``
-runs of the lane bench on that schematic, against the whole CI run on commit
-a601503 before the change. The ff run is on commit c12387b, with its latch
-sides read again from its traces with the split of commit 83d9562 (the same
-figures), and the ss run on commit b96dafe. The lane was not run at tt after
-the change.
+
+The only lane runs with these figures are on a latch with two 1-fin inverters
+ahead of its input, which moved its window later for the long runs of the
+clocking notes (section 5.4) and were taken out again (ring notes, section 7).
+The table gives those ``signoff sim`` runs against the whole CI run on commit
+a601503, on the latch as it stands. The ff run is on commit c12387b, with its
+latch sides read again from its traces with the split of commit 83d9562 (the
+same figures), and the ss run on commit b96dafe. The lane was not run at tt
+with the per-side figures, and not at all on the latch as it stands since they
+were added.
 
 =============================== ========= ========= ============================
 Figure                          ss        ff        a601503, tt / ss / ff
 =============================== ========= ========= ============================
-prbs_errors, resume_errors      SSERR     0, 0      0, 0 at every corner
-ring_a_code, ring_b_code        SSCODES   1391,     845 / 169 / 1389
+prbs_errors, resume_errors      0, 0      0, 0      0, 0 at every corner
+ring_a_code, ring_b_code        170, 170  1391,     845 / 169 / 1389
                                           1390
-latch_margin_ps                 SSLATCH   19.36     26.1 / 34.5 / 19.3
-latch_before_ps                 SSBEFORE  44.72     not printed
-latch_after_ps                  SSAFTER   30.36     not printed
-latch_follow_ps                 SSFOLLOW  26.94     not printed
-latch_hold_ps                   SSHOLD    -11.01    not printed
-sampling_margin_ui              SSMARGIN  0.2229    0.231 / 0.216 / 0.223
-centre_offset_ps                SSCENTRE  -2.33     0.44 / 0.10 / -2.37
-energy_pj_per_bit               SSENERGY  1.052     0.76 at tt
+latch_margin_ps                 38.06     19.36     26.1 / 34.5 / 19.3
+latch_before_ps                 10.69     44.72     not printed
+latch_after_ps                  59.83     30.36     not printed
+latch_follow_ps                 47.35     26.94     not printed
+latch_hold_ps                   -21.77    -11.01    not printed
+sampling_margin_ui              0.1703    0.2229    0.231 / 0.216 / 0.223
+centre_offset_ps                -2.75     -2.33     0.44 / 0.10 / -2.37
+energy_pj_per_bit               0.556     1.052     0.76 at tt
 margin_agreement_pct            SSAGREE   8.77      3.9 / 19.5 / 8.8
-lane bench (minutes)            SSMIN     25.1
 =============================== ========= ========= ============================
 
-latch_margin_ps keeps its value, because it reads s2p, which the delay does
-not move. The delay leaves s2p with the gates of one 1-fin inverter (2 fins)
-in place of the input inverter's 6, so the ring runs slightly faster at a code
-and the logic trims it one or two codes higher at ff. There the centre offset
-moved by 0.04 ps and the signed margin by under 0.001 UI.
+At ff the inverters left the sampling point within 0.04 ps of its place. At ss
+they raised the latch's follow time to 47.3 ps, so the latch followed s2p only
+10.7 ps ahead of the freeze with both rings on target, and the signed margin
+fell from 0.216 to 0.170 UI (opening 21.3 ps, closing 26.8 ps, worst bit 38
+against 30). A ring 0.15 % slow would use the 10.7 ps up within a long run.
 
 5. Run time
 -----------

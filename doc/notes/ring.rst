@@ -113,15 +113,11 @@ late at every corner. Each stage inverts pv into pvb with an
 8-fin inverter, because P moves with every ring edge and must settle at the
 presets before the next pulse.
 
-s2p reaches the input inverter through two 1-fin inverters, which put the
-latch's window 9.1 ps later against s2p at ff (follow time 17.8 to 26.9 ps,
-hold time -1.9 to -11.0 ps, latch deck of the long-run bench). The window is
-lopsided without them. The freeze itself makes s2p cross, because S2's preset
-drives it to the level after P, and that crossing comes 22 to 43 ps after
-rsti rises, while the crossing before the freeze lies 80 to 105 ps back. A
-ring that runs fast brings the crossing after the freeze closer (section 7).
-The delay also leaves s2p with the gates of one 1-fin inverter (2 fins) in
-place of the input inverter's 6.
+The latch's window is lopsided. The freeze itself makes s2p cross, because
+S2's preset drives it to the level after P, and that crossing comes 22 to
+43 ps after rsti rises, while the crossing before the freeze lies 80 to 105 ps
+back. A ring that runs fast brings the crossing after the freeze closer, and
+at ff a ring 0.15 % fast leaves under 2 ps there after 129 UI (section 7).
 
 The latch's follow and hold times come from the latch deck of the
 characterisation (characterise.latch_deck), a sweep of s2p's crossing
@@ -957,10 +953,13 @@ benches).
        43 ps to the crossing after the freeze and 80 to 105 ps to the one
        before it. A fast ring gains 24 ps over 128 UI and moves the crossing
        after the freeze onto the freeze.
-     - s2p reaches the latch through two 1-fin inverters, which move the
-       window later against s2p (section 1.3). The same restart then keeps
-       9.2 ps after the hold time (clocking notes, section 5.4).
-
+     - Not mended. Two 1-fin inverters ahead of the input inverter moved the
+       window 9.1 ps later at ff, where the same restart kept 9.2 ps, but
+       the follow time at ss rose to 47.3 ps. The lane at ss then kept only
+       10.7 ps before rsti's rise with rings on target, and its signed margin
+       fell from 0.216 to 0.170 UI, so the delay was taken out again (lane
+       notes, section 4.3). The window must move later at ff without slowing
+       the latch at ss, from a faster input stage with the tap moved later.
 
 The failure below was met with every wire load doubled (wscale = 2, ring
 bench, schematic).
