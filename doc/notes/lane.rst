@@ -660,14 +660,16 @@ latch_hold_ps                   -21.77    -11.01    not printed
 sampling_margin_ui              0.1703    0.2229    0.231 / 0.216 / 0.223
 centre_offset_ps                -2.75     -2.33     0.44 / 0.10 / -2.37
 energy_pj_per_bit               0.556     1.052     0.76 at tt
-margin_agreement_pct            SSAGREE   8.77      3.9 / 19.5 / 8.8
+margin_agreement_pct            0.73      8.77      3.9 / 19.5 / 8.8
 =============================== ========= ========= ============================
 
 At ff the inverters left the sampling point within 0.04 ps of its place. At ss
 they raised the latch's follow time to 47.3 ps, so the latch followed s2p only
 10.7 ps ahead of the freeze with both rings on target, and the signed margin
 fell from 0.216 to 0.170 UI (opening 21.3 ps, closing 26.8 ps, worst bit 38
-against 30). A ring 0.15 % slow would use the 10.7 ps up within a long run.
+against 30). The model followed it (0.172 UI, agreement 0.73 %). A ring
+0.15 % slow would use the 10.7 ps up within a long run. The lane bench took
+25.1 minutes at ff and 23.4 at ss, the latch deck 3.4 and 3.7 of them.
 
 5. Run time
 -----------
