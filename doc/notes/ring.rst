@@ -129,7 +129,9 @@ open. The hold time is the least lag after rsti's rise at which p stays within
 10 % of the supply of its old level. Each is the worse of the two directions of
 s2p, read at the passing slot, so it is high by up to one step. A negative
 hold time means that a crossing that much before rsti's rise no longer
-reaches p.
+reaches p. On the latch as it stands the deck gave a follow time of 20.5 ps
+and a hold time of 0.6 ps at tt and 17.8 and -1.9 ps at ff (long-run runs L1
+and L2, clocking notes, section 5.4). It has not been run at ss on this latch.
 
 1.5 Reset driver
 ----------------
