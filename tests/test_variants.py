@@ -190,7 +190,7 @@ def fake_bench(monkeypatch, tmp_path):
     from tests.test_lane import FakeLane, Parameters
 
     fake = FakeLane(monkeypatch, tmp_path)
-    monkeypatch.setattr(lane.characterise, "lane_parameters", lambda *arguments: Parameters(vref=0.403))
+    monkeypatch.setattr(lane.characterise, "lane_parameters", lambda *arguments, **keywords: Parameters(vref=0.403))
     fake.plans = []
     monkeypatch.setattr(lane, "find_vref", lambda corner, plan: fake.plans.append(plan.bits) or 0.408)
     candidates = stimulus.variants(4)
