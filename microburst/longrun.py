@@ -20,7 +20,8 @@ PRESETS    = {"a": 0, "b": 1}
 # that far fast and ring B as far slow, so that the long runs close in on each
 # side of the latch instant, once on each bit parity.
 DRIFT      = 0.0015
-CODE_TRIES = 4
+CODE_TRIES = 6
+SLOPE_SPAN = 8
 
 # The rings are in phase after the 1-0 preamble from its third bit, so restarts
 # are judged from there on.
@@ -65,16 +66,33 @@ def off_code(table, drift, fast):
 
 
 def set_off(corner, table, ring, fast):
-    """Code and measured error of one ring set DRIFT off, stepped on from the table's code if short."""
+    """Code and measured error of one ring set DRIFT off, moved on from the table's code if short."""
     code = off_code(table, DRIFT, fast)
     for _ in range(CODE_TRIES):
         hertz = rings.measure(corner, code, BAND, PRESETS[ring], tag=f"{ring}_long", expected_hz=TARGET_HZ)
         error = hertz / TARGET_HZ - 1
         if (error >= DRIFT) if fast else (error <= -DRIFT):
             return code, error
-        code += -1 if fast else 1
+        code = next_code(table, code, error, fast)
     raise SimulationError(f"ring {ring.upper()} is not {100 * DRIFT:g} % {'fast' if fast else 'slow'} within "
                           f"{CODE_TRIES} codes of the table's")
+
+
+def next_code(table, code, error, fast):
+    """Code that the table's slope about code puts DRIFT off from a measured error, at least one code on.
+
+    The table can lie tens of codes off the lone ring at ss, where single steps
+    ran out of tries, so the step is sized on the measured shortfall.
+    """
+    low, high = max(code - SLOPE_SPAN, 0), min(code + SLOPE_SPAN, rings.TOP_CODE)
+    slope = (table.hz(high) - table.hz(low)) / (high - low) / TARGET_HZ
+    wanted = DRIFT if fast else -DRIFT
+    step = int(np.ceil(abs((wanted - error) / slope))) if slope < 0 else 1
+    step = max(step, 1)
+    code = code - step if fast else code + step
+    if not 0 <= code <= rings.TOP_CODE:
+        raise SimulationError(f"no code of the ring runs {100 * DRIFT:g} % {'fast' if fast else 'slow'}")
+    return code
 
 
 # ------------------------------------------------------------------------------

@@ -242,18 +242,40 @@ class LoneRing:
 
 
 def test_set_off_steps_on_while_the_ring_is_short(monkeypatch):
-    # The lone ring runs 0.1 % slower than the table, so the fast code steps down
+    # The lone ring runs 0.1 % slower than the table, so the fast code moves down
+    # by the shortfall over the table's 0.08 % a code
     lone = LoneRing(0.999)
     monkeypatch.setattr(longrun.rings, "measure", lone)
     code, error = longrun.set_off(None, table(), "a", True)
-    assert lone.codes == [998, 997, 996]
+    assert lone.codes == [998, 996]
     assert code == 996 and error == pytest.approx(0.999 / (1 - 4 * 0.0008) - 1, abs=1e-6)
     lone.codes.clear()
     code, error = longrun.set_off(None, table(), "b", False)
     assert lone.codes == [1002] and error <= -0.0015
 
 
+def test_set_off_reaches_a_ring_far_from_its_table(monkeypatch):
+    # 1 % slow against the table, about 12 codes, as the table lies at ss
+    lone = LoneRing(0.99)
+    monkeypatch.setattr(longrun.rings, "measure", lone)
+    code, error = longrun.set_off(None, table(), "a", True)
+    assert lone.codes == [998, 985] and code == 985 and error >= 0.0015
+
+
+def test_next_code_moves_the_right_way_by_the_shortfall():
+    assert longrun.next_code(table(), 998, 0.0005, True) == 996
+    assert longrun.next_code(table(), 1002, -0.0005, False) == 1004
+    assert longrun.next_code(table(), 998, 0.00149, True) == 997
+
+
+class StuckRing:
+    """A ring that runs 1 % slow on every code."""
+
+    def __call__(self, corner, code, band, preset, tag="", expected_hz=None):
+        return 0.99 * 4e9
+
+
 def test_set_off_gives_up_after_its_tries(monkeypatch):
-    monkeypatch.setattr(longrun.rings, "measure", LoneRing(0.99))
+    monkeypatch.setattr(longrun.rings, "measure", StuckRing())
     with pytest.raises(SimulationError, match="not 0.15 % fast"):
         longrun.set_off(None, table(), "a", True)
