@@ -146,9 +146,15 @@ signoff/microburst.toml` whole.
 
 Longer runs are make targets whose results are recorded in the notes:
 `make lane-wire2` runs the lane at tt with every wire load doubled, `make
-flow` runs the flow bench alone (about 10 minutes), `make flow-drc` runs
-KLayout's DRC of its routed block and counts the markers by rule, and `make
-flow-gcd` does the same for the kit's own gcd design.
+lane-variants` runs the lane at tt, ss and ff on the committed stimulus, on
+the model's worst stimulus variant and on variant 10, and at ss on the worst
+variant with the comparator offset at its trimmed figure in the harmful
+direction, `make flow` runs the flow bench alone (about 10 minutes), `make
+flow-drc` runs KLayout's DRC of its routed block and counts the markers by
+rule, and `make flow-gcd` does the same for the kit's own gcd design. The lane
+bench takes two settings from the environment: `LANE_DUTY_AIM` sets the
+received duty cycle that vref is found for (0.379 if unset), and
+`LANE_VARIANTS` lists the stimuli of a variant run.
 
 ## 3 Tools
 
