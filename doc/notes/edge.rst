@@ -463,6 +463,29 @@ ddel_one_error_ps            −1.2     −7.1     −0.7     dd width less cmp 
 ddel_zero_error_ps           +1.5     +0.0     +0.9     dd width less cmp width (limit 5)
 ============================ ======== ======== ======== ====================================
 
+The design as kept, with xdel under c9, c10 and band, gave the figures below
+in the whole sign-off run on commit c9d46ae (``.ci/run`` on a clean clone,
+schematic). The trained codes and band 0's replica figures are those of
+Table 10.
+
+============================ ======== ======== ======== ====================================
+Figure                       tt       ss       ff       Condition
+============================ ======== ======== ======== ====================================
+replica_a_error_1_pct        +5.0     +5.0     +7.4     ring A's replica, band 1
+replica_b_error_1_pct        +4.1     +3.9     +6.0     ring B's replica, band 1
+skew_0_ps                    −14.5    −13.8    −18.7    path deck, band 0, trained codes
+skew_1_shift_ps              −39.3    −39.1    −47.9    band 1, trained codes
+skew_below_shift_ps          +0.8     +4.2     +0.0     code_below at its own bit time
+skew_above_shift_ps          −9.9     −9.5     −9.4     code_above at its own bit time
+ddel_one_error_ps            −1.2     −6.8     −0.7     dd width less cmp width (limit 5)
+============================ ======== ======== ======== ====================================
+
+On xdel the clock sits about 39 ps earlier against dd in band 1 at tt and ss
+and 48 ps earlier at ff, because xdel's band element delays dd (section 6.20)
+beside the replica's own error, and about 9.5 ps earlier just above each c9 or
+c10 change, where xdel's load jumps by four coarse units. Neither is held by a row. They stand in the
+pending list as review-V2.
+
 Band 0's replica rows hold at every corner. In band 1 both replicas are
 long at every corner, by 3.9 % to 7.5 %, on their falling toggle (section 7),
 and the skew moves by 7.0 ps, 13.7 ps and 5.7 ps at tt, ss and ff. Across

@@ -83,8 +83,17 @@ until the next freeze. An edge due within the latch window after a freeze
 still lands, because the polarity latch reads s2p, which leads ck by two of
 the ring's four stages. The window is 1/(4 f_ring) less the latch's follow
 time from the latch deck (ring notes, section 1.3), in place of the single
-stage (1/(8 f_ring)) taken before. The model bench has not yet been run with
-this window, so the results of section 4 are all on the single stage.
+stage (1/(8 f_ring)) taken before. The results of section 4 are on the
+single stage. In the whole sign-off run on commit c9d46ae (``.ci/run`` on a
+clean clone, model on schematic characterisation) the window was 42.0, 33.3
+and 44.7 ps at tt, ss and ff, the sampling point over 64 identical bits
+0.145, 0.121 and 0.164 UI, and longest_run_bits 584, 1021 and 692. With the
+rings 0.15 % off in opposite directions longest_drift_run_bits was 62 at every
+corner. A replay of the bench's sampling case on that run's parameters at tt
+shows the clock lost (a bit scored 1 UI) from 63 bits with ring B fast and
++10 mV of offset, and held to 128 bits with ring A fast, where the long-run bench on transistors (ring A
+fast, no offset) restarted every ring in phase (clocking notes, section
+5.4).
 Each edge toggles the ring's level, and a restart keeps the level, so the
 first edge after a release leaves the level that the ring was frozen at.
 f_ring is the transistor ring's frequency at its trained code. rstgen's

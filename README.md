@@ -24,7 +24,7 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit a601503, `signoff run` with every bench at tt, ss and
+clean clone of commit c9d46ae, `signoff run` with every bench at tt, ss and
 ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
 hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs,
 and ddel's stage copies released through their reset. Lane, ring, offset,
@@ -46,22 +46,29 @@ layout. Rows that are not met or not built yet are listed in
 | Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
 | Signed sampling margin (opening, closing) | (printed) | 0.231 UI (29.8 ps, 28.9 ps) | 0.216 UI (27.2 ps, 27.0 ps) | 0.223 UI (27.8 ps, 32.6 ps) | lane | schematic |
 | Sampling point from the centre of the worst margins | within 3 ps | 0.44 ps | 0.10 ps | −2.37 ps | lane | schematic |
-| Polarity latch margin | (printed) | 26.1 ps | 34.5 ps | 19.3 ps | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.222 UI | 0.174 UI | 0.242 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 3.9 % | 19.5 % | 8.8 % | lane | both |
+| Polarity latch margin, nearest crossing | (printed) | 26.1 ps | 34.5 ps | 19.3 ps | lane | schematic |
+| Polarity latch margin before and after the freeze, less follow and hold time | (printed) | 46.1 ps, 28.6 ps | 29.0 ps, 35.2 ps | 54.0 ps, 21.2 ps | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.231 UI | 0.213 UI | 0.222 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 0.14 % | 1.29 % | 0.20 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
 | Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.0036 % | ring | schematic |
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
+| Ring error at the trained code 5 °C away (20, 100 and 5 °C), band 0 and band 1 | (printed) | 0.60 %, 0.68 % | 0.30 %, 0.43 % | 0.62 %, 0.74 % | ring | schematic |
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.135 UI | 0.126 UI | 0.128 UI | model | model |
-| Longest run within 1/3 UI | (printed) | 705 bits | 1023 bits | 848 bits | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.145 UI | 0.121 UI | 0.164 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 584 bits | 1021 bits | 692 bits | model | model |
+| Longest run within 1/3 UI, rings 0.15 % off in opposite directions | (printed) | 62 bits | 62 bits | 62 bits | model | model |
+| Polarity latch window on the model, a quarter period less the follow time | (printed) | 42.0 ps | 33.3 ps | 44.7 ps | model | model |
 | Training from reset to ready | (stretch 30 us) | 25.1 us | 28.4 us | 27.7 us | model | model |
-| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.26 ps | 1.56 ps | 1.09 ps | apart | schematic |
+| Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.16 ps | 1.54 ps | 1.03 ps | apart | schematic |
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
-| Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.42 ps | | interp | schematic |
+| The same in band 1, on band 1's trained codes | (not met, review-V2) | 5.0 %, 4.1 % | 5.0 %, 3.9 % | 7.4 %, 6.0 % | edge | schematic |
+| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −39.3 ps; +0.8, −9.9 ps | −39.1 ps; +4.2, −9.5 ps | −47.9 ps; +0.0, −9.4 ps | edge | schematic |
+| Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.56 ps | | interp | schematic |
+| Interpolator crossing error, 0 to 64 ps | (not met, review-W3) | 11.1 ps | 7.45 ps | 13.3 ps | interp | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 15, 0 | | | logic | logic on model |
 | Interpolator crossing error, every wire load doubled | (stretch) at most 4 ps | 1.03 ps | 0.48 ps | 1.97 ps | interp | schematic |
 | Ring error from 4 GHz, every wire load doubled | (stretch) at most 0.4 % | 0.039 % | 1.22 % (trim fails at code 0) | 0.055 % | ring | schematic |
@@ -72,13 +79,17 @@ layout. Rows that are not met or not built yet are listed in
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run, on the
-developers' machine with nothing else running, the whole CI took 31.2 minutes
-(sign-off rows 24.1, faults 6.3), the lane benches 23.1, 21.6 and 24.1 minutes
-at tt, ss and ff, the model benches 4.4, 4.1 and 5.1, and the flow bench 9.4
-(its fault's run 4.4). The lane deck's figures are the same as those of the
-earlier runs on f103f12 and 265504f, whose whole CI took 73 and 66.5 minutes
-on a slower machine of the same kind, so run-time budgets are read as ratios
-within one run.
+developers' machine with nothing else running, the sign-off rows took 38.5
+minutes, the lane benches 30.8, 28.5 and 31.4 minutes at tt, ss and ff, the
+edge benches 19.2, 18.5 and 20.3, the model benches 13.3, 12.1 and 11.7, and
+the flow bench 9.8. The lane and model benches now characterise the polarity
+latch, and the edge bench trains the logic at its own corner, so each takes
+longer than in the run on a601503 (lane 23.1, 21.6 and 24.1 minutes, model
+4.4, 4.1 and 5.1, whole CI 31.2). The earlier runs on f103f12 and 265504f took
+73 and 66.5 minutes on a slower machine of the same kind, so run-time budgets
+are read as ratios within one run. The interpolator's error to 64 ps at tt
+and ff comes from `signoff sim` runs of the interp bench on efd3e1c, since the
+sign-off run holds that bench at ss alone.
 
 The doubled-wire rows come from the whole CI run on f103f12, except the
 interpolator at tt and ff, which come from `signoff sim` runs on fe0baa8. With
