@@ -79,8 +79,8 @@ layout. Rows that are not met or not built yet are listed in
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run, on the
-developers' machine with nothing else running, the sign-off rows took 38.5
-minutes, the lane benches 30.8, 28.5 and 31.4 minutes at tt, ss and ff, the
+developers' machine with nothing else running, the whole CI took 57.7
+minutes (sign-off rows 38.5, faults 18.3, 508 tests passed), the lane benches 30.8, 28.5 and 31.4 minutes at tt, ss and ff, the
 edge benches 19.2, 18.5 and 20.3, the model benches 13.3, 12.1 and 11.7, and
 the flow bench 9.8. The lane and model benches now characterise the polarity
 latch, and the edge bench trains the logic at its own corner, so each takes
