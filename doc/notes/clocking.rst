@@ -429,11 +429,11 @@ again (ring notes, section 7).
      - 17.8, -1.9
      - 26.9, -11.0
 
-L1 ran on the bench of commit b57ef96 with a first latch sweep (-36 to 60 ps
-in 3 ps steps), and took 27.0 minutes. L2 ran on commit 8785d05 with the sweep
-of commit baae18a. Its bench failed on rows that ngspice repeats at a
+L1 ran on the bench of commit 7a7d432 with a first latch sweep (-36 to 60 ps
+in 3 ps steps), and took 27.0 minutes. L2 ran on commit 50cd237 with the sweep
+of commit b68be70. Its bench failed on rows that ngspice repeats at a
 breakpoint, and its figures were read from its traces with the read of commit
-baae18a. L3 ran on commit baae18a and took 15.5 minutes. In L2 ring A's
+b68be70. L3 ran on commit b68be70 and took 15.5 minutes. In L2 ring A's
 restart after 129 UI found s2p crossing at the instant rsti rose. The latch
 kept the old level and both rings stayed in phase, but with under 2 ps of
 margin after the hold time.
@@ -441,8 +441,8 @@ margin after the hold time.
 The inverters moved ring A onto code 1387, 0.177 % fast, where the same
 restart found s2p crossing 1.8 ps before rsti rose, 9.2 ps inside the side
 that the latch no longer takes (hold time -11.0 ps). The bench of commit
-baae18a split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
-that run. Since commit 83d9562 the sides are split at the centre of the
+b68be70 split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
+that run. Since commit 948cb32 the sides are split at the centre of the
 latch's window, (follow - hold)/2 ahead of rsti's rise, and the figures of the
 table are those of its read of the same traces. L1's and L2's figures are the
 same under both reads. On the latch as it stands the long-run case was run at

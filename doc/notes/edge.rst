@@ -436,7 +436,7 @@ to the band 0 code, each with the bit time at its own ring's half period, as
 a lane trimmed to that code would run. The rows read band 0's replica errors,
 the band of the lane. Table 10 gives its figures on the chains with pcmp in
 xdel's place (``signoff sim signoff/microburst.toml edge --corner <corner>``
-on commit 5453b49, schematic). The design as kept, with xdel, is run by the
+on commit 30b593b, schematic). The design as kept, with xdel, is run by the
 same bench in every sign-off run. A skew shift is the skew less that of band 0 on the trained
 code, positive for a clock that moves late against dd.
 
@@ -583,8 +583,8 @@ as above, with the arm latch's inputs on pcmp               +1.4     −11.3    
 
 cjoin's pass gates had 6 fins in the second row and 10 fins from the third.
 The sixth row is the design. The last three rows come from the path deck run
-by hand on the tree of commit c6f4873 with the change named, and the last
-row's ff figure from the edge bench on commit 5453b49 (schematic). They are the
+by hand on the tree of commit 31fe088 with the change named, and the last
+row's ff figure from the edge bench on commit 30b593b (schematic). They are the
 three sizings of pcmp that were tried in xdel's place (section 6.21). In the runs of the first six rows the replica
 pulse at the ring's reset net (``replica_a_ps``, release less freeze) fell
 from 71.7 ps, 74.4 ps and 68.5 ps to 67.1 ps, 74.3 ps and 62.5 ps at tt, ss
@@ -601,7 +601,7 @@ Table 9 follows one rising data edge through ring A's clock path and through
 the rising chain of ddel, as medians over the path deck's rising edges (tt,
 ss and ff on the logic's band 0 codes 845, 169 and 1389, band 1 at tt on code
 845 with the bit time set to the ring's own half period, hand-run path deck on
-the design of commit c6f4873 with pcmp's arm latch loads left out,
+the design of commit 31fe088 with pcmp's arm latch loads left out,
 schematic). Each row is the chain's delay less the clock path's, in ps.
 
 =============================================== ======== ======== ======== ==========
@@ -632,7 +632,7 @@ which 6.4 ps is hdel's replica, 125.3 ps against a quarter period of
 -------------------------
 
 Table 11 gives the lane bench on the chains of section 1.3 (``signoff sim
-signoff/microburst.toml lane --corner <corner>`` on commit c6f4873, logic's
+signoff/microburst.toml lane --corner <corner>`` on commit 31fe088, logic's
 codes 845, 169 and 1389, schematic) beside the whole CI run on commit a601503,
 which carried xdel. Every bit of both bursts was received at every corner.
 

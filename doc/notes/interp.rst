@@ -87,7 +87,7 @@ power_uw is the interp supply alone.
 ==================
 
 The figures below come from ``signoff sim signoff/microburst.toml interp
---corner CORNER`` at ss, tt and ff on commit efd3e1c, on the schematic netlists
+--corner CORNER`` at ss, tt and ff on commit a9070a6, on the schematic netlists
 (the ss run gives the column at wscale=2 as well).
 
 .. list-table::

@@ -100,16 +100,16 @@ kind within its window of ±0.4 UI.
 
 The per-direction windows also keep late edges that the shared window
 dropped, such as a rising edge 55 ps late in the model bench's +10 mV case. On the
-parameters of the model bench at tt (commit c35be62, ``signoff sim
+parameters of the model bench at tt (commit 87c3804, ``signoff sim
 signoff/microburst.toml model --corner tt``) bit 0 moved by 0.35 ps at 0 mV
 and 1.44 ps at +10 mV. On the parameters of the model bench at each corner
-(tt on c35be62, ss and ff on 9593504) sampling_error_ui read 0.123, 0.127 and
+(tt on 87c3804, ss and ff on 552a53b) sampling_error_ui read 0.123, 0.127 and
 0.128 UI at tt, ss and ff, against 0.135, 0.126 and 0.128 UI with the shared
 lag. At 38 % the lane's own figures at tt, ss and ff (commit
-f1e10ae) matched those of the whole run on a601503 to their printed digits.
+5468106) matched those of the whole run on a601503 to their printed digits.
 
 With vref set for 32 % (``LANE_DUTY_AIM=0.319 signoff sim
-signoff/microburst.toml lane --corner tt``, commit f1e10ae, schematic) the lane
+signoff/microburst.toml lane --corner tt``, commit 5468106, schematic) the lane
 printed a received duty cycle of 31.9 % (comparator 28.2 %) and carried every
 bit of both bursts. The following figures were printed.
 
@@ -431,7 +431,7 @@ folder of its own. The offset moves the lane's vref by that much.
 The runs below are ``LANE_VARIANTS=<list> signoff sim signoff/microburst.toml
 lane --corner <corner>`` on the commits named, schematic. Their transistor
 figures do not depend on the commit, because no commit of the list changes a
-circuit. The model figures are replays of the model of commit fe9d062 on the
+circuit. The model figures are replays of the model of commit b34c2b4 on the
 characterisation of that commit's runs at the same corner (model notes,
 section 4.1), beside the figure that the run itself printed. The variants that
 were run are given in the table below.
@@ -464,11 +464,11 @@ The runs gave the figures below.
      - Latch (ps)
      - Model (UI)
      - Printed agreement
-     - Agreement, fe9d062
+     - Agreement, b34c2b4
    * - ss
      - 7
      - 0
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 395.5
      - 0.1852
@@ -482,7 +482,7 @@ The runs gave the figures below.
    * - ss
      - 7
      - +6.80
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 395.5
      - none, 0.146 read
@@ -496,7 +496,7 @@ The runs gave the figures below.
    * - ss
      - 9
      - 0
-     - a69630c
+     - 4e1f790
      - 0, 0
      - 396.5
      - 0.1729
@@ -510,7 +510,7 @@ The runs gave the figures below.
    * - ss
      - 10
      - 0
-     - 224c7fa
+     - a7b4f85
      - 0, 0
      - 384.3
      - 0.2181
@@ -524,7 +524,7 @@ The runs gave the figures below.
    * - tt
      - 7
      - 0
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 413.3
      - 0.2149
@@ -538,7 +538,7 @@ The runs gave the figures below.
    * - tt
      - 0
      - 0
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 407.9
      - 0.2311
@@ -552,7 +552,7 @@ The runs gave the figures below.
    * - tt
      - 10
      - 0
-     - 224c7fa
+     - a7b4f85
      - 0, 0
      - 402.3
      - 0.2448
@@ -566,7 +566,7 @@ The runs gave the figures below.
    * - tt
      - 17
      - 0
-     - 224c7fa
+     - a7b4f85
      - 0, 0
      - 402.9
      - 0.2278
@@ -580,7 +580,7 @@ The runs gave the figures below.
    * - ff
      - 7
      - 0
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 429.9
      - 0.2048
@@ -594,7 +594,7 @@ The runs gave the figures below.
    * - ff
      - 10
      - 0
-     - fe9d062
+     - b34c2b4
      - 0, 0
      - 419.3
      - 0.2285
@@ -608,7 +608,7 @@ The runs gave the figures below.
 
 Every run carried both bursts without an error. After the model terms of the
 model notes (section 4.1) margin_agreement is within 10 % on every variant
-run without an offset, against 63 % for variant 9 at ss before them. The model of fe9d062 takes
+run without an offset, against 63 % for variant 9 at ss before them. The model of b34c2b4 takes
 variant 7 as the worst at tt, ss and ff. At ss and tt its sampling point
 holds, but at ff the lane's clock sits 5.93 ps early in its bit on variant 7
 and 3.92 ps early on variant 10 (sampling_centre, limit 3 ps), and the latch
@@ -640,9 +640,9 @@ The only lane runs with these figures are on a latch with two 1-fin inverters
 ahead of its input, which moved its window later for the long runs of the
 clocking notes (section 5.4) and were taken out again (ring notes, section 7).
 The table gives those ``signoff sim`` runs against the whole CI run on commit
-a601503, on the latch as it stands. The ff run is on commit c12387b, with its
-latch sides read again from its traces with the split of commit 83d9562 (the
-same figures), and the ss run on commit b96dafe. The lane was not run at tt
+a601503, on the latch as it stands. The ff run is on commit f087e49, with its
+latch sides read again from its traces with the split of commit 948cb32 (the
+same figures), and the ss run on commit c829e3a. The lane was not run at tt
 with the per-side figures, and not at all on the latch as it stands since they
 were added.
 
@@ -1263,7 +1263,7 @@ schematic, with a shortened stimulus.
      - Each direction is aligned on its own lag, an edge claimed by both goes
        to the nearer, and the matched edges must alternate in direction. The
        lane then printed 0.036 UI (section 3).
-   * - The first variant run at ss (commit 224c7fa) stopped after its first
+   * - The first variant run at ss (commit a7b4f85) stopped after its first
        stimulus, when the offset run asked for the harmful sign.
      - The sign was taken from the model run on an object that held no
        parameters, and the error was not one that the bench catches.

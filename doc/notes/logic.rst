@@ -320,7 +320,7 @@ Reset to ready                      11,649
 ==================================  ======  =======
 
 The figures come from the logic on the model, in a run of ``signoff sim
-signoff/microburst.toml logic --corner tt`` on commit 51ef278. In the same run
+signoff/microburst.toml logic --corner tt`` on commit 40093a8. In the same run
 bring_up was ready after 10,568 cycles (21.1 µs), against the architecture's
 estimate of about 11,700 cycles for two rings measured at once. On the model
 bench at tt (``signoff sim signoff/microburst.toml model --corner tt``, same
@@ -330,7 +330,7 @@ windows because ring A walked on past an edge. The ring bench trained in
 
 Generic synthesis of ring_trim alone (Yosys, ``read_slang --top ring_trim
 rtl/ring_trim.sv; synth -top ring_trim -flatten; stat``) gives 1,654 cells, 164
-of them flip-flops, on commit 51ef278. The search that counted edges gave 4,680
+of them flip-flops, on commit 40093a8. The search that counted edges gave 4,680
 cells, 287 of them flip-flops, with the same command on commit a16aa9f (4,694
 in the design review). The widest registers are the two 12-bit spans, the two
 12-bit stored spans, the 12-bit partial remainder and the two 10-bit edge
@@ -365,7 +365,7 @@ errors at its end.
 
 ``make rtl`` lints the logic with Verilator (``--lint-only -Wall``) and
 synthesises it with Yosys (read_slang, generic ``synth``). It fails on any
-warning of the lint, any latch and any cell left unmapped. On commit 51ef278
+warning of the lint, any latch and any cell left unmapped. On commit 40093a8
 the generic netlist has 3,469 cells, of which 551 are flip-flops (128 of them
 the FIFO's storage, which has no reset), and ring_trim is 1,654 of them
 (section 6).
@@ -462,7 +462,7 @@ of commit 0bb3df7 with the patch applied, the logic bench printed failures = 10
 (bring_up, trim_fail_fast, fast_mid_code, fine_dither, mode_retention,
 failed_band_return, the three burst cases, and trim_timeout, whose image needs
 a ready bring_up), so the fault fails the row logic_failures. On the earlier
-commit 51ef278 the same run showed the rings of trim_fail_fast, which run above
+commit 40093a8 the same run showed the rings of trim_fail_fast, which run above
 4 GHz at every code, trimmed to codes 430 and 425 and reported ready.
 
 10 Design failures met

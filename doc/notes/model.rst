@@ -503,7 +503,7 @@ narrowed it by 2 to 5 ps. The toggle had also crept into that table, since
 its 125 and 65 ps pulses closed on the fast toggle and the others on the slow
 one, which is why Δ at 125 ps read −3.7 ps against −0.7 ps at 90 ps.
 
-The figures below come from runs of the lane bench on commit fe9d062
+The figures below come from runs of the lane bench on commit b34c2b4
 (``LANE_VARIANTS=... signoff sim signoff/microburst.toml lane --corner X``,
 lane notes, section 4.3), from the characterisation of each run.
 
@@ -533,8 +533,8 @@ lane notes, section 4.3), from the characterisation of each run.
 
 The margin agreement before and after the terms is given in the table below.
 "Before" is the model as it stood before these terms, on the characterisation
-of the runs of commit 224c7fa (ss, tt); "after" is the model of commit
-fe9d062 on the characterisation of the runs of that commit. Both are replays
+of the runs of commit a7b4f85 (ss, tt); "after" is the model of commit
+b34c2b4 on the characterisation of the runs of that commit. Both are replays
 on the same transistor runs, and the committed stimulus takes its transistor
 margin from the whole CI run on a601503.
 
@@ -589,7 +589,7 @@ margin from the whole CI run on a601503.
    * - variant 7
      - ff
      - 0.2048 UI
-     - 8.3 % (on the decks of fe9d062)
+     - 8.3 % (on the decks of b34c2b4)
      - 4.1 %
    * - variant 7
      - tt
@@ -865,7 +865,7 @@ The failures below were met while the model and its decks were brought up.
        10 mV. ddel's width table then narrowed the too narrow pulse along a
        straight line from 65 to 45 ps, and τ_dd ignored the toggle of chain B.
      - The terms of section 4.1. The same run replayed on the model of
-       fe9d062 gives 0.189 UI (9.4 %).
+       b34c2b4 gives 0.189 UI (9.4 %).
    * - The path deck's ring releases came 4.5 ps later than the lane's, so
        the model's clock sat 4 ps late in the lane at tt and at ss.
      - The path deck gave rr and rf a route of their own, beside the one

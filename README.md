@@ -88,7 +88,7 @@ longer than in the run on a601503 (lane 23.1, 21.6 and 24.1 minutes, model
 4.4, 4.1 and 5.1, whole CI 31.2). The earlier runs on f103f12 and 265504f took
 73 and 66.5 minutes on a slower machine of the same kind, so run-time budgets
 are read as ratios within one run. The interpolator's error to 64 ps at tt
-and ff comes from `signoff sim` runs of the interp bench on efd3e1c, since the
+and ff comes from `signoff sim` runs of the interp bench on a9070a6, since the
 sign-off run holds that bench at ss alone.
 
 The doubled-wire rows come from the whole CI run on f103f12, except the
