@@ -700,8 +700,9 @@ in ``signoff/pending``.
        characterised follow time. At ff the margin after the freeze is
        1.9 ps, and the latch is not yet redesigned (clocking notes,
        section 5.4).
-     - long-run bench at tt, ss and ff; lane (latch_before_ps,
-       latch_after_ps); review-V3.
+     - long-run bench at tt, ss and ff, outside the sign-off run until a
+       row reads it; lane (latch_before_ps, latch_after_ps); model
+       (longest_drift_run_bits); review-V3.
    * - V4
      - A failed first entry into band 1 ends in Fail with the band still
        set, so start trains band 1 again and fails again, and only a reset

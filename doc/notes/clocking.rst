@@ -363,8 +363,10 @@ short 0-1 tail. Each ring therefore restarts twice after a long run, 128 and
 129 UI after its previous restart, once on each bit parity. Ring A runs on the
 nearest code at least 0.15 % fast of 4 GHz and ring B on the nearest code at
 least 0.15 % slow. Each code is taken from a ring table with the fine field
-linear and is checked on a lone ring run, which steps one code further while
-the error is short. Ring A's fast drift closes in on the s2p crossing after
+linear and is checked on a lone ring run. While the error is short the code
+moves on by the shortfall over the table's slope about it, at least one code,
+because at ss the table lies tens of codes off the lone ring and single steps
+ran out of tries. Ring A's fast drift closes in on the s2p crossing after
 each freeze and ring B's slow drift on the crossing before it.
 
 The bench prints the figures below. A figure that cannot be measured fails the
