@@ -431,6 +431,52 @@ again (ring notes, section 7).
      - 17.8, -1.9
      - 26.9, -11.0
 
+Runs L4 to L6 are the bench as it stands, on the latch as it stands, at ss,
+tt and ff (``signoff sim signoff/microburst.toml longrun --corner <corner>``
+on the code of commit c9d46ae, schematic). Each took 14 to 15 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - L4, ss
+     - L5, tt
+     - L6, ff
+   * - fast code, slow code
+     - 166, 100
+     - 843, 848
+     - 1386, 1393
+   * - fast error, slow error
+     - +0.304 %, -0.247 %
+     - +0.184 %, -0.209 %
+     - +0.165 %, -0.188 %
+   * - out_of_phase (of restarts)
+     - 0 (20)
+     - 0 (20)
+     - 0 (20)
+   * - ck_edges_lost, ck_edges_extra
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - latch_before_ps
+     - 9.7
+     - 31.7
+     - 43.7
+   * - latch_after_ps
+     - -3.9
+     - 9.2
+     - 1.6
+   * - latch_follow_ps, latch_hold_ps
+     - 29.2, -0.6
+     - 20.5, -2.4
+     - 17.8, -1.9
+
+Every ring restarted in phase and ck lost no edge at every corner, but the
+margin after the freeze is 1.6 ps at ff and below zero at ss, where the rings
+lie 0.30 % and 0.25 % off because the code step there is coarse. The latch
+took the right level in those runs without margin, so the case is not yet
+held by the design.
+
 L1 ran on the bench of commit 7a7d432 with a first latch sweep (-36 to 60 ps
 in 3 ps steps), and took 27.0 minutes. L2 ran on commit 50cd237 with the sweep
 of commit b68be70. Its bench failed on rows that ngspice repeats at a
@@ -447,9 +493,7 @@ b68be70 split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
 that run. Since commit 948cb32 the sides are split at the centre of the
 latch's window, (follow - hold)/2 ahead of rsti's rise, and the figures of the
 table are those of its read of the same traces. L1's and L2's figures are the
-same under both reads. On the latch as it stands the long-run case was run at
-tt (L1, one parity) and ff (L2), and not at ss. Both rings restarted in phase
-and ck lost no edge, but at ff the side after the freeze keeps 1.9 ps.
+same under both reads. L4 to L6 give the latch as it stands at every corner.
 
 6 Design failures met
 =====================
