@@ -697,8 +697,9 @@ in ``signoff/pending``.
        reverse with the rings 0.15 % off in opposite directions, the lane
        prints the latch margin on each side less the latch's follow and
        hold times, and the model's latch window is a quarter period less the
-       characterised follow time. At ff the margin after the freeze is
-       1.9 ps, and the latch is not yet redesigned (clocking notes,
+       characterised follow time. Every ring restarts in phase at every
+       corner, but the margin after the freeze is 1.6 ps at ff and below
+       zero at ss, and the latch is not yet redesigned (clocking notes,
        section 5.4).
      - long-run bench at tt, ss and ff, outside the sign-off run until a
        row reads it; lane (latch_before_ps, latch_after_ps); model
