@@ -130,6 +130,7 @@ commit 35b789b, whose hdel and ddel are those of the sign-off run.
 | Reset pulse end after replica edge, rr and rf, tt | equal | 60.3 ps, 52.3 ps (timed from thp and tfhp, which end the pulse on one toggle direction only) | edge at tt | schematic |
 | Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.2 ps and 1.6 ps at tt, −6.8 ps (not met) and 0.4 ps at ss, −0.7 ps and 1.0 ps at ff | edge at tt, ss, ff | schematic |
 | div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt and ss, 31.999 at ff (ring at 6.40, 4.49 and 8.56 GHz) | div32 at tt, ss, ff | schematic |
+| 64 ones after 64 zeros and the reverse, ring A 0.15 % fast and ring B 0.15 % slow (V3) | every restart in phase, no ck edge lost, margin after the freeze | in phase and no edge lost at tt, ss and ff; margin after the freeze 9.2, −3.9 and 1.6 ps (not held by the design) | longrun at tt, ss, ff, on the code of c9d46ae | schematic |
 | Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss (before the redesign) | clocking at tt, ss | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff (before the redesign) | clocking | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
