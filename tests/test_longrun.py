@@ -7,6 +7,7 @@ import pytest
 
 from microburst import longrun, rings
 from microburst.ngspice import SimulationError
+from tests.test_characterise import trace as edge_trace
 
 PS = 1e-12
 UI = longrun.UI
@@ -21,17 +22,8 @@ STEP = 1 * PS
 FREEZE, RELEASE, LATENCY, INTERP, LEAD = 20 * PS, 90 * PS, 30 * PS, 35 * PS, 62.5 * PS
 
 
-def trace(time, edges, initial, low=0.0, high=VDD, ramp=6 * PS):
-    points_t, points_v, level = [time[0]], [initial], initial
-    for instant, new in sorted(edges):
-        if new == level:
-            continue
-        points_t += [instant - ramp / 2, instant + ramp / 2]
-        points_v += [level, new]
-        level = new
-    points_t.append(time[-1])
-    points_v.append(level)
-    return low + (high - low) * np.interp(time, points_t, points_v)
+def trace(time, edges, initial, low=0.0, high=VDD):
+    return edge_trace(time, edges, initial, low, high, ramp=6 * PS)
 
 
 def ring(restarts, stop, initial, drift):

@@ -222,18 +222,22 @@ def test_latch_margin_without_crossing():
         measure.latch_margin(t, np.zeros_like(t), [100 * PS], 0.5)
 
 
-def test_latch_sides_known_answer():
-    # Crossings at 100, 300 and 500 ps
+def three_crossings():
+    """s2p with crossings at 100, 300 and 500 ps."""
     t = np.linspace(0, 600 * PS, 601)
-    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    return t, np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS],
+                        [0, 0, 1, 1, 0, 0, 1, 1])
+
+
+def test_latch_sides_known_answer():
+    t, v = three_crossings()
     before, after = measure.latch_sides(t, v, [112 * PS, 290 * PS], 0.5)
     assert before == pytest.approx([12, 190], abs=0.01)
     assert after == pytest.approx([188, 10], abs=0.01)
 
 
 def test_latch_sides_keep_the_order_of_the_instants():
-    t = np.linspace(0, 600 * PS, 601)
-    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    t, v = three_crossings()
     before, after = measure.latch_sides(t, v, [290 * PS, 112 * PS], 0.5)
     assert before == pytest.approx([190, 12], abs=0.01)
     assert after == pytest.approx([10, 188], abs=0.01)
@@ -555,8 +559,7 @@ def test_edge_shifts_bad_input():
 
 def test_latch_sides_split_ahead_of_the_instant():
     # A crossing 3 ps before the instant is still the next one while the split lies beyond it
-    t = np.linspace(0, 600 * PS, 601)
-    v = np.interp(t, [0, 95 * PS, 105 * PS, 295 * PS, 305 * PS, 495 * PS, 505 * PS, 600 * PS], [0, 0, 1, 1, 0, 0, 1, 1])
+    t, v = three_crossings()
     before, after = measure.latch_sides(t, v, [303 * PS], 0.5, 10.0)
     assert before == pytest.approx([203], abs=0.01)
     assert after == pytest.approx([-3], abs=0.01)
