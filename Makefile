@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane lane-wire2 lane-variants flow flow-drc flow-gcd test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 lane-variants lane-variants-ss lane-variants-tt lane-variants-ff flow flow-drc flow-gcd test clean
 
 all: netlists channel rtl
 
@@ -75,17 +75,22 @@ lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
 
 # The model's worst stimulus variant, the committed one and two more at each corner,
-# and the worst at ss with the trimmed comparator offset, each corner in a folder of its own
+# and the worst at ss with the trimmed comparator offset of an offset bench run beside
+# it, each corner in a folder of its own (make -j3 lane-variants runs them side by side)
 VARIANTS_SS ?= worst,offset,0,10
 VARIANTS    ?= worst,0,10
+OFFSET_RUN  := build/signoff/lane-variants-offset
 
-lane-variants: deps all
-	LANE_VARIANTS=$(VARIANTS_SS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner ss \
-	    --out build/signoff/lane-variants-ss
-	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt \
-	    --out build/signoff/lane-variants-tt
-	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner ff \
-	    --out build/signoff/lane-variants-ff
+lane-variants: lane-variants-ss lane-variants-tt lane-variants-ff
+
+lane-variants-ss: deps all
+	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml offset --corner ss --out $(OFFSET_RUN)
+	LANE_VARIANTS=$(VARIANTS_SS) LANE_OFFSET_LOG=$(OFFSET_RUN)/spec/offset/ss/command.log OMP_NUM_THREADS=1 \
+	    signoff sim signoff/microburst.toml lane --corner ss --out build/signoff/lane-variants-ss
+
+lane-variants-tt lane-variants-ff: lane-variants-%: deps all
+	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner $* \
+	    --out build/signoff/lane-variants-$*
 
 # ------------------------------------------------------------------------------
 # Logic layout: the flow bench, and KLayout's DRC of a final GDS with the

@@ -5,9 +5,11 @@
 import dataclasses
 import os
 import pickle
+import re
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -459,9 +461,9 @@ def report(values, prefix=""):
 # least model margin at the corner (stimulus.variants, modelbench.worst_variant).
 STIMULUS = "committed"
 
-# Offset of the trimmed comparator, the worst of the mismatch run at each corner (offset
-# bench, trimmed_mv), for the variant runs.
-TRIMMED_OFFSET_MV = {"tt": 6.67, "ss": 6.80, "ff": 5.77}
+# The offset variant takes the trimmed comparator's worst offset from the log of an offset
+# bench run at the same corner, named by LANE_OFFSET_LOG.
+OFFSET_LOG = "LANE_OFFSET_LOG"
 
 
 @dataclass
@@ -570,7 +572,25 @@ def variant_names(text, count=stimulus.VARIANT_COUNT):
     return names
 
 
+def trimmed_offset_mv(path):
+    """The offset bench's trimmed_mv from its log; a missing, repeated or garbled line raises ValueError."""
+    if not path:
+        raise ValueError(f"the offset variant needs {OFFSET_LOG}, the log of an offset bench run")
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise ValueError(f"{OFFSET_LOG} names {path}, which cannot be read ({failure.strerror})") from None
+    lines = [line for line in text.splitlines() if line.startswith("trimmed_mv")]
+    if len(lines) != 1:
+        raise ValueError(f"{path} holds {len(lines)} trimmed_mv lines, not one")
+    match = re.fullmatch(r"trimmed_mv = ([0-9.]+(?:e[-+]?[0-9]+)?)", lines[0].strip())
+    if not match:
+        raise ValueError(f"{path}: cannot read {lines[0]!r}")
+    return float(match.group(1))
+
+
 def variant_runs(corner, clock, names):
+    offset_mv = trimmed_offset_mv(os.environ.get(OFFSET_LOG)) if "offset" in names else 0.0
     setting = settle(corner, clock)
     characterise_model(corner, clock, setting)
     candidates = stimulus.variants()
@@ -582,7 +602,7 @@ def variant_runs(corner, clock, names):
         print(f"lane: {prefix[:-1]} runs variant {index} ({candidates[index].describe()})", file=sys.stderr)
         folder = corner.folder / prefix[:-1]
         run_stimulus(dataclasses.replace(corner, folder=folder), clock, setting, plan,
-                     TRIMMED_OFFSET_MV[corner.name] if name == "offset" else 0.0, prefix, name == "offset")
+                     offset_mv if name == "offset" else 0.0, prefix, name == "offset")
 
 
 def main():

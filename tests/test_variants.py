@@ -210,15 +210,53 @@ def test_bench_runs_the_worst_variant_and_names_it(fake_bench, capsys):
     assert fake_bench.plans == [stimulus.lane_plan().bits, stimulus.variant_plan(fake_bench.candidates[2]).bits]
 
 
-def test_variant_runs_print_each_under_its_own_prefix(fake_bench, monkeypatch, capsys):
+def offset_log(tmp_path, text):
+    path = tmp_path / "offset.log"
+    path.write_text(text)
+    return path
+
+
+def test_trimmed_offset_is_read_from_the_offset_log(tmp_path):
+    text = "untrimmed_mv = 21.4\ntrimmed_mv = 6.8\ntrimmed_worst_seed = 3\n"
+    assert lane.trimmed_offset_mv(offset_log(tmp_path, text)) == pytest.approx(6.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("untrimmed_mv = 21.4\n", "0 trimmed_mv lines"),
+    ("trimmed_mv = 6.8\ntrimmed_mv = 5.1\n", "2 trimmed_mv lines"),
+    ("trimmed_mv = six\n", "cannot read"),
+    ("trimmed_mv = -6.8\n", "cannot read"),
+])
+def test_a_garbled_offset_log_fails(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        lane.trimmed_offset_mv(offset_log(tmp_path, text))
+
+
+def test_a_missing_offset_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot be read"):
+        lane.trimmed_offset_mv(tmp_path / "none.log")
+    with pytest.raises(ValueError, match="needs LANE_OFFSET_LOG"):
+        lane.trimmed_offset_mv(None)
+
+
+def test_variant_runs_print_each_under_its_own_prefix(fake_bench, monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("LANE_VARIANTS", "worst,offset,1")
+    monkeypatch.setenv("LANE_OFFSET_LOG", str(offset_log(tmp_path, "trimmed_mv = 6.67\n")))
     assert lane.main() == 0
     output = capsys.readouterr().out.splitlines()
     prefixes = sorted({line.split("_")[0] + "_" + ("offset" if "_offset_" in line else "") for line in output})
     assert prefixes == ["v1_", "v2_", "v2_offset"]
-    # Equal margins either way leave the positive offset, at the trimmed figure of tt
+    # Equal margins either way leave the positive offset, at the logged trimmed figure
     assert "v2_offset_offset_mv = 6.67" in output
     assert fake_bench.offsets == [0.0, 6.67, 0.0]
+
+
+def test_offset_variant_without_its_log_fails_before_any_run(fake_bench, monkeypatch, capsys):
+    monkeypatch.setenv("LANE_VARIANTS", "worst,offset")
+    monkeypatch.delenv("LANE_OFFSET_LOG", raising=False)
+    assert lane.main() == 1
+    assert "needs LANE_OFFSET_LOG" in capsys.readouterr().err
+    assert fake_bench.calls == []
 
 
 def test_variant_runs_refuse_a_garbled_list(fake_bench, monkeypatch, capsys):
