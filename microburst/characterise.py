@@ -612,27 +612,33 @@ LATCH_DISTURB   = 0.10
 LATCH_STAGE_PS  = 32
 
 
-def latch_deck(corner, leads_ps=LATCH_LEADS_PS):
+def latch_slots(leads_ps=LATCH_LEADS_PS):
+    """(slot, lead in ps, src's first level) of the sweep, rising slots first."""
+    return [(f"{kind}{index}", lead, start) for kind, start in (("r", 1), ("f", 0))
+            for index, lead in enumerate(leads_ps)]
+
+
+def latch_deck(corner, slots):
     deck = deck_head(corner, "polarity latch follow and hold times") + rails()
     deck += f"vrst rst 0 PWL(0 0 {LATCH_CLOSE - 20e-12:.4e} 0 {LATCH_CLOSE:.4e} {{vdd}} {LATCH_OPEN:.4e} {{vdd}} " \
             f"{LATCH_OPEN + 20e-12:.4e} 0)\n"
-    probes = ["rsti_r0"]
-    for kind, start in (("r", 1), ("f", 0)):
-        for index, lead in enumerate(leads_ps):
-            slot = f"{kind}{index}"
-            edge = LATCH_CLOSE - 1e-12 * (lead + LATCH_STAGE_PS)
-            deck += f"vin_{slot} in_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, start)}\n"
-            deck += f"vinb_{slot} inb_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, 1 - start)}\n"
-            deck += f"xsrc_{slot} in_{slot} inb_{slot} src_{slot} srcb_{slot} vlow vlow vddrx 0 gstage\n"
-            deck += f"xnext_{slot} src_{slot} srcb_{slot} nxp_{slot} nxn_{slot} vlow vlow vddrx 0 gstage\n"
-            deck += f"xdrv_{slot} rst rsti_{slot} vddrx 0 rdrv\n"
-            deck += f"xpol_{slot} rsti_{slot} vlow vlow src_{slot} p_{slot} pb_{slot} vddrx 0 pol\n"
-            for stage, preset in enumerate(("p", "pb", "p", "p"), 1):
-                deck += f"xs{stage}_{slot} vlow vhigh o{stage}p_{slot} o{stage}n_{slot} rsti_{slot} {preset}_{slot} vddrx 0 gstage\n"
-            for net in ("src", "srcb", "rsti", "p", "pb"):
-                deck += f"cw_{net}_{slot} {net}_{slot} 0 '2f*cscale*wscale'\n"
-            probes += [f"src_{slot}", f"p_{slot}"]
-    deck += ".option rshunt=1e12 klu\n" + decks.tran(LATCH_STOP)
+    probes = []
+    for slot, lead, start in slots:
+        edge = LATCH_CLOSE - 1e-12 * (lead + LATCH_STAGE_PS)
+        deck += f"vin_{slot} in_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, start)}\n"
+        deck += f"vinb_{slot} inb_{slot} 0 {stimulus.level_pwl([edge], LATCH_STOP, 1 - start)}\n"
+        deck += f"xsrc_{slot} in_{slot} inb_{slot} src_{slot} srcb_{slot} vlow vlow vddrx 0 gstage\n"
+        deck += f"xnext_{slot} src_{slot} srcb_{slot} nxp_{slot} nxn_{slot} vlow vlow vddrx 0 gstage\n"
+        deck += f"xdrv_{slot} rst rsti_{slot} vddrx 0 rdrv\n"
+        deck += f"xpol_{slot} rsti_{slot} vlow vlow src_{slot} p_{slot} pb_{slot} vddrx 0 pol\n"
+        for stage, preset in enumerate(("p", "pb", "p", "p"), 1):
+            deck += f"xs{stage}_{slot} vlow vhigh o{stage}p_{slot} o{stage}n_{slot} rsti_{slot} {preset}_{slot} vddrx 0 gstage\n"
+        for net in ("src", "srcb", "rsti", "p", "pb"):
+            deck += f"cw_{net}_{slot} {net}_{slot} 0 '2f*cscale*wscale'\n"
+        probes += [f"rsti_{slot}", f"src_{slot}", f"p_{slot}"]
+    # gmin stepping fails on this deck and costs most of its run time before source
+    # stepping, so the operating point goes straight to the direct solve.
+    deck += ".option rshunt=1e12 klu gminsteps=0\n" + decks.tran(LATCH_STOP)
     saves = " ".join(f"v({name})" for name in probes)
     deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata latch.txt {saves}\n.endc\n.end\n"
@@ -649,19 +655,19 @@ def latch_times(traces, vdd, count=len(LATCH_LEADS_PS)):
     that passes, so it is high by up to one step of the sweep.
     """
     half = vdd / 2
-    time = traces["rsti_r0"][0]
-    closes = measure.crossings(time, traces["rsti_r0"][1], half, "rising")
-    if closes.size != 1:
-        raise SimulationError(f"rsti crossed mid-rail {closes.size} times on the rise in the latch deck, not once")
-    close = closes[0]
     opened = LATCH_OPEN - 10e-12
     follow, hold = [], []
     for kind, new in (("r", 1), ("f", 0)):
         leads, delays, kept, disturbed = [], [], [], []
         for index in range(count):
             slot = f"{kind}{index}"
-            if f"src_{slot}" not in traces or f"p_{slot}" not in traces:
+            if any(f"{net}_{slot}" not in traces for net in ("rsti", "src", "p")):
                 raise SimulationError(f"the latch deck has no trace of slot {slot}")
+            time, rsti = traces[f"rsti_{slot}"]
+            closes = measure.crossings(time, rsti, half, "rising")
+            if closes.size != 1:
+                raise SimulationError(f"rsti of slot {slot} crossed mid-rail {closes.size} times on the rise, not once")
+            close = closes[0]
             src = measure.crossings(time, traces[f"src_{slot}"][1], half)
             if src.size != 1:
                 raise SimulationError(f"src of slot {slot} crossed mid-rail {src.size} times, not once")
@@ -699,9 +705,18 @@ def latch_times(traces, vdd, count=len(LATCH_LEADS_PS)):
     return max(follow), max(hold)
 
 
+# Every slot's edges force time steps on the whole deck, so the sweep runs as
+# small decks of a few slots, one after another.
+LATCH_DECK_SLOTS = 3
+
+
 def latch_characterise(corner):
     """Follow and hold time of the polarity latch at the corner, in ps."""
-    deck, probes = latch_deck(corner)
-    folder = corner.folder / "characterise"
-    ngspice.run(deck, folder, "latch")
-    return latch_times(wave.read(folder / "latch.txt", probes), corner.vdd)
+    slots = latch_slots()
+    traces = {}
+    for first in range(0, len(slots), LATCH_DECK_SLOTS):
+        deck, probes = latch_deck(corner, slots[first:first + LATCH_DECK_SLOTS])
+        folder = corner.folder / "characterise" / f"latch_{first // LATCH_DECK_SLOTS}"
+        ngspice.run(deck, folder, "latch")
+        traces.update(wave.read(folder / "latch.txt", probes))
+    return latch_times(traces, corner.vdd)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -318,11 +319,12 @@ def ramp(time, at, start, end, edge=8 * PS):
 def latch_traces(follow=(10.0, 13.0), hold=(4.0, 7.0), delay=(15.0, 18.0), leads=characterise.LATCH_LEADS_PS):
     time = np.arange(0, characterise.LATCH_STOP, 0.5 * PS)
     close = characterise.LATCH_CLOSE
-    traces = {"rsti_r0": (time, ramp(time, close, 0.0, VDD))}
+    traces = {}
     for kind, new, side in (("r", 1, 0), ("f", 0, 1)):
         old = VDD * (1 - new)
         for index, lead in enumerate(leads):
             src = close - lead * PS
+            traces[f"rsti_{kind}{index}"] = (time, ramp(time, close, 0.0, VDD))
             traces[f"src_{kind}{index}"] = (time, ramp(time, src, old, VDD - old))
             if lead >= follow[side]:
                 p = ramp(time, src + delay[side] * PS, old, VDD - old)
@@ -372,6 +374,34 @@ def test_latch_times_refuse_a_latch_that_never_follows():
 def test_latch_times_refuse_a_sweep_too_short_for_the_hold():
     with pytest.raises(SimulationError, match="longest lag"):
         characterise.latch_times(latch_traces(hold=(4.0, 44.0)), VDD)
+
+
+def test_latch_times_refuse_a_slot_whose_close_is_garbled():
+    traces = latch_traces()
+    time, _ = traces["rsti_f7"]
+    traces["rsti_f7"] = (time, VDD * (np.sin(time / (50 * PS)) > 0))
+    with pytest.raises(SimulationError, match="rsti of slot f7"):
+        characterise.latch_times(traces, VDD)
+
+
+def test_latch_sweep_runs_each_slot_once_in_small_decks(monkeypatch, tmp_path):
+    traces, decks = latch_traces(), []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+
+    def read(path, probes):
+        return {name: traces[name] for name in probes}
+
+    monkeypatch.setattr(characterise.ngspice, "run", run)
+    monkeypatch.setattr(characterise.wave, "read", read)
+    monkeypatch.setattr(characterise, "deck_head", lambda corner, title: "")
+    monkeypatch.setattr(characterise, "rails", lambda: "")
+    corner = SimpleNamespace(folder=tmp_path, vdd=VDD)
+    assert characterise.latch_characterise(corner) == pytest.approx((15.0, 9.0), abs=0.3)
+    placed = [line.split()[0][5:] for deck in decks for line in deck.splitlines() if line.startswith("xpol_")]
+    assert sorted(placed) == sorted(slot for slot, _, _ in characterise.latch_slots())
+    assert max(deck.count("xpol_") for deck in decks) == characterise.LATCH_DECK_SLOTS
 
 
 def test_latch_times_refuse_a_garbled_src():

@@ -133,6 +133,16 @@ reaches p. On the latch as it stands the deck gave a follow time of 20.5 ps
 and a hold time of 0.6 ps at tt and 17.8 and -1.9 ps at ff (long-run runs L1
 and L2, clocking notes, section 5.4). It has not been run at ss on this latch.
 
+The sweep runs as 28 decks of three slots, one after another, with gmin
+stepping left out of the operating point. In one deck of all 82 slots every
+slot's edges set the time step of the whole deck, and gmin stepping failed
+before source stepping found the operating point. At tt the sweep took 86 s
+against about 7 minutes in one deck, and gave a follow time of 20.59 ps and a
+hold time of -2.35 ps against 20.54 and -2.43 ps (the same slot of the sweep
+passes, the crossings move by the solver's steps). These runs were made by
+hand with ``characterise.latch_characterise`` on the netlist of the long-run
+run L5 (commit 8f40746, schematic).
+
 1.5 Reset driver
 ----------------
 
