@@ -42,7 +42,7 @@ rgate gsrc   gate 1k
 
 xsa   ia ia1 ia2 iab iab1 iab2 ap an vshape vss shaper3
 xsb   ib ib1 ib2 ibb ibb1 ibb2 bp bn vshape vss shaper3
-xi    ap an bp bn nbias op on vint vss interp
+xi    ap an bp bn nbias op on vint vss interp3
 xc    op on gate out outb vconv vss c2c
 
 * routes
