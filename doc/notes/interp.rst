@@ -269,7 +269,23 @@ Each failure met during the design is listed below with its cause and fix.
        output pole leaves the crossing near the later input. The error
        grows with the square of the spacing and is largest at ff, where the
        edges are fastest.
-     - Not mended (section 5).
+     - Not mended in the lane. The ring-timed variant of section 5.1 meets
+       4 ps at every corner in its bench copy.
+   * - error64_ps of 4.32, 5.45 and 5.54 ps at ss, tt and ff with the
+       ring-timed shaper of section 5.1 on interp as built
+     - The undegenerated pairs switch fully within a small part of the
+       ramp, so at 64 ps the two pairs' currents overlap only briefly, and
+       the 2 fF output pole turns that into a late crossing, as with the
+       as-built shaper.
+     - interp3, with 12 kΩ between split tails and no output capacitor
+       (section 5.1).
+   * - error64_ps 5.46 ps at ff (early) with the ring-timed shaper on interp
+       without its output capacitors, 3.28 ps with 6 kΩ of degeneration
+     - At ff the shaper's R·C is smallest, so the three steps of the ramp
+       stay visible at the pairs, and at 64 ps, about two stage delays, the
+       steps of the two sides coincide and pull the crossing early.
+     - 12 kΩ of degeneration widens the input range that each pair follows
+       to cover the steps.
 
 5 Linearity to 64 ps
 ====================
@@ -283,9 +299,13 @@ whose levels last 2 UI or more and settle fully, so the copy then runs slower
 than the clock path by settle_ps, and by more after long runs than after short
 ones.
 
-The first row below is the as-built design from section 3. The variants were
-run in copies of the interp bench with the cells changed (positive lags only,
-cells of commit 159beee, not kept in the project), and none gave both figures.
+The first row below is the as-built design from section 3. The next two
+variants were run in copies of the interp bench with the cells changed (positive
+lags only, cells of commit 159beee, not kept in the project), and neither gave
+both figures. The ring-timed rows are described in section 5.1. Those marked
+scratch were run in a scratch deck of the same sources and loads with the
+variant subcircuits written into it (positive lags only, cells of commit
+8f40746, not kept in the project).
 
 .. list-table::
    :header-rows: 1
@@ -310,22 +330,237 @@ cells of commit 159beee, not kept in the project), and none gave both figures.
      - 0.7
      - 1.9
      - 48
+   * - Ring-timed shaper on interp as built
+     - 4.32
+     - 5.45
+     - 5.54
+     - 3.24
+   * - Ring-timed shaper, interp with 6 kΩ degeneration and its 2 fF output
+       capacitors (scratch)
+     - not run
+     - 4.18
+     - not run
+     - not run
+   * - Ring-timed shaper, interp with 12 kΩ degeneration and its 2 fF output
+       capacitors (scratch)
+     - not run
+     - 4.22
+     - not run
+     - not run
+   * - Ring-timed shaper, interp without output capacitors (scratch)
+     - 2.01
+     - 0.88
+     - 5.46
+     - 1.75
+   * - Ring-timed shaper, interp with 6 kΩ degeneration and no output
+       capacitors (scratch)
+     - 2.07
+     - 1.37
+     - 3.28
+     - 1.82
+   * - Ring-timed shaper on interp3 (12 kΩ degeneration, no output
+       capacitors)
+     - 2.26
+     - 1.95
+     - 0.94
+     - 1.90
 
-The slowest variant is linear at every corner, but at ss it would place dd
-28 ps later than the clock path after a level of 2 UI and 48 ps later after
-one of 4 UI. The design is therefore left as built. The shaper's edge must have a
-length set by the ring, not by R·C. For example, the shaper could sum ck with
-copies delayed by one and two ring stages on the ring's own code, as hdel
-tracks T/4, so that each edge spans about 62 ps and settles before the next at
-every corner. The copies in ddel would need the same cells on the same codes.
-That changes the ports of shaper, gro and dchain, and it has not been built.
+The slowest of the R·C variants is linear at every corner, but at ss it would
+place dd 28 ps later than the clock path after a level of 2 UI and 48 ps later
+after one of 4 UI. The lane is therefore left as built. The ring-timed variant
+meets 4 ps at every corner with settle_ps below the as-built figure, but it has
+been run only in its bench copy, from ideal sources (section 5.1).
+
+5.1 Ring-timed variant
+----------------------
+
+A trimmed ring runs at 4 GHz with eight stage delays a period, so a stage is
+31.25 ps at every corner. shaper3 takes ck and the copies one and two stages
+later (s1p and s2n in gro) on the op side, and ckb with s1n and s2p on the on
+side. Each input drives a 2-fin inverter and a 2-fin driver, and the three
+drivers sum through 7.5 kΩ each into 4 fF. The output is a ramp of three steps
+of a third of the supply, spaced by the ring's stage delay and smoothed by
+2.5 kΩ against 4 fF plus the route and the pair gates. Its length is set by
+the ring, so the 20-80 % edge is 67, 57 and 56 ps at ss, tt and ff against 55,
+36 and 25 ps for the as-built shaper. The pair inputs cross on the middle step,
+one stage after ck.
+
+On interp as built the ramp alone gave 4.3 to 5.5 ps (section 4). interp3 keeps
+interp's 6-fin pairs and 7 kΩ loads. Each pair's tail is split into two 20 µA
+devices with 12 kΩ between the sources, so that a pair follows most of the
+ramp, and the 2 fF output capacitors are left out. The output pole helped the
+fast as-built edges, but on a ramp of this length it is what bends the
+crossing. The ports of both cells are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+   * - shaper3
+     - ip ip1 ip2 in in1 in2 op on vdd vss
+   * - interp3
+     - ap an bp bn nbias op on vdd vss
+
+The bench copy (benches/interp3.sp) is the interp bench with each shaper fed
+by three bench sources a side. The sources are ideal pulses behind 1 kΩ,
+delayed by exactly one and two stage delays, and stand in for the ring's
+nodes. The copy keeps the bench's measurements and figure names, and
+settle_ps is taken with the delayed sources at the same 31.25 ps at 2 GHz and
+1 GHz, as ddel's stage copies would run on the ring's code. The figures below
+come from ``signoff sim benches/interp3.toml interp3 --corner CORNER`` on
+commit fdb1b26 (schematic, with ``--at wscale=2`` for the second column). The
+row of interp as built was run in the same way on commit bb64a57.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ss, wscale=2
+     - tt
+     - ff
+   * - error_ps
+     - 1.15
+     - 0.80
+     - 0.25
+     - 0.48
+   * - error64_ps
+     - 2.26
+     - 3.30
+     - 1.95
+     - 0.94
+   * - error100_ps
+     - 3.07
+     - 5.37
+     - 0.49
+     - 1.98
+   * - settle_ps
+     - 1.90
+     - 7.41
+     - 0.42
+     - 0.11
+   * - swing0_mv
+     - 390
+     - 312
+     - 423
+     - 427
+   * - swing64_mv
+     - 309
+     - 231
+     - 351
+     - 361
+   * - swing100_mv
+     - 158
+     - 107
+     - 184
+     - 195
+   * - c2c_delay_ps
+     - 46.4
+     - 61.1
+     - 32.2
+     - 24.5
+   * - c2c_skew_ps
+     - 4.0
+     - 5.3
+     - 2.9
+     - 3.1
+   * - ck_duty_pct
+     - 48.4
+     - 47.9
+     - 48.8
+     - 48.7
+   * - shaper_rise_ps (20-80 %)
+     - 67.0
+     - 83.4
+     - 57.0
+     - 56.1
+   * - shaper_swing_pct
+     - 83.7
+     - 71.7
+     - 94.0
+     - 98.5
+   * - power_uw (interp3)
+     - 31
+     - 30
+     - 39
+     - 48
+   * - shaper_power_uw
+     - 41
+     - 47
+     - 49
+     - 59
+
+The signed error at each spacing, B lagging A, is given in the next table from
+the same runs, for the edge of the larger error. A positive error is a late
+crossing. At ff the error changes sign, because the steps of
+the ramp show most where R·C is smallest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing (ps)
+     - ss
+     - tt
+     - ff
+   * - 10
+     - 0.11
+     - 0.08
+     - −0.33
+   * - 20
+     - 0.54
+     - 0.18
+     - −0.48
+   * - 30
+     - 1.15
+     - 0.25
+     - −0.19
+   * - 40
+     - 1.72
+     - 0.65
+     - 0.48
+   * - 50
+     - 2.00
+     - 1.24
+     - 0.90
+   * - 64
+     - 2.26
+     - 1.95
+     - −0.94
+   * - 100
+     - 3.07
+     - −0.49
+     - −1.98
+
+The delay from the ck input to out is 143 ps (rising) and 139 ps (falling) at
+ss against 121 and 119 ps for the path as built, because the pair inputs cross
+one stage after ck. At ss the ramp reaches 84 % of the supply within the half
+period (shaper_swing_pct), against 92 % for the as-built shaper, so an edge
+after a longer level starts nearer the rail, which settle_ps measures.
+
+The variant is not in the lane. Integrating it takes the following changes.
+
+- gro exports s1p, s1n, s2p and s2n beside ck and ckb. Each tap adds a 2-fin
+  inverter to S1 and S2, so S3 needs the same dummy load to keep the four
+  stages equal, and the ring's trimmed codes move.
+- shaper gains the two delayed inputs a side (the ports of shaper3), rx_lane
+  wires both rings' shapers to the new taps, and interp3 takes the place of
+  interp.
+- dchain's copy of the path needs the same shaper3, fed by two more stage
+  copies after its ring stage, released through their reset and loaded as S1
+  and S2 are, on the chain's ring code. Its dummy interp becomes interp3.
+- ddel's fixed delay is set again for the longer path, and the lane bench at
+  tt, ss and ff must show sampling_centre, margin_agreement and rings_apart
+  again. Band 1 has not been run. There a stage is 62.5 ps and the ramp spans
+  half of the 250 ps half period.
 
 6 Limits of this characterisation
 =================================
 
 The bench is symmetric, so A-early and B-early give the same figures. No
 mismatch run was made. The shaper is driven from 1 kΩ bench sources, not from a
-ring stage. swing64_mv falls to 246 mV at ss with wscale=2, below the 0.3 V
+ring stage, and the ring-timed variant's delayed inputs are ideal sources.
+swing64_mv falls to 246 mV at ss with wscale=2, below the 0.3 V
 aimed at, although c2c still switches there. error_ps at ff is 3.44 ps, which
 the specification does not judge. The self-biased c2c tails make its power
 vary by a factor of two over the corners.
