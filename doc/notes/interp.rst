@@ -409,8 +409,8 @@ nodes. The copy keeps the bench's measurements and figure names, and
 settle_ps is taken with the delayed sources at the same 31.25 ps at 2 GHz and
 1 GHz, as ddel's stage copies would run on the ring's code. The figures below
 come from ``signoff sim benches/interp3.toml interp3 --corner CORNER`` on
-commit fdb1b26 (schematic, with ``--at wscale=2`` for the second column). The
-row of interp as built was run in the same way on commit bb64a57.
+commit 5b2ab2c (schematic, with ``--at wscale=2`` for the second column). The
+row of interp as built was run in the same way on commit 75534c8.
 
 .. list-table::
    :header-rows: 1
