@@ -758,9 +758,15 @@ in ``signoff/pending``.
        47 ps apart, so the sampling point follows the duty cycle. At ss with
        vref 10 mV high the signed margin fell to 0.088 UI.
      - major
-     - Not mended. The interp bench prints the error to 64 ps (7.5, 11.1
-       and 13.3 ps at ss, tt and ff). The designs tried were either still
-       bent at ff or too slow to settle at ss, so linear edges need timing
-       from the ring itself (interp notes, sections 4 and 5). The lane's
+     - Not mended in the lane. The interp bench prints the error to 64 ps
+       (7.5, 11.1 and 13.3 ps at ss, tt and ff). Of three designs tried, two
+       were either still bent at ff or too slow to settle at ss. The third,
+       a shaper that sums ck with copies one and two ring stages later
+       (shaper3) into a degenerated interpolator without an output pole
+       (interp3), gave 2.26, 1.95 and 0.94 ps at ss, tt and ff in a bench
+       copy fed by ideal sources at the ring's stage delay. It is not in
+       the lane, because it needs ring-stage taps out of gro and the same
+       cells in ddel's copies (interp notes, sections 4 and 5). The lane's
        margin reader now reads the 32 % lane.
-     - interp bench (error64_ps, printed); review-W3.
+     - interp bench (error64_ps, printed); interp3 bench copy
+       (benches/interp3.toml, outside the sign-off run); review-W3.
