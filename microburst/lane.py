@@ -392,6 +392,7 @@ def diagnostics(plan, codes, time, level, received, half, latch=None):
         found["closing_ps"] = sampling.closing_ps
         found["centre_offset_ps"] = sampling.centre_offset_ps
         found["worst_bit"] = sampling.worst_bit
+        found["unread_sides"] = sampling.unread_sides
     except ValueError as missing:
         print(f"lane: sampling margin not printed: {missing}", file=sys.stderr)
     return found

@@ -351,6 +351,7 @@ class SamplingMargins:
     opening: np.ndarray
     closing: np.ndarray
     offset: np.ndarray
+    unread_sides: int = 0
 
     @property
     def centre_offset_ps(self):
@@ -366,7 +367,10 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
     opening and closing of the run of identical bits that holds the bit. opening
     is clock minus opening transition and closing is closing transition minus
     clock, both in ps, and offset is clock minus bit centre. A margin is negative
-    when the clock edge falls outside its bit.
+    when the clock edge falls outside its bit. Where a run of uncounted bits next
+    to a counted run has neither of its transitions at the data output (a pulse
+    that the data path swallowed), that side of the counted run is left unread
+    and counted in unread_sides; any other missing transition raises.
     """
     if ui <= 0:
         raise ValueError(f"UI must be positive, got {ui}")
@@ -399,17 +403,32 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
     lost = np.abs(sample - centre) > ui
     if lost.any():
         raise ValueError(f"bit {int(counted[lost][0])} has no clock edge within one UI of its centre")
+    def absent(transition):
+        expected = bit0_time + transition * ui
+        return np.abs(nearest(data, expected) - expected) > ui / 2
+
+    # Swallowed neighbours
+    counted_runs = np.unique(run)
+    uncounted = ~np.isin(np.arange(starts.size), counted_runs)
+    vanished = np.zeros(starts.size, dtype=bool)
+    inner = np.arange(1, starts.size - 1)
+    vanished[inner] = uncounted[inner] & absent(starts[inner]) & absent(stops[inner])
+
     expected_open = bit0_time + starts[run] * ui
     expected_close = bit0_time + stops[run] * ui
     opening_edge = nearest(data, expected_open)
     closing_edge = nearest(data, expected_close)
-    missing = (np.abs(opening_edge - expected_open) > ui / 2) | (np.abs(closing_edge - expected_close) > ui / 2)
+    open_missing = np.abs(opening_edge - expected_open) > ui / 2
+    close_missing = np.abs(closing_edge - expected_close) > ui / 2
+    missing = (open_missing & ~vanished[run - 1]) | (close_missing & ~vanished[run + 1])
     if missing.any():
         raise ValueError(f"the run of bit {int(counted[missing][0])} has no data transition within half a UI "
                          "of where it should open or close")
 
-    opening = sample - opening_edge
-    closing = closing_edge - sample
+    opening = np.where(open_missing, np.inf, sample - opening_edge)
+    closing = np.where(close_missing, np.inf, closing_edge - sample)
+    if not np.isfinite(opening).any() or not np.isfinite(closing).any():
+        raise ValueError("no counted run has a data transition on both sides")
     margin = np.minimum(opening, closing)
     worst = int(np.argmin(margin))
     return SamplingMargins(
@@ -422,6 +441,7 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
         opening=opening * 1e12,
         closing=closing * 1e12,
         offset=(sample - centre) * 1e12,
+        unread_sides=int(np.unique(np.concatenate((run[open_missing] - 1, run[close_missing] + 1))).size),
     )
 
 

@@ -418,6 +418,38 @@ def test_margins_pick_the_worst_in_either_order(late):
         assert margins.opening_ps == pytest.approx(50.5)
 
 
+def without_pulse(data, latency, start, stop):
+    """Data edges with both transitions of the run start..stop taken out, as a swallowed pulse leaves them."""
+    gone = [np.argmin(np.abs(data - (latency + bit * UI))) for bit in (start, stop)]
+    return np.delete(data, gone)
+
+
+def test_margins_leave_the_side_of_a_swallowed_pulse_unread():
+    latency = 300 * PS
+    clock = centres(STREAM, latency, 5 * PS)
+    data = edges_of(STREAM, latency)
+    whole = measure.sampling_margins(STREAM, range(14, 74), latency, UI, clock, data)
+    assert whole.unread_sides == 0
+
+    # The preamble's last 1 (bit 12) vanishes, so bit 14's run opens on no edge
+    margins = measure.sampling_margins(STREAM, range(14, 74), latency, UI, clock, without_pulse(data, latency, 12, 13))
+    assert margins.unread_sides == 1
+    assert margins.worst_ui == pytest.approx(57.5 / 125)
+    assert margins.opening_ps == pytest.approx(67.5)
+    first_run = np.flatnonzero(~np.isfinite(margins.opening))
+    assert list(first_run) == list(range(first_run.size)) and first_run.size >= 1
+    assert np.all(np.isfinite(margins.closing))
+    assert np.array_equal(margins.opening[first_run.size:], whole.opening[first_run.size:])
+
+
+def test_margins_refuse_a_swallowed_counted_pulse():
+    latency = 300 * PS
+    single = singles(STREAM, range(20, 70))[0]
+    data = without_pulse(edges_of(STREAM, latency), latency, single, single + 1)
+    with pytest.raises(ValueError, match="no data transition"):
+        measure.sampling_margins(STREAM, range(14, 74), latency, UI, centres(STREAM, latency), data)
+
+
 def test_margins_bad_input():
     latency = 300 * PS
     clock = centres(STREAM, latency)
