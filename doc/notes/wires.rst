@@ -74,9 +74,14 @@ ring bench                                ff      2      fe0baa8  7.7
 ring bench                                ss      1.5    fe0baa8  7.7
 path deck of the lane bench, by hand      tt      1, 2   fe0baa8  2.6, 2.1
 edge deck with probes, by hand            ss      2      fe0baa8  8.9
+lane bench                                ss      2      bd73068  28.8
+lane bench                                ff      2      bd73068  29.7
 ========================================= ======= ====== ======== ==========
 
-The lane deck took 44.1 of the lane bench's 53.9 minutes. The interp runs at
+The lane deck took 44.1 of the lane bench's 53.9 minutes. The lane benches
+at ss and ff ran on 2026-12-23 with ``signoff sim signoff/microburst.toml
+lane --corner <corner> --at wscale=2``, two at a time beside six other
+ngspice runs. Commit bd73068 has the lane circuits of f103f12. The interp runs at
 wscale = 1 also ran their stretch row at wscale = 2, which is included in
 their time. The runs by hand are copies of a bench's deck with more nodes
 written out, run with ngspice in batch on one thread with the run folder's
@@ -88,9 +93,7 @@ written out, run with ngspice in batch on one thread with the run folder's
 The table gives each figure at wscale 1 and 2 at every corner, all from the
 schematic. The columns at wscale = 1 come from the whole CI run on f103f12
 (lane, ring, edge and interp benches), except where marked (a), and those at
-wscale = 2 from the runs of section 2. The lane bench with doubled wire loads
-was run at tt alone, so the lane cells at ss and ff with wscale = 2 are not
-run.
+wscale = 2 from the runs of section 2.
 
 =============================== ======= ======= ======= ======= ======= =======
 Figure                          tt      tt      ss      ss      ff      ff
@@ -102,18 +105,28 @@ ring error_full_pct             0.024   0.039   0.0058  1.22(b) 0.017   0.055
 ring error_half_pct             0.0090  0.0071  0.037   (b)     0.120   0.025
 replica_a_error_pct             0.60    -1.27   -2.02   -4.40   2.35    1.00
 replica_b_error_pct             0.87    -1.67   -2.24   -4.61   1.62    0.62
-lane sampling_margin_ui         0.231   0.144   0.216   not run 0.223   not run
-lane opening_ps                 29.8    18.0    27.2    not run 27.8    not run
-lane closing_ps                 28.9    38.1    27.0    not run 32.6    not run
-lane centre_offset_ps           0.44    -10.05  0.10    not run -2.37   not run
-lane energy_pj_per_bit          0.759   0.774   0.555   not run 1.051   not run
+lane errors (of 127 and 34)      0, 0    0, 0    0, 0    3, 3(b) 0, 0    0, 0
+lane sampling_margin_ui         0.231   0.144   0.216   -0.068  0.223   0.169
+lane opening_ps                 29.8    18.0    27.2    -8.5    27.8    21.1
+lane closing_ps                 28.9    38.1    27.0    17.3    32.6    38.6
+lane centre_offset_ps           0.44    -10.05  0.10    -12.90  -2.37   -8.76
+lane margin_agreement_pct       0.1(d)  34.3    1.3(d)  (c)     0.2(d)  1.1
+lane energy_pj_per_bit          0.759   0.774   0.555   0.566   1.051   1.070
 =============================== ======= ======= ======= ======= ======= =======
 
 (a) ``signoff sim`` of bench interp on fe0baa8, 2026-12-22, because the
 whole CI run holds the interpolator at ss alone.
 
 (b) The logic stops on trim_fail at the fast end and holds both rings on code
-0 (section 5.1). Band 1 is not trained, so error_half_pct is not printed.
+0 (section 5.1). Band 1 is not trained, so error_half_pct is not printed. The
+lane bench then runs on code 0, 1.22 % slow, and loses three bits in each
+burst.
+
+(c) Not printed, because the model gave no margin on the failed training.
+
+(d) Whole CI run on c9d46ae (2026-12-23), whose lane circuits are those of
+f103f12 and whose model carries the lane's own routes on rr and rf. Every
+other lane figure of that run at wscale = 1 equals the one above.
 
 The interp bench at ss and the ring bench at every corner with wscale = 2
 printed the same figures in the whole CI run on f103f12 and in the runs of
@@ -249,8 +262,16 @@ adds a second, which may account for that part, but it was not separated by
 a run. That leaves dd 9.5 ps later against ck in the lane, which is the shift
 of the sampling point.
 
-The model takes its clock-to-data skew from the path deck, so it follows only
-part of the shift. Its margin is 0.194 UI against the lane's 0.144 UI, and
+At ss and ff the sampling point moves the same way. At ff the lane carries
+both bursts with the clock 8.76 ps early (opening 21.1 ps, closing 38.6 ps),
+and the model follows it within 1.1 %, as its path deck was since given the
+lane's own routes on rr and rf. At ss the rings stay on code 0, 1.22 % slow,
+because no code reaches 4 GHz (section 5.1). The clock then drifts against
+the data through each burst, samples 12.9 ps early on the worst bit and
+outside it on three bits of each burst.
+
+The model of the tt run took its clock-to-data skew from the path deck, so it
+followed only part of the shift. Its margin is 0.194 UI against the lane's 0.144 UI, and
 margin_agreement_pct is 34.3 % against 20 % (section 5).
 
 4.5 Energy
@@ -288,6 +309,14 @@ here, because each needs a change of design that this study does not make.
        and dd comes 9.5 ps later against ck (section 4.4).
      - Routes on the copies that follow the clock path's node by node in
        the layout, or a delay in ddel that follows the wire loads.
+   * - Sampling point at ff: centre_offset_ps -8.76 ps (lane bench).
+     - The same growth of ddel's copies as at tt.
+     - As at tt.
+   * - Lane errors at ss: 3 of 127 and 3 of 34 bits, signed margin
+       -0.068 UI (lane bench).
+     - The rings run on code 0, 1.22 % slow, because the trim fails (first
+       row), and the sampling point starts 12.9 ps early.
+     - Follows the ring's fix and the data path's.
    * - Margin agreement at tt: 34.3 % against 20 % (lane bench).
      - The model takes its clock-to-data skew from the path deck, whose
        clock path grows 4.5 ps more than the lane's.
