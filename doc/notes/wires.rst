@@ -122,7 +122,9 @@ whole CI run holds the interpolator at ss alone.
 lane bench then runs on code 0, 1.22 % slow, and loses three bits in each
 burst.
 
-(c) Not printed, because the model gave no margin on the failed training.
+(c) Not printed, because the model, run on the codes of the failed training,
+matched too few data edges to give a margin ("8 of 19 matched data edges
+follow one of their own direction").
 
 (d) Whole CI run on c9d46ae (2026-12-23), whose lane circuits are those of
 f103f12 and whose model carries the lane's own routes on rr and rf. Every
