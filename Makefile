@@ -76,21 +76,27 @@ lane-wire2: deps all
 
 # The model's worst stimulus variant, the committed one and two more at each corner,
 # and the worst at ss with the trimmed comparator offset of an offset bench run beside
-# it, each corner in a folder of its own (make -j3 lane-variants runs them side by side)
+# it, each corner in a folder of its own (make -j3 lane-variants runs them side by side).
+# The rows of signoff sim read unprefixed figures, which a variant run does not print,
+# so its verdict is left aside and microburst.variants judges each log instead.
 VARIANTS_SS ?= worst,offset,0,10
 VARIANTS    ?= worst,0,10
 OFFSET_RUN  := build/signoff/lane-variants-offset
+VARIANT_LOG  = build/signoff/lane-variants-$(1)/spec/lane/$(1)/command.log
 
 lane-variants: lane-variants-ss lane-variants-tt lane-variants-ff
+	$(PYTHON) -m microburst.variants ss $(call VARIANT_LOG,ss) tt $(call VARIANT_LOG,tt) ff $(call VARIANT_LOG,ff)
 
 lane-variants-ss: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml offset --corner ss --out $(OFFSET_RUN)
-	LANE_VARIANTS=$(VARIANTS_SS) LANE_OFFSET_LOG=$(OFFSET_RUN)/spec/offset/ss/command.log OMP_NUM_THREADS=1 \
+	-LANE_VARIANTS=$(VARIANTS_SS) LANE_OFFSET_LOG=$(OFFSET_RUN)/spec/offset/ss/command.log OMP_NUM_THREADS=1 \
 	    signoff sim signoff/microburst.toml lane --corner ss --out build/signoff/lane-variants-ss
+	$(PYTHON) -m microburst.variants ss $(call VARIANT_LOG,ss)
 
 lane-variants-tt lane-variants-ff: lane-variants-%: deps all
-	LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner $* \
+	-LANE_VARIANTS=$(VARIANTS) OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner $* \
 	    --out build/signoff/lane-variants-$*
+	$(PYTHON) -m microburst.variants $* $(call VARIANT_LOG,$*)
 
 # ------------------------------------------------------------------------------
 # Logic layout: the flow bench, and KLayout's DRC of a final GDS with the
