@@ -50,21 +50,21 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l22 lab=vref}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l23 lab=calb}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 200 320 0 0 {name=N7 model=nmos_lvt nfin=4 m=10}
+C {nfet.sym} 200 320 0 0 {name=N7 model=nmos_lvt nfin=4 m=14}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l25 lab=tn}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l26 lab=inp}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l27 lab=tailp}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l28 lab=vss}
-T {40 fins: Vgs near 0.3 V at 0.35 V input} 230 360 0 0 0.2 0.2 {}
-C {nfet.sym} 480 320 0 0 {name=N8 model=nmos_lvt nfin=4 m=10}
+T {56 fins: tail headroom for code 0 at ss and 0 C} 230 360 0 0 0.2 0.2 {}
+C {nfet.sym} 480 320 0 0 {name=N8 model=nmos_lvt nfin=4 m=14}
 C {devices/lab_pin.sym} 500 290 0 0 {name=l29 lab=tp}
 C {devices/lab_pin.sym} 460 320 0 0 {name=l30 lab=vref}
 C {devices/lab_pin.sym} 500 350 0 0 {name=l31 lab=tailn}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l32 lab=vss}
-C {devices/res.sym} 760 320 0 0 {name=R1 value="'800*rscale'" m=1}
+C {devices/res.sym} 760 320 0 0 {name=R1 value="'1.2k*rscale'" m=1}
 C {devices/lab_pin.sym} 760 290 0 0 {name=l33 lab=tailp}
 C {devices/lab_pin.sym} 760 350 0 0 {name=l34 lab=tailn}
-T {degeneration: sets the trim LSB} 790 360 0 0 0.2 0.2 {}
+T {1.2 kohm: trim LSB and range against the 56-fin gm} 790 360 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 320 0 0 {name=N9 model=nmos_lvt nfin=2 m=12}
 C {devices/lab_pin.sym} 1060 290 0 0 {name=l35 lab=tailp}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l36 lab=nbias}
