@@ -238,6 +238,15 @@ edges but not with 100 ps edges. The pad capacitor was left out, because it
 plays no part in a static measurement, and a seed whose walk stops takes its
 table from operating points.
 
+At crossing 1 of the corner notes (ss, 0.665 V, 0 °C, passives 15 % high)
+code 0 never tripped and the range ended 97.9 mV above code 32. The pair's
+larger Vgs when cold left the split tails deep in triode, and the range
+above code 32 was short because the input-referred step of a unit was too
+small. A 56-fin pair alone mended code 0 but shortened the range, and with
+1.6 kΩ it mended both but raised the LSB at tt beyond 4 mV. A 56-fin pair with
+1.2 kΩ of degeneration meets both ends at crossing 1 and the LSB at tt
+(section 7).
+
 7 Trim at slow devices and 0 °C
 ===============================
 
@@ -255,8 +264,10 @@ current, and both lie in the comparator.
 
 The trials below were each checked with the frontend bench at crossing 1
 (``signoff sim signoff/microburst.toml frontend --corner ss --at temp=0``,
-schematic, 22 December 2026). The first row is the design, from the corner
-notes. Ranges are measured from code 32, down to code 0 and up to code 63.
+schematic, 22 December 2026 for trials 1 and 2 and 23 December 2026 for
+trial 3). The first row is the design before the trials, from the corner
+notes. Ranges are measured from code 32, down to code 0 and up to code 63,
+and the delay column gives the slower of the two edges.
 
 =====================================  ========  ============  ==========  =========  ===========  ========
 Design                                 Commit    Code 0        Range down  Range up   LSB, delay   Verdict
@@ -267,35 +278,119 @@ Design                                 Commit    Code 0        Range down  Range
                                                                                       46.4 ps
 56-fin pair, 1.6 kΩ                    3a28f95   −149.2 mV     152.3 mV    120.0 mV   3.52 mV,     passes
                                                                                       46.7 ps
+56-fin pair, 1.2 kΩ                    feebe8c   −133.9 mV     136.5 mV    105.6 mV   3.24 mV,     passes
+                                                                                      46.4 ps
 =====================================  ========  ============  ==========  =========  ===========  ========
 
 The wider pair (trial 1) lowers Vgs by enough to leave the tails the headroom
 that code 0 needs, but its larger transconductance cuts the step of a unit
 by 11 %, so the range above code 32 shrinks further. Doubling the
 degeneration (trial 2) raises the step by 22 % over trial 1, and both ends of
-the range then exceed 100 mV at crossing 1. The delay column gives the
-slower of the two edges.
+the range then exceed 100 mV at crossing 1.
 
-Trial 2 was then run at tt (``signoff sim`` of bench frontend, schematic,
-commit 3a28f95). The table below sets it against the design at tt (section
+Trials 2 and 3 were then run at tt (``signoff sim
+signoff/microburst.toml frontend --corner tt``, schematic, commits 3a28f95
+and feebe8c). The table below sets them against the design at tt (section
 4).
 
-==================  ========  ========
-Figure              Design    Trial 2
-==================  ========  ========
-delay_rise_ps       36.8      38.6
-delay_fall_ps       37.3      38.3
-power_mw            0.54      0.56
-offset_mv           1.7       1.8
-trim_lsb_mv         3.52      4.01
-trim_step_max_mv    5.0       4.9
-trim_range_mv       110       138
-==================  ========  ========
+==================  ========  ========  ========
+Figure              Design    Trial 2   Trial 3
+==================  ========  ========  ========
+delay_rise_ps       36.8      38.6      38.2
+delay_fall_ps       37.3      38.3      38.2
+power_mw            0.54      0.56      0.56
+offset_mv           1.7       1.8       1.7
+trim_lsb_mv         3.52      4.01      3.64
+trim_step_max_mv    5.0       4.9       4.7
+trim_range_mv       110       138       122
+==================  ========  ========  ========
 
-The larger step moves the LSB to 4.01 mV, beyond the 4 mV of the trim DAC's
-budget, and the comparator is 1.8 ps slower. A larger step also widens the
-worst trimmed offset, which is at most one step at the flip (section 5). The
-trial therefore moves the locked corners, and the design stays as it is
-(40-fin pair, 800 Ω). Trial 2 was not run at ss and ff, nor through the
-offset bench, because the tt run already showed the move. No third trial
-was made, and the failure stays open.
+In trial 2 the larger step moves the LSB to 4.01 mV, beyond the 4 mV of the
+trim DAC's budget, and the comparator is 1.8 ps slower. A larger step also
+widens the worst trimmed offset, which is at most one step at the flip
+(section 5). Trial 2 was therefore taken out. It was not run at ss and ff,
+nor through the offset bench, because the tt run already showed the move.
+
+Trial 3 keeps the 56-fin pair, which code 0 needs, and places the
+degeneration between the first two trials. The input-referred step of a unit
+follows 1/gm plus the degeneration of each half circuit, which is R/2 in
+parallel with its tail (about 600 Ω near triode, section 6). That is 240 Ω
+at 800 Ω, 343 Ω at 1.6 kΩ and 300 Ω at 1.2 kΩ, so 1.2 kΩ lies 58 % of the
+way from trial 1 to trial 2. By that fraction the range above code 32 at
+crossing 1 comes to 107 mV. The 56-fin pair with 800 Ω was not run at tt, so
+its LSB there was taken as 3.13 mV, which is the design's 3.52 mV scaled by
+the ratio of trial 1 to the design at crossing 1 (2.89 against 3.25 mV). The
+same fraction then gives 3.64 mV at tt. This rule reaches 100 mV at
+about 1.02 kΩ (1.08 kΩ if the step is taken as linear in R), so 1.2 kΩ
+leaves about 7 mV of range at crossing 1 and about 0.36 mV of LSB at tt.
+
+At crossing 1 trial 3 trips at code 0 (−133.9 mV) and its range ends
+136.5 mV below and 105.6 mV above code 32. At tt its LSB is 3.64 mV, as
+interpolated, and the comparator is 0.9 ps slower than the design, within
+the 40 ps budget. The bench prints no rows of its own. The table below gives
+trial 3 at ss and ff beside the design (``signoff sim
+signoff/microburst.toml frontend --corner CORNER``, commit feebe8c,
+schematic).
+
+==================  ========  ========  ========  ========
+Figure              ss        ss        ff        ff
+                    design    trial 3   design    trial 3
+==================  ========  ========  ========  ========
+delay_rise_ps       49.1      50.8      29.5      30.8
+delay_fall_ps       49.1      50.1      30.1      31.0
+power_mw            0.40      0.41      0.76      0.78
+offset_mv           4.6       4.6       0.7       0.7
+trim_lsb_mv         3.75      3.78      3.53      3.77
+trim_step_max_mv    5.5       4.7       4.6       4.9
+trim_range_mv       113       123       114       123
+==================  ========  ========  ========  ========
+
+At ss the delay grows by 1.7 ps to 50.8 ps, where the design already
+exceeded the 40 ps that the budget allows at tt (section 4).
+
+The offset bench was run on trial 3 at each corner (``signoff sim
+signoff/microburst.toml offset --corner CORNER``, commit feebe8c,
+schematic). Its figures are given below beside those of the design (section
+5). Run times are wall time on a shared machine.
+
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                  tt          tt          ss          ss          ff          ff
+                        design      trial 3     design      trial 3     design      trial 3
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+trimmed_mv              6.67        5.03        6.80        4.56        5.77        4.98
+untrimmed_mv            52.3        58.0        70.7        71.4        50.0        59.6
+trimmed_worst_seed      15          10          11          10          15          1
+trimmed_worst_code      20          36          40          36          20          28
+untrimmed_worst_seed    14          15          14          14          15          15
+untrimmed_worst_code    50          18          54          55          20          19
+cal_failures            0           0           0           0           0           0
+point_tables            0           2           0           0           3           4
+run time                4 min 54 s  2 min 5 s   4 min 19 s  1 min 45 s  6 min 39 s  3 min 10 s
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The row offset_trimmed is met at every corner (at most 10 mV). The untrimmed
+spread is wider at tt and ff. This agrees with the lower gain of the
+degenerated first stage, which refers the shifts of the later stages and of
+the DAC units to the input with a larger factor, but the cause was not
+examined further.
+
+The other three crossings of the corner notes were also run once on trial 3
+with the frontend bench, crossing 2 with ``--corner ff --at temp=105 --at
+vdd=0.665`` and crossings 3 and 4 as the corners ``ss_rc_low`` and
+``ff_rc_high`` of benches/crossed.toml (commit feebe8c, schematic). The
+table below gives the trim figures and the slower edge beside the design's
+(corner notes, section 2).
+
+==================  ========  ========  ========  ========  ========  ========
+Figure              2         2         3         3         4         4
+                    design    trial 3   design    trial 3   design    trial 3
+==================  ========  ========  ========  ========  ========  ========
+trim_lsb_mv         3.69      3.83      3.93      3.88      3.37      3.77
+trim_range_mv       115       128       118       124       112       114
+slower delay_ps     35.7      36.7      53.2      54.4      33.5      34.5
+offset_mv           2.4       2.5       16.1      15.7      0.4       0.4
+==================  ========  ========  ========  ========  ========  ========
+
+Trial 3 is kept in the schematic. Sections 1, 4 and 5 describe the design
+before it (40-fin pair, 800 Ω). The lane bench, the model bench and the
+offset bench at the crossings were not run on trial 3.
