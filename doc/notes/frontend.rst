@@ -278,7 +278,7 @@ Design                                 Commit    Code 0        Range down  Range
                                                                                       46.4 ps
 56-fin pair, 1.6 kΩ                    3a28f95   −149.2 mV     152.3 mV    120.0 mV   3.52 mV,     passes
                                                                                       46.7 ps
-56-fin pair, 1.2 kΩ                    feebe8c   −133.9 mV     136.5 mV    105.6 mV   3.24 mV,     passes
+56-fin pair, 1.2 kΩ                    2a3cd53   −133.9 mV     136.5 mV    105.6 mV   3.24 mV,     passes
                                                                                       46.4 ps
 =====================================  ========  ============  ==========  =========  ===========  ========
 
@@ -290,7 +290,7 @@ the range then exceed 100 mV at crossing 1.
 
 Trials 2 and 3 were then run at tt (``signoff sim
 signoff/microburst.toml frontend --corner tt``, schematic, commits 3a28f95
-and feebe8c). The table below sets them against the design at tt (section
+and 2a3cd53). The table below sets them against the design at tt (section
 4).
 
 ==================  ========  ========  ========
@@ -329,7 +329,7 @@ At crossing 1 trial 3 trips at code 0 (−133.9 mV) and its range ends
 interpolated, and the comparator is 0.9 ps slower than the design, within
 the 40 ps budget. The bench prints no rows of its own. The table below gives
 trial 3 at ss and ff beside the design (``signoff sim
-signoff/microburst.toml frontend --corner CORNER``, commit feebe8c,
+signoff/microburst.toml frontend --corner CORNER``, commit 2a3cd53,
 schematic).
 
 ==================  ========  ========  ========  ========
@@ -349,7 +349,7 @@ At ss the delay grows by 1.7 ps to 50.8 ps, where the design already
 exceeded the 40 ps that the budget allows at tt (section 4).
 
 The offset bench was run on trial 3 at each corner (``signoff sim
-signoff/microburst.toml offset --corner CORNER``, commit feebe8c,
+signoff/microburst.toml offset --corner CORNER``, commit 2a3cd53,
 schematic). Its figures are given below beside those of the design (section
 5). Run times are wall time on a shared machine.
 
@@ -377,7 +377,7 @@ examined further.
 The other three crossings of the corner notes were also run once on trial 3
 with the frontend bench, crossing 2 with ``--corner ff --at temp=105 --at
 vdd=0.665`` and crossings 3 and 4 as the corners ``ss_rc_low`` and
-``ff_rc_high`` of benches/crossed.toml (commit feebe8c, schematic). The
+``ff_rc_high`` of benches/crossed.toml (commit 2a3cd53, schematic). The
 table below gives the trim figures and the slower edge beside the design's
 (corner notes, section 2).
 
