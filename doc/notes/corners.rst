@@ -82,6 +82,14 @@ in place of code 0, and that figure is wrong. The other figures of that run
 rest on valid measures. The top end of the range is 97.9 mV above code 32, and
 code 1 lies 247 mV below it.
 
+The table comes from the comparator with a 40-fin pair and 800 Ω of
+degeneration. The comparator now has a 56-fin pair with 1.2 kΩ (front end
+design notes, section 7). On it code 0 trips at crossing 1 (133.9 mV below
+code 32), the range ends 136.5 mV below and 105.6 mV above code 32 there, and
+the LSB is 3.24, 3.83, 3.88 and 3.77 mV at crossings 1 to 4, with ranges of
+106, 128, 124 and 114 mV (``signoff sim`` of bench frontend on commit
+2a3cd53, schematic). Both failures of crossing 1 are mended (section 9).
+
 The comparator delay exceeds the 40 ps budget at crossings 1 and 3, as it does
 at ss. At crossing 3 the rising delay (53.2 ps) is the largest seen, and the
 8.4 ps between the two edges follows from the untrimmed offset of 16 mV on
@@ -423,21 +431,18 @@ The failures met at the crossings are listed below. Two of them were in the benc
        This is the failure of the first cut in the front end design notes
        (section 6), back at the cold end. The currents come from operating
        points at code 0 with the line at 0 V, run outside the bench.
-     - Not mended. In a DC sweep outside the bench out stays at vdd for every
-       pad level from −0.22 V to 0.53 V at code 0, so code 0 reads as a trip
-       point below any pad level and the codes keep their order. Code 1
-       trips 247 mV below code 32, and no seed of the offset bench chose code
-       0 at that crossing. Two sizings of the comparator were tried (front
-       end design notes, section 7). A pair of 56 fins a side with 1.6 kΩ
-       degeneration mends both failures at crossing 1 but raises the LSB to
-       4.01 mV at tt, so the design was kept.
+     - Mended on the third sizing of the comparator (front end design
+       notes, section 7). A pair of 56 fins a side with 800 Ω mended code 0
+       alone, and with 1.6 kΩ both failures but raised the LSB to 4.01 mV at
+       tt. With 1.2 kΩ code 0 trips 133.9 mV below code 32 at crossing 1 and
+       the LSB at tt is 3.64 mV.
    * - Trim range at crossing 1 ends 97.9 mV above code 32, below the 100 mV
        that the trim DAC's budget asks for in each direction.
      - The mean step above code 32 is 3.16 mV when cold, against at least
        3.5 mV at the locked corners, whose smaller end is 110 mV or more. The
        cause was not examined.
-     - Not mended, as above. The offset bench needed at most code 53 at that
-       crossing.
+     - Mended with the row above: the range ends 105.6 mV above code 32 at
+       crossing 1 (mean step 3.24 mV).
    * - The comparator's delay exceeds its 40 ps budget at crossings 1 and 3
        (45.4 ps and 53.2 ps).
      - Slow devices, as at ss (49.1 ps). At crossing 3 the systematic offset

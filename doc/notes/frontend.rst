@@ -17,11 +17,11 @@ passes the pad to the positive input of the first stage. Two CML gain stages
 and a CML-to-CMOS stage (a mirror-loaded pair and two inverters) follow.
 
 The input common mode is vdd/2, which is 0.33 V at the slow corner. The first
-stage is therefore an NMOS pair of 40 fins a side, so that its Vgs stays near
-0.3 V at about 150 µA a side. Its split tails are left with under 0.1 V and run
-partly in triode. The pair current therefore falls as the pad falls, and the
-800 Ω between the two sources sets the transconductance that the trim is
-referred to.
+stage is therefore an NMOS pair of 56 fins a side, so that its Vgs stays near
+0.3 V at about 150 µA a side, also with slow devices at 0 °C. Its split tails
+are left with under 0.1 V and run partly in triode. The pair current therefore
+falls as the pad falls, and the 1.2 kΩ between the two sources sets the
+transconductance that the trim is referred to (section 7).
 
 The trim DAC (``trimdac``) sinks current from the first-stage loads ``tp`` and
 ``tn``. Its unit is two 1-fin devices in series on nbias, about 5 µA. The
@@ -70,7 +70,8 @@ difference between codes 0 and 63 (``cal_swing_v``).
 ==================
 
 The figures below come from the schematic in ``benches/frontend.sp`` through
-``signoff sim signoff/microburst.toml frontend --corner CORNER``. The pad
+``signoff sim signoff/microburst.toml frontend --corner CORNER`` on commit
+2a3cd53. The pad
 carries a 1010 pattern at 8 Gb/s of 0.2 V peak to peak centred on vref
 (vdd/2 + 40 mV), from a source behind 50 Ω with 60 ps edges and 150 fF on the
 pad. The output drives four 2-fin inverters and 2 fF. Delays and power are
@@ -80,13 +81,13 @@ termination.
 ==================  =======  =======  =======
 Figure              tt       ss       ff
 ==================  =======  =======  =======
-delay_rise_ps       36.8     49.1     29.5
-delay_fall_ps       37.3     49.1     30.1
-power_mw            0.54     0.40     0.76
+delay_rise_ps       38.2     50.8     30.8
+delay_fall_ps       38.3     50.2     31.0
+power_mw            0.56     0.41     0.78
 offset_mv           1.7      4.6      0.7
-trim_lsb_mv         3.52     3.75     3.53
-trim_step_max_mv    5.0      5.5      4.6
-trim_range_mv       110      113      114
+trim_lsb_mv         3.64     3.79     3.77
+trim_step_max_mv    4.7      4.7      4.9
+trim_range_mv       122      123      123
 cal_swing_v         0.700    0.665    0.735
 ==================  =======  =======  =======
 
@@ -97,7 +98,7 @@ code with cal low. ``trim_lsb_mv`` is the mean step over codes 16 to 48,
 0 because the pair current falls with the pad (9 mV for the last step at tt).
 No mismatch run is made in this bench.
 
-At ss the delay is 49 ps, above the 40 ps that the budget allows at tt, and
+At ss the delay is 51 ps, above the 40 ps that the budget allows at tt, and
 the bias current is 15.6 µA against 20.3 µA at tt and 26.7 µA at ff, as a
 resistor reference gives.
 
@@ -153,8 +154,8 @@ seeds                   seeds run
 ======================  =====================================================
 
 The figures below come from the schematic, through ``signoff sim
-signoff/microburst.toml offset --corner CORNER``. Run times are wall time, with
-other simulations running on the same eight cores.
+signoff/microburst.toml offset --corner CORNER`` on commit 2a3cd53. Run times
+are wall time, with other simulations running on the same eight cores.
 
 The specification allows at most 10 mV after trim at every corner, and the
 untrimmed figure is printed without a limit.
@@ -162,31 +163,33 @@ untrimmed figure is printed without a limit.
 ======================  ==========  ==========  ==========
 Figure                  tt          ss          ff
 ======================  ==========  ==========  ==========
-trimmed_mv              6.67        6.80        5.77
-untrimmed_mv            52.3        70.7        50.0
-trimmed_worst_seed      15          11          15
-trimmed_worst_code      20          40          20
-untrimmed_worst_seed    14          14          15
-untrimmed_worst_code    50          54          20
+trimmed_mv              5.03        4.56        4.98
+untrimmed_mv            58.0        71.4        59.6
+trimmed_worst_seed      10          10          1
+trimmed_worst_code      36          36          28
+untrimmed_worst_seed    15          14          15
+untrimmed_worst_code    18          55          19
 cal_failures            0           0           0
-point_tables            0           0           3
-run time                4 min 54 s  4 min 19 s  6 min 39 s
+point_tables            2           0           4
+run time                2 min 5 s   1 min 45 s  3 min 10 s
 ======================  ==========  ==========  ==========
 
 The fault ``tests/faults/trimdac_crossed.patch`` swaps trimdac's two outputs at
 its ports, so every trim step moves the offset the wrong way. On a copy with
 the patch applied, the offset bench at tt printed cal_failures = 20 of 20
 seeds and trimmed_mv = 52.3, equal to the untrimmed figure, so the fault fails
-the row offset_trimmed (``signoff sim`` at tt, schematic).
+the row offset_trimmed (``signoff sim`` at tt, schematic, on the 40-fin pair
+with 800 Ω that the design had before section 7). The fault is run again in
+every whole sign-off run.
 
 ``offset_cal`` keeps the first code at which the output is low, so every
 trimmed offset is positive and at most the trim step at the flip. The steps
 are far from uniform under mismatch, because each binary group of DAC units is
 one instance with one draw. On seed 11 at tt the step from code 39 to code 40
 (the carry into bit 3) is 11.4 mV, and the offset at code 39 is −9.2 mV
-(sweeps of codes 38 to 41 run outside the bench). The search lands on code 40
-(2.2 mV at tt, 6.8 mV at ss), but a search that stopped one code lower would
-be close to the limit of 10 mV.
+(sweeps of codes 38 to 41 run outside the bench, on the 40-fin pair with
+800 Ω). The search lands on code 40 (2.2 mV at tt, 6.8 mV at ss), but a
+search that stopped one code lower would be close to the limit of 10 mV.
 
 6 Design failures met
 =====================
@@ -391,6 +394,10 @@ slower delay_ps     35.7      36.7      53.2      54.4      33.5      34.5
 offset_mv           2.4       2.5       16.1      15.7      0.4       0.4
 ==================  ========  ========  ========  ========  ========  ========
 
-Trial 3 is kept in the schematic. Sections 1, 4 and 5 describe the design
-before it (40-fin pair, 800 Ω). The lane bench, the model bench and the
-offset bench at the crossings were not run on trial 3.
+Trial 3 is kept in the schematic, and sections 1, 4 and 5 give its figures.
+The lane bench ran on it at tt, ss and ff (``signoff sim
+signoff/microburst.toml lane --corner CORNER``, commit 2a3cd53, schematic)
+and met every row. The signed margin is 0.225, 0.208 and 0.222 UI against
+0.231, 0.216 and 0.223 UI before, the sampling point sits 0.76, 0.48 and
+-2.11 ps from the bit centre and margin_agreement is 2.3, 2.1 and 0.03 %.
+The offset bench at the crossings was not run on trial 3.

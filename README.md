@@ -56,8 +56,8 @@ layout. Rows that are not met or not built yet are listed in
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
 | Ring error at the trained code 5 °C away (20, 100 and 5 °C), band 0 and band 1 | (printed) | 0.60 %, 0.68 % | 0.30 %, 0.43 % | 0.62 %, 0.74 % | ring | schematic |
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
-| Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 6.67 mV | 6.80 mV | 5.77 mV | offset | schematic |
-| Receiver offset before trim, same seeds | (printed) | 52.3 mV | 70.7 mV | 50.0 mV | offset | schematic |
+| Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 5.03 mV | 4.56 mV | 4.98 mV | offset | schematic |
+| Receiver offset before trim, same seeds | (printed) | 58.0 mV | 71.4 mV | 59.6 mV | offset | schematic |
 | Sampling point over 64 identical bits | at most 1/3 UI | 0.145 UI | 0.121 UI | 0.164 UI | model | model |
 | Longest run within 1/3 UI | (printed) | 584 bits | 1021 bits | 692 bits | model | model |
 | Longest run within 1/3 UI, rings 0.15 % off in opposite directions | (printed) | 62 bits | 62 bits | 62 bits | model | model |
