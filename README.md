@@ -160,8 +160,10 @@ Longer runs are make targets whose results are recorded in the notes:
 `make lane-wire2` runs the lane at tt with every wire load doubled, `make
 lane-variants` runs the lane at tt, ss and ff on the committed stimulus, on
 the model's worst stimulus variant and on variant 10, and at ss on the worst
-variant with the comparator offset at its trimmed figure in the harmful
-direction, `make flow` runs the flow bench alone (about 10 minutes), `make
+variant with the comparator offset in the harmful direction at the trimmed
+figure of an offset bench run made first, and prints a table of every variant
+run (`make -j3 lane-variants` runs the corners side by side; it fails on a bit
+error or a figure not printed), `make flow` runs the flow bench alone (about 10 minutes), `make
 flow-drc` runs KLayout's DRC of its routed block and counts the markers by
 rule, and `make flow-gcd` does the same for the kit's own gcd design. The lane
 bench takes two settings from the environment: `LANE_DUTY_AIM` sets the
