@@ -2,6 +2,38 @@
 * hdel.sp    half-period replica of the ring stages
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+* Driver DAC
+* ------------------------------------------------------------------------------
+* fdacc with 22 of the band element's 36 capacitor units, for the driver's
+* outputs alone. The driver is fed by s2d's fast edges, so under a full band
+* load its falling output leads its rising one by 6 to 12 ps more than ck's
+* does in band 1, and the replica leg that starts with a falling driver output
+* runs 5 to 8 % long. The coarse field and the band switches are fdacc's, so
+* band 0 is unchanged.
+.subckt fdacd n c7 c8 c9 c10 band vdd vss
+NCS1 n c7 x1 vss nmos_lvt l=20n nfin=4 m=1 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
+NCL1 vdd x1 vdd vdd pmos_lvt l=20n nfin=56 m=1 asej='56 *1.188e-15' adej='56 *1.188e-15' psej='56 *88e-9' pdej='56 *88e-9'
+NCP1 x1 c7 vdd vdd pmos_lvt l=20n nfin=1 m=1 asej='1 *1.188e-15' adej='1 *1.188e-15' psej='1 *88e-9' pdej='1 *88e-9'
+CX1 x1 vss '0.15f*cscale*wscale' m=1
+NCS2 n c8 x2 vss nmos_lvt l=20n nfin=4 m=2 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
+NCL2 vdd x2 vdd vdd pmos_lvt l=20n nfin=56 m=2 asej='56 *1.188e-15' adej='56 *1.188e-15' psej='56 *88e-9' pdej='56 *88e-9'
+NCP2 x2 c8 vdd vdd pmos_lvt l=20n nfin=1 m=1 asej='1 *1.188e-15' adej='1 *1.188e-15' psej='1 *88e-9' pdej='1 *88e-9'
+CX2 x2 vss '0.15f*cscale*wscale' m=1
+NCS3 n c9 x3 vss nmos_lvt l=20n nfin=4 m=4 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
+NCL3 vdd x3 vdd vdd pmos_lvt l=20n nfin=56 m=4 asej='56 *1.188e-15' adej='56 *1.188e-15' psej='56 *88e-9' pdej='56 *88e-9'
+NCP3 x3 c9 vdd vdd pmos_lvt l=20n nfin=1 m=1 asej='1 *1.188e-15' adej='1 *1.188e-15' psej='1 *88e-9' pdej='1 *88e-9'
+CX3 x3 vss '0.15f*cscale*wscale' m=1
+NCS4 n c10 x4 vss nmos_lvt l=20n nfin=4 m=8 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
+NCL4 vdd x4 vdd vdd pmos_lvt l=20n nfin=56 m=8 asej='56 *1.188e-15' adej='56 *1.188e-15' psej='56 *88e-9' pdej='56 *88e-9'
+NCP4 x4 c10 vdd vdd pmos_lvt l=20n nfin=1 m=1 asej='1 *1.188e-15' adej='1 *1.188e-15' psej='1 *88e-9' pdej='1 *88e-9'
+CX4 x4 vss '0.15f*cscale*wscale' m=1
+NBS n band xb vss nmos_lvt l=20n nfin=4 m=6 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
+NBL vdd xb vdd vdd pmos_lvt l=20n nfin=32 m=22 asej='32 *1.188e-15' adej='32 *1.188e-15' psej='32 *88e-9' pdej='32 *88e-9'
+NBP xb band vdd vdd pmos_lvt l=20n nfin=1 m=1 asej='1 *1.188e-15' adej='1 *1.188e-15' psej='1 *88e-9' pdej='1 *88e-9'
+CXB xb vss '0.15f*cscale*wscale' m=1
+.ends fdacd
+
 .subckt hdel d c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band dp dn hp hn vdd vss
 
 * ------------------------------------------------------------------------------
@@ -30,8 +62,8 @@ xh3  hp  hn  h3p h3n vss vss vdd vss gstage
 * ------------------------------------------------------------------------------
 * Frequency DACs
 * ------------------------------------------------------------------------------
-xf0p dp  c7 c8 c9 c10 band vdd vss fdacc
-xf0n dn  c7 c8 c9 c10 band vdd vss fdacc
+xf0p dp  c7 c8 c9 c10 band vdd vss fdacd
+xf0n dn  c7 c8 c9 c10 band vdd vss fdacd
 xf1p h1p c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
 xf1n h1n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 band vdd vss fdac
 xf2p hp  c7 c8 c9 c10 band vdd vss fdacc
