@@ -10,7 +10,7 @@
 * load its falling output leads its rising one by 6 to 12 ps more than ck's
 * does in band 1, and the replica leg that starts with a falling driver output
 * runs 5 to 8 % long. The coarse field and the band switches are fdacc's, so
-* band 0 is unchanged.
+* band 0 is unchanged. Copy any change of fdacc here.
 .subckt fdacd n c7 c8 c9 c10 band vdd vss
 NCS1 n c7 x1 vss nmos_lvt l=20n nfin=4 m=1 asej='4 *1.188e-15' adej='4 *1.188e-15' psej='4 *88e-9' pdej='4 *88e-9'
 NCL1 vdd x1 vdd vdd pmos_lvt l=20n nfin=56 m=1 asej='56 *1.188e-15' adej='56 *1.188e-15' psej='56 *88e-9' pdej='56 *88e-9'
