@@ -47,7 +47,10 @@ rstgen gives each toggle its own half-UI replica (hdel). hdel's s2d drives a
 gstage sized and loaded as a ring stage, so the replica's first stage sees an
 edge of the ring's own shape (design review, U5). A cross-coupled pair of
 pull-downs on the s2d outputs holds each rise until the other output has
-fallen, so the driver's outputs lie as far apart as ck and ckb (section 6.18). pctl compares the toggle at
+fallen, so the driver's outputs lie as far apart as ck and ckb (section 6.18).
+The driver's outputs carry fdacd, a copy of fdacc with 22 of the band
+element's 36 capacitor units, so that their skew in band 1 is also ck's
+(section 6.22). pctl compares the toggle at
 this driver's outputs (t, tb) with its replica at hdel's second stage (td,
 tdb) and drives the ring's reset pulse::
 
@@ -202,8 +205,9 @@ pctl arm latch                 1/2          series pair, one inverter of 1/1
 pctl pulse gate                2/4          series pair in the pull-up
 pctl driver                    2/3, 6/8     the reset driver's 22-fin input and a route
 pcopy                          6/8          pctl's output inverter
-hdel driver                    30/30        a gstage under fdacc, as S4 drives S1
+hdel driver                    30/30        a gstage under fdacd, as S4 drives S1
 hdel s2d pull-downs            4/-          cross-coupled, driver skew as ck's
+fdacd band capacitor           -/32 x 22    36 in fdacc, driver skew as ck's in band 1
 dchain xdel                    30/30        a gstage, for pctl's fourth gate level
 cjoin pass gates               10/10        the shaper behind the copy at ss
 dxor comparing gate            2/2 a half   rising and falling data edges matched
@@ -487,13 +491,46 @@ c10 change, where xdel's load jumps by four coarse units. Neither is held by a r
 pending list as review-V2.
 
 Band 0's replica rows hold at every corner. In band 1 both replicas are
-long at every corner, by 3.9 % to 7.5 %, on their falling toggle (section 7),
+long at every corner, by 3.9 % to 7.5 %, on their falling toggle (section 6.22),
 and the skew moves by 7.0 ps, 13.7 ps and 5.7 ps at tt, ss and ff. Across
 the coarse boundary the skew moves by 1.0 ps, 2.3 ps and 0.4 ps at tt, ss
 and ff, where xdel's load jumped by four coarse units. Against the trained
 code every boundary code lies within 3 ps but code 511 at ss, 4.6 ps late,
 whose ring runs at 3.21 GHz. The single 1 through ddel is 7.1 ps narrow at
 ss, as before (section 4.2).
+
+With fdacd on hdel's driver (section 6.22) the edge bench gave the figures
+below (``signoff sim signoff/microburst.toml edge --corner <corner>`` on
+commit 2b68c5e, schematic, each corner on its own). The bench trained the
+codes of Table 10 again at every corner. Band 1's rows give each direction of
+each replica.
+
+============================ ======== ======== ======== ====================================
+Figure                       tt       ss       ff       Condition
+============================ ======== ======== ======== ====================================
+replica_a_error_0_pct        +0.60    −2.02    +2.34    row replica_a_error (limit 3 %)
+replica_b_error_0_pct        +0.87    −2.24    +1.62    row replica_b_error (limit 3 %)
+replica_a_error_1_pct        +1.05    −1.62    +1.64    ring A's replica, band 1, worse direction
+replica_b_error_1_pct        −1.75    −2.51    +2.28    ring B's replica, band 1, worse direction
+ring A rising toggle, %      +1.05    +1.50    +1.64    band 1
+ring A falling toggle, %     −0.94    −1.62    +1.63    band 1
+ring B rising toggle, %      +1.71    +2.34    +2.28    band 1
+ring B falling toggle, %     −1.75    −2.51    +0.57    band 1
+skew_1_shift_ps              −47.5    −48.2    −55.7    band 1, trained codes
+skew_below_shift_ps          +0.8     +4.2     +0.0     code_below at its own bit time
+skew_above_shift_ps          −9.9     −9.5     −9.4     code_above at its own bit time
+ddel_one_error_ps            −1.2     −6.8     −0.7     dd width less cmp width (limit 5)
+ddel_zero_error_ps           +1.6     +0.4     +1.0     dd width less cmp width (limit 5)
+============================ ======== ======== ======== ====================================
+
+Band 0's replica rows read as in the whole CI run on commit c9d46ae at tt and
+ss. At ff the band 0 edge deck of this run, run again by hand with hdel as on
+commit bd73068, gave the same replica and ddel figures to every printed digit,
+so the change leaves band 0 where it was. Both replicas lie within 2.6 % of
+the quarter period in band 1 at every corner. In band 1 the clock now sits
+7.8 ps to 9.1 ps earlier against dd than in the CI run, because the replica
+ends earlier and dchain's driver copy does not follow hdel's driver (section
+6.22).
 
 5 Sampling margins
 ==================
@@ -903,6 +940,71 @@ interpolator's bend past 30 ps of spacing does (design review, W3), and is
 likely to come from it, so the chain can be centred at every corner once that
 bend is gone. No run has confirmed this.
 
+6.22 Replica long in band 1 by the driver's skew
+------------------------------------------------
+
+In band 1 both replicas read 3.9 % to 7.5 % long on their falling toggle in
+the edge bench (section 4.3). A hand-run deck of rstgen beside ring A on
+ring A's band 1 code (988, 92 and 1706 at tt, ss and ff, data edges 250 ps
+apart so that each toggle moves every 500 ps, tree of commit bd73068 with the
+change named, schematic, trapezoidal integration at a 2 ps step) gave the
+same errors within 0.5 %. It showed the driver's outputs 39.7 ps, 28.8 ps and
+45.7 ps apart at tt, ss and ff, where ck and ckb are 30.7 ps, 22.3 ps and
+33.4 ps apart. The cross-coupled pull-downs of section 6.18 match the two in
+band 0 (7.9 ps to 8.2 ps against 8.2 ps at tt), but they act on s2d, whose
+edges do not slow with the band. S4 takes S3's band-loaded edges, which lie
+about 35 ps apart at tt, while the driver takes s2d's, which lie 6 ps apart.
+Its rising output therefore comes late under the full band load, and the leg
+that starts with its falling output runs long.
+
+Three kinds of change were tried on that deck, as listed below. The range
+runs over both directions of both replicas.
+
+============================================ ====== ================ ===========
+Change                                       Corner Range            Driver skew
+============================================ ====== ================ ===========
+none                                         tt     +1.8 % to +5.3 % 39.7 ps
+none                                         ss     +2.8 % to +5.2 % 28.8 ps
+none                                         ff     +2.2 % to +7.9 % 45.7 ps
+4-fin pull-downs on sp and sn under band     tt     +2.2 % to +4.7 % 37.7 ps
+8-fin pull-downs on sp and sn under band     tt     +2.5 % to +4.3 % 36.1 ps
+33 band units on h1 and h2                   tt     −1.0 % to +3.3 % 39.7 ps
+33 units on h1 and h2, 24 on the driver      tt     −1.8 % to −1.7 % 31.7 ps
+33 units on h1 and h2, 12 on the driver      tt     −7.9 % to −2.4 % 22.4 ps
+28 band units on the driver                  tt     +1.3 % to +1.9 % 34.4 ps
+24 band units on the driver                  tt     +0.1 % to +1.1 % 31.7 ps
+24 band units on the driver                  ss     −0.5 % to +1.6 % 20.3 ps
+24 band units on the driver                  ff     +1.7 % to +3.0 % 38.0 ps
+20 band units on the driver                  tt     −1.8 % to +0.9 % 28.7 ps
+20 band units on the driver                  ss     −2.5 % to +1.2 % 17.3 ps
+20 band units on the driver                  ff     +1.1 % to +1.5 % 35.2 ps
+22 band units on the driver                  ss     −1.5 % to +1.4 % 18.8 ps
+22 band units on the driver                  ff     +1.6 % to +2.1 % 36.6 ps
+============================================ ====== ================ ===========
+
+Pull-downs under band on s2d's outputs moved the skew little, because the
+4-fin pair already holds each rise until the other output has fallen, and the
+mean of the two legs stayed 3.4 % long. A smaller band element on the replica
+stages shortened both legs and left them further apart. A smaller band element
+on the driver's outputs alone brought its rising output earlier by 8 ps to
+10 ps, left its falling output within 0.1 ps, and closed both the gap between
+the legs and their mean. 22 of 36 units is kept, the middle of the sizings
+that held every direction within 3 % at every corner. The driver's outputs
+now carry fdacd, fdacc with 22 band capacitor units, whose band switches and
+coarse field are fdacc's, so every figure of band 0 is unchanged. The hand-run
+deck read the same band 0 replica delays to 0.001 ps at tt, and the band 0
+edge deck at ff the same figures to every printed digit (section 4.3). In the
+edge bench on commit 2b68c5e the worse direction of band 1's replicas reads
++1.05 % and −1.75 % at tt, −1.62 % and −2.51 % at ss, and +1.64 % and +2.28 %
+at ff, for rings A and B (section 4.3).
+
+dchain's copy of hdel's driver still carries fdacc. In band 1 the replica now
+ends 6 ps to 12 ps earlier after the data edge in the hand-run deck, and 8 ps
+to 10 ps of that is the driver's own rising output, which the chain does not
+follow. skew_1_shift_ps moves from −39.3 ps, −39.1 ps and −47.9 ps to
+−47.5 ps, −48.2 ps and −55.7 ps at tt, ss and ff (section 4.3). The chain's
+driver copy needs fdacd as well to follow hdel in band 1.
+
 7 Open points
 =============
 
@@ -920,12 +1022,11 @@ will feel.
 
 xdel still carries c9, c10 and band (section 6.20), because the gate copy in
 its place centred the lane at tt alone and left margin_agreement 0.4 % past
-its limit at ss (section 6.21). In band 1 both replicas are long on their
-falling toggle, 5.1 % for ring A and 4.1 % for ring B at tt on the pcmp
-chains (Table 10), where band 0 reads 0.6 % and 0.9 %, so the skew in
-band 1 moves by 7.0 ps where the chain itself moves by about 1 ps (section
-5.2). The rows read band 0 alone. The rising toggles read 1.9 % and 2.6 %, so
-the gap is likely to be hdel's driver skew of section 6.18, grown with band
-1's slower edges, and its mend lies in hdel.
+its limit at ss (section 6.21). In band 1 both replicas were long on their
+falling toggle by the skew of hdel's driver, and with fdacd on the driver they
+lie within 2.6 % of the quarter period at every corner (section 6.22). The
+rows read band 0 alone. dchain's copy of the driver still carries fdacc, so in
+band 1 ddel does not follow the 8 ps to 10 ps by which hdel's driver now
+raises its rising output earlier.
 
 The single 1 through ddel is 6.8 ps narrow at ss against 5 ps (section 4.2).
