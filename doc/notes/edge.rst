@@ -1030,7 +1030,7 @@ band 1 ddel does not follow the 8 ps to 10 ps by which hdel's driver now
 raises its rising output earlier.
 
 In the hand-run deck of section 6.22 at tt in band 1, before the change, both
-legs of the replica read 1.4 % to 1.5 % longer with each toggle still for
+legs of the replica read 1.3 % to 1.6 % longer with each toggle still for
 1.2 ns than for 500 ps. The band element's inner node keeps charging through
 its switch while the ring node is high, and a replica node stays high longer
 than a ring node. The lane's band 1 toggles are still for 500 ps or more, so
