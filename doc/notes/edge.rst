@@ -501,7 +501,7 @@ ss, as before (section 4.2).
 
 With fdacd on hdel's driver (section 6.22) the edge bench gave the figures
 below (``signoff sim signoff/microburst.toml edge --corner <corner>`` on
-commit 2b68c5e, schematic, each corner on its own). The bench trained the
+commit d7c1694, schematic, each corner on its own). The bench trained the
 codes of Table 10 again at every corner. Band 1's rows give each direction of
 each replica.
 
@@ -994,7 +994,7 @@ now carry fdacd, fdacc with 22 band capacitor units, whose band switches and
 coarse field are fdacc's, so every figure of band 0 is unchanged. The hand-run
 deck read the same band 0 replica delays to 0.001 ps at tt, and the band 0
 edge deck at ff the same figures to every printed digit (section 4.3). In the
-edge bench on commit 2b68c5e the worse direction of band 1's replicas reads
+edge bench on commit d7c1694 the worse direction of band 1's replicas reads
 +1.05 % and −1.75 % at tt, −1.62 % and −2.51 % at ss, and +1.64 % and +2.28 %
 at ff, for rings A and B (section 4.3).
 
