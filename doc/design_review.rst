@@ -684,9 +684,15 @@ in ``signoff/pending``.
        tt and ff, but left the lane 10.6 ps early at ss and 7.9 ps late at
        ff, because the lane's own offset against the path deck grows from ss
        to ff as the interpolator's bend does (W3), so the ring stage was
-       kept (edge notes, sections 5.3 and 6.21).
-     - edge bench (skew_1_shift_ps, skew_below_shift_ps,
-       skew_above_shift_ps, printed); review-V2.
+       kept (edge notes, sections 5.3 and 6.21). Band 1's replicas were 3.9
+       to 7.5 % long on their falling toggle, because hdel's driver took
+       sharp edges from its s2d under the full band load. The driver now
+       carries 22 of the band element's 36 units (fdacd), which leaves band
+       0 as it was, and band 1's replicas read within 2.6 % at every corner
+       (edge notes, section 6.22).
+     - edge bench (replica_a_error_1_pct, replica_b_error_1_pct,
+       skew_1_shift_ps, skew_below_shift_ps, skew_above_shift_ps, printed);
+       review-V2.
    * - V3
      - The polarity latch's margin (19.3 ps at ff, to the nearest s2p
        crossing, with no allowance for the latch's follow time) is less than
