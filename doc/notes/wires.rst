@@ -75,6 +75,7 @@ ring bench                                ss      1.5    fe0baa8  7.7
 path deck of the lane bench, by hand      tt      1, 2   fe0baa8  2.6, 2.1
 edge deck with probes, by hand            ss      2      fe0baa8  8.9
 lane bench                                ss      2      bd73068  28.8
+lane bench (``make lane-wire2``)          tt      2      089a0d4  20.4
 lane bench                                ff      2      bd73068  29.7
 ========================================= ======= ====== ======== ==========
 
@@ -95,24 +96,24 @@ schematic. The columns at wscale = 1 come from the whole CI run on f103f12
 (lane, ring, edge and interp benches), except where marked (a), and those at
 wscale = 2 from the runs of section 2.
 
-=============================== ======= ======= ======= ======= ======= =======
-Figure                          tt      tt      ss      ss      ff      ff
-wscale                          1       2       1       2       1       2
-=============================== ======= ======= ======= ======= ======= =======
-interp error_ps                 2.33(a) 1.03    1.42    0.48    3.44(a) 1.97
-ring range_margin_pct           24.7    26.9    8.52    -1.22   8.68    10.7
-ring error_full_pct             0.024   0.039   0.0058  1.22(b) 0.017   0.055
-ring error_half_pct             0.0090  0.0071  0.037   (b)     0.120   0.025
-replica_a_error_pct             0.60    -1.27   -2.02   -4.40   2.35    1.00
-replica_b_error_pct             0.87    -1.67   -2.24   -4.61   1.62    0.62
-lane errors (of 127 and 34)      0, 0    0, 0    0, 0    3, 3(b) 0, 0    0, 0
-lane sampling_margin_ui         0.231   0.144   0.216   -0.068  0.223   0.169
-lane opening_ps                 29.8    18.0    27.2    -8.5    27.8    21.1
-lane closing_ps                 28.9    38.1    27.0    17.3    32.6    38.6
-lane centre_offset_ps           0.44    -10.05  0.10    -12.90  -2.37   -8.76
-lane margin_agreement_pct       0.1(d)  34.3    1.3(d)  (c)     0.2(d)  1.1
-lane energy_pj_per_bit          0.759   0.774   0.555   0.566   1.051   1.070
-=============================== ======= ======= ======= ======= ======= =======
+=============================== ========= ========= ========= ========= ========= =========
+Figure                          tt        tt        ss        ss        ff        ff
+wscale                          1         2         1         2         1         2
+=============================== ========= ========= ========= ========= ========= =========
+interp error_ps                 2.33(a)   1.03      1.42      0.48      3.44(a)   1.97
+ring range_margin_pct           24.7      26.9      8.52      -1.22     8.68      10.7
+ring error_full_pct             0.024     0.039     0.0058    1.22(b)   0.017     0.055
+ring error_half_pct             0.0090    0.0071    0.037     (b)       0.120     0.025
+replica_a_error_pct             0.60      -1.27     -2.02     -4.40     2.35      1.00
+replica_b_error_pct             0.87      -1.67     -2.24     -4.61     1.62      0.62
+lane errors (of 127 and 34)     0, 0      0, 0(e)   0, 0      3, 3(b)   0, 0      0, 0
+lane sampling_margin_ui         0.231     0.143(e)  0.216     -0.068    0.223     0.169
+lane opening_ps                 29.8      17.8(e)   27.2      -8.5      27.8      21.1
+lane closing_ps                 28.9      37.1(e)   27.0      17.3      32.6      38.6
+lane centre_offset_ps           0.44      -9.64(e)  0.10      -12.90    -2.37     -8.76
+lane margin_agreement_pct       0.1(d)    1.5(e)    1.3(d)    (c)       0.2(d)    1.1
+lane energy_pj_per_bit          0.759     0.775(e)  0.555     0.566     1.051     1.070
+=============================== ========= ========= ========= ========= ========= =========
 
 (a) ``signoff sim`` of bench interp on fe0baa8, 2026-12-22, because the
 whole CI run holds the interpolator at ss alone.
@@ -130,6 +131,11 @@ follow one of their own direction").
 f103f12 and whose model carries the lane's own routes on rr and rf. Every
 other lane figure of that run at wscale = 1 equals the one above.
 
+(e) ``make lane-wire2`` on 089a0d4 (2026-12-23), whose comparator has the
+56-fin pair with 1.2 kΩ (front end design notes, section 7). On de6ddd0 the
+same target gave 0 errors, 0.144 UI, 18.0 and 38.1 ps, -10.05 ps, 34.3 % and
+0.774 pJ/bit, and section 4.4 analyses that run.
+
 The interp bench at ss and the ring bench at every corner with wscale = 2
 printed the same figures in the whole CI run on f103f12 and in the runs of
 this study. The edge bench runs both replicas and its reference ring on the
@@ -138,7 +144,9 @@ wire loads, so with wscale = 2 the replica is held against a slower ring than
 the lane's trimmed one (section 4.3).
 
 The plot below shows the lane's signed sampling margin against wscale, with
-the opening and closing margins beside each point. It is made by
+the opening and closing margins beside each point. Its points at wscale = 1
+are lane benches on 2a3cd53 with the comparator of footnote (e), and those at
+wscale = 2 the runs named in its data file. It is made by
 ``python3 doc/plots/wire_margin.py`` from doc/plots/wire_margin.csv, which
 ``python3 -m microburst.wires`` writes from the lane bench logs of the runs
 named in it.
@@ -319,10 +327,13 @@ here, because each needs a change of design that this study does not make.
      - The rings run on code 0, 1.22 % slow, because the trim fails (first
        row), and the sampling point starts 12.9 ps early.
      - Follows the ring's fix and the data path's.
-   * - Margin agreement at tt: 34.3 % against 20 % (lane bench).
+   * - Margin agreement at tt: 34.3 % against 20 % (lane bench on
+       de6ddd0).
      - The model takes its clock-to-data skew from the path deck, whose
-       clock path grows 4.5 ps more than the lane's.
-     - A path deck loaded as the lane is (its rr carries a second route).
+       clock path grew 4.5 ps more than the lane's.
+     - Mended. The path deck now carries the lane's own routes on rr and rf,
+       and the agreement is 1.5 % at tt and 1.1 % at ff (footnote (e) and
+       the ff run).
    * - Replica rows at ss: -4.40 % and -4.61 % against 3 % (edge bench).
      - No code reaches 4 GHz at ss, and the bench holds the replica against
        its ring on code 169 at 3.43 GHz, whose bench route on ckr and ckrb

@@ -42,12 +42,13 @@ def plot(points, png):
 
     axis.axhline(0, color="black", linewidth=0.6)
     axis.set_xlim(0.4, 2.6)
-    axis.set_ylim(0, 0.3)
+    lowest = min(point["sampling_margin_ui"] for point in points)
+    axis.set_ylim(min(0.0, lowest - 0.06), 0.3)
     axis.set_xticks([1, 2])
     axis.set_xlabel("wire load scale (wscale)")
     axis.set_ylabel("signed sampling margin (UI)")
     axis.set_title("lane bench, schematic (opening / closing)", fontsize=9)
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=8, loc="lower left")
     save_small(figure, png)
 
 
