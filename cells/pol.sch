@@ -114,7 +114,8 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l70 lab=en}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l71 lab=hold}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l72 lab=vdd}
 T {en = NOR(rst, hold)} 90 590 0 0 0.18 0.18 {}
-C {nfet.sym} 0 740 0 0 {name=NEN1 model=nmos_lvt nfin=1 m=1}
+T {2-fin NEN1 and 4-fin NEBP: both input halves shut within a few ps on rsti's slow rise} 90 790 0 0 0.18 0.18 {}
+C {nfet.sym} 0 740 0 0 {name=NEN1 model=nmos_lvt nfin=2 m=1}
 C {devices/lab_pin.sym} 20 710 0 1 {name=l73 lab=en}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} -20 740 0 0 {name=l75 lab=rst}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 270 710 0 1 {name=l77 lab=en}
 C {devices/lab_pin.sym} 270 770 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 230 740 0 0 {name=l79 lab=hold}
 C {devices/lab_pin.sym} 270 740 0 1 {name=l80 lab=vss}
-C {pfet.sym} 550 550 0 0 {name=NEBP model=pmos_lvt nfin=1 m=1}
+C {pfet.sym} 550 550 0 0 {name=NEBP model=pmos_lvt nfin=4 m=1}
 C {devices/lab_pin.sym} 570 520 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 570 580 0 1 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 530 550 0 0 {name=l83 lab=en}
