@@ -431,8 +431,8 @@ again (ring notes, section 7).
      - 17.8, -1.9
      - 26.9, -11.0
 
-Runs L4 to L6 are the bench as it stands, on the latch as it stands, at ss,
-tt and ff (``signoff sim signoff/microburst.toml longrun --corner <corner>``
+Runs L4 to L6 are the bench as it stands, on the latch with 1-fin enable
+gates, at ss, tt and ff (``signoff sim signoff/microburst.toml longrun --corner <corner>``
 on the code of commit c9d46ae, schematic). Each took 14 to 15 minutes.
 
 .. list-table::
@@ -474,8 +474,8 @@ on the code of commit c9d46ae, schematic). Each took 14 to 15 minutes.
 Every ring restarted in phase and ck lost no edge at every corner, but the
 margin after the freeze is 1.6 ps at ff and below zero at ss, where the rings
 lie 0.30 % and 0.25 % off because the code step there is coarse. The latch
-took the right level in those runs without margin, so the case is not yet
-held by the design.
+took the right level in those runs without margin, so the case was not held
+by that design.
 
 L1 ran on the bench of commit 7a7d432 with a first latch sweep (-36 to 60 ps
 in 3 ps steps), and took 27.0 minutes. L2 ran on commit 50cd237 with the sweep
@@ -493,7 +493,83 @@ b68be70 split the crossings at rsti's rise and printed -25.1 and 22.8 ps for
 that run. Since commit 948cb32 the sides are split at the centre of the
 latch's window, (follow - hold)/2 ahead of rsti's rise, and the figures of the
 table are those of its read of the same traces. L1's and L2's figures are the
-same under both reads. L4 to L6 give the latch as it stands at every corner.
+same under both reads. L4 to L6 give the latch with 1-fin enable gates at
+every corner.
+
+Runs L7 to L9 are the bench on a latch whose input halves close together
+(ring notes, section 1.3), at ss, ff and tt (``signoff sim
+signoff/microburst.toml longrun --corner <corner> --out
+build/signoff/longrun-<corner>`` on commit 2b70365, schematic). Each took 16
+to 18 minutes beside other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - L7, ss
+     - L8, ff
+     - L9, tt
+   * - fast code, slow code
+     - 167, 100
+     - 1386, 1393
+     - 843, 848
+   * - fast error, slow error
+     - +0.178 %, -0.243 %
+     - +0.165 %, -0.188 %
+     - +0.183 %, -0.211 %
+   * - out_of_phase (of restarts)
+     - 0 (20)
+     - 0 (20)
+     - 0 (20)
+   * - ck_edges_lost, ck_edges_extra
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - latch_before_ps
+     - 6.7
+     - 40.7
+     - 28.7
+   * - latch_after_ps
+     - 42.9
+     - 7.6
+     - 15.2
+   * - latch_follow_ps, latch_hold_ps
+     - 32.2, -12.7
+     - 20.9, -7.9
+     - 23.6, -8.4
+
+The latch's window now lies 12.7 to 32.2 ps ahead of rsti's rise at ss,
+8.4 to 23.6 ps at tt and 7.9 to 20.9 ps at ff, against 0.6 to 29.2, 2.4 to
+20.5 and 1.9 to 17.8 ps before. On the same codes the margin after the freeze
+rose from 1.6 to 7.6 ps at ff and from 9.2 to 15.2 ps at tt. At ss ring A's
+table code 167 ran 0.178 % fast on its lone ring run, where L4 ran 166 at
+0.304 %, so the crossing after the freeze came no nearer than 30 ps. On L4's
+crossings the new window would leave about 8.2 ps after the freeze and 6.7 ps
+before it.
+
+The lane bench was run on the same latch at every corner (``signoff sim
+signoff/microburst.toml lane --corner <corner> --out build/signoff/lane-<corner>``
+on commit 2b70365, schematic), against the whole CI run on commit c9d46ae on
+the latch with 1-fin enable gates. Every row of the bench is met at each
+corner.
+
+=============================== ========= ========= ========= ========================
+Figure                          ss        tt        ff        c9d46ae, tt / ss / ff
+=============================== ========= ========= ========= ========================
+prbs_errors, resume_errors      0, 0      0, 0      0, 0      0, 0 at every corner
+sampling_margin_ui              0.2160    0.2309    0.2227    0.231 / 0.216 / 0.223
+centre_offset_ps                0.12      0.47      -2.35     0.44 / 0.10 / -2.37
+margin_agreement_pct            1.10      0.17      0.23      0.14 / 1.29 / 0.20
+energy_pj_per_bit               0.552     0.759     1.052     0.76 at tt
+latch_before_ps                 26.1      43.0      51.0
+latch_after_ps                  43.8      34.6      27.2
+=============================== ========= ========= ========= ========================
+
+The model bench on the same commit gives a sampling point of 0.123 UI at ss
+(0.121 on c9d46ae). Its latch window is a quarter period less the latch's
+follow time, so it shrank from 33.3 to 30.3 ps at ss, and longest_drift_run_bits
+fell from 62 to 39 there. The model takes no hold time, so it does not see
+the side after the freeze that the new enables widened.
 
 6 Design failures met
 =====================

@@ -100,6 +100,13 @@ inverter by NOR of that enable and hold. While hold is high a third clocked
 inverter drives x from the static tie set, so p equals set (vss for ring A,
 vdd for ring B).
 
+The input's n-channel half is shut by en and its p-channel half by enb, one
+inverter later. rsti rises slowly under its 400 fins of load, so with 1-fin
+enable gates the p-channel half closed about 14 ps after the n-channel half at
+ss, and each direction of s2p had its own window. The NOR's rsti pull-down has
+2 fins and the enb inverter a 4-fin pull-up, so both halves close within 5 ps
+of each other and en falls earlier on rsti's rise.
+
 The latch input is s2p, not ck. Each stage inverts, so s2p is the level that
 ck takes two stages later. A freeze lands about one stage after a ring edge
 when the ring sits on its data edge's timing. A freeze that comes just after a
@@ -116,8 +123,9 @@ presets before the next pulse.
 The latch's window is lopsided. The freeze itself makes s2p cross, because
 S2's preset drives it to the level after P, and that crossing comes 22 to
 43 ps after rsti rises, while the crossing before the freeze lies 80 to 105 ps
-back. A ring that runs fast brings the crossing after the freeze closer, and
-at ff a ring 0.15 % fast leaves under 2 ps there after 129 UI (section 7).
+back. A ring that runs fast brings the crossing after the freeze closer. With
+1-fin enable gates a ring 0.15 % fast left under 2 ps there at ff after
+129 UI (section 7), and the enables of the latch as it stands leave 7.6 ps.
 
 The latch's follow and hold times come from the latch deck of the
 characterisation (characterise.latch_deck), a sweep of s2p's crossing
@@ -129,9 +137,22 @@ open. The hold time is the least lag after rsti's rise at which p stays within
 10 % of the supply of its old level. Each is the worse of the two directions of
 s2p, read at the passing slot, so it is high by up to one step. A negative
 hold time means that a crossing that much before rsti's rise no longer
-reaches p. On the latch as it stands the deck gave a follow time of 20.5 ps
-and a hold time of 0.6 ps at tt and 17.8 and -1.9 ps at ff (long-run runs L1
-and L2, clocking notes, section 5.4). It has not been run at ss on this latch.
+reaches p. The table gives the deck's figures from the long-run runs of the
+clocking notes (section 5.4), L4 to L6 with 1-fin enable gates and L7 to L9
+on the latch as it stands.
+
+=========================== =============== ===============
+Figure                      1-fin enables   as it stands
+=========================== =============== ===============
+follow, hold at ss          29.2, -0.6 ps   32.2, -12.7 ps
+follow, hold at tt          20.5, -2.4 ps   23.6, -8.4 ps
+follow, hold at ff          17.8, -1.9 ps   20.9, -7.9 ps
+=========================== =============== ===============
+
+Each direction of s2p has a window of about 15 ps at ss. With 1-fin enable
+gates the falling direction's window lay 14 ps nearer rsti's rise than the
+rising one's, so the two together spanned 28.6 ps. They now overlap to within
+5 ps and span 19.5 ps, and the whole window moved earlier against rsti.
 
 The sweep runs as 28 decks of three slots, one after another, with gmin
 stepping left out of the operating point. In one deck of all 82 slots every
@@ -970,8 +991,25 @@ benches).
        the follow time at ss rose to 47.3 ps. The lane at ss then kept only
        10.7 ps before rsti's rise with rings on target, and its signed margin
        fell from 0.216 to 0.170 UI, so the delay was taken out again (lane
-       notes, section 4.3). The window must move later at ff without slowing
-       the latch at ss, from a faster input stage with the tap moved later.
+       notes, section 4.3). The window had to move later at ff without
+       slowing the latch at ss (next row).
+   * - In the long-run case at ss the margin after the freeze was -3.9 ps
+       and at ff 1.6 ps (long-run runs L4 and L6), though every ring
+       restarted in phase.
+     - The input's n-channel half is shut by en and its p-channel half by
+       enb, an inverter later. On rsti's slow rise with 1-fin enable gates
+       the p-channel half closed about 14 ps later at ss, so the two
+       directions of s2p had windows 14 ps apart and the latch's window
+       spanned 28.6 ps at ss of the 34 ps between the crossings.
+     - A 2-fin rsti pull-down in the enable NOR and a 4-fin pull-up in the
+       enb inverter (section 1.3). The window spans 19.5 ps at ss and lies
+       12.7 to 32.2 ps ahead of rsti's rise, and the long runs L7 to L9 give
+       6.7 and 42.9 ps at ss, 28.7 and 15.2 ps at tt and 40.7 and 7.6 ps at
+       ff before and after the freeze, every ring in phase. Kept, because the lane bench on it meets every row
+       at ss, tt and ff with no error (signed margin 0.216, 0.231 and
+       0.223 UI, clocking notes, section 5.4). The model's window, a quarter
+       period less the follow time, shrank by 3 ps, and at ss its
+       longest_drift_run_bits fell from 62 to 39 (model notes, section 3).
 
 The failure below was met with every wire load doubled (wscale = 2, ring
 bench, schematic).
