@@ -565,11 +565,14 @@ latch_before_ps                 26.1      43.0      51.0
 latch_after_ps                  43.8      34.6      27.2
 =============================== ========= ========= ========= ========================
 
-The model bench on the same commit gives a sampling point of 0.123 UI at ss
-(0.121 on c9d46ae). Its latch window is a quarter period less the latch's
-follow time, so it shrank from 33.3 to 30.3 ps at ss, and longest_drift_run_bits
-fell from 62 to 39 there. The model takes no hold time, so it does not see
-the side after the freeze that the new enables widened.
+The model bench on the same commit (``signoff sim signoff/microburst.toml
+model --corner <corner>``, model on schematic characterisation) gives a
+sampling point of 0.145, 0.123 and 0.164 UI at tt, ss and ff (0.145, 0.121
+and 0.164 on c9d46ae). Its latch window is a quarter period less the latch's
+follow time, so it shrank by 3.1 ps to 38.9, 30.3 and 41.6 ps.
+longest_drift_run_bits stays at 62 at tt and ff and fell from 62 to 39 at ss,
+and longest_run_bits is 584, 2048 and 692. The model takes no hold time, so
+it does not see the side after the freeze that the new enables widened.
 
 6 Design failures met
 =====================

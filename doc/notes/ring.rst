@@ -1005,11 +1005,12 @@ benches).
        enb inverter (section 1.3). The window spans 19.5 ps at ss and lies
        12.7 to 32.2 ps ahead of rsti's rise, and the long runs L7 to L9 give
        6.7 and 42.9 ps at ss, 28.7 and 15.2 ps at tt and 40.7 and 7.6 ps at
-       ff before and after the freeze, every ring in phase. Kept, because the lane bench on it meets every row
-       at ss, tt and ff with no error (signed margin 0.216, 0.231 and
-       0.223 UI, clocking notes, section 5.4). The model's window, a quarter
-       period less the follow time, shrank by 3 ps, and at ss its
-       longest_drift_run_bits fell from 62 to 39 (model notes, section 3).
+       ff before and after the freeze, every ring in phase. Kept, because
+       the lane bench on it meets every row at ss, tt and ff with no error
+       (signed margin 0.216, 0.231 and 0.223 UI). The model's window, a
+       quarter period less the follow time, shrank by 3 ps, and at ss its
+       longest_drift_run_bits fell from 62 to 39 (clocking notes, section
+       5.4).
 
 The failure below was met with every wire load doubled (wscale = 2, ring
 bench, schematic).
