@@ -499,8 +499,8 @@ every corner.
 Runs L7 to L9 are the bench on a latch whose input halves close together
 (ring notes, section 1.3), at ss, ff and tt (``signoff sim
 signoff/microburst.toml longrun --corner <corner> --out
-build/signoff/longrun-<corner>`` on commit 2b70365, schematic). Each took 16
-to 18 minutes beside other simulations.
+build/signoff/longrun-<corner>`` on commit 2b70365, schematic). Each took 15.6
+to 17.5 minutes beside other simulations.
 
 .. list-table::
    :header-rows: 1
