@@ -499,7 +499,7 @@ every corner.
 Runs L7 to L9 are the bench on a latch whose input halves close together
 (ring notes, section 1.3), at ss, ff and tt (``signoff sim
 signoff/microburst.toml longrun --corner <corner> --out
-build/signoff/longrun-<corner>`` on commit 2b70365, schematic). Each took 15.6
+build/signoff/longrun-<corner>`` on commit 55341ad, schematic). Each took 15.6
 to 17.5 minutes beside other simulations.
 
 .. list-table::
@@ -549,7 +549,7 @@ before it.
 
 The lane bench was run on the same latch at every corner (``signoff sim
 signoff/microburst.toml lane --corner <corner> --out build/signoff/lane-<corner>``
-on commit 2b70365, schematic), against the whole CI run on commit c9d46ae on
+on commit 55341ad, schematic), against the whole CI run on commit c9d46ae on
 the latch with 1-fin enable gates. Every row of the bench is met at each
 corner.
 
