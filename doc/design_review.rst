@@ -699,17 +699,20 @@ in ``signoff/pending``.
        the 24 ps that a ring 0.15 % off drifts over 128 UI, and the lane's
        PRBS7 has no run longer than seven bits.
      - major
-     - Partly built. The long-run bench runs 64 ones after 64 zeros and the
-       reverse with the rings 0.15 % off in opposite directions, the lane
-       prints the latch margin on each side less the latch's follow and
-       hold times, and the model's latch window is a quarter period less the
-       characterised follow time. Every ring restarts in phase at every
-       corner, but the margin after the freeze is 1.6 ps at ff and below
-       zero at ss, and the latch is not yet redesigned (clocking notes,
-       section 5.4).
-     - long-run bench at tt, ss and ff, outside the sign-off run until a
-       row reads it; lane (latch_before_ps, latch_after_ps); model
-       (longest_drift_run_bits); review-V3.
+     - The long-run bench runs 64 ones after 64 zeros and the reverse with
+       the rings 0.15 % off in opposite directions, the lane prints the
+       latch margin on each side less the latch's follow and hold times,
+       and the model's latch window is a quarter period less the
+       characterised follow time. The latch's enable path was resized so
+       that both input halves close within 5 ps of each other, and the
+       margin after the freeze went from 9.2, -3.9 and 1.6 ps to 15.2, 42.9
+       and 7.6 ps at tt, ss and ff, with every ring in phase (clocking
+       notes, section 5.4). The model's drift case holds only to 39 bits
+       at ss, because its window takes no hold time.
+     - long-run bench (longrun_in_phase, longrun_edges_lost,
+       longrun_edges_extra, project rows at every corner); lane
+       (latch_before_ps, latch_after_ps); model (longest_drift_run_bits);
+       review-V3.
    * - V4
      - A failed first entry into band 1 ends in Fail with the band still
        set, so start trains band 1 again and fails again, and only a reset
