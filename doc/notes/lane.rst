@@ -643,8 +643,7 @@ The table gives those ``signoff sim`` runs against the whole CI run on commit
 a601503, on the latch as it stands. The ff run is on commit f087e49, with its
 latch sides read again from its traces with the split of commit 948cb32 (the
 same figures), and the ss run on commit c829e3a. The lane was not run at tt
-with the per-side figures, and not at all on the latch as it stands since they
-were added.
+with the per-side figures on that latch.
 
 =============================== ========= ========= ============================
 Figure                          ss        ff        a601503, tt / ss / ff
@@ -670,6 +669,33 @@ fell from 0.216 to 0.170 UI (opening 21.3 ps, closing 26.8 ps, worst bit 38
 against 30). The model followed it (0.172 UI, agreement 0.73 %). A ring
 0.15 % slow would use the 10.7 ps up within a long run. The lane bench took
 25.1 minutes at ff and 23.4 at ss, the latch deck 3.4 and 3.7 of them.
+
+The latch was then given a resized enable path, so that both input halves
+close within 5 ps of each other (ring notes, section 7). The lane ran on it
+at tt, ss and ff (``signoff sim signoff/microburst.toml lane --corner
+<corner>`` on commit 55341ad, schematic, with the comparator and hdel of the
+whole CI run on c9d46ae) and met every row. Its figures are given below.
+
+=============================== ========= ========= =========
+Figure                          tt        ss        ff
+=============================== ========= ========= =========
+prbs_errors, resume_errors      0, 0      0, 0      0, 0
+ring_a_code, ring_b_code        845, 845  169, 169  1389, 1389
+latch_margin_ps                 26.15     31.17     19.28
+latch_before_ps                 42.99     26.12     51.02
+latch_after_ps                  34.60     43.83     27.22
+latch_follow_ps                 23.56     32.23     20.86
+latch_hold_ps                   -8.45     -12.66    -7.94
+sampling_margin_ui              0.2309    0.2160    0.2227
+centre_offset_ps                0.47      0.12      -2.35
+energy_pj_per_bit               0.759     0.552     1.052
+margin_agreement_pct            0.17      1.10      0.23
+=============================== ========= ========= =========
+
+Against the latch before, the window sits earlier against rsti, so the margin
+before the freeze shrinks by 3.1 ps at tt and 2.9 ps at ss and the margin
+after it grows by 6.0 ps and 8.6 ps. The sampling point and the signed margin
+moved by less than 0.04 ps and 0.0005 UI.
 
 5. Run time
 -----------
