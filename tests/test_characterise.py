@@ -376,14 +376,6 @@ def test_latch_times_refuse_a_sweep_too_short_for_the_hold():
         characterise.latch_times(latch_traces(hold=(4.0, 44.0)), VDD)
 
 
-def test_latch_times_refuse_a_slot_whose_close_is_garbled():
-    traces = latch_traces()
-    time, _ = traces["rsti_f7"]
-    traces["rsti_f7"] = (time, VDD * (np.sin(time / (50 * PS)) > 0))
-    with pytest.raises(SimulationError, match="rsti of slot f7"):
-        characterise.latch_times(traces, VDD)
-
-
 def test_latch_sweep_runs_each_slot_once_in_small_decks(monkeypatch, tmp_path):
     traces, decks = latch_traces(), []
 
@@ -404,9 +396,10 @@ def test_latch_sweep_runs_each_slot_once_in_small_decks(monkeypatch, tmp_path):
     assert max(deck.count("xpol_") for deck in decks) == characterise.LATCH_DECK_SLOTS
 
 
-def test_latch_times_refuse_a_garbled_src():
+@pytest.mark.parametrize("net, slot", [("src", "r3"), ("rsti", "f7")])
+def test_latch_times_refuse_a_garbled_trace(net, slot):
     traces = latch_traces()
-    time, _ = traces["src_r3"]
-    traces["src_r3"] = (time, VDD * (np.sin(time / (50 * PS)) > 0))
-    with pytest.raises(SimulationError, match="src of slot r3"):
+    time, _ = traces[f"{net}_{slot}"]
+    traces[f"{net}_{slot}"] = (time, VDD * (np.sin(time / (50 * PS)) > 0))
+    with pytest.raises(SimulationError, match=f"{net} of slot {slot}"):
         characterise.latch_times(traces, VDD)
