@@ -745,11 +745,12 @@ in ``signoff/pending``.
      - The model gained the toggle-direction split of ddel and rstgen,
        c2c's rise and fall, the comparator's peak overdrive and the lane's
        own routes on the reset nets, and agrees within 10 % on every variant
-       run. It searches 32 fixed variants, and the lane bench can run its
-       worst (LANE_VARIANTS, make lane-variants). The bench still runs the
-       committed stimulus, because on the worst variant the lane samples
-       5.9 ps early at ff (model notes, section 4.1; lane notes, section
-       4.3).
+       run, the run with the trimmed offset at ss included (8.7 %). It
+       searches 32 fixed variants, and the lane bench can run its worst
+       (LANE_VARIANTS, make lane-variants, run whole on 089a0d4). The bench
+       still runs the committed stimulus, because on the worst variant the
+       lane samples 5.6 ps early at ff (model notes, section 4.1; lane
+       notes, section 4.3).
      - lane (margin_agreement, sampling_centre) on the committed stimulus;
        make lane-variants, recorded; review-W1.
    * - W2
