@@ -635,7 +635,7 @@ side of a run that a swallowed preamble pulse bounds. Its offset run took
 band-1 change (edge notes, section 6.22) landed while it ran, so the decks
 started after it included that hdel, which leaves band 0 as it was. The
 target prints the table below (``python3 -m microburst.variants``), and each
-corner took 51 to 68 minutes beside other runs.
+corner took 53 to 64 minutes beside other runs.
 
 ======== ======== ====== ======== ======= ======= ======= ====== ======= =======
 Corner   Stimulus Errors Offset   Margin  Opening Closing Centre Latch   Agree
@@ -644,7 +644,7 @@ Corner   Stimulus Errors Offset   Margin  Opening Closing Centre Latch   Agree
 ss       7        0, 0   0        0.1821  22.8    25.4    -1.30  33.4    0.2
 ss       7        0, 0   +4.56    0.1573  19.7    20.9    -0.62  32.9    8.7
 ss       0        0, 0   0        0.2077  26.9    26.0    +0.48  34.5    2.1
-ss       10       SSV10
+ss       10       0, 0   0        0.2159  27.0    27.2    -0.12  32.7    2.4
 tt       7        0, 0   0        0.2132  26.7    32.0    -2.68  19.3    0.5
 tt       0        0, 0   0        0.2246  29.6    28.1    +0.76  26.1    2.3
 tt       10       0, 0   0        0.2430  30.4    31.4    -0.51  16.9    3.2
