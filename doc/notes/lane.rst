@@ -436,7 +436,7 @@ characterisation of that commit's runs at the same corner (model notes,
 section 4.1), beside the figure that the run itself printed. The variants that
 were run are given in the table below.
 
-======== ============ ================ =======
+======== ============ ================ ==============
 Variant  Victim seed  Neighbour seeds  Release offset
 ======== ============ ================ ==============
 0        0x7F         0x0F, 0x71       0.370 UI
