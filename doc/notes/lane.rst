@@ -635,7 +635,11 @@ side of a run that a swallowed preamble pulse bounds. Its offset run took
 band-1 change (edge notes, section 6.22) landed while it ran, so the decks
 started after it included that hdel, which leaves band 0 as it was. The
 target prints the table below (``python3 -m microburst.variants``), and each
-corner took 53 to 64 minutes beside other runs.
+corner took 53 to 64 minutes beside other runs. Its first run, on bd73068,
+ended in an error at every corner although every bench ran to its end,
+because ``signoff sim`` judged the lane rows, which read unprefixed figures
+that a variant run does not print. The target now leaves that verdict aside
+and fails on a bit error or a figure that a variant run did not print.
 
 ======== ======== ====== ======== ======= ======= ======= ====== ======= =======
 Corner   Stimulus Errors Offset   Margin  Opening Closing Centre Latch   Agree
