@@ -24,10 +24,12 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit c9d46ae, `signoff run` with every bench at tt, ss and
+clean clone of commit e60655e, `signoff run` with every bench at tt, ss and
 ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
-hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs,
-and ddel's stage copies released through their reset. Lane, ring, offset,
+hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs
+and a band load on its driver, ddel's stage copies released through their
+reset, a comparator whose 56-fin input pair has 1.2 kΩ of degeneration, and
+a polarity latch whose input halves close together. Lane, ring, offset,
 edge and block figures come from the transistor schematics with estimated
 wire loads (schematic). The sampling point, the model margin and the training
 time come from the bit-level model, whose parameters are characterised on the
@@ -43,60 +45,65 @@ layout. Rows that are not met or not built yet are listed in
 | Errors after 20 ns of hold, from the third bit | 0 | 0 | 0 | 0 | lane | schematic |
 | Bits compared after the hold | at least 32 | 34 | 34 | 34 | lane | schematic |
 | Energy per bit, termination included | at most 1.5 pJ/bit | 0.76 | 0.55 | 1.05 | lane | schematic |
-| Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.4 % | 37.9 %, 34.9 % | 37.9 %, 36.1 % | lane | schematic |
-| Signed sampling margin (opening, closing) | (printed) | 0.231 UI (29.8 ps, 28.9 ps) | 0.216 UI (27.2 ps, 27.0 ps) | 0.223 UI (27.8 ps, 32.6 ps) | lane | schematic |
-| Sampling point from the centre of the worst margins | within 3 ps | 0.44 ps | 0.10 ps | −2.37 ps | lane | schematic |
-| Polarity latch margin, nearest crossing | (printed) | 26.1 ps | 34.5 ps | 19.3 ps | lane | schematic |
-| Polarity latch margin before and after the freeze, less follow and hold time | (printed) | 46.1 ps, 28.6 ps | 29.0 ps, 35.2 ps | 54.0 ps, 21.2 ps | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.231 UI | 0.213 UI | 0.222 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 0.14 % | 1.29 % | 0.20 % | lane | both |
+| Received duty cycle at the pad, comparator output | 38 % or less | 37.9 %, 35.0 % | 37.9 %, 34.5 % | 37.9 %, 35.8 % | lane | schematic |
+| Signed sampling margin (opening, closing) | (printed) | 0.224 UI (29.6 ps, 28.0 ps) | 0.208 UI (26.9 ps, 25.9 ps) | 0.222 UI (27.7 ps, 31.9 ps) | lane | schematic |
+| Sampling point from the centre of the worst margins | within 3 ps | 0.79 ps | 0.50 ps | −2.09 ps | lane | schematic |
+| Polarity latch margin, nearest crossing | (printed) | 26.1 ps | 31.2 ps | 19.3 ps | lane | schematic |
+| Polarity latch margin before and after the freeze, less follow and hold time | (printed) | 43.1 ps, 34.6 ps | 26.3 ps, 43.8 ps | 51.0 ps, 27.2 ps | lane | schematic |
+| Model margin on the lane stimulus | (printed) | 0.230 UI | 0.212 UI | 0.222 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 2.61 % | 2.32 % | 0.06 % | lane | both |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
-| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.0058 % | 0.017 % | ring | schematic |
+| Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.00074 % | 0.017 % | ring | schematic |
 | Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.0036 % | ring | schematic |
 | Ring range left beyond the trimmed code | at least 5 % | 24.7 % | 8.5 % | 8.7 % | ring | schematic |
-| Ring error at the trained code 5 °C away (20, 100 and 5 °C), band 0 and band 1 | (printed) | 0.60 %, 0.68 % | 0.30 %, 0.43 % | 0.62 %, 0.74 % | ring | schematic |
+| Ring error at the trained code 5 °C away (20, 100 and 5 °C), band 0 and band 1 | (printed) | 0.59 %, 0.68 % | 0.30 %, 0.43 % | 0.62 %, 0.74 % | ring | schematic |
 | Largest fine step near the trimmed code | (0.15 %) | 0.085 % | 0.130 % | 0.053 % | ring | schematic |
 | Receiver offset after trim, 20 mismatch seeds | at most 10 mV | 5.03 mV | 4.56 mV | 4.98 mV | offset | schematic |
 | Receiver offset before trim, same seeds | (printed) | 58.0 mV | 71.4 mV | 59.6 mV | offset | schematic |
-| Sampling point over 64 identical bits | at most 1/3 UI | 0.145 UI | 0.121 UI | 0.164 UI | model | model |
-| Longest run within 1/3 UI | (printed) | 584 bits | 1021 bits | 692 bits | model | model |
-| Longest run within 1/3 UI, rings 0.15 % off in opposite directions | (printed) | 62 bits | 62 bits | 62 bits | model | model |
-| Polarity latch window on the model, a quarter period less the follow time | (printed) | 42.0 ps | 33.3 ps | 44.7 ps | model | model |
-| Training from reset to ready | (stretch 30 us) | 25.1 us | 28.4 us | 27.7 us | model | model |
+| Sampling point over 64 identical bits | at most 1/3 UI | 0.144 UI | 0.122 UI | 0.163 UI | model | model |
+| Longest run within 1/3 UI | (printed) | 584 bits | 2048 bits | 692 bits | model | model |
+| Longest run within 1/3 UI, rings 0.15 % off in opposite directions | (printed) | 62 bits | 39 bits | 62 bits | model | model |
+| Polarity latch window on the model, a quarter period less the follow time | (printed) | 39.0 ps | 30.3 ps | 41.7 ps | model | model |
+| Training from reset to ready | (stretch 30 us) | 25.1 us | 28.5 us | 27.7 us | model | model |
 | Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.16 ps | 1.54 ps | 1.03 ps | apart | schematic |
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
-| The same in band 1, on band 1's trained codes | (not met, review-V2) | 5.0 %, 4.1 % | 5.0 %, 3.9 % | 7.4 %, 6.0 % | edge | schematic |
-| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −39.3 ps; +0.8, −9.9 ps | −39.1 ps; +4.2, −9.5 ps | −47.9 ps; +0.0, −9.4 ps | edge | schematic |
+| The same in band 1, on band 1's trained codes | (printed) within 3 % | 1.0 %, −1.7 % | −1.6 %, −2.5 % | 1.6 %, 2.3 % | edge | schematic |
+| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −47.5 ps; +0.8, −9.9 ps | −48.2 ps; +4.3, −9.4 ps | −55.7 ps; +0.0, −9.4 ps | edge | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.56 ps | | interp | schematic |
 | Interpolator crossing error, 0 to 64 ps | (not met, review-W3) | 11.1 ps | 7.45 ps | 13.3 ps | interp | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 15, 0 | | | logic | logic on model |
-| Interpolator crossing error, every wire load doubled | (stretch) at most 4 ps | 1.03 ps | 0.48 ps | 1.97 ps | interp | schematic |
-| Ring error from 4 GHz, every wire load doubled | (stretch) at most 0.4 % | 0.039 % | 1.22 % (trim fails at code 0) | 0.055 % | ring | schematic |
+| Interpolator crossing error, every wire load doubled | (stretch) at most 4 ps | 1.03 ps | 0.67 ps | 1.97 ps | interp | schematic |
+| Ring error from 4 GHz, every wire load doubled | (stretch) at most 0.4 % | 0.018 % | 1.22 % (trim fails at code 0) | 0.034 % | ring | schematic |
 | Ring range left, every wire load doubled | (stretch) at least 5 % | 26.9 % | −1.22 % | 10.7 % | ring | schematic |
+| Lane signed margin and sampling point, every wire load doubled | (printed) | 0.143 UI, −9.64 ps | −0.068 UI, −12.9 ps, 3 and 3 bits lost (trim fails) | 0.169 UI, −8.76 ps | lane, outside CI | schematic |
+| Ring restarts out of phase and ck edges lost or gained, 64-bit runs, rings 0.15 % off in opposite directions | 0, 0, 0 | 0 of 20, 0, 0 | 0 of 20, 0, 0 | 0 of 20, 0, 0 | longrun | schematic |
+| Polarity latch margin before and after the freeze on those runs, less follow and hold time | (printed) | 28.7 ps, 15.3 ps | 6.7 ps, 42.9 ps | 40.7 ps, 7.5 ps | longrun | schematic |
 | q0 to q7 after bclk's falling edge, least and most | (constrains the flow) | 40.6, 52.4 ps | 57.9, 74.3 ps | 30.4, 39.7 ps | lane | schematic |
 | Routed logic: router and antenna violations | 0 | 0, 0 | | | flow | layout |
 | Routed logic: worst slack at the slow and fast corners, 5 % derate | at least 0 | 0.052 ns, 0.021 ns (both hold) | | | flow | layout |
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run, on the
-developers' machine with nothing else running, the whole CI took 57.7
-minutes (sign-off rows 38.5, faults 18.3, 508 tests passed), the lane benches 30.8, 28.5 and 31.4 minutes at tt, ss and ff, the
-edge benches 19.2, 18.5 and 20.3, the model benches 13.3, 12.1 and 11.7, and
-the flow bench 9.8. The lane and model benches now characterise the polarity
-latch, and the edge bench trains the logic at its own corner, so each takes
-longer than in the run on a601503 (lane 23.1, 21.6 and 24.1 minutes, model
-4.4, 4.1 and 5.1, whole CI 31.2). The earlier runs on f103f12 and 265504f took
-73 and 66.5 minutes on a slower machine of the same kind, so run-time budgets
-are read as ratios within one run. The interpolator's error to 64 ps at tt
+developers' machine with nothing else running, the whole CI took 50.3
+minutes (sign-off rows 40.9, faults 8.7, 523 tests passed), the lane benches
+24.9, 22.9 and 25.8 minutes at tt, ss and ff (lane deck 19.4, 17.3 and 20.0,
+latch deck 1.1 to 1.2), the edge benches 18.6, 17.4 and 18.0, the long-run
+benches 11.4, 10.6 and 11.8, the model benches 5.6, 5.4 and 6.3, the ring
+benches 3.2 (3.6 to 4.7 with wscale = 2), the apart benches 4.0 to 4.4, the
+offset benches 1.4 to 2.4 and the flow bench 9.1. The latch deck now runs as
+small decks (ring notes, section 1.3), so the lane and model benches take
+less than in the run on c9d46ae (lane 30.8, 28.5 and 31.4 minutes, model
+13.3, 12.1 and 11.7, whole CI 57.7). The earlier runs on f103f12 and 265504f
+took 73 and 66.5 minutes on a slower machine of the same kind, so run-time
+budgets are read as ratios within one run. The interpolator's error to 64 ps at tt
 and ff comes from `signoff sim` runs of the interp bench on a9070a6, since the
 sign-off run holds that bench at ss alone.
 
-The doubled-wire rows come from the whole CI run on f103f12, except the
-interpolator at tt and ff, which come from `signoff sim` runs on fe0baa8. With
-every wire load doubled the lane at tt (`make lane-wire2`) made no error but
-sampled 10.05 ps early, with a signed margin of 0.144 UI (doubled wire load
-notes). The q delays come from `signoff sim` runs of the lane bench on
-6cbe8a0. The routed-logic rows come from the flow bench in the sign-off run,
+The doubled-wire rows of the interpolator at ss and of the ring come from the
+same run, the interpolator at tt and ff from `signoff sim` runs on fe0baa8,
+and the lane's from `make lane-wire2` on 089a0d4 at tt and `signoff sim` runs
+on bd73068 at ss and ff (doubled wire load notes). The q delays come from the
+lane benches of the same run. The routed-logic rows come from the flow bench in the sign-off run,
 which lays out the logic through the kit's OpenROAD flow on four threads.
 KLayout's DRC of the routed block with the kit's own deck runs outside it
 (`make flow-drc`, about 40 minutes on one core). It found 70 markers on the
@@ -121,8 +128,10 @@ commit 35b789b, whose hdel and ddel are those of the sign-off run.
 | Figure | Budget | Result | Bench | Source |
 |---|---|---|---|---|
 | Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp at ss | schematic |
-| Comparator delay, rise and fall, tt | 40 ps | 36.8 ps, 37.3 ps | frontend at tt | schematic |
-| Trim step and range, tt | LSB 4 mV, range 100 mV | 3.52 mV mean, 5.04 mV largest, 110 mV | frontend at tt | schematic |
+| Interpolator error to 64 ps with the ring-timed shaper (shaper3, interp3), not in the lane | 4 ps | 1.95 ps at tt, 2.26 ps at ss, 0.94 ps at ff | interp3 bench copy with ideal stage-delayed sources, on 5b2ab2c | schematic |
+| Comparator delay, rise and fall, tt | 40 ps | 38.2 ps, 38.3 ps | frontend at tt, on 2a3cd53 | schematic |
+| Trim step and range, tt | LSB 4 mV, range 100 mV | 3.64 mV mean, 4.71 mV largest, 122 mV | frontend at tt, on 2a3cd53 | schematic |
+| Trim at slow devices, 0.665 V and 0 °C (crossing 1) | code 0 trips, range 100 mV | code 0 at −133.9 mV, range 136.5 mV down and 105.6 mV up | frontend at crossing 1, on 2a3cd53 | schematic |
 | Ring at code 0 and at the top code, band 0 | 4 GHz 5 % inside at every corner | 6.26 and 2.44 GHz at tt, 4.38 and 1.71 GHz at ss, 8.40 and 3.05 GHz at ff | gring at tt, ss, ff | schematic |
 | Ring tuning ratio, full and half band, tt | at least 2.1 | 2.56, 1.94 (not met in band 1) | gring at tt | schematic |
 | Replica against gring's quarter period at code 960, tt, both edges | (printed) | 70.4 ps against 66.7 ps (gring's ring carries no shaper or div32) | gring at tt | schematic |
@@ -130,7 +139,6 @@ commit 35b789b, whose hdel and ddel are those of the sign-off run.
 | Reset pulse end after replica edge, rr and rf, tt | equal | 60.3 ps, 52.3 ps (timed from thp and tfhp, which end the pulse on one toggle direction only) | edge at tt | schematic |
 | Single bit of 50 ps through ddel, 1 and 0 | passes, width within 5 ps | passes at tt, ss, ff; −1.2 ps and 1.6 ps at tt, −6.8 ps (not met) and 0.4 ps at ss, −0.7 ps and 1.0 ps at ff | edge at tt, ss, ff | schematic |
 | div32 ratio at 8 GHz and at the ring's code 0 | 32 | 32.000 at tt and ss, 31.999 at ff (ring at 6.40, 4.49 and 8.56 GHz) | div32 at tt, ss, ff | schematic |
-| 64 ones after 64 zeros and the reverse, ring A 0.15 % fast and ring B 0.15 % slow (V3) | every restart in phase, no ck edge lost, margin after the freeze | in phase and no edge lost at tt, ss and ff; margin after the freeze 9.2, −3.9 and 1.6 ps (not held by the design) | longrun at tt, ss, ff, on the code of c9d46ae | schematic |
 | Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss (before the redesign) | clocking at tt, ss | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff (before the redesign) | clocking | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
