@@ -637,7 +637,7 @@ def latch_deck(corner, slots):
             deck += f"cw_{net}_{slot} {net}_{slot} 0 '2f*cscale*wscale'\n"
         probes += [f"rsti_{slot}", f"src_{slot}", f"p_{slot}"]
     # gmin stepping fails on this deck and costs most of its run time before source
-    # stepping, so the operating point goes straight to the direct solve.
+    # stepping takes over, so the operating point leaves it out.
     deck += ".option rshunt=1e12 klu gminsteps=0\n" + decks.tran(LATCH_STOP)
     saves = " ".join(f"v({name})" for name in probes)
     deck += f".save {saves}\n.control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
