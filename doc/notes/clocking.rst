@@ -373,8 +373,8 @@ The bench runs in every whole sign-off run, where the project's rows
 longrun_in_phase, longrun_edges_lost and longrun_edges_extra hold
 out_of_phase, ck_edges_lost and ck_edges_extra at zero at tt, ss and ff. In
 the whole CI run on e60655e every one of the 20 restarts at each corner was in
-phase with no ck edge lost or gained, with the figures of runs L7 to L9 below
-to the printed digit (latch margin before and after the freeze 28.7 and
+phase with no ck edge lost or gained, within 0.1 ps of runs L7 to L9 below
+(latch margin before and after the freeze 28.7 and
 15.3 ps at tt, 6.7 and 42.9 ps at ss, 40.7 and 7.5 ps at ff), and the bench
 took 11.4, 10.6 and 11.8 minutes.
 
