@@ -142,7 +142,7 @@ commit 35b789b, whose hdel and ddel are those of the sign-off run.
 | Hold entry with ck stopped (T6) | a few reference cycles | 4.43 ns at tt, 6.10 ns at ss (before the redesign) | clocking at tt, ss | schematic |
 | Word order of q0 to q7 | q0 first in time | in order at tt, ss, ff (before the redesign) | clocking | schematic |
 | Channel loss at 4 GHz, pads excluded | 5 dB | 5.00 dB (ladder 5.001 dB) | `make test` (test_channel) | channel model |
-| Lane at the four crossed corners (corner notes) | no error, sampling point within 3 ps | no error at each; sampling point 1.6, 5.5, 13.1, −10.7 ps (not met at 2 to 4); margin 0.206, 0.179, 0.080, 0.167 UI | lane at the crossings, outside CI | schematic |
+| Lane at the four crossed corners (corner notes) | no error, sampling point within 3 ps | no error at each; sampling point 1.6, 5.5, 13.1, −10.7 ps (not met at 2 to 4); margin 0.206, 0.179, 0.080, 0.167 UI | lane at the crossings, outside CI, on the circuits of f103f12 | schematic |
 
 ## 2 Use
 
