@@ -18,7 +18,9 @@ DUTY       = 0.38
 
 OVERDRIVES_MV = (10, 25, 60, 160)
 SPACINGS_PS   = (0, 15, 30, 50, 64, 80, 100)
-WIDTHS_PS     = (45, 50, 55, 60, 65, 75, 90, 125, 250)
+# Every 5 ps from 10 ps, which ddel swallows at ss, tt and ff (model notes,
+# section 4.2), to 65 ps
+WIDTHS_PS     = (10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 75, 90, 125, 250)
 PULSE_GAP     = 300e-12
 
 # ddel's delay is looked for up to DDEL_REACH after its data edge. It is about
@@ -65,6 +67,7 @@ class LaneParameters:
     width_ps: np.ndarray = None
     narrow_high_ps: np.ndarray = None
     narrow_low_ps: np.ndarray = None
+    narrow_lost: dict = None
     ddel_toggle_ps: dict = None
     restart_toggle_ps: dict = None
     interp_split_ps: float = 0.0
@@ -77,6 +80,11 @@ class LaneParameters:
             return float("nan")
         up, down = self.ddel_toggle_ps[kind]
         return up - down
+
+    def widest_lost(self, level, kind="swallowed"):
+        """Widest width in ps of the table at level ("high", "low") that ddel lost as kind, NaN for none."""
+        found = [width for width, fate in (self.narrow_lost or {}).get(level, {}).items() if fate == kind]
+        return float(max(found)) if found else float("nan")
 
     @property
     def replica_ps(self):
@@ -112,6 +120,10 @@ class LaneParameters:
             "skew_ps":               self.skew_ps,
             "narrow_high65_ps":      float(np.interp(65, self.width_ps, self.narrow_high_ps)) if self.width_ps is not None else float("nan"),
             "narrow_low65_ps":       float(np.interp(65, self.width_ps, self.narrow_low_ps)) if self.width_ps is not None else float("nan"),
+            "narrow_swallow_high_ps": self.widest_lost("high"),
+            "narrow_swallow_low_ps":  self.widest_lost("low"),
+            "narrow_unpaired_high_ps": self.widest_lost("high", "unpaired"),
+            "narrow_unpaired_low_ps":  self.widest_lost("low", "unpaired"),
             "latch_follow_ps":       self.latch_follow_ps,
             "latch_hold_ps":         self.latch_hold_ps,
         }
@@ -245,7 +257,11 @@ def interp_table(text):
 # PULSE_GAP of the other level, first high pulses and then low ones. hold is
 # asserted with the line low until half a gap before the first edge, as it
 # clears ddel's toggles in the lane. The edges of a lead pulse of the widest
-# width are not read.
+# width are not read. A pulse no wider than the source's edge time keeps the
+# edges' slope and turns back before the rail, so that it still crosses
+# mid-rail at its nominal width. ddel may pass one edge of a narrow pulse and
+# lose the other, after which dd no longer follows d, so hold clears the
+# toggles again in a gap of two PULSE_GAP between the high and the low pulses.
 
 LEAD_EDGES = 2
 
@@ -256,7 +272,7 @@ def narrow_edges():
     instant = edges[-1]
     for polarity in (1, 0):
         if polarity == 0:
-            instant += PULSE_GAP
+            instant += 2 * PULSE_GAP
             edges.append(instant)
         for width in sorted(WIDTHS_PS, reverse=True):
             instant += PULSE_GAP
@@ -265,12 +281,66 @@ def narrow_edges():
     return edges, instant + DDEL_REACH
 
 
+def narrow_hold(edges):
+    """Edge times of hold in the narrow-pulse deck, which starts with hold asserted.
+
+    hold is released half a gap before the first edge, and asserted again from half
+    a gap after the last high pulse to half a gap before the low pulses' first edge.
+    """
+    last = edges[LEAD_EDGES + 2 * len(WIDTHS_PS) - 1]
+    return [PULSE_GAP / 2, last + PULSE_GAP / 2, last + 1.5 * PULSE_GAP]
+
+
+def narrow_toggles():
+    """Whether each edge of the narrow-pulse stimulus turns its chain's toggle up, counted afresh from each hold."""
+    count = len(WIDTHS_PS)
+    return np.concatenate((toggle_rising(LEAD_EDGES + 2 * count), toggle_rising(2 * count + 1)))
+
+
+def narrow_pwl(edges, stop, edge=stimulus.EDGE):
+    """PWL text of a line that starts low and toggles at each edge, 0 to {vdd}, with edges of edge's slope.
+
+    Two edges no further apart than edge make a triangle that peaks between them,
+    at the level where their ramps meet. Edges closer than that to a third edge,
+    to 0 or to stop raise ValueError.
+    """
+    times = [0.0, *edges, stop]
+    gaps = np.diff(times)
+    if np.any(gaps <= 0):
+        raise ValueError(f"the narrow-pulse edges are not in order within 0..{stop}")
+    points, level, index = [(0.0, 0.0)], 0, 0
+    while index < len(edges):
+        instant = edges[index]
+        if index + 1 < len(edges) and edges[index + 1] - instant <= edge * (1 + 1e-6):
+            after = edges[index + 1]
+            if gaps[index] <= edge or gaps[index + 2] <= edge:
+                raise ValueError(f"the pulse at {instant:.4g} s stands within an edge time of another edge")
+            reach = round(min(1.0, 0.5 + (after - instant) / (2 * edge)), 6)
+            points += [(instant - edge / 2, level), ((instant + after) / 2, abs(level - reach)),
+                       (after + edge / 2, level)]
+            index += 2
+            continue
+        if gaps[index] <= edge / 2 or gaps[index + 1] <= edge / 2:
+            raise ValueError(f"the edge at {instant:.4g} s stands within half an edge time of another")
+        points += [(instant - edge / 2, level), (instant + edge / 2, 1 - level)]
+        level = 1 - level
+        index += 1
+    points.append((stop, level))
+
+    def value(fraction):
+        return "0" if fraction == 0 else "{vdd}" if fraction == 1 else f"{{vdd*{fraction:.6g}}}"
+
+    rows = [points[first:first + 4] for first in range(0, len(points), 4)]
+    return "\n".join(["PWL("] + ["+ " + "  ".join(f"{format(t, '.10g')} {value(v)}" for t, v in row)
+                                for row in rows] + ["+ )"])
+
+
 def narrow_deck(corner, code, band=0):
     edges, stop = narrow_edges()
     deck = deck_head(corner, "data delay on narrow pulses") + rails()
     deck += decks.integration()
-    deck += f"vd ds 0 {stimulus.level_pwl(edges, stop, 0)}\nrd ds d 200\n"
-    deck += f"vhold holds 0 {stimulus.level_pwl([PULSE_GAP / 2], stop, 1)}\nrhold holds hold 1k\n"
+    deck += f"vd ds 0 {narrow_pwl(edges, stop)}\nrd ds d 200\n"
+    deck += f"vhold holds 0 {stimulus.level_pwl(narrow_hold(edges), stop, 1)}\nrhold holds hold 1k\n"
     deck += tie("band", band) + tie("ven", 1) + code_lines("ca", code, CODE_BITS)
     field = " ".join(f"ca{bit}" for bit in range(CODE_BITS))
     deck += "xbias ven nbias vddrx 0 bias\n"
@@ -298,10 +368,18 @@ def toggle_rising(edge_count):
 def narrow_widths(traces, vdd, toggle=None):
     """Change of each pulse's width through ddel against its width at d, from the widest pulse's own change.
 
-    Returns the widths in ps and the extra change in ps of high and of low pulses.
-    The widest pulse of each level comes first and sets the delay at which the
-    others' opening edges are looked for. A pulse that ddel swallows gets a
-    change of minus twice its width, so the model drops it too. With toggle
+    Returns the widths in ps, the extra change in ps of high and of low pulses,
+    and the pulses that ddel did not pass whole, as level ("high", "low") to
+    width in ps to "swallowed" (neither edge at dd) or "unpaired" (one edge at
+    dd and the other lost, so that dd no longer follows d until another edge is
+    lost). The widest pulse of each level comes first and sets the delay at
+    which the others' edges are looked for. A pulse that ddel swallows gets a
+    change of minus twice its width, so the model drops it too. An unpaired
+    pulse gets the same change, and the model refuses the widths next to it.
+    A narrower pulse of the same level is then read on a dd that may be turned
+    over against d, which reads a passed pulse as unpaired. hold puts dd back
+    in step before the low pulses, and a dd that is not raises SimulationError.
+    With toggle
     (LaneParameters.ddel_toggle_ps) each edge's toggle delay is taken out, so
     that the change is the width's alone.
     """
@@ -314,7 +392,7 @@ def narrow_widths(traces, vdd, toggle=None):
     inputs = inputs[LEAD_EDGES:]
     outputs = {kind: measure.crossings(time, traces["dd"][1], half, kind) for kind in ("rising", "falling")}
     widths = sorted(WIDTHS_PS, reverse=True)
-    up = toggle_rising(inputs.size + LEAD_EDGES)[LEAD_EDGES:]
+    up = narrow_toggles()[LEAD_EDGES:]
 
     def toggled(index, kind):
         if toggle is None:
@@ -324,28 +402,46 @@ def narrow_widths(traces, vdd, toggle=None):
     pulses = [(2 * k, 2 * k + 1, "rising", "falling") for k in range(count)]
     pulses += [(2 * count + 1 + 2 * k, 2 * count + 2 + 2 * k, "falling", "rising") for k in range(count)]
 
-    change, delay = {}, None
+    delays = []
+    for opening, _, opens, _ in pulses[::count]:
+        start = inputs[opening]
+        found = outputs[opens][(outputs[opens] > start) & (outputs[opens] < start + DDEL_REACH)]
+        if found.size == 0:
+            raise SimulationError(f"ddel passed no edge of the widest {opens} pulse")
+        delays.append(found[0] - start)
+
+    # hold has put dd back in step with d before the low pulses reach it
+    settled = inputs[2 * count] + delays[0] - PULSE_GAP / 2
+    if np.interp(settled, time, traces["dd"][1]) > half:
+        raise SimulationError("dd did not follow d after hold between the high and the low pulses")
+
+    change, lost = {}, {"high": {}, "low": {}}
     for index, ((opening, closing, opens, closes), width) in enumerate(zip(pulses, widths * 2)):
         start = inputs[opening]
-        if index % count == 0:
-            found = outputs[opens][(outputs[opens] > start) & (outputs[opens] < start + DDEL_REACH)]
-            if found.size == 0:
-                raise SimulationError(f"ddel passed no edge of the widest {opens} pulse")
-            delay = found[0] - start
+        level = "low" if index // count else "high"
+        delay = delays[index // count]
         window = (outputs[opens] > start + 0.5 * delay) & (outputs[opens] < start + 1.5 * delay)
+        due = inputs[closing] + delay
         if not window.any():
             change[(index // count, width)] = -2 * width * 1e-12
+            closed = np.abs(outputs[closes] - due) < PULSE_GAP / 2
+            lost[level][width] = "unpaired" if closed.any() else "swallowed"
             continue
         begin = outputs[opens][window][0]
         end = outputs[closes][outputs[closes] > begin]
-        if end.size == 0:
+        if end.size == 0 and time[-1] < due + PULSE_GAP / 2:
             raise SimulationError(f"ddel never closed the {width} ps pulse")
+        if end.size == 0 or end[0] > due + PULSE_GAP / 2:
+            change[(index // count, width)] = -2 * width * 1e-12
+            lost[level][width] = "unpaired"
+            continue
         change[(index // count, width)] = (end[0] - begin) - (inputs[closing] - start) - toggled(closing, closes) \
             + toggled(opening, opens)
 
     high = np.array([change[(0, width)] for width in WIDTHS_PS])
     low = np.array([change[(1, width)] for width in WIDTHS_PS])
-    return np.asarray(WIDTHS_PS, float), 1e12 * (high - high[-1]), 1e12 * (low - low[-1])
+    lost = {level: dict(sorted(found.items())) for level, found in lost.items()}
+    return np.asarray(WIDTHS_PS, float), 1e12 * (high - high[-1]), 1e12 * (low - low[-1]), lost
 
 
 # ------------------------------------------------------------------------------
@@ -559,8 +655,8 @@ def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
     ngspice.run(path_deck(corner, codes, ui, band), corner.folder / "characterise", "path")
     traces = wave.read(corner.folder / "characterise" / "path.txt", PATH_PROBES)
     path = path_timing(traces, corner.vdd, ui)
-    widths, narrow_high, narrow_low = narrow_widths(wave.read(corner.folder / "characterise" / "narrow.txt", ["d", "dd"]),
-                                                    corner.vdd, path["ddel_toggle"])
+    widths, narrow_high, narrow_low, lost = narrow_widths(
+        wave.read(corner.folder / "characterise" / "narrow.txt", ["d", "dd"]), corner.vdd, path["ddel_toggle"])
 
     parameters = LaneParameters(
         corner=corner.name, vdd=corner.vdd, cscale=cscale, rscale=rscale, vref=vref,
@@ -571,7 +667,8 @@ def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
         interp_delay_ps=path["interp_delay"] if path["interp_delay"] is not None else interp_zero, spacing_ps=spacing, interp_error_ps=error, interp_swing_mv=swing,
         ddel_rise_ps=path["ddel_rise"], ddel_fall_ps=path["ddel_fall"],
         skew_ps=path["skew"] if path["skew"] is not None else float("nan"),
-        width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low, ddel_toggle_ps=path["ddel_toggle"],
+        width_ps=widths, narrow_high_ps=narrow_high, narrow_low_ps=narrow_low, narrow_lost=lost,
+        ddel_toggle_ps=path["ddel_toggle"],
         restart_toggle_ps=path["restart_toggle"],
         interp_split_ps=path["interp_split"] if path["interp_split"] is not None else 0.0,
         latch_follow_ps=follow, latch_hold_ps=hold,

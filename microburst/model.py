@@ -156,25 +156,67 @@ def toggle_up(cmp_times, cmp_rising, releases):
     return up
 
 
+# What ddel did to a pulse of the narrow-pulse deck that it did not pass whole
+PULSE_FATES = ("swallowed", "unpaired")
+
+
+def narrowing(parameters, width, high):
+    """Change delta of each pulse's width through ddel in ps, and whether ddel swallows the pulse.
+
+    Widths between the table's entries interpolate, and a width past the widest
+    entry takes its change (zero). A pulse narrower than the table's narrowest
+    entry is swallowed when ddel swallowed that entry at the pulse's level
+    (narrow_lost), and raises ValueError otherwise, as the table says nothing
+    of it. A pulse next to an entry of which ddel passed one edge alone
+    (unpaired) raises ValueError too, as dd then no longer follows the line.
+    """
+    table = np.asarray(parameters.width_ps, dtype=float)
+    change = np.where(high, np.interp(width, table, parameters.narrow_high_ps),
+                      np.interp(width, table, parameters.narrow_low_ps))
+    lost = getattr(parameters, "narrow_lost", None) or {}
+    swallowed = np.zeros(width.size, dtype=bool)
+    for level, chosen in (("high", high), ("low", ~high)):
+        fates = {float(entry): fate for entry, fate in lost.get(level, {}).items()}
+        fate = [next((found for entry, found in fates.items() if np.isclose(entry, value)), None) for value in table]
+        under = chosen & (width < table[0])
+        if under.any():
+            if fate[0] != "swallowed":
+                raise ValueError(f"a {level} pulse of {width[under].min():.1f} ps at the comparator is narrower than "
+                                 f"ddel's width table, whose narrowest entry of {table[0]:g} ps ddel passed")
+            swallowed |= under
+        for index in np.flatnonzero(np.array(fate) == "unpaired"):
+            near = chosen & (width > table[max(index - 1, 0)]) & (width < table[min(index + 1, table.size - 1)])
+            near |= chosen & (width == table[index])
+            if near.any():
+                raise ValueError(f"ddel passed one edge alone of a {level} pulse of {table[index]:g} ps in the "
+                                 f"narrow-pulse deck, so a {level} pulse of {width[near].min():.1f} ps at the "
+                                 f"comparator has no width at dd")
+    return change, swallowed
+
+
 def data_edges(parameters, cmp_times, cmp_rising, releases=()):
     """Edges at dd: t_dd,i = t_c,i + tau_dd(direction, toggle) + delta(width of the pulse that edge i closes).
 
     esplit sends rising edges down chain A and falling ones down chain B as toggles,
     cleared low in hold, so a chain's edges alternate up and down from each release and
-    its rising and falling stage delays alternate with them (ddel_toggle_ps).
+    its rising and falling stage delays alternate with them (ddel_toggle_ps). A pulse
+    that ddel swallows below its width table (narrowing) closes at its own opening
+    edge, so that drop_runts takes out both edges.
     """
     delay = np.where(cmp_rising, parameters.ddel_rise_ps, parameters.ddel_fall_ps)
     if parameters.ddel_toggle_ps is not None and cmp_times.size:
         up = toggle_up(cmp_times, cmp_rising, releases)
         table = {kind: parameters.ddel_toggle_ps[kind] for kind in ("rising", "falling")}
         delay = np.where(cmp_rising, np.where(up, *table["rising"]), np.where(up, *table["falling"]))
+    closings = []
     if parameters.width_ps is not None and cmp_times.size > 1:
-        width = 1e12 * np.diff(cmp_times)
-        high = cmp_rising[:-1]
-        narrowing = np.where(high, np.interp(width, parameters.width_ps, parameters.narrow_high_ps),
-                             np.interp(width, parameters.width_ps, parameters.narrow_low_ps))
-        delay = delay + np.concatenate(([0.0], narrowing))
-    return drop_runts(cmp_times + 1e-12 * delay, cmp_rising)
+        change, swallowed = narrowing(parameters, 1e12 * np.diff(cmp_times), cmp_rising[:-1])
+        delay = delay + np.concatenate(([0.0], change))
+        closings = np.flatnonzero(swallowed) + 1
+    times = cmp_times + 1e-12 * delay
+    for closing in closings:
+        times[closing] = min(times[closing], times[closing - 1])
+    return drop_runts(times, cmp_rising)
 
 
 def level_at(instants, times, rising, initial):
@@ -353,7 +395,10 @@ TOGGLE_FIGURES = ("ddel_toggle_ps", "restart_toggle_ps")
 
 
 def check_parameters(parameters):
-    """Raises ValueError when a figure that the model reads is not a finite number."""
+    """Raises ValueError when a figure that the model reads is not a finite number.
+
+    The pulses that ddel did not pass whole (narrow_lost) must be entries of its width table.
+    """
     names = MODEL_FIGURES + (WIDTH_FIGURES if parameters.width_ps is not None else ())
     names += tuple(name for name in TOGGLE_FIGURES if getattr(parameters, name) is not None)
     for name in names:
@@ -361,6 +406,16 @@ def check_parameters(parameters):
         values = list(value.values()) if isinstance(value, dict) else value
         if not np.all(np.isfinite(np.asarray(values, dtype=float))):
             raise ValueError(f"the lane parameter {name} holds values that are not finite: {value}")
+    lost = getattr(parameters, "narrow_lost", None)
+    if parameters.width_ps is not None and lost is not None:
+        if not isinstance(lost, dict) or set(lost) - {"high", "low"}:
+            raise ValueError(f"narrow_lost maps the levels high and low to widths and fates, got {lost!r}")
+        for level, fates in lost.items():
+            if not isinstance(fates, dict) or set(fates.values()) - set(PULSE_FATES):
+                raise ValueError(f"narrow_lost holds {fates!r} for {level} pulses, not widths and fates")
+            widths = np.asarray(list(fates), dtype=float)
+            if not np.all([np.any(np.isclose(width, parameters.width_ps)) for width in widths]):
+                raise ValueError(f"ddel lost {level} pulses of {widths} ps, not all of them in its width table")
 
 
 def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=(), jitter_ps=RANDOM_JITTER_PS, seed=1):

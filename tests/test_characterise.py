@@ -237,17 +237,21 @@ def test_model_gives_the_path_skew_of_its_own_parameters():
 # Narrow pulses through ddel
 # ------------------------------------------------------------------------------
 
-def narrow_traces(shorten, swallow=(), first_early=0.0, fall_split=0.0):
+def narrow_traces(shorten, swallow=(), first_early=0.0, fall_split=0.0, unpair=(), resync=True):
     """ddel of 200 ps that shortens high pulses of width w by shorten(w) and drops those with a width in swallow.
 
     The first edge of the deck passes first_early sooner, as from ddel's DC solution at ff.
+    High pulses with a width in unpair lose their opening edge alone, so that dd turns
+    over against d from each of them, as at ss, until hold puts it back in step before
+    the low pulses (unless not resync).
     """
     edges, stop = characterise.narrow_edges()
     time = np.arange(0, stop + 300 * PS, STEP)
     levels = [(index + 1) % 2 for index in range(len(edges))]
+    passed, lone = list(levels), []
     delayed = {index: instant + 200 * PS for index, instant in enumerate(edges)}
     delayed[0] -= first_early
-    up = characterise.toggle_rising(len(edges))
+    up = characterise.narrow_toggles()
     for index in range(len(edges)):
         if levels[index] == 0:
             delayed[index] += (fall_split / 2 if up[index] else -fall_split / 2) * PS
@@ -256,43 +260,118 @@ def narrow_traces(shorten, swallow=(), first_early=0.0, fall_split=0.0):
         closing = opening + 1
         if width in swallow:
             del delayed[opening], delayed[closing]
+        elif width in unpair:
+            del delayed[opening]
+            lone.append(opening)
         else:
             delayed[closing] -= shorten(width) * PS
+    # A lost opening edge turns dd over against d until the next one
+    flip, cleared = 0, []
+    for index in range(len(edges)):
+        flip ^= index in lone
+        if resync and flip and index == characterise.LEAD_EDGES + 2 * len(characterise.WIDTHS_PS):
+            flip, cleared = 0, [(characterise.narrow_hold(edges)[1] + 200 * PS, 0)]
+        passed[index] = levels[index] ^ flip
     data = list(zip(edges, levels))
-    shifted = [(instant, levels[index]) for index, instant in delayed.items()]
-    return {"d": (time, trace(time, data, 0)), "dd": (time, trace(time, shifted, 0))}
+    shifted = [(instant, passed[index]) for index, instant in delayed.items()] + cleared
+    return {"d": (time, trace(time, data, 0, ramp=2 * PS)), "dd": (time, trace(time, shifted, 0, ramp=2 * PS))}
+
+
+def test_narrow_table_reaches_below_the_swallowed_widths():
+    assert min(characterise.WIDTHS_PS) == 10 and max(characterise.WIDTHS_PS) == 250
+    assert set(range(10, 70, 5)) <= set(characterise.WIDTHS_PS)
+    edges, stop = characterise.narrow_edges()
+    count = len(characterise.WIDTHS_PS)
+    assert len(edges) == 4 * count + 1 + characterise.LEAD_EDGES
+    assert stop == pytest.approx(edges[-1] + characterise.DDEL_REACH)
+    # hold is asserted with the line low between the last high pulse and the low ones
+    last = edges[characterise.LEAD_EDGES + 2 * count - 1]
+    hold = characterise.narrow_hold(edges)
+    assert hold == pytest.approx([150 * PS, last + 150 * PS, last + 450 * PS])
+    assert edges[characterise.LEAD_EDGES + 2 * count] == pytest.approx(last + 600 * PS)
+    # toggles count afresh from each release
+    up = characterise.narrow_toggles()
+    assert up.size == len(edges)
+    assert up[characterise.LEAD_EDGES + 2 * count:][:4].tolist() == [True, True, False, False]
+
+
+def test_narrow_pwl_keeps_the_slope_of_a_pulse_under_the_edge_time():
+    # A 10 ps high pulse and a 15 ps low one with 20 ps edges peak where their ramps meet
+    text = characterise.narrow_pwl([100 * PS, 110 * PS, 300 * PS, 600 * PS, 615 * PS], 1000 * PS, 20 * PS)
+    values = text.replace("PWL(", "").replace("+ )", "").replace("+", "").split()
+    times, levels = [float(value) for value in values[::2]], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    assert levels == ["0", "0", "{vdd*0.75}", "0", "0", "{vdd}", "{vdd}", "{vdd*0.125}", "{vdd}", "{vdd}"]
+    assert times[2] == pytest.approx(105 * PS) and times[7] == pytest.approx(607.5 * PS)
+    # Wider pulses are written as level_pwl writes them
+    edges = [100 * PS, 200 * PS, 500 * PS]
+    assert characterise.narrow_pwl(edges, 1000 * PS) == characterise.stimulus.level_pwl(edges, 1000 * PS, 0)
+
+
+def test_narrow_pwl_refuses_crowded_edges():
+    with pytest.raises(ValueError):
+        characterise.narrow_pwl([100 * PS, 110 * PS, 125 * PS], 1000 * PS, 20 * PS)
+    with pytest.raises(ValueError):
+        characterise.narrow_pwl([100 * PS, 90 * PS], 1000 * PS, 20 * PS)
+    with pytest.raises(ValueError):
+        characterise.narrow_pwl([100 * PS, 995 * PS], 1000 * PS, 20 * PS)
 
 
 def test_narrow_widths_known_answer():
-    widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: max(0, 100 - width) / 5), VDD)
+    traces = narrow_traces(lambda width: max(0, 100 - width) / 12.5)
+    widths, high, low, lost = characterise.narrow_widths(traces, VDD)
     assert widths.tolist() == list(characterise.WIDTHS_PS)
-    assert high == pytest.approx([-11.0, -10.0, -9.0, -8.0, -7.0, -5.0, -2.0, 0.0, 0.0], abs=0.1)
-    assert low == pytest.approx([0.0] * 9, abs=0.1)
+    assert high == pytest.approx([-7.2, -6.8, -6.4, -6.0, -5.6, -5.2, -4.8, -4.4, -4.0, -3.6, -3.2, -2.8, -2.0, -0.8,
+                                  0.0, 0.0], abs=0.1)
+    assert low == pytest.approx([0.0] * len(widths), abs=0.1)
+    assert lost == {"high": {}, "low": {}}
 
 
 @pytest.mark.parametrize("split", [-3.4, 2.0])
 def test_narrow_widths_take_out_the_toggle(split):
     traces = narrow_traces(lambda width: 0, fall_split=split)
+    count = len(characterise.WIDTHS_PS)
 
     # Falling edges of every other high pulse from the widest turn chain B's toggle up
-    _, high, low = characterise.narrow_widths(traces, VDD)
-    assert high[::-1] == pytest.approx([0.0, split] * 4 + [0.0], abs=0.1)
+    _, high, low, _ = characterise.narrow_widths(traces, VDD)
+    assert high[::-1] == pytest.approx(([0.0, split] * count)[:count], abs=0.1)
     toggle = {"rising": (200.0, 200.0), "falling": (200.0 + split / 2, 200.0 - split / 2)}
-    _, high, low = characterise.narrow_widths(traces, VDD, toggle)
-    assert high == pytest.approx([0.0] * 9, abs=0.1)
-    assert low == pytest.approx([0.0] * 9, abs=0.1)
+    _, high, low, _ = characterise.narrow_widths(traces, VDD, toggle)
+    assert high == pytest.approx([0.0] * count, abs=0.1)
+    assert low == pytest.approx([0.0] * count, abs=0.1)
 
 
 def test_narrow_widths_ignore_ddel_first_edge():
-    widths, high, low = characterise.narrow_widths(narrow_traces(lambda width: 0, first_early=50 * PS), VDD)
-    assert high == pytest.approx([0.0] * 9, abs=0.1)
-    assert low == pytest.approx([0.0] * 9, abs=0.1)
+    widths, high, low, _ = characterise.narrow_widths(narrow_traces(lambda width: 0, first_early=50 * PS), VDD)
+    assert high == pytest.approx([0.0] * len(widths), abs=0.1)
+    assert low == pytest.approx([0.0] * len(widths), abs=0.1)
 
 
 def test_narrow_widths_swallowed_pulse():
-    widths, high, _ = characterise.narrow_widths(narrow_traces(lambda width: 0, swallow=(45,)), VDD)
-    assert high[0] == pytest.approx(-90.0, abs=0.1)
-    assert high[1:] == pytest.approx([0.0] * 8, abs=0.1)
+    widths, high, low, lost = characterise.narrow_widths(narrow_traces(lambda width: 0, swallow=(10, 15)), VDD)
+    assert high[:2] == pytest.approx([-20.0, -30.0], abs=0.1)
+    assert high[2:] == pytest.approx([0.0] * (len(widths) - 2), abs=0.1)
+    assert lost == {"high": {10: "swallowed", 15: "swallowed"}, "low": {}}
+
+
+def test_narrow_widths_mark_a_pulse_with_one_edge_lost():
+    # dd turns over at the 35 ps pulse's closing edge and back at the 30 ps one's
+    traces = narrow_traces(lambda width: 0, swallow=(10, 15, 20, 25), unpair=(35, 30))
+    widths, high, low, lost = characterise.narrow_widths(traces, VDD)
+    assert lost["high"] == {10: "swallowed", 15: "swallowed", 20: "swallowed", 25: "swallowed",
+                            30: "unpaired", 35: "unpaired"}
+    assert high[4:6] == pytest.approx([-60.0, -70.0], abs=0.1)
+    assert high[6:] == pytest.approx([0.0] * (len(widths) - 6), abs=0.1)
+    assert low == pytest.approx([0.0] * len(widths), abs=0.1)
+
+
+def test_narrow_widths_read_the_low_pulses_after_a_lost_edge():
+    # dd stays turned over from the 20 ps high pulse on, as at tt, until hold
+    widths, high, low, lost = characterise.narrow_widths(narrow_traces(lambda width: 0, unpair=(20,)), VDD)
+    assert lost["high"][20] == "unpaired" and lost["low"] == {}
+    assert low == pytest.approx([0.0] * len(widths), abs=0.1)
+    with pytest.raises(SimulationError, match="after hold"):
+        characterise.narrow_widths(narrow_traces(lambda width: 0, unpair=(20,), resync=False), VDD)
 
 
 def test_narrow_widths_garbled_raise():
@@ -302,6 +381,19 @@ def test_narrow_widths_garbled_raise():
         characterise.narrow_widths({"d": (time, data), "dd": (time, np.zeros_like(time))}, VDD)
     with pytest.raises(SimulationError):
         characterise.narrow_widths({"d": (time, np.zeros_like(time)), "dd": traces["dd"]}, VDD)
+    # A pulse missing at d, as from a deck of another width table
+    edges, _ = characterise.narrow_edges()
+    short = [(instant, (index + 1) % 2) for index, instant in enumerate(edges[:-2])]
+    with pytest.raises(SimulationError):
+        characterise.narrow_widths({"d": (time, trace(time, short, 0, ramp=2 * PS)), "dd": traces["dd"]}, VDD)
+
+
+def test_lost_widths_become_figures():
+    lane = SimpleNamespace(narrow_lost={"high": {10: "swallowed", 15: "swallowed", 20: "unpaired"}, "low": {}})
+    assert characterise.LaneParameters.widest_lost(lane, "high") == 15.0
+    assert characterise.LaneParameters.widest_lost(lane, "high", "unpaired") == 20.0
+    assert np.isnan(characterise.LaneParameters.widest_lost(lane, "low"))
+    assert np.isnan(characterise.LaneParameters.widest_lost(SimpleNamespace(narrow_lost=None), "high"))
 
 
 # ------------------------------------------------------------------------------

@@ -562,3 +562,87 @@ def test_a_steady_step_reads_the_table():
     pad = 0.35 + np.interp(time, [0, 90 * PS, 110 * PS, 600 * PS], [-0.06, -0.06, 0.06, 0.06])
     edges, _ = model.comparator_edges(lane, time, pad, 0.35, UI, 0.0, 1)
     assert (edges[0] - 100 * PS) / PS == pytest.approx(50.0, abs=0.3)
+
+
+# ------------------------------------------------------------------------------
+# Width table of ddel
+# ------------------------------------------------------------------------------
+# A table whose narrowest entries ddel swallowed (change of minus twice the width)
+# and that shortens a 20 ps high pulse by 8 ps and a 40 ps one by 4 ps.
+
+SWALLOWED = {"high": {10.0: "swallowed", 15.0: "swallowed"}, "low": {10.0: "swallowed"}}
+
+
+def width_table(lost=None):
+    return parameters(width_ps=np.array([10.0, 15.0, 20.0, 40.0, 250.0]),
+                      narrow_high_ps=np.array([-20.0, -30.0, -8.0, -4.0, 0.0]),
+                      narrow_low_ps=np.array([-20.0, -2.0, -2.0, -1.0, 0.0]),
+                      narrow_lost=SWALLOWED if lost is None else lost)
+
+
+def pulse(width_ps, high=True):
+    """Comparator edges of one pulse of width_ps after a wide one of the other level."""
+    times = np.array([100.0, 600.0, 600.0 + width_ps, 1100.0]) * PS
+    rising = np.array([not high, high, not high, high])
+    return times, rising
+
+
+def test_width_between_entries_interpolates():
+    times, rising = pulse(30.0)
+    found, kinds = model.data_edges(width_table(), times, rising)
+    assert kinds.tolist() == rising.tolist()
+    assert (found[2] - found[1]) / PS == pytest.approx(30.0 - 6.0)
+    # A low pulse of 30 ps loses 1.5 ps
+    times, rising = pulse(30.0, high=False)
+    found, _ = model.data_edges(width_table(), times, rising)
+    assert (found[2] - found[1]) / PS == pytest.approx(28.5)
+
+
+def test_width_under_a_passed_narrowest_entry_raises():
+    times, rising = pulse(8.0)
+    with pytest.raises(ValueError, match="narrower than ddel's width table"):
+        model.data_edges(width_table({"high": {}, "low": {}}), times, rising)
+    # The low table passed its narrowest entry, though the high one swallowed it
+    times, rising = pulse(8.0, high=False)
+    with pytest.raises(ValueError, match="low pulse of 8.0 ps"):
+        model.data_edges(width_table({"high": {10.0: "swallowed"}, "low": {}}), times, rising)
+    # Parameters without the record of lost pulses know of none
+    with pytest.raises(ValueError):
+        model.data_edges(dataclasses.replace(width_table(), narrow_lost=None), *pulse(8.0))
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_swallowed_narrowest_entry_drops_narrower_pulses(high):
+    times, rising = pulse(4.0, high)
+    found, kinds = model.data_edges(width_table(), times, rising)
+    assert found.size == 2
+    assert found / PS == pytest.approx([100.0 + 92.5, 1100.0 + 92.5])
+    assert kinds.tolist() == [not high, high]
+
+
+def test_swallowed_entries_in_the_table_drop_their_pulses():
+    times, rising = pulse(12.0)
+    found, _ = model.data_edges(width_table(), times, rising)
+    assert found.size == 2
+
+
+def test_a_pulse_next_to_an_unpaired_entry_raises():
+    lost = {"high": {10.0: "swallowed", 15.0: "unpaired"}, "low": {10.0: "swallowed"}}
+    for width in (12.0, 15.0, 19.0):
+        with pytest.raises(ValueError, match="one edge alone"):
+            model.data_edges(width_table(lost), *pulse(width))
+    # Beyond the entries either side, and at the other level, the table holds
+    found, _ = model.data_edges(width_table(lost), *pulse(30.0))
+    assert (found[2] - found[1]) / PS == pytest.approx(24.0)
+    found, _ = model.data_edges(width_table(lost), *pulse(15.0, high=False))
+    assert (found[2] - found[1]) / PS == pytest.approx(13.0)
+    # Under a table whose narrowest entry lost one edge
+    with pytest.raises(ValueError):
+        model.data_edges(width_table({"high": {10.0: "unpaired"}, "low": {}}), *pulse(8.0))
+
+
+def test_simulate_refuses_a_garbled_record_of_lost_pulses():
+    for garbled in ({"high": {12.0: "swallowed"}}, {"up": {10.0: "swallowed"}}, ("high", 10.0),
+                    {"high": {10.0: "eaten"}}, {"high": (10.0,)}, {"high": {"ten": "swallowed"}}):
+        with pytest.raises(ValueError):
+            model.simulate(width_table(garbled), [0, 1, 0, 1, 1, 0, 0, 1], UI)

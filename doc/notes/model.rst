@@ -58,6 +58,12 @@ is::
 where Δ is the change of a pulse's width through ddel against the width of
 the pulse that edge i closes, zero for a pulse of 250 ps. A pulse that the
 delays turn inside out is removed with both its edges, as a swallowed bit.
+Δ is interpolated between the widths of the narrow-pulse deck, 10 to 250 ps.
+A pulse narrower than 10 ps is removed when ddel swallowed the 10 ps pulse of
+its level in the deck, and the model stops with an error otherwise, as the
+table holds nothing for it. The model stops too on a pulse that lies between
+the widths either side of one whose pulse ddel passed with one edge alone
+(section 4.2), as dd then no longer follows the line.
 
 esplit sends the rising data edges down chain A and the falling ones down
 chain B as toggles, which hold clears low. The chain's stages therefore carry
@@ -215,8 +221,12 @@ local loads of the lane:
   pairs of interp are one circuit, so a lead mirrors a lag.
 - narrow-pulse deck: ddel alone at the trained code, driven through 200 Ω with
   high and then low pulses of 250, 125, 90, 75 and 65 ps and then every 5 ps
-  down to 45 ps, each after 300 ps of the other level. The widest pulse of
-  each level sets the delay at which the others' edges are looked for. A lead
+  down to 10 ps, each after 300 ps of the other level. A pulse of 20 ps or
+  less keeps the 20 ps edges' slope and turns back before the rail, at 75 %
+  of the swing for 10 ps. Hold clears ddel's toggles again in a gap of 600 ps
+  between the high and the low pulses, so that a pulse that loses one edge
+  leaves the other level's pulses readable. The widest pulse of each level
+  sets the delay at which the others' edges are looked for. A lead
   pulse of 250 ps comes first and is not read, because ddel's first edge from
   its DC solution passes early. Each edge's toggle delay from the path deck is
   taken out of the width change, so that Δ holds the width's part alone.
@@ -604,6 +614,74 @@ longer than the table gives at the same overdrive, because the comparator
 deck's ramps steepen with overdrive and the pad's edges do not. The model's
 clock now sits 2 to 4 ps earlier in the bit than the lane's.
 
+4.2 Width table below 45 ps
+---------------------------
+
+The narrow-pulse deck reads pulses every 5 ps from 65 down to 10 ps, and hold
+clears ddel's toggles again between the high and the low pulses (section 2).
+The table below gives what ddel did with the pulses under 45 ps in the model
+bench runs at ss, tt and ff on the working tree after commit 939b669
+(``signoff sim signoff/microburst.toml model --corner X``, schematic). Every
+corner swallows the 10 and 15 ps pulses of both levels, so the table spans 10
+to 250 ps at every corner and a narrower comparator pulse is dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulses
+     - ss
+     - tt
+     - ff
+   * - high, swallowed
+     - 10 to 25 ps
+     - 10, 15 and 25 ps
+     - 10 and 15 ps
+   * - high, one edge lost
+     - 30 and 35 ps
+     - 20 ps
+     - none
+   * - high, narrowest passed whole, its Δ
+     - 40 ps, −26.2 ps
+     - 30 ps, −10.1 ps
+     - 20 ps, −11.0 ps
+   * - low, swallowed
+     - 10 to 25, 35 and 40 ps
+     - 10 to 25 ps
+     - 10 to 20 ps
+   * - low, one edge lost
+     - 30 ps
+     - none
+     - none
+   * - low, narrowest passed whole, its Δ
+     - 45 ps, −9.9 ps
+     - 30 ps, −16.0 ps
+     - 25 ps, −3.3 ps
+   * - widths at which the model stops, open ranges
+     - high 25 to 40 ps, low 25 to 35 ps
+     - high 15 to 25 ps
+     - none
+
+A pulse of which ddel passes one edge and loses the other leaves dd turned
+over against d until another edge is lost or hold clears the toggles. In a
+run of the ss deck alone with esplit's nodes saved (before the second hold),
+tr did not toggle on the opening edges of the 35 and 30 ps high pulses while
+tf toggled on their closing edges, so dd rose after the 35 ps pulse and fell
+321 ps later with the 30 ps pulse's closing edge. At tt the 20 ps high pulse
+lost its closing edge, and before the second hold the low pulses that
+followed were read turned over and the bench stopped (section 6). Near these
+widths the outcome also depends on the direction of the chains' toggles,
+and the table holds one direction for each width: in the first ss run on the
+same tree, whose low pulses counted their toggles on from the high ones, the
+40 ps low pulse passed with Δ = −15.7 ps and the 35 ps one lost one edge.
+
+From 45 to 250 ps the table is the previous deck's: that deck (45 to 250 ps,
+one hold), run alone on the netlists of the ss run, gives every Δ within
+0.1 ps of the new one. No comparator pulse of the lane stimulus, nor of the
+32 stimulus variants at 38 % duty, is narrower than 57 ps at any of the three
+corners (model on the runs' parameters), and the runs' sampling_error_ui
+(0.122, 0.145 and 0.163 at ss, tt and ff) and lane_margin_ui (0.222, 0.240
+and 0.228) are the same on a table cut at 45 ps and held below it.
+
 5 Apart bench
 =============
 
@@ -866,6 +944,23 @@ The failures below were met while the model and its decks were brought up.
        straight line from 65 to 45 ps, and τ_dd ignored the toggle of chain B.
      - The terms of section 4.1. The same run replayed on the model of
        b34c2b4 gives 0.189 UI (9.4 %).
+   * - The model held ddel's width change at its 45 ps figure for every
+       narrower comparator pulse, so such a pulse was neither narrowed
+       further nor swallowed.
+     - The narrow-pulse deck's table ran from 45 ps, and the interpolation
+       holds the end of a table beyond it.
+     - The table runs every 5 ps down to 10 ps, which ddel swallows at every
+       corner (section 4.2). A narrower pulse is dropped only where ddel
+       swallowed the 10 ps pulse of its level, and the model stops on any
+       other width outside the table.
+   * - With the table extended to 10 ps, the model bench at tt stopped with
+       "ddel never closed the 25 ps pulse".
+     - ddel passed the opening edge of the 20 ps high pulse and lost its
+       closing one, so dd stayed turned over against d and the low pulses
+       that followed were read wrongly.
+     - Hold clears ddel's toggles between the high and the low pulses. A
+       pulse with one edge lost is marked as such, and the model stops on
+       the widths either side of it.
    * - The path deck's ring releases came 4.5 ps later than the lane's, so
        the model's clock sat 4 ps late in the lane at tt and at ss.
      - The path deck gave rr and rf a route of their own, beside the one
