@@ -780,3 +780,80 @@ in ``signoff/pending``.
        margin reader now reads the 32 % lane.
      - interp bench (error64_ps, printed); interp3 bench copy
        (benches/interp3.toml, outside the sign-off run); review-W3.
+
+9. Findings after the sampling point
+------------------------------------
+
+The review of commit 939b669 read the whole CI on a clean clone, the lane's
+waveforms at every corner with a margin reader of its own, lane runs at
+4 Gb/s in band 1, at 32 % received duty, on a held-out stimulus and with a
+residual offset, and the changed circuits, logic and benches. The table gives
+each finding with its fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X1
+     - The model's width table for ddel ran from 45 to 250 ps and held the
+       45 ps figure below it. A 43.5 ps comparator pulse that reached dd at
+       30.2 ps at ss was kept wider, and the model gave 0.185 UI against the
+       transistors' 0.127 UI.
+     - major
+     - The narrow-pulse deck reads every 5 ps down to 10 ps, which ddel
+       swallows at every corner. A narrower pulse is dropped where ddel
+       swallowed the 10 ps pulse, and the model stops on a width the table
+       does not hold (model notes, section 4.2). The deck found that ddel
+       passes one edge alone of some pulses of 20 to 35 ps, which leaves dd
+       turned over until the next hold; esplit-unpaired.
+     - model bench (narrow_swallow_high_ps and the like, printed); lane,
+       lane32 and mode through the model.
+   * - X2
+     - A pulse lost at dd beside a counted run left that side unread
+       (unread_sides), which no row held, so a swallowed preamble pulse could
+       remove the worst side from the margin.
+     - major
+     - ``measure.swallowed_pulses`` counts the pulses of each burst lost
+       before dd, preambles and postambles included, on transistors and on
+       the model for the same stimulus, and the project's rows
+       swallowed_equal and mode_swallowed_equal hold the two counts equal.
+     - lane (swallowed_equal), mode (mode_swallowed_equal); lane32 prints
+       the same figures.
+   * - X3
+     - dchain's copy of hdel's driver kept fdacc when hdel's driver took
+       fdacd, so in band 1 the clock path's driver switched 8 to 10 ps
+       before dd's. A lane at 4 Gb/s sampled 42.5 ps early.
+     - major
+     - dchain's driver copy takes fdacd. Band 0 is unchanged (the lane at
+       tt printed the same figures). The rest of band 1's skew goes with
+       the gate copy of V2 once the interpolator is linear (W3).
+     - edge (band-1 skew, printed); mode (b1_centre_offset_ps, printed);
+       review-V2.
+   * - X4
+     - shaper3 and interp3 were run only at band 0's stage delay.
+     - major
+     - Band-1 slots in the interpolator's bench before shaper3 goes into the
+       lane.
+     - interp bench in both bands; review-W3 (not built).
+   * - X5
+     - The whole CI took 94 minutes on the review's machine, and the mode
+       bench and lane32 were still to come.
+     - critical
+     - The longest benches come first in the configuration, the mode
+       bench's 8 Gb/s bursts are no longer than the change needs, and
+       lane32 runs at tt alone. Run times are read as ratios of the lane
+       bench at tt in the same run.
+     - bench times of each whole run; lane-runtime, mode-runtime.
+   * - X6
+     - On the held-out stimulus at ss the model gave 0.185 UI against
+       0.127 UI on transistors (45.6 %).
+     - critical
+     - X1 first, then the model's worst variant in the lane bench once the
+       ring-timed interpolator is in (W1, W3).
+     - lane on the model's worst variant (not built); make lane-variants;
+       review-W1.

@@ -23,18 +23,19 @@ UI             = 1 / BITRATE
 BAND           = 0
 RING_TARGET_HZ = 4e9
 RINGS          = (("a", 0), ("b", 1))
-RESUME_SKIP    = 2
+RESUME_SKIP    = stimulus.RESUME_SKIP
 OFFSET_MV      = 10.0
 
 # vref is aimed 0.1 % under the 38 % duty cycle, so that the small difference in
 # pad loading between the reference deck and the lane cannot lift the lane's
 # printed figure over 38 %.
 DUTY_AIM       = 0.379
+DUTY_ENVIRONMENT = "LANE_DUTY_AIM"
 
 
 def duty_aim(environment):
     """Received duty cycle that vref is set for, DUTY_AIM unless LANE_DUTY_AIM gives a fraction in (0, 0.5]."""
-    text = environment.get("LANE_DUTY_AIM")
+    text = environment.get(DUTY_ENVIRONMENT)
     if text is None:
         return DUTY_AIM
     try:
@@ -277,6 +278,16 @@ def margins(plan, clock_edges, data_edges):
     return measure.sampling_margins(plan.bits, counted_bits(plan), bit0, plan.ui, clock_edges, data_edges)
 
 
+BURSTS = (("pre1", "post1"), ("pre2", "post2"))
+
+
+def swallowed(plan, data_edges):
+    """Pulses of both bursts, preamble and postamble included, that never reach the data output."""
+    bit0 = measure.data_latency(plan.bits, plan.ui, data_edges)
+    return sum(measure.swallowed_pulses(plan.bits, plan.segments[first].start, plan.segments[last].end, bit0, plan.ui,
+                                      data_edges) for first, last in BURSTS)
+
+
 def agreement_pct(model_margin, transistor_margin):
     """|model - transistors| as a share of the transistors' margin, in %."""
     if transistor_margin == 0:
@@ -285,16 +296,29 @@ def agreement_pct(model_margin, transistor_margin):
 
 
 def model_margins(parameters, plan, offset_mv=0.0):
-    """Model margins on the lane's stimulus at the lane's comparator offset and with the offset at either bound."""
-    found = {}
+    """Model margins on the lane's stimulus at the lane's comparator offset and with the offset at either bound.
+
+    Returns the margins by offset and the pulses swallowed at the lane's own offset.
+    """
+    found, lost = {}, None
     for offset in (offset_mv, OFFSET_MV, -OFFSET_MV):
-        run = model.simulate(parameters, plan.bits, plan.ui, offset_mv=offset, neighbours=plan.neighbour_bits,
-                             hold=model.plan_hold(plan))
+        # A width that ddel's table does not hold stops the model at that offset alone
+        try:
+            run = model.simulate(parameters, plan.bits, plan.ui, offset_mv=offset, neighbours=plan.neighbour_bits,
+                                 hold=model.plan_hold(plan))
+        except ValueError as refused:
+            print(f"lane: model at {offset:+g} mV not run: {refused}", file=sys.stderr)
+            continue
+        if offset == offset_mv and lost is None:
+            try:
+                lost = swallowed(plan, run.data_edges)
+            except ValueError as missing:
+                print(f"lane: model's swallowed pulses not printed: {missing}", file=sys.stderr)
         try:
             found[offset] = margins(plan, run.clock_edges, run.data_edges).worst_ui
         except ValueError as missing:
             print(f"lane: model margin at {offset:+g} mV not printed: {missing}", file=sys.stderr)
-    return found
+    return found, lost
 
 
 # ------------------------------------------------------------------------------
@@ -395,14 +419,24 @@ def diagnostics(plan, codes, time, level, received, half, latch=None):
         found["unread_sides"] = sampling.unread_sides
     except ValueError as missing:
         print(f"lane: sampling margin not printed: {missing}", file=sys.stderr)
+    try:
+        found["swallowed_pulses"] = swallowed(plan, measure.crossings(time, level["xlane.dd"], half))
+    except ValueError as missing:
+        print(f"lane: swallowed pulses not printed: {missing}", file=sys.stderr)
     return found
 
 
-def model_figures(parameters, plan, transistor_margin, vref, offset_mv=0.0):
+def model_figures(parameters, plan, transistor_margin, vref, offset_mv=0.0, transistor_swallowed=None):
     # The model runs on the lane's own reference, as part of the same stimulus.
     # Its own choice of vref for the duty cycle is printed beside it.
-    modelled = model_margins(dataclasses.replace(parameters, vref=vref), plan, offset_mv)
+    modelled, lost = model_margins(dataclasses.replace(parameters, vref=vref), plan, offset_mv)
     found = {"model_vref_mv": 1000 * parameters.vref}
+    if lost is not None:
+        found["model_swallowed_pulses"] = lost
+        if transistor_swallowed is None:
+            print("lane: swallowed pulses not compared: the lane gave no count", file=sys.stderr)
+        else:
+            found["swallowed_gap"] = abs(lost - transistor_swallowed)
     if offset_mv in modelled:
         found["model_margin_ui"] = modelled[offset_mv]
         if transistor_margin is None:
@@ -517,7 +551,7 @@ def run_stimulus(corner, clock, setting, plan, offset_mv=0.0, prefix="", harmful
     if setting.parameters is None:
         characterise_model(corner, clock, setting)
     report(clock.step("model runs", model_figures, setting.parameters, plan, values.get("sampling_margin_ui"),
-                      codes.vref, offset_mv), prefix)
+                      codes.vref, offset_mv, values.get("swallowed_pulses")), prefix)
 
 
 def worst_of(corner, clock, setting, candidates):

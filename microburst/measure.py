@@ -445,6 +445,38 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
     )
 
 
+def swallowed_pulses(sent_bits, first, last, bit0_time, ui, data_edges):
+    """Pulses lost at the data output among the transitions of bits first..last-1.
+
+    A transition is absent when no data edge lies within half a UI of it. Each
+    lost pulse takes two neighbouring transitions with it, so a group of
+    absent transitions in a row counts half its length, and a group of odd
+    length (an edge moved by more than half a UI) raises ValueError.
+    """
+    if ui <= 0:
+        raise ValueError(f"UI must be positive, got {ui}")
+    if not np.isfinite(bit0_time):
+        raise ValueError(f"bit 0 time must be finite, got {bit0_time}")
+    bits = _bits(sent_bits, "sent stream")
+    data = _times(data_edges, "data edges")
+    if not 0 <= first < last <= bits.size:
+        raise ValueError(f"bits {first}..{last - 1} do not lie inside the sent stream of {bits.size} bits")
+    if data.size == 0:
+        raise ValueError("no data edges to look for the pulses in")
+    index, _ = _transitions(bits)
+    index = index[(index >= first) & (index < last)]
+    expected = bit0_time + index * ui
+    absent = np.abs(data[_nearest_index(expected, data)] - expected) > ui / 2
+
+    # Lengths of the groups of absent transitions
+    bounds = np.flatnonzero(np.diff(np.concatenate(([0], absent.astype(int), [0]))))
+    lengths = bounds[1::2] - bounds[::2]
+    if np.any(lengths % 2):
+        lone = int(index[bounds[::2][lengths % 2 == 1][0]])
+        raise ValueError(f"the transition at bit {lone} is missing at the data output without its pulse's other edge")
+    return int(lengths.sum() // 2)
+
+
 def own_edge_offsets(centres, clock_edges):
     """Signed offset of each bit's own sampling edge from its centre, for one run of consecutive bits.
 

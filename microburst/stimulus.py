@@ -24,6 +24,7 @@ PRBS_SECOND     = 34
 POSTAMBLE_LAST  = 12
 TAIL_UI         = 8
 HOLD_DELAY_UI   = 4
+RESUME_SKIP     = 2
 RELEASE_LEAD    = 1e-9
 RELEASE_OFFSET  = 0.37
 VICTIM_SEED     = 0x7F
@@ -266,3 +267,125 @@ def variants(count=VARIANT_COUNT, seed=VARIANT_SEED):
 def variant_plan(variant, bitrate=BITRATE):
     return lane_plan(bitrate, victim_seed=variant.victim_seed, neighbour_seeds=tuple(variant.neighbour_seeds),
                      release_offset=variant.release_offset)
+
+
+# ------------------------------------------------------------------------------
+# Mode-change stimulus
+# ------------------------------------------------------------------------------
+# Three bursts on one timeline: full speed in band 0, half speed in band 1 and
+# full speed again, with hold between them. The band and the codes change in
+# the middle of each hold, as the logic applies a mode change in hold. Each
+# burst is a stream of its own rate from the start of its lead, and the line
+# is low between the streams.
+
+MODE_BURSTS     = ((0, 8e9, 16), (1, 4e9, 34), (0, 8e9, 18))
+MODE_POSTAMBLE  = 12
+
+
+@dataclass
+class Burst:
+    band: int
+    ui: float
+    origin: float
+    bits: list
+    segments: dict
+    release: float
+    request: float
+    neighbour_bits: list
+
+    @property
+    def end(self):
+        return self.origin + len(self.bits) * self.ui
+
+
+@dataclass
+class ModePlan:
+    bursts: list
+    switches: list
+    stop: float
+    victim_pwl: str
+    hold_pwl: str
+    band_pwl: str
+    neighbour_pwl: list
+
+    @property
+    def hold(self):
+        """(rise, fall) of every hold, the first from power-up."""
+        rises = [0.0] + [burst.request for burst in self.bursts[:-1]]
+        return list(zip(rises, [burst.release for burst in self.bursts]))
+
+
+def timed_pwl(pieces, stop, vdd="{vdd}", edge=EDGE):
+    """PWL text for streams (origin, bits, ui) laid on one timeline, low outside them."""
+    levels = ("0", _level(vdd))
+    points, level, last = [(0.0, levels[0])], 0, 0.0
+    for origin, bits, ui in pieces:
+        if origin < last or not 0 < edge < ui:
+            raise ValueError(f"a stream at {origin:.4e} s overlaps the one before or has edges longer than its UI")
+        for index, bit in enumerate(list(bits) + [0]):
+            if bit != level:
+                instant = origin + index * ui
+                points += [(instant - edge / 2, levels[level]), (instant + edge / 2, levels[bit])]
+                level = bit
+        last = origin + len(bits) * ui
+    if stop <= last:
+        raise ValueError(f"the run stops at {stop:.4e} s, inside the last stream")
+    points.append((stop, levels[0]))
+    return _pwl_text(points)
+
+
+def mode_plan(bursts=MODE_BURSTS, idle=IDLE, victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
+              postamble=MODE_POSTAMBLE, release_lead=RELEASE_LEAD, release_offset=RELEASE_OFFSET):
+    """Bursts of (band, bitrate, PRBS bits) with idle between them; the PRBS runs on from burst to burst."""
+    if not bursts or bursts[0][0] != 0:
+        raise ValueError("the mode stimulus starts with a burst in band 0")
+    if any(count <= RESUME_SKIP for _, _, count in bursts[1:]):
+        raise ValueError(f"every burst after the first needs more than {RESUME_SKIP} PRBS bits")
+    prbs = prbs7(sum(count for _, _, count in bursts), victim_seed)
+    found, switches, origin, used, phase = [], [], 0.0, 0, 0
+    for band, bitrate, count in bursts:
+        ui = 1.0 / bitrate
+        release_ui = math.ceil(release_lead / ui - 1e-9) + 1
+        if LEAD_UI <= release_ui:
+            raise ValueError(f"lead of {LEAD_UI} UI is too short to release hold {release_ui} UI ahead")
+        if found:
+            release = found[-1].request + idle
+            origin = release - (LEAD_UI - release_ui + release_offset) * ui
+            switches.append((found[-1].request + release) / 2)
+        layout = [("lead", [0] * LEAD_UI), ("pre", _alternating(PREAMBLE_UI)), ("prbs", prbs[used:used + count]),
+                  ("post", _alternating(postamble)), ("tail", [0] * HOLD_DELAY_UI)]
+        used += count
+        bits, segments = [], {}
+        for name, chunk in layout:
+            start = len(bits)
+            bits.extend(chunk)
+            segments[name] = Segment(name, start, len(chunk), origin + start * ui, origin + len(bits) * ui)
+        release = segments["pre"].t_start - (release_ui - release_offset) * ui
+        request = segments["tail"].t_stop
+        found.append(Burst(band, ui, origin, bits, segments, release, request, []))
+
+    # The neighbours run on through each hold at the rate of the burst before it.
+    # Without their edges the step grew through the hold until the run stopped
+    # on "timestep too small" (ff), which the lane's holds, with the neighbours
+    # running, never did.
+    last = found[-1]
+    stop = last.end + TAIL_UI * last.ui
+    for burst, following in zip(found, [burst.origin for burst in found[1:]] + [stop]):
+        count = len(burst.bits) + int(np.floor((following - burst.end) / burst.ui - 1e-6)) - (following == stop)
+        burst.neighbour_bits = [prbs7(count, prbs_seed(phase, seed)) for seed in neighbour_seeds]
+        phase += count
+    releases = [burst.release for burst in found]
+    requests = [burst.request for burst in found[:-1]]
+    hold_edges = sorted(releases + requests)
+    band_edges = [switch for switch, (before, after) in zip(switches, zip(found, found[1:]))
+                  if before.band != after.band]
+    return ModePlan(
+        bursts=found,
+        switches=switches,
+        stop=stop,
+        victim_pwl=timed_pwl([(burst.origin, burst.bits, burst.ui) for burst in found], stop),
+        hold_pwl=level_pwl(hold_edges, stop, 1),
+        band_pwl=level_pwl(band_edges, stop, 0) if band_edges else None,
+        neighbour_pwl=[timed_pwl([(burst.origin, burst.neighbour_bits[index], burst.ui) for burst in found], stop)
+                       for index in range(len(neighbour_seeds))],
+    )

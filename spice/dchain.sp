@@ -18,8 +18,8 @@ xs2d     t sp sn vdd vss s2d
 nksp     sp sn vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, as in hdel
 nksn     sn sp vss vss nmos_lvt l=20n nfin=4 asej='4*1.188e-15' adej='4*1.188e-15' psej='4*88e-9' pdej='4*88e-9'  $ 4 fins, as in hdel
 xdrv     sn sp tp tn vss vss vdd vss gstage
-xf0p     tp c7 c8 c9 c10 band vdd vss fdacc
-xf0n     tn c7 c8 c9 c10 band vdd vss fdacc
+xf0p     tp c7 c8 c9 c10 band vdd vss fdacd
+xf0n     tn c7 c8 c9 c10 band vdd vss fdacd
 csp      sp vss '2f*cscale*wscale'
 csn      sn vss '2f*cscale*wscale'
 ctp      tp vss '2f*cscale*wscale'

@@ -144,6 +144,47 @@ def test_model_margins_keep_each_offset(plan, monkeypatch, shifts, worst):
     assert found["margin_agreement_pct"] == pytest.approx(100 * (57.5 / 125 - 0.4) / 0.4, abs=1e-4)
 
 
+def test_swallowed_pulses_of_both_bursts(plan):
+    _, data = edges_of(plan.bits, LATENCY)
+    assert lane.swallowed(plan, data) == 0
+    pre1, pre2 = plan.segments["pre1"], plan.segments["pre2"]
+    gone = [np.argmin(np.abs(data - (LATENCY + bit * UI))) for bit in (pre1.start, pre1.start + 1, pre2.start,
+                                                                          pre2.start + 1)]
+    assert lane.swallowed(plan, np.delete(data, gone)) == 2
+    assert lane.swallowed(plan, np.delete(data, gone[2:])) == 1
+
+
+@pytest.mark.parametrize("model_lost, gap", [(0, 1), (2, 1), (1, 0)])
+def test_model_figures_hold_swallowed_pulses_against_the_lane(plan, monkeypatch, model_lost, gap):
+    pre1 = plan.segments["pre1"]
+
+    def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=()):
+        clock, data = edges_of(bits, LATENCY)
+        singles = [bit for bit in range(pre1.start, plan.segments["prbs1"].end - 2)
+                   if bits[bit - 1] != bits[bit] != bits[bit + 1]][:model_lost]
+        gone = [np.argmin(np.abs(data - (LATENCY + index * UI))) for bit in singles for index in (bit, bit + 1)]
+        return SimpleNamespace(clock_edges=clock, data_edges=np.delete(data, gone), decisions=None)
+
+    monkeypatch.setattr(lane.model, "simulate", simulate)
+    found = lane.model_figures(Parameters(vref=0.41), plan, 0.4, 0.405, transistor_swallowed=1)
+    assert found["model_swallowed_pulses"] == model_lost
+    assert found["swallowed_gap"] == gap
+
+
+def test_model_refusing_one_offset_leaves_the_others(plan, monkeypatch):
+    def simulate(parameters, bits, ui, offset_mv=0.0, neighbours=None, hold=()):
+        if offset_mv > 0:
+            raise ValueError("a pulse narrower than the width table")
+        clock, data = edges_of(bits, LATENCY)
+        return SimpleNamespace(clock_edges=clock, data_edges=data, decisions=None)
+
+    monkeypatch.setattr(lane.model, "simulate", simulate)
+    found = lane.model_figures(Parameters(vref=0.41), plan, 0.5, 0.405, transistor_swallowed=0)
+    assert found["model_margin_ui"] == pytest.approx(0.5, abs=1e-6)
+    assert "model_margin_offset_worst_ui" not in found
+    assert found["swallowed_gap"] == 0
+
+
 # ------------------------------------------------------------------------------
 # Reference for the received duty cycle
 # ------------------------------------------------------------------------------
@@ -441,7 +482,7 @@ class FakeLane:
         return {"prbs_errors": 0, "ring_a_error_pct": 100 * codes.error_a, "ring_b_error_pct": 100 * codes.error_b,
                 "sampling_margin_ui": 0.142}
 
-    def model(self, parameters, plan, margin, vref, offset_mv=0.0):
+    def model(self, parameters, plan, margin, vref, offset_mv=0.0, swallowed=None):
         assert parameters.vref == 0.403 and margin == 0.142 and vref == 0.408
         return {"model_margin_ui": 0.218}
 

@@ -450,6 +450,46 @@ def test_margins_refuse_a_swallowed_counted_pulse():
         measure.sampling_margins(STREAM, range(14, 74), latency, UI, centres(STREAM, latency), data)
 
 
+def test_swallowed_pulses_count_each_lost_pulse():
+    latency = 300 * PS
+    data = edges_of(STREAM, latency)
+    assert measure.swallowed_pulses(STREAM, 6, len(STREAM) - 6, latency, UI, data) == 0
+
+    # The preamble's last 1 (bit 12) and the PRBS's first single bit (bit 20) vanish
+    single = singles(STREAM, range(20, 70))[0]
+    lost = without_pulse(without_pulse(data, latency, 12, 13), latency, single, single + 1)
+    assert measure.swallowed_pulses(STREAM, 6, len(STREAM) - 6, latency, UI, lost) == 2
+    assert measure.swallowed_pulses(STREAM, 14, len(STREAM) - 6, latency, UI, lost) == 1
+    assert measure.swallowed_pulses(STREAM, 6, single, latency, UI, lost) == 1
+
+
+def test_swallowed_pulses_refuse_a_lone_missing_edge():
+    latency = 300 * PS
+    data = edges_of(STREAM, latency)
+    gone = np.argmin(np.abs(data - (latency + 12 * UI)))
+    with pytest.raises(ValueError, match="bit 12"):
+        measure.swallowed_pulses(STREAM, 6, len(STREAM) - 6, latency, UI, np.delete(data, gone))
+
+    # With every edge of the preamble gone, its four pulses are lost
+    assert measure.swallowed_pulses(STREAM, 6, 14, latency, UI, data[data > latency + 14 * UI]) == 4
+
+
+def test_swallowed_pulses_bad_input():
+    latency = 300 * PS
+    data = edges_of(STREAM, latency)
+    for first, last in ((-1, 20), (20, 20), (10, len(STREAM) + 1)):
+        with pytest.raises(ValueError):
+            measure.swallowed_pulses(STREAM, first, last, latency, UI, data)
+    with pytest.raises(ValueError):
+        measure.swallowed_pulses(STREAM, 6, 40, latency, UI, [])
+    with pytest.raises(ValueError):
+        measure.swallowed_pulses(STREAM, 6, 40, latency, 0.0, data)
+    with pytest.raises(ValueError):
+        measure.swallowed_pulses(STREAM, 6, 40, float("nan"), UI, data)
+    with pytest.raises(ValueError):
+        measure.swallowed_pulses([0, 2, 1], 0, 3, latency, UI, data)
+
+
 def test_margins_bad_input():
     latency = 300 * PS
     clock = centres(STREAM, latency)

@@ -63,6 +63,9 @@ model_vref_mv                        vref that the model sets for itself
 model_margin_ui                      margin of the model on the same stimulus
 model_margin_offset_worst_ui         worse model margin with +10 mV or -10 mV of comparator offset
 margin_agreement_pct                 abs(model - transistors) / transistors x 100
+swallowed_pulses                     pulses of both bursts, preambles and postambles included, lost before dd
+model_swallowed_pulses               the same on the model, at the lane's comparator offset
+swallowed_gap                        abs(model_swallowed_pulses - swallowed_pulses), held at 0 (row swallowed_equal)
 stimulus_variant                     variant the bench ran, with the stimulus set to the worst
 ==================================== =============================================================
 
