@@ -844,10 +844,12 @@ each finding with its fix and cover.
      - The whole CI took 94 minutes on the review's machine, and the mode
        bench and lane32 were still to come.
      - critical
-     - The longest benches come first in the configuration, the mode
-       bench's 8 Gb/s bursts are no longer than the change needs, and
-       lane32 runs at tt alone. Run times are read as ratios of the lane
-       bench at tt in the same run.
+     - The mode bench's 8 Gb/s bursts are no longer than the change needs,
+       and lane32 runs at tt alone. The configuration lists the longest
+       benches first, but signoff run starts the benches of the locked rows
+       first, so the edge and long-run benches still end the group. The
+       whole CI on 7cdc4b5 took 62.7 minutes, 2.30 times the lane bench at
+       tt, against 2.0 (not met).
      - bench times of each whole run; lane-runtime, mode-runtime.
    * - X6
      - On the held-out stimulus at ss the model gave 0.185 UI against

@@ -141,6 +141,17 @@ than half a UI off at bits 30 and 31 at +10 mV, the pair of 1s after five 0s.
 The model's narrowest level at dd was 38.1 ps at 0 mV, against 28.1 ps on
 transistors.
 
+The lane32 bench (``python3 -m microburst.lane32``) is the lane bench with
+that aim, and the sign-off run holds it at tt alone (stretch row prbs_dcd32).
+Its run on the working tree after commit 939b669 (``signoff sim``, tt,
+schematic) again carried every bit, at 31.9 % received duty (comparator
+27.8 %), with a signed margin of 0.018 UI (opening 24.6 ps, closing 2.3 ps at
+bit 24) and the clock 11.1 ps late. The model, replayed on that run's
+parameters, gave 0.053 UI (margin_agreement_pct 186.6) and lost no pulse,
+and its run at +10 mV stopped on a 17.2 ps comparator pulse, next to the
+20 ps width whose closing edge ddel loses at tt (model notes, section 4.2).
+That run is left out of the figures, and the lane prints the other two.
+
 The model runs on the same bits, neighbours and hold times
 (``model.simulate`` with ``model.plan_hold``), with the parameters that
 ``characterise.lane_parameters`` measures at the lane's codes and ring errors,

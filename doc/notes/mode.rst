@@ -71,36 +71,45 @@ swallowed_gap                      sum over the bursts of abs(model - transistor
 2. Results
 ----------
 
-The table gives the figures of ``signoff sim signoff/microburst.toml mode``
-at tt and ss on the working tree after commit 939b669 (schematic), with the
-neighbours still low in the holds (section 3). Both runs carried every
-counted bit.
+The table gives the mode bench's figures in the whole CI run on a clean clone
+of commit 7cdc4b5 (schematic; the model lines from the model on the same run's
+characterisation). Every counted bit was carried at every corner.
 
-=============================== ========= =========
-Figure                          tt        ss
-=============================== ========= =========
-errors, bits                    0, 64     0, 64
-code_a_0, code_a_1              845, 988  169, 92
-ring_a_1_error_pct              0.0090    0.0371
-energy_half_pj_per_bit          1.52      1.13
-b0_margin_ui                    0.252     0.235
-b1_margin_ui                    0.202     0.200
-b2_margin_ui                    0.284     0.282
-b1_centre_offset_ps             -42.6     -43.2
-b0_swallowed ... b2_swallowed   0, 0, 0   0, 0, 0
-b1_model_margin_ui              0.217     0.209
-b1_margin_agreement_pct         7.7       4.8
-swallowed_gap                   0         0
-mode deck, minutes              16.7      15.7
-whole bench, minutes            28.1      25.9
-=============================== ========= =========
+=============================== ========= ========= =========
+Figure                          tt        ss        ff
+=============================== ========= ========= =========
+errors, bits                    0, 64     0, 64     0, 64
+code_a_0, code_a_1              845, 988  169, 92   1389, 1706
+ring_a_1_error_pct              0.0090    0.0371    -0.0037
+vref_mv                         399.8     381.9     416.7
+energy_half_pj_per_bit          1.52      1.13      2.11
+b0_margin_ui                    0.252     0.235     0.235
+b1_margin_ui                    0.205     0.203     0.150
+b2_margin_ui                    0.288     0.281     0.264
+b0_centre_offset_ps             -1.9      -2.3      -5.2
+b1_centre_offset_ps             -43.1     -43.4     -56.0
+b2_centre_offset_ps             -4.7      -3.0      -9.1
+latch_before_ps                 44.3      25.7      53.2
+latch_after_ps                  34.0      43.9      30.2
+b1_model_margin_ui              0.219     0.211     0.178
+b1_margin_agreement_pct         6.9       4.1       18.3
+swallowed_gap                   0         0         0
+mode deck, minutes              22.2      21.2      23.5
+whole bench, minutes            37.8      35.9      39.1
+=============================== ========= ========= =========
 
-At 4 Gb/s the clock sits 43 ps early in its 250 ps bit, because ddel's
+At 4 Gb/s the clock sits 43 to 56 ps early in its 250 ps bit, because ddel's
 stand-in gate still carries band loads that pctl's gate does not (design
-review, V2), but the margin left is 0.20 UI. Energy per bit at half speed is
-larger because the termination and the bias do not scale with the bit rate.
-The model's characterisation in both bands took 8.0 and 6.7 minutes of each
-bench, five benches running side by side on eight cores.
+review, V2), but the margin left is 0.15 UI or more. The short 8 Gb/s bursts
+sample up to 9.1 ps early at ff; no row holds them, and the lane bench's own
+sampling point (0.8, 0.5 and -2.1 ps in the same run) is read over 161 bits.
+Energy per bit at half speed is the larger because the termination and the
+bias do not scale with the bit rate. The model's characterisation in both
+bands took 10.2 to 11.2 minutes of each bench.
+
+Earlier ``signoff sim`` runs of the bench at tt and ss on the working tree
+after commit 939b669, with the neighbours low in the holds, gave the same
+errors, codes and band-1 margins within 0.003 UI.
 
 3. Design failures
 ------------------

@@ -24,12 +24,13 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit e60655e, `signoff run` with every bench at tt, ss and
-ff, SIGNOFF OPEN), each with its bench. The design is the redesigned ring,
+clean clone of commit 7cdc4b5, `signoff run` with every bench at tt, ss and
+ff, SIGNOFF PASS), each with its bench. The design is the redesigned ring,
 hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs
 and a band load on its driver, ddel's stage copies released through their
 reset, a comparator whose 56-fin input pair has 1.2 kΩ of degeneration, and
-a polarity latch whose input halves close together. Lane, ring, offset,
+a polarity latch whose input halves close together, with hdel's driver DAC
+copied onto dchain's driver. Lane, mode, ring, offset,
 edge and block figures come from the transistor schematics with estimated
 wire loads (schematic). The sampling point, the model margin and the training
 time come from the bit-level model, whose parameters are characterised on the
@@ -50,8 +51,17 @@ layout. Rows that are not met or not built yet are listed in
 | Sampling point from the centre of the worst margins | within 3 ps | 0.79 ps | 0.50 ps | −2.09 ps | lane | schematic |
 | Polarity latch margin, nearest crossing | (printed) | 26.1 ps | 31.2 ps | 19.3 ps | lane | schematic |
 | Polarity latch margin before and after the freeze, less follow and hold time | (printed) | 43.1 ps, 34.6 ps | 26.3 ps, 43.8 ps | 51.0 ps, 27.2 ps | lane | schematic |
-| Model margin on the lane stimulus | (printed) | 0.230 UI | 0.212 UI | 0.222 UI | lane | model |
-| Margin agreement, model against transistors | at most 20 % | 2.61 % | 2.32 % | 0.06 % | lane | both |
+| Model margin on the lane stimulus | (printed) | 0.231 UI | 0.212 UI | 0.222 UI | lane | model |
+| Margin agreement, model against transistors | at most 20 % | 3.17 % | 2.28 % | 0.02 % | lane | both |
+| Pulses lost before dd, transistors and model | equal (project row) | 0, 0 | 0, 0 | 0, 0 | lane | both |
+| Errors and bits through 8 Gb/s, 4 Gb/s in band 1 and 8 Gb/s, on stored codes after hold | 0, at least 64 | 0, 64 | 0, 64 | 0, 64 | mode | schematic |
+| Ring codes, band 0 and band 1 | | 845, 988 | 169, 92 | 1389, 1706 | mode | logic on model |
+| Signed margin and sampling point at 4 Gb/s | (printed; not centred, review-V2) | 0.205 UI, −43.1 ps | 0.203 UI, −43.4 ps | 0.150 UI, −56.0 ps | mode | schematic |
+| Margin agreement at 4 Gb/s, model against transistors | (printed) | 6.9 % | 4.1 % | 18.3 % | mode | both |
+| Pulses lost before dd in the three bursts, transistors against model | equal (project row) | 0 apart | 0 apart | 0 apart | mode | both |
+| Energy per bit at 4 Gb/s | (printed) | 1.52 pJ/bit | | | mode | schematic |
+| PRBS7 errors at 32 % received duty (31.9 % at the pad) | (stretch) 0 | 0 of 127 and 34 | | | lane32 | schematic |
+| Signed margin and sampling point at 32 % | (printed) | 0.018 UI, +11.1 ps | | | lane32 | schematic |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
 | Ring error from 4 GHz at the logic's codes | at most 0.4 % | 0.024 % | 0.00074 % | 0.017 % | ring | schematic |
 | Ring error from 2 GHz at the logic's codes | at most 0.4 % | 0.0090 % | 0.037 % | 0.0036 % | ring | schematic |
@@ -67,8 +77,8 @@ layout. Rows that are not met or not built yet are listed in
 | Training from reset to ready | (stretch 30 us) | 25.1 us | 28.5 us | 27.7 us | model | model |
 | Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.16 ps | 1.54 ps | 1.03 ps | apart | schematic |
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
-| The same in band 1, on band 1's trained codes | (printed) within 3 % | 1.0 %, −1.7 % | −1.6 %, −2.5 % | 1.6 %, 2.3 % | edge | schematic |
-| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −47.5 ps; +0.8, −9.9 ps | −48.2 ps; +4.3, −9.4 ps | −55.7 ps; +0.0, −9.4 ps | edge | schematic |
+| The same in band 1, on band 1's trained codes | (printed) within 3 % | 1.0 %, −1.7 % | −1.6 %, −2.5 % | 1.7 %, 2.3 % | edge | schematic |
+| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −39.9 ps; +0.8, −9.9 ps | −39.8 ps; +4.3, −9.4 ps | −48.3 ps; +0.0, −9.4 ps | edge | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.56 ps | | interp | schematic |
 | Interpolator crossing error, 0 to 64 ps | (not met, review-W3) | 11.1 ps | 7.45 ps | 13.3 ps | interp | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 15, 0 | | | logic | logic on model |
@@ -84,16 +94,18 @@ layout. Rows that are not met or not built yet are listed in
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run, on the
-developers' machine with nothing else running, the whole CI took 50.3
-minutes (sign-off rows 40.9, faults 8.7, 523 tests passed), the lane benches
-24.9, 22.9 and 25.8 minutes at tt, ss and ff (lane deck 19.4, 17.3 and 20.0,
-latch deck 1.1 to 1.2), the edge benches 18.6, 17.4 and 18.0, the long-run
-benches 11.4, 10.6 and 11.8, the model benches 5.6, 5.4 and 6.3, the ring
-benches 3.2 (3.6 to 4.7 with wscale = 2), the apart benches 4.0 to 4.4, the
-offset benches 1.4 to 2.4 and the flow bench 9.1. The latch deck now runs as
-small decks (ring notes, section 1.3), so the lane and model benches take
-less than in the run on c9d46ae (lane 30.8, 28.5 and 31.4 minutes, model
-13.3, 12.1 and 11.7, whole CI 57.7). The earlier runs on f103f12 and 265504f
+developers' machine with nothing else running, the whole CI took 62.7
+minutes (sign-off rows 53.2, faults 8.6, 557 tests passed), 2.30 times the
+lane bench at tt against a budget of 2.0. The lane benches took 27.3, 25.0
+and 29.0 minutes at tt, ss and ff (lane deck 20.3, 18.7 and 21.1), the mode
+benches 37.8, 35.9 and 39.1 (deck 22.2, 21.2 and 23.5), lane32 27.0, the edge
+benches 18.2, 17.7 and 17.9, the long-run benches 10.3, 9.4 and 10.5, the
+model benches 6.8, 7.3 and 9.4, the ring benches 3.7 to 4.4, the apart
+benches 3.0 to 3.7, the offset benches 1.7 to 2.7 and the flow bench 10.2.
+signoff run started the edge and long-run benches 33 to 35 minutes in,
+after every bench that a locked row names, so they ended the group. In the
+run on e60655e, without the mode bench and lane32, the whole CI took 50.3
+minutes and the lane bench 24.9 at tt. The earlier runs on f103f12 and 265504f
 took 73 and 66.5 minutes on a slower machine of the same kind, so run-time
 budgets are read as ratios within one run. The interpolator's error to 64 ps at tt
 and ff comes from `signoff sim` runs of the interp bench on a9070a6, since the
@@ -103,7 +115,9 @@ The doubled-wire rows of the interpolator at ss and of the ring come from the
 same run, the interpolator at tt and ff from `signoff sim` runs on fe0baa8,
 and the lane's from `make lane-wire2` on 089a0d4 at tt and `signoff sim` runs
 on bd73068 at ss and ff (doubled wire load notes). The q delays come from the
-lane benches of the same run. The routed-logic rows come from the flow bench in the sign-off run,
+lane benches of the same run. The mode and lane32 rows come from their
+benches in the same run; the 4 Gb/s energy includes the termination and bias,
+which do not scale with the bit rate (half-speed notes). The routed-logic rows come from the flow bench in the sign-off run,
 which lays out the logic through the kit's OpenROAD flow on four threads.
 KLayout's DRC of the routed block with the kit's own deck runs outside it
 (`make flow-drc`, about 40 minutes on one core). It found 70 markers on the
@@ -157,7 +171,12 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about 40 minutes at tt. `make test` runs pytest on the channel, the stimulus, the
+about 40 minutes at tt. The sign-off run also runs the mode bench at every corner, which carries
+the transistor lane through an 8 Gb/s burst, a 4 Gb/s burst in band 1 and
+another 8 Gb/s burst, with the band and codes changed in hold (half-speed
+notes), and lane32, the lane bench with vref set for 32 % received duty, at
+tt. `signoff sim signoff/microburst.toml mode --corner tt` runs the mode bench
+alone in about 28 minutes. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
