@@ -1359,3 +1359,16 @@ schematic, with a shortened stimulus.
      - Each variant is searched at the committed vref moved by the model's
        own change of postamble vref, which gave −5.8 mV for variant 10.
 
+   * - The lane and lane32 benches at tt stopped in their model steps with
+       "ddel never closed the 25 ps pulse" (working tree after 939b669).
+     - The narrow-pulse deck had just been extended below 45 ps, and ddel
+       lost one edge of a 20 ps pulse, which turned the later pulses over.
+     - Hold clears ddel's toggles between the deck's high and low pulses,
+       and such a width is marked (model notes, section 4.2).
+   * - Once the deck ran, lane32's model stopped on a 17.2 ps comparator
+       pulse in its +10 mV run, next to the 20 ps width whose closing edge
+       ddel loses at tt, and the bench failed.
+     - The model refuses a width that its table does not hold, and one
+       refused offset run stopped the whole model step.
+     - A refused offset run is noted in the log and left out, and the lane
+       prints the figures of the other runs (``lane.model_margins``).
