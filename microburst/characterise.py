@@ -330,9 +330,7 @@ def narrow_pwl(edges, stop, edge=stimulus.EDGE):
     def value(fraction):
         return "0" if fraction == 0 else "{vdd}" if fraction == 1 else f"{{vdd*{fraction:.6g}}}"
 
-    rows = [points[first:first + 4] for first in range(0, len(points), 4)]
-    return "\n".join(["PWL("] + ["+ " + "  ".join(f"{format(t, '.10g')} {value(v)}" for t, v in row)
-                                for row in rows] + ["+ )"])
+    return stimulus.pwl_text([(instant, value(fraction)) for instant, fraction in points])
 
 
 def narrow_deck(corner, code, band=0):

@@ -359,6 +359,13 @@ class SamplingMargins:
         return (self.opening_ps - self.closing_ps) / 2
 
 
+def _check_timing(ui, bit0_time):
+    if ui <= 0:
+        raise ValueError(f"UI must be positive, got {ui}")
+    if not np.isfinite(bit0_time):
+        raise ValueError(f"bit 0 time must be finite, got {bit0_time}")
+
+
 def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges):
     """Signed margins of each counted bit's sampling edge to the transitions that bound its run.
 
@@ -372,10 +379,7 @@ def sampling_margins(sent_bits, counted, bit0_time, ui, clock_edges, data_edges)
     that the data path swallowed), that side of the counted run is left unread
     and counted in unread_sides; any other missing transition raises.
     """
-    if ui <= 0:
-        raise ValueError(f"UI must be positive, got {ui}")
-    if not np.isfinite(bit0_time):
-        raise ValueError(f"bit 0 time must be finite, got {bit0_time}")
+    _check_timing(ui, bit0_time)
     bits = _bits(sent_bits, "sent stream")
     clock = _times(clock_edges, "clock edges")
     data = _times(data_edges, "data edges")
@@ -453,10 +457,7 @@ def swallowed_pulses(sent_bits, first, last, bit0_time, ui, data_edges):
     absent transitions in a row counts half its length, and a group of odd
     length (an edge moved by more than half a UI) raises ValueError.
     """
-    if ui <= 0:
-        raise ValueError(f"UI must be positive, got {ui}")
-    if not np.isfinite(bit0_time):
-        raise ValueError(f"bit 0 time must be finite, got {bit0_time}")
+    _check_timing(ui, bit0_time)
     bits = _bits(sent_bits, "sent stream")
     data = _times(data_edges, "data edges")
     if not 0 <= first < last <= bits.size:

@@ -71,7 +71,7 @@ def _level(value):
     return value if isinstance(value, str) else format(float(value), ".6g")
 
 
-def _pwl_text(points, per_line=4):
+def pwl_text(points, per_line=4):
     lines = ["PWL("]
     for first in range(0, len(points), per_line):
         chunk = points[first:first + per_line]
@@ -95,7 +95,7 @@ def pwl(bits, ui, vdd="{vdd}", edge=EDGE):
             points.append((boundary - edge / 2, levels[bits[index - 1]]))
             points.append((boundary + edge / 2, levels[bits[index]]))
     points.append((len(bits) * ui, levels[bits[-1]]))
-    return _pwl_text(points)
+    return pwl_text(points)
 
 
 def level_pwl(edges, t_stop, start=0, vdd="{vdd}", edge=EDGE):
@@ -110,7 +110,7 @@ def level_pwl(edges, t_stop, start=0, vdd="{vdd}", edge=EDGE):
         points += [(instant - edge / 2, levels[level]), (instant + edge / 2, levels[1 - level])]
         level = 1 - level
     points.append((t_stop, levels[level]))
-    return _pwl_text(points)
+    return pwl_text(points)
 
 
 def pulse_pwl(t_rise, t_fall, t_stop, vdd="{vdd}", edge=EDGE):
@@ -331,7 +331,7 @@ def timed_pwl(pieces, stop, vdd="{vdd}", edge=EDGE):
     if stop <= last:
         raise ValueError(f"the run stops at {stop:.4e} s, inside the last stream")
     points.append((stop, levels[0]))
-    return _pwl_text(points)
+    return pwl_text(points)
 
 
 def mode_plan(bursts=MODE_BURSTS, idle=IDLE, victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
