@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL      := $(sort $(wildcard rtl/*.sv))
 XSCHEM   := xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all deps netlists channel rtl lane lane-wire2 lane-variants lane-variants-ss lane-variants-tt lane-variants-ff flow flow-drc flow-gcd test clean
+.PHONY: all deps netlists channel rtl lane lane-wire2 edge-full edge-full-ss edge-full-tt edge-full-ff lane-variants lane-variants-ss lane-variants-tt lane-variants-ff flow flow-drc flow-gcd test clean
 
 all: netlists channel rtl
 
@@ -73,6 +73,14 @@ lane: deps all
 # Every estimated wire load doubled, in a folder of its own
 lane-wire2: deps all
 	OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml lane --corner tt --at wscale=2 --out build/signoff/lane-wire2
+
+# The edge bench with band 1's edge deck and the skew path decks in both bands and
+# either side of the nearest coarse boundary, figures that no row holds
+# (make -j3 edge-full runs the corners side by side)
+edge-full: edge-full-ss edge-full-tt edge-full-ff
+
+edge-full-ss edge-full-tt edge-full-ff: edge-full-%: deps all
+	EDGE_FULL=1 OMP_NUM_THREADS=1 signoff sim signoff/microburst.toml edge --corner $* --out build/signoff/edge-full-$*
 
 # The model's worst stimulus variant, the committed one and two more at each corner,
 # and the worst at ss with the trimmed comparator offset of an offset bench run beside

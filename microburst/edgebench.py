@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 import sys
 
@@ -26,6 +27,10 @@ FIRST_RISE = 4
 
 # Replica figures of the edge deck that band 1 must give as well
 REPLICA_FIGURES = ("quarter_ps", "replica_a_ps", "replica_b_ps", "replica_a_error_pct", "replica_b_error_pct")
+
+# Band 1's edge deck and the skew path decks give figures that no row holds, so
+# they run only with EDGE_FULL=1 (make edge-full), outside the sign-off run.
+FULL_VARIABLE = "EDGE_FULL"
 
 ECHO = re.compile(r'^echo\s+"(\w+)\s*=\s*\$&(\w+)"', re.MULTILINE)
 
@@ -120,33 +125,49 @@ def shifts(reference, others):
 # Bench
 # ------------------------------------------------------------------------------
 
-def train(corner):
-    """Ring tables of both bands and the logic's codes, as the ring bench trains."""
-    tables = {band: rings.characterise(corner, band, PRESETS["a"]) for band in BANDS}
+def full_run():
+    """Whether the environment asks for band 1 and the skew decks as well."""
+    value = os.environ.get(FULL_VARIABLE, "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"{FULL_VARIABLE} must be 0 or 1, got {value!r}")
+    return value == "1"
+
+
+def train(corner, bands=BANDS):
+    """Ring tables of the bands and the logic's codes, as the ring bench trains."""
+    tables = {band: rings.characterise(corner, band, PRESETS["a"]) for band in bands}
     trim_high = plant.trim_table(corner)
-    ring_plant = plant.Plant(trim_high, {(ring, band): tables[band] for ring in PRESETS for band in BANDS})
-    result, codes = ringbench.train_bands(ring_plant, corner.folder / "training")
-    missing = [key for key in (("a", 0), ("b", 0), ("a", 1), ("b", 1)) if key not in codes]
+    ring_plant = plant.Plant(trim_high, {(ring, band): tables[band] for ring in PRESETS for band in bands})
+    if tuple(bands) == BANDS:
+        result, codes = ringbench.train_bands(ring_plant, corner.folder / "training")
+    else:
+        result = ringbench.train(ring_plant, corner.folder / "training", bands=tuple(bands))
+        codes = ringbench.trained_codes(result)
+    missing = [(ring, band) for band in bands for ring in PRESETS if (ring, band) not in codes]
     if not result.ready or missing:
         raise TrainingError(f"the logic left no trained code for {missing or 'its rings'}"
                             f" (trim_fail {int(result.trim_fail)}, cal_fail {int(result.cal_fail)})")
     return tables, codes
 
 
-def run_bench(corner):
+def run_bench(corner, full=None):
+    full = full_run() if full is None else full
+    bands = BANDS if full else (0,)
     template = DECK.read_text()
     names = echoed(template)
-    tables, codes = train(corner)
-    values = {f"code_{ring}_{band}": codes[(ring, band)] for band in BANDS for ring in PRESETS}
+    tables, codes = train(corner, bands)
+    values = {f"code_{ring}_{band}": codes[(ring, band)] for band in bands for ring in PRESETS}
 
     # Edge deck in each band on ring A's code. The rows read band 0's replica
     # errors, the band of the lane, and band 1's are printed beside them.
     figures = {band: run_edge(corner, template, codes[("a", band)], band, names if band == 0 else REPLICA_FIGURES)
-               for band in BANDS}
+               for band in bands}
     values.update(figures[0])
-    for band in BANDS:
+    for band in bands:
         for name in REPLICA_FIGURES:
             values[banded(name, band)] = figures[band][name]
+    if not full:
+        return values
 
     # Skew on the trained codes of each band
     ui = {band: 1 / (2 * rings.TARGET_HZ[band]) for band in BANDS}

@@ -121,10 +121,16 @@ class Table:
 
 def stand_ins(monkeypatch, skews, replicas, edge_missing=False):
     codes = {("a", 0): 845, ("b", 0): 846, ("a", 1): 300, ("b", 1): 301}
-    monkeypatch.setattr(edgebench, "train", lambda corner: ({0: Table(), 1: Table()}, codes))
     calls = []
 
+    def train(corner, bands):
+        calls.append(("train", tuple(bands)))
+        return {band: Table() for band in bands}, {key: code for key, code in codes.items() if key[1] in bands}
+
+    monkeypatch.setattr(edgebench, "train", train)
+
     def run_edge(corner, template, code, band, wanted):
+        calls.append(("edge", band))
         if edge_missing and band == 1:
             raise SimulationError("the measure quarter_ps found nothing")
         figures = {name: 1.0 for name in wanted}
@@ -146,7 +152,7 @@ def stand_ins(monkeypatch, skews, replicas, edge_missing=False):
 def test_bench_figures(monkeypatch, tmp_path):
     calls = stand_ins(monkeypatch, {"band0": -10.0, "band1": -8.0, "below": -11.0, "above": -14.5},
                       {0: (0.6, -0.9), 1: (-2.1, 0.4)})
-    values = edgebench.run_bench(corner(tmp_path))
+    values = edgebench.run_bench(corner(tmp_path), full=True)
     assert values["replica_a_error_pct"] == 0.6 and values["replica_b_error_pct"] == -0.9
     assert values["replica_a_error_0_pct"] == 0.6 and values["replica_a_error_1_pct"] == -2.1
     assert values["skew_0_ps"] == -10.0
@@ -157,7 +163,8 @@ def test_bench_figures(monkeypatch, tmp_path):
     assert (values["code_below"], values["code_above"]) == (1023, 1024)
 
     # Band 1 at 250 ps, the boundary codes on both rings at their own period
-    by_tag = {tag: (code_a, code_b, band, ui) for code_a, code_b, band, ui, tag in calls}
+    assert ("train", (0, 1)) in calls and ("edge", 1) in calls
+    by_tag = {call[4]: call[:4] for call in calls if len(call) == 5}
     assert by_tag["band0"] == (845, 846, 0, pytest.approx(125e-12))
     assert by_tag["band1"] == (300, 301, 1, pytest.approx(250e-12))
     assert by_tag["above"][:3] == (1024, 1024, 0)
@@ -168,14 +175,40 @@ def test_bench_without_a_skew_fails(monkeypatch, tmp_path):
     stand_ins(monkeypatch, {"band0": -10.0, "band1": None, "below": -11.0, "above": -14.5},
               {0: (0.6, -0.9), 1: (-2.1, 0.4)})
     with pytest.raises(SimulationError):
-        edgebench.run_bench(corner(tmp_path))
+        edgebench.run_bench(corner(tmp_path), full=True)
 
 
 def test_bench_without_band_1_replica_fails(monkeypatch, tmp_path):
     stand_ins(monkeypatch, {"band0": -10.0, "band1": -8.0, "below": -11.0, "above": -14.5},
               {0: (0.6, -0.9), 1: (-2.1, 0.4)}, edge_missing=True)
     with pytest.raises(SimulationError):
-        edgebench.run_bench(corner(tmp_path))
+        edgebench.run_bench(corner(tmp_path), full=True)
+
+
+def test_sign_off_run_takes_band_0_alone(monkeypatch, tmp_path):
+    calls = stand_ins(monkeypatch, {"band0": -10.0, "band1": None, "below": None, "above": None},
+                      {0: (0.6, -0.9), 1: (-2.1, 0.4)}, edge_missing=True)
+    monkeypatch.delenv(edgebench.FULL_VARIABLE, raising=False)
+    values = edgebench.run_bench(corner(tmp_path))
+    assert values["replica_a_error_pct"] == 0.6 and values["replica_b_error_0_pct"] == -0.9
+    assert calls == [("train", (0,)), ("edge", 0)]
+    assert not any(name.startswith("skew") or "_1_" in name for name in values)
+
+
+@pytest.mark.parametrize("value, full", [("1", True), ("0", False), (None, False)])
+def test_full_run_from_environment(monkeypatch, value, full):
+    if value is None:
+        monkeypatch.delenv(edgebench.FULL_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(edgebench.FULL_VARIABLE, value)
+    assert edgebench.full_run() is full
+
+
+@pytest.mark.parametrize("value", ["yes", "", "2"])
+def test_full_run_garbled_raises(monkeypatch, value):
+    monkeypatch.setenv(edgebench.FULL_VARIABLE, value)
+    with pytest.raises(ValueError, match=edgebench.FULL_VARIABLE):
+        edgebench.full_run()
 
 
 def test_main_fails_loudly_without_signoff(monkeypatch, capsys):
@@ -211,3 +244,18 @@ def test_skew_without_a_figure_raises(monkeypatch, tmp_path):
         edgebench.skew(corner(tmp_path), 845, 845, 0, 125e-12, "band0")
     monkeypatch.setattr(edgebench.characterise, "path_timing", lambda traces, vdd, ui: {"skew": -7.25})
     assert edgebench.skew(corner(tmp_path), 845, 845, 0, 125e-12, "band0")[0] == -7.25
+
+
+def test_band_0_training_alone(monkeypatch, tmp_path):
+    class Result:
+        ready, trim_fail, cal_fail = True, False, False
+        codes = {("a", 0): 845, ("b", 0): 846}
+
+    seen = {}
+    monkeypatch.setattr(edgebench.rings, "characterise", lambda corner, band, preset: seen.setdefault(band, Table()))
+    monkeypatch.setattr(edgebench.plant, "trim_table", lambda corner: [False] * 32 + [True] * 32)
+    monkeypatch.setattr(edgebench.ringbench, "train", lambda plant, folder, bands: seen.setdefault("bands", bands)
+                        and Result())
+    tables, codes = edgebench.train(corner(tmp_path), (0,))
+    assert codes == Result.codes and list(tables) == [0]
+    assert seen["bands"] == (0,) and 1 not in seen

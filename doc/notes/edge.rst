@@ -532,6 +532,25 @@ the quarter period in band 1 at every corner. In band 1 the clock now sits
 ends earlier and dchain's driver copy does not follow hdel's driver (section
 6.22).
 
+4.4 Figures outside the sign-off run
+------------------------------------
+
+The sign-off run holds band 0's replica errors alone, so its edge bench trains
+band 0 and runs band 0's edge deck, and nothing more. Band 1's ring table,
+training and edge deck, and the four path decks of section 4.3 with the two
+boundary rings, run with ``EDGE_FULL=1`` in the bench's environment, which
+``make edge-full`` sets (``make -j3 edge-full`` runs the three corners side
+by side, each in build/signoff/edge-full-CORNER). At tt, in runs side by side
+on the working tree after commit 7955e5c with two to five other simulations on
+the machine, the bench took 6.6 minutes against 20.4 with ``EDGE_FULL=1``, and
+both printed band 0's replica and ddel figures to every digit of the whole CI
+run on commit 7cdc4b5. The full run also gave that run's band 1 and skew
+figures at tt (schematic): replica errors +1.05 % and −1.75 % in band 1,
+skew_0_ps −14.45, skew_1_shift_ps −39.94, skew_below_shift_ps +0.76 and
+skew_above_shift_ps −9.89. The figures at ss and ff in the pending list and the
+README come from the edge bench of that whole CI run, when the sign-off run
+still ran these decks.
+
 5 Sampling margins
 ==================
 

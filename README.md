@@ -77,8 +77,8 @@ layout. Rows that are not met or not built yet are listed in
 | Training from reset to ready | (stretch 30 us) | 25.1 us | 28.5 us | 27.7 us | model | model |
 | Sampling point moved by rings trimmed 1 % apart | within 3 ps | 1.16 ps | 1.54 ps | 1.03 ps | apart | schematic |
 | Replica A and B against a quarter period, worse toggle direction | within 3 % | 0.6 %, 0.9 % | −2.0 %, −2.2 % | 2.3 %, 1.6 % | edge | schematic |
-| The same in band 1, on band 1's trained codes | (printed) within 3 % | 1.0 %, −1.7 % | −1.6 %, −2.5 % | 1.7 %, 2.3 % | edge | schematic |
-| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −39.9 ps; +0.8, −9.9 ps | −39.8 ps; +4.3, −9.4 ps | −48.3 ps; +0.0, −9.4 ps | edge | schematic |
+| The same in band 1, on band 1's trained codes | (printed) within 3 % | 1.0 %, −1.7 % | −1.6 %, −2.5 % | 1.7 %, 2.3 % | edge, make edge-full | schematic |
+| Clock-to-data skew moved in band 1, and either side of a coarse boundary, against band 0's trained code | (not met, review-V2) | −39.9 ps; +0.8, −9.9 ps | −39.8 ps; +4.3, −9.4 ps | −48.3 ps; +0.0, −9.4 ps | edge, make edge-full | schematic |
 | Interpolator crossing error, 0 to 30 ps | at most 4 ps | | 1.56 ps | | interp | schematic |
 | Interpolator crossing error, 0 to 64 ps | (not met, review-W3) | 11.1 ps | 7.45 ps | 13.3 ps | interp | schematic |
 | Logic bench failures, cases, unknown outputs | 0, at least 4, 0 | 0, 15, 0 | | | logic | logic on model |
@@ -190,7 +190,9 @@ the model's worst stimulus variant and on variant 10, and at ss on the worst
 variant with the comparator offset in the harmful direction at the trimmed
 figure of an offset bench run made first, and prints a table of every variant
 run (`make -j3 lane-variants` runs the corners side by side; it fails on a bit
-error or a figure not printed), `make flow` runs the flow bench alone (about 10 minutes), `make
+error or a figure not printed), `make edge-full` runs the edge bench at tt,
+ss and ff with band 1's edge deck, the four skew decks and the coarse-boundary
+rings, which the sign-off run leaves out, `make flow` runs the flow bench alone (about 10 minutes), `make
 flow-drc` runs KLayout's DRC of its routed block and counts the markers by
 rule, and `make flow-gcd` does the same for the kit's own gcd design. The lane
 bench takes two settings from the environment: `LANE_DUTY_AIM` sets the
