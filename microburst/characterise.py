@@ -627,12 +627,18 @@ def model_skew(parameters, path, ui=UI):
 # All parameters of a corner
 # ------------------------------------------------------------------------------
 
-def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
+def interp_characterise(corner):
+    """The interp deck's (spacing, error, swing, delay at zero spacing), which no band or code changes."""
+    return interp_table(ngspice.run(interp_deck(corner), corner.folder / "characterise", "interp"))
+
+
+def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None, interp=None):
     """Characterise the blocks at the trained codes.
 
     ring_errors maps ring ("a", "b") to the transistor ring's fractional error
     from the band's target frequency at the trained code (measured / target - 1).
-    latch is the polarity latch's (follow, hold) time in ps, run here if not given.
+    latch is the polarity latch's (follow, hold) time in ps, and interp the
+    interp deck's table, each run here if not given.
     """
     from . import model
 
@@ -646,8 +652,7 @@ def lane_parameters(corner, plant, training, ring_errors, band=0, latch=None):
 
     text = ngspice.run(comparator_deck(corner, vref, training.trim), corner.folder / "characterise", "comparator")
     rise, fall = comparator_delays(text)
-    text = ngspice.run(interp_deck(corner), corner.folder / "characterise", "interp")
-    spacing, error, swing, interp_zero = interp_table(text)
+    spacing, error, swing, interp_zero = interp if interp is not None else interp_characterise(corner)
     ngspice.run(narrow_deck(corner, codes["a"], band), corner.folder / "characterise", "narrow")
     follow, hold = latch if latch is not None else latch_characterise(corner)
     ngspice.run(path_deck(corner, codes, ui, band), corner.folder / "characterise", "path")

@@ -87,10 +87,7 @@ def quiet_windows(plan):
         if previous is None:
             windows.append((0.0, burst.release - margin))
         else:
-            # After a band-1 burst the held lane stopped on "timestep too small" 0.8 ns into a stretch
-            # without the cap (tt, with the neighbours quiet in hold), so that part of the hold keeps the cap.
-            if previous.band == 0:
-                windows.append((previous.request + lane.HOLD_ENTRY_UI * previous.ui, switch - SWITCH_GUARD))
+            windows.append((previous.request + lane.HOLD_ENTRY_UI * previous.ui, switch - SWITCH_GUARD))
             windows.append((switch + SWITCH_GUARD, burst.release - lane.HOLD_EXIT_UI * ui))
         windows.append((burst.release + margin, burst.segments["pre"].t_start - margin))
         previous = burst
@@ -252,10 +249,12 @@ def model_figures(setting, vref, plan, timing):
 # ------------------------------------------------------------------------------
 
 def characterise_bands(corner, setting):
+    interp = characterise.interp_characterise(corner)
     for band in BANDS:
         folder = dataclasses.replace(corner, folder=corner.folder / f"band{band}")
         setting.parameters[band] = characterise.lane_parameters(folder, setting.lane_plant, setting.trained,
-                                                                setting.errors[band], band=band, latch=setting.latch)
+                                                                setting.errors[band], band=band, latch=setting.latch,
+                                                                interp=interp)
 
 
 def mode_bench(corner, clock):

@@ -278,8 +278,19 @@ def variant_plan(variant, bitrate=BITRATE):
 # burst is a stream of its own rate from the start of its lead, and the line
 # is low between the streams.
 
-MODE_BURSTS     = ((0, 8e9, 16), (1, 4e9, 34), (0, 8e9, 18))
+MODE_BURSTS     = ((0, 8e9, 16), (1, 4e9, 66), (0, 8e9, 18))
 MODE_POSTAMBLE  = 12
+
+# The held lane is static but for the band and code switch, so the mode
+# stimulus holds for half the lane's idle. rx_seq itself waits HOLD_WAIT (16
+# reference cycles) in hold before it applies the new band.
+MODE_IDLE       = 10e-9
+
+# Only the first burst's postamble sets vref, so a burst between two holds
+# ends on a short one, which still bounds its last PRBS bit with a dd edge.
+# The last burst keeps the long one, because its bits must leave the
+# deserialiser before the run ends: with 4 UI its last three stayed inside at ss.
+RESUME_POSTAMBLE = 4
 
 
 @dataclass
@@ -334,8 +345,9 @@ def timed_pwl(pieces, stop, vdd="{vdd}", edge=EDGE):
     return pwl_text(points)
 
 
-def mode_plan(bursts=MODE_BURSTS, idle=IDLE, victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
-              postamble=MODE_POSTAMBLE, release_lead=RELEASE_LEAD, release_offset=RELEASE_OFFSET):
+def mode_plan(bursts=MODE_BURSTS, idle=MODE_IDLE, victim_seed=VICTIM_SEED, neighbour_seeds=NEIGHBOUR_SEEDS,
+              postamble=MODE_POSTAMBLE, resume_postamble=RESUME_POSTAMBLE, release_lead=RELEASE_LEAD,
+              release_offset=RELEASE_OFFSET):
     """Bursts of (band, bitrate, PRBS bits) with idle between them; the PRBS runs on from burst to burst."""
     if not bursts or bursts[0][0] != 0:
         raise ValueError("the mode stimulus starts with a burst in band 0")
@@ -353,7 +365,8 @@ def mode_plan(bursts=MODE_BURSTS, idle=IDLE, victim_seed=VICTIM_SEED, neighbour_
             origin = release - (LEAD_UI - release_ui + release_offset) * ui
             switches.append((found[-1].request + release) / 2)
         layout = [("lead", [0] * LEAD_UI), ("pre", _alternating(PREAMBLE_UI)), ("prbs", prbs[used:used + count]),
-                  ("post", _alternating(postamble)), ("tail", [0] * HOLD_DELAY_UI)]
+                  ("post", _alternating(resume_postamble if 0 < len(found) < len(bursts) - 1 else postamble)),
+                  ("tail", [0] * HOLD_DELAY_UI)]
         used += count
         bits, segments = [], {}
         for name, chunk in layout:

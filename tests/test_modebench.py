@@ -42,13 +42,13 @@ def burst_edges_of(burst, clock_shift=0.0, lost=()):
 def test_mode_plan_bursts(plan):
     assert [(burst.band, burst.ui) for burst in plan.bursts] == [(0, 125 * PS), (1, 250 * PS), (0, 125 * PS)]
     counts = [burst.segments["prbs"].count for burst in plan.bursts]
-    assert counts == [16, 34, 18]
+    assert counts == [16, 66, 18]
     prbs = [bit for burst in plan.bursts for bit in burst.bits[burst.segments["prbs"].start:burst.segments["prbs"].end]]
-    assert prbs == prbs7(68)
+    assert prbs == prbs7(100)
+    assert [burst.segments["post"].count for burst in plan.bursts] == [12, 4, 12]
     for burst in plan.bursts:
         pre = burst.segments["pre"]
         assert burst.bits[pre.start:pre.end] == [1, 0]
-        assert burst.segments["post"].count == 12
         assert 0 < pre.t_start - burst.release < 2e-9
         assert burst.request == pytest.approx(burst.segments["post"].t_stop + 4 * burst.ui)
 
@@ -57,7 +57,7 @@ def test_mode_plan_holds_and_switches(plan):
     holds = plan.hold
     assert holds[0] == (0.0, plan.bursts[0].release)
     for (rise, fall), switch in zip(holds[1:], plan.switches):
-        assert fall - rise == pytest.approx(stimulus.IDLE)
+        assert fall - rise == pytest.approx(stimulus.MODE_IDLE)
         assert rise < switch < fall
     points = pwl_points(plan.band_pwl)
     high = [time for time, level in points if level]
@@ -128,8 +128,8 @@ def received_of(plan, flips=()):
 
 def test_bit_figures_count_each_burst(plan):
     found = modebench.bit_figures(plan, received_of(plan))
-    assert (found["b0_bits"], found["b1_bits"], found["b2_bits"]) == (16, 32, 16)
-    assert found["bits"] == 64 and found["errors"] == 0
+    assert (found["b0_bits"], found["b1_bits"], found["b2_bits"]) == (16, 64, 16)
+    assert found["bits"] == 96 and found["errors"] == 0
 
     # One error in the second burst's counted bits, one in its uncounted first two
     first = len(plan.bursts[0].bits) + plan.bursts[1].segments["prbs"].start
