@@ -14,16 +14,17 @@ C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=ip2}
 C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=in}
 C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=in1}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=in2}
-C {devices/opin.sym} -200 240 0 0 {name=p7 lab=op}
-C {devices/opin.sym} -200 280 0 0 {name=p8 lab=on}
-C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -200 240 0 0 {name=p11 lab=band}
+C {devices/opin.sym} -200 280 0 0 {name=p7 lab=op}
+C {devices/opin.sym} -200 320 0 0 {name=p8 lab=on}
+C {devices/iopin.sym} -200 360 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -200 400 0 0 {name=p10 lab=vss}
 C {nfet.sym} 150 60 0 0 {name=N1 model=nmos_lvt nfin=2 m=1}
 C {devices/lab_pin.sym} 170 30 0 1 {name=l1 lab=xp0}
 C {devices/lab_pin.sym} 130 60 0 0 {name=l2 lab=ip}
 C {devices/lab_pin.sym} 170 90 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 170 60 0 1 {name=l4 lab=vss}
-T {2 fins: light load on the ring node} 180 105 0 0 0.2 0.2 {}
+T {2 fins n and p: light load on ck} 180 105 0 0 0.2 0.2 {}
 C {pfet.sym} 450 60 0 0 {name=N2 model=pmos_lvt nfin=2 m=1}
 C {devices/lab_pin.sym} 470 90 0 1 {name=l5 lab=xp0}
 C {devices/lab_pin.sym} 430 60 0 0 {name=l6 lab=ip}
@@ -34,13 +35,14 @@ C {devices/lab_pin.sym} 770 30 0 1 {name=l9 lab=yp0}
 C {devices/lab_pin.sym} 730 60 0 0 {name=l10 lab=xp0}
 C {devices/lab_pin.sym} 770 90 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 770 60 0 1 {name=l12 lab=vss}
-T {tap driver} 780 105 0 0 0.2 0.2 {}
+T {tap driver, 2 fins n and p: its 7.5k is the only load} 780 105 0 0 0.2 0.2 {}
 C {pfet.sym} 1050 60 0 0 {name=N4 model=pmos_lvt nfin=2 m=1}
 C {devices/lab_pin.sym} 1070 90 0 1 {name=l13 lab=yp0}
 C {devices/lab_pin.sym} 1030 60 0 0 {name=l14 lab=xp0}
 C {devices/lab_pin.sym} 1070 30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1070 60 0 1 {name=l16 lab=vdd}
 C {nfet.sym} 150 320 0 0 {name=N5 model=nmos_lvt nfin=2 m=1}
+T {s1p tap, sized as the ck tap so the steps are equal} 180 365 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 290 0 1 {name=l17 lab=xp1}
 C {devices/lab_pin.sym} 130 320 0 0 {name=l18 lab=ip1}
 C {devices/lab_pin.sym} 170 350 0 1 {name=l19 lab=vss}
@@ -61,6 +63,7 @@ C {devices/lab_pin.sym} 1030 320 0 0 {name=l30 lab=xp1}
 C {devices/lab_pin.sym} 1070 290 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1070 320 0 1 {name=l32 lab=vdd}
 C {nfet.sym} 150 580 0 0 {name=N9 model=nmos_lvt nfin=2 m=1}
+T {s2n tap, sized as the ck tap} 180 625 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 550 0 1 {name=l33 lab=xp2}
 C {devices/lab_pin.sym} 130 580 0 0 {name=l34 lab=ip2}
 C {devices/lab_pin.sym} 170 610 0 1 {name=l35 lab=vss}
@@ -81,6 +84,7 @@ C {devices/lab_pin.sym} 1030 580 0 0 {name=l46 lab=xp2}
 C {devices/lab_pin.sym} 1070 550 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1070 580 0 1 {name=l48 lab=vdd}
 C {nfet.sym} 150 840 0 0 {name=N13 model=nmos_lvt nfin=2 m=1}
+T {ckb tap, sized as ck so on mirrors op} 180 885 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 810 0 1 {name=l49 lab=xn0}
 C {devices/lab_pin.sym} 130 840 0 0 {name=l50 lab=in}
 C {devices/lab_pin.sym} 170 870 0 1 {name=l51 lab=vss}
@@ -101,6 +105,7 @@ C {devices/lab_pin.sym} 1030 840 0 0 {name=l62 lab=xn0}
 C {devices/lab_pin.sym} 1070 810 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1070 840 0 1 {name=l64 lab=vdd}
 C {nfet.sym} 150 1100 0 0 {name=N17 model=nmos_lvt nfin=2 m=1}
+T {s1n tap, sized as the ck tap} 180 1145 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 1070 0 1 {name=l65 lab=xn1}
 C {devices/lab_pin.sym} 130 1100 0 0 {name=l66 lab=in1}
 C {devices/lab_pin.sym} 170 1130 0 1 {name=l67 lab=vss}
@@ -121,6 +126,7 @@ C {devices/lab_pin.sym} 1030 1100 0 0 {name=l78 lab=xn1}
 C {devices/lab_pin.sym} 1070 1070 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1070 1100 0 1 {name=l80 lab=vdd}
 C {nfet.sym} 150 1360 0 0 {name=N21 model=nmos_lvt nfin=2 m=1}
+T {s2p tap, sized as the ck tap} 180 1405 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 1330 0 1 {name=l81 lab=xn2}
 C {devices/lab_pin.sym} 130 1360 0 0 {name=l82 lab=in2}
 C {devices/lab_pin.sym} 170 1390 0 1 {name=l83 lab=vss}
@@ -143,7 +149,7 @@ C {devices/lab_pin.sym} 1070 1360 0 1 {name=l96 lab=vdd}
 C {devices/res.sym} 150 1620 0 0 {name=R1 value="'7.5k*rscale'" m=1}
 C {devices/lab_pin.sym} 150 1590 0 1 {name=l97 lab=yp0}
 C {devices/lab_pin.sym} 150 1650 0 1 {name=l98 lab=op}
-T {three equal taps sum into the output} 180 1665 0 0 0.2 0.2 {}
+T {7.5k: three equal taps sum into each output, 2.5k in all} 180 1665 0 0 0.2 0.2 {}
 C {devices/res.sym} 450 1620 0 0 {name=R2 value="'7.5k*rscale'" m=1}
 C {devices/lab_pin.sym} 450 1590 0 1 {name=l99 lab=yp1}
 C {devices/lab_pin.sym} 450 1650 0 1 {name=l100 lab=op}
@@ -162,14 +168,14 @@ C {devices/lab_pin.sym} 450 1910 0 1 {name=l108 lab=on}
 C {devices/capa.sym} 750 1880 0 0 {name=C1 value="'4f*cscale'" m=1}
 C {devices/lab_pin.sym} 750 1850 0 1 {name=l109 lab=op}
 C {devices/lab_pin.sym} 750 1910 0 1 {name=l110 lab=vss}
-T {smooths the three steps into one ramp} 780 1925 0 0 0.2 0.2 {}
+T {4f: with the 2.5k, smooths band 0's 31.25 ps steps into one ramp} 780 1925 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1050 1880 0 0 {name=C2 value="'4f*cscale'" m=1}
 C {devices/lab_pin.sym} 1050 1850 0 1 {name=l111 lab=on}
 C {devices/lab_pin.sym} 1050 1910 0 1 {name=l112 lab=vss}
 C {devices/capa.sym} 150 2140 0 0 {name=C3 value="'0.15f*cscale*wscale'" m=1}
 C {devices/lab_pin.sym} 150 2110 0 1 {name=l113 lab=xp0}
 C {devices/lab_pin.sym} 150 2170 0 1 {name=l114 lab=vss}
-T {wire} 180 2185 0 0 0.2 0.2 {}
+T {wire of each tap node} 180 2185 0 0 0.2 0.2 {}
 C {devices/capa.sym} 450 2140 0 0 {name=C4 value="'0.15f*cscale*wscale'" m=1}
 C {devices/lab_pin.sym} 450 2110 0 1 {name=l115 lab=yp0}
 C {devices/lab_pin.sym} 450 2170 0 1 {name=l116 lab=vss}
@@ -203,3 +209,21 @@ C {devices/lab_pin.sym} 750 2690 0 1 {name=l134 lab=vss}
 C {devices/capa.sym} 1050 2660 0 0 {name=C14 value="'0.15f*cscale*wscale'" m=1}
 C {devices/lab_pin.sym} 1050 2630 0 1 {name=l135 lab=yn2}
 C {devices/lab_pin.sym} 1050 2690 0 1 {name=l136 lab=vss}
+C {devices/capa.sym} 150 2920 0 0 {name=C15 value="'8f*cscale'" m=1}
+C {devices/lab_pin.sym} 150 2890 0 1 {name=l137 lab=op}
+C {devices/lab_pin.sym} 150 2950 0 1 {name=l138 lab=bandp}
+T {8f, band 1 only: smooths the 62.5 ps steps, 7f left ff 2.2 ps late} 180 2965 0 0 0.2 0.2 {}
+C {nfet.sym} 450 2920 0 0 {name=N25 model=nmos_lvt nfin=4 m=2}
+T {8 fins: 0.66k on at tt, small beside the 2.5k, off in band 0} 480 2990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 470 2890 0 1 {name=l139 lab=bandp}
+C {devices/lab_pin.sym} 430 2920 0 0 {name=l140 lab=band}
+C {devices/lab_pin.sym} 470 2950 0 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 470 2920 0 1 {name=l142 lab=vss}
+C {devices/capa.sym} 750 2920 0 0 {name=C16 value="'8f*cscale'" m=1}
+C {devices/lab_pin.sym} 750 2890 0 1 {name=l143 lab=on}
+C {devices/lab_pin.sym} 750 2950 0 1 {name=l144 lab=bandn}
+C {nfet.sym} 1050 2920 0 0 {name=N26 model=nmos_lvt nfin=4 m=2}
+C {devices/lab_pin.sym} 1070 2890 0 1 {name=l145 lab=bandn}
+C {devices/lab_pin.sym} 1030 2920 0 0 {name=l146 lab=band}
+C {devices/lab_pin.sym} 1070 2950 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1070 2920 0 1 {name=l148 lab=vss}

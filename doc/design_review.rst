@@ -837,9 +837,14 @@ each finding with its fix and cover.
    * - X4
      - shaper3 and interp3 were run only at band 0's stage delay.
      - major
-     - Band-1 slots in the interpolator's bench before shaper3 goes into the
-       lane.
-     - interp bench in both bands; review-W3 (not built).
+     - Band-1 slots (62.5 ps stages, 500 ps period) in the interp3 bench,
+       which shares its measurement part with the interp bench, and an 8 fF
+       smoothing capacitor on each shaper3 output switched in by band. The
+       error to 64 ps in band 1 is 0.75, 2.98 and 1.01 ps at ss, tt and ff,
+       and band 0's 2.27, 1.96 and 0.71 ps (interpolator notes, section 5.2).
+       shaper3 is not in the lane yet.
+     - interp3 bench at ss, tt and ff (signoff sim benches/interp3.toml
+       interp3, outside the sign-off run); review-W3.
    * - X5
      - The whole CI took 94 minutes on the review's machine, and the mode
        bench and lane32 were still to come.

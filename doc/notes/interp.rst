@@ -390,7 +390,8 @@ interp's 6-fin pairs and 7 kΩ loads. Each pair's tail is split into two 20 µA
 devices with 12 kΩ between the sources, so that a pair follows most of the
 ramp, and the 2 fF output capacitors are left out. The output pole helped the
 fast as-built edges, but on a ramp of this length it is what bends the
-crossing. The ports of both cells are given in the table below.
+crossing. band follows the rings' band select and switches shaper3's band 1
+capacitors (section 5.2). The ports of both cells are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -398,19 +399,21 @@ crossing. The ports of both cells are given in the table below.
    * - Cell
      - Ports, in order
    * - shaper3
-     - ip ip1 ip2 in in1 in2 op on vdd vss
+     - ip ip1 ip2 in in1 in2 band op on vdd vss
    * - interp3
      - ap an bp bn nbias op on vdd vss
 
 The bench copy (benches/interp3.sp) is the interp bench with each shaper fed
 by three bench sources a side. The sources are ideal pulses behind 1 kΩ,
 delayed by exactly one and two stage delays, and stand in for the ring's
-nodes. The copy keeps the bench's measurements and figure names, and
-settle_ps is taken with the delayed sources at the same 31.25 ps at 2 GHz and
+nodes. The copy takes its band 0 measurements and figure names from the
+measurement part that it shares with the interp bench (benches/interp_measure.inc),
+and settle_ps is taken with the delayed sources at the same 31.25 ps at 2 GHz and
 1 GHz, as ddel's stage copies would run on the ring's code. The figures below
 come from ``signoff sim benches/interp3.toml interp3 --corner CORNER`` on
-commit 5b2ab2c (schematic, with ``--at wscale=2`` for the second column). The
-row of interp as built was run in the same way on commit 75534c8.
+commit 5b2ab2c (schematic, with ``--at wscale=2`` for the second column),
+before shaper3 had its band pin. The row of interp as built was run in the same
+way on commit 75534c8. Section 5.2 gives the figures with the band pin.
 
 .. list-table::
    :header-rows: 1
@@ -551,8 +554,193 @@ The variant is not in the lane. Integrating it takes the following changes.
   and S2 are, on the chain's ring code. Its dummy interp becomes interp3.
 - ddel's fixed delay is set again for the longer path, and the lane bench at
   tt, ss and ff must show sampling_centre, margin_agreement and rings_apart
-  again. Band 1 has not been run. There a stage is 62.5 ps and the ramp spans
-  half of the 250 ps half period.
+  again, in both bands. band is wired to the rings' band select.
+
+5.2 Band 1
+----------
+
+In band 1 the rings run at 2 GHz, so a stage is 62.5 ps and each step of
+shaper3's ramp lasts twice as long as in band 0. Each output of shaper3
+therefore carries a further 8 fF (C15 on op, C16 on on), whose bottom plate is
+grounded by an 8-fin n-channel switch (N25, N26) while band is high. The switch
+is about 0.66 kΩ on at tt, small beside the 2.5 kΩ of the taps. With band low
+the switch is off and the bottom plate follows the output, so band 0 sees the
+switch's drain (about 0.4 fF at tt) in series with the capacitor. Both figures
+come from an operating-point and AC run of the switch alone on the kit's tt
+models, which is not kept. band is a static level, set with the rings' band
+select.
+
+The interp3 bench carries a second set of slots for band 1, with 62.5 ps stage
+delays and a 500 ps period. B lags A by 0, ±10, ±20, ±30, ±40, ±50 and ±64 ps,
+and two more slots at zero spacing are clocked at 1 GHz and 500 MHz, which hold
+each level for 2 and 4 UI at 4 Gb/s. band is driven high through 1 kΩ in these
+slots and low in the band 0 slots. The band 1 slots take their tail reference
+from a 20 µA source and diode of their own (nbias1), so that their tail
+currents stay off the band 0 slots' nbias. The fourth period is measured as in
+band 0, and each band 1 figure carries the suffix _b1. error_b1_ps and
+error64_b1_ps are the worst errors to 30 ps and to 64 ps, and settle_b1_ps
+compares the delay at 1 GHz and 500 MHz with the delay at 2 GHz.
+
+The figures of both bands are given in the table below. They come from
+``signoff sim benches/interp3.toml interp3 --corner CORNER`` on the working
+tree after commit 7955e5c at ss, tt and ff (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - error_ps
+     - 1.15
+     - 0.40
+     - 0.67
+   * - error64_ps
+     - 2.27
+     - 1.96
+     - 0.71
+   * - error100_ps
+     - 3.47
+     - 0.56
+     - 2.60
+   * - settle_ps
+     - 2.44
+     - 0.58
+     - 0.13
+   * - swing0_mv
+     - 388
+     - 422
+     - 427
+   * - swing64_mv
+     - 305
+     - 349
+     - 360
+   * - shaper_rise_ps (20-80 %)
+     - 69.4
+     - 57.8
+     - 56.2
+   * - shaper_swing_pct
+     - 81.8
+     - 92.8
+     - 97.9
+   * - error_b1_ps
+     - 0.50
+     - 1.76
+     - 0.88
+   * - error64_b1_ps
+     - 0.75
+     - 2.98
+     - 1.01
+   * - settle_b1_ps
+     - 5.08
+     - 1.24
+     - 0.31
+   * - swing0_b1_mv
+     - 412
+     - 434
+     - 428
+   * - swing64_b1_mv
+     - 398
+     - 421
+     - 419
+   * - ck_duty_b1_pct
+     - 48.5
+     - 48.9
+     - 48.6
+   * - shaper_rise_b1_ps (20-80 %)
+     - 149
+     - 122
+     - 115
+   * - shaper_swing_b1_pct
+     - 78.4
+     - 90.8
+     - 97.2
+
+The error is within 4 ps to 64 ps in both bands at every corner. The signed
+error in band 1 at each spacing, B lagging A, is given in the next table from
+the same runs, for the edge of the larger error. A positive error is a late
+crossing. At tt the crossing is early at every spacing, and the error grows
+with spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing (ps)
+     - ss
+     - tt
+     - ff
+   * - 10
+     - 0.05
+     - −0.15
+     - 0.17
+   * - 20
+     - 0.23
+     - −0.89
+     - 0.74
+   * - 30
+     - 0.50
+     - −1.76
+     - 0.88
+   * - 40
+     - 0.75
+     - −2.38
+     - 0.74
+   * - 50
+     - 0.68
+     - −2.76
+     - 0.76
+   * - 64
+     - −0.04
+     - −2.98
+     - 1.01
+
+Band 0's figures moved from those of section 5.1 (commit 5b2ab2c) by up to
+0.23 ps in error64_ps (0.94 to 0.71 ps at ff) and 0.54 ps in settle_ps (1.90 to
+2.44 ps at ss), and the shaper's swing fell by 0.6 to 1.9 points. The band pin
+adds the switch's drain and the floating capacitor to each output. These moves
+are likely to come from the cell rather than from the larger deck, because
+band 0's figures did not change when the band 1 slots ran with band low, and
+did change (settle_ps 2.41 ps at ss) when only the capacitor was made smaller.
+
+In band 1 the capacitor slows the ramp, so the edge ends further from the rail
+within the half period at ss (78 %), and ddel's copy of the path would lag the
+clock path by settle_b1_ps after a level of 2 or 4 UI, 5.08 ps at ss against
+0.22 ps without the capacitor.
+
+The runs made in sizing the capacitor are given in the table below, each with
+``signoff sim benches/interp3.toml interp3`` at ss, tt and ff on the working
+tree after commit 7955e5c (schematic), with the change named in the first
+column. The two changed runs were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - error64_b1_ps ss
+     - error64_b1_ps tt
+     - error64_b1_ps ff
+     - Cause and fix
+   * - 8 fF, as kept
+     - 0.75
+     - 2.98
+     - 1.01
+     - Within 4 ps at every corner. The largest error is early, at tt.
+   * - band held low in the band 1 slots (band 0's load)
+     - 1.38
+     - 5.38
+     - 9.54
+     - Fails at tt and ff, where the crossing is late at every spacing.
+       Without more smoothing the 62.5 ps steps stay visible at the pair
+       inputs, most at ff, where R·C is smallest. The switched capacitor
+       smooths them.
+   * - C15 and C16 at 7 fF
+     - 0.57
+     - 3.03
+     - 2.21
+     - Within 4 ps, but no better at tt and worse at ff. tt's early error
+       hardly depends on the capacitor between 7 and 8 fF, while ff still
+       needs the larger one, so 8 fF was kept.
 
 6 Limits of this characterisation
 =================================
@@ -560,6 +748,7 @@ The variant is not in the lane. Integrating it takes the following changes.
 The bench is symmetric, so A-early and B-early give the same figures. No
 mismatch run was made. The shaper is driven from 1 kΩ bench sources, not from a
 ring stage, and the ring-timed variant's delayed inputs are ideal sources.
+Band 1 was run only at exactly 62.5 ps a stage and without wscale=2.
 swing64_mv falls to 246 mV at ss with wscale=2, below the 0.3 V
 aimed at, although c2c still switches there. error_ps at ff is 3.44 ps, which
 the specification does not judge. The self-biased c2c tails make its power

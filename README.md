@@ -142,7 +142,7 @@ commit 35b789b, whose hdel and ddel are those of the sign-off run.
 | Figure | Budget | Result | Bench | Source |
 |---|---|---|---|---|
 | Interpolator error and swing at 64 ps, ss | (characterised) | 7.41 ps, 324 mV | interp at ss | schematic |
-| Interpolator error to 64 ps with the ring-timed shaper (shaper3, interp3), not in the lane | 4 ps | 1.95 ps at tt, 2.26 ps at ss, 0.94 ps at ff | interp3 bench copy with ideal stage-delayed sources, on 5b2ab2c | schematic |
+| Interpolator error to 64 ps with the ring-timed shaper (shaper3, interp3), not in the lane, band 0 and band 1 | 4 ps | 1.96, 2.98 ps at tt; 2.27, 0.75 ps at ss; 0.71, 1.01 ps at ff | interp3 bench copy with ideal stage-delayed sources, `signoff sim benches/interp3.toml interp3` on the working tree after 7955e5c | schematic |
 | Comparator delay, rise and fall, tt | 40 ps | 38.2 ps, 38.3 ps | frontend at tt, on 2a3cd53 | schematic |
 | Trim step and range, tt | LSB 4 mV, range 100 mV | 3.64 mV mean, 4.71 mV largest, 122 mV | frontend at tt, on 2a3cd53 | schematic |
 | Trim at slow devices, 0.665 V and 0 °C (crossing 1) | code 0 trips, range 100 mV | code 0 at −133.9 mV, range 136.5 mV down and 105.6 mV up | frontend at crossing 1, on 2a3cd53 | schematic |
