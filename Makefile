@@ -87,7 +87,7 @@ edge-full-ss edge-full-tt edge-full-ff: edge-full-%: deps all
 # it, each corner in a folder of its own (make -j3 lane-variants runs them side by side).
 # The rows of signoff sim read unprefixed figures, which a variant run does not print,
 # so its verdict is left aside and microburst.variants judges each log instead.
-VARIANTS_SS ?= worst,offset,0,10
+VARIANTS_SS ?= worst,offset,vref10,0,10
 VARIANTS    ?= worst,0,10
 OFFSET_RUN  := build/signoff/lane-variants-offset
 VARIANT_LOG  = build/signoff/lane-variants-$(1)/spec/lane/$(1)/command.log

@@ -534,12 +534,15 @@ def characterise_model(corner, clock, setting):
         pickle.dump(setting.parameters, stream)
 
 
-def run_stimulus(corner, clock, setting, plan, offset_mv=0.0, prefix="", harmful=False):
+def run_stimulus(corner, clock, setting, plan, offset_mv=0.0, prefix="", harmful=False, vref_shift=0.0):
     """vref, lane deck and figures on one stimulus; the model's figures once it is characterised.
 
     With harmful set, offset_mv is a magnitude and takes the sign that leaves the model the smaller margin.
+    vref_shift (V) is added to the vref found for the stimulus.
     """
-    vref = clock.step("vref deck", find_vref, corner, plan)
+    vref = clock.step("vref deck", find_vref, corner, plan) + vref_shift
+    if vref_shift:
+        report({"vref_shift_mv": 1e3 * vref_shift}, prefix)
     if harmful:
         offset_mv = harmful_offset(dataclasses.replace(setting.parameters, vref=vref), plan, offset_mv)
     report({"offset_mv": offset_mv} if harmful else {}, prefix)
@@ -595,15 +598,21 @@ def lane_bench(corner, clock, choice):
 # LANE_VARIANTS lists the stimuli of one bench run outside the sign-off run, with
 # commas between them: a variant's number, "worst" for the model's worst variant,
 # and "offset" for the worst variant with the comparator offset at the corner's
-# trimmed figure in its harmful direction. Each prints its figures under its own
-# prefix and keeps its waveforms in a folder of its own.
+# trimmed figure in its harmful direction, and "vref10" for the committed stimulus
+# with vref 10 mV above the level found for it, as a residual comparator offset
+# of 10 mV would leave it. Each prints its figures under its own prefix and keeps
+# its waveforms in a folder of its own.
+
+VREF_HIGH    = "vref10"
+VREF_HIGH_MV = 10.0
 
 def variant_names(text, count=stimulus.VARIANT_COUNT):
     """The stimuli that LANE_VARIANTS lists; a name that is no variant raises ValueError."""
     names = [name.strip() for name in text.split(",") if name.strip()]
     for name in names:
-        if name not in ("worst", "offset") and not (name.isdigit() and int(name) < count):
-            raise ValueError(f"LANE_VARIANTS lists {name!r}, which is neither worst, offset nor a variant 0..{count - 1}")
+        if name not in ("worst", "offset", VREF_HIGH) and not (name.isdigit() and int(name) < count):
+            raise ValueError(f"LANE_VARIANTS lists {name!r}, which is neither worst, offset, {VREF_HIGH} "
+                             f"nor a variant 0..{count - 1}")
     return names
 
 
@@ -631,6 +640,11 @@ def variant_runs(corner, clock, names):
     candidates = stimulus.variants()
     worst, _ = worst_of(corner, clock, setting, candidates)
     for name in names:
+        if name == VREF_HIGH:
+            print(f"lane: {VREF_HIGH} runs the committed stimulus with vref {VREF_HIGH_MV:g} mV high", file=sys.stderr)
+            run_stimulus(dataclasses.replace(corner, folder=corner.folder / VREF_HIGH), clock, setting,
+                         stimulus.lane_plan(BITRATE), prefix=f"{VREF_HIGH}_", vref_shift=1e-3 * VREF_HIGH_MV)
+            continue
         index = worst if name in ("worst", "offset") else int(name)
         plan = stimulus.variant_plan(candidates[index], BITRATE)
         prefix = f"v{index}_offset_" if name == "offset" else f"v{index}_"

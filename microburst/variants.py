@@ -12,6 +12,7 @@ COLUMNS = (
     ("prbs_errors",          "errors",   "{:.0f}"),
     ("resume_errors",        "resume",   "{:.0f}"),
     ("offset_mv",            "offset",   "{:+.2f}"),
+    ("vref_shift_mv",        "vref",     "{:+.1f}"),
     ("sampling_margin_ui",   "margin",   "{:.4f}"),
     ("opening_ps",           "opening",  "{:.1f}"),
     ("closing_ps",           "closing",  "{:.1f}"),
@@ -21,7 +22,7 @@ COLUMNS = (
     ("margin_agreement_pct", "agree %",  "{:.1f}"),
 )
 REQUIRED = ("prbs_errors", "resume_errors", "sampling_margin_ui", "centre_offset_ps", "margin_agreement_pct")
-RUNS = re.compile(r"^lane: (v\d+(?:_offset)?) runs variant (\d+)", re.MULTILINE)
+RUNS = re.compile(r"^lane: (v\d+(?:_offset)?|vref10) runs ", re.MULTILINE)
 
 
 def variant_rows(text, corner):
@@ -31,7 +32,7 @@ def variant_rows(text, corner):
         raise ValueError(f"the {corner} log names no variant run")
     found = printed_figures(text)
     rows = []
-    for prefix, _ in prefixes:
+    for prefix in prefixes:
         row = {"corner": corner, "stimulus": prefix, "offset_mv": 0.0}
         for name, _, _ in COLUMNS:
             if f"{prefix}_{name}" in found:

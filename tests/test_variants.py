@@ -160,6 +160,7 @@ def test_harmful_offset_takes_the_sign_of_the_smaller_margin(monkeypatch, plus, 
 
 def test_variant_names():
     assert lane.variant_names(" worst, offset,0 ,17,") == ["worst", "offset", "0", "17"]
+    assert lane.variant_names("vref10,worst") == ["vref10", "worst"]
     assert lane.variant_names("") == []
 
 
@@ -264,3 +265,21 @@ def test_variant_runs_refuse_a_garbled_list(fake_bench, monkeypatch, capsys):
     assert lane.main() == 1
     assert "LANE_VARIANTS lists 'seven'" in capsys.readouterr().err
     assert fake_bench.calls == []
+
+
+def test_vref_run_raises_vref_by_its_shift(monkeypatch, capsys):
+    seen = []
+    monkeypatch.setattr(lane, "find_vref", lambda corner, plan: 0.4)
+    monkeypatch.setattr(lane, "run_lane", lambda corner, codes, plan, offset_mv: seen.append(codes.vref) or {})
+    monkeypatch.setattr(lane, "figures", lambda *arguments: {"sampling_margin_ui": 0.1})
+    monkeypatch.setattr(lane, "model_figures", lambda parameters, plan, margin, vref, *rest: seen.append(vref) or {})
+    trained = SimpleNamespace(trim=32, codes={("a", 0): 845, ("b", 0): 845}, trim_fail=0, cal_fail=0)
+    setting = lane.Setting(None, trained, {"a": 0.0, "b": 0.0}, parameters=object())
+    lane.run_stimulus(None, lane.Clock(), setting, None, prefix="vref10_", vref_shift=0.010)
+    assert seen == [pytest.approx(0.41), pytest.approx(0.41)]
+    assert "vref10_vref_shift_mv = 10" in capsys.readouterr().out
+
+    seen.clear()
+    lane.run_stimulus(None, lane.Clock(), setting, None)
+    assert seen == [pytest.approx(0.4), pytest.approx(0.4)]
+    assert "vref_shift_mv" not in capsys.readouterr().out

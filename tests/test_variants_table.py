@@ -47,3 +47,14 @@ def test_main_fails_on_bit_errors_and_on_a_missing_log(tmp_path, capsys):
     assert "bit errors in ff v7" in capsys.readouterr().err
     assert variants.main(["tt", str(tmp_path / "none.log")]) == 1
     assert variants.main(["tt"]) == 2
+
+
+def test_vref_run_row():
+    text = ("lane: vref10 runs the committed stimulus with vref 10 mV high\nvref10_vref_shift_mv = 10.0\n"
+            "vref10_prbs_errors = 0\nvref10_resume_errors = 0\nvref10_sampling_margin_ui = 0.068\n"
+            "vref10_centre_offset_ps = 7.3\nvref10_margin_agreement_pct = 107\n") + run_text("v7", 7)
+    rows = variants.variant_rows(text, "ss")
+    assert [row["stimulus"] for row in rows] == ["vref10", "v7"]
+    assert rows[0]["vref_shift_mv"] == pytest.approx(10.0) and "vref_shift_mv" not in rows[1]
+    assert rows[0]["centre_offset_ps"] == pytest.approx(7.3)
+    assert "+10.0" in variants.table(rows).splitlines()[1]

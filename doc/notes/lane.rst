@@ -436,8 +436,10 @@ postamble vref, since the neighbours move the received duty cycle by up to
 on the model's worst variant, on the same variant with the comparator offset
 at the trimmed figure of the mismatch run in its harmful direction (6.80 mV
 at ss, the sign that leaves the model the smaller margin), on the committed
-stimulus and on variant 10, and at tt and ff on the worst variant, the
-committed stimulus and variant 10. The codes, the ring errors and the model's
+stimulus, on the committed stimulus with vref 10 mV above the level found for
+it (``vref10``, as a residual comparator offset of 10 mV would leave the lane)
+and on variant 10, and at tt and ff on the worst variant, the committed
+stimulus and variant 10. The codes, the ring errors and the model's
 characterisation are made once a corner, and each stimulus prints its figures
 under its own prefix (``v7_``, ``v9_offset_``) and keeps its waveforms in a
 folder of its own. The offset moves the lane's vref by that much.

@@ -188,7 +188,8 @@ Longer runs are make targets whose results are recorded in the notes:
 lane-variants` runs the lane at tt, ss and ff on the committed stimulus, on
 the model's worst stimulus variant and on variant 10, and at ss on the worst
 variant with the comparator offset in the harmful direction at the trimmed
-figure of an offset bench run made first, and prints a table of every variant
+figure of an offset bench run made first, and at ss on the committed stimulus
+with vref 10 mV above its level (`vref10`), and prints a table of every variant
 run (`make -j3 lane-variants` runs the corners side by side; it fails on a bit
 error or a figure not printed), `make edge-full` runs the edge bench at tt,
 ss and ff with band 1's edge deck, the four skew decks and the coarse-boundary
