@@ -852,9 +852,14 @@ each finding with its fix and cover.
      - The mode bench's 8 Gb/s bursts are no longer than the change needs,
        and lane32 runs at tt alone. The configuration lists the longest
        benches first, but signoff run starts the benches of the locked rows
-       first, so the edge and long-run benches still end the group. The
-       whole CI on 7cdc4b5 took 62.7 minutes, 2.30 times the lane bench at
-       tt, against 2.0 (not met).
+       first, so the long-run benches still end the group. The edge bench
+       in the sign-off run holds band 0 alone, and its band-1 and skew decks
+       run under make edge-full. The mode bench runs its holds without the
+       cap and characterises the interpolator once for both bands, but
+       carries 64 counted bits at 4 Gb/s. The whole CI on 34f7c2d took 60.8
+       minutes, 2.23 times the lane bench at tt, against 2.0 (not met), and
+       the mode bench 1.39 to 1.46 times the lane bench, against 0.8 (not
+       met, three attempts in the half-speed notes, section 4).
      - bench times of each whole run; lane-runtime, mode-runtime.
    * - X6
      - On the held-out stimulus at ss the model gave 0.185 UI against

@@ -549,7 +549,9 @@ figures at tt (schematic): replica errors +1.05 % and −1.75 % in band 1,
 skew_0_ps −14.45, skew_1_shift_ps −39.94, skew_below_shift_ps +0.76 and
 skew_above_shift_ps −9.89. The figures at ss and ff in the pending list and the
 README come from the edge bench of that whole CI run, when the sign-off run
-still ran these decks.
+still ran these decks. In the whole CI run on commit 34f7c2d the edge bench
+took 7.5, 7.0 and 7.4 minutes at tt, ss and ff, against 17.7 to 18.2 on
+7cdc4b5, and printed the same band 0 figures.
 
 5 Sampling margins
 ==================

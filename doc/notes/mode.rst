@@ -81,44 +81,48 @@ swallowed_gap                      sum over the bursts of abs(model - transistor
 ----------
 
 The table gives the mode bench's figures in the whole CI run on a clean clone
-of commit 7cdc4b5 (schematic; the model lines from the model on the same run's
+of commit 34f7c2d (schematic; the model lines from the model on the same run's
 characterisation). Every counted bit was carried at every corner.
 
 =============================== ========= ========= =========
 Figure                          tt        ss        ff
 =============================== ========= ========= =========
-errors, bits                    0, 64     0, 64     0, 64
+errors, bits                    0, 96     0, 96     0, 96
+b1_bits (4 Gb/s)                64        64        64
 code_a_0, code_a_1              845, 988  169, 92   1389, 1706
 ring_a_1_error_pct              0.0090    0.0371    -0.0037
 vref_mv                         399.8     381.9     416.7
-energy_half_pj_per_bit          1.52      1.13      2.11
+energy_half_pj_per_bit          1.50      1.10      2.08
 b0_margin_ui                    0.252     0.235     0.235
-b1_margin_ui                    0.205     0.203     0.150
-b2_margin_ui                    0.288     0.281     0.264
+b1_margin_ui                    0.198     0.195     0.143
+b2_margin_ui                    0.275     0.249     0.255
 b0_centre_offset_ps             -1.9      -2.3      -5.2
-b1_centre_offset_ps             -43.1     -43.4     -56.0
-b2_centre_offset_ps             -4.7      -3.0      -9.1
-latch_before_ps                 44.3      25.7      53.2
-latch_after_ps                  34.0      43.9      30.2
-b1_model_margin_ui              0.219     0.211     0.178
-b1_margin_agreement_pct         6.9       4.1       18.3
+b1_centre_offset_ps             -41.7     -42.2     -54.7
+b2_centre_offset_ps             -5.1      -7.5      -8.0
+latch_before_ps                 43.0      19.4      55.8
+latch_after_ps                  27.1      43.9      10.0
+b1_model_margin_ui              0.213     0.204     0.173
+b1_margin_agreement_pct         7.7       4.8       21.7
 swallowed_gap                   0         0         0
-mode deck, minutes              22.2      21.2      23.5
-whole bench, minutes            37.8      35.9      39.1
+mode deck, minutes              21.5      20.7      22.7
+whole bench, minutes            38.0      36.3      39.7
 =============================== ========= ========= =========
 
-At 4 Gb/s the clock sits 43 to 56 ps early in its 250 ps bit, because ddel's
+At 4 Gb/s the clock sits 42 to 55 ps early in its 250 ps bit, because ddel's
 stand-in gate still carries band loads that pctl's gate does not (design
-review, V2), but the margin left is 0.15 UI or more. The short 8 Gb/s bursts
-sample up to 9.1 ps early at ff; no row holds them, and the lane bench's own
+review, V2), but the margin left is 0.14 UI or more. The short 8 Gb/s bursts
+sample up to 8.0 ps early at ff; no row holds them, and the lane bench's own
 sampling point (0.8, 0.5 and -2.1 ps in the same run) is read over 161 bits.
 Energy per bit at half speed is the larger because the termination and the
 bias do not scale with the bit rate. The model's characterisation in both
-bands took 10.2 to 11.2 minutes of each bench.
+bands took 10.8 to 11.9 minutes of each bench.
 
-Earlier ``signoff sim`` runs of the bench at tt and ss on the working tree
-after commit 939b669, with the neighbours low in the holds, gave the same
-errors, codes and band-1 margins within 0.003 UI.
+The whole CI run on commit 7cdc4b5, with 20 ns holds and 32 counted bits at
+4 Gb/s, gave the same errors and codes, b1_margin_ui of 0.205, 0.203 and
+0.150 and b1_centre_offset_ps of -43.1, -43.4 and -56.0 ps. The 10 ns holds,
+the longer band-1 burst and the neighbours' bits in the holds all differ
+between the two runs, so the 1.3 to 1.4 ps move of the band-1 sampling point
+is not assigned to one of them.
 
 3. Design failures
 ------------------
@@ -226,7 +230,10 @@ bench also makes band 1's ring table and band 1's characterisation, which the
 lane bench does not, so 0.8 times the lane bench needs fewer than the 64
 counted bits at 4 Gb/s, or a coarser cap, which failed the
 halving tests in the lane deck (lane notes, section 5.5). The budget is
-therefore listed as unmet in ``signoff/pending`` with these figures.
+therefore listed as unmet in ``signoff/pending`` with these figures. In the
+whole CI run on commit 34f7c2d (section 2) the bench took 1.40, 1.46 and 1.39
+times the lane bench at tt, ss and ff, and its deck 1.08, 1.16 and 1.11 times
+the lane deck.
 
 The 4 Gb/s burst runs on the same 2 ps cap as the 8 Gb/s bursts. The deck's
 control lines can only lift the cap or keep it, and no halving test of a

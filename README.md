@@ -24,8 +24,11 @@ It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
 ## 1 Results
 
 The table gives the figures of the last whole sign-off run (`.ci/run` on a
-clean clone of commit 7cdc4b5, `signoff run` with every bench at tt, ss and
-ff, SIGNOFF PASS), each with its bench. The design is the redesigned ring,
+clean clone of commit 34f7c2d, `signoff run` with every bench at tt, ss and
+ff, SIGNOFF PASS), each with its bench. The band-1 replica and skew rows of
+the edge bench come from the whole CI run on commit 7cdc4b5, on the same
+circuits, because the sign-off run now leaves those decks to `make
+edge-full`. The design is the redesigned ring,
 hdel driven by a ring stage with cross-coupled pull-downs on its s2d outputs
 and a band load on its driver, ddel's stage copies released through their
 reset, a comparator whose 56-fin input pair has 1.2 kΩ of degeneration, and
@@ -54,12 +57,12 @@ layout. Rows that are not met or not built yet are listed in
 | Model margin on the lane stimulus | (printed) | 0.231 UI | 0.212 UI | 0.222 UI | lane | model |
 | Margin agreement, model against transistors | at most 20 % | 3.17 % | 2.28 % | 0.02 % | lane | both |
 | Pulses lost before dd, transistors and model | equal (project row) | 0, 0 | 0, 0 | 0, 0 | lane | both |
-| Errors and bits through 8 Gb/s, 4 Gb/s in band 1 and 8 Gb/s, on stored codes after hold | 0, at least 64 | 0, 64 | 0, 64 | 0, 64 | mode | schematic |
+| Errors and bits through 8 Gb/s, 4 Gb/s in band 1 (64 bits) and 8 Gb/s, on stored codes after hold | 0, at least 64 | 0, 96 | 0, 96 | 0, 96 | mode | schematic |
 | Ring codes, band 0 and band 1 | | 845, 988 | 169, 92 | 1389, 1706 | mode | logic on model |
-| Signed margin and sampling point at 4 Gb/s | (printed; not centred, review-V2) | 0.205 UI, −43.1 ps | 0.203 UI, −43.4 ps | 0.150 UI, −56.0 ps | mode | schematic |
-| Margin agreement at 4 Gb/s, model against transistors | (printed) | 6.9 % | 4.1 % | 18.3 % | mode | both |
+| Signed margin and sampling point at 4 Gb/s | (printed; not centred, review-V2) | 0.198 UI, −41.7 ps | 0.195 UI, −42.2 ps | 0.143 UI, −54.7 ps | mode | schematic |
+| Margin agreement at 4 Gb/s, model against transistors | (printed) | 7.7 % | 4.8 % | 21.7 % | mode | both |
 | Pulses lost before dd in the three bursts, transistors against model | equal (project row) | 0 apart | 0 apart | 0 apart | mode | both |
-| Energy per bit at 4 Gb/s | (printed) | 1.52 pJ/bit | | | mode | schematic |
+| Energy per bit at 4 Gb/s | (printed) | 1.50 pJ/bit | | | mode | schematic |
 | PRBS7 errors at 32 % received duty (31.9 % at the pad) | (stretch) 0 | 0 of 127 and 34 | | | lane32 | schematic |
 | Signed margin and sampling point at 32 % | (printed) | 0.018 UI, +11.1 ps | | | lane32 | schematic |
 | Codes from the logic (trim, ring A, ring B) | | 32, 845, 845 | 31, 169, 169 | 32, 1389, 1389 | lane | logic on model |
@@ -94,18 +97,21 @@ layout. Rows that are not met or not built yet are listed in
 
 The sampling point is read at each bit's own clock edge, signed, so a clock
 that drifts past half a UI reads its whole offset. In that run, on the
-developers' machine with nothing else running, the whole CI took 62.7
-minutes (sign-off rows 53.2, faults 8.6, 557 tests passed), 2.30 times the
-lane bench at tt against a budget of 2.0. The lane benches took 27.3, 25.0
-and 29.0 minutes at tt, ss and ff (lane deck 20.3, 18.7 and 21.1), the mode
-benches 37.8, 35.9 and 39.1 (deck 22.2, 21.2 and 23.5), lane32 27.0, the edge
-benches 18.2, 17.7 and 17.9, the long-run benches 10.3, 9.4 and 10.5, the
-model benches 6.8, 7.3 and 9.4, the ring benches 3.7 to 4.4, the apart
-benches 3.0 to 3.7, the offset benches 1.7 to 2.7 and the flow bench 10.2.
-signoff run started the edge and long-run benches 33 to 35 minutes in,
-after every bench that a locked row names, so they ended the group. In the
-run on e60655e, without the mode bench and lane32, the whole CI took 50.3
-minutes and the lane bench 24.9 at tt. The earlier runs on f103f12 and 265504f
+developers' machine with nothing else running, the whole CI took 60.8
+minutes (sign-off rows 50.3, faults 9.4, 565 tests passed), 2.23 times the
+lane bench at tt against a budget of 2.0, and about 386 CPU-minutes. The
+lane benches took 27.2, 24.9 and 28.6 minutes at tt, ss and ff (lane deck
+19.9, 17.8 and 20.5), the mode benches 38.0, 36.3 and 39.7 (deck 21.5, 20.7
+and 22.7, now with 64 counted bits at 4 Gb/s), lane32 27.8, the edge benches
+7.0 to 7.5 (band 0 alone), the long-run benches 11.7, 10.2 and 12.0, the
+model benches 7.3, 8.1 and 9.6, the ring benches 3.3 to 5.3, the apart
+benches 3.8 to 4.2, the offset benches 1.7 to 3.1 and the flow bench 11.1.
+signoff run started the long-run benches 37 to 39 minutes in, after every
+bench that a locked row names, so they ended the group. In the run on
+7cdc4b5, with the edge bench's band-1 and skew decks and 32 counted bits at
+4 Gb/s, the whole CI took 62.7 minutes, 2.30 times the lane bench at tt, and
+in the run on e60655e, without the mode bench and lane32, 50.3 minutes with
+the lane bench at 24.9. The earlier runs on f103f12 and 265504f
 took 73 and 66.5 minutes on a slower machine of the same kind, so run-time
 budgets are read as ratios within one run. The interpolator's error to 64 ps at tt
 and ff comes from `signoff sim` runs of the interp bench on a9070a6, since the
@@ -171,12 +177,12 @@ Both install the Python packages of requirements.txt first. `make lane` runs
 `signoff sim signoff/microburst.toml lane --corner tt` and prints the lane's
 figures. The lane bench characterises the blocks, trains the logic against the
 model in Icarus and runs the transistor lane on the codes it found, which takes
-about 40 minutes at tt. The sign-off run also runs the mode bench at every corner, which carries
+about 27 minutes at tt on the developers' machine. The sign-off run also runs the mode bench at every corner, which carries
 the transistor lane through an 8 Gb/s burst, a 4 Gb/s burst in band 1 and
 another 8 Gb/s burst, with the band and codes changed in hold (half-speed
 notes), and lane32, the lane bench with vref set for 32 % received duty, at
 tt. `signoff sim signoff/microburst.toml mode --corner tt` runs the mode bench
-alone in about 28 minutes. `make test` runs pytest on the channel, the stimulus, the
+alone in about 38 minutes. `make test` runs pytest on the channel, the stimulus, the
 measurements, the model, the ring and offset benches and the training run.
 `make all` also lints the logic with Verilator and synthesises it with Yosys,
 and fails on any latch or unmapped cell. CI (`.ci/run`) installs the Python
