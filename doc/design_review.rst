@@ -859,7 +859,10 @@ each finding with its fix and cover.
        carries 64 counted bits at 4 Gb/s. The whole CI on 34f7c2d took 60.8
        minutes, 2.23 times the lane bench at tt, against 2.0 (not met), and
        the mode bench 1.39 to 1.46 times the lane bench, against 0.8 (not
-       met, three attempts in the half-speed notes, section 4).
+       met, three attempts in the half-speed notes, section 4). The
+       architecture's budget of 0.8 times assumes that the 4 Gb/s stretch
+       runs on a coarser step, which the deck's control lines cannot set for
+       one stretch, so the budget is wrong for this simulator as used.
      - bench times of each whole run; lane-runtime, mode-runtime.
    * - X6
      - On the held-out stimulus at ss the model gave 0.185 UI against
