@@ -233,7 +233,8 @@ halving tests in the lane deck (lane notes, section 5.5). The budget is
 therefore listed as unmet in ``signoff/pending`` with these figures. In the
 whole CI run on commit 34f7c2d (section 2) the bench took 1.40, 1.46 and 1.39
 times the lane bench at tt, ss and ff, and its deck 1.08, 1.16 and 1.11 times
-the lane deck.
+the lane deck. In the whole CI run on commit ca1eaf5, on the same benches,
+the bench took 1.36, 1.38 and 1.34 times the lane bench.
 
 The 4 Gb/s burst runs on the same 2 ps cap as the 8 Gb/s bursts. The deck's
 control lines can only lift the cap or keep it, and no halving test of a

@@ -106,6 +106,11 @@ and 22.7, now with 64 counted bits at 4 Gb/s), lane32 27.8, the edge benches
 7.0 to 7.5 (band 0 alone), the long-run benches 11.7, 10.2 and 12.0, the
 model benches 7.3, 8.1 and 9.6, the ring benches 3.3 to 5.3, the apart
 benches 3.8 to 4.2, the offset benches 1.7 to 3.1 and the flow bench 11.1.
+The whole CI on a clean clone of ca1eaf5, whose circuits and sign-off benches
+are those of 34f7c2d, printed the same figures in 51.1 minutes (320
+CPU-minutes, a faster run of the same machine kind), 2.24 times the lane
+bench at tt (22.8 minutes), with the mode benches at 1.34 to 1.38 times the
+lane bench.
 signoff run started the long-run benches 37 to 39 minutes in, after every
 bench that a locked row names, so they ended the group. In the run on
 7cdc4b5, with the edge bench's band-1 and skew decks and 32 counted bits at
