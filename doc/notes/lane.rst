@@ -685,6 +685,17 @@ lengths (interp notes, section 5), which the ring-timed shaper there removes
 in its bench copy, but no run has confirmed it. The lane bench keeps the
 committed stimulus until that shaper is in the lane.
 
+The run with vref 10 mV high (``LANE_VARIANTS=vref10 signoff sim
+signoff/microburst.toml lane --corner ss`` on commit bfc4c46, schematic) set
+vref to 399.7 mV and left the comparator at 30.7 % duty. It carried 127 and 34
+bits without an error, but the signed margin fell to 0.068 UI (opening
+23.2 ps, closing 8.5 ps at bit 24), with the clock 7.34 ps late against 3 ps.
+The model gave 0.142 UI, so margin_agreement is 107.6 % against 10 %. Both
+the late clock and the gap to the model follow the duty cycle, which the
+interpolator's bend (interp notes, section 5) and ddel's chains pass on to
+the sampling point. The run is listed unmet in ``signoff/pending``
+(vref-high).
+
 4.4 Polarity latch margins on each side
 ---------------------------------------
 
