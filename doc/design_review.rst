@@ -870,5 +870,7 @@ each finding with its fix and cover.
      - critical
      - X1 first, then the model's worst variant in the lane bench once the
        ring-timed interpolator is in (W1, W3).
-     - lane on the model's worst variant (not built); make lane-variants;
-       review-W1.
+     - lane on the model's worst variant (not built); make lane-variants,
+       whose vref10 run at ss (vref 10 mV high) gave 0.068 UI, the clock
+       7.34 ps late and margin_agreement 107.6 % on bfc4c46 (open,
+       vref-high); review-W1.
