@@ -696,6 +696,12 @@ interpolator's bend (interp notes, section 5) and ddel's chains pass on to
 the sampling point. The run is listed unmet in ``signoff/pending``
 (vref-high).
 
+A run of the model's worst variant at ff on the circuits of commit bfc4c46
+(``LANE_VARIANTS=worst``, schematic), after the latch, hdel and dchain changes
+since the table's runs, gave the same picture: variant 7 again, no error,
+0.2035 UI, the clock 5.62 ps early, a latch margin of 3.7 ps and
+margin_agreement 4.6 %.
+
 4.4 Polarity latch margins on each side
 ---------------------------------------
 
