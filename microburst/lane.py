@@ -603,8 +603,8 @@ def lane_bench(corner, clock, choice):
 # of 10 mV would leave it. Each prints its figures under its own prefix and keeps
 # its waveforms in a folder of its own.
 
-VREF_HIGH    = "vref10"
 VREF_HIGH_MV = 10.0
+VREF_HIGH    = f"vref{VREF_HIGH_MV:g}"
 
 def variant_names(text, count=stimulus.VARIANT_COUNT):
     """The stimuli that LANE_VARIANTS lists; a name that is no variant raises ValueError."""

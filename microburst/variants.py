@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from .lane import VREF_HIGH
 from .ngspice import printed_figures
 
 COLUMNS = (
@@ -22,7 +23,7 @@ COLUMNS = (
     ("margin_agreement_pct", "agree %",  "{:.1f}"),
 )
 REQUIRED = ("prbs_errors", "resume_errors", "sampling_margin_ui", "centre_offset_ps", "margin_agreement_pct")
-RUNS = re.compile(r"^lane: (v\d+(?:_offset)?|vref10) runs ", re.MULTILINE)
+RUNS = re.compile(rf"^lane: (v\d+(?:_offset)?|{VREF_HIGH}) runs ", re.MULTILINE)
 
 
 def variant_rows(text, corner):
