@@ -514,7 +514,10 @@ it. Where the fix is not built, the cover is listed in ``signoff/pending``.
        on 265504f, after the quiet stretches, the lane bench took 42.6 to
        49.6 minutes, the model bench 8.7 to 10.0 and the whole CI 66.5
        minutes, listed in ``signoff/pending`` as lane-runtime and
-       bench-runtime.
+       bench-runtime. In the whole CI run on ca1eaf5 the model bench took
+       5.5 to 6.6 minutes, the ring bench 2.8 to 4.2 and the offset bench 1.3
+       to 2.4, so bench-runtime was closed, and lane-runtime holds the ratio
+       of the whole CI to the lane bench (2.24 against 2.0).
    * - U11
      - Size comments in gstage, fdac and the ring notes no longer matched the
        netlists.
@@ -761,7 +764,7 @@ in ``signoff/pending``.
      - Run-time budgets are read as ratios of two benches in one run, and a
        figure in minutes names the run and machine that gave it.
      - bench times in the report of each whole sign-off run; lane-runtime
-       and bench-runtime keep both machines' figures.
+       keeps the ratios of the last runs.
    * - W3
      - The interpolator's output is late by 6.0 to 10.9 ps at 50 ps of
        spacing and 9.2 to 15.8 ps at 64 ps, where the lane's rings sit 35 to
