@@ -164,6 +164,13 @@ The failures below were met while the bench was brought up.
        error.
      - The last burst keeps the 12 UI postamble, and only the band-1 burst,
        which has a hold after it, ends on 4 UI.
+   * - With the 8 Gb/s bursts cut to 8 PRBS bits, to pay for 64 counted bits
+       at 4 Gb/s, the bench's own tests failed: burst 0 printed no margin
+       (``measure.data_latency``, 6 of 8 matched edges one period off).
+     - So short a burst is mostly its 1-0 preamble and postamble, which match
+       the data edges equally well one period either way.
+     - The 8 Gb/s bursts keep 16 and 18 PRBS bits. No deck was run on the
+       shorter bursts.
 
 4. Run time
 -----------
