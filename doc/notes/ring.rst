@@ -684,12 +684,13 @@ ngspice runs at a time for each.
 
 The logic trims each ring once and keeps its codes through idle and mode
 changes, so a ring trimmed at one temperature runs off target when the die's
-temperature moves. After the runs at the logic's codes, the bench runs both
-rings again at the same codes, 5 °C from the corner's temperature and inside
-the specification's 0 to 105 °C. The step is taken downwards at tt (25 to
-20 °C) and ss (105 to 100 °C), and upwards at ff (0 to 5 °C), because ff
-already sits at the bottom of the range. Supply, process and passives stay at
-the corner's.
+temperature moves. Nothing tracks the supply either, so a supply that moves
+after training moves the rings in the same way. After the runs at the logic's
+codes, the bench runs both rings again at the same codes, 5 °C from the
+corner's temperature and inside the specification's 0 to 105 °C. The step is
+taken downwards at tt (25 to 20 °C) and ss (105 to 100 °C), and upwards at ff
+(0 to 5 °C), because ff already sits at the bottom of the range. Supply,
+process and passives stay at the corner's.
 
 The deck carries a second .temp card after the corner header, because the
 header sets the corner's temperature with its own .temp card and the later

@@ -7,8 +7,10 @@ gated rings are restarted by the data edges themselves, ring A on rising edges
 and ring B on falling edges, and a half-phase interpolator averages them, so
 the equal and opposite edge shifts that a receiver offset causes cancel. The
 lane stops between bursts and resumes on a 1-0 preamble without retraining.
-It is a pre-layout design on the ASAP7 predictive kit, with LVT FinFETs at
-0.70 V (5 % either way) from 0 to 105 °C.
+Its trained codes hold only at the supply and temperature at which they were
+trained, because nothing tracks either, so a change of supply or temperature
+after training needs a new training. It is a pre-layout design on the ASAP7
+predictive kit, with LVT FinFETs at 0.70 V (5 % either way) from 0 to 105 °C.
 
 ```
   bench TX -> channel (3 coupled lines, 150 fF pads) -> pad
